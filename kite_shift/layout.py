@@ -1,0 +1,341 @@
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kite_shift import template as frame_template
+
+CONTACT = 0.16
+CONTACT_TO_GATE = 0.11
+ACTIVE_OVER_CONTACT = 0.07
+STRIP = 0.26
+VIA = 0.20
+METAL2 = 0.28
+GATE_PAD = 0.30
+ENDCAP = 0.18
+GATE_CONTACT_GAP = 0.30
+
+DEVICE_LAYERS = {
+    "sg13_hv_nmos": ("hvndiff", "hvndc"),
+    "sg13_hv_pmos": ("hvpdiff", "hvpdc"),
+    "sg13_lv_nmos": ("ndiff", "ndc"),
+    "sg13_lv_pmos": ("pdiff", "pdc"),
+}
+
+TIE_LAYERS = {
+    ("ntap", "thick"): ("hvnsd", "hvnsc"),
+    ("ntap", "thin"): ("nsd", "nsc"),
+    ("ptap", "thick"): ("hvpsd", "hvpsc"),
+    ("ptap", "thin"): ("psd", "psc"),
+}
+
+
+def um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "um"
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    row: str
+    x: float
+    fingers: int
+    width: float
+    length: float
+    gate_side: str = "left"
+    sources: list = field(default_factory=list)
+    drains: list = field(default_factory=list)
+    gate: tuple = (0.0, 0.0)
+    span: tuple = (0.0, 0.0)
+
+
+class Canvas:
+    def __init__(self, name, frame):
+        self.name = name
+        self.frame = frame
+        self.lines = []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.lines.append(f"box {um(x1)} {um(y1)} {um(x2)} {um(y2)}; paint {layer}")
+
+    def via1(self, x, y):
+        half = VIA / 2
+        self.rect("via1", x - half, y - half, x + half, y + half)
+
+    def metal2(self, x, y1, y2, width=METAL2):
+        low, high = sorted((y1, y2))
+        self.rect("m2", x - width / 2, low - VIA / 2 - 0.05, x + width / 2, high + VIA / 2 + 0.05)
+
+    def port(self, net, layer, x1, y1, x2, y2, index, use, direction, shape=None):
+        self.lines.append(f"box {um(x1)} {um(y1)} {um(x2)} {um(y2)}")
+        self.lines.append(f"label {net} c {layer}")
+        self.lines.append(f"port make {index}")
+        self.lines.append(f"port use {use}; port class {direction}")
+        if shape:
+            self.lines.append(f"port shape {shape}")
+
+    def row(self, name):
+        return self.frame["rows"][name]
+
+    def track(self, tier, index):
+        return self.frame["tracks"][f"{tier}_tier"][index] + self.frame["tracks"]["width"] / 2
+
+    def rail_edge(self, row_name):
+        rails = self.frame["rails"]
+        return {
+            "pad_pmos": rails["IOVDD"]["top"] - 0.10,
+            "pad_nmos": rails["VSS"]["bottom"] + 0.10,
+            "core_nmos": rails["VSS"]["top"] - 0.10,
+            "core_pmos": rails["VDD"]["bottom"] + 0.10,
+        }[row_name]
+
+    def device(self, device):
+        row = self.row(device.row)
+        diffusion, contact = DEVICE_LAYERS[device.model]
+        if device.width > row["max_finger"] + 1e-9:
+            raise ValueError(f"{self.name}: {device.name} finger {device.width} is wider than row {device.row}")
+        if row["grow"] == "up":
+            bottom, top = row["edge"], row["edge"] + device.width
+        else:
+            bottom, top = row["edge"] - device.width, row["edge"]
+        pad_low = row["gate_pad"]
+        pad_high = pad_low + GATE_PAD
+        pitch = CONTACT + 2 * CONTACT_TO_GATE + device.length
+
+        # diffusion and contact strips
+        x = device.x
+        strips = [x + ACTIVE_OVER_CONTACT + i * pitch for i in range(device.fingers + 1)]
+        right = strips[-1] + CONTACT + ACTIVE_OVER_CONTACT
+        self.rect(diffusion, x, bottom, right, top)
+        rail = self.rail_edge(device.row)
+        for index, left in enumerate(strips):
+            centre = left + CONTACT / 2
+            self.rect(contact, left, bottom + ACTIVE_OVER_CONTACT, left + CONTACT, top - ACTIVE_OVER_CONTACT)
+            self.rect("m1", centre - STRIP / 2, bottom + 0.02, centre + STRIP / 2, top - 0.02)
+            if index % 2 == 0:
+                device.sources.append(centre)
+                if row["grow"] == "up":
+                    self.rect("m1", centre - STRIP / 2, rail, centre + STRIP / 2, bottom + 0.1)
+                else:
+                    self.rect("m1", centre - STRIP / 2, top - 0.1, centre + STRIP / 2, rail)
+            else:
+                device.drains.append(centre)
+
+        # gates and their bar in the pad row
+        gates = [left + CONTACT + CONTACT_TO_GATE for left in strips[:-1]]
+        for left in gates:
+            if row["grow"] == "up":
+                self.rect("poly", left, bottom - ENDCAP, left + device.length, pad_high)
+            else:
+                self.rect("poly", left, pad_low, left + device.length, top + ENDCAP)
+        if device.gate_side == "left":
+            pad_x = x - GATE_CONTACT_GAP - GATE_PAD / 2
+        else:
+            pad_x = right + GATE_CONTACT_GAP + GATE_PAD / 2
+        bar_left = min(gates[0], pad_x - GATE_PAD / 2)
+        bar_right = max(gates[-1] + device.length, pad_x + GATE_PAD / 2)
+        self.rect("poly", bar_left, pad_low, bar_right, pad_high)
+        self.rect("pc", pad_x - CONTACT / 2, pad_low + 0.07, pad_x + CONTACT / 2, pad_high - 0.07)
+        self.rect("m1", pad_x - GATE_PAD / 2, pad_low, pad_x + GATE_PAD / 2, pad_high)
+        device.gate = (pad_x, (pad_low + pad_high) / 2)
+        device.span = (x, right)
+        device.drain_via_y = top - 0.20 if row["grow"] == "up" else bottom + 0.20
+        return device
+
+    def join_gates(self, lower, upper):
+        # a poly column joins the gate bars of an inverter's two rows
+        x = lower.gate[0]
+        self.rect("poly", x - GATE_PAD / 2, lower.gate[1], x + GATE_PAD / 2, upper.gate[1])
+
+    def track_segment(self, y, x1, x2):
+        width = self.frame["tracks"]["width"]
+        self.rect("m1", min(x1, x2) - 0.15, y - width / 2, max(x1, x2) + 0.15, y + width / 2)
+
+    def bridge(self, x, y1, y2):
+        low, high = sorted((y1, y2))
+        self.rect("m1", x - GATE_PAD / 2, low, x + GATE_PAD / 2, high)
+
+    def drain_to(self, device, y):
+        for x in device.drains:
+            self.via1(x, device.drain_via_y)
+            self.via1(x, y)
+            self.metal2(x, device.drain_via_y, y)
+
+    def gate_to(self, device, y):
+        x, gate_y = device.gate
+        self.via1(x, gate_y)
+        self.via1(x, y)
+        self.metal2(x, gate_y, y)
+
+    def pin(self, net, x, y1, y2, index, direction, vias=()):
+        width = self.frame["pins"]["width"]
+        low, high = sorted((y1, y2))
+        self.rect("m2", x - width / 2, low, x + width / 2, high)
+        for y in vias:
+            self.via1(x, y)
+        self.port(net, "m2", x - width / 2, low, x + width / 2, high, index, "signal", direction)
+
+    def frame_shapes(self):
+        frame = self.frame
+        width = frame.width
+        wells = frame["wells"]
+        self.rect("nwell", 0, wells["iovdd_bottom"], width, wells["iovdd_top"])
+        self.rect("nwell", 0, wells["vdd_bottom"], width, wells["vdd_top"])
+
+        # ties under the rails
+        for tie in frame["ties"]:
+            diffusion, contact = TIE_LAYERS[(tie["kind"], tie["oxide"])]
+            side = tie["side_clearance"]
+            self.rect(diffusion, side, tie["bottom"], width - side, tie["top"])
+            self.rect(contact, side + 0.07, tie["bottom"] + 0.07, width - side - 0.07, tie["top"] - 0.07)
+
+        # rails
+        for net, rail in frame["rails"].items():
+            self.rect("m1", 0, rail["bottom"], width, rail["top"])
+
+        # IOVDD strap with via stacks
+        strap = frame["strap"]
+        self.rect("m3", 0, strap["bottom"], width, strap["top"])
+        middle = (strap["bottom"] + strap["top"]) / 2
+        x = strap["via_first"]
+        while x < width - strap["via_first"] + 1e-6:
+            self.rect("via1", x - 0.305, middle - 0.305, x + 0.305, middle + 0.305)
+            self.rect("m2", x - 0.36, strap["bottom"], x + 0.36, strap["top"])
+            self.rect("via2", x - 0.305, middle - 0.305, x + 0.305, middle + 0.305)
+            x += strap["via_pitch"]
+
+    def frame_properties(self, window=None):
+        frame = self.frame
+        width, height = frame.width, frame.height
+        oxide = frame["thick_oxide"]
+        boxes = [(0, oxide["bottom"], width, oxide["top"])]
+        if window:
+            clearance = oxide["window_side_clearance"]
+            left, right = window
+            if left < clearance - 1e-9 or right > width - clearance + 1e-9:
+                raise ValueError(f"{self.name}: the ThickGateOx window reaches past {clearance} um from the sides")
+            boxes.append((left, oxide["window_bottom"], right, oxide["window_top"]))
+        psd = [(0, band["bottom"], width, band["top"]) for band in frame["psd"]]
+        self.lines.append(f'property FIXED_BBOX "0 0 {width:g} {height:g}"')
+        self.lines.append(f'property MASKHINTS_THKOX "{hints(boxes)}"')
+        self.lines.append(f'property MASKHINTS_PSD "{hints(psd)}"')
+        self.lines.append("property LEFclass CORE")
+        self.lines.append(f"property LEFsite {frame['frame']['site_name']}")
+        self.lines.append('property LEFsymmetry "Y"')
+
+    def rail_ports(self, first_index):
+        uses = {"IOVDD": "power", "VSS": "ground", "VDD": "power"}
+        for offset, net in enumerate(("VDD", "IOVDD", "VSS")):
+            rail = self.frame["rails"][net]
+            self.port(net, "m1", 0, rail["bottom"], self.frame.width, rail["top"],
+                      first_index + offset, uses[net], "inout", "abutment")
+
+
+def hints(boxes):
+    return " ".join(f"{x1:g} {y1:g} {x2:g} {y2:g}" for x1, y1, x2, y2 in boxes)
+
+
+def lsup_x1(canvas):
+    hv_n, hv_p = "sg13_hv_nmos", "sg13_hv_pmos"
+    lv_n, lv_p = "sg13_lv_nmos", "sg13_lv_pmos"
+    pad0, pad1 = canvas.track("pad", 0), canvas.track("pad", 1)
+    core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
+
+    # pad-side tier: pull-downs, cross-coupled pull-ups, output inverter
+    mn1 = canvas.device(Device("MN1", hv_n, "pad_nmos", 8.0, 8, 1.0, 0.45))
+    mp1 = canvas.device(Device("MP1", hv_p, "pad_pmos", 15.5, 1, 0.5, 0.45, gate_side="right"))
+    mn2 = canvas.device(Device("MN2", hv_n, "pad_nmos", 18.0, 8, 1.0, 0.45, gate_side="right"))
+    mp2 = canvas.device(Device("MP2", hv_p, "pad_pmos", 21.32, 1, 0.5, 0.45, gate_side="right"))
+    mnx = canvas.device(Device("MNX", hv_n, "pad_nmos", 32.0, 1, 1.0, 0.45))
+    mpx = canvas.device(Device("MPX", hv_p, "pad_pmos", 32.0, 2, 1.0, 0.45))
+    canvas.join_gates(mpx, mnx)
+
+    # core-side tier: input inverter
+    mn0 = canvas.device(Device("MN0", lv_n, "core_nmos", 40.0, 2, 0.8, 0.13))
+    mp0 = canvas.device(Device("MP0", lv_p, "core_pmos", 40.0, 4, 0.68, 0.13))
+    canvas.join_gates(mn0, mp0)
+
+    # N1: MN1, MP1, gates of MP2 and the output inverter
+    canvas.drain_to(mn1, pad0)
+    canvas.drain_to(mp1, pad0)
+    canvas.bridge(mp2.gate[0], mp2.gate[1], pad0)
+    canvas.bridge(mpx.gate[0], mpx.gate[1], pad0)
+    canvas.track_segment(pad0, mn1.drains[0], mpx.gate[0])
+
+    # N2: MN2, MP2, gate of MP1
+    canvas.drain_to(mn2, pad1)
+    canvas.drain_to(mp2, pad1)
+    canvas.gate_to(mp1, pad1)
+    canvas.track_segment(pad1, mp1.gate[0], mn2.drains[-1])
+
+    # A: pin, MN1 gate, input inverter gate
+    a_x = 4.0
+    canvas.bridge(mn1.gate[0], mn1.gate[1], pad1)
+    canvas.track_segment(pad1, a_x, mn1.gate[0])
+    canvas.bridge(mn0.gate[0], mn0.gate[1], core0)
+    canvas.track_segment(core0, a_x, mn0.gate[0])
+    canvas.pin("A", a_x, pad1 - 0.3, core0 + 0.3, 0, "input", vias=(pad1, core0))
+
+    # A_N: input inverter to MN2 gate
+    canvas.drain_to(mn0, core1)
+    canvas.drain_to(mp0, core1)
+    an_x = mn2.gate[0]
+    canvas.track_segment(core1, mn0.drains[0], an_x)
+    canvas.via1(an_x, core1)
+    canvas.gate_to(mn2, core1)
+
+    # X: output inverter drains
+    x_x = mnx.drains[0]
+    canvas.pin("X", x_x, mpx.drain_via_y - 0.25, mnx.drain_via_y + 0.25, 1, "output",
+               vias=(mpx.drain_via_y, mnx.drain_via_y))
+    canvas.rail_ports(2)
+    return None
+
+
+def fill_pitch(canvas):
+    canvas.rail_ports(0)
+    return None
+
+
+CELLS = {"lsup_x1": lsup_x1, "fill_pitch": fill_pitch}
+
+
+def script(name, frame):
+    canvas = Canvas(name, frame)
+    canvas.lines += [
+        "drc off",
+        "snap internal",
+        "load " + name,
+    ]
+    canvas.frame_shapes()
+    window = CELLS[name](canvas)
+    canvas.frame_properties(window)
+    canvas.lines += [
+        "select top cell",
+        f"save build/mag/{name}",
+        f"gds write build/gds/{name}.gds",
+        f"lef write build/lef/{name}.lef",
+        "quit -noprompt",
+    ]
+    return "\n".join([f"# generated by kite_shift.layout from template/kite_shift.toml"] + canvas.lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kite_shift.layout")
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("--out", default="build/layout")
+    args = parser.parse_args(argv)
+    frame = frame_template.load()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        if name not in CELLS:
+            print(f"kite_shift.layout: no cell {name}", file=sys.stderr)
+            return 2
+        (out / f"{name}.tcl").write_text(script(name, frame))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,6 +4,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = lsup_x1 fill_pitch
 
 .PHONY: all layout views test unit signoff clean
+.SECONDARY:
 
 all: layout
 
@@ -13,7 +14,7 @@ build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_sh
 	$(PYTHON) -m kite_shift.layout $*
 
 build/gds/%.gds: build/layout/%.tcl
-	mkdir -p build/gds build/lef build/mag build/log
+	mkdir -p build/gds build/lef build/log
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/log/magic_$*.log 2>&1 < /dev/null
 	test -s $@
 

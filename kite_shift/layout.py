@@ -281,7 +281,7 @@ def lsup_x1(canvas):
     canvas.drain_to(mn0, core1)
     canvas.drain_to(mp0, core1)
     an_x = mn2.gate[0]
-    canvas.track_segment(core1, mn0.drains[0], an_x)
+    canvas.track_segment(core1, an_x, max(mn0.drains + mp0.drains))
     canvas.via1(an_x, core1)
     canvas.gate_to(mn2, core1)
 
@@ -313,7 +313,6 @@ def script(name, frame):
     canvas.frame_properties(window)
     canvas.lines += [
         "select top cell",
-        f"save build/mag/{name}",
         f"gds write build/gds/{name}.gds",
         f"lef write build/lef/{name}.lef",
         "quit -noprompt",

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The review of the plan and of the specification found the failing cases below. Each row gives the case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names that part and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The receiving sg13_hv_pmos of lsdn_x1 is supplied from VDD. In the IOVDD NWell its body sits at 3.0 V, its threshold rises to about 1.45 V and X does not fall within 25 ns at typ, slow and fight_cold.
+     - high
+     - The template draws a ThickGateOx window inside the VDD NWell, kept TGO.e from the pad-side oxide and half of TGO.e from each side of the cell. Every PMOS sits in the NWell of its own source supply, and the schematic ties its body there so that LVS finds a wrong well.
+     - The window is checked by the template tests now. lsdn_x1 uses it, and its vtc rows, logic and LVS come with that cell.
+   * - 2
+     - The platform's PDN script draws Metal1 followpins by row orientation and puts VSS on the IOVDD rail of a kite_site row. With an even number of core rows, the next core row's VSS rail lands on the strip's VDD edge.
+     - high
+     - The frame is three core rows high, 11.34 um, so that the core row above starts with VDD. The routed blocks use their own PDN script with a global connection per supply and no followpins on kite_site rows.
+     - The frame_height row of the sign-off run, and the template test that refuses an even row count. The routed check of the strip block comes with that block.
+   * - 3
+     - Every core-side pin of sg13g2_io belongs to vdd and drives thin gates. An up-shifter output wired there puts up to 3.6 V on a 1.2 V gate, and the sign-off does not judge voltages across devices.
+     - high
+     - 3.3 V nets of the strip reach only pins of the IOVDD domain. A project check compares the related power pin at both ends of every routed net.
+     - The domain check and its case of a mismatched net come with the strip block. lsup_x4_fight_delay loads X with the 15 pF of padres.
+   * - 4
+     - The yield rows need a bench named yield, and a full minimum-VDD search in every sample costs about ten transients.
+     - high
+     - A yield bench whose minimum-VDD search is one staircase transient. VDD steps down while A toggles, and the lowest step at which X followed both edges is the sample's figure.
+     - The yield rows and the planted shrunk-NMOS fault come with the mismatch proof.
+   * - 5
+     - A flow that writes the committed layout/ and lef/ during CI compares each view with itself, so a stale view passes.
+     - medium
+     - Generators write under build/ only. `make views` copies to the committed folders, and CI never runs it.
+     - The rebuilt check of the sign-off run, which compares layout/*.tcl and lef/*.lef with build/.
+   * - 6
+     - Thirty passing samples bound the yield at 0.905 with 95 % confidence, and 0.9999 needs about 30,000 clean samples a cell and corner. A pass flag that reads 1 in every sample proves nothing.
+     - medium
+     - Each sample reports a continuous margin, its minimum VDD. CI bounds the mean plus 3 sigma at 0.95 V, and the full run reports the mean plus 3.72 sigma against 1.08 V with the 0/1 count and the confidence it reaches.
+     - The vmin_margin and yield rows and the report of `make mismatch` come with the mismatch proof.
+   * - 7
+     - A DC sweep of an up-shifter at fight_cold flips through leakage at A = 0.652 V, while a 20 ns transient with A at 0.95 V leaves X alone.
+     - medium
+     - Up-shifter input thresholds are transient. VIH is the lowest high level of A that X follows within 20 ns.
+     - The vtc rows of the up-shifters and a case that prints the DC and the transient VIH side by side come with the benches.
+   * - 8
+     - Plain ngspice draws new mismatch values at every reset and alterparam, so a search inside one process mixes different circuits.
+     - medium
+     - Each sample of the full run is its own ngspice process. A search within a sample keeps the seed or runs as one staircase transient.
+     - A test that two runs with one seed give equal currents comes with the mismatch proof.
+   * - 9
+     - Magic extracts ntap1 and ptap1 as wires and no NWell junction, so an extracted fill_pitch draws no current and its leakage row passes for any layout.
+     - medium
+     - The fill bench adds the junction of each NWell band, sized from the drawn area and perimeter by a generated include. The datasheet says what the figure contains.
+     - fill_pitch_leak and a test that the figure grows with well area come with the fill bench.
+   * - 10
+     - A POR trip of 0.60 V and an up-shifter minimum VDD of 0.85 V both meet their rows and leave VDD from 0.60 to 0.85 V with EN released and a latch that can't follow A.
+     - medium
+     - The up-shifter minimum VDD is at most 0.85 V, and the POR trip lies between 0.88 and 1.03 V.
+     - por_clamp_trip and the vmin rows come with por_clamp and the fight bench.
+   * - 11
+     - iso_latch_x1 captures A when ISO_N falls. With A changing just before that edge, the latch may keep the old value or go metastable, and neither static timing nor the Verilog sees a constraint between A and ISO_N. The hold row starts from a level already latched and passes.
+     - high
+     - Setup and hold of A against falling ISO_N and the minimum high pulse of ISO_N are characterised at each Liberty corner and written as a latch group in the Liberty and as timing checks in the Verilog.
+     - Comes with iso_latch_x1 and its characterisation.
+   * - 12
+     - If VIL of an up-shifter is the highest low level that a low X leaves alone, it equals VIH, and the two margins add up to VDD for any input stage. A skewed input inverter that lets X fall only below 0.25 V would still pass the nml row.
+     - high
+     - VIL is the highest level to which A can fall from VDD and make X fall within 20 ns, and at which a low X also stays low.
+     - The nml rows of lsup_x1 and lsup_en_x1 come with the vtc bench.
+
+Rows 11 and 12 were found by reading the plan and the specification. No simulation of either has been run, because neither iso_latch_x1 nor the vtc bench is built yet.

@@ -1,0 +1,86 @@
+# kite-shift
+
+kite-shift is a library of level shifters between 1.2 V and 3.3 V and of isolation cells for IHP SG13G2. Every cell is one signal pad of the kit's IO library wide and sits in a strip between the sg13g2_io ring and the core. Each cell carries the VDD, IOVDD and VSS rails across its whole width, so that the cells abut along the strip.
+
+## Building and testing
+
+On a fresh machine with the tools below, two commands build the library and pass the tests.
+
+```
+make
+make test
+```
+
+`make` writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. `make test` runs the unit tests, rebuilds every cell from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
+
+| Target | Result |
+|---|---|
+| `make` | build/gds, build/lef and the site LEF |
+| `make test` | unit tests and the whole sign-off run |
+| `make extract` | build/extracted/CELL.spice, the netlist that characterisation simulates |
+| `make views` | copies the built Tcl scripts and LEF into layout/ and lef/ |
+| `make clean` | removes build/ |
+
+`make views` is run by hand after a change to a cell, and its output is committed. CI never runs it, and the sign-off compares the committed views with the ones just built.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routing, logic, Liberty, arcs and spec rows |
+| Magic 8.3 | draws each cell from its Tcl script and writes GDS and LEF |
+| ngspice 45 | simulates the extracted netlists |
+| Python 3.11 | the generators in `kite_shift`, with pytest for the unit tests |
+| IHP SG13G2 | the process kit under `$PDK_ROOT` |
+
+## Cells
+
+| Cell | Function | Input domain | Output domain |
+|---|---|---|---|
+| lsup_x1 | X = A | A at VDD | IOVDD |
+| fill_pitch | rails, wells and ties only | | |
+
+The other cells of the library are listed in signoff/pending until they are drawn.
+
+### lsup_x1
+
+An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, fight a cross-coupled pair of sg13_hv_pmos at IOVDD, and an inverter at IOVDD buffers the latch node N1 to X. The sizes are a first hand estimate. Each pull-down is 8 fingers of 1.0 um at L = 0.45 um against a pull-up of 0.5 um at L = 0.45 um, a pull-down to pull-up W/L ratio of 16. The kit's sg13g2_LevelUp uses 1.9 um against 0.3 um, a ratio of 6.3. The larger ratio aims at the specification's minimum VDD at the fight corners, where the pull-down gates see 0.85 V and the pull-ups the whole 3.6 V of IOVDD. The full hand analysis replaces this estimate.
+
+| Device | Model | W (um) | L (um) | Fingers |
+|---|---|---|---|---|
+| MN0 | sg13_lv_nmos | 1.6 | 0.13 | 2 |
+| MP0 | sg13_lv_pmos | 2.72 | 0.13 | 4 |
+| MN1, MN2 | sg13_hv_nmos | 8.0 | 0.45 | 8 |
+| MP1, MP2 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
+| MNX | sg13_hv_nmos | 1.0 | 0.45 | 1 |
+| MPX | sg13_hv_pmos | 2.0 | 0.45 | 2 |
+
+## Frame
+
+template/kite_shift.toml states the frame in numbers, and `kite_shift.template` reads and checks it. Every generator reads the frame from there.
+
+| Item | Value |
+|---|---|
+| Width | 80 um, one sg13g2_IOPadIn |
+| Height | 11.34 um, three core rows |
+| Site | kite_site, 1.0 um by 11.34 um, CLASS CORE |
+| IOVDD rail | Metal1, 0 to 0.90 um, with a Metal3 strap over it |
+| VSS rail | Metal1, 5.60 to 6.82 um |
+| VDD rail | Metal1, 10.74 to 11.34 um |
+| Signal pins | Metal2, 0.80 um wide |
+
+The pad-side tier, below the VSS rail, holds thick-oxide devices in the IOVDD NWell. The core-side tier holds thin-oxide devices in the VDD NWell, and a ThickGateOx window in that tier takes the receiving stage of a down-shifter. Each PMOS sits in the NWell of its own source supply.
+
+## Repository
+
+```
+cells/       hand-written CDL schematics
+kite_shift/  template reader and layout generators
+template/    the frame
+layout/      committed Magic Tcl scripts, from make views
+lef/         committed LEF, from make views
+signoff/     sign-off configuration, the locked limits and the pending list
+spec/        the locked mismatch specification
+doc/         design review
+tests/       unit tests, with their inputs in tests/cases
+```

@@ -40,9 +40,16 @@ def _need(table, key, where):
 
 def _number(table, key, where):
     value = _need(table, key, where)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise TemplateError(f"{where}.{key}: expected a number, found {value!r}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TemplateError(f"{where}.{key}: expected a finite number, found {value!r}")
     return float(value)
+
+
+def _positive(table, key, where):
+    value = _number(table, key, where)
+    if value <= 0:
+        raise TemplateError(f"{where}.{key}: expected a positive number, found {value!r}")
+    return value
 
 
 def _span(table, where, low=0.0, high=None):
@@ -56,11 +63,16 @@ def _span(table, where, low=0.0, high=None):
 
 
 def frame_height_limit(limits_path=LIMITS):
-    with open(limits_path, "rb") as handle:
-        limits = tomllib.load(handle)
+    try:
+        with open(limits_path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except FileNotFoundError:
+        raise TemplateError(f"{limits_path}: no such limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"{limits_path}: not TOML ({error})") from None
     for row in limits.get("spec", []):
-        if row.get("name") == "frame_height":
-            return float(row["max"])
+        if isinstance(row, dict) and row.get("name") == "frame_height":
+            return _positive(row, "max", f"{limits_path}: frame_height")
     raise TemplateError(f"{limits_path}: no frame_height row")
 
 
@@ -70,16 +82,14 @@ def check(data, path=TEMPLATE, height_limit=None):
         raise TemplateError(f"template: kit '{kit}' is not {KIT}")
 
     rules = _need(data, "rules", "template")
-    core_row = _number(rules, "core_row", "rules")
-    nw_b1 = _number(rules, "nw_b1", "rules")
-    tgo_e = _number(rules, "tgo_e", "rules")
+    core_row = _positive(rules, "core_row", "rules")
+    nw_b1 = _positive(rules, "nw_b1", "rules")
+    tgo_e = _positive(rules, "tgo_e", "rules")
 
     frame = _need(data, "frame", "template")
-    width = _number(frame, "width", "frame")
-    height = _number(frame, "height", "frame")
-    site = _number(frame, "site_width", "frame")
-    if width <= 0 or site <= 0:
-        raise TemplateError("frame: width and site_width must be positive")
+    width = _positive(frame, "width", "frame")
+    height = _positive(frame, "height", "frame")
+    site = _positive(frame, "site_width", "frame")
     sites = width / site
     if abs(sites - round(sites)) > 1e-6:
         raise TemplateError(f"frame: width {width} is not a whole number of {site} um sites")
@@ -104,7 +114,7 @@ def check(data, path=TEMPLATE, height_limit=None):
         raise TemplateError("rails: IOVDD must start at the pad-side edge and VDD end at the core-side edge")
     strap = _need(data, "strap", "template")
     strap_layer = _need(strap, "layer", "strap")
-    match = re.fullmatch(r"Metal(\d)", strap_layer)
+    match = re.fullmatch(r"Metal(\d)", strap_layer) if isinstance(strap_layer, str) else None
     if not match or int(match.group(1)) < 3:
         raise TemplateError(f"strap: layer {strap_layer} is not Metal3 or above")
     _span(strap, "strap", 0.0, height)
@@ -125,6 +135,8 @@ def check(data, path=TEMPLATE, height_limit=None):
     window = (_number(oxide, "window_bottom", "thick_oxide"), _number(oxide, "window_top", "thick_oxide"))
     if not window[0] < window[1]:
         raise TemplateError("thick_oxide: the window is empty")
+    if window[1] > height + 1e-9:
+        raise TemplateError(f"thick_oxide: window top {window[1]} leaves the cell (height {height})")
     if window[0] - band[1] < tgo_e - 1e-9:
         raise TemplateError(f"thick_oxide: window {window[0] - band[1]:.2f} um from the band, below TGO.e {tgo_e}")
     if not (vdd[0] < window[1] and window[0] < vdd[1]):
@@ -136,7 +148,10 @@ def check(data, path=TEMPLATE, height_limit=None):
     # implant, rows, ties
     for index, entry in enumerate(_need(data, "psd", "template")):
         _span(entry, f"psd[{index}]", 0.0, height)
-    for name, row in _need(data, "rows", "template").items():
+    rows_table = _need(data, "rows", "template")
+    if not isinstance(rows_table, dict):
+        raise TemplateError("rows: expected a table of device rows")
+    for name, row in rows_table.items():
         for key in ("edge", "max_finger", "gate_pad"):
             _number(row, key, f"rows.{name}")
         if row.get("grow") not in ("up", "down"):
@@ -187,7 +202,10 @@ def pad_width(lef_path, macro):
     size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block.group(1), re.M)
     if not size:
         raise TemplateError(f"{lef_path}: MACRO {macro} has no SIZE")
-    width = float(size.group(1))
+    try:
+        width = float(size.group(1))
+    except ValueError:
+        raise TemplateError(f"{lef_path}: MACRO {macro} has a garbled SIZE {size.group(1)!r}") from None
     if not math.isfinite(width) or width <= 0:
         raise TemplateError(f"{lef_path}: MACRO {macro} has width {width}")
     return width

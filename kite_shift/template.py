@@ -62,14 +62,18 @@ def _span(table, where, low=0.0, high=None):
     return bottom, top
 
 
-def frame_height_limit(limits_path=LIMITS):
+def _read_toml(path, what):
     try:
-        with open(limits_path, "rb") as handle:
-            limits = tomllib.load(handle)
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise TemplateError(f"{limits_path}: no such limits file") from None
+        raise TemplateError(f"{path}: no such {what}") from None
     except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{limits_path}: not TOML ({error})") from None
+        raise TemplateError(f"{path}: not TOML ({error})") from None
+
+
+def frame_height_limit(limits_path=LIMITS):
+    limits = _read_toml(limits_path, "limits file")
     for row in limits.get("spec", []):
         if isinstance(row, dict) and row.get("name") == "frame_height":
             return _positive(row, "max", f"{limits_path}: frame_height")
@@ -174,14 +178,7 @@ def check(data, path=TEMPLATE, height_limit=None):
 
 def load(path=TEMPLATE, height_limit=None):
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: no such template") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: not TOML ({error})") from None
-    return check(data, path, height_limit)
+    return check(_read_toml(path, "template"), path, height_limit)
 
 
 def expand(text):

@@ -28,6 +28,11 @@ def data(committed):
     return copy.deepcopy(committed)
 
 
+def refused(data, limit, message):
+    with pytest.raises(TemplateError, match=message):
+        template.check(data, height_limit=limit)
+
+
 def io_pad_width(frame):
     return template.pad_width(template.expand(frame["frame"]["io_lef"]), frame["frame"]["io_pad"])
 
@@ -61,8 +66,7 @@ def test_garbled_template():
 
 def test_wrong_kit(data, limit):
     data["kit"] = "nokit"
-    with pytest.raises(TemplateError, match="kit 'nokit' is not ihp-sg13g2"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "kit 'nokit' is not ihp-sg13g2")
 
 
 # height limit
@@ -85,8 +89,7 @@ def test_missing_limits(tmp_path):
 
 def test_height_above_limit(data, limit):
     data["frame"]["height"] = limit + 0.01
-    with pytest.raises(TemplateError, match=f"above the specification's {limit}"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, f"above the specification's {limit}")
 
 
 def test_even_row_count(data):
@@ -97,97 +100,82 @@ def test_even_row_count(data):
 
 def test_height_not_whole_rows(data, limit):
     data["frame"]["height"] -= 0.01
-    with pytest.raises(TemplateError, match="not an odd number of 3.78 um core rows"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "not an odd number of 3.78 um core rows")
 
 
 def test_width_not_whole_sites(data, limit):
     data["frame"]["width"] += 0.01
-    with pytest.raises(TemplateError, match="not a whole number of 1.0 um sites"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "not a whole number of 1.0 um sites")
 
 
 def test_site_width_zero(data, limit):
     data["frame"]["site_width"] = 0.0
-    with pytest.raises(TemplateError, match="frame.site_width: expected a positive number"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "frame.site_width: expected a positive number")
 
 
 # keys and types
 
 def test_missing_key(data, limit):
     del data["rules"]["nw_b1"]
-    with pytest.raises(TemplateError, match="rules: missing key 'nw_b1'"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "rules: missing key 'nw_b1'")
 
 
 def test_string_for_number(data, limit):
     data["frame"]["height"] = "11.34"
-    with pytest.raises(TemplateError, match=r"frame\.height: expected a finite number, found '11.34'"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"frame\.height: expected a finite number, found '11.34'")
 
 
 def test_boolean_for_number(data, limit):
     data["pins"]["width"] = True
-    with pytest.raises(TemplateError, match=r"pins\.width: expected a finite number, found True"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"pins\.width: expected a finite number, found True")
 
 
 def test_nan_rule(data, limit):
     data["rules"]["nw_b1"] = math.nan
-    with pytest.raises(TemplateError, match="nw_b1"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "nw_b1")
 
 
 # rails and strap
 
 def test_rails_touching(data, limit):
     data["rails"]["VSS"]["bottom"] = data["rails"]["IOVDD"]["top"]
-    with pytest.raises(TemplateError, match="IOVDD, VSS and VDD must lie in that order"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "IOVDD, VSS and VDD must lie in that order")
 
 
 def test_rails_swapped(data, limit):
     rails = data["rails"]
     rails["IOVDD"], rails["VSS"] = rails["VSS"], rails["IOVDD"]
-    with pytest.raises(TemplateError, match="IOVDD, VSS and VDD must lie in that order"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "IOVDD, VSS and VDD must lie in that order")
 
 
 def test_iovdd_rail_off_edge(data, limit):
     data["rails"]["IOVDD"]["bottom"] = 0.01
-    with pytest.raises(TemplateError, match="IOVDD must start at the pad-side edge"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "IOVDD must start at the pad-side edge")
 
 
 def test_vdd_rail_short_of_edge(data, limit):
     data["rails"]["VDD"]["top"] -= 0.01
-    with pytest.raises(TemplateError, match="VDD end at the core-side edge"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "VDD end at the core-side edge")
 
 
 def test_rail_leaves_cell(data, limit):
     data["rails"]["VDD"]["top"] += 0.01
-    with pytest.raises(TemplateError, match=r"rails\.VDD: .* leaves the cell"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"rails\.VDD: .* leaves the cell")
 
 
 def test_rail_without_height(data, limit):
     data["rails"]["VSS"]["bottom"] = data["rails"]["VSS"]["top"]
-    with pytest.raises(TemplateError, match=r"rails\.VSS: bottom 6.82 is not below top 6.82"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"rails\.VSS: bottom 6.82 is not below top 6.82")
 
 
 def test_strap_on_metal2(data, limit):
     data["strap"]["layer"] = "Metal2"
-    with pytest.raises(TemplateError, match="layer Metal2 is not Metal3 or above"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "layer Metal2 is not Metal3 or above")
 
 
 def test_strap_leaves_cell(data, limit):
     data["strap"]["bottom"] = -0.01
-    with pytest.raises(TemplateError, match="strap: .* leaves the cell"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "strap: .* leaves the cell")
 
 
 # wells
@@ -195,8 +183,7 @@ def test_strap_leaves_cell(data, limit):
 def test_well_gap_below_nw_b1(data, limit):
     wells = data["wells"]
     wells["vdd_bottom"] = wells["iovdd_top"] + data["rules"]["nw_b1"] - 0.01
-    with pytest.raises(TemplateError, match="below NW.b1 1.8"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "below NW.b1 1.8")
 
 
 def test_well_gap_at_nw_b1(data, limit):
@@ -207,8 +194,7 @@ def test_well_gap_at_nw_b1(data, limit):
 
 def test_well_leaves_cell(data, limit):
     data["wells"]["vdd_top"] += 0.01
-    with pytest.raises(TemplateError, match="bands are empty or leave the cell"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "bands are empty or leave the cell")
 
 
 # thick oxide
@@ -216,8 +202,7 @@ def test_well_leaves_cell(data, limit):
 def test_window_below_tgo_e(data, limit):
     oxide = data["thick_oxide"]
     oxide["window_bottom"] = oxide["top"] + data["rules"]["tgo_e"] - 0.01
-    with pytest.raises(TemplateError, match="from the band, below TGO.e 0.86"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "from the band, below TGO.e 0.86")
 
 
 def test_window_at_tgo_e(data, limit):
@@ -228,71 +213,60 @@ def test_window_at_tgo_e(data, limit):
 
 def test_window_side_clearance_below_half_tgo_e(data, limit):
     data["thick_oxide"]["window_side_clearance"] = data["rules"]["tgo_e"] / 2 - 0.01
-    with pytest.raises(TemplateError, match="side clearance 0.42 is below half of TGO.e"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "side clearance 0.42 is below half of TGO.e")
 
 
 def test_window_short_of_vdd_well(data, limit):
     data["thick_oxide"]["window_top"] = data["wells"]["vdd_bottom"]
-    with pytest.raises(TemplateError, match="does not reach into the VDD NWell"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "does not reach into the VDD NWell")
 
 
 def test_window_empty(data, limit):
     oxide = data["thick_oxide"]
     oxide["window_top"] = oxide["window_bottom"]
-    with pytest.raises(TemplateError, match="the window is empty"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "the window is empty")
 
 
 def test_window_leaves_cell(data, limit):
     data["thick_oxide"]["window_top"] = data["frame"]["height"] + 0.01
-    with pytest.raises(TemplateError, match="thick_oxide"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"thick_oxide: window top 11\.35 leaves the cell")
 
 
 def test_oxide_band_leaves_cell(data, limit):
     data["thick_oxide"]["bottom"] = -0.01
-    with pytest.raises(TemplateError, match="thick_oxide: .* leaves the cell"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "thick_oxide: .* leaves the cell")
 
 
 # implant, rows and ties
 
 def test_psd_band_leaves_cell(data, limit):
     data["psd"][-1]["top"] = data["frame"]["height"] + 0.01
-    with pytest.raises(TemplateError, match=r"psd\[3\]: .* leaves the cell"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"psd\[3\]: .* leaves the cell")
 
 
 def test_row_grow(data, limit):
     data["rows"]["core_pmos"]["grow"] = "sideways"
-    with pytest.raises(TemplateError, match=r"rows\.core_pmos: grow must be up or down"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"rows\.core_pmos: grow must be up or down")
 
 
 def test_row_oxide(data, limit):
     data["rows"]["pad_nmos"]["oxide"] = "medium"
-    with pytest.raises(TemplateError, match=r"rows\.pad_nmos: oxide must be thick or thin"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"rows\.pad_nmos: oxide must be thick or thin")
 
 
 def test_row_without_max_finger(data, limit):
     del data["rows"]["core_nmos"]["max_finger"]
-    with pytest.raises(TemplateError, match=r"rows\.core_nmos: missing key 'max_finger'"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"rows\.core_nmos: missing key 'max_finger'")
 
 
 def test_tie_on_other_net(data, limit):
     data["ties"][0]["net"] = "IOVSS"
-    with pytest.raises(TemplateError, match=r"ties\[0\]: net 'IOVSS' is not a rail"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"ties\[0\]: net 'IOVSS' is not a rail")
 
 
 def test_tie_leaves_cell(data, limit):
     data["ties"][-1]["top"] = data["frame"]["height"] + 0.01
-    with pytest.raises(TemplateError, match=r"ties\[3\]: .* leaves the cell"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, r"ties\[3\]: .* leaves the cell")
 
 
 # pins
@@ -300,8 +274,7 @@ def test_tie_leaves_cell(data, limit):
 def test_pin_width_at_track_reach(data, limit):
     pins = data["pins"]
     pins["width"] = pins["track_pitch"] + pins["min_width"]
-    with pytest.raises(TemplateError, match="not above one track pitch plus the minimum width"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "not above one track pitch plus the minimum width")
 
 
 def test_pin_width_above_track_reach(data, limit):
@@ -371,17 +344,14 @@ def test_garbled_limits():
 
 def test_strap_layer_not_text(data, limit):
     data["strap"]["layer"] = 3
-    with pytest.raises(TemplateError, match="strap: layer 3 is not Metal3 or above"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "strap: layer 3 is not Metal3 or above")
 
 
 def test_rows_as_list(data, limit):
     data["rows"] = [data["rows"]["pad_pmos"]]
-    with pytest.raises(TemplateError, match="rows: expected a table"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "rows: expected a table")
 
 
 def test_zero_core_row(data, limit):
     data["rules"]["core_row"] = 0
-    with pytest.raises(TemplateError, match="rules.core_row: expected a positive number"):
-        template.check(data, height_limit=limit)
+    refused(data, limit, "rules.core_row: expected a positive number")

@@ -21,7 +21,7 @@ make test
 | `make views` | copies the built Tcl scripts and LEF into layout/ and lef/ |
 | `make clean` | removes build/ |
 
-`make views` is run by hand after a change to a cell, and its output is committed. CI never runs it, and the sign-off compares the committed views with the ones just built.
+After a change to a cell, `make views` refreshes layout/ and lef/, and the result is committed. CI never runs it, and the sign-off compares the committed views with the ones just built.
 
 ## Tools
 
@@ -44,30 +44,21 @@ The other cells of the library are listed in signoff/pending until they are draw
 
 ### lsup_x1
 
-An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, fight a cross-coupled pair of sg13_hv_pmos at IOVDD, and an inverter at IOVDD buffers the latch node N1 to X. The sizes are a first hand estimate. Each pull-down is 8 fingers of 1.0 um at L = 0.45 um against a pull-up of 0.5 um at L = 0.45 um, a pull-down to pull-up W/L ratio of 16. The kit's sg13g2_LevelUp uses 1.9 um against 0.3 um, a ratio of 6.3. The larger ratio aims at the specification's minimum VDD at the fight corners, where the pull-down gates see 0.85 V and the pull-ups the whole 3.6 V of IOVDD. The full hand analysis replaces this estimate.
-
-| Device | Model | W (um) | L (um) | Fingers |
-|---|---|---|---|---|
-| MN0 | sg13_lv_nmos | 1.6 | 0.13 | 2 |
-| MP0 | sg13_lv_pmos | 2.72 | 0.13 | 4 |
-| MN1, MN2 | sg13_hv_nmos | 8.0 | 0.45 | 8 |
-| MP1, MP2 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
-| MNX | sg13_hv_nmos | 1.0 | 0.45 | 1 |
-| MPX | sg13_hv_pmos | 2.0 | 0.45 | 2 |
+An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, fight a cross-coupled pair of sg13_hv_pmos at IOVDD, and an inverter at IOVDD buffers the latch node N1 to X. The sizes in cells/lsup_x1.cdl are a first hand estimate, with a pull-down to pull-up W/L ratio of 16. The kit's sg13g2_LevelUp has a ratio of 6.3. The larger ratio aims at the specification's minimum VDD at the fight corners, where the pull-down gates see 0.85 V and the pull-ups the whole 3.6 V of IOVDD. The full hand analysis replaces this estimate.
 
 ## Frame
 
 template/kite_shift.toml states the frame in numbers, and `kite_shift.template` reads and checks it. Every generator reads the frame from there.
 
-| Item | Value |
+| Item | Drawn as |
 |---|---|
-| Width | 80 um, one sg13g2_IOPadIn |
-| Height | 11.34 um, three core rows |
-| Site | kite_site, 1.0 um by 11.34 um, CLASS CORE |
-| IOVDD rail | Metal1, 0 to 0.90 um, with a Metal3 strap over it |
-| VSS rail | Metal1, 5.60 to 6.82 um |
-| VDD rail | Metal1, 10.74 to 11.34 um |
-| Signal pins | Metal2, 0.80 um wide |
+| Width | one sg13g2_IOPadIn |
+| Height | three core rows |
+| Site | kite_site, CLASS CORE |
+| IOVDD rail | Metal1, at the pad-side edge, with a Metal3 strap over it |
+| VSS rail | Metal1, between the two tiers |
+| VDD rail | Metal1, at the core-side edge |
+| Signal pins | Metal2, wider than one track pitch plus the minimum width |
 
 The pad-side tier, below the VSS rail, holds thick-oxide devices in the IOVDD NWell. The core-side tier holds thin-oxide devices in the VDD NWell, and a ThickGateOx window in that tier takes the receiving stage of a down-shifter. Each PMOS sits in the NWell of its own source supply.
 

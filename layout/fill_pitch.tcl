@@ -91,6 +91,11 @@ label VSS c m1
 port make 2
 port use ground; port class inout
 port shape abutment
+box 0um 0um 80um 0.9um
+label IOVDD c m3
+port make 1
+port use power; port class inout
+port shape abutment
 property FIXED_BBOX "0 0 80 11.34"
 property MASKHINTS_THKOX "0 0 80 6.21"
 property MASKHINTS_PSD "0 0.95 80 2.75 0 5.6 80 5.96 0 6.45 80 6.81 0 9.49 80 10.77"
@@ -99,5 +104,5 @@ property LEFsite kite_site
 property LEFsymmetry "Y"
 select top cell
 gds write build/gds/fill_pitch.gds
-lef write build/lef/fill_pitch.lef
+lef write build/lef/fill_pitch.lef -nomaster
 quit -noprompt

@@ -24,12 +24,13 @@ def test_script_writes_gds(lines):
 
 
 def test_script_writes_lef(lines):
-    assert "lef write build/lef/lsup_x1.lef" in lines
+    assert "lef write build/lef/lsup_x1.lef -nomaster" in lines
 
 
 def test_script_writes_only_under_build(lines):
     commands = [part.split() for line in lines[1:] for part in line.split(";")]
-    targets = [words[-1] for words in commands if "write" in words or words[:1] in (["save"], ["writeall"])]
+    targets = [words[words.index("write") + 1] for words in commands if "write" in words]
+    targets += [words[-1] for words in commands if words[:1] in (["save"], ["writeall"])]
     assert targets and all(target.startswith("build/") for target in targets)
 
 
@@ -40,6 +41,16 @@ def test_main_writes_script(tmp_path):
 
 def test_main_rejects_unknown_cell(tmp_path):
     assert layout.main(["nosuchcell", "--out", str(tmp_path)]) != 0
+
+
+def test_ports_hold_rails_and_strap(frame):
+    ports = {(net, layer) for net, layer, _ in layout.ports("fill_pitch", frame)}
+    assert ports == {("VDD", "m1"), ("IOVDD", "m1"), ("VSS", "m1"), ("IOVDD", "m3")}
+
+
+def test_signal_ports_on_metal2(frame):
+    ports = {(net, layer) for net, layer, _ in layout.ports("lsup_x1", frame) if net in ("A", "X")}
+    assert ports == {("A", "m2"), ("X", "m2")}
 
 
 # drawing limits

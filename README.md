@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. `make test` runs the unit tests, rebuilds every cell from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
+`make` writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
 
 | Target | Result |
 |---|---|
@@ -20,6 +20,8 @@ make test
 | `make extract` | build/extracted/CELL.spice, the netlist that characterisation simulates |
 | `make views` | copies the built Tcl scripts and LEF into layout/ and lef/ |
 | `make clean` | removes build/ |
+
+Magic writes the whole net of each pin into its LEF, gate poly included. `kite_shift.abstract` then cuts each pin down to the shapes under its labelled ports, the Metal2 pin of a signal and the Metal1 rail of a supply with the Metal3 strap of IOVDD, and writes the rest of the cell's metal as OBS. It refuses a pin whose shapes do not cover its port.
 
 After a change to a cell, `make views` refreshes layout/ and lef/, and the result is committed. CI never runs it, and the sign-off compares the committed views with the ones just built.
 
@@ -30,7 +32,7 @@ After a change to a cell, `make views` refreshes layout/ and lef/, and the resul
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routing, logic, Liberty, arcs and spec rows |
 | Magic 8.3 | draws each cell from its Tcl script and writes GDS and LEF |
 | ngspice 45 | simulates the extracted netlists |
-| Python 3.11 | the generators in `kite_shift`, with pytest for the unit tests |
+| Python 3.11 | the generators in `kite_shift`, with pytest for the unit tests, installed by `make test` |
 | IHP SG13G2 | the process kit under `$PDK_ROOT` |
 
 ## Cells

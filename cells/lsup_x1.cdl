@@ -2,12 +2,14 @@
 *.PININFO A:I X:O VDD:B IOVDD:B VSS:B
 * input inverter at VDD
 MN0 A_N A VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
-MP0 A_N A VDD VDD sg13_lv_pmos w=2.72u l=0.13u ng=4
-* pull-downs against the cross-coupled pull-ups, W/L ratio 16 (8.0/0.45 to 0.5/0.45)
-MN1 N1 A VSS VSS sg13_hv_nmos w=8u l=0.45u ng=8
-MN2 N2 A_N VSS VSS sg13_hv_nmos w=8u l=0.45u ng=8
-MP1 N1 N2 IOVDD IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
-MP2 N2 N1 IOVDD IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+MP0 A_N A VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=4
+* pull-downs against cross-coupled pull-ups, each limited by a diode-connected device
+MN1 N1 A VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2
+MN2 N2 A_N VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2
+MP1 P1 N2 IOVDD IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+MD1 N1 N1 P1 IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+MP2 P2 N1 IOVDD IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+MD2 N2 N2 P2 IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 * output inverter at IOVDD
 MNX X N1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 MPX X N1 IOVDD IOVDD sg13_hv_pmos w=2u l=0.45u ng=2

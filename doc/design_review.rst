@@ -46,7 +46,7 @@ The review of the plan and of the specification found the failing cases below. E
      - A DC sweep of an up-shifter at fight_cold flips through leakage at A = 0.652 V, while a 20 ns transient with A at 0.95 V leaves X alone.
      - medium
      - Up-shifter input thresholds are transient. VIH is the lowest high level of A that X follows within 20 ns.
-     - The vtc rows of the up-shifters and a case that prints the DC and the transient VIH side by side come with the benches.
+     - The vtc bench measures the transient VIH of lsup_x1 and prints the DC one beside it, and doc/hand_analysis.md sets the two side by side at every corner. The vtc row of lsup_en_x1 comes with that cell.
    * - 8
      - Plain ngspice draws new mismatch values at every reset and alterparam, so a search inside one process mixes different circuits.
      - medium
@@ -71,6 +71,6 @@ The review of the plan and of the specification found the failing cases below. E
      - If VIL of an up-shifter is the highest low level that a low X leaves alone, it equals VIH, and the two margins add up to VDD for any input stage. A skewed input inverter that lets X fall only below 0.25 V would still pass the nml row.
      - high
      - VIL is the highest level to which A can fall from VDD and make X fall within 20 ns, and at which a low X also stays low.
-     - The nml rows of lsup_x1 and lsup_en_x1 come with the vtc bench.
+     - The vtc bench measures VIL of lsup_x1 this way, and a test runs the bench on a stub with a known hysteresis. The nml row of lsup_en_x1 comes with that cell.
 
-Rows 11 and 12 were found by reading the plan and the specification. No simulation of either has been run, because neither iso_latch_x1 nor the vtc bench is built yet.
+Rows 11 and 12 were found by reading the plan and the specification. Row 12 is now measured by the vtc bench. Row 11 has not been simulated, because iso_latch_x1 is not built yet.

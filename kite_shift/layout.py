@@ -3,6 +3,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from kite_shift import sizing
 from kite_shift import template as frame_template
 
 CONTACT = 0.16
@@ -44,9 +45,11 @@ class Device:
     width: float
     length: float
     gate_side: str = "left"
+    series: bool = False
     sources: list = field(default_factory=list)
     drains: list = field(default_factory=list)
     gate: tuple = (0.0, 0.0)
+    gates: list = field(default_factory=list)
     span: tuple = (0.0, 0.0)
 
 
@@ -97,6 +100,8 @@ class Canvas:
         diffusion, contact = DEVICE_LAYERS[device.model]
         if device.width > row["max_finger"] + 1e-9:
             raise ValueError(f"{self.name}: {device.name} finger {device.width} is wider than row {device.row}")
+        if device.series and device.fingers != 2:
+            raise ValueError(f"{self.name}: {device.name} is a series pair and needs two fingers")
         if row["grow"] == "up":
             bottom, top = row["edge"], row["edge"] + device.width
         else:
@@ -115,7 +120,9 @@ class Canvas:
             centre = left + CONTACT / 2
             self.rect(contact, left, bottom + ACTIVE_OVER_CONTACT, left + CONTACT, top - ACTIVE_OVER_CONTACT)
             self.rect("m1", centre - STRIP / 2, bottom + 0.02, centre + STRIP / 2, top - 0.02)
-            if index % 2 == 0:
+            if device.series and 0 < index < device.fingers:
+                continue
+            if index % 2 == 0 and not (device.series and index == device.fingers):
                 device.sources.append(centre)
                 if row["grow"] == "up":
                     self.rect("m1", centre - STRIP / 2, rail, centre + STRIP / 2, bottom + 0.1)
@@ -131,19 +138,34 @@ class Canvas:
                 self.rect("poly", left, bottom - ENDCAP, left + device.length, pad_high)
             else:
                 self.rect("poly", left, pad_low, left + device.length, top + ENDCAP)
-        if device.gate_side == "left":
-            pad_x = x - GATE_CONTACT_GAP - GATE_PAD / 2
+        left_pad = x - GATE_CONTACT_GAP - GATE_PAD / 2
+        right_pad = right + GATE_CONTACT_GAP + GATE_PAD / 2
+        if device.series:
+            groups = [([gates[0]], left_pad), ([gates[1]], right_pad)]
         else:
-            pad_x = right + GATE_CONTACT_GAP + GATE_PAD / 2
-        bar_left = min(gates[0], pad_x - GATE_PAD / 2)
-        bar_right = max(gates[-1] + device.length, pad_x + GATE_PAD / 2)
-        self.rect("poly", bar_left, pad_low, bar_right, pad_high)
-        self.rect("pc", pad_x - CONTACT / 2, pad_low + 0.07, pad_x + CONTACT / 2, pad_high - 0.07)
-        self.rect("m1", pad_x - GATE_PAD / 2, pad_low, pad_x + GATE_PAD / 2, pad_high)
-        device.gate = (pad_x, (pad_low + pad_high) / 2)
+            groups = [(gates, left_pad if device.gate_side == "left" else right_pad)]
+        for members, pad_x in groups:
+            bar_left = min(members[0], pad_x - GATE_PAD / 2)
+            bar_right = max(members[-1] + device.length, pad_x + GATE_PAD / 2)
+            self.rect("poly", bar_left, pad_low, bar_right, pad_high)
+            self.rect("pc", pad_x - CONTACT / 2, pad_low + 0.07, pad_x + CONTACT / 2, pad_high - 0.07)
+            self.rect("m1", pad_x - GATE_PAD / 2, pad_low, pad_x + GATE_PAD / 2, pad_high)
+            device.gates.append((pad_x, (pad_low + pad_high) / 2))
+        device.gate = device.gates[0]
         device.span = (x, right)
         device.drain_via_y = top - 0.20 if row["grow"] == "up" else bottom + 0.20
         return device
+
+    def diode(self, device):
+        # ties the drain of a series pair to the gate pad on its right
+        drain = device.drains[-1]
+        pad_x, pad_y = device.gates[-1]
+        row = self.row(device.row)
+        if row["grow"] == "up":
+            self.rect("m1", drain - STRIP / 2, row["edge"] + device.width - 0.1, drain + STRIP / 2, pad_y + GATE_PAD / 2)
+        else:
+            self.rect("m1", drain - STRIP / 2, pad_y - GATE_PAD / 2, drain + STRIP / 2, row["edge"] - device.width + 0.1)
+        self.rect("m1", drain - STRIP / 2, pad_y - GATE_PAD / 2, pad_x, pad_y + GATE_PAD / 2)
 
     def join_gates(self, lower, upper):
         # a poly column joins the gate bars of an inverter's two rows
@@ -246,38 +268,53 @@ def hints(boxes):
     return " ".join(f"{x1:g} {y1:g} {x2:g} {y2:g}" for x1, y1, x2, y2 in boxes)
 
 
-def lsup_x1(canvas):
-    hv_n, hv_p = "sg13_hv_nmos", "sg13_hv_pmos"
-    lv_n, lv_p = "sg13_lv_nmos", "sg13_lv_pmos"
+def lsup_x1(canvas, sizes):
     pad0, pad1 = canvas.track("pad", 0), canvas.track("pad", 1)
     core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
 
-    # pad-side tier: pull-downs, cross-coupled pull-ups, output inverter
-    mn1 = canvas.device(Device("MN1", hv_n, "pad_nmos", 8.0, 8, 1.0, 0.45))
-    mp1 = canvas.device(Device("MP1", hv_p, "pad_pmos", 15.5, 1, 0.5, 0.45, gate_side="right"))
-    mn2 = canvas.device(Device("MN2", hv_n, "pad_nmos", 18.0, 8, 1.0, 0.45, gate_side="right"))
-    mp2 = canvas.device(Device("MP2", hv_p, "pad_pmos", 21.32, 1, 0.5, 0.45, gate_side="right"))
-    mnx = canvas.device(Device("MNX", hv_n, "pad_nmos", 32.0, 1, 1.0, 0.45))
-    mpx = canvas.device(Device("MPX", hv_p, "pad_pmos", 32.0, 2, 1.0, 0.45))
+    def device(name, row, x, **options):
+        size = sizes[name]
+        finger = size["w_um"] / size["fingers"]
+        return canvas.device(Device(name, size["model"], row, x, size["fingers"], finger, size["l_um"], **options))
+
+    def pair(lower, upper, row, x):
+        first, second = sizes[lower], sizes[upper]
+        shape = [(size["model"], size["w_um"], size["l_um"], size["fingers"]) for size in (first, second)]
+        if shape[0] != shape[1] or first["fingers"] != 1:
+            raise ValueError(f"lsup_x1: {lower} and {upper} share a diffusion and need one equal finger each")
+        return canvas.device(Device(f"{lower}_{upper}", first["model"], row, x, 2, first["w_um"], first["l_um"], series=True))
+
+    # pad-side tier: pull-downs, current-limited pull-ups, output inverter
+    mn1 = device("MN1", "pad_nmos", 8.0)
+    pair1 = pair("MP1", "MD1", "pad_pmos", 13.0)
+    mn2 = device("MN2", "pad_nmos", 18.0, gate_side="right")
+    pair2 = pair("MP2", "MD2", "pad_pmos", 22.0)
+    mnx = device("MNX", "pad_nmos", 32.0)
+    mpx = device("MPX", "pad_pmos", 32.0)
     canvas.join_gates(mpx, mnx)
+    canvas.diode(pair1)
+    canvas.diode(pair2)
 
     # core-side tier: input inverter
-    mn0 = canvas.device(Device("MN0", lv_n, "core_nmos", 40.0, 2, 0.8, 0.13))
-    mp0 = canvas.device(Device("MP0", lv_p, "core_pmos", 40.0, 4, 0.68, 0.13))
+    mn0 = device("MN0", "core_nmos", 40.0)
+    mp0 = device("MP0", "core_pmos", 40.0)
     canvas.join_gates(mn0, mp0)
 
-    # N1: MN1, MP1, gates of MP2 and the output inverter
+    # N1: MN1, MD1 drain and gate, gates of MP2 and the output inverter
     canvas.drain_to(mn1, pad0)
-    canvas.drain_to(mp1, pad0)
-    canvas.bridge(mp2.gate[0], mp2.gate[1], pad0)
+    canvas.bridge(*pair1.gates[1], pad0)
+    canvas.bridge(*pair2.gates[0], pad0)
     canvas.bridge(mpx.gate[0], mpx.gate[1], pad0)
     canvas.track_segment(pad0, mn1.drains[0], mpx.gate[0])
 
-    # N2: MN2, MP2, gate of MP1
+    # N2: MN2, MD2 drain and gate, gate of MP1
     canvas.drain_to(mn2, pad1)
-    canvas.drain_to(mp2, pad1)
-    canvas.gate_to(mp1, pad1)
-    canvas.track_segment(pad1, mp1.gate[0], mn2.drains[-1])
+    pad_x, pad_y = pair2.gates[1]
+    canvas.via1(pad_x, pad_y)
+    canvas.via1(pad_x, pad1)
+    canvas.metal2(pad_x, pad_y, pad1)
+    canvas.gate_to(pair1, pad1)
+    canvas.track_segment(pad1, pair1.gate[0], pad_x)
 
     # A: pin, MN1 gate, input inverter gate
     a_x = 4.0
@@ -303,7 +340,7 @@ def lsup_x1(canvas):
     return None
 
 
-def fill_pitch(canvas):
+def fill_pitch(canvas, sizes):
     canvas.rail_ports(0)
     return None
 
@@ -311,7 +348,7 @@ def fill_pitch(canvas):
 CELLS = {"lsup_x1": lsup_x1, "fill_pitch": fill_pitch}
 
 
-def draw(name, frame):
+def draw(name, frame, sizes=sizing.BUILT):
     canvas = Canvas(name, frame)
     canvas.lines += [
         "drc off",
@@ -319,17 +356,17 @@ def draw(name, frame):
         "load " + name,
     ]
     canvas.frame_shapes()
-    window = CELLS[name](canvas)
+    window = CELLS[name](canvas, sizing.load(name, sizes) if name in sizing.CELLS else {})
     canvas.frame_properties(window)
     return canvas
 
 
-def ports(name, frame):
-    return draw(name, frame).ports
+def ports(name, frame, sizes=sizing.BUILT):
+    return draw(name, frame, sizes).ports
 
 
-def script(name, frame):
-    canvas = draw(name, frame)
+def script(name, frame, sizes=sizing.BUILT):
+    canvas = draw(name, frame, sizes)
     canvas.lines += [
         "select top cell",
         f"gds write build/gds/{name}.gds",
@@ -343,6 +380,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="kite_shift.layout")
     parser.add_argument("cells", nargs="*", default=sorted(CELLS))
     parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--sizes", default=str(sizing.BUILT))
     args = parser.parse_args(argv)
     frame = frame_template.load()
     out = Path(args.out)
@@ -351,7 +389,7 @@ def main(argv=None):
         if name not in CELLS:
             print(f"kite_shift.layout: no cell {name}", file=sys.stderr)
             return 2
-        (out / f"{name}.tcl").write_text(script(name, frame))
+        (out / f"{name}.tcl").write_text(script(name, frame, args.sizes))
     return 0
 
 

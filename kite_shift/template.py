@@ -1,9 +1,10 @@
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from kite_shift.reading import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "template" / "kite_shift.toml"
@@ -63,13 +64,7 @@ def _span(table, where, low=0.0, high=None):
 
 
 def _read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: no such {what}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: not TOML ({error})") from None
+    return read_toml(path, what, TemplateError)
 
 
 def frame_height_limit(limits_path=LIMITS):

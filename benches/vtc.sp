@@ -1,0 +1,91 @@
+input thresholds and noise margins of the receiving stages
+
+.param high_level = {vdd}
+.param low_level = 0
+
+vvdd vdd 0 {vdd}
+viovdd iovdd 0 {vddio}
+va a 0 pwl(0 0 5n 0 5.1n {high_level} 30n {high_level} 30.1n {low_level})
+
+xlsup_x1 a x vdd iovdd 0 lsup_x1
+cx x 0 20f
+
+.control
+set noaskquit
+op
+let core = v(vdd)
+let pad = v(iovdd)
+set core = $&core
+set pad = $&pad
+
+* a dc sweep of the latch flips on leakage, so it is printed beside the
+* transient thresholds and judges nothing
+dc va 0 $core 2m
+let pad_half = $pad / 2
+meas dc dc_vih when v(x)=$&pad_half rise=1
+echo "lsup_x1_dc_vih_v = $&dc_vih"
+
+* critical voltages of the input inverter, for the hand analysis
+let inverter = v(xlsup_x1.a_n)
+let gain = deriv(inverter)
+meas dc inverter_vm when inverter=v(a)
+meas dc inverter_vil when gain=-1 fall=1
+meas dc inverter_vih when gain=-1 rise=1
+echo "lsup_x1_inverter_vm_v = $&inverter_vm"
+echo "lsup_x1_inverter_vil_v = $&inverter_vil"
+echo "lsup_x1_inverter_vih_v = $&inverter_vih"
+
+* vih: lowest high level of a that x follows within 20 ns, in 10 steps
+set low = 0
+set high = $core
+set step = 0
+while $step lt 10
+  let middle = ($low + $high) / 2
+  set probe = $&middle
+  alterparam high_level = $probe
+  alterparam low_level = 0
+  reset
+  tran 20p 55n
+  meas tran after_rise find v(x) at=25n
+  meas tran after_fall find v(x) at=50n
+  let follows = (after_rise gt 0.9 * $pad) & (after_fall lt 0.1 * $pad)
+  if follows
+    set high = $probe
+  else
+    set low = $probe
+  end
+  let next = $step + 1
+  set step = $&next
+end
+let margin = $core - $high
+echo "lsup_x1_vih_v = $high"
+echo "lsup_x1_nmh_v = $&margin"
+
+* vil: highest level to which a can fall from vdd with x falling within 20 ns,
+* and at which a low x stays low to the end of the run
+set low = 0
+set high = $core
+set step = 0
+while $step lt 10
+  let middle = ($low + $high) / 2
+  set probe = $&middle
+  alterparam high_level = $core
+  alterparam low_level = $probe
+  reset
+  tran 20p 80n
+  meas tran after_rise find v(x) at=25n
+  meas tran after_fall find v(x) at=50n
+  meas tran at_end find v(x) at=80n
+  let follows = (after_rise gt 0.9 * $pad) & (after_fall lt 0.1 * $pad) & (at_end lt 0.1 * $pad)
+  if follows
+    set low = $probe
+  else
+    set high = $probe
+  end
+  let next = $step + 1
+  set step = $&next
+end
+echo "lsup_x1_vil_v = $low"
+echo "lsup_x1_nml_v = $low"
+.endc
+.end

@@ -1,0 +1,7 @@
+cell = "lsup_x1"
+
+[MN1]
+model = "sg13_hv_nmos"
+w_um = 2.0
+l_um = 0.45
+fingers = 2

@@ -1,0 +1,3 @@
+[[corner]
+name = "fight_cold"
+vdd = 1.08

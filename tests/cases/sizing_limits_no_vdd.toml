@@ -1,0 +1,4 @@
+[[corner]]
+name = "fight_cold"
+temp = -40
+params = {vddio = 3.6}

@@ -1,0 +1,4 @@
+[[corner]]
+name = "fight_cold"
+vdd = 1.08
+params = {vddio = 0.0}

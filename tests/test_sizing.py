@@ -1,0 +1,293 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from kite_shift import handcalc, sizing
+from kite_shift import template as frame_template
+from kite_shift.handcalc import CutoffError, Level1
+from kite_shift.sizing import Size, SizingError, Supplies
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+ROWS = {
+    "core_nmos": {"max_finger": 0.8},
+    "core_pmos": {"max_finger": 0.68},
+    "pad_nmos": {"max_finger": 1.0},
+    "pad_pmos": {"max_finger": 1.0},
+}
+SUPPLIES = {name: Supplies(vdd=1.2, vddio=3.3) for name in ("typ", "fight_cold", "fight_hot")}
+
+
+def device(kp, vt0, lam):
+    return Level1(kp=kp, vt0=vt0, gamma=0.3, phi2=0.7, lam=lam)
+
+
+LV_NMOS = device(100e-6, 0.4, 0.1)
+LV_PMOS = device(50e-6, 0.3, 0.1)
+HV_NMOS = device(60e-6, 0.5, 0.25)
+HV_PMOS = device(40e-6, 0.6, 0.05)
+
+
+def corner(lv_nmos=LV_NMOS, lv_pmos=LV_PMOS, hv_nmos=HV_NMOS, hv_pmos=HV_PMOS):
+    return {"sg13_lv_nmos": lv_nmos, "sg13_lv_pmos": lv_pmos, "sg13_hv_nmos": hv_nmos, "sg13_hv_pmos": hv_pmos}
+
+
+TABLE = {name: corner() for name in SUPPLIES}
+
+
+def fight_corner(strength):
+    # With equal overdrives and no channel-length modulation, the fight ratio is
+    # the pull-up K' over the pull-down K', and the pull-down width is half of it.
+    nmos = device(60e-6, sizing.FIGHT_TARGET - sizing.DIODE_OVERDRIVE, 0.0)
+    pmos = device(strength * 60e-6, 0.6, 0.0)
+    return corner(hv_nmos=nmos, hv_pmos=pmos)
+
+
+def schematic_devices(path):
+    devices = {}
+    for line in path.read_text().splitlines():
+        if not line.upper().startswith("M"):
+            continue
+        fields = line.split()
+        assert len(fields) == 9, line
+        name, model = fields[0], fields[5]
+        values = dict(field.split("=") for field in fields[6:])
+        assert values["w"].endswith("u") and values["l"].endswith("u"), line
+        devices[name] = Size(model, float(values["w"][:-1]), float(values["l"][:-1]), int(values["ng"]))
+    return devices
+
+
+def committed_sizes():
+    return {name: Size(entry["model"], entry["w_um"], entry["l_um"], entry["fingers"])
+            for name, entry in sizing.load("lsup_x1", ROOT / "sizing").items()}
+
+
+# formulas
+
+def test_pull_down_current():
+    # 60 uA/V^2 / 2 * (0.7 - 0.5)^2 * (1 + 0.25 * 2.0) = 1.8 uA
+    assert sizing.pull_down_current(HV_NMOS, 0.7, 2.0) == pytest.approx(1.8e-6)
+
+
+def test_diode_current():
+    # 40 uA/V^2 / 2 * 0.3^2 * (1 + 0.05 * (0.6 + 0.3)) = 1.881 uA
+    assert sizing.diode_current(HV_PMOS, 0.3) == pytest.approx(1.881e-6)
+
+
+def test_plain_current():
+    # 40 uA/V^2 * ((3.3 - 0.6) * 0.6 - 0.6^2 / 2) * (1 + 0.05 * 0.6) = 59.328 uA
+    assert sizing.plain_current(HV_PMOS, 3.3) == pytest.approx(59.328e-6)
+
+
+def test_fight_ratio_with_diodes():
+    # trip at 3.3 - 0.6 - 0.3 = 2.4 V, pull-down 30 uA/V^2 * 0.04 * 1.6 = 1.92 uA
+    assert sizing.fight_ratio(TABLE, SUPPLIES, "fight_cold", "diode", vdd=0.7) == pytest.approx(1.881 / 1.92)
+
+
+def test_fight_ratio_without_diodes():
+    # trip at 3.3 - 0.6 = 2.7 V, pull-down 30 uA/V^2 * 0.04 * 1.675 = 2.01 uA
+    assert sizing.fight_ratio(TABLE, SUPPLIES, "fight_cold", "plain", vdd=0.7) == pytest.approx(59.328 / 2.01)
+
+
+def test_fight_vmin():
+    # W/L of 4 against 1, drain at 2.4 V
+    pull_down = Size("sg13_hv_nmos", 2.0, 0.5, 2)
+    pull_up = Size("sg13_hv_pmos", 0.5, 0.5, 1)
+    expected = 0.5 + math.sqrt(2 * 1.881e-6 / (60e-6 * 4 * 1.6))
+    assert sizing.fight_vmin(TABLE, SUPPLIES, "fight_cold", pull_down, pull_up) == pytest.approx(expected)
+
+
+def test_fight_vmin_at_the_exact_ratio_is_the_target():
+    # 0.5 + sqrt(2 * 1.881 uA / (60 uA/V^2 * 0.9796875 * 1.6)) = 0.5 + sqrt(0.04) = 0.7 V
+    pull_down = Size("sg13_hv_nmos", 0.9796875, 1.0, 1)
+    pull_up = Size("sg13_hv_pmos", 1.0, 1.0, 1)
+    assert sizing.fight_vmin(TABLE, SUPPLIES, "fight_cold", pull_down, pull_up) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("name", sizing.FIGHT_CORNERS)
+def test_fight_vmin_at_the_sized_pull_down_meets_the_target(name):
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    supplies = sizing.load_supplies()
+    pull_down = sizing.pull_down(table, supplies, frame_template.load()["rows"])
+    pull_up = Size("sg13_hv_pmos", sizing.PULL_UP_WIDTH, sizing.THICK_LENGTH, 1)
+    assert sizing.fight_vmin(table, supplies, name, pull_down, pull_up) <= sizing.FIGHT_TARGET
+
+
+def test_inverter_ratio():
+    # ((1.2 - 0.3 - 0.6) / (0.6 - 0.4))^2 = 2.25
+    assert sizing.inverter_ratio(TABLE, SUPPLIES) == pytest.approx(2.25)
+
+
+def test_input_inverter():
+    # PMOS 1.6 * 100 / (50 * 2.25) = 1.422 um, three fingers of 0.474 rounded up to 0.48
+    nmos, pmos = sizing.input_inverter(TABLE, SUPPLIES, ROWS)
+    assert nmos == Size("sg13_lv_nmos", 1.6, 0.13, 2)
+    assert pmos == Size("sg13_lv_pmos", 1.44, 0.13, 3)
+
+
+def test_matched_inverter_has_equal_widths():
+    table = {"typ": corner(lv_pmos=LV_NMOS)}
+    rows = {**ROWS, "core_pmos": {"max_finger": 0.8}}
+    assert sizing.inverter_ratio(table, SUPPLIES) == pytest.approx(1.0)
+    nmos, pmos = sizing.input_inverter(table, SUPPLIES, rows)
+    assert pmos.w_um == nmos.w_um == 1.6
+    assert pmos.fingers == 2
+
+
+# limits
+
+def test_pull_down_at_the_threshold_is_in_cutoff():
+    with pytest.raises(CutoffError):
+        sizing.pull_down_current(HV_NMOS, 0.5, 2.0)
+
+
+def test_pull_down_just_above_the_threshold_conducts():
+    # 30 uA/V^2 * (1 uV)^2 * 1.5 = 4.5e-17 A
+    assert sizing.pull_down_current(HV_NMOS, 0.5 + 1e-6, 2.0) == pytest.approx(4.5e-17, rel=1e-3)
+
+
+@pytest.mark.parametrize("width, finger, fingers", [
+    (2.0 - 1e-6, 1.0, 2),
+    (2.0, 1.0, 2),
+    (2.0 + 1e-6, 1.0, 3),
+    (3 * 0.68, 0.68, 3),
+])
+def test_fingers_for(width, finger, fingers):
+    assert sizing.fingers_for(width, finger) == fingers
+
+
+def test_pull_down_at_two_whole_fingers():
+    table = {"fight_cold": fight_corner(4.0), "fight_hot": fight_corner(4.0)}
+    assert sizing.pull_down(table, SUPPLIES, ROWS) == Size("sg13_hv_nmos", 2.0, 0.45, 2)
+
+
+def test_pull_down_just_over_two_fingers_takes_three():
+    table = {"fight_cold": fight_corner(4.004), "fight_hot": fight_corner(4.004)}
+    assert sizing.pull_down(table, SUPPLIES, ROWS) == Size("sg13_hv_nmos", 3.0, 0.45, 3)
+
+
+def test_unknown_topology():
+    with pytest.raises(SizingError, match="cascode"):
+        sizing.fight_ratio(TABLE, SUPPLIES, "fight_cold", "cascode")
+
+
+# worst corner
+
+@pytest.mark.parametrize("cold, hot", [(2.0, 6.0), (6.0, 2.0)])
+def test_pull_down_follows_the_worse_corner(cold, hot):
+    table = {"fight_cold": fight_corner(cold), "fight_hot": fight_corner(hot)}
+    assert sizing.pull_down(table, SUPPLIES, ROWS, corners=("fight_cold",)).fingers == math.ceil(cold / 2)
+    assert sizing.pull_down(table, SUPPLIES, ROWS, corners=("fight_hot",)).fingers == math.ceil(hot / 2)
+    assert sizing.pull_down(table, SUPPLIES, ROWS).fingers == 3
+
+
+# bad inputs
+
+def test_supplies_from_the_limits():
+    supplies = sizing.load_supplies()
+    assert supplies["fight_cold"] == Supplies(vdd=1.08, vddio=3.6)
+    assert supplies["typ"] == Supplies(vdd=1.2, vddio=3.3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizing_limits_missing", "no such limits file"),
+    ("sizing_limits_garbled", "not TOML"),
+    ("sizing_limits_no_corner", r"no \[\[corner\]\]"),
+    ("sizing_limits_no_vdd", "vdd None"),
+    ("sizing_limits_vddio_string", "vddio '3.6'"),
+    ("sizing_limits_vddio_zero", "vddio 0.0"),
+    ("sizing_limits_vddio_negative", "vddio -3.6"),
+])
+def test_bad_limits(case, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.load_supplies(CASES / f"{case}.toml")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizing_missing", "no such sizes file"),
+    ("sizing_garbled", "not TOML"),
+    ("sizing_no_width", r"MN1\.w_um"),
+    ("sizing_float_fingers", r"MN1\.fingers"),
+])
+def test_bad_sizes(case, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.load(case, CASES)
+
+
+def test_sizes_with_a_bare_key():
+    with pytest.raises(SizingError):
+        sizing.load("sizing_bare_key", CASES)
+
+
+def test_sizes_with_boolean_fingers():
+    with pytest.raises(SizingError, match=r"MN1\.fingers"):
+        sizing.load("sizing_boolean_fingers", CASES)
+
+
+def test_main_without_a_table(tmp_path, capsys):
+    table = tmp_path / "level1.toml"
+    assert sizing.main(["lsup_x1", "--table", str(table), "--out", str(tmp_path / "sizing")]) != 0
+    assert str(table) in capsys.readouterr().err
+
+
+# committed views
+
+def test_schematic_has_every_committed_device():
+    schematic = schematic_devices(ROOT / "cells" / "lsup_x1.cdl")
+    for name, size in committed_sizes().items():
+        assert schematic.get(name) == size, name
+
+
+def test_schematic_has_no_device_beyond_the_sizes():
+    extra = set(schematic_devices(ROOT / "cells" / "lsup_x1.cdl")) - set(committed_sizes())
+    assert not extra
+
+
+def test_committed_sizes_are_regenerated():
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    sizes = sizing.lsup_x1(table, sizing.load_supplies(), frame_template.load()["rows"])
+    assert sizing.write(sizes) == (ROOT / "sizing" / "lsup_x1.toml").read_text()
+
+
+# round trip
+
+def test_write_then_load(tmp_path):
+    sizes = {"MN1": Size("sg13_hv_nmos", 2.0, 0.45, 2), "MP0": Size("sg13_lv_pmos", 1.44, 0.13, 3)}
+    (tmp_path / "cell.toml").write_text(sizing.write(sizes))
+    loaded = sizing.load("cell", tmp_path)
+    assert loaded == {name: {"model": size.model, "w_um": size.w_um, "l_um": size.l_um, "fingers": size.fingers}
+                      for name, size in sizes.items()}
+    assert type(loaded["MN1"]["w_um"]) is float
+
+
+def test_whole_width_is_written_as_a_float(tmp_path):
+    (tmp_path / "cell.toml").write_text(sizing.write({"MPX": Size("sg13_hv_pmos", 2, 0.45, 2)}))
+    entry = sizing.load("cell", tmp_path)["MPX"]
+    assert entry["w_um"] == 2.0
+    assert type(entry["w_um"]) is float
+
+
+def test_sizes_with_zero_width(tmp_path):
+    (tmp_path / "probe.toml").write_text('[MN1]\nmodel = "sg13_hv_nmos"\nw_um = 0.0\nl_um = 0.45\nfingers = 1\n')
+    with pytest.raises(SizingError, match=r"MN1\.w_um 0\.0 is not a positive float"):
+        sizing.load("probe", tmp_path)
+
+
+def test_no_fingers_for_zero_width():
+    with pytest.raises(SizingError, match="no finger count"):
+        sizing.fingers_for(0.0, 1.0)
+
+
+def test_corner_twice_in_limits(tmp_path):
+    corner = '[[corner]]\nname = "typ"\nvdd = 1.2\nparams = {vddio = 3.3}\n'
+    (tmp_path / "limits.toml").write_text(corner + corner)
+    with pytest.raises(SizingError, match="corner typ appears twice"):
+        sizing.load_supplies(tmp_path / "limits.toml")
+
+
+def test_table_without_fight_corner():
+    table = {"typ": {}}
+    with pytest.raises(SizingError, match="no corner fight_cold"):
+        sizing.fight_ratio(table, {}, "fight_cold")

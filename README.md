@@ -11,19 +11,20 @@ make
 make test
 ```
 
-`make` writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
+`make` fits the level-1 table, sizes the cells, writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
 
 | Target | Result |
 |---|---|
 | `make` | build/gds, build/lef and the site LEF |
 | `make test` | unit tests and the whole sign-off run |
 | `make extract` | build/extracted/CELL.spice, the netlist that characterisation simulates |
-| `make views` | copies the built Tcl scripts and LEF into layout/ and lef/ |
+| `make report` | doc/hand_analysis.md, from simulations of the extracted cell |
+| `make views` | copies the built Tcl scripts, LEF, level-1 table and sizes into layout/, lef/, handcalc/ and sizing/ |
 | `make clean` | removes build/ |
 
 Magic writes the whole net of each pin into its LEF, gate poly included. `kite_shift.abstract` then cuts each pin down to the shapes under its labelled ports, the Metal2 pin of a signal and the Metal1 rail of a supply with the Metal3 strap of IOVDD, and writes the rest of the cell's metal as OBS. It refuses a pin whose shapes do not cover its port.
 
-After a change to a cell, `make views` refreshes layout/ and lef/, and the result is committed. CI never runs it, and the sign-off compares the committed views with the ones just built.
+After a change to a cell, `make views` refreshes the committed views, and the result is committed. CI never runs it, and the sign-off compares the committed views with the ones just built.
 
 ## Tools
 
@@ -46,7 +47,25 @@ The other cells of the library are listed in signoff/pending until they are draw
 
 ### lsup_x1
 
-An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, fight a cross-coupled pair of sg13_hv_pmos at IOVDD, and an inverter at IOVDD buffers the latch node N1 to X. The sizes in cells/lsup_x1.cdl are a first hand estimate, with a pull-down to pull-up W/L ratio of 16. The kit's sg13g2_LevelUp has a ratio of 6.3. The larger ratio aims at the specification's minimum VDD at the fight corners, where the pull-down gates see 0.85 V and the pull-ups the whole 3.6 V of IOVDD. The full hand analysis replaces this estimate.
+An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, fight a cross-coupled pair of sg13_hv_pmos at IOVDD, and an inverter at IOVDD buffers the latch node N1 to X. A diode-connected sg13_hv_pmos sits in series between each pull-up and its node. At the moment the latch flips, the diode passes only the current of a device just above its threshold, so the pull-down has to beat that current and not a PMOS at the full 3.6 V of gate drive. The kit's sg13g2_LevelUp is a plain latch.
+
+`kite_shift.sizing` sizes the cell from the level-1 table and writes sizing/lsup_x1.toml, which the layout generator reads. The input inverter takes the KR that puts its switching threshold at VDD/2, and the pull-down is the narrowest whole number of fingers that flips the latch at the fight corners with margin. A test checks that cells/lsup_x1.cdl holds the same sizes. doc/hand_analysis.md sets the hand figures beside those simulated on the extracted cell at every corner, and says why the two differ.
+
+## Hand analysis
+
+`kite_shift.fit` fits KP, VT0, gamma, 2 phi_F and lambda of the four MOS devices to the kit's models at each corner, from ngspice DC sweeps, and writes handcalc/level1.toml. `kite_shift.handcalc` holds the level-1 equations of Ayers, Digital Integrated Circuits, second edition: the switching threshold from KR and its inverse, VIL and VIH at the unity-gain points, the noise margins, the body effect and a solver for series stacks. `make test` prints the switching thresholds of the book's three-input NAND beside the book's figures. `make report` simulates the vtc and fight benches at every corner and writes doc/hand_analysis.md.
+
+## Benches
+
+The benches in benches/ are plain ngspice decks that `signoff` runs on the extracted netlists at every corner, with VDD from `{vdd}` and IOVDD from `{vddio}`.
+
+| Bench | Figures of lsup_x1 |
+|---|---|
+| fight | lowest VDD at which X follows A both ways within 20 ns, found by bisection in one deck, and the slower delay at the corner |
+| vtc | transient VIH and VIL with both noise margins, the DC VIH for comparison, and the critical voltages of the input inverter |
+| static | worst static current of any rail in either input state |
+
+An up-shifter's input thresholds are transient, because a DC sweep lets the latch flip through leakage. VIH is the lowest high level of A that X follows within 20 ns. VIL is the highest level to which A can fall from VDD with X falling within 20 ns and a low X staying low. The unit tests run each bench on a behavioural stub whose thresholds, delay and currents are known.
 
 ## Frame
 
@@ -68,12 +87,15 @@ The pad-side tier, below the VSS rail, holds thick-oxide devices in the IOVDD NW
 
 ```
 cells/       hand-written CDL schematics
-kite_shift/  template reader and layout generators
+kite_shift/  template reader, level-1 fit, hand analysis, sizing and layout generators
+benches/     ngspice decks of the specification rows
+handcalc/    committed level-1 table, from make views
+sizing/      committed device sizes, from make views
 template/    the frame
 layout/      committed Magic Tcl scripts, from make views
 lef/         committed LEF, from make views
 signoff/     sign-off configuration, the locked limits and the pending list
 spec/        the locked mismatch specification
-doc/         design review
+doc/         design review and hand analysis
 tests/       unit tests, with their inputs in tests/cases
 ```

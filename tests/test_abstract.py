@@ -143,3 +143,10 @@ def test_committed_signal_pins_only_on_metal2(path):
 
 def test_obsolete_wire_extension_statement_is_dropped():
     assert "NOWIREEXTENSIONATPIN" not in abstract.write(cut(), "# probe")
+
+
+def test_missing_sizes_fail(tmp_path, capsys):
+    lef = tmp_path / "lsup_x1.lef"
+    lef.write_text(PROBE)
+    assert abstract.main(["lsup_x1", str(lef), "--sizes", str(tmp_path / "none")]) == 1
+    assert "no such sizes file" in capsys.readouterr().err

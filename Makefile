@@ -5,14 +5,15 @@ export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = lsup_x1 fill_pitch
+LOGIC_CELLS = lsup_x1
 VENV = build/venv
 
-.PHONY: all layout views extract report test unit signoff clean
+.PHONY: all layout models views extract report datasheets crosscheck test unit signoff clean
 .SECONDARY:
 
-all: layout
+all: layout models
 
-layout: $(CELLS:%=build/gds/%.gds) build/lef/kite_site.lef build/handcalc/level1.toml
+layout: $(CELLS:%=build/gds/%.gds) build/lef/kite_site.lef build/handcalc/level1.toml build/benches/wells.inc
 
 build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_shift.toml build/sizing/lsup_x1.toml
 	$(PYTHON) -m kite_shift.layout $*
@@ -30,19 +31,46 @@ build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 build/lef/kite_site.lef: kite_shift/site.py kite_shift/template.py template/kite_shift.toml
 	$(PYTHON) -m kite_shift.site $@
 
+build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py template/kite_shift.toml build/sizing/lsup_x1.toml
+	$(PYTHON) -m kite_shift.wells $(CELLS)
+
 build/handcalc/level1.toml: kite_shift/fit.py signoff/kite_shift.limits.toml
 	$(PYTHON) -m kite_shift.fit $@
 
-views: layout
-	mkdir -p layout lef
+views: layout models
+	mkdir -p layout lef lib verilog
+	cp build/lib/*.lib lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 	cp $(CELLS:%=build/layout/%.tcl) layout/
 	cp $(CELLS:%=build/lef/%.lef) build/lef/kite_site.lef lef/
 	mkdir -p handcalc sizing
 	cp build/handcalc/level1.toml handcalc/level1.toml
 	cp build/sizing/lsup_x1.toml sizing/
+	cp build/benches/wells.inc benches/
 
-extract: layout
-	signoff extract signoff/kite_shift.toml $(CELLS)
+extract: $(CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract signoff/kite_shift.toml $*
+
+models: build/lib/ready build/verilog/ready
+
+build/characterise/ready: $(CELLS:%=build/extracted/%.spice) kite_shift/characterise.py kite_shift/cells.py
+	$(PYTHON) -m kite_shift.characterise $(CELLS)
+	touch $@
+
+build/lib/ready: build/characterise/ready kite_shift/liberty.py
+	$(PYTHON) -m kite_shift.liberty
+	touch $@
+
+build/verilog/ready: build/lib/ready kite_shift/views.py
+	$(PYTHON) -m kite_shift.views verilog
+	touch $@
+
+datasheets: build/lib/ready
+	$(PYTHON) -m kite_shift.views datasheets
+	mkdir -p doc/datasheets
+	cp build/doc/datasheets/*.md doc/datasheets/
 
 report: extract
 	$(PYTHON) -m kite_shift.report
@@ -60,10 +88,13 @@ unit: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 	$(VENV)/bin/python -m kite_shift.handcalc nand3
 
-signoff: layout
+crosscheck: models
+	$(PYTHON) -m kite_shift.crosscheck $(LOGIC_CELLS)
+
+signoff: layout models
 	signoff run signoff/kite_shift.toml
 
-test: unit signoff
+test: unit crosscheck signoff
 
 clean:
 	rm -rf build

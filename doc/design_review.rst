@@ -56,7 +56,7 @@ The review of the plan and of the specification found the failing cases below. E
      - Magic extracts ntap1 and ptap1 as wires and no NWell junction, so an extracted fill_pitch draws no current and its leakage row passes for any layout.
      - medium
      - The fill bench adds the junction of each NWell band, sized from the drawn area and perimeter by a generated include. The datasheet says what the figure contains.
-     - fill_pitch_leak and a test that the figure grows with well area come with the fill bench.
+     - fill_pitch_leak, whose fill bench adds the junctions from benches/wells.inc, and a unit test that doubles the length of both bands and sees the simulated leakage double. The static bench of lsup_x1 adds the same junctions.
    * - 10
      - A POR trip of 0.60 V and an up-shifter minimum VDD of 0.85 V both meet their rows and leave VDD from 0.60 to 0.85 V with EN released and a latch that can't follow A.
      - medium

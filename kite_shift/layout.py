@@ -59,8 +59,10 @@ class Canvas:
         self.frame = frame
         self.lines = []
         self.ports = []
+        self.shapes = []
 
     def rect(self, layer, x1, y1, x2, y2):
+        self.shapes.append((layer, (x1, y1, x2, y2)))
         self.lines.append(f"box {um(x1)} {um(y1)} {um(x2)} {um(y2)}; paint {layer}")
 
     def via1(self, x, y):

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from kite_shift import handcalc
+from kite_shift import corners, handcalc
 from kite_shift.reading import read_toml
 from kite_shift import template as frame_template
 
@@ -61,29 +61,8 @@ def _read(path, what):
     return read_toml(path, what, SizingError)
 
 
-def _volts(entry, key, where):
-    value = entry.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise SizingError(f"{where}: {key} {value!r} is not a positive number")
-    return float(value)
-
-
 def load_supplies(path=LIMITS):
-    corners = _read(path, "limits file").get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise SizingError(f"{path}: no [[corner]] entries")
-    supplies = {}
-    for index, entry in enumerate(corners):
-        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
-            raise SizingError(f"{path}: corner {index + 1} is not a table with a name")
-        where = f"{path}: corner {entry['name']}"
-        if entry["name"] in supplies:
-            raise SizingError(f"{where} appears twice")
-        params = entry.get("params", {})
-        if not isinstance(params, dict):
-            raise SizingError(f"{where}: params is not a table")
-        supplies[entry["name"]] = Supplies(_volts(entry, "vdd", where), _volts(params, "vddio", where))
-    return supplies
+    return {name: Supplies(corner.vdd, corner.vddio) for name, corner in corners.load(path, SizingError).items()}
 
 
 def load(cell, folder=BUILT):

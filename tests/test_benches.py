@@ -11,6 +11,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 def run(bench, stub, tmp_path, vdd=1.08, vddio=3.6):
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    body = body.replace(".include $ROOT/benches/wells.inc", (CASES / "bench_stub_wells.sp").read_text())
     deck = "\n".join([title, f".param vdd={vdd}", f".param vddio={vddio}", (CASES / stub).read_text(), body])
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)

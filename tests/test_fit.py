@@ -265,14 +265,15 @@ def test_missing_limits(tmp_path):
 
 def test_corner_without_process(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\n\n[[corner]]\nname = "odd"\ntemp = 25\n')
+    path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nparams = {vddio = 3.3}\n\n'
+                    '[[corner]]\nname = "odd"\nvdd = 1.2\ntemp = 25\nparams = {vddio = 3.3}\n')
     with pytest.raises(FitError, match="corner 2 has no process"):
         fit.load_corners(path)
 
 
 def test_corner_with_unknown_process(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "odd"\nprocess = "st"\ntemp = 25\n')
+    path.write_text('[[corner]]\nname = "odd"\nprocess = "st"\nvdd = 1.2\ntemp = 25\nparams = {vddio = 3.3}\n')
     with pytest.raises(FitError, match="process 'st' is not one of"):
         fit.load_corners(path)
 
@@ -298,7 +299,7 @@ def test_table_keys_and_rounding():
 
 
 def test_deck_for_fight_cold():
-    corner = fit.Corner("fight_cold", "sf", -40.0)
+    corner = fit.Corner("fight_cold", "sf", 1.08, 3.6, -40.0)
     text = fit.deck("sg13_hv_pmos", corner, "/kits")
     assert ".lib /kits/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_sf" in text.splitlines()
     assert ".temp -40" in text.splitlines()
@@ -311,7 +312,7 @@ def test_deck_for_fight_cold():
 def test_failing_ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr(fit, "deck", lambda *args: "* broken\n.lib /nonexistent/models.lib mos_tt\n.end\n")
     with pytest.raises(FitError, match="ngspice exited with 1"):
-        fit.sweep("sg13_lv_nmos", fit.Corner("typ", "tt", 25.0), tmp_path)
+        fit.sweep("sg13_lv_nmos", fit.Corner("typ", "tt", 1.2, 3.3, 25.0), tmp_path)
 
 
 def test_lv_nmos_at_typ_against_its_sweep(tmp_path):

@@ -195,7 +195,7 @@ def test_supplies_from_the_limits():
     ("sizing_limits_missing", "no such limits file"),
     ("sizing_limits_garbled", "not TOML"),
     ("sizing_limits_no_corner", r"no \[\[corner\]\]"),
-    ("sizing_limits_no_vdd", "vdd None"),
+    ("sizing_limits_no_vdd", "corner 1 has no vdd"),
     ("sizing_limits_vddio_string", "vddio '3.6'"),
     ("sizing_limits_vddio_zero", "vddio 0.0"),
     ("sizing_limits_vddio_negative", "vddio -3.6"),
@@ -281,7 +281,7 @@ def test_no_fingers_for_zero_width():
 
 
 def test_corner_twice_in_limits(tmp_path):
-    corner = '[[corner]]\nname = "typ"\nvdd = 1.2\nparams = {vddio = 3.3}\n'
+    corner = '[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nparams = {vddio = 3.3}\n'
     (tmp_path / "limits.toml").write_text(corner + corner)
     with pytest.raises(SizingError, match="corner typ appears twice"):
         sizing.load_supplies(tmp_path / "limits.toml")

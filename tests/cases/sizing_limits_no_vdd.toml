@@ -1,4 +1,5 @@
 [[corner]]
 name = "fight_cold"
+process = "sf"
 temp = -40
 params = {vddio = 3.6}

@@ -1,0 +1,50 @@
+from dataclasses import dataclass, field
+
+SUPPLIES = ("VDD", "IOVDD", "VSS")
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    power: str
+    ground: str = "VSS"
+    function: str = ""
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    pins: tuple = ()
+    shifter: str = ""
+    about: str = ""
+    supplies: tuple = field(default=SUPPLIES)
+
+    @property
+    def inputs(self):
+        return [pin for pin in self.pins if pin.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [pin for pin in self.pins if pin.direction == "output"]
+
+
+CELLS = {
+    "lsup_x1": Cell(
+        "lsup_x1", "level_shifter",
+        (Pin("A", "input", "VDD"), Pin("X", "output", "IOVDD", function="A")),
+        shifter="LH",
+        about="level shifter from the VDD domain up to the IOVDD domain",
+    ),
+    "fill_pitch": Cell(
+        "fill_pitch", "filler",
+        about="rails, wells and ties of one pad slot, with no transistor",
+    ),
+}
+
+
+def cell(name):
+    if name not in CELLS:
+        raise KeyError(f"no cell {name} in kite_shift.cells")
+    return CELLS[name]

@@ -1,0 +1,738 @@
+import argparse
+import concurrent.futures
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from kite_shift import cells, corners
+from kite_shift.corners import Corner
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "kite_shift.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+LEF = ROOT / "build" / "lef"
+OUT = ROOT / "build" / "characterise"
+KIT = corners.KIT
+TIMEOUT = 600
+
+# table grid, input transition (10 % to 90 %) by output load
+INDEX_1_NS = (0.02, 0.1, 0.3, 0.8, 2.0)
+INDEX_2_PF = (0.002, 0.01, 0.03, 0.08, 0.2)
+
+THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 10, "slew_upper_pct": 90}
+
+# transient set-up of the arc decks; a 10 ps step keeps the fastest output transitions within 1 % of
+# a 2 ps run, while at 50 ps they come out 14 % slow
+LEAD_NS = 0.5
+STEP_NS = 0.01
+PROBE_NS = 100.0
+PROBE_STEP_NS = 0.05
+SETTLE = 0.01
+WINDOW_MARGIN = 1.5
+
+FIGURE = re.compile(r"^(\w+) = (.*)$")
+MARKER = re.compile(r"^(point|state) = (.+)$")
+TROUBLE = re.compile(r"\berror\b|\bfailed\b|\baborted\b|too small", re.IGNORECASE)
+
+
+class CharacteriseError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    related: str
+    sense: str
+    side: tuple = ()
+
+    @property
+    def label(self):
+        return f"{self.related} to {self.pin}"
+
+    @property
+    def first(self):
+        # the input always rises first, so the output edge that follows depends on the sense
+        return "rise" if self.sense == "positive_unate" else "fall"
+
+    @property
+    def second(self):
+        return "fall" if self.first == "rise" else "rise"
+
+
+@dataclass(frozen=True)
+class Deck:
+    cell: str
+    corner: Corner
+    text: str
+    names: tuple
+    arc: Arc = None
+
+    @property
+    def label(self):
+        return self.arc.label if self.arc else "leakage"
+
+    @property
+    def folder_name(self):
+        if self.arc:
+            return f"{self.cell}_{self.arc.related}_{self.arc.pin}"
+        return f"{self.cell}_leakage"
+
+
+# grid and ramp
+
+def full_ramp_ns(transition_ns):
+    share = (THRESHOLDS["slew_upper_pct"] - THRESHOLDS["slew_lower_pct"]) / 100
+    return transition_ns / share
+
+
+def check_grid(values, what):
+    if not values:
+        raise CharacteriseError(f"{what} is empty")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise CharacteriseError(f"{what}: {value!r} is not a positive number")
+    for low, high in zip(values, values[1:]):
+        if high <= low:
+            raise CharacteriseError(f"{what}: {high:g} does not rise above {low:g}")
+    return list(values)
+
+
+def nominal_point(index_1, index_2):
+    return len(index_1) // 2, len(index_2) // 2
+
+
+# corners, netlists and area
+
+def load_corners(path=LIMITS):
+    found = {name: corner for name, corner in corners.load(path, CharacteriseError).items() if corner.libs}
+    if not found:
+        raise CharacteriseError(f"{path}: no corner carries a lib")
+    return found
+
+
+def netlist_ports(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{cell_name}: no extracted netlist {path}, run make extract")
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell_name:
+            return fields[2:]
+    raise CharacteriseError(f"{path}: no .subckt {cell_name}")
+
+
+def check_ports(descriptor, ports, where):
+    wanted = [pin.name for pin in descriptor.pins] + list(descriptor.supplies)
+    missing = [name for name in wanted if name not in ports]
+    extra = [name for name in ports if name not in wanted]
+    if missing or extra:
+        raise CharacteriseError(f"{where}: ports {' '.join(ports)} do not match the cell's pins and supplies "
+                                f"{' '.join(wanted)}")
+
+
+def area_um2(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{cell_name}: no LEF {path}")
+    text = path.read_text()
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell_name)}\s*$(.*?)^\s*END\s+{re.escape(cell_name)}\s*$",
+                      text, re.M | re.S)
+    if not macro:
+        raise CharacteriseError(f"{path}: no MACRO {cell_name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise CharacteriseError(f"{path}: MACRO {cell_name} has no SIZE")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise CharacteriseError(f"{path}: SIZE {size.group(1)} BY {size.group(2)} is not a number pair") from None
+    if not (width > 0 and height > 0 and math.isfinite(width * height)):
+        raise CharacteriseError(f"{path}: SIZE {width:g} BY {height:g} is not a positive area")
+    return round(width * height, 4)
+
+
+# function and arcs
+
+def parse_function(text, names):
+    tokens = re.findall(r"\s*(!|&|\||\(|\)|[A-Za-z_]\w*|\S)", text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        token = peek()
+        position += 1
+        return token
+
+    def either():
+        terms = [both()]
+        while peek() == "|":
+            take()
+            terms.append(both())
+        return lambda state: any(term(state) for term in terms)
+
+    def both():
+        factors = [single()]
+        while peek() == "&":
+            take()
+            factors.append(single())
+        return lambda state: all(factor(state) for factor in factors)
+
+    def single():
+        token = take()
+        if token == "!":
+            inner = single()
+            return lambda state: not inner(state)
+        if token == "(":
+            inner = either()
+            if take() != ")":
+                raise CharacteriseError(f"function {text!r}: unbalanced parenthesis")
+            return inner
+        if token in names:
+            return lambda state: state[token]
+        raise CharacteriseError(f"function {text!r}: unexpected {token!r}")
+
+    if not tokens:
+        raise CharacteriseError("empty function")
+    evaluate = either()
+    if position != len(tokens):
+        raise CharacteriseError(f"function {text!r}: unexpected {tokens[position]!r}")
+    return evaluate
+
+
+def arcs_of(descriptor):
+    inputs = [pin.name for pin in descriptor.inputs]
+    arcs = []
+    for output in descriptor.outputs:
+        if not output.function:
+            raise CharacteriseError(f"{descriptor.name}: output {output.name} has no function")
+        evaluate = parse_function(output.function, inputs)
+        for related in inputs:
+            others = [name for name in inputs if name != related]
+            sensitive = []
+            for levels in itertools.product((False, True), repeat=len(others)):
+                state = dict(zip(others, levels))
+                low = evaluate({**state, related: False})
+                high = evaluate({**state, related: True})
+                if low != high:
+                    sensitive.append((state, high))
+            if not sensitive:
+                continue
+            senses = {high for _, high in sensitive}
+            if len(senses) > 1:
+                raise CharacteriseError(f"{descriptor.name}: {related} to {output.name} is not unate")
+            sense = "positive_unate" if senses.pop() else "negative_unate"
+            side = tuple(sorted((name, int(level)) for name, level in sensitive[0][0].items()))
+            arcs.append(Arc(output.name, related, sense, side))
+    return arcs
+
+
+def states_of(descriptor):
+    inputs = [pin.name for pin in descriptor.inputs]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, levels))
+        when = " & ".join(name if level else f"!{name}" for name, level in state.items())
+        states.append((when, state))
+    return states
+
+
+def power_pins(descriptor, corner):
+    return [name for name in descriptor.supplies if corner.supply(name) > 0]
+
+
+# decks
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def header(title, corner, netlist, pdk_root):
+    models = f"{pdk_root}/{KIT}/libs.tech/ngspice/models"
+    return [
+        f"* kite_shift.characterise {title}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".include {Path(netlist).resolve()}",
+    ]
+
+
+def supply_sources(descriptor, corner):
+    return [f"vsupply_{name} {name} 0 {number(corner.supply(name))}" for name in descriptor.supplies]
+
+
+def pin_swing(descriptor, corner, name):
+    for pin in descriptor.pins:
+        if pin.name == name:
+            return corner.supply(pin.power)
+    raise CharacteriseError(f"{descriptor.name}: no pin {name}")
+
+
+def arc_names(arc, descriptor, corner, index_1, index_2):
+    names = ["window"]
+    for row, column in itertools.product(range(len(index_1)), range(len(index_2))):
+        point = f"{row}_{column}"
+        names += [f"{figure}_{edge}_{point}" for figure in ("delay", "transition", "end")
+                  for edge in ("rise", "fall")]
+        names += [f"charge_{edge}_{supply}_{point}" for edge in ("rise", "fall")
+                  for supply in power_pins(descriptor, corner)]
+        names += [f"input_charge_{edge}_{point}" for edge in ("rise", "fall")]
+    return tuple(names)
+
+
+def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_NS, index_2=INDEX_2_PF):
+    index_1 = check_grid(index_1, "index_1")
+    index_2 = check_grid(index_2, "index_2")
+    swing_in = pin_swing(descriptor, corner, arc.related)
+    swing_out = pin_swing(descriptor, corner, arc.pin)
+    lead = LEAD_NS * 1e-9
+    related, output = arc.related, arc.pin
+    lines = header(f"{descriptor.name} {arc.label} at {corner.name}", corner, netlist, pdk_root)
+    lines += [
+        f".param ramp = {number(full_ramp_ns(index_1[-1]) * 1e-9)}",
+        f".param load = {number(index_2[-1] * 1e-12)}",
+        f".param period = {number(PROBE_NS * 1e-9)}",
+        *supply_sources(descriptor, corner),
+        f"vinput_{related} {related} 0 pwl(0 0 {number(lead)} 0 {{{number(lead)} + ramp}} {number(swing_in)} "
+        f"{{{number(lead)} + period}} {number(swing_in)} {{{number(lead)} + period + ramp}} 0)",
+    ]
+    for name, level in arc.side:
+        lines.append(f"vinput_{name} {name} 0 {number(level * pin_swing(descriptor, corner, name))}")
+    lines += [
+        f"xcell {' '.join(ports)} {descriptor.name}",
+        f"cload {output} 0 {{load}}",
+        ".control",
+        "set num_threads=1",
+        "set noaskquit",
+        "",
+    ]
+
+    # window from the slowest point
+    near = {"rise": number((1 - SETTLE) * swing_out), "fall": number(SETTLE * swing_out)}
+    probe_stop = lead + 2 * PROBE_NS * 1e-9
+    lines += [
+        "echo \"point = probe\"",
+        f"tran {number(PROBE_STEP_NS * 1e-9)} {number(probe_stop)}",
+        f"meas tran m_settle_first when v({output})={near[arc.first]} {arc.first}=1",
+        f"meas tran m_settle_second when v({output})={near[arc.second]} {arc.second}=1",
+        f"let m_window = {WINDOW_MARGIN} * max(m_settle_first - {number(lead)}, "
+        f"m_settle_second - {number(lead + PROBE_NS * 1e-9)})",
+        f"let m_edge = {number(lead)} + m_window",
+        f"let m_stop = {number(lead)} + 2 * m_window",
+        "echo \"window = $&m_window\"",
+        "set window = $&m_window",
+        "set edge = $&m_edge",
+        "set stop = $&m_stop",
+        "alterparam period = $window",
+        "",
+    ]
+
+    # whole grid; the first edge starts from the operating point, the second from the state the first left
+    half_in = number(swing_in / 2)
+    half_out = number(swing_out / 2)
+    lower = number(THRESHOLDS["slew_lower_pct"] / 100 * swing_out)
+    upper = number(THRESHOLDS["slew_upper_pct"] / 100 * swing_out)
+    windows = {arc.first: (number(lead), "$edge"), arc.second: ("$edge", "$stop")}
+    input_windows = {"rise": (number(lead), "$edge"), "fall": ("$edge", "$stop")}
+    input_edge = {arc.first: "rise", arc.second: "fall"}
+    for row, transition in enumerate(index_1):
+        for column, load in enumerate(index_2):
+            point = f"{row}_{column}"
+            lines += [
+                f"echo \"point = {point}\"",
+                f"alterparam ramp = {number(full_ramp_ns(transition) * 1e-9)}",
+                f"alterparam load = {number(load * 1e-12)}",
+                "reset",
+                f"tran {number(STEP_NS * 1e-9)} $stop",
+                f"meas tran m_delay_rise trig v({related}) val={half_in} {input_edge['rise']}=1 "
+                f"targ v({output}) val={half_out} rise=1",
+                f"meas tran m_delay_fall trig v({related}) val={half_in} {input_edge['fall']}=1 "
+                f"targ v({output}) val={half_out} fall=1",
+                f"meas tran m_transition_rise trig v({output}) val={lower} rise=1 targ v({output}) val={upper} rise=1",
+                f"meas tran m_transition_fall trig v({output}) val={upper} fall=1 targ v({output}) val={lower} fall=1",
+                f"meas tran m_end_{arc.first} find v({output}) at=$edge",
+                f"let m_end_{arc.second} = v({output})[length(time) - 1]",
+            ]
+            for edge in ("rise", "fall"):
+                start, stop = windows[edge]
+                for supply in power_pins(descriptor, corner):
+                    lines.append(f"meas tran m_charge_{edge}_{supply} integ i(vsupply_{supply}) from={start} to={stop}")
+                start, stop = input_windows[edge]
+                lines.append(f"meas tran m_input_{edge} integ i(vinput_{related}) from={start} to={stop}")
+            for edge in ("rise", "fall"):
+                lines += [f"echo \"{figure}_{edge}_{point} = $&m_{figure}_{edge}\""
+                          for figure in ("delay", "transition", "end")]
+                lines += [f"echo \"charge_{edge}_{supply}_{point} = $&m_charge_{edge}_{supply}\""
+                          for supply in power_pins(descriptor, corner)]
+                lines.append(f"echo \"input_charge_{edge}_{point} = $&m_input_{edge}\"")
+            lines.append("")
+    lines += [".endc", ".end", ""]
+    return Deck(descriptor.name, corner, "\n".join(lines),
+                arc_names(arc, descriptor, corner, index_1, index_2), arc)
+
+
+def leakage_names(descriptor, corner):
+    names = []
+    for index in range(len(states_of(descriptor))):
+        names += [f"leakage_{index}_{supply}" for supply in power_pins(descriptor, corner)]
+        names += [f"leakage_{index}_input_{pin.name}" for pin in descriptor.inputs]
+    return tuple(names)
+
+
+def leakage_deck(descriptor, corner, netlist, ports, pdk_root):
+    states = states_of(descriptor)
+    lines = header(f"{descriptor.name} leakage at {corner.name}", corner, netlist, pdk_root)
+    lines += supply_sources(descriptor, corner)
+    for pin in descriptor.inputs:
+        lines += [
+            f".param level_{pin.name} = 0",
+            f"vinput_{pin.name} {pin.name} 0 {{{number(corner.supply(pin.power))} * level_{pin.name}}}",
+        ]
+    lines += [
+        f"xcell {' '.join(ports)} {descriptor.name}",
+        ".control",
+        "set num_threads=1",
+        "set noaskquit",
+        "",
+    ]
+
+    # Leakage is the DC operating point of each input state. A transient approaches it only over
+    # milliseconds, because the diode-connected pull-ups of lsup_x1 charge their nodes with leakage.
+    for index, (_, state) in enumerate(states):
+        lines.append(f"echo \"state = {index}\"")
+        lines += [f"alterparam level_{name} = {level}" for name, level in state.items()]
+        lines += ["reset", "op"]
+        for supply in power_pins(descriptor, corner):
+            lines += [
+                f"let m_leakage_{supply} = i(vsupply_{supply})",
+                f"echo \"leakage_{index}_{supply} = $&m_leakage_{supply}\"",
+            ]
+        for pin in descriptor.inputs:
+            lines += [
+                f"let m_input_{pin.name} = i(vinput_{pin.name})",
+                f"echo \"leakage_{index}_input_{pin.name} = $&m_input_{pin.name}\"",
+            ]
+        lines.append("")
+    lines += [".endc", ".end", ""]
+    return Deck(descriptor.name, corner, "\n".join(lines), leakage_names(descriptor, corner))
+
+
+# output parsing
+
+def check_trouble(text, where):
+    marker = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        mark = MARKER.match(stripped)
+        if mark:
+            marker = f"{mark.group(1)} {mark.group(2)}"
+        elif TROUBLE.search(stripped):
+            place = f" at {marker}" if marker else ""
+            raise CharacteriseError(f"{where}{place}: ngspice says {stripped!r}")
+
+
+def parse_output(text, names, where):
+    check_trouble(text, where)
+    wanted = set(names)
+    found = {}
+    for line in text.splitlines():
+        stripped = line.strip()
+        if MARKER.match(stripped):
+            continue
+        match = FIGURE.match(stripped)
+        name = match.group(1) if match else stripped.split(" ", 1)[0].split("=", 1)[0]
+        if name not in wanted:
+            continue
+        if not match:
+            raise CharacteriseError(f"{where}: garbled line {stripped!r}")
+        if name in found:
+            raise CharacteriseError(f"{where}: {name} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise CharacteriseError(f"{where}: {name} is {match.group(2)!r}, not a number") from None
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{where}: {name} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacteriseError(f"{where}: no {', '.join(missing[:6])}{' and more' if len(missing) > 6 else ''}")
+    return found
+
+
+# tables
+
+def energy_pj(charge_c, supply_v, leakage_nw, window_ns, load_pf=0.0, charges_load=False):
+    energy = supply_v * charge_c * 1e12 - leakage_nw * window_ns * 1e-6
+    if charges_load:
+        energy -= load_pf * supply_v ** 2
+    return energy
+
+
+def capacitance_pf(charge_rise_c, charge_fall_c, swing_v, where):
+    rise = -charge_rise_c / swing_v * 1e12
+    fall = charge_fall_c / swing_v * 1e12
+    for edge, value in (("rise", rise), ("fall", fall)):
+        if value <= 0:
+            raise CharacteriseError(f"{where}: {edge} input charge gives {value:.4g} pF, not a positive capacitance")
+    return {"capacitance_pf": max(rise, fall), "rise_capacitance_pf": rise, "fall_capacitance_pf": fall}
+
+
+def check_settled(value, rail, swing, where):
+    if abs(value - rail) > SETTLE * swing:
+        raise CharacteriseError(f"{where}: output is at {value:.4g} V at the end of its window, "
+                                f"not within {SETTLE:.0%} of {rail:g} V; it has not settled")
+
+
+def leakage_table(descriptor, corner, figures):
+    table = []
+    for index, (when, state) in enumerate(states_of(descriptor)):
+        entry = {"when": when}
+        for supply in power_pins(descriptor, corner):
+            current = figures[f"leakage_{index}_{supply}"]
+            entry[supply] = -current * corner.supply(supply) * 1e9
+
+        # gate current through a high input is drawn from the input's own supply
+        for pin in descriptor.inputs:
+            level = state[pin.name] * corner.supply(pin.power)
+            entry[pin.power] += -figures[f"leakage_{index}_input_{pin.name}"] * level * 1e9
+        table.append(entry)
+    return table
+
+
+def leakage_after(leakage, descriptor, arc, related_level):
+    state = dict(arc.side)
+    state[arc.related] = related_level
+    for (_, levels), entry in zip(states_of(descriptor), leakage):
+        if levels == state:
+            return entry
+    raise CharacteriseError(f"{descriptor.name}: no leakage state for {state}")
+
+
+def arc_tables(descriptor, corner, arc, figures, leakage, index_1, index_2, where):
+    swing_out = pin_swing(descriptor, corner, arc.pin)
+    output_power = next(pin.power for pin in descriptor.pins if pin.name == arc.pin)
+    window_ns = figures["window"] * 1e9
+    if not window_ns > 0:
+        raise CharacteriseError(f"{where}: window of {window_ns:g} ns")
+    after = {arc.first: leakage_after(leakage, descriptor, arc, 1),
+             arc.second: leakage_after(leakage, descriptor, arc, 0)}
+    rails = {"rise": swing_out, "fall": 0.0}
+    tables = {key: [] for key in ("cell_rise_ns", "cell_fall_ns", "rise_transition_ns", "fall_transition_ns")}
+    energies = {edge: {supply: [] for supply in power_pins(descriptor, corner)} for edge in ("rise", "fall")}
+    for row, transition in enumerate(index_1):
+        for table in (*tables.values(), *[by for edge in energies.values() for by in edge.values()]):
+            table.append([])
+        for column, load in enumerate(index_2):
+            point = f"{row}_{column}"
+            place = f"{where} at {transition:g} ns, {load:g} pF"
+            for edge in ("rise", "fall"):
+                check_settled(figures[f"end_{edge}_{point}"], rails[edge], swing_out, f"{place}, {edge}")
+                transition_ns = figures[f"transition_{edge}_{point}"] * 1e9
+                if transition_ns <= 0:
+                    raise CharacteriseError(f"{place}: {edge} transition of {transition_ns:g} ns")
+                tables[f"cell_{edge}_ns"][row].append(figures[f"delay_{edge}_{point}"] * 1e9)
+                tables[f"{edge}_transition_ns"][row].append(transition_ns)
+                for supply in power_pins(descriptor, corner):
+                    drawn = -figures[f"charge_{edge}_{supply}_{point}"]
+                    energies[edge][supply][row].append(energy_pj(
+                        drawn, corner.supply(supply), after[edge][supply], window_ns, load,
+                        edge == "rise" and supply == output_power))
+    return tables, energies
+
+
+# running
+
+def environment():
+    return corners.environment()
+
+
+def run_deck(deck, work):
+    env = environment()
+    spiceinit = Path(env["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise CharacteriseError(f"{spiceinit}: no such file, check PDK_ROOT")
+    folder = Path(work) / deck.corner.name / deck.folder_name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck.text)
+    where = f"{deck.cell} {deck.label} at {deck.corner.name}"
+    if not shutil.which("ngspice", path=env.get("PATH")):
+        raise CharacteriseError("ngspice is not on PATH")
+
+    # ngspice writes errors unbuffered and echoes buffered, so stdout is made line-buffered
+    # to keep each error after the grid point that caused it
+    command = ["ngspice", "-b", "deck.sp"]
+    if shutil.which("stdbuf", path=env.get("PATH")):
+        command = ["stdbuf", "-oL", *command]
+    start = time.monotonic()
+    try:
+        run = subprocess.run(command, cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                             text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{where}: ngspice took more than {TIMEOUT} s, see {folder}") from None
+    seconds = time.monotonic() - start
+    log = folder / "ngspice.log"
+    log.write_text(run.stdout)
+    if run.returncode != 0:
+        check_trouble(run.stdout, f"{where}, exit {run.returncode}")
+        raise CharacteriseError(f"{where}: ngspice exited with {run.returncode}, see {log}")
+    return parse_output(run.stdout, deck.names, where), seconds
+
+
+def rounded(value):
+    if isinstance(value, list):
+        return [rounded(item) for item in value]
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, float):
+        return float(f"{value:.5g}")
+    return value
+
+
+def plan(descriptor, corner, netlist, pdk_root, index_1=INDEX_1_NS, index_2=INDEX_2_PF):
+    ports = netlist_ports(netlist, descriptor.name)
+    check_ports(descriptor, ports, str(netlist))
+    decks = [leakage_deck(descriptor, corner, netlist, ports, pdk_root)]
+    decks += [arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1, index_2)
+              for arc in arcs_of(descriptor)]
+    return decks
+
+
+def assemble(descriptor, corner, results, area, index_1=INDEX_1_NS, index_2=INDEX_2_PF):
+    leakage = leakage_table(descriptor, corner, results["leakage"])
+    pins = {}
+    arcs = []
+    for pin in descriptor.pins:
+        pins[pin.name] = {"direction": pin.direction, "related_power_pin": pin.power,
+                          "related_ground_pin": pin.ground}
+        if pin.direction == "output":
+            pins[pin.name]["function"] = pin.function
+    row, column = nominal_point(index_1, index_2)
+    for arc in arcs_of(descriptor):
+        where = f"{descriptor.name} {arc.label} at {corner.name}"
+        figures = results[arc.label]
+        tables, energies = arc_tables(descriptor, corner, arc, figures, leakage, index_1, index_2, where)
+        arcs.append({
+            "pin": arc.pin, "related_pin": arc.related, "timing_sense": arc.sense,
+            "index_1_ns": list(index_1), "index_2_pf": list(index_2),
+            **tables,
+            "rise_energy_pj": energies["rise"], "fall_energy_pj": energies["fall"],
+        })
+        entry = pins[arc.related]
+        if "capacitance_pf" not in entry:
+            point = f"{row}_{column}"
+            entry.update(capacitance_pf(figures[f"input_charge_rise_{point}"], figures[f"input_charge_fall_{point}"],
+                                        pin_swing(descriptor, corner, arc.related), f"{where}, pin {arc.related}"))
+    for pin in descriptor.inputs:
+        if "capacitance_pf" not in pins[pin.name]:
+            raise CharacteriseError(f"{descriptor.name}: input {pin.name} has no arc to measure its capacitance")
+    return rounded({
+        "cell": descriptor.name, "corner": corner.name, "process": corner.process, "temp": corner.temp,
+        "vdd": corner.vdd, "vddio": corner.vddio, "area_um2": area,
+        "thresholds": dict(THRESHOLDS),
+        "pins": pins,
+        "leakage_nw": leakage,
+        "arcs": arcs,
+    })
+
+
+def characterise(names, corners, out=OUT, jobs=None, extracted=EXTRACTED, lef=LEF,
+                 index_1=INDEX_1_NS, index_2=INDEX_2_PF, report=print):
+    jobs = jobs or os.cpu_count() or 1
+    pdk_root = environment()["PDK_ROOT"]
+    out = Path(out)
+    work = out / "work"
+    errors = []
+    pairs = {}
+    for corner in corners:
+        for name in names:
+            target = out / corner.name / f"{name}.json"
+            if target.exists():
+                target.unlink()
+            try:
+                descriptor = cells.cell(name)
+                area = area_um2(Path(lef) / f"{name}.lef", name)
+                decks = plan(descriptor, corner, Path(extracted) / f"{name}.spice", pdk_root, index_1, index_2)
+            except (CharacteriseError, KeyError) as error:
+                errors.append(f"{name} at {corner.name}: {error}")
+                continue
+            pairs[(name, corner.name)] = (descriptor, corner, area, decks)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {(key, deck.label): pool.submit(run_deck, deck, work)
+                   for key, (_, _, _, decks) in pairs.items() for deck in decks}
+
+    written = {}
+    for key, (descriptor, corner, area, decks) in pairs.items():
+        results, seconds, failed = {}, {}, False
+        for deck in decks:
+            try:
+                results[deck.label], seconds[deck.label] = futures[(key, deck.label)].result()
+            except CharacteriseError as error:
+                errors.append(str(error))
+                failed = True
+        timing = ", ".join(f"{label} {value:.1f} s" for label, value in seconds.items())
+        report(f"characterise: {corner.name} {descriptor.name} {sum(seconds.values()):.1f} s on one core ({timing})")
+        if failed:
+            continue
+        try:
+            result = assemble(descriptor, corner, results, area, index_1, index_2)
+        except CharacteriseError as error:
+            errors.append(str(error))
+            continue
+        target = out / corner.name / f"{descriptor.name}.json"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(json.dumps(result, indent=2) + "\n")
+        written[key] = result
+    if errors:
+        raise CharacteriseError("\n".join(errors))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3.11 -m kite_shift.characterise",
+                                     description="characterise the extracted cells with ngspice")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to characterise, all by default")
+    parser.add_argument("--corners", nargs="+", metavar="CORNER", help="Liberty corners, all by default")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder for CORNER/CELL.json and the decks")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes side by side")
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
+    args = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        known = load_corners(args.limits)
+        chosen = args.corners or list(known)
+        unknown = [name for name in chosen if name not in known]
+        if unknown:
+            raise CharacteriseError(f"no Liberty corner {', '.join(unknown)}; the corners with a lib are "
+                                    f"{', '.join(known)}")
+        if args.jobs is not None and args.jobs < 1:
+            raise CharacteriseError(f"--jobs {args.jobs} is not a positive count")
+        written = characterise(args.cells or list(cells.CELLS), [known[name] for name in chosen], args.out,
+                               args.jobs)
+    except CharacteriseError as error:
+        for message in str(error).splitlines():
+            print(f"characterise: {message}", file=sys.stderr)
+        return 1
+    print(f"characterise: wrote {len(written)} files under {args.out} in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,540 @@
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from kite_shift import corners
+from kite_shift.cells import CELLS
+from kite_shift.corners import Corner
+
+ROOT = Path(__file__).resolve().parent.parent
+DATA = ROOT / "build" / "characterise"
+BUILT = ROOT / "build" / "lib"
+LIMITS = ROOT / "signoff" / "kite_shift.limits.toml"
+
+GROUND = "VSS"
+SHIFTER_DOMAINS = {"LH": ("VDD", "IOVDD"), "HL": ("IOVDD", "VDD")}
+ENABLE_PINS = {"level_shifter": ("EN",), "isolation": ("ISO", "ISO_N")}
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TABLES = {
+    "cell_rise": "cell_rise_ns",
+    "cell_fall": "cell_fall_ns",
+    "rise_transition": "rise_transition_ns",
+    "fall_transition": "fall_transition_ns",
+}
+POWER_TABLES = {"rise_power": "rise_energy_pj", "fall_power": "fall_energy_pj"}
+THRESHOLDS = ("input_pct", "output_pct", "slew_lower_pct", "slew_upper_pct")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+DIGITS = 6
+
+
+class LibertyError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    related_pin: str
+    sense: str
+    slews: tuple
+    loads: tuple
+    tables: dict
+    energy: dict
+
+    @property
+    def shape(self):
+        return len(self.slews), len(self.loads)
+
+
+@dataclass(frozen=True)
+class Result:
+    area: float
+    thresholds: dict
+    pins: dict
+    leakage: tuple
+    arcs: tuple
+
+
+# numbers
+
+def printed(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"refusing to print {value!r}, not a finite number")
+    text = f"{float(value):.{DIGITS}g}"
+    return "0" if text == "-0" else text
+
+
+def _finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
+def _positive(value, where):
+    value = _finite(value, where)
+    if value <= 0:
+        raise LibertyError(f"{where}: {value!r} is not positive")
+    return value
+
+
+def _need(table, key, where):
+    if not isinstance(table, dict):
+        raise LibertyError(f"{where} is not an object")
+    if key not in table:
+        raise LibertyError(f"{where}: missing key '{key}'")
+    return table[key]
+
+
+# corners
+
+def load_corners(path=LIMITS):
+    return list(corners.load(path, LibertyError).values())
+
+
+def voltage_ranges(corners):
+    return {
+        "VDD": (min(corner.vdd for corner in corners), max(corner.vdd for corner in corners)),
+        "IOVDD": (min(corner.vddio for corner in corners), max(corner.vddio for corner in corners)),
+    }
+
+
+# characterisation results
+
+def _reject_constant(name):
+    raise ValueError(f"{name} is not a finite number")
+
+
+def read_result(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no characterisation result; make runs kite_shift.characterise first") from None
+    try:
+        data = json.loads(text, parse_constant=_reject_constant)
+    except ValueError as problem:
+        raise LibertyError(f"{path}: not JSON ({problem})") from None
+    if not isinstance(data, dict):
+        raise LibertyError(f"{path}: not a JSON object")
+    return data
+
+
+def _index(values, where):
+    if not isinstance(values, list) or not values:
+        raise LibertyError(f"{where}: not a list of numbers")
+    values = [_finite(value, where) for value in values]
+    if values[0] < 0:
+        raise LibertyError(f"{where}: {values[0]} is negative")
+    for before, after in zip(values, values[1:]):
+        if not after > before:
+            raise LibertyError(f"{where}: {after} follows {before}, the index is not strictly increasing")
+    return tuple(values)
+
+
+def _table(rows, slews, loads, where, least=None):
+    if not isinstance(rows, list) or len(rows) != len(slews):
+        count = len(rows) if isinstance(rows, list) else "no"
+        raise LibertyError(f"{where}: {count} rows for {len(slews)} slews of index_1_ns")
+    table = []
+    for row_number, row in enumerate(rows):
+        if not isinstance(row, list) or len(row) != len(loads):
+            count = len(row) if isinstance(row, list) else "no"
+            raise LibertyError(f"{where}: row {row_number} has {count} values for {len(loads)} loads of index_2_pf")
+        values = tuple(_finite(value, f"{where} row {row_number}") for value in row)
+        if least is not None and min(values) < least:
+            raise LibertyError(f"{where}: row {row_number} holds a negative value {min(values)}")
+        table.append(values)
+    return tuple(table)
+
+
+def _supplies(cell):
+    powers = [name for name in cell.supplies if name != GROUND]
+    grounds = [name for name in cell.supplies if name == GROUND]
+    return powers, grounds
+
+
+def _pins(data, cell, where):
+    pins = _need(data, "pins", where)
+    if not isinstance(pins, dict):
+        raise LibertyError(f"{where}: pins is not an object")
+    expected = {pin.name: pin for pin in cell.pins}
+    if set(pins) != set(expected):
+        raise LibertyError(f"{where}: pins {sorted(pins)} differ from kite_shift.cells {sorted(expected)}")
+    powers, grounds = _supplies(cell)
+    checked = {}
+    for name, entry in pins.items():
+        place = f"{where}: pin {name}"
+        descriptor = expected[name]
+        power = _need(entry, "related_power_pin", place)
+        ground = _need(entry, "related_ground_pin", place)
+        if power not in powers:
+            raise LibertyError(f"{place}: related power pin {power!r} is not a power pg pin of {cell.name} {powers}")
+        if ground not in grounds:
+            raise LibertyError(f"{place}: related ground pin {ground!r} is not a ground pg pin of {cell.name} "
+                               f"{grounds}")
+        direction = _need(entry, "direction", place)
+        if (direction, power, ground) != (descriptor.direction, descriptor.power, descriptor.ground):
+            raise LibertyError(f"{place}: {direction}, {power}, {ground} differ from kite_shift.cells "
+                               f"({descriptor.direction}, {descriptor.power}, {descriptor.ground})")
+        pin = {"direction": direction, "power": power, "ground": ground}
+        if direction == "input":
+            for key in ("capacitance_pf", "rise_capacitance_pf", "fall_capacitance_pf"):
+                pin[key] = _positive(_need(entry, key, place), f"{place}: {key}")
+        elif direction == "output":
+            function = _need(entry, "function", place)
+            if not isinstance(function, str) or not function:
+                raise LibertyError(f"{place}: an output needs a function, found {function!r}")
+            if function != descriptor.function:
+                raise LibertyError(f"{place}: function {function!r} differs from kite_shift.cells "
+                                   f"{descriptor.function!r}")
+            pin["function"] = function
+        else:
+            raise LibertyError(f"{place}: direction {direction!r} is neither input nor output")
+        checked[name] = pin
+    return checked
+
+
+def _leakage(data, cell, pins, where):
+    states = _need(data, "leakage_nw", where)
+    if not isinstance(states, list) or not states:
+        raise LibertyError(f"{where}: leakage_nw is not a list of states")
+    powers, _ = _supplies(cell)
+    inputs = {name for name, pin in pins.items() if pin["direction"] == "input"}
+    checked = []
+    for position, state in enumerate(states):
+        place = f"{where}: leakage_nw state {position}"
+        when = _need(state, "when", place)
+        if not isinstance(when, str):
+            raise LibertyError(f"{place}: when {when!r} is not a string")
+        if bool(when) != bool(inputs):
+            raise LibertyError(f"{place}: when {when!r} does not suit a cell with inputs {sorted(inputs)}")
+        unknown = set(NAME.findall(when)) - inputs
+        if unknown:
+            raise LibertyError(f"{place}: when {when!r} names {sorted(unknown)}, not inputs of {cell.name}")
+        if any(when == earlier for earlier, _ in checked):
+            raise LibertyError(f"{place}: when {when!r} appears twice")
+        supplies = {key: value for key, value in state.items() if key != "when"}
+        if not supplies or not set(supplies) <= set(powers):
+            raise LibertyError(f"{place}: supplies {sorted(supplies)} are not power pg pins of {cell.name} {powers}")
+        if checked and set(supplies) != set(checked[0][1]):
+            raise LibertyError(f"{place}: supplies {sorted(supplies)} differ from the first state's")
+        checked.append((when, {key: _finite(value, f"{place} {key}") for key, value in supplies.items()}))
+    return tuple(checked)
+
+
+def _arcs(data, cell, pins, where):
+    arcs = _need(data, "arcs", where)
+    if not isinstance(arcs, list):
+        raise LibertyError(f"{where}: arcs is not a list")
+    powers, _ = _supplies(cell)
+    checked = []
+    for position, entry in enumerate(arcs):
+        place = f"{where}: arc {position}"
+        pin = _need(entry, "pin", place)
+        related = _need(entry, "related_pin", place)
+        if not isinstance(pin, str) or pins.get(pin, {}).get("direction") != "output":
+            raise LibertyError(f"{place}: pin {pin!r} is not an output of {cell.name}")
+        if not isinstance(related, str) or pins.get(related, {}).get("direction") != "input":
+            raise LibertyError(f"{place}: related pin {related!r} is not an input of {cell.name}")
+        if any((arc.pin, arc.related_pin) == (pin, related) for arc in checked):
+            raise LibertyError(f"{place}: a second arc from {related} to {pin}")
+        place = f"{where}: arc {related} to {pin}"
+        sense = _need(entry, "timing_sense", place)
+        if sense not in SENSES:
+            raise LibertyError(f"{place}: timing_sense {sense!r} is not one of {', '.join(SENSES)}")
+        slews = _index(_need(entry, "index_1_ns", place), f"{place} index_1_ns")
+        loads = _index(_need(entry, "index_2_pf", place), f"{place} index_2_pf")
+        tables = {key: _table(_need(entry, key, place), slews, loads, f"{place} {key}", least=0.0)
+                  for key in TIMING_TABLES.values()}
+        energy = {}
+        for key in POWER_TABLES.values():
+            supplies = _need(entry, key, place)
+            if not isinstance(supplies, dict) or not supplies or not set(supplies) <= set(powers):
+                raise LibertyError(f"{place} {key}: supplies {supplies!r} are not power pg pins of "
+                                   f"{cell.name} {powers}")
+            energy[key] = {name: _table(rows, slews, loads, f"{place} {key} {name}")
+                           for name, rows in supplies.items()}
+        if set(energy["rise_energy_pj"]) != set(energy["fall_energy_pj"]):
+            raise LibertyError(f"{place}: rise and fall energies name different supplies")
+        checked.append(Arc(pin, related, sense, slews, loads, tables, energy))
+    for name, pin in pins.items():
+        if pin["direction"] == "output" and not any(arc.pin == name for arc in checked):
+            raise LibertyError(f"{where}: output {name} has no arc")
+    return tuple(checked)
+
+
+def _thresholds(data, where):
+    table = _need(data, "thresholds", where)
+    values = {key: _finite(_need(table, key, f"{where}: thresholds"), f"{where}: thresholds.{key}")
+              for key in THRESHOLDS}
+    for key in ("input_pct", "output_pct"):
+        if not 0 < values[key] < 100:
+            raise LibertyError(f"{where}: thresholds.{key} {values[key]} lies outside 0 to 100 %")
+    if not 0 < values["slew_lower_pct"] < values["slew_upper_pct"] < 100:
+        raise LibertyError(f"{where}: slew thresholds {values['slew_lower_pct']} and "
+                           f"{values['slew_upper_pct']} are not ordered within 0 to 100 %")
+    return values
+
+
+def check_result(data, cell, corner, where):
+    for key, expected in (("cell", cell.name), ("corner", corner.name), ("process", corner.process)):
+        if _need(data, key, where) != expected:
+            raise LibertyError(f"{where}: {key} {data[key]!r} is not {expected!r}")
+    for key, expected in (("temp", corner.temp), ("vdd", corner.vdd), ("vddio", corner.vddio)):
+        value = _finite(_need(data, key, where), f"{where}: {key}")
+        if not math.isclose(value, expected, rel_tol=1e-9, abs_tol=1e-9):
+            raise LibertyError(f"{where}: {key} {value} is not the corner's {expected}")
+    for name in cell.supplies:
+        if name not in corner.voltages:
+            raise LibertyError(f"{where}: supply {name} of {cell.name} has no voltage at corner {corner.name}")
+    pins = _pins(data, cell, where)
+    return Result(
+        area=_positive(_need(data, "area_um2", where), f"{where}: area_um2"),
+        thresholds=_thresholds(data, where),
+        pins=pins,
+        leakage=_leakage(data, cell, pins, where),
+        arcs=_arcs(data, cell, pins, where),
+    )
+
+
+def worst_leakage(states):
+    return max(sum(supplies.values()) for _, supplies in states)
+
+
+# special cells
+
+def _enable_pins(cell):
+    names = ENABLE_PINS.get(cell.kind, ())
+    return [pin.name for pin in cell.inputs if pin.name in names]
+
+
+def shifter_ranges(cell, ranges):
+    if cell.shifter not in SHIFTER_DOMAINS:
+        raise LibertyError(f"{cell.name}: level_shifter_type {cell.shifter!r} is not one of {sorted(SHIFTER_DOMAINS)}")
+    source, target = SHIFTER_DOMAINS[cell.shifter]
+    enables = _enable_pins(cell)
+    for pin in cell.inputs:
+        if pin.name not in enables and pin.power != source:
+            raise LibertyError(f"{cell.name}: data input {pin.name} belongs to {pin.power}, "
+                               f"not to {source} of a {cell.shifter} shifter")
+    for pin in cell.outputs:
+        if pin.power != target:
+            raise LibertyError(f"{cell.name}: output {pin.name} belongs to {pin.power}, "
+                               f"not to {target} of a {cell.shifter} shifter")
+    return ranges[source], ranges[target]
+
+
+def isolation_pins(cell):
+    enables = _enable_pins(cell)
+    data = [pin.name for pin in cell.inputs if pin.name not in enables]
+    if len(enables) != 1 or not data:
+        names = " or ".join(ENABLE_PINS["isolation"])
+        raise LibertyError(f"{cell.name}: an isolation cell needs one enable input ({names}) and a data input, "
+                           f"found {[pin.name for pin in cell.inputs]}")
+    return enables[0], data
+
+
+# writing
+
+def _group(head, body):
+    return [f"{head} {{"] + [f"  {line}" if line else "" for line in body] + ["}"]
+
+
+def _list(values):
+    return ", ".join(printed(value) for value in values)
+
+
+def _lookup(kind, template, arc, rows):
+    body = [f'index_1 ("{_list(arc.slews)}");', f'index_2 ("{_list(arc.loads)}");', "values ( \\"]
+    for index, row in enumerate(rows):
+        comma = "," if index < len(rows) - 1 else ""
+        body.append(f'  "{_list(row)}"{comma} \\')
+    body.append(");")
+    return _group(f"{kind} ({template})", body)
+
+
+def _templates(arcs):
+    shapes = {}
+    for arc in arcs:
+        shapes.setdefault(arc.shape, arc)
+    lines = []
+    for (rows, columns), arc in sorted(shapes.items()):
+        indices = [f'index_1 ("{_list(arc.slews)}");', f'index_2 ("{_list(arc.loads)}");']
+        lines += _group(f"lu_table_template (delay_template_{rows}x{columns})",
+                        ["variable_1 : input_net_transition;", "variable_2 : total_output_net_capacitance;"] + indices)
+
+        # power tables take input_transition_time, as Liberty names it there. OpenSTA reads
+        # input_net_transition without a word and then stops report_power on unsupported table axes.
+        lines += _group(f"power_lut_template (power_template_{rows}x{columns})",
+                        ["variable_1 : input_transition_time;", "variable_2 : total_output_net_capacitance;"] + indices)
+    return lines
+
+
+def _output_pin(name, pin, arcs, special):
+    body = [
+        "direction : output;",
+        f"related_power_pin : {pin['power']};",
+        f"related_ground_pin : {pin['ground']};",
+        f'function : "{pin["function"]}";',
+        f"max_capacitance : {printed(max(arc.loads[-1] for arc in arcs))};",
+    ] + special
+    for arc in arcs:
+        rows, columns = arc.shape
+        timing = [f'related_pin : "{arc.related_pin}";', f"timing_sense : {arc.sense};",
+                  "timing_type : combinational;"]
+        for kind, key in TIMING_TABLES.items():
+            timing += _lookup(kind, f"delay_template_{rows}x{columns}", arc, arc.tables[key])
+        body += _group("timing ()", timing)
+    for arc in arcs:
+        rows, columns = arc.shape
+        for supply in arc.energy["rise_energy_pj"]:
+            power = [f'related_pin : "{arc.related_pin}";', f"related_pg_pin : {supply};"]
+            for kind, key in POWER_TABLES.items():
+                power += _lookup(kind, f"power_template_{rows}x{columns}", arc, arc.energy[key][supply])
+            body += _group("internal_power ()", power)
+    return _group(f"pin ({name})", body)
+
+
+def _input_pin(name, pin, special):
+    body = [
+        "direction : input;",
+        f"related_power_pin : {pin['power']};",
+        f"related_ground_pin : {pin['ground']};",
+        f"capacitance : {printed(pin['capacitance_pf'])};",
+        f"rise_capacitance : {printed(pin['rise_capacitance_pf'])};",
+        f"fall_capacitance : {printed(pin['fall_capacitance_pf'])};",
+    ] + special
+    return _group(f"pin ({name})", body)
+
+
+def cell_lines(cell, result, ranges):
+    body = [f"area : {printed(result.area)};", "dont_use : true;"]
+    specials = {pin.name: [] for pin in cell.pins}
+    if cell.kind == "level_shifter":
+        (low_in, high_in), (low_out, high_out) = shifter_ranges(cell, ranges)
+        body += ["is_level_shifter : true;", f"level_shifter_type : {cell.shifter};",
+                 f"input_voltage_range ({printed(low_in)}, {printed(high_in)});",
+                 f"output_voltage_range ({printed(low_out)}, {printed(high_out)});"]
+        enables = _enable_pins(cell)
+        for pin in cell.inputs:
+            specials[pin.name].append(f"level_shifter_{'enable' if pin.name in enables else 'data'}_pin : true;")
+    elif cell.kind == "isolation":
+        enable, data = isolation_pins(cell)
+        body.append("is_isolation_cell : true;")
+        specials[enable].append("isolation_cell_enable_pin : true;")
+        for name in data:
+            specials[name].append("isolation_cell_data_pin : true;")
+    body.append(f"cell_leakage_power : {printed(worst_leakage(result.leakage))};")
+
+    for name in cell.supplies:
+        kind = "primary_ground" if name == GROUND else "primary_power"
+        body += _group(f"pg_pin ({name})", [f"pg_type : {kind};", f"voltage_name : {name};"])
+
+    for when, supplies in result.leakage:
+        for supply, value in supplies.items():
+            state = [f'when : "{when}";'] if when else []
+            body += _group("leakage_power ()", state + [f"value : {printed(value)};", f"related_pg_pin : {supply};"])
+
+    for pin in cell.pins:
+        entry = result.pins[pin.name]
+        if entry["direction"] == "input":
+            body += _input_pin(pin.name, entry, specials[pin.name])
+        else:
+            arcs = [arc for arc in result.arcs if arc.pin == pin.name]
+            body += _output_pin(pin.name, entry, arcs, specials[pin.name])
+    return _group(f"cell ({cell.name})", body)
+
+
+def library(name, corner, results, cells, ranges):
+    arcs = [arc for result in results.values() for arc in result.arcs]
+    if not arcs:
+        raise LibertyError(f"{name}: no cell has a timing arc, so the library has no grid")
+    thresholds = {tuple(sorted(result.thresholds.items())) for result in results.values()}
+    if len(thresholds) != 1:
+        raise LibertyError(f"{name}: the cells of corner {corner.name} were measured with different thresholds")
+    threshold = next(iter(results.values())).thresholds
+
+    body = [
+        "delay_model : table_lookup;",
+        'time_unit : "1ns";',
+        'voltage_unit : "1V";',
+        'current_unit : "1uA";',
+        "capacitive_load_unit (1, pf);",
+        'leakage_power_unit : "1nW";',
+        'pulling_resistance_unit : "1kohm";',
+        "",
+        "nom_process : 1;",
+        f"nom_voltage : {printed(corner.vdd)};",
+        f"nom_temperature : {printed(corner.temp)};",
+    ]
+    body += _group(f"operating_conditions ({corner.name})",
+                   ["process : 1;", f"voltage : {printed(corner.vdd)};", f"temperature : {printed(corner.temp)};"])
+    body.append(f"default_operating_conditions : {corner.name};")
+
+    # state every threshold here, because STA rescales slews where a path enters a library with other ones
+    body.append("")
+    for edge in ("rise", "fall"):
+        body += [f"input_threshold_pct_{edge} : {printed(threshold['input_pct'])};",
+                 f"output_threshold_pct_{edge} : {printed(threshold['output_pct'])};",
+                 f"slew_lower_threshold_pct_{edge} : {printed(threshold['slew_lower_pct'])};",
+                 f"slew_upper_threshold_pct_{edge} : {printed(threshold['slew_upper_pct'])};"]
+    slowest = max(arc.slews[-1] for arc in arcs)
+    body += ["slew_derate_from_library : 1;", f"default_max_transition : {printed(slowest)};"]
+
+    body.append("")
+    body += [f"voltage_map ({supply}, {printed(volts)});" for supply, volts in corner.voltages.items()]
+    body.append("")
+    body += _templates(arcs)
+
+    for cell_name, result in results.items():
+        body.append("")
+        body += cell_lines(cells[cell_name], result, ranges)
+
+    header = f"/* generated by kite_shift.liberty from the characterisation of corner {corner.name} */"
+    return "\n".join([header] + _group(f"library ({name})", body)) + "\n"
+
+
+# command
+
+def build(data=DATA, out=BUILT, limits=LIMITS, cells=None):
+    cells = CELLS if cells is None else cells
+    corners = load_corners(limits)
+    ranges = voltage_ranges(corners)
+    written = {}
+    for corner in corners:
+        if not corner.libs:
+            continue
+        results = {}
+        for name in sorted(cells):
+            path = Path(data) / corner.name / f"{name}.json"
+            results[name] = check_result(read_result(path), cells[name], corner, str(path))
+        for lib in corner.libs:
+            name = Path(lib).name
+            written[Path(out) / name] = library(name[: -len(".lib")], corner, results, cells, ranges)
+    if not written:
+        raise LibertyError(f"{limits}: no corner has a lib")
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for path, text in written.items():
+        path.write_text(text)
+    return sorted(written)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kite_shift.liberty")
+    parser.add_argument("--data", default=str(DATA))
+    parser.add_argument("--out", default=str(BUILT))
+    parser.add_argument("--limits", default=str(LIMITS))
+    args = parser.parse_args(argv)
+    try:
+        build(args.data, args.out, args.limits)
+    except LibertyError as error:
+        print(f"kite_shift.liberty: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+* wells without junctions, so that only the stub cell draws current
+.subckt lsup_x1_wells VDD IOVDD VSS
+.ends
+.subckt fill_pitch_wells VDD IOVDD VSS
+.ends

@@ -1,0 +1,92 @@
+from pathlib import Path
+
+import pytest
+
+from kite_shift import crosscheck, views
+from kite_shift.characterise import Corner
+from kite_shift.crosscheck import Comparison, CrosscheckError
+
+CASES = Path(__file__).parent / "cases"
+TYP = Corner("typ", "tt", 1.2, 3.3, 25.0)
+ENTRY = views.Entry(0, 1)
+
+
+def table(rise):
+    return views.Table((0.1,), (0.01, 0.03), ((0.0, rise),), "probe")
+
+
+def view(energies=None):
+    energies = energies if energies is not None else (
+        views.Energy("X", "A", "IOVDD", table(0.3), table(0.6)),
+        views.Energy("X", "A", "VDD", table(0.01), table(0.02)),
+    )
+    pins = {"A": views.Pin("A", "input", "VDD", "", 0.02), "X": views.Pin("X", "output", "IOVDD", "A", 0.0)}
+    leakages = (views.Leakage("!A", "IOVDD", 1.0), views.Leakage("A", "IOVDD", 3.0),
+                views.Leakage("!A", "VDD", 0.5), views.Leakage("A", "VDD", 0.5))
+    return views.CellView("probe", 907.2, {}, pins, (views.Arc("X", "A", {}),), energies, leakages)
+
+
+# energy per cycle
+
+def test_cycle_energy_of_output_supply():
+    # 0.3 + 0.6 pJ of edges, 2 nW for 40 ns, 0.03 pF at 3.3 V squared
+    energy = crosscheck.cycle_energy(view(), view().arcs[0], "IOVDD", TYP, view().leakages, 0.03, ENTRY)
+    assert energy == pytest.approx(0.3 + 0.6 + 2.0 * 40e-6 + 0.03 * 3.3 ** 2)
+
+
+def test_cycle_energy_of_input_supply_has_no_load():
+    energy = crosscheck.cycle_energy(view(), view().arcs[0], "VDD", TYP, view().leakages, 0.03, ENTRY)
+    assert energy == pytest.approx(0.01 + 0.02 + 0.5 * 40e-6)
+
+
+def test_cycle_energy_without_internal_power_fails():
+    with pytest.raises(CrosscheckError, match="no internal power of X on IOVDD"):
+        crosscheck.cycle_energy(view(()), view().arcs[0], "IOVDD", TYP, view().leakages, 0.03, ENTRY)
+
+
+def test_cycle_energy_without_leakage_fails():
+    with pytest.raises(CrosscheckError, match="no leakage on VDD"):
+        crosscheck.cycle_energy(view(), view().arcs[0], "VDD", TYP, (), 0.03, ENTRY)
+
+
+# bounds
+
+def test_energy_just_inside_bound_holds():
+    assert Comparison("energy", "typ", 1.099, 1.0, 0.10).held
+    assert Comparison("energy", "typ", 0.901, 1.0, 0.10).held
+
+
+def test_energy_just_past_bound_misses():
+    assert not Comparison("energy", "typ", 1.101, 1.0, 0.10).held
+    assert not Comparison("energy", "typ", 0.899, 1.0, 0.10).held
+
+
+def test_floor_covers_small_energies():
+    assert Comparison("energy", "typ", 0.0215, 0.020, 0.05, 0.002).held
+    assert not Comparison("energy", "typ", 0.0225, 0.020, 0.05, 0.002).held
+
+
+def test_factor_of_two_misses():
+    assert not Comparison("energy", "typ", 2.0, 1.0, 0.10).held
+    assert not Comparison("energy", "typ", 0.5, 1.0, 0.10).held
+
+
+# max_capacitance
+
+def test_max_capacitance_read_from_library():
+    assert crosscheck.max_capacitance(CASES / "crosscheck_max_capacitance.lib", "lsup_x1", "X") == pytest.approx(0.2)
+
+
+def test_max_capacitance_of_missing_pin_fails():
+    with pytest.raises(CrosscheckError, match="no pin Y of lsup_x1"):
+        crosscheck.max_capacitance(CASES / "crosscheck_max_capacitance.lib", "lsup_x1", "Y")
+
+
+def test_garbled_library_fails():
+    with pytest.raises(views.ViewsError):
+        crosscheck.max_capacitance(CASES / "views_garbled.lib", "lsup_x1", "X")
+
+
+def test_missing_libraries_fail(tmp_path, capsys):
+    assert crosscheck.main(["lsup_x1", "--lib-dir", str(tmp_path)]) == 1
+    assert "kite_shift.crosscheck" in capsys.readouterr().err

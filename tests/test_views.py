@@ -1,0 +1,276 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kite_shift import views
+from kite_shift.views import Entry, ViewsError
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return views.liberty_corners()
+
+
+@pytest.fixture
+def lib_dir(tmp_path, corners):
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    for corner in corners.values():
+        shutil.copy(CASES / f"views_{corner.name}.lib", folder / Path(corner.lib).name)
+    return folder
+
+
+def libraries_of(lib_dir, corners):
+    return views.load_libraries(lib_dir, corners)
+
+
+def edit(lib_dir, corners, corner, old, new, count=-1):
+    path = lib_dir / Path(corners[corner].lib).name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, count))
+
+
+def active(text, defined):
+    kept, stack = [], []
+    for line in text.splitlines():
+        if line.startswith("`ifdef USE_POWER_PINS"):
+            stack.append(defined)
+        elif line.startswith("`else"):
+            stack[-1] = not stack[-1]
+        elif line.startswith("`endif"):
+            stack.pop()
+        elif all(stack):
+            kept.append(line.strip())
+    return kept
+
+
+# liberty reader
+
+def test_reader_builds_nested_groups():
+    library = views.parse((CASES / "views_small.lib").read_text(), "small")
+    cell = library.child("cell")
+    timing = cell.child("pin").child("timing")
+    assert (library.name, cell.name, cell.number("area")) == ("views_small", "probe_x1", 12.5)
+    assert library.complex["voltage_map"] == [["VDD", "1.2"], ["IOVDD", "3.3"]]
+    assert cell.child("pin").value("function") == "!A"
+    assert timing.child("cell_rise").arguments_of("values") == ["0.11, 0.12, 0.13", "0.21, 0.22, 0.23"]
+
+
+def test_reader_takes_index_from_template_and_scales_load():
+    library = views.parse((CASES / "views_small.lib").read_text(), "small")
+    scale = views.units(library)
+    templates = {group.name: group for group in library.children("lu_table_template")}
+    rise = library.child("cell").child("pin").child("timing").child("cell_rise")
+    table = views.table(rise, templates, scale, scale.time)
+    assert table.loads == pytest.approx((0.002, 0.01, 0.03))
+    assert table.at(Entry(transition=1, load=2)) == 0.23
+
+
+def test_unclosed_group_fails():
+    with pytest.raises(ViewsError, match=r"views_unbalanced.lib:1: library \(views_unbalanced\) is never closed"):
+        views.parse((CASES / "views_unbalanced.lib").read_text(), "views_unbalanced.lib")
+
+
+def test_extra_closing_brace_fails():
+    with pytest.raises(ViewsError, match="'}' closes no group"):
+        views.parse("library (probe) {\n}\n}\n", "probe.lib")
+
+
+def test_garbled_attribute_fails():
+    with pytest.raises(ViewsError, match="views_garbled.lib:4: 'um2' where ';' after area should follow"):
+        views.parse((CASES / "views_garbled.lib").read_text(), "views_garbled.lib")
+
+
+def test_unknown_character_fails():
+    with pytest.raises(ViewsError, match="probe.lib:2: cannot read '@"):
+        views.parse("library (probe) {\n  area : @12;\n}\n", "probe.lib")
+
+
+def test_missing_table_fails(lib_dir, corners):
+    edit(lib_dir, corners, "slow", "fall_transition (kite_5x5)", "fall_transition_probe (kite_5x5)")
+    with pytest.raises(ViewsError, match="has 0 fall_transition groups, not one"):
+        libraries_of(lib_dir, corners)
+
+
+def test_rise_table_named_as_fall_fails(lib_dir, corners):
+    edit(lib_dir, corners, "typ", "cell_rise (kite_5x5)", "cell_fall (kite_5x5)")
+    with pytest.raises(ViewsError, match="has 0 cell_rise groups, not one"):
+        libraries_of(lib_dir, corners)
+
+
+def test_template_with_load_first_fails(lib_dir, corners):
+    edit(lib_dir, corners, "fast", "variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+         "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;")
+    with pytest.raises(ViewsError, match="not input transition and load"):
+        libraries_of(lib_dir, corners)
+
+
+def test_short_row_fails(lib_dir, corners):
+    edit(lib_dir, corners, "typ", '"1.101, 1.111, 1.121, 1.131, 1.141"', '"1.101, 1.111, 1.121, 1.131"', 1)
+    with pytest.raises(ViewsError, match="values are not 5 rows of 5"):
+        libraries_of(lib_dir, corners)
+
+
+# verilog
+
+def test_stated_entry_is_second_transition_and_third_load():
+    assert views.ENTRY == Entry(transition=1, load=2)
+
+
+def test_specify_delay_takes_stated_entry_of_each_edge(lib_dir, corners):
+    cell = views.cell_views("lsup_x1", libraries_of(lib_dir, corners))
+    assert views.specify_delay(cell, "X", "A") == "(0.121:1.121:2.121, 0.122:1.122:2.122)"
+
+
+def test_specify_spread_is_fast_typ_slow_in_any_library_order(lib_dir, corners):
+    libraries = libraries_of(lib_dir, corners)
+    reordered = {name: libraries[name] for name in ("slow", "fast", "typ")}
+    rise = views.specify_delay(views.cell_views("lsup_x1", reordered), "X", "A")[1:].split(",")[0]
+    assert rise.split(":") == ["0.121", "1.121", "2.121"]
+
+
+def test_power_pins_only_under_ifdef(lib_dir, corners):
+    text = views.verilog("lsup_x1", views.cell_views("lsup_x1", libraries_of(lib_dir, corners)))
+    plain, powered = active(text, False), active(text, True)
+    assert plain[plain.index("module lsup_x1 ("):plain.index(");")] == ["module lsup_x1 (", "input A,", "output X"]
+    assert powered[powered.index("output X") + 1:powered.index(");")] == [", input VDD", ", input IOVDD", ", input VSS"]
+    assert not any(supply in line for line in plain for supply in ("VDD", "VSS"))
+    assert "wire powered = VDD === 1'b1 && IOVDD === 1'b1 && VSS === 1'b0;" in powered
+    assert "assign X = powered ? X_logic : 1'bx;" in powered
+
+
+def test_verilog_header_and_buffer(lib_dir, corners):
+    text = views.verilog("lsup_x1", views.cell_views("lsup_x1", libraries_of(lib_dir, corners)))
+    lines = text.splitlines()
+    assert lines[0] == views.VERILOG_HEADER
+    assert "`timescale 1ns/1ps" in lines and "`celldefine" in lines
+    assert "    buf (X_logic, A);" in lines
+    assert "        (A => X) = (0.121:1.121:2.121, 0.122:1.122:2.122);" in lines
+
+
+def test_filler_module_has_supplies_only(lib_dir, corners):
+    text = views.verilog("fill_pitch", views.cell_views("fill_pitch", libraries_of(lib_dir, corners)))
+    assert active(text, False)[-4:] == ["module fill_pitch (", ");", "endmodule", "`endcelldefine"]
+    assert active(text, True)[-7:-2] == ["module fill_pitch (", "input VDD,", "input IOVDD,", "input VSS", ");"]
+
+
+def test_function_with_space_for_and_fails():
+    with pytest.raises(ViewsError, match="joins two terms by a space"):
+        views.verilog_expression("A EN", ["A", "EN"])
+
+
+def test_function_translates_operators():
+    assert views.verilog_expression("!(A * EN) + B", ["A", "EN", "B"]) == "~(A & EN) | B"
+
+
+# libraries against the corners and cells
+
+def test_missing_liberty_fails(lib_dir, corners):
+    (lib_dir / Path(corners["slow"].lib).name).unlink()
+    with pytest.raises(ViewsError, match="kite_shift_slow_1p08V_3p00V_125C.lib: no such Liberty"):
+        libraries_of(lib_dir, corners)
+
+
+def test_cell_missing_from_one_corner_fails(lib_dir, corners):
+    edit(lib_dir, corners, "fast", "cell (fill_pitch)", "cell (fill_probe)")
+    libraries = libraries_of(lib_dir, corners)
+    with pytest.raises(ViewsError, match="no cell fill_pitch at corner fast"):
+        views.cell_views("fill_pitch", libraries)
+
+
+def test_library_of_another_corner_fails(lib_dir, corners):
+    shutil.copy(CASES / "views_typ.lib", lib_dir / Path(corners["fast"].lib).name)
+    with pytest.raises(ViewsError, match="voltage_map VDD is 1.2, the fast corner has 1.32"):
+        libraries_of(lib_dir, corners)
+
+
+def test_missing_internal_power_fails(lib_dir, corners):
+    edit(lib_dir, corners, "typ", "related_pg_pin : IOVDD;\n        rise_power",
+         "related_pg_pin : VDD;\n        rise_power")
+    with pytest.raises(ViewsError, match="no internal_power of IOVDD from A to X"):
+        views.cell_views("lsup_x1", libraries_of(lib_dir, corners))
+
+
+# datasheets
+
+def test_corner_table_from_known_numbers(lib_dir, corners):
+    rows = views.corner_rows(libraries_of(lib_dir, corners)["typ"].cells["lsup_x1"])
+    condition = "input transition 0.1 ns, load 0.03 pF"
+    assert rows == [
+        ("Area", "", "907.2", "um2"),
+        ("Rise delay, A to X", condition, "1.121", "ns"),
+        ("Fall delay, A to X", condition, "1.122", "ns"),
+        ("Rise transition, A to X", condition, "1.123", "ns"),
+        ("Fall transition, A to X", condition, "1.124", "ns"),
+        ("Energy from VDD, A to X", condition, "2.251", "pJ"),
+        ("Energy from IOVDD, A to X", condition, "2.255", "pJ"),
+        ("Input capacitance, A", "", "0.0022", "pF"),
+        ("Leakage from VDD", "A low", "0.12", "nW"),
+        ("Leakage from IOVDD", "A low", "0.3", "nW"),
+        ("Leakage from VDD", "A high", "0.15", "nW"),
+        ("Leakage from IOVDD", "A high", "0.28", "nW"),
+    ]
+
+
+def test_filler_sheet_shows_area_and_leakage_only(lib_dir, corners, tmp_path):
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    text = (tmp_path / "doc" / "fill_pitch.md").read_text()
+    assert text.splitlines()[0] == views.DATASHEET_HEADER
+    assert "| Leakage from IOVDD |  | 0.035 | nW |" in text
+    assert "delay" not in text.lower() and "Energy" not in text
+    assert "junctions of the NWell bands to the substrate" in text
+
+
+def test_sheet_names_the_run_and_its_values(lib_dir, corners, tmp_path):
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    text = (tmp_path / "doc" / "lsup_x1.md").read_text()
+    assert "measured by `signoff run signoff/kite_shift.toml`" in text
+    assert "| lsup_x1_vmin | fight_cold | 0.702 V |" in text
+    assert "| lsup_x1_yield |  | not measured in this run |" in text
+
+
+def test_rows_of_other_cells_are_not_taken():
+    measured = views.read_values(CASES / "views_values.csv")
+    rows = {item.row for item in views.cell_rows("lsup_x1", measured, views.spec_rows(), "values.csv")}
+    assert "lsup_x1_vmin" in rows
+    assert "lsup_en_x1_vmin" not in rows and "pitch_width" not in rows
+
+
+def test_longer_cell_name_takes_its_rows(monkeypatch):
+    monkeypatch.setitem(views.CELLS, "lsup_x1_en", views.CELLS["lsup_x1"])
+    assert views.owner("lsup_x1_en_vmin") == "lsup_x1_en"
+    assert views.owner("lsup_x1_vmin") == "lsup_x1"
+    assert views.owner("lsup_en_x1_vmin") is None
+
+
+def test_garbled_values_fail():
+    with pytest.raises(ViewsError, match="views_values_garbled.csv:3: value is '0.658 V', not a number"):
+        views.read_values(CASES / "views_values_garbled.csv")
+
+
+def test_values_without_header_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("lsup_x1_vmin,typ,0.64,V,layout\n")
+    with pytest.raises(ViewsError, match="is not row,where,value,unit,netlist"):
+        views.read_values(path)
+
+
+def test_values_without_rows_of_cell_fail(lib_dir, tmp_path):
+    with pytest.raises(ViewsError, match="no row of fill_pitch"):
+        views.write_datasheets(lib_dir, CASES / "views_values_other.csv", tmp_path / "doc")
+
+
+# commands
+
+def test_verilog_command_writes_each_cell(lib_dir, tmp_path):
+    assert views.main(["verilog", "--lib-dir", str(lib_dir), "--out", str(tmp_path / "verilog")]) == 0
+    assert sorted(path.name for path in (tmp_path / "verilog").iterdir()) == ["fill_pitch.v", "lsup_x1.v"]
+
+
+def test_command_reports_missing_liberty(tmp_path, capsys):
+    assert views.main(["verilog", "--lib-dir", str(tmp_path), "--out", str(tmp_path / "verilog")]) == 1
+    assert "no such Liberty" in capsys.readouterr().err

@@ -11,15 +11,17 @@ make
 make test
 ```
 
-`make` fits the level-1 table, sizes the cells, writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
+`make` fits the level-1 table, sizes the cells, writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. It then extracts each cell with `signoff extract`, characterises the extracted netlists with ngspice and writes Liberty to build/lib and Verilog to build/verilog. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
 
 | Target | Result |
 |---|---|
-| `make` | build/gds, build/lef and the site LEF |
+| `make` | build/gds, build/lef, the site LEF, build/lib and build/verilog |
 | `make test` | unit tests and the whole sign-off run |
 | `make extract` | build/extracted/CELL.spice, the netlist that characterisation simulates |
 | `make report` | doc/hand_analysis.md, from simulations of the extracted cell |
-| `make views` | copies the built Tcl scripts, LEF, level-1 table and sizes into layout/, lef/, handcalc/ and sizing/ |
+| `make datasheets` | doc/datasheets/CELL.md, from build/lib and the last sign-off run |
+| `make crosscheck` | compares Liberty energies and transitions with a second simulation |
+| `make views` | copies the built Tcl scripts, LEF, Liberty, Verilog, level-1 table, sizes and well include into layout/, lef/, lib/, verilog/, handcalc/, sizing/ and benches/ |
 | `make clean` | removes build/ |
 
 Magic writes the whole net of each pin into its LEF, gate poly included. `kite_shift.abstract` then cuts each pin down to the shapes under its labelled ports, the Metal2 pin of a signal and the Metal1 rail of a supply with the Metal3 strap of IOVDD, and writes the rest of the cell's metal as OBS. It refuses a pin whose shapes do not cover its port.
@@ -51,6 +53,10 @@ An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, 
 
 `kite_shift.sizing` sizes the cell from the level-1 table and writes sizing/lsup_x1.toml, which the layout generator reads. The input inverter takes the KR that puts its switching threshold at VDD/2, and the pull-down is the narrowest whole number of fingers that flips the latch at the fight corners with margin. A test checks that cells/lsup_x1.cdl holds the same sizes. doc/hand_analysis.md sets the hand figures beside those simulated on the extracted cell at every corner, and says why the two differ.
 
+### fill_pitch
+
+fill_pitch holds the rails, wells and ties of one pad slot and no transistor. Magic's extraction has no well junction, so an extracted fill_pitch draws no current at all. The fill bench therefore adds the junction of each NWell band to the substrate, with the kit's ddnwpsub diode, whose terminals are an NWell and the substrate, sized from the drawn band. `kite_shift.wells` writes these junctions to benches/wells.inc, and the static bench adds them to lsup_x1 as well. The fill bench stands in for the logic and arcs checks of fill_pitch, which has no signal pin.
+
 ## Hand analysis
 
 `kite_shift.fit` fits KP, VT0, gamma, 2 phi_F and lambda of the four MOS devices to the kit's models at each corner, from ngspice DC sweeps, and writes handcalc/level1.toml. `kite_shift.handcalc` holds the level-1 equations of Ayers, Digital Integrated Circuits, second edition: the switching threshold from KR and its inverse, VIL and VIH at the unity-gain points, the noise margins, the body effect and a solver for series stacks. `make test` prints the switching thresholds of the book's three-input NAND beside the book's figures. `make report` simulates the vtc and fight benches at every corner and writes doc/hand_analysis.md.
@@ -66,6 +72,21 @@ The benches in benches/ are plain ngspice decks that `signoff` runs on the extra
 | static | worst static current of any rail in either input state |
 
 An up-shifter's input thresholds are transient, because a DC sweep lets the latch flip through leakage. VIH is the lowest high level of A that X follows within 20 ns. VIL is the highest level to which A can fall from VDD with X falling within 20 ns and a low X staying low. The unit tests run each bench on a behavioural stub whose thresholds, delay and currents are known.
+
+## Characterisation and views
+
+`kite_shift.characterise` simulates build/extracted/CELL.spice, the netlist that `signoff extract` writes, with the kit's corner libraries. Each ngspice process runs one thread and one cell, arc and corner, and sweeps the whole grid of input transition and load inside one deck. The input is a straight ramp. Delays run from 50 % of the input swing to 50 % of the output swing, each referred to its own rail, and transitions from 10 % to 90 %, as in the kit's IO library.
+
+| Figure | Definition |
+|---|---|
+| Delay and transition | tables over input transitions of 0.02 to 2 ns and loads of 2 fF to 0.2 pF |
+| Input capacitance | charge drawn from the input over one edge, divided by the swing |
+| Leakage | DC operating point of each input state, per supply pin, with the gate current through a high input counted on that input's supply |
+| Energy | charge from each supply over the edge times its voltage, less its leakage over the window, less the load's C V² on the supply that charges it |
+
+`kite_shift.liberty` writes one library per Liberty corner of the specification to build/lib, with a voltage_map for VDD, IOVDD and VSS, pg_pin groups, a related power and ground pin on every signal pin, and the level-shifter attributes. Every cell carries dont_use, so that synthesis never maps logic onto it. `kite_shift.views` writes Verilog models to build/verilog, whose specify delays are min:typ:max triples read from the fast, typ and slow libraries at one table entry, the second input transition and the third load. The supply ports appear under `USE_POWER_PINS`. The datasheets in doc/datasheets show the same entry at every corner and the specification rows measured by the last sign-off run.
+
+`kite_shift.crosscheck` repeats two kinds of figure that the sign-off does not bound tightly. It toggles each shifter for several periods and compares the energy per cycle from each supply with the Liberty's rise and fall energies plus leakage and the load's C V², within 10 %. It also simulates the output transitions at max_capacitance and compares them with the tables, within 5 %.
 
 ## Frame
 
@@ -90,12 +111,14 @@ cells/       hand-written CDL schematics
 kite_shift/  template reader, level-1 fit, hand analysis, sizing and layout generators
 benches/     ngspice decks of the specification rows
 handcalc/    committed level-1 table, from make views
+lib/         committed Liberty, from make views
+verilog/     committed Verilog models, from make views
 sizing/      committed device sizes, from make views
 template/    the frame
 layout/      committed Magic Tcl scripts, from make views
 lef/         committed LEF, from make views
 signoff/     sign-off configuration, the locked limits and the pending list
 spec/        the locked mismatch specification
-doc/         design review and hand analysis
+doc/         design review, hand analysis and datasheets
 tests/       unit tests, with their inputs in tests/cases
 ```

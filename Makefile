@@ -8,7 +8,7 @@ CELLS = lsup_x1 fill_pitch
 LOGIC_CELLS = lsup_x1
 VENV = build/venv
 
-.PHONY: all layout models views extract report datasheets crosscheck test unit signoff clean
+.PHONY: all layout models views extract report datasheets crosscheck compare test unit signoff clean
 .SECONDARY:
 
 all: layout models
@@ -66,6 +66,12 @@ build/lib/ready: build/characterise/ready kite_shift/liberty.py
 build/verilog/ready: build/lib/ready kite_shift/views.py
 	$(PYTHON) -m kite_shift.views verilog
 	touch $@
+
+compare: extract
+	signoff extract signoff/kit_cells.toml sg13g2_LevelUp
+	signoff extract signoff/kite_shift.toml sg13g2_and2_1
+	$(PYTHON) -m kite_shift.compare
+	cp build/doc/kit_comparison.md doc/kit_comparison.md
 
 datasheets: build/lib/ready
 	$(PYTHON) -m kite_shift.views datasheets

@@ -1,0 +1,109 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from kite_shift import compare
+from kite_shift.compare import CompareError, Dut
+from kite_shift.corners import Corner
+
+FIGHT = Corner("fight_cold", "sf", 1.08, 3.6, -40.0)
+
+
+def dut(**changes):
+    fields = dict(name="probe", netlist=Path("probe.spice"), ports=("vdd", "iovdd", "vss", "i", "o"),
+                  supplies={"vdd": "VDD", "iovdd": "IOVDD", "vss": "VSS"}, data="i", output="o",
+                  input_supply="VDD", output_supply="IOVDD")
+    fields.update(changes)
+    return Dut(**fields)
+
+
+# minimum vdd search
+
+def test_search_finds_threshold():
+    found = compare.minimum_vdd(dut(), FIGHT, "", probe=lambda d, c, vdd, root, work: vdd > 0.8)
+    step = (compare.VMIN_HIGH - compare.VMIN_LOW) / 2 ** compare.VMIN_STEPS
+    assert 0.8 < found <= 0.8 + step
+
+
+def test_search_just_above_lower_end():
+    found = compare.minimum_vdd(dut(), FIGHT, "", probe=lambda d, c, vdd, root, work: vdd > compare.VMIN_LOW)
+    assert found == pytest.approx(compare.VMIN_LOW + (compare.VMIN_HIGH - compare.VMIN_LOW) / 2 ** compare.VMIN_STEPS)
+
+
+def test_cell_that_never_follows_reads_infinite():
+    assert math.isinf(compare.minimum_vdd(dut(), FIGHT, "", probe=lambda d, c, vdd, root, work: False))
+
+
+# netlists and decks
+
+def test_instance_maps_roles():
+    assert compare.instance(dut()) == "xdut vdd_rail iovdd_rail vss_rail data output probe"
+
+
+def test_side_input_held_at_its_supply():
+    gate = dut(ports=("A", "B", "VDD", "VSS", "X"), supplies={"VDD": "VDD", "VSS": "VSS"}, data="A", output="X",
+               side={"B": "VDD"}, output_supply="VDD")
+    assert compare.instance(gate) == "xdut data side_B vdd_rail vss_rail output probe"
+    lines, _ = compare.sources(gate, Corner("typ", "tt", 1.2, 3.3, 25.0))
+    assert "vside_B side_B 0 1.2" in lines
+
+
+def test_port_without_role_fails():
+    with pytest.raises(CompareError, match="port spare has no role"):
+        compare.instance(dut(ports=("vdd", "iovdd", "vss", "i", "o", "spare")))
+
+
+def test_level_down_inverters_read_from_netlist(tmp_path):
+    kit = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice"
+    kit.mkdir(parents=True)
+    (kit / "sg13g2_io.spi").write_text(
+        ".subckt sg13g2_LevelDown vdd vss iovdd iovss pad core\n"
+        "Xn_hvinv vss padres padres_n vss sg13_hv_nmos l=0.45um w=2.65um\n"
+        "Xp_hvinv vdd padres padres_n vdd sg13_hv_pmos l=0.45um w=4.65um\n"
+        "Xn_lvinv core padres_n vss vss sg13_lv_nmos l=0.13um w=2.75um\n"
+        "Xp_lvinv core padres_n vdd vdd sg13_lv_pmos l=0.13um w=4.75um\n"
+        "Xsecondprot iovdd iovss pad padres sg13g2_SecondaryProtection\n"
+        ".ends sg13g2_LevelDown\n")
+    text = compare.level_down_inverters(tmp_path, tmp_path / "out.spice").read_text()
+    assert ".subckt sg13g2_LevelDown_inverters vdd vss padres core" in text
+    assert "Xsecondprot" not in text and text.count("sg13_") == 4
+
+
+def test_level_down_without_its_inverters_fails(tmp_path):
+    kit = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice"
+    kit.mkdir(parents=True)
+    (kit / "sg13g2_io.spi").write_text(".subckt sg13g2_LevelDown vdd vss pad core\n.ends\n")
+    with pytest.raises(CompareError, match="0 inverter devices, not 4"):
+        compare.level_down_inverters(tmp_path, tmp_path / "out.spice")
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(CompareError, match="no .subckt probe"):
+        compare.subckt_ports(tmp_path / "cell.spice", "probe")
+
+
+# figures
+
+def test_figures_parsed():
+    assert compare.parse("rise = 4.2e-10\nfall = 1.3e-09\n", ["rise", "fall"], "log") == {"rise": 4.2e-10, "fall": 1.3e-09}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(CompareError, match="no figure fall"):
+        compare.parse("rise = 4.2e-10\n", ["rise", "fall"], "log")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(CompareError, match="fall is 'x1.3', not a number"):
+        compare.parse("rise = 4.2e-10\nfall = x1.3\n", ["rise", "fall"], "log")
+
+
+def test_stdcell_area_from_lef():
+    assert compare.lef_area("/opt/pdk", "sg13g2_and2_1") == pytest.approx(2.4 * 3.78)
+
+
+def test_missing_stdcell_fails():
+    with pytest.raises(CompareError, match="no SIZE of nokit_cell"):
+        compare.lef_area("/opt/pdk", "nokit_cell")

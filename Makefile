@@ -7,8 +7,11 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = lsup_x1 fill_pitch
 LOGIC_CELLS = lsup_x1
 VENV = build/venv
+FLOW_HOME ?= /opt/orfs/flow
+RING_CORES ?= $(shell nproc)
+STRIP = build/block/results/ihp-sg13g2/strip/base
 
-.PHONY: all layout models views extract report datasheets crosscheck test unit signoff clean
+.PHONY: all layout models views extract report datasheets crosscheck test unit signoff clean ring
 .SECONDARY:
 
 all: layout models
@@ -91,7 +94,16 @@ unit: $(VENV)/ready
 crosscheck: models
 	$(PYTHON) -m kite_shift.crosscheck $(LOGIC_CELLS)
 
-signoff: layout models
+# the strip block, always from a clean flow folder, so that no step of an older run survives
+ring: $(STRIP)/6_final.gds
+
+$(STRIP)/6_final.gds: $(wildcard blocks/strip/*) $(wildcard lef/*.lef lib/*.lib) $(CELLS:%=build/gds/%.gds)
+	rm -rf build/block
+	mkdir -p build/log
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/strip/config.mk NUM_CORES=$(RING_CORES) \
+		> build/log/ring.log 2>&1 || { tail -40 build/log/ring.log; exit 1; }
+
+signoff: layout models ring
 	signoff run signoff/kite_shift.toml
 
 test: unit crosscheck signoff

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` fits the level-1 table, sizes the cells, writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. It then extracts each cell with `signoff extract`, characterises the extracted netlists with ngspice and writes Liberty to build/lib and Verilog to build/verilog. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
+`make` fits the level-1 table, sizes the cells, writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. It then extracts each cell with `signoff extract`, characterises the extracted netlists with ngspice and writes Liberty to build/lib and Verilog to build/verilog. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell and the routed strip block from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
 
 | Target | Result |
 |---|---|
@@ -21,6 +21,7 @@ make test
 | `make report` | doc/hand_analysis.md, from simulations of the extracted cell |
 | `make datasheets` | doc/datasheets/CELL.md, from build/lib and the last sign-off run |
 | `make crosscheck` | compares Liberty energies and transitions with a second simulation |
+| `make ring` | the routed strip block in build/block |
 | `make views` | copies the built Tcl scripts, LEF, Liberty, Verilog, level-1 table, sizes and well include into layout/, lef/, lib/, verilog/, handcalc/, sizing/ and benches/ |
 | `make clean` | removes build/ |
 
@@ -34,6 +35,7 @@ After a change to a cell, `make views` refreshes the committed views, and the re
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routing, logic, Liberty, arcs and spec rows |
 | Magic 8.3 | draws each cell from its Tcl script and writes GDS and LEF |
+| OpenROAD-flow-scripts | places and routes the strip block, with OpenROAD, Yosys and KLayout |
 | ngspice 45 | simulates the extracted netlists |
 | Python 3.11 | the generators in `kite_shift`, with pytest for the unit tests, installed by `make test` |
 | IHP SG13G2 | the process kit under `$PDK_ROOT` |
@@ -104,10 +106,43 @@ template/kite_shift.toml states the frame in numbers, and `kite_shift.template` 
 
 The pad-side tier, below the VSS rail, holds thick-oxide devices in the IOVDD NWell. The core-side tier holds thin-oxide devices in the VDD NWell, and a ThickGateOx window in that tier takes the receiving stage of a down-shifter. Each PMOS sits in the NWell of its own source supply.
 
+## Routed block
+
+The strip block in blocks/strip holds every row cell of the library in one row of kite_site, and OpenROAD routes the nets between the cells and to the block's pins. OpenROAD-flow-scripts builds it on the ihp-sg13g2 platform, with the committed LEF and Liberty of lef/ and lib/ and the GDS that `make` leaves in build/gds. Today the block holds lsup_x1 and fill_pitch, and its signal nets form one legal chain.
+
+| Port | Direction | Domain | Reaches |
+|---|---|---|---|
+| a_core | input | VDD | A of lsup_x1 |
+| x_pad | output | IOVDD | X of lsup_x1 |
+| VDD, VSS, IOVDD | inout | | the rails of every cell |
+
+A cell joins the strip with one instance and its nets in blocks/strip/strip.v, and nothing else changes. The die follows the instances, the ports take their place from their names, and the flow reads every LEF and Liberty file in lef/ and lib/. Each instance carries `(* keep *)`, because Yosys drops an instance that drives nothing, such as fill_pitch.
+
+| File | Content |
+|---|---|
+| strip.v | the instances and their nets |
+| strip.sdc | a virtual clock and port delays |
+| config.mk | the flow's settings and the kite views |
+| die.tcl | sizes the core to one row as long as the instances end to end, inside a margin of at least 5 um rounded up to whole sites |
+| row.tcl | places the instances end to end in order of their names, pad side down, and fixes them |
+| pins.tcl | puts ports named `*_core` on the top edge, at the core side, and ports named `*_pad` on the bottom edge |
+| pdn.tcl | the block's power grid |
+
+`make ring` runs the flow in a clean build/block with NUM_CORES from nproc, and `make ring RING_CORES=2` runs it on fewer. Every file of the flow lands under build/block, the home and runtime folders of KLayout, Yosys and Qt included. The run of `make ring RING_CORES=2` on this machine took 50 s of wall time. The flow's own `make lvs` is not used, and `signoff` judges DRC and LVS of the routed GDS.
+
+### Power grid
+
+The platform's PDN script draws Metal1 followpins and picks VDD or VSS by the orientation of the row, which would put VSS on the IOVDD rail of a kite_site row, and it has no IOVDD. pdn.tcl replaces it. It makes one global connection for each of VDD, VSS and IOVDD, draws no followpins, and reads the rails of the kite cells from their LEF. Over each rail it lays a strap of the rail's own layer, width and height, across the whole die, so that VDD and VSS have a Metal1 strap and IOVDD one on Metal1 and one on its Metal3 strap. Each strap is the block pin of its net. pdngen removes a strap that no via joins to the grid, so pdn.tcl writes the straps to the database directly. It stops when two kite cells draw a rail at different heights.
+
+### Sign-off
+
+`[routed]` in signoff/kite_shift.toml names the final database and GDS of the block, and `signoff run signoff/kite_shift.toml --only routed` judges them. The block must use every row cell as it is now drawn, and its GDS must pass the kit's DRC and LVS against the cells' schematics.
+
 ## Repository
 
 ```
 cells/       hand-written CDL schematics
+blocks/      the routed strip block and its flow scripts
 kite_shift/  template reader, level-1 fit, hand analysis, sizing and layout generators
 benches/     ngspice decks of the specification rows
 handcalc/    committed level-1 table, from make views

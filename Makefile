@@ -11,7 +11,7 @@ FLOW_HOME ?= /opt/orfs/flow
 RING_CORES ?= $(shell nproc)
 STRIP = build/block/results/ihp-sg13g2/strip/base
 
-.PHONY: all layout models views extract report datasheets crosscheck test unit signoff clean ring
+.PHONY: all layout models views extract report datasheets crosscheck test unit signoff clean ring domains
 .SECONDARY:
 
 all: layout models
@@ -103,10 +103,13 @@ $(STRIP)/6_final.gds: $(wildcard blocks/strip/*) $(wildcard lef/*.lef lib/*.lib)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/strip/config.mk NUM_CORES=$(RING_CORES) \
 		> build/log/ring.log 2>&1 || { tail -40 build/log/ring.log; exit 1; }
 
+domains: ring
+	$(PYTHON) -m kite_shift.domains $(STRIP)/6_final.v --lib lib/*.lib --ports blocks/strip/ports.toml
+
 signoff: layout models ring
 	signoff run signoff/kite_shift.toml
 
-test: unit crosscheck signoff
+test: unit crosscheck domains signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+module strip (a_core);
+ input a_core;
+endmodule

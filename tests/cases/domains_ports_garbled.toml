@@ -1,0 +1,2 @@
+[ports
+"*_core" = "VDD"

@@ -1,0 +1,4 @@
+[ports]
+"*_core" = "VDD"
+"*_pad" = "IOVDD"
+"a_*" = "IOVDD"

@@ -1,0 +1,17 @@
+module strip (a_core,
+    x_pad,
+    VDD,
+    IOVDD,
+    VSS);
+ input a_core;
+ output x_pad;
+ inout VDD;
+ inout IOVDD;
+ inout VSS;
+
+ lsup_x1 up (.A(VDD),
+    .X(x_pad),
+    .VDD(VDD),
+    .IOVDD(IOVDD),
+    .VSS(VSS));
+endmodule

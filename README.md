@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` fits the level-1 table, sizes the cells, writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. It then extracts each cell with `signoff extract`, characterises the extracted netlists with ngspice and writes Liberty to build/lib and Verilog to build/verilog. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell and the routed strip block from source and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
+`make` fits the level-1 table, sizes the cells, writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. It then extracts each cell with `signoff extract`, characterises the extracted netlists with ngspice and writes Liberty to build/lib and Verilog to build/verilog. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell and the routed strip block from source, checks the block's supply domains and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
 
 | Target | Result |
 |---|---|
@@ -22,6 +22,7 @@ make test
 | `make datasheets` | doc/datasheets/CELL.md, from build/lib and the last sign-off run |
 | `make crosscheck` | compares Liberty energies and transitions with a second simulation |
 | `make ring` | the routed strip block in build/block |
+| `make domains` | the supply-domain check of the strip block |
 | `make views` | copies the built Tcl scripts, LEF, Liberty, Verilog, level-1 table, sizes and well include into layout/, lef/, lib/, verilog/, handcalc/, sizing/ and benches/ |
 | `make clean` | removes build/ |
 
@@ -116,7 +117,7 @@ The strip block in blocks/strip holds every row cell of the library in one row o
 | x_pad | output | IOVDD | X of lsup_x1 |
 | VDD, VSS, IOVDD | inout | | the rails of every cell |
 
-A cell joins the strip with one instance and its nets in blocks/strip/strip.v, and nothing else changes. The die follows the instances, the ports take their place from their names, and the flow reads every LEF and Liberty file in lef/ and lib/. Each instance carries `(* keep *)`, because Yosys drops an instance that drives nothing, such as fill_pitch.
+A cell joins the strip with one instance and its nets in blocks/strip/strip.v, and nothing else changes. The die follows the instances, the ports take their place and domain from their names, and the flow reads every LEF and Liberty file in lef/ and lib/. A port is named `*_core` when its outside end lies in the VDD domain and `*_pad` when it lies in the IOVDD domain. Each instance carries `(* keep *)`, because Yosys drops an instance that drives nothing, such as fill_pitch.
 
 | File | Content |
 |---|---|
@@ -127,12 +128,31 @@ A cell joins the strip with one instance and its nets in blocks/strip/strip.v, a
 | row.tcl | places the instances end to end in order of their names, pad side down, and fixes them |
 | pins.tcl | puts ports named `*_core` on the top edge, at the core side, and ports named `*_pad` on the bottom edge |
 | pdn.tcl | the block's power grid |
+| ports.toml | the domain of each port, by name |
 
 `make ring` runs the flow in a clean build/block with NUM_CORES from nproc, and `make ring RING_CORES=2` runs it on fewer. Every file of the flow lands under build/block, the home and runtime folders of KLayout, Yosys and Qt included. The run of `make ring RING_CORES=2` on this machine took 50 s of wall time. The flow's own `make lvs` is not used, and `signoff` judges DRC and LVS of the routed GDS.
 
 ### Power grid
 
 The platform's PDN script draws Metal1 followpins and picks VDD or VSS by the orientation of the row, which would put VSS on the IOVDD rail of a kite_site row, and it has no IOVDD. pdn.tcl replaces it. It makes one global connection for each of VDD, VSS and IOVDD, draws no followpins, and reads the rails of the kite cells from their LEF. Over each rail it lays a strap of the rail's own layer, width and height, across the whole die, so that VDD and VSS have a Metal1 strap and IOVDD one on Metal1 and one on its Metal3 strap. Each strap is the block pin of its net. pdngen removes a strap that no via joins to the grid, so pdn.tcl writes the straps to the database directly. It stops when two kite cells draw a rail at different heights.
+
+### Supply-domain check
+
+A 3.3 V net of the strip may only reach pins of the IOVDD domain, and `signoff` does not judge voltages across devices. `make domains` runs the project's check on the flow's final netlist.
+
+```
+python3.11 -m kite_shift.domains build/block/results/ihp-sg13g2/strip/base/6_final.v --lib lib/*.lib --ports blocks/strip/ports.toml
+```
+
+`kite_shift.domains` reads the related_power_pin of every signal pin from all the Liberty files and takes the voltage_name of that pg_pin as the pin's domain. A block port takes its domain from the row of ports.toml whose pattern matches its name, and an input port counts as the driver of its net. The check fails on any net whose ends lie in more than one domain. It names the driver and each end outside the driver's domain, or lists the ends by domain when the drivers disagree. Nets that reach only supply pins are left to the rails.
+
+| Last line | Meaning |
+|---|---|
+| `domains: PASS, N nets with M ends, each net in one domain` | every net lies in one domain |
+| `domains: FAIL, K of N nets join two domains` | one line per such net precedes it |
+| `domains: FAIL, the check could not run` | the reason precedes it |
+
+The check cannot run, and fails, on a missing or garbled netlist, Liberty file or port table, a cell or pin that no Liberty describes, a pin without related_power_pin, two Liberty files that describe a cell's pins differently, a constant on a pin, a signal pin on a supply net, a port that matches no row or rows of two domains, and a netlist without an instance.
 
 ### Sign-off
 

@@ -7,8 +7,11 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = lsup_x1 fill_pitch
 LOGIC_CELLS = lsup_x1
 VENV = build/venv
+FLOW_HOME ?= /opt/orfs/flow
+RING_CORES ?= $(shell nproc)
+STRIP = build/block/results/ihp-sg13g2/strip/base
 
-.PHONY: all layout models views extract report datasheets crosscheck compare test unit signoff clean
+.PHONY: all layout models views extract report datasheets crosscheck compare test unit signoff clean ring domains
 .SECONDARY:
 
 all: layout models
@@ -97,10 +100,22 @@ unit: $(VENV)/ready
 crosscheck: models
 	$(PYTHON) -m kite_shift.crosscheck $(LOGIC_CELLS)
 
-signoff: layout models
+# the strip block, always from a clean flow folder, so that no step of an older run survives
+ring: $(STRIP)/6_final.gds
+
+$(STRIP)/6_final.gds: $(wildcard blocks/strip/*) $(wildcard lef/*.lef lib/*.lib) $(CELLS:%=build/gds/%.gds)
+	rm -rf build/block
+	mkdir -p build/log
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/strip/config.mk NUM_CORES=$(RING_CORES) \
+		> build/log/ring.log 2>&1 || { tail -40 build/log/ring.log; exit 1; }
+
+domains: ring
+	$(PYTHON) -m kite_shift.domains $(STRIP)/6_final.v --lib lib/*.lib --ports blocks/strip/ports.toml
+
+signoff: layout models ring
 	signoff run signoff/kite_shift.toml
 
-test: unit crosscheck signoff
+test: unit crosscheck domains signoff
 
 clean:
 	rm -rf build

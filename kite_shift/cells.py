@@ -41,6 +41,11 @@ CELLS = {
         "fill_pitch", "filler",
         about="rails, wells and ties of one pad slot, with no transistor",
     ),
+    "iso_lo_x1": Cell(
+        "iso_lo_x1", "isolation",
+        (Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="A & ISO_N")),
+        about="clamp-low isolation cell in the VDD domain",
+    ),
 }
 
 

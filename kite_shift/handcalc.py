@@ -414,6 +414,53 @@ class NandGate:
         return min(found), max(found)
 
 
+# critical voltages of any transfer curve, given as a function of the input
+
+SLOPE_STEP = 1e-3
+CURVE_TOLERANCE = 1e-5
+
+
+def slope(transfer, vin, step=SLOPE_STEP):
+    return (transfer(vin + step) - transfer(vin - step)) / (2 * step)
+
+
+@dataclass(frozen=True)
+class TransferPoints:
+    vil: float
+    vm: float
+    vih: float
+
+
+def transfer_points(transfer, vdd, inverting, tolerance=CURVE_TOLERANCE):
+    # VM is where an inverting curve meets vout = vin (section 6.4) and where a
+    # non-inverting one crosses half the supply
+    vdd = _finite("supply", vdd)
+    if vdd <= 0:
+        raise HandcalcError(f"supply {vdd:.4g} V is not positive")
+    if inverting:
+        def passed(vin):
+            return transfer(vin) <= vin
+    else:
+        def passed(vin):
+            return transfer(vin) >= vdd / 2
+    if passed(0.0) or not passed(vdd):
+        raise HandcalcError(f"the curve does not switch between 0 and {vdd:.4g} V")
+    vm = _bisect(passed, 0.0, vdd, tolerance)
+
+    def steep(vin):
+        return abs(slope(transfer, vin)) >= 1.0
+
+    # unity gain on each side of VM
+    if not steep(vm):
+        raise HandcalcError(f"the gain at VM = {vm:.4g} V is {abs(slope(transfer, vm)):.3g}, below 1")
+    for rail in (0.0, vdd):
+        if steep(rail):
+            raise HandcalcError(f"the gain at {rail:.4g} V is {abs(slope(transfer, rail)):.3g}, not below 1")
+    vil = _bisect(steep, 0.0, vm, tolerance)
+    vih = _bisect(lambda vin: not steep(vin), vm, vdd, tolerance)
+    return TransferPoints(vil=vil, vm=vm, vih=vih)
+
+
 # three-input NAND of Figure 6.46
 
 NAND3_VDD = 2.5

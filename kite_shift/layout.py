@@ -46,6 +46,7 @@ class Device:
     length: float
     gate_side: str = "left"
     series: bool = False
+    split: bool = False
     sources: list = field(default_factory=list)
     drains: list = field(default_factory=list)
     gate: tuple = (0.0, 0.0)
@@ -102,8 +103,8 @@ class Canvas:
         diffusion, contact = DEVICE_LAYERS[device.model]
         if device.width > row["max_finger"] + 1e-9:
             raise ValueError(f"{self.name}: {device.name} finger {device.width} is wider than row {device.row}")
-        if device.series and device.fingers != 2:
-            raise ValueError(f"{self.name}: {device.name} is a series pair and needs two fingers")
+        if (device.series or device.split) and device.fingers != 2:
+            raise ValueError(f"{self.name}: {device.name} is a series or split pair and needs two fingers")
         if row["grow"] == "up":
             bottom, top = row["edge"], row["edge"] + device.width
         else:
@@ -142,7 +143,7 @@ class Canvas:
                 self.rect("poly", left, pad_low, left + device.length, top + ENDCAP)
         left_pad = x - GATE_CONTACT_GAP - GATE_PAD / 2
         right_pad = right + GATE_CONTACT_GAP + GATE_PAD / 2
-        if device.series:
+        if device.series or device.split:
             groups = [([gates[0]], left_pad), ([gates[1]], right_pad)]
         else:
             groups = [(gates, left_pad if device.gate_side == "left" else right_pad)]
@@ -169,10 +170,10 @@ class Canvas:
             self.rect("m1", drain - STRIP / 2, pad_y - GATE_PAD / 2, drain + STRIP / 2, row["edge"] - device.width + 0.1)
         self.rect("m1", drain - STRIP / 2, pad_y - GATE_PAD / 2, pad_x, pad_y + GATE_PAD / 2)
 
-    def join_gates(self, lower, upper):
+    def join_gates(self, lower, upper, index=0):
         # a poly column joins the gate bars of an inverter's two rows
-        x = lower.gate[0]
-        self.rect("poly", x - GATE_PAD / 2, lower.gate[1], x + GATE_PAD / 2, upper.gate[1])
+        x = lower.gates[index][0]
+        self.rect("poly", x - GATE_PAD / 2, lower.gates[index][1], x + GATE_PAD / 2, upper.gates[index][1])
 
     def track_segment(self, y, x1, x2):
         width = self.frame["tracks"]["width"]
@@ -342,12 +343,68 @@ def lsup_x1(canvas, sizes):
     return None
 
 
+def iso_lo_x1(canvas, sizes):
+    core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
+
+    def device(name, row, x, **options):
+        size = sizes[name]
+        finger = size["w_um"] / size["fingers"]
+        return canvas.device(Device(name, size["model"], row, x, size["fingers"], finger, size["l_um"], **options))
+
+    def pair(left, right, row, x, **options):
+        first, second = sizes[left], sizes[right]
+        shape = [(size["model"], size["w_um"], size["l_um"], size["fingers"]) for size in (first, second)]
+        if shape[0] != shape[1] or first["fingers"] != 1:
+            raise ValueError(f"iso_lo_x1: {left} and {right} share a diffusion and need one equal finger each")
+        return canvas.device(Device(f"{left}_{right}", first["model"], row, x, 2, first["w_um"], first["l_um"],
+                                    **options))
+
+    # nand: ISO_N gates on the left, A gates on the right; MNI is the lower device of the stack
+    iso_x, stack_x, a_x, inverter_x = 4.0, 5.5, 8.0, 10.0
+    stack = pair("MNI", "MNA", "core_nmos", stack_x, series=True)
+    pull_ups = pair("MPI", "MPA", "core_pmos", stack_x, split=True)
+    canvas.join_gates(stack, pull_ups, 0)
+    canvas.join_gates(stack, pull_ups, 1)
+
+    # output inverter
+    mnx = device("MNX", "core_nmos", inverter_x)
+    mpx = device("MPX", "core_pmos", inverter_x)
+    canvas.join_gates(mnx, mpx)
+
+    # ISO_N and A: pins, tracks and the gate columns
+    pin_low, pin_high = stack.drain_via_y - 0.25, pull_ups.drain_via_y + 0.25
+    for net, x, (gate_x, gate_y), index in (("ISO_N", iso_x, stack.gates[0], 1), ("A", a_x, stack.gates[1], 0)):
+        canvas.bridge(gate_x, gate_y, core0)
+        canvas.track_segment(core0, x, gate_x)
+        canvas.pin(net, x, pin_low, pin_high, index, "input", vias=(core0,))
+
+    # X_N: stack and pull-up drains to the inverter gates
+    canvas.drain_to(stack, core1)
+    canvas.drain_to(pull_ups, core1)
+    gate_x, gate_y = mpx.gate
+    canvas.bridge(gate_x, gate_y, core1)
+    canvas.track_segment(core1, min(pull_ups.drains), gate_x)
+
+    # X: inverter drains, the PMOS ones joined on Metal1 between the diffusion and the gate bar. Metal2
+    # there would merge with the pin and leave its port uncovered in the LEF.
+    x_x = mnx.drains[0]
+    row = canvas.row("core_pmos")
+    low, high = row["gate_pad"] + 0.03, row["gate_pad"] + 0.03 + STRIP
+    for x in mpx.drains:
+        canvas.rect("m1", x - STRIP / 2, low, x + STRIP / 2, row["edge"] - mpx.width + 0.1)
+    canvas.rect("m1", min(mpx.drains) - STRIP / 2, low, max(mpx.drains) + STRIP / 2, high)
+    canvas.pin("X", x_x, mnx.drain_via_y - 0.25, mpx.drain_via_y + 0.25, 2, "output",
+               vias=(mnx.drain_via_y, mpx.drain_via_y))
+    canvas.rail_ports(3)
+    return None
+
+
 def fill_pitch(canvas, sizes):
     canvas.rail_ports(0)
     return None
 
 
-CELLS = {"lsup_x1": lsup_x1, "fill_pitch": fill_pitch}
+CELLS = {"lsup_x1": lsup_x1, "fill_pitch": fill_pitch, "iso_lo_x1": iso_lo_x1}
 
 
 def draw(name, frame, sizes=sizing.BUILT):

@@ -1,7 +1,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from kite_shift import corners, handcalc
@@ -27,6 +27,7 @@ DIODE_OVERDRIVE = 0.30
 
 INPUT_CORNER = "typ"
 INPUT_FINGERS = 2
+ISOLATION_CORNER = "typ"
 
 THIN_LENGTH = 0.13
 THICK_LENGTH = 0.45
@@ -202,6 +203,81 @@ def lsup_x1(table, supplies, rows):
     }
 
 
+# isolation gate
+
+def stack_point(table, supplies, corner, vm=None):
+    # the enable device sits at the bottom with its gate at VDD, the data device
+    # above it with gate and drain at VM
+    nmos = corner_table(table, corner)["sg13_lv_nmos"]
+    if corner not in supplies:
+        raise SizingError(f"the limits have no corner {corner}")
+    vdd = supplies[corner].vdd
+    vm = vdd / 2 if vm is None else vm
+    return handcalc.series_stack((nmos, nmos), (vdd, vm), vm)
+
+
+def stack_ratio(table, supplies, corner=ISOLATION_CORNER):
+    # KR of the stack against one pull-up, with the threshold of the upper device
+    # raised by its source voltage; the stack's beta is what one device at that
+    # threshold needs to carry the stack current
+    nmos, pmos = corner_table(table, corner)["sg13_lv_nmos"], table[corner]["sg13_lv_pmos"]
+    point = stack_point(table, supplies, corner)
+    vdd = supplies[corner].vdd
+    vm = vdd / 2
+    upper = point.thresholds[1]
+    share = 2 * point.current / (nmos.beta * (vm - upper) ** 2)
+    return handcalc.ratio_for_threshold(vm, vdd, upper, pmos.vt0), share
+
+
+def isolation_nand(table, supplies, rows):
+    # the pull-ups take the full finger of their row, and the stack the width that gives the wanted KR
+    width = rows["core_pmos"]["max_finger"]
+    pmos = Size("sg13_lv_pmos", width, THIN_LENGTH, 1)
+    kr, share = stack_ratio(table, supplies)
+    corner = table[ISOLATION_CORNER]
+    stack = kr * corner["sg13_lv_pmos"].kp * pmos.ratio / (share * corner["sg13_lv_nmos"].kp) * THIN_LENGTH
+    stack = math.ceil(stack * 100 - 1e-6) / 100
+    if stack > rows["core_nmos"]["max_finger"] + 1e-9:
+        raise SizingError(f"the stack needs {stack:.3g} um, more than one finger of the core NMOS row")
+    return Size("sg13_lv_nmos", stack, THIN_LENGTH, 1), pmos
+
+
+def iso_lo_x1(table, supplies, rows):
+    nmos, pmos = isolation_nand(table, supplies, rows)
+    mnx, mpx = input_inverter(table, supplies, rows)
+    return {"MNA": nmos, "MNI": nmos, "MPA": pmos, "MPI": pmos, "MNX": mnx, "MPX": mpx}
+
+
+def device_of(table, corner, size):
+    return replace(table[corner][size.model], w=size.w_um, l=size.l_um)
+
+
+def isolation_stages(table, supplies, corner, sizes):
+    vdd = supplies[corner].vdd
+    nand = handcalc.NandGate(
+        pull_up=(device_of(table, corner, sizes["MPI"]), device_of(table, corner, sizes["MPA"])),
+        pull_down=(device_of(table, corner, sizes["MNI"]), device_of(table, corner, sizes["MNA"])),
+        vdd=vdd)
+    inverter = handcalc.NandGate(pull_up=(device_of(table, corner, sizes["MPX"]),),
+                                 pull_down=(device_of(table, corner, sizes["MNX"]),), vdd=vdd)
+    return nand, inverter
+
+
+def isolation_voltages(table, supplies, corner, sizes):
+    # transfer from A with ISO_N at VDD, through the NAND alone and through the cell
+    nand, inverter = isolation_stages(table, supplies, corner, sizes)
+    vdd = supplies[corner].vdd
+
+    def gate(vin):
+        return nand.output([vdd, vin])
+
+    def cell(vin):
+        return inverter.output([gate(vin)])
+
+    return (handcalc.transfer_points(gate, vdd, inverting=True),
+            handcalc.transfer_points(cell, vdd, inverting=False))
+
+
 def write(sizes):
     lines = [HEADER]
     for name, size in sizes.items():
@@ -210,7 +286,7 @@ def write(sizes):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"lsup_x1": lsup_x1}
+CELLS = {"lsup_x1": lsup_x1, "iso_lo_x1": iso_lo_x1}
 
 
 def main(argv=None):

@@ -194,6 +194,81 @@ def test_noise_margins_of_a_stage_driven_from_another_supply():
     assert 0.45 < levels.vil < levels.vm < levels.vih < 1.2 - 0.5
 
 
+# critical voltages of a transfer curve
+
+def logistic(vdd, middle, scale, inverting=False):
+    def curve(vin):
+        level = vdd / (1.0 + math.exp(-(vin - middle) / scale))
+        return vdd - level if inverting else level
+    return curve
+
+
+def logistic_unity_gain(vdd, middle, scale):
+    # slope 1 where e / (1 + e)^2 = scale / vdd, with e = exp(-(vin - middle) / scale)
+    b = vdd / scale - 2.0
+    e = (b + math.sqrt(b * b - 4.0)) / 2.0
+    return middle - scale * math.log(e), middle + scale * math.log(e)
+
+
+def limited(vdd, gain):
+    return lambda vin: vdd / 2 * (1.0 + math.tanh(gain * (vin - vdd / 2) / (vdd / 2)))
+
+
+def test_points_of_a_level1_inverter_agree_with_the_regime_equations():
+    gate = inverter(kn=300e-6, vtn=0.4, vtp=0.6)
+    points = handcalc.transfer_points(lambda vin: gate.output([vin]), 2.5, inverting=True)
+    assert points.vil == pytest.approx(handcalc.input_low_voltage(3.0, 2.5, 0.4, 0.6), abs=2e-4)
+    assert points.vm == pytest.approx(handcalc.switching_threshold(3.0, 2.5, 0.4, 0.6), abs=2e-4)
+    assert points.vih == pytest.approx(handcalc.input_high_voltage(3.0, 2.5, 0.4, 0.6), abs=2e-4)
+
+
+def test_points_of_a_rising_logistic_curve():
+    vil, vih = logistic_unity_gain(1.08, 0.5, 0.04)
+    points = handcalc.transfer_points(logistic(1.08, 0.5, 0.04), 1.08, inverting=False)
+    assert points.vm == pytest.approx(0.5, abs=1e-4)
+    assert points.vil == pytest.approx(vil, abs=1e-4)
+    assert points.vih == pytest.approx(vih, abs=1e-4)
+
+
+def test_rising_curve_switches_at_half_the_supply_and_not_on_the_diagonal():
+    points = handcalc.transfer_points(logistic(1.2, 0.45, 0.03), 1.2, inverting=False)
+    assert points.vm == pytest.approx(0.45, abs=1e-4)
+
+
+def test_falling_curve_switches_on_the_diagonal():
+    # the falling logistic meets vout = vin where 1.2 / (1 + exp(-(v - 0.45) / 0.03)) = 1.2 - v
+    points = handcalc.transfer_points(logistic(1.2, 0.45, 0.03, inverting=True), 1.2, inverting=True)
+    curve = logistic(1.2, 0.45, 0.03, inverting=True)
+    assert curve(points.vm) == pytest.approx(points.vm, abs=1e-4)
+    assert points.vm != pytest.approx(0.45, abs=1e-3)
+
+
+def test_gain_just_above_one_is_found():
+    points = handcalc.transfer_points(limited(1.2, 1.02), 1.2, inverting=False)
+    assert points.vil < 0.6 < points.vih
+
+
+def test_gain_just_below_one_fails():
+    with pytest.raises(HandcalcError, match="below 1"):
+        handcalc.transfer_points(limited(1.2, 0.98), 1.2, inverting=False)
+
+
+def test_curve_steep_at_a_rail_fails():
+    with pytest.raises(HandcalcError, match="gain at 0 V .* not below 1"):
+        handcalc.transfer_points(lambda vin: 0.6 + 2.0 * (vin - 0.6), 1.2, inverting=False)
+
+
+@pytest.mark.parametrize("inverting", [False, True])
+def test_curve_that_never_switches_fails(inverting):
+    with pytest.raises(HandcalcError, match="does not switch"):
+        handcalc.transfer_points(lambda vin: 0.0, 1.2, inverting=inverting)
+
+
+def test_curve_on_a_garbled_supply_fails():
+    with pytest.raises(HandcalcError, match="supply: expected a finite number"):
+        handcalc.transfer_points(lambda vin: vin, float("nan"), inverting=False)
+
+
 # series stack
 
 def test_two_device_stack():

@@ -76,3 +76,52 @@ def test_window_inside_side_clearance(frame):
 def test_site_lef(frame):
     statements = {line.strip() for line in site.site_lef(frame).splitlines()}
     assert {"SITE kite_site", "CLASS CORE ;", "SIZE 1.000 BY 11.340 ;"} <= statements
+
+
+# iso_lo_x1
+
+def test_isolation_signal_ports_on_metal2(frame):
+    ports = {(net, layer) for net, layer, _ in layout.ports("iso_lo_x1", frame, SIZES) if net in ("A", "ISO_N", "X")}
+    assert ports == {("A", "m2"), ("ISO_N", "m2"), ("X", "m2")}
+
+
+def test_split_pair_has_a_gate_pad_each_side_and_one_drain(frame):
+    device = layout.Device("MPI_MPA", "sg13_lv_pmos", "core_pmos", 20.0, 2, 0.68, 0.13, split=True)
+    pair = layout.Canvas("probe", frame).device(device)
+    assert len(pair.sources) == 2 and len(pair.drains) == 1
+    assert pair.sources[0] < pair.drains[0] < pair.sources[1]
+    (left, _), (right, _) = pair.gates
+    assert left < pair.span[0] and right > pair.span[1]
+
+
+def test_series_pair_has_no_middle_contact_on_a_net(frame):
+    device = layout.Device("MNI_MNA", "sg13_lv_nmos", "core_nmos", 20.0, 2, 0.53, 0.13, series=True)
+    pair = layout.Canvas("probe", frame).device(device)
+    assert len(pair.sources) == 1 and len(pair.drains) == 1
+    assert pair.sources[0] < pair.drains[0]
+
+
+def test_split_pair_needs_two_fingers(frame):
+    device = layout.Device("MPI_MPA", "sg13_lv_pmos", "core_pmos", 20.0, 3, 0.68, 0.13, split=True)
+    with pytest.raises(ValueError, match="MPI_MPA is a series or split pair and needs two fingers"):
+        layout.Canvas("probe", frame).device(device)
+
+
+def test_second_gate_column_joins_the_right_pads(frame):
+    canvas = layout.Canvas("probe", frame)
+    lower = canvas.device(layout.Device("MN", "sg13_lv_nmos", "core_nmos", 20.0, 2, 0.53, 0.13, series=True))
+    upper = canvas.device(layout.Device("MP", "sg13_lv_pmos", "core_pmos", 20.0, 2, 0.68, 0.13, split=True))
+    canvas.join_gates(lower, upper, 1)
+    layer, (x1, y1, x2, y2) = canvas.shapes[-1]
+    assert layer == "poly"
+    assert (x1 + x2) / 2 == pytest.approx(lower.gates[1][0]) == pytest.approx(upper.gates[1][0])
+    assert (y1, y2) == (lower.gates[1][1], upper.gates[1][1])
+
+
+def test_isolation_pair_of_unequal_devices_is_refused(frame, tmp_path):
+    text = (SIZES / "iso_lo_x1.toml").read_text().replace("[MPA]\nmodel = \"sg13_lv_pmos\"\nw_um = 0.68",
+                                                           "[MPA]\nmodel = \"sg13_lv_pmos\"\nw_um = 0.6")
+    assert "w_um = 0.6\n" in text
+    (tmp_path / "iso_lo_x1.toml").write_text(text)
+    with pytest.raises(ValueError, match="MPI and MPA share a diffusion"):
+        layout.script("iso_lo_x1", frame, tmp_path)

@@ -291,3 +291,87 @@ def test_table_without_fight_corner():
     table = {"typ": {}}
     with pytest.raises(SizingError, match="no corner fight_cold"):
         sizing.fight_ratio(table, {}, "fight_cold")
+
+
+# iso_lo_x1
+
+def isolation_table(gamma=0.3, lam=0.0):
+    nmos = Level1(kp=100e-6, vt0=0.4, gamma=gamma, phi2=0.7, lam=lam)
+    pmos = Level1(kp=30e-6, vt0=0.3, gamma=gamma, phi2=0.7, lam=lam)
+    return {"typ": corner(lv_nmos=nmos, lv_pmos=pmos)}
+
+
+def isolation_sizes():
+    return {name: Size(entry["model"], entry["w_um"], entry["l_um"], entry["fingers"])
+            for name, entry in sizing.load("iso_lo_x1", ROOT / "sizing").items()}
+
+
+def test_stack_without_body_effect_takes_vt0():
+    kr, _ = sizing.stack_ratio(isolation_table(gamma=0.0), SUPPLIES)
+    assert kr == pytest.approx(handcalc.ratio_for_threshold(0.6, 1.2, 0.4, 0.3))
+
+
+def test_body_effect_raises_the_upper_threshold_and_kr():
+    table = isolation_table(gamma=0.3)
+    point = sizing.stack_point(table, SUPPLIES, "typ")
+    assert point.sources[0] == 0.0 and point.sources[1] > 0.0
+    assert point.thresholds[0] == 0.4 and point.thresholds[1] > 0.4
+    with_body, _ = sizing.stack_ratio(table, SUPPLIES)
+    without_body, _ = sizing.stack_ratio(isolation_table(gamma=0.0), SUPPLIES)
+    assert with_body > without_body
+
+
+def test_stack_share_lies_below_one_device():
+    _, share = sizing.stack_ratio(isolation_table(), SUPPLIES)
+    assert 0.5 < share < 1.0
+
+
+def test_nand_threshold_lands_at_half_the_supply_without_lambda():
+    # without channel-length modulation, the KR of the stack puts VM where it was asked for,
+    # less what the rounding of the stack width to 10 nm moves it
+    table = isolation_table()
+    nmos, pmos = sizing.isolation_nand(table, SUPPLIES, ROWS)
+    sizes = {"MNA": nmos, "MNI": nmos, "MPA": pmos, "MPI": pmos,
+             "MNX": Size("sg13_lv_nmos", 1.6, 0.13, 2), "MPX": Size("sg13_lv_pmos", 2.2, 0.13, 4)}
+    nand, _ = sizing.isolation_stages(table, SUPPLIES, "typ", sizes)
+    assert nand.threshold((1,)) == pytest.approx(0.6, abs=0.003)
+
+
+def test_stack_just_within_one_finger():
+    table = isolation_table()
+    stack, _ = sizing.isolation_nand(table, SUPPLIES, ROWS)
+    rows = dict(ROWS, core_nmos={"max_finger": stack.w_um})
+    assert sizing.isolation_nand(table, SUPPLIES, rows)[0] == stack
+
+
+def test_stack_just_past_one_finger():
+    table = isolation_table()
+    stack, _ = sizing.isolation_nand(table, SUPPLIES, ROWS)
+    rows = dict(ROWS, core_nmos={"max_finger": stack.w_um - 0.01})
+    with pytest.raises(SizingError, match="more than one finger of the core NMOS row"):
+        sizing.isolation_nand(table, SUPPLIES, rows)
+
+
+def test_isolation_without_its_corner():
+    with pytest.raises(SizingError, match="no corner typ"):
+        sizing.stack_ratio({"slow": {}}, SUPPLIES)
+
+
+def test_cell_switches_near_the_nand_and_more_steeply():
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    nand, cell = sizing.isolation_voltages(table, sizing.load_supplies(), "typ", isolation_sizes())
+    assert nand.vil < nand.vm < nand.vih
+    assert cell.vil < cell.vm < cell.vih
+    assert abs(cell.vm - nand.vm) < 0.01
+    assert cell.vih - cell.vil < nand.vih - nand.vil
+
+
+def test_isolation_schematic_holds_the_committed_sizes():
+    schematic = schematic_devices(ROOT / "cells" / "iso_lo_x1.cdl")
+    assert schematic == isolation_sizes()
+
+
+def test_committed_isolation_sizes_are_regenerated():
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    sizes = sizing.iso_lo_x1(table, sizing.load_supplies(), frame_template.load()["rows"])
+    assert sizing.write(sizes) == (ROOT / "sizing" / "iso_lo_x1.toml").read_text()

@@ -10,6 +10,9 @@ va a 0 pwl(0 0 5n 0 5.1n {high_level} 30n {high_level} 30.1n {low_level})
 xlsup_x1 a x vdd iovdd 0 lsup_x1
 cx x 0 20f
 
+viso_n iso_n 0 {vdd}
+xiso_lo_x1 a iso_n iso_lo_x vdd iovdd 0 iso_lo_x1
+
 .control
 set noaskquit
 op
@@ -87,5 +90,31 @@ while $step lt 10
 end
 echo "lsup_x1_vil_v = $low"
 echo "lsup_x1_nml_v = $low"
+
+* iso_lo_x1 with iso_n high: x crosses half the supply at vm, and its gain
+* passes 1 at vil and vih
+dc va 0 $core 1m
+let half = $core / 2
+let iso = v(iso_lo_x)
+let iso_gain = deriv(iso)
+meas dc iso_vm when iso=$&half
+meas dc iso_vil when iso_gain=1 rise=1
+meas dc iso_vih when iso_gain=1 fall=1
+let iso_nmh = $core - iso_vih
+echo "iso_lo_x1_vm_v = $&iso_vm"
+echo "iso_lo_x1_vil_v = $&iso_vil"
+echo "iso_lo_x1_vih_v = $&iso_vih"
+echo "iso_lo_x1_nml_v = $&iso_vil"
+echo "iso_lo_x1_nmh_v = $&iso_nmh"
+
+* critical voltages of its nand, for the hand analysis
+let nand = v(xiso_lo_x1.x_n)
+let nand_gain = deriv(nand)
+meas dc nand_vm when nand=v(a)
+meas dc nand_vil when nand_gain=-1 fall=1
+meas dc nand_vih when nand_gain=-1 rise=1
+echo "iso_lo_x1_nand_vm_v = $&nand_vm"
+echo "iso_lo_x1_nand_vil_v = $&nand_vil"
+echo "iso_lo_x1_nand_vih_v = $&nand_vih"
 .endc
 .end

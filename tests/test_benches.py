@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -7,14 +8,21 @@ import pytest
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+ISOLATION_CURVE = "bench_stub_iso_lo_x1_logistic.sp"
 
 
-def run(bench, stub, tmp_path, vdd=1.08, vddio=3.6):
+def simulate(bench, stubs, tmp_path, vdd=1.08, vddio=3.6):
+    stubs = (stubs,) if isinstance(stubs, str) else stubs
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     body = body.replace(".include $ROOT/benches/wells.inc", (CASES / "bench_stub_wells.sp").read_text())
-    deck = "\n".join([title, f".param vdd={vdd}", f".param vddio={vddio}", (CASES / stub).read_text(), body])
+    cells = [(CASES / stub).read_text() for stub in stubs]
+    deck = "\n".join([title, f".param vdd={vdd}", f".param vddio={vddio}", *cells, body])
     (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+
+
+def run(bench, stubs, tmp_path, vdd=1.08, vddio=3.6):
+    result = simulate(bench, stubs, tmp_path, vdd, vddio)
     assert result.returncode == 0, result.stdout[-2000:]
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
@@ -40,7 +48,7 @@ def test_fight_reports_stub_that_never_follows(tmp_path):
 # vtc
 
 def test_vtc_finds_thresholds_of_stub(tmp_path):
-    figures = run("vtc", "bench_stub_hysteresis.sp", tmp_path)
+    figures = run("vtc", ("bench_stub_hysteresis.sp", ISOLATION_CURVE), tmp_path)
     step = 1.08 / 1024 + 1e-6
     assert 0.7 < figures["lsup_x1_vih_v"] <= 0.7 + step
     assert 0.4 - step <= figures["lsup_x1_vil_v"] < 0.4
@@ -50,7 +58,7 @@ def test_vtc_finds_thresholds_of_stub(tmp_path):
 
 def test_vtc_unity_gain_points_of_logistic_inverter(tmp_path):
     # slope -1 where e / (1 + e)^2 = 0.05 / 1.08, at 0.54 -+ 0.05 ln 19.55
-    figures = run("vtc", "bench_stub_hysteresis.sp", tmp_path)
+    figures = run("vtc", ("bench_stub_hysteresis.sp", ISOLATION_CURVE), tmp_path)
     assert figures["lsup_x1_inverter_vm_v"] == pytest.approx(0.54, abs=0.003)
     assert figures["lsup_x1_inverter_vil_v"] == pytest.approx(0.3913, abs=0.004)
     assert figures["lsup_x1_inverter_vih_v"] == pytest.approx(0.6887, abs=0.004)
@@ -63,3 +71,74 @@ def test_static_takes_worst_state_and_rail(stub, tmp_path):
     # the ground rail carries both currents in the leaky state: 36 nA plus 50 nA
     figures = run("static", stub, tmp_path)
     assert figures["lsup_x1_iddq_na"] == pytest.approx(86.0, rel=0.01)
+
+
+# vtc of iso_lo_x1
+
+def logistic_unity_gain(vdd, middle, scale):
+    # slope 1 where e / (1 + e)^2 = scale / vdd, with e = exp(-(vin - middle) / scale)
+    b = vdd / scale - 2.0
+    e = (b + math.sqrt(b * b - 4.0)) / 2.0
+    return middle - scale * math.log(e), middle + scale * math.log(e)
+
+
+def test_vtc_finds_isolation_thresholds_of_logistic_stub(tmp_path):
+    figures = run("vtc", ("bench_stub_hysteresis.sp", ISOLATION_CURVE), tmp_path)
+    vil, vih = logistic_unity_gain(1.08, 0.5, 0.04)
+    assert figures["iso_lo_x1_vm_v"] == pytest.approx(0.5, abs=0.002)
+    assert figures["iso_lo_x1_vil_v"] == pytest.approx(vil, abs=0.003)
+    assert figures["iso_lo_x1_vih_v"] == pytest.approx(vih, abs=0.003)
+    assert figures["iso_lo_x1_nml_v"] == figures["iso_lo_x1_vil_v"]
+    assert figures["iso_lo_x1_nmh_v"] == pytest.approx(1.08 - figures["iso_lo_x1_vih_v"])
+
+
+def test_vtc_finds_nand_thresholds_of_logistic_stub(tmp_path):
+    figures = run("vtc", ("bench_stub_hysteresis.sp", ISOLATION_CURVE), tmp_path)
+    vil, vih = logistic_unity_gain(1.08, 0.56, 0.05)
+
+    # the falling nand curve meets vout = vin
+    low, high = 0.0, 1.08
+    while high - low > 1e-6:
+        middle = (low + high) / 2
+        if 1.08 - 1.08 / (1 + math.exp(-(middle - 0.56) / 0.05)) > middle:
+            low = middle
+        else:
+            high = middle
+    assert figures["iso_lo_x1_nand_vm_v"] == pytest.approx(low, abs=0.002)
+    assert figures["iso_lo_x1_nand_vil_v"] == pytest.approx(vil, abs=0.003)
+    assert figures["iso_lo_x1_nand_vih_v"] == pytest.approx(vih, abs=0.003)
+
+
+# isolation
+
+def test_isolation_rows_take_a_at_half_the_supply(tmp_path):
+    figures = run("isolation", "bench_stub_iso_lo_x1_clamp.sp", tmp_path)
+    assert figures["iso_lo_x1_clamp_v"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["iso_lo_x1_float_iddq_na"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_isolation_prints_a_at_each_rail(tmp_path):
+    figures = run("isolation", "bench_stub_iso_lo_x1_clamp.sp", tmp_path)
+    assert figures["iso_lo_x1_iddq_a_low_na"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["iso_lo_x1_iddq_a_high_na"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["iso_lo_x1_clamp_a_low_v"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["iso_lo_x1_clamp_a_high_v"] == pytest.approx(0.02, abs=1e-6)
+
+
+def test_isolation_prints_each_row_once(tmp_path):
+    result = simulate("isolation", "bench_stub_iso_lo_x1_clamp.sp", tmp_path)
+    names = [name for name, _ in FIGURE.findall(result.stdout)]
+    assert names.count("iso_lo_x1_clamp_v") == 1
+    assert names.count("iso_lo_x1_float_iddq_na") == 1
+
+
+def test_isolation_just_past_both_limits_below_ground_and_back_into_vdd(tmp_path):
+    figures = run("isolation", "bench_stub_iso_lo_x1_leaky.sp", tmp_path)
+    assert figures["iso_lo_x1_clamp_v"] == pytest.approx(0.101, abs=1e-6)
+    assert figures["iso_lo_x1_float_iddq_na"] == pytest.approx(100.5, rel=1e-4)
+
+
+def test_isolation_without_the_cell_fails(tmp_path):
+    result = simulate("isolation", "bench_stub_wells.sp", tmp_path)
+    assert result.returncode != 0
+    assert not [name for name, _ in FIGURE.findall(result.stdout) if name.startswith("iso_lo_x1")]

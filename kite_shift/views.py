@@ -667,9 +667,9 @@ def _markdown_table(header, rows):
 def _state(when):
     if not when:
         return ""
-    match = re.fullmatch(r"(!?)(\w+)", when.replace(" ", ""))
-    if match:
-        return f"{match.group(2)} {'low' if match.group(1) else 'high'}"
+    literals = [re.fullmatch(r"(!?)(\w+)", literal) for literal in when.replace(" ", "").split("&")]
+    if all(literals):
+        return ", ".join(f"{match.group(2)} {'low' if match.group(1) else 'high'}" for match in literals)
     return f"`{when}`"
 
 

@@ -378,6 +378,25 @@ def test_isolation_attributes_on_isolation_cells_only():
     assert "is_level_shifter" not in lib.one("cell", "fill_pitch").attributes
 
 
+def test_descriptor_of_iso_lo_x1_names_its_enable_and_data_pins():
+    assert CELLS["iso_lo_x1"].pins == ISOLATION.pins
+    assert liberty.isolation_pins(CELLS["iso_lo_x1"]) == ("ISO_N", ["A"])
+
+
+def test_built_library_marks_iso_lo_x1_from_its_descriptor(tmp_path):
+    cell = library(tmp_path).one("cell", "iso_lo_x1")
+    assert cell.attributes["is_isolation_cell"] == "true"
+    assert cell.one("pin", "ISO_N").attributes["isolation_cell_enable_pin"] == "true"
+    assert cell.one("pin", "A").attributes["isolation_cell_data_pin"] == "true"
+    assert "isolation_cell_data_pin" not in cell.one("pin", "ISO_N").attributes
+    assert "isolation_cell_enable_pin" not in cell.one("pin", "A").attributes
+    output = cell.one("pin", "X")
+    assert output.attributes["function"] == "A & ISO_N"
+    assert sorted(group.attributes["related_pin"] for group in output.all("timing")) == ["A", "ISO_N"]
+    assert {group.attributes["when"] for group in cell.all("leakage_power")} == {
+        "!A & !ISO_N", "!A & ISO_N", "A & !ISO_N", "A & ISO_N"}
+
+
 def test_isolation_cell_without_an_enable_pin_is_refused():
     cell = Cell("iso_lo_x1", "isolation", (Pin("A", "input", "VDD"), Pin("X", "output", "VDD", function="A")))
     with pytest.raises(LibertyError, match="needs one enable input"):

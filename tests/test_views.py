@@ -216,6 +216,43 @@ def test_corner_table_from_known_numbers(lib_dir, corners):
     ]
 
 
+def test_two_input_cell_keeps_each_arc_apart(lib_dir, corners):
+    rows = views.corner_rows(libraries_of(lib_dir, corners)["typ"].cells["iso_lo_x1"])
+    condition = "input transition 0.1 ns, load 0.03 pF"
+    assert ("Rise delay, A to X", condition, "1.121", "ns") in rows
+    assert ("Fall delay, ISO_N to X", condition, "1.622", "ns") in rows
+    assert ("Energy from VDD, ISO_N to X", condition, "3.251", "pJ") in rows
+    assert ("Input capacitance, ISO_N", "", "0.0029", "pF") in rows
+
+
+def test_leakage_states_of_two_inputs_read_as_levels(lib_dir, corners):
+    rows = views.corner_rows(libraries_of(lib_dir, corners)["typ"].cells["iso_lo_x1"])
+    states = [(condition, value) for figure, condition, value, _ in rows if figure == "Leakage from VDD"]
+    assert states == [("A low, ISO_N low", "0.21"), ("A low, ISO_N high", "0.24"), ("A high, ISO_N low", "0.22"),
+                      ("A high, ISO_N high", "0.27")]
+
+
+@pytest.mark.parametrize("when, shown", [("A", "A high"), ("!A", "A low"), ("A&!ISO_N", "A high, ISO_N low"),
+                                         ("A | ISO_N", "`A | ISO_N`"), ("!(A & ISO_N)", "`!(A & ISO_N)`")])
+def test_state_of_a_condition(when, shown):
+    assert views._state(when) == shown
+
+
+def test_verilog_of_a_two_input_cell(lib_dir, corners):
+    text = views.verilog("iso_lo_x1", views.cell_views("iso_lo_x1", libraries_of(lib_dir, corners)))
+    assert "    assign X_logic = A & ISO_N;" in text
+    assert "    wire powered = VDD === 1'b1 && VSS === 1'b0;" in text
+    assert "        (A => X) = (0.121:1.121:2.121, 0.122:1.122:2.122);" in text
+    assert "        (ISO_N => X) = (0.621:1.621:2.621, 0.622:1.622:2.622);" in text
+
+
+def test_isolation_sheet_shows_each_input(lib_dir, corners, tmp_path):
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    text = (tmp_path / "doc" / "iso_lo_x1.md").read_text()
+    assert "| ISO_N | input | VDD | input of X |" in text
+    assert "| iso_lo_x1_nmh | typ | 0.5822 V |" in text
+
+
 def test_filler_sheet_shows_area_and_leakage_only(lib_dir, corners, tmp_path):
     views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
     text = (tmp_path / "doc" / "fill_pitch.md").read_text()
@@ -268,7 +305,8 @@ def test_values_without_rows_of_cell_fail(lib_dir, tmp_path):
 
 def test_verilog_command_writes_each_cell(lib_dir, tmp_path):
     assert views.main(["verilog", "--lib-dir", str(lib_dir), "--out", str(tmp_path / "verilog")]) == 0
-    assert sorted(path.name for path in (tmp_path / "verilog").iterdir()) == ["fill_pitch.v", "lsup_x1.v"]
+    assert sorted(path.name for path in (tmp_path / "verilog").iterdir()) == ["fill_pitch.v", "iso_lo_x1.v",
+                                                                              "lsup_x1.v"]
 
 
 def test_command_reports_missing_liberty(tmp_path, capsys):

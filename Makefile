@@ -60,7 +60,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 models: build/lib/ready build/verilog/ready
 
 build/characterise/ready: $(CELLS:%=build/extracted/%.spice) kite_shift/characterise.py kite_shift/cells.py
-	$(PYTHON) -m kite_shift.characterise $(CELLS)
+	$(PYTHON) -m kite_shift.characterise $(CELLS) $(if $(JOBS),--jobs $(JOBS))
 	touch $@
 
 build/lib/ready: build/characterise/ready kite_shift/liberty.py
@@ -77,7 +77,7 @@ datasheets: build/lib/ready
 	cp build/doc/datasheets/*.md doc/datasheets/
 
 report: extract
-	$(PYTHON) -m kite_shift.report
+	$(PYTHON) -m kite_shift.report $(if $(JOBS),--jobs $(JOBS))
 	cp build/doc/hand_analysis.md doc/hand_analysis.md
 
 # the test environment is made once from the test extras of pyproject.toml

@@ -61,3 +61,50 @@ def test_worst_row_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(ReportError, match="no rows"):
         report.worst([])
+
+
+# iso_lo_x1
+
+def isolation_inputs():
+    from pathlib import Path
+
+    from kite_shift import handcalc, sizing
+    root = Path(__file__).resolve().parent.parent
+    table = handcalc.load_table(root / "handcalc" / "level1.toml")
+    return table, sizing.load_supplies(), sizing.load("iso_lo_x1", root / "sizing")
+
+
+def isolation_figures(scale=1.0):
+    return {key: value * scale for key, value in zip(report.ISOLATION_COMPARED,
+                                                     (0.53, 0.605, 0.676, 0.594, 0.605, 0.618, 0.594, 0.582))}
+
+
+def test_isolation_figures_come_from_the_vtc_bench():
+    printed = {f"iso_lo_x1_{key}_v": value for key, value in isolation_figures().items()}
+    assert report.isolation_simulated_figures(printed) == isolation_figures()
+    assert set(printed) <= set(report.BENCH_FIGURES["vtc"])
+
+
+def test_isolation_differences_within_the_limit_name_the_largest():
+    table, supplies, sizes = isolation_inputs()
+    simulated = {"typ": isolation_figures()}
+    hand = {"typ": dict(isolation_figures(), vih=0.618 * 1.19, stack_shift=0.002)}
+    text = "\n".join(report.render_isolation(table, supplies, sizes, hand, simulated, ["typ"]))
+    assert "No hand figure differs from the simulation by more than 20%" in text
+    assert "+19.0%, for vih at typ" in text
+
+
+def test_isolation_difference_just_past_the_limit_is_listed():
+    table, supplies, sizes = isolation_inputs()
+    simulated = {"typ": isolation_figures()}
+    hand = {"typ": dict(isolation_figures(), nmh=0.582 * 0.79, stack_shift=0.002)}
+    text = "\n".join(report.render_isolation(table, supplies, sizes, hand, simulated, ["typ"]))
+    assert "| typ | nmh | 0.460 | 0.582 | -21% |" in text
+    assert "No hand figure differs" not in text
+
+
+def test_vtc_log_without_an_isolation_figure_fails():
+    names = report.BENCH_FIGURES["vtc"]
+    text = "\n".join(f"{name} = 0.6" for name in names if name != "iso_lo_x1_vm_v")
+    with pytest.raises(ReportError, match="no figure iso_lo_x1_vm_v"):
+        report.parse_figures(text, names, "run.log")

@@ -56,6 +56,9 @@ PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 ROW_NOTES = {
     "fill_pitch_leak": "The figure includes the junctions of the NWell bands to the substrate, which the fill bench "
                        "adds because Magic's extraction has no well junction.",
+    "iso_lo_x1_clamp": "The isolation bench prints the distance of X from VSS.",
+    "iso_lo_x1_float_iddq": "The figure includes the junction of the VDD NWell band to the substrate, which the "
+                            "isolation bench adds because Magic's extraction has no well junction.",
 }
 
 
@@ -653,6 +656,10 @@ def cell_rows(name, measured, specs, path):
 def _figure(value):
     if value == 0:
         return "0"
+
+    # a figure far below one unit, such as a clamped output in volts, reads better with an exponent
+    if abs(value) < 1e-4:
+        return f"{value:.4g}"
     decimals = max(0, 3 - math.floor(math.log10(abs(value))))
     text = f"{value:.{decimals}f}"
     return text.rstrip("0").rstrip(".") if "." in text else text

@@ -246,11 +246,18 @@ def test_verilog_of_a_two_input_cell(lib_dir, corners):
     assert "        (ISO_N => X) = (0.621:1.621:2.621, 0.622:1.622:2.622);" in text
 
 
+@pytest.mark.parametrize("value, shown", [(0.0001, "0.0001"), (0.00009999, "9.999e-05"), (5.51456e-08, "5.515e-08"),
+                                          (-2.51e-07, "-2.51e-07"), (0.5822, "0.5822"), (907.2, "907.2"), (0.0, "0")])
+def test_figure_takes_an_exponent_only_far_below_one_unit(value, shown):
+    assert views._figure(value) == shown
+
+
 def test_isolation_sheet_shows_each_input(lib_dir, corners, tmp_path):
     views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
     text = (tmp_path / "doc" / "iso_lo_x1.md").read_text()
     assert "| ISO_N | input | VDD | input of X |" in text
     assert "| iso_lo_x1_nmh | typ | 0.5822 V |" in text
+    assert "with ISO_N low and A at VDD/2. The figure includes the junction of the VDD NWell band" in text
 
 
 def test_filler_sheet_shows_area_and_leakage_only(lib_dir, corners, tmp_path):

@@ -26,6 +26,8 @@ make test
 
 Magic writes the whole net of each pin into its LEF, gate poly included. `kite_shift.abstract` then cuts each pin down to the shapes under its labelled ports, the Metal2 pin of a signal and the Metal1 rail of a supply with the Metal3 strap of IOVDD, and writes the rest of the cell's metal as OBS. It refuses a pin whose shapes do not cover its port.
 
+The characterisation and `make report` run as many ngspice processes side by side as the machine has cores. `JOBS=3` on the make command line holds them to three.
+
 After a change to a cell, `make views` refreshes the committed views, and the result is committed. CI never runs it, and the sign-off compares the committed views with the ones just built.
 
 ## Tools
@@ -44,6 +46,7 @@ After a change to a cell, `make views` refreshes the committed views, and the re
 |---|---|---|---|
 | lsup_x1 | X = A | A at VDD | IOVDD |
 | fill_pitch | rails, wells and ties only | | |
+| iso_lo_x1 | X = A & ISO_N | VDD | VDD |
 
 The other cells of the library are listed in signoff/pending until they are drawn.
 
@@ -56,6 +59,20 @@ An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, 
 ### fill_pitch
 
 fill_pitch holds the rails, wells and ties of one pad slot and no transistor. Magic's extraction has no well junction, so an extracted fill_pitch draws no current at all. The fill bench therefore adds the junction of each NWell band to the substrate, with the kit's ddnwpsub diode, whose terminals are an NWell and the substrate, sized from the drawn band. `kite_shift.wells` writes these junctions to benches/wells.inc, and the static bench adds them to lsup_x1 as well. The fill bench stands in for the logic and arcs checks of fill_pitch, which has no signal pin.
+
+### iso_lo_x1
+
+iso_lo_x1 is a clamp-low isolation cell in the VDD domain. A two-input NAND at VDD drives an inverter at VDD to X, so that X = A & ISO_N. While ISO_N is low, MPI holds the NAND output at VDD and X stays low, and A may sit at any level between the rails. The data device MNA sits above the enable device MNI in the NAND's series stack, so MNI, with its gate at VSS, cuts the stack whatever level A takes. All six devices are thin-oxide and lie in the core-side tier. The pad-side tier holds only the rails, the IOVDD well and the ties, and IOVDD serves no device of the cell.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| A | input | VDD | data |
+| ISO_N | input | VDD | isolation enable, active low |
+| X | output | VDD | A & ISO_N, low while ISO_N is low |
+
+`kite_shift.sizing` writes sizing/iso_lo_x1.toml. The pull-ups MPA and MPI take the full finger of the core PMOS row. The solver for series stacks finds the source voltage of MNA with A and the NAND output both at VDD/2, and the threshold of MNA, raised there by the body effect, gives the KR that puts the NAND's switching threshold for A at VDD/2 at the typ corner. The stack width follows from that KR, and a test checks that cells/iso_lo_x1.cdl holds the same sizes. The output inverter has the sizes of the input inverter of lsup_x1. In the layout the stack and the two pull-ups each share one diffusion, with the ISO_N gates on the left and the A gates on the right, and a poly column joins each NMOS gate to its PMOS gate.
+
+The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured X at most 8.7 uV from VSS and a VDD current of at most 14.1 nA with ISO_N low and A at VDD/2, the larger figures at fight_hot. With A at either rail the same run printed X within 0.1 uV and the VDD current within 0.07 nA of the VDD/2 case at every corner. Both noise margins of the DC transfer curve from A to X lie at 0.48 V or more at every corner. The same run gives iso_lo_x1 an area of 907.2 um², one full pad slot, as it gives lsup_x1. In the typ Liberty, at the table entry of the Verilog model (input transition 0.1 ns, load 0.03 pF), X follows A in 0.172 ns rising and 0.145 ns falling, against 0.474 ns and 1.381 ns for lsup_x1 at the same entry.
 
 ## Hand analysis
 
@@ -70,6 +87,13 @@ The benches in benches/ are plain ngspice decks that `signoff` runs on the extra
 | fight | lowest VDD at which X follows A both ways within 20 ns, found by bisection in one deck, and the slower delay at the corner |
 | vtc | transient VIH and VIL with both noise margins, the DC VIH for comparison, and the critical voltages of the input inverter |
 | static | worst static current of any rail in either input state |
+
+| Bench | Figures of iso_lo_x1 |
+|---|---|
+| vtc | VM, VIL, VIH and both noise margins of the DC transfer curve from A to X with ISO_N high, and the critical voltages of the NAND |
+| isolation | X and the VDD current with ISO_N low and A at VDD/2, which the rows take, and the same with A at each rail |
+
+The isolation bench gives each cell a VDD source of its own, so that the current of one cell is read alone, and adds the junction of the VDD NWell band as the static bench does.
 
 An up-shifter's input thresholds are transient, because a DC sweep lets the latch flip through leakage. VIH is the lowest high level of A that X follows within 20 ns. VIL is the highest level to which A can fall from VDD with X falling within 20 ns and a low X staying low. The unit tests run each bench on a behavioural stub whose thresholds, delay and currents are known.
 

@@ -359,7 +359,7 @@ def iso_lo_x1(canvas, sizes):
         return canvas.device(Device(f"{left}_{right}", first["model"], row, x, 2, first["w_um"], first["l_um"],
                                     **options))
 
-    # nand: ISO_N gates on the left, A gates on the right; MNI is the lower device of the stack
+    # nand: ISO_N gates on the left, A gates on the right, MNI at the bottom of the stack
     iso_x, stack_x, a_x, inverter_x = 4.0, 5.5, 8.0, 10.0
     stack = pair("MNI", "MNA", "core_nmos", stack_x, series=True)
     pull_ups = pair("MPI", "MPA", "core_pmos", stack_x, split=True)

@@ -218,8 +218,8 @@ def stack_point(table, supplies, corner, vm=None):
 
 def stack_ratio(table, supplies, corner=ISOLATION_CORNER):
     # KR of the stack against one pull-up, with the threshold of the upper device
-    # raised by its source voltage; the stack's beta is what one device at that
-    # threshold needs to carry the stack current
+    # raised by its source voltage. The stack's beta is what one device at that
+    # threshold needs to carry the stack current.
     nmos, pmos = corner_table(table, corner)["sg13_lv_nmos"], table[corner]["sg13_lv_pmos"]
     point = stack_point(table, supplies, corner)
     vdd = supplies[corner].vdd

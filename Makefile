@@ -4,7 +4,7 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = lsup_x1 fill_pitch
+CELLS = lsup_x1 fill_pitch iso_lo_x1
 LOGIC_CELLS = lsup_x1
 VENV = build/venv
 FLOW_HOME ?= /opt/orfs/flow
@@ -18,11 +18,14 @@ all: layout models
 
 layout: $(CELLS:%=build/gds/%.gds) build/lef/kite_site.lef build/handcalc/level1.toml build/benches/wells.inc
 
-build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_shift.toml build/sizing/lsup_x1.toml
+build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_shift.toml build/sizing/lsup_x1.toml build/sizing/iso_lo_x1.toml
 	$(PYTHON) -m kite_shift.layout $*
 
 build/sizing/lsup_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
 	$(PYTHON) -m kite_shift.sizing lsup_x1
+
+build/sizing/iso_lo_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
+	$(PYTHON) -m kite_shift.sizing iso_lo_x1
 
 build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 	mkdir -p build/gds build/lef build/log
@@ -34,7 +37,7 @@ build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 build/lef/kite_site.lef: kite_shift/site.py kite_shift/template.py template/kite_shift.toml
 	$(PYTHON) -m kite_shift.site $@
 
-build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py template/kite_shift.toml build/sizing/lsup_x1.toml
+build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py template/kite_shift.toml build/sizing/lsup_x1.toml build/sizing/iso_lo_x1.toml
 	$(PYTHON) -m kite_shift.wells $(CELLS)
 
 build/handcalc/level1.toml: kite_shift/fit.py signoff/kite_shift.limits.toml
@@ -49,6 +52,7 @@ views: layout models
 	mkdir -p handcalc sizing
 	cp build/handcalc/level1.toml handcalc/level1.toml
 	cp build/sizing/lsup_x1.toml sizing/
+	cp build/sizing/iso_lo_x1.toml sizing/
 	cp build/benches/wells.inc benches/
 
 extract: $(CELLS:%=build/extracted/%.spice)
@@ -59,7 +63,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 models: build/lib/ready build/verilog/ready
 
 build/characterise/ready: $(CELLS:%=build/extracted/%.spice) kite_shift/characterise.py kite_shift/cells.py
-	$(PYTHON) -m kite_shift.characterise $(CELLS)
+	$(PYTHON) -m kite_shift.characterise $(CELLS) $(if $(JOBS),--jobs $(JOBS))
 	touch $@
 
 build/lib/ready: build/characterise/ready kite_shift/liberty.py
@@ -82,7 +86,7 @@ datasheets: build/lib/ready
 	cp build/doc/datasheets/*.md doc/datasheets/
 
 report: extract
-	$(PYTHON) -m kite_shift.report
+	$(PYTHON) -m kite_shift.report $(if $(JOBS),--jobs $(JOBS))
 	cp build/doc/hand_analysis.md doc/hand_analysis.md
 
 # the test environment is made once from the test extras of pyproject.toml

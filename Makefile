@@ -4,8 +4,8 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = lsup_x1 fill_pitch
-LOGIC_CELLS = lsup_x1
+CELLS = lsup_x1 lsdn_x1 fill_pitch
+LOGIC_CELLS = lsup_x1 lsdn_x1
 VENV = build/venv
 
 .PHONY: all layout models views extract report datasheets crosscheck test unit signoff clean
@@ -20,6 +20,11 @@ build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_sh
 
 build/sizing/lsup_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
 	$(PYTHON) -m kite_shift.sizing lsup_x1
+
+build/sizing/lsdn_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
+	$(PYTHON) -m kite_shift.sizing lsdn_x1
+
+build/layout/lsdn_x1.tcl build/benches/wells.inc: build/sizing/lsdn_x1.toml
 
 build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 	mkdir -p build/gds build/lef build/log
@@ -46,6 +51,7 @@ views: layout models
 	mkdir -p handcalc sizing
 	cp build/handcalc/level1.toml handcalc/level1.toml
 	cp build/sizing/lsup_x1.toml sizing/
+	cp build/sizing/lsdn_x1.toml sizing/
 	cp build/benches/wells.inc benches/
 
 extract: $(CELLS:%=build/extracted/%.spice)

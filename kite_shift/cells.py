@@ -37,6 +37,12 @@ CELLS = {
         shifter="LH",
         about="level shifter from the VDD domain up to the IOVDD domain",
     ),
+    "lsdn_x1": Cell(
+        "lsdn_x1", "level_shifter",
+        (Pin("A", "input", "IOVDD"), Pin("X", "output", "VDD", function="A")),
+        shifter="HL",
+        about="level shifter from the IOVDD domain down to the VDD domain",
+    ),
     "fill_pitch": Cell(
         "fill_pitch", "filler",
         about="rails, wells and ties of one pad slot, with no transistor",

@@ -15,6 +15,7 @@ METAL2 = 0.28
 GATE_PAD = 0.30
 ENDCAP = 0.18
 GATE_CONTACT_GAP = 0.30
+WINDOW_MARGIN = 0.50
 
 DEVICE_LAYERS = {
     "sg13_hv_nmos": ("hvndiff", "hvndc"),
@@ -83,7 +84,9 @@ class Canvas:
             self.lines.append(f"port shape {shape}")
 
     def row(self, name):
-        return self.frame["rows"][name]
+        if name in self.frame["rows"]:
+            return self.frame["rows"][name]
+        return frame_template.window_rows(self.frame)[name]
 
     def track(self, tier, index):
         return self.frame["tracks"][f"{tier}_tier"][index] + self.frame["tracks"]["width"] / 2
@@ -95,6 +98,8 @@ class Canvas:
             "pad_nmos": rails["VSS"]["bottom"] + 0.10,
             "core_nmos": rails["VSS"]["top"] - 0.10,
             "core_pmos": rails["VDD"]["bottom"] + 0.10,
+            "window_nmos": rails["VSS"]["top"] - 0.10,
+            "window_pmos": rails["VDD"]["bottom"] + 0.10,
         }[row_name]
 
     def device(self, device):
@@ -342,12 +347,55 @@ def lsup_x1(canvas, sizes):
     return None
 
 
+def lsdn_x1(canvas, sizes):
+    core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
+
+    def device(name, row, x, **options):
+        size = sizes[name]
+        finger = size["w_um"] / size["fingers"]
+        return canvas.device(Device(name, size["model"], row, x, size["fingers"], finger, size["l_um"], **options))
+
+    # core-side tier: thick-oxide receiving inverter in the window, thin output inverter beside it
+    mn0 = device("MN0", "window_nmos", 8.0)
+    mp0 = device("MP0", "window_pmos", 8.0)
+    canvas.join_gates(mn0, mp0)
+    mn1 = device("MN1", "core_nmos", 20.0)
+    mp1 = device("MP1", "core_pmos", 20.0)
+    canvas.join_gates(mn1, mp1)
+
+    # A: pin to the receiving gates
+    a_x = 4.0
+    canvas.bridge(mn0.gate[0], mn0.gate[1], core0)
+    canvas.track_segment(core0, a_x, mn0.gate[0])
+    canvas.pin("A", a_x, core0 - 0.3, core1 + 0.3, 0, "input", vias=(core0,))
+
+    # A_N: receiving drains to the output gates
+    canvas.drain_to(mn0, core1)
+    canvas.drain_to(mp0, core1)
+    canvas.bridge(mn1.gate[0], mn1.gate[1], core1)
+    canvas.track_segment(core1, min(mn0.drains + mp0.drains), mn1.gate[0])
+
+    # X: output drains
+    canvas.drain_to(mn1, core0)
+    canvas.drain_to(mp1, core0)
+    canvas.track_segment(core0, min(mn1.drains + mp1.drains), max(mn1.drains + mp1.drains))
+    x_x = mn1.drains[0]
+    canvas.pin("X", x_x, core0 - 0.3, mp1.drain_via_y + 0.25, 1, "output", vias=(mp1.drain_via_y, core0))
+    canvas.rail_ports(2)
+
+    # the window reaches WINDOW_MARGIN past the receiving gate pads and diffusions
+    thick = [mn0, mp0]
+    left = min(min(item.span[0], item.gate[0] - GATE_PAD / 2) for item in thick) - WINDOW_MARGIN
+    right = max(item.span[1] for item in thick) + WINDOW_MARGIN
+    return left, right
+
+
 def fill_pitch(canvas, sizes):
     canvas.rail_ports(0)
     return None
 
 
-CELLS = {"lsup_x1": lsup_x1, "fill_pitch": fill_pitch}
+CELLS = {"lsup_x1": lsup_x1, "lsdn_x1": lsdn_x1, "fill_pitch": fill_pitch}
 
 
 def draw(name, frame, sizes=sizing.BUILT):

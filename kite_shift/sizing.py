@@ -202,6 +202,72 @@ def lsup_x1(table, supplies, rows):
     }
 
 
+# lsdn_x1
+
+RECEIVER_CORNER = "slow"
+WELLS = ("VDD", "IOVDD")
+
+# The receiver's NML rises towards VDD - |VTP| as its PMOS widens, by less with
+# each finger. The PMOS takes fingers while one more still gains this much.
+RECEIVER_STEP = 0.001
+RECEIVER_MOST_FINGERS = 24
+
+# narrowest finger whose drain via stays inside its Metal1 strip
+RECEIVER_NMOS_WIDTH = 0.40
+
+
+def receiver_threshold(table, supplies, corner, well="VDD"):
+    # |VTP| of the receiving PMOS, whose source is at VDD and body at its well
+    if well not in WELLS:
+        raise SizingError(f"no well {well!r}; the receiver's PMOS sits in one of {', '.join(WELLS)}")
+    if corner not in supplies:
+        raise SizingError(f"the limits have no corner {corner}")
+    pmos = corner_table(table, corner)["sg13_hv_pmos"]
+    supply = supplies[corner]
+    body = supply.vdd if well == "VDD" else supply.vddio
+    return pmos.threshold(body - supply.vdd)
+
+
+def receiver_ratio(table, corner, nmos, pmos):
+    devices = corner_table(table, corner)
+    return devices["sg13_hv_nmos"].kp * nmos.ratio / (devices["sg13_hv_pmos"].kp * pmos.ratio)
+
+
+def receiver_voltages(table, supplies, corner, nmos, pmos, well="VDD"):
+    # A swings from 0 to IOVDD, so VOH of the driver is IOVDD
+    vtp = receiver_threshold(table, supplies, corner, well)
+    supply = supplies[corner]
+    vtn = table[corner]["sg13_hv_nmos"].vt0
+    return handcalc.critical_voltages(receiver_ratio(table, corner, nmos, pmos), supply.vdd, vtn, vtp,
+                                      vol=0.0, voh=supply.vddio)
+
+
+def receiver(table, supplies, rows, corner=RECEIVER_CORNER):
+    if RECEIVER_NMOS_WIDTH > rows["window_nmos"]["max_finger"] + 1e-9:
+        raise SizingError(f"the receiver's NMOS finger of {RECEIVER_NMOS_WIDTH} um is wider than row window_nmos")
+    finger = rows["window_pmos"]["max_finger"]
+    nmos = Size("sg13_hv_nmos", RECEIVER_NMOS_WIDTH, THICK_LENGTH, 1)
+
+    def margin(count):
+        pmos = Size("sg13_hv_pmos", round(count * finger, 3), THICK_LENGTH, count)
+        return pmos, receiver_voltages(table, supplies, corner, nmos, pmos).nml
+
+    pmos, nml = margin(1)
+    for count in range(2, RECEIVER_MOST_FINGERS + 1):
+        wider, larger = margin(count)
+        if larger - nml < RECEIVER_STEP:
+            return nmos, pmos
+        pmos, nml = wider, larger
+    raise SizingError(f"the receiver's NML at {corner} still gains {RECEIVER_STEP * 1000:g} mV per finger "
+                      f"at {RECEIVER_MOST_FINGERS} fingers")
+
+
+def lsdn_x1(table, supplies, rows):
+    mn0, mp0 = receiver(table, supplies, rows)
+    mn1, mp1 = input_inverter(table, supplies, rows)
+    return {"MN0": mn0, "MP0": mp0, "MN1": mn1, "MP1": mp1}
+
+
 def write(sizes):
     lines = [HEADER]
     for name, size in sizes.items():
@@ -210,7 +276,7 @@ def write(sizes):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"lsup_x1": lsup_x1}
+CELLS = {"lsup_x1": lsup_x1, "lsdn_x1": lsdn_x1}
 
 
 def main(argv=None):
@@ -223,7 +289,8 @@ def main(argv=None):
     try:
         table = handcalc.load_table(args.table)
         supplies = load_supplies(args.limits)
-        rows = frame_template.load()["rows"]
+        frame = frame_template.load()
+        rows = {**frame["rows"], **frame_template.window_rows(frame)}
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for name in args.cells:

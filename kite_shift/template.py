@@ -157,6 +157,12 @@ def check(data, path=TEMPLATE, height_limit=None):
             raise TemplateError(f"rows.{name}: grow must be up or down")
         if row.get("oxide") not in ("thick", "thin"):
             raise TemplateError(f"rows.{name}: oxide must be thick or thin")
+    _positive(oxide, "window_enclosure", "thick_oxide")
+    for name in ("core_nmos", "core_pmos"):
+        _need(rows_table, name, "rows")
+    for name, row in window_rows(data).items():
+        if row["max_finger"] <= 0:
+            raise TemplateError(f"thick_oxide: the window leaves row {name} no room for a thick finger")
     for index, entry in enumerate(_need(data, "ties", "template")):
         _span(entry, f"ties[{index}]", 0.0, height)
         if entry.get("net") not in spans:
@@ -169,6 +175,27 @@ def check(data, path=TEMPLATE, height_limit=None):
     if pin_width <= reach + 1e-9:
         raise TemplateError(f"pins: width {pin_width} is not above one track pitch plus the minimum width ({reach:.2f})")
     return Template(data, Path(path))
+
+
+def window_rows(frame):
+    # The core rows as a thick device in the ThickGateOx window meets them. Its
+    # diffusion starts inside the window, and its far end stays where the row's
+    # widest finger ends, clear of the gate bar.
+    oxide = frame["thick_oxide"]
+    inset = oxide["window_enclosure"]
+    rows = {}
+    for name, core in (("window_nmos", "core_nmos"), ("window_pmos", "core_pmos")):
+        row = dict(frame["rows"][core], oxide="thick")
+        if row["grow"] == "up":
+            far = row["edge"] + row["max_finger"]
+            row["edge"] = round(max(row["edge"], oxide["window_bottom"] + inset), 6)
+            row["max_finger"] = round(far - row["edge"], 6)
+        else:
+            far = row["edge"] - row["max_finger"]
+            row["edge"] = round(min(row["edge"], oxide["window_top"] - inset), 6)
+            row["max_finger"] = round(row["edge"] - far, 6)
+        rows[name] = row
+    return rows
 
 
 def load(path=TEMPLATE, height_limit=None):

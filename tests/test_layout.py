@@ -2,7 +2,7 @@ import pytest
 
 from pathlib import Path
 
-from kite_shift import layout, site, template
+from kite_shift import layout, site, sizing, template
 
 SIZES = Path(__file__).parent.parent / "sizing"
 
@@ -76,3 +76,62 @@ def test_window_inside_side_clearance(frame):
 def test_site_lef(frame):
     statements = {line.strip() for line in site.site_lef(frame).splitlines()}
     assert {"SITE kite_site", "CLASS CORE ;", "SIZE 1.000 BY 11.340 ;"} <= statements
+
+
+# lsdn_x1
+
+THICK = ("hvndiff", "hvpdiff")
+THIN = ("ndiff", "pdiff")
+
+
+@pytest.fixture(scope="module")
+def down(frame):
+    canvas = layout.Canvas("lsdn_x1", frame)
+    canvas.frame_shapes()
+    window = layout.lsdn_x1(canvas, sizing.load("lsdn_x1", SIZES))
+    return canvas, window
+
+
+def test_down_shifter_pins_on_metal2(frame):
+    ports = {(net, layer) for net, layer, _ in layout.ports("lsdn_x1", frame, SIZES) if net in ("A", "X")}
+    assert ports == {("A", "m2"), ("X", "m2")}
+
+
+def test_down_shifter_window_keeps_side_clearance(frame, down):
+    _, (left, right) = down
+    clearance = frame["thick_oxide"]["window_side_clearance"]
+    assert clearance <= left < right <= frame.width - clearance
+
+
+def test_down_shifter_window_holds_the_thick_devices(frame, down):
+    canvas, (left, right) = down
+    oxide = frame["thick_oxide"]
+    inset = oxide["window_enclosure"]
+    thick = [box for layer, box in canvas.shapes if layer in THICK]
+    assert len(thick) == 2
+    for x1, y1, x2, y2 in thick:
+        assert left + inset <= x1 and x2 <= right - inset
+        assert oxide["window_bottom"] + inset - 1e-9 <= y1 and y2 <= oxide["window_top"] - inset + 1e-9
+
+
+def test_down_shifter_thin_devices_clear_the_window(frame, down):
+    # TGO.b, 0.27 from ThickGateOx to thin diffusion
+    canvas, (left, right) = down
+    thin = [box for layer, box in canvas.shapes if layer in THIN]
+    assert len(thin) == 2
+    assert all(x1 >= right + 0.27 or x2 <= left - 0.27 for x1, _, x2, _ in thin)
+
+
+def test_down_shifter_window_in_the_oxide_hints(frame):
+    lines = layout.script("lsdn_x1", frame, SIZES).splitlines()
+    hint = next(line for line in lines if line.startswith("property MASKHINTS_THKOX"))
+    numbers = [float(value) for value in hint.split('"')[1].split()]
+    assert len(numbers) == 8
+    assert numbers[5] == frame["thick_oxide"]["window_bottom"] and numbers[7] == frame["thick_oxide"]["window_top"]
+
+
+def test_thick_finger_wider_than_window_row(frame):
+    width = layout.frame_template.window_rows(frame)["window_pmos"]["max_finger"] + 0.01
+    device = layout.Device("MP0", "sg13_hv_pmos", "window_pmos", 8.0, 1, width, 0.45)
+    with pytest.raises(ValueError, match="MP0 finger .* is wider than row window_pmos"):
+        layout.Canvas("probe", frame).device(device)

@@ -291,3 +291,127 @@ def test_table_without_fight_corner():
     table = {"typ": {}}
     with pytest.raises(SizingError, match="no corner fight_cold"):
         sizing.fight_ratio(table, {}, "fight_cold")
+
+
+# lsdn_x1 receiver
+
+WINDOW_ROWS = {**ROWS, "window_nmos": {"max_finger": 0.56}, "window_pmos": {"max_finger": 0.47}}
+LEVELS = {"slow": Supplies(vdd=1.08, vddio=3.0), "fight_cold": Supplies(vdd=1.08, vddio=3.6)}
+
+
+def receiver_table(nmos_vt0=0.5, pmos_vt0=0.5):
+    nmos = Level1(kp=50e-6, vt0=nmos_vt0, gamma=0.4, phi2=0.6, lam=0.1)
+    pmos = Level1(kp=20e-6, vt0=pmos_vt0, gamma=0.9, phi2=1.0, lam=0.03)
+    return {name: corner(hv_nmos=nmos, hv_pmos=pmos) for name in LEVELS}
+
+
+def committed_lsdn_sizes():
+    return {name: Size(entry["model"], entry["w_um"], entry["l_um"], entry["fingers"])
+            for name, entry in sizing.load("lsdn_x1", ROOT / "sizing").items()}
+
+
+def test_receiver_threshold_in_its_own_well():
+    assert sizing.receiver_threshold(receiver_table(), LEVELS, "slow") == pytest.approx(0.5)
+
+
+def test_receiver_threshold_in_the_iovdd_well():
+    # 0.5 + 0.9 * (sqrt(1.0 + 1.92) - 1) = 1.0379 V
+    assert sizing.receiver_threshold(receiver_table(), LEVELS, "slow", "IOVDD") == pytest.approx(
+        0.5 + 0.9 * (math.sqrt(2.92) - 1.0))
+
+
+def test_receiver_threshold_in_an_unknown_well():
+    with pytest.raises(SizingError, match="no well 'VSS'"):
+        sizing.receiver_threshold(receiver_table(), LEVELS, "slow", "VSS")
+
+
+def test_receiver_margins_refer_to_the_iovdd_driver():
+    nmos = Size("sg13_hv_nmos", 0.4, 0.45, 1)
+    pmos = Size("sg13_hv_pmos", 1.88, 0.45, 4)
+    voltages = sizing.receiver_voltages(receiver_table(), LEVELS, "slow", nmos, pmos)
+    kr = 50 * (0.4 / 0.45) / (20 * 1.88 / 0.45)
+    assert voltages.vm == pytest.approx(handcalc.switching_threshold(kr, 1.08, 0.5, 0.5))
+    assert voltages.nml == voltages.vil
+    assert voltages.nmh == pytest.approx(3.0 - voltages.vih)
+
+
+def test_receiver_in_the_iovdd_well_cannot_pull_up():
+    # |VTP| 1.04 V and VTN 0.5 V leave no input at which both conduct from 1.08 V
+    nmos = Size("sg13_hv_nmos", 0.4, 0.45, 1)
+    pmos = Size("sg13_hv_pmos", 1.88, 0.45, 4)
+    with pytest.raises(CutoffError):
+        sizing.receiver_voltages(receiver_table(), LEVELS, "slow", nmos, pmos, "IOVDD")
+
+
+def test_receiver_at_a_dead_band_raises_cutoff():
+    table = receiver_table(nmos_vt0=0.597, pmos_vt0=0.597)
+    nmos = Size("sg13_hv_nmos", 0.4, 0.45, 1)
+    pmos = Size("sg13_hv_pmos", 3.76, 0.45, 8)
+    with pytest.raises(CutoffError, match="no input at which both devices conduct"):
+        sizing.receiver_voltages(table, LEVELS, "fight_cold", nmos, pmos)
+
+
+def receiver_gains(table, count):
+    nmos = Size("sg13_hv_nmos", sizing.RECEIVER_NMOS_WIDTH, 0.45, 1)
+    margins = [sizing.receiver_voltages(table, LEVELS, "slow", nmos,
+                                        Size("sg13_hv_pmos", round(k * 0.47, 3), 0.45, k)).nml
+               for k in range(1, count + 1)]
+    return [after - before for before, after in zip(margins, margins[1:])]
+
+
+@pytest.mark.parametrize("share, fingers", [(0.999, 5), (1.001, 4)])
+def test_receiver_step_just_either_side_of_a_finger(monkeypatch, share, fingers):
+    # the fifth finger gains gains[3]; a step just below it keeps the finger, just above drops it
+    table = receiver_table()
+    gains = receiver_gains(table, 6)
+    monkeypatch.setattr(sizing, "RECEIVER_STEP", gains[3] * share)
+    nmos, pmos = sizing.receiver(table, LEVELS, WINDOW_ROWS)
+    assert pmos == Size("sg13_hv_pmos", round(fingers * 0.47, 3), 0.45, fingers)
+    assert nmos == Size("sg13_hv_nmos", sizing.RECEIVER_NMOS_WIDTH, 0.45, 1)
+
+
+def test_receiver_gains_fall_with_each_finger():
+    gains = receiver_gains(receiver_table(), 12)
+    assert all(later < earlier for earlier, later in zip(gains, gains[1:]))
+
+
+def test_receiver_that_never_settles(monkeypatch):
+    monkeypatch.setattr(sizing, "RECEIVER_STEP", 1e-9)
+    with pytest.raises(SizingError, match=f"at {sizing.RECEIVER_MOST_FINGERS} fingers"):
+        sizing.receiver(receiver_table(), LEVELS, WINDOW_ROWS)
+
+
+def test_receiver_nmos_wider_than_the_window_row():
+    rows = {**WINDOW_ROWS, "window_nmos": {"max_finger": sizing.RECEIVER_NMOS_WIDTH - 0.01}}
+    with pytest.raises(SizingError, match="wider than row window_nmos"):
+        sizing.receiver(receiver_table(), LEVELS, rows)
+
+
+def test_receiver_without_the_sizing_corner():
+    with pytest.raises(SizingError, match="no corner slow"):
+        sizing.receiver({"fight_cold": receiver_table()["fight_cold"]}, LEVELS, WINDOW_ROWS)
+
+
+def test_lsdn_schematic_has_every_committed_device():
+    schematic = schematic_devices(ROOT / "cells" / "lsdn_x1.cdl")
+    for name, size in committed_lsdn_sizes().items():
+        assert schematic.get(name) == size, name
+
+
+def test_lsdn_schematic_has_no_device_beyond_the_sizes():
+    extra = set(schematic_devices(ROOT / "cells" / "lsdn_x1.cdl")) - set(committed_lsdn_sizes())
+    assert not extra
+
+
+def test_lsdn_committed_sizes_are_regenerated():
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    frame = frame_template.load()
+    rows = {**frame["rows"], **frame_template.window_rows(frame)}
+    sizes = sizing.lsdn_x1(table, sizing.load_supplies(), rows)
+    assert sizing.write(sizes) == (ROOT / "sizing" / "lsdn_x1.toml").read_text()
+
+
+def test_lsdn_receiving_devices_are_thick():
+    sizes = committed_lsdn_sizes()
+    assert sizes["MN0"].model == "sg13_hv_nmos" and sizes["MP0"].model == "sg13_hv_pmos"
+    assert sizes["MN1"].model == "sg13_lv_nmos" and sizes["MP1"].model == "sg13_lv_pmos"

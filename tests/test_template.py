@@ -237,6 +237,51 @@ def test_oxide_band_leaves_cell(data, limit):
     refused(data, limit, "thick_oxide: .* leaves the cell")
 
 
+def test_window_rows_of_committed_template():
+    rows = template.window_rows(template.load())
+    assert rows["window_nmos"] == {"oxide": "thick", "grow": "up", "edge": 7.37, "max_finger": 0.56, "gate_pad": 8.0}
+    assert rows["window_pmos"] == {"oxide": "thick", "grow": "down", "edge": 10.26, "max_finger": 0.47,
+                                   "gate_pad": 9.42}
+
+
+def test_window_rows_keep_the_far_end_of_the_core_rows(committed):
+    rows = template.window_rows(committed)
+    nmos, pmos = committed["rows"]["core_nmos"], committed["rows"]["core_pmos"]
+    assert rows["window_nmos"]["edge"] + rows["window_nmos"]["max_finger"] == pytest.approx(
+        nmos["edge"] + nmos["max_finger"])
+    assert rows["window_pmos"]["edge"] - rows["window_pmos"]["max_finger"] == pytest.approx(
+        pmos["edge"] - pmos["max_finger"])
+
+
+def test_window_row_keeps_a_row_edge_inside_the_window(data):
+    data["thick_oxide"]["window_enclosure"] = 0.01
+    rows = template.window_rows(data)
+    assert rows["window_nmos"]["edge"] == data["rows"]["core_nmos"]["edge"]
+    assert rows["window_nmos"]["max_finger"] == data["rows"]["core_nmos"]["max_finger"]
+
+
+def test_window_enclosure_leaving_no_finger(data, limit):
+    # core_pmos ends its widest finger at 9.79; 10.53 - 0.74 leaves nothing
+    data["thick_oxide"]["window_enclosure"] = 0.74
+    refused(data, limit, "the window leaves row window_pmos no room for a thick finger")
+
+
+def test_window_enclosure_leaving_a_small_finger(data, limit):
+    data["thick_oxide"]["window_enclosure"] = 0.73
+    frame = template.check(data, height_limit=limit)
+    assert template.window_rows(frame)["window_pmos"]["max_finger"] == pytest.approx(0.01)
+
+
+def test_window_enclosure_zero(data, limit):
+    data["thick_oxide"]["window_enclosure"] = 0.0
+    refused(data, limit, r"thick_oxide\.window_enclosure: expected a positive number")
+
+
+def test_window_enclosure_missing(data, limit):
+    del data["thick_oxide"]["window_enclosure"]
+    refused(data, limit, "thick_oxide: missing key 'window_enclosure'")
+
+
 # implant, rows and ties
 
 def test_psd_band_leaves_cell(data, limit):

@@ -51,7 +51,7 @@ def test_subcircuit_names_nets():
 
 def test_committed_include_is_current(frame):
     committed = (Path(__file__).parent.parent / "benches" / "wells.inc").read_text()
-    assert committed == wells.include(["fill_pitch", "lsup_x1"], frame, SIZES)
+    assert committed == wells.include(["fill_pitch", "lsdn_x1", "lsup_x1"], frame, SIZES)
 
 
 def leakage(tmp_path, length):

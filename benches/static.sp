@@ -12,6 +12,13 @@ va a 0 {level * vdd}
 xlsup_x1 a x vdd iovdd vss lsup_x1
 xlsup_x1_wells vdd iovdd vss lsup_x1_wells
 
+vlsdn_vdd lsdn_vdd 0 {vdd}
+vlsdn_iovdd lsdn_iovdd 0 {vddio}
+vlsdn_vss lsdn_vss 0 0
+vlsdn_a lsdn_a 0 {level * vddio}
+xlsdn_x1 lsdn_a lsdn_x lsdn_vdd lsdn_iovdd lsdn_vss lsdn_x1
+xlsdn_x1_wells lsdn_vdd lsdn_iovdd lsdn_vss lsdn_x1_wells
+
 .control
 set noaskquit
 
@@ -29,5 +36,19 @@ foreach state 0 1
   set worst = $&largest
 end
 echo "lsup_x1_iddq_na = $worst"
+
+* lsdn_x1 on its own supplies, with a at 0 or iovdd
+set lsdn_worst = 0
+foreach state 0 1
+  alterparam level = $state
+  reset
+  op
+  let core = i(vlsdn_vdd)
+  let pad = i(vlsdn_iovdd)
+  let ground = i(vlsdn_vss)
+  let largest = 1e9 * max(max(abs(core), abs(pad)), max(abs(ground), $lsdn_worst * 1e-9))
+  set lsdn_worst = $&largest
+end
+echo "lsdn_x1_iddq_na = $lsdn_worst"
 .endc
 .end

@@ -10,6 +10,9 @@ va a 0 pwl(0 0 5n 0 5.1n {high_level} 30n {high_level} 30.1n {low_level})
 xlsup_x1 a x vdd iovdd 0 lsup_x1
 cx x 0 20f
 
+vlsdn_a lsdn_a 0 0
+xlsdn_x1 lsdn_a lsdn_x vdd iovdd 0 lsdn_x1
+
 .control
 set noaskquit
 op
@@ -87,5 +90,28 @@ while $step lt 10
 end
 echo "lsup_x1_vil_v = $low"
 echo "lsup_x1_nml_v = $low"
+
+* lsdn_x1: dc transfer curve with a from 0 to iovdd. a comes from an iovdd
+* driver, so nml is vil and nmh is iovdd less vih, both at unity gain of x.
+dc vlsdn_a 0 $pad 1m
+let core_half = $core / 2
+let cell_gain = deriv(v(lsdn_x))
+let stage = v(xlsdn_x1.a_n)
+let stage_gain = deriv(stage)
+meas dc lsdn_vm when v(lsdn_x)=$&core_half rise=1
+meas dc lsdn_vil when cell_gain=1 rise=1
+meas dc lsdn_vih when cell_gain=1 fall=last
+meas dc lsdn_stage_vm when stage=v(lsdn_a)
+meas dc lsdn_stage_vil when stage_gain=-1 fall=1
+meas dc lsdn_stage_vih when stage_gain=-1 rise=1
+let lsdn_nmh = $pad - lsdn_vih
+echo "lsdn_x1_vm_v = $&lsdn_vm"
+echo "lsdn_x1_vil_v = $&lsdn_vil"
+echo "lsdn_x1_vih_v = $&lsdn_vih"
+echo "lsdn_x1_nml_v = $&lsdn_vil"
+echo "lsdn_x1_nmh_v = $&lsdn_nmh"
+echo "lsdn_x1_stage_vm_v = $&lsdn_stage_vm"
+echo "lsdn_x1_stage_vil_v = $&lsdn_stage_vil"
+echo "lsdn_x1_stage_vih_v = $&lsdn_stage_vih"
 .endc
 .end

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -7,16 +8,33 @@ import pytest
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\w+)", re.M | re.I)
+
+# a working stand-in for each cell of a bench that a test does not look at
+STAND_INS = {"lsup_x1": "bench_stub_hysteresis.sp", "lsdn_x1": "bench_stub_lsdn_buffer.sp"}
 
 
-def run(bench, stub, tmp_path, vdd=1.08, vddio=3.6):
+def stubs(stub):
+    text = (CASES / stub).read_text()
+    defined = {name.lower() for name in SUBCIRCUIT.findall(text)}
+    for cell, stand_in in STAND_INS.items():
+        if cell not in defined:
+            text += "\n" + (CASES / stand_in).read_text()
+    return text
+
+
+def printed(bench, stub, tmp_path, vdd=1.08, vddio=3.6):
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     body = body.replace(".include $ROOT/benches/wells.inc", (CASES / "bench_stub_wells.sp").read_text())
-    deck = "\n".join([title, f".param vdd={vdd}", f".param vddio={vddio}", (CASES / stub).read_text(), body])
+    deck = "\n".join([title, f".param vdd={vdd}", f".param vddio={vddio}", stubs(stub), body])
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:]
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return result.stdout
+
+
+def run(bench, stub, tmp_path, vdd=1.08, vddio=3.6):
+    return {name: float(value) for name, value in FIGURE.findall(printed(bench, stub, tmp_path, vdd, vddio))}
 
 
 # fight
@@ -63,3 +81,87 @@ def test_static_takes_worst_state_and_rail(stub, tmp_path):
     # the ground rail carries both currents in the leaky state: 36 nA plus 50 nA
     figures = run("static", stub, tmp_path)
     assert figures["lsup_x1_iddq_na"] == pytest.approx(86.0, rel=0.01)
+
+
+# lsdn_x1
+
+def unity_gain_offset(slope, swing):
+    # a logistic curve of this slope has unity gain where e / (1 + e)^2 = slope / swing
+    share = slope / swing
+    return slope * math.log((1 - 2 * share + math.sqrt(1 - 4 * share)) / (2 * share))
+
+
+def shifted_buffer(tmp_path, centre):
+    path = tmp_path / "stub.sp"
+    path.write_text((CASES / "bench_stub_lsdn_buffer.sp").read_text().replace("- 0.9)", f"- {centre:.6f})"))
+    return path
+
+
+def test_vtc_of_down_shifter_reads_the_curve_of_x(tmp_path):
+    figures = run("vtc", "bench_stub_lsdn_buffer.sp", tmp_path)
+    offset = unity_gain_offset(0.05, 1.08)
+    assert figures["lsdn_x1_vm_v"] == pytest.approx(0.9, abs=0.002)
+    assert figures["lsdn_x1_vil_v"] == pytest.approx(0.9 - offset, abs=0.003)
+    assert figures["lsdn_x1_vih_v"] == pytest.approx(0.9 + offset, abs=0.003)
+    assert figures["lsdn_x1_nml_v"] == figures["lsdn_x1_vil_v"]
+    assert figures["lsdn_x1_nmh_v"] == pytest.approx(3.6 - figures["lsdn_x1_vih_v"])
+
+
+def test_vtc_of_down_shifter_reads_the_receiving_stage(tmp_path):
+    # a_n crosses a where 1.08 / (1 + exp((v - 0.85) / 0.05)) = v
+    low, high = 0.0, 1.08
+    while high - low > 1e-9:
+        middle = (low + high) / 2
+        if 1.08 / (1 + math.exp((middle - 0.85) / 0.05)) > middle:
+            low = middle
+        else:
+            high = middle
+    figures = run("vtc", "bench_stub_lsdn_buffer.sp", tmp_path)
+    offset = unity_gain_offset(0.05, 1.08)
+    assert figures["lsdn_x1_stage_vm_v"] == pytest.approx(low, abs=0.002)
+    assert figures["lsdn_x1_stage_vil_v"] == pytest.approx(0.85 - offset, abs=0.003)
+    assert figures["lsdn_x1_stage_vih_v"] == pytest.approx(0.85 + offset, abs=0.003)
+
+
+@pytest.mark.parametrize("margin", [0.297, 0.303])
+def test_vtc_of_down_shifter_near_the_nml_limit(margin, tmp_path):
+    stub = shifted_buffer(tmp_path, margin + unity_gain_offset(0.05, 1.08))
+    figures = run("vtc", stub, tmp_path)
+    assert figures["lsdn_x1_nml_v"] == pytest.approx(margin, abs=0.002)
+    assert (figures["lsdn_x1_nml_v"] >= 0.30) == (margin > 0.30)
+
+
+@pytest.mark.parametrize("margin", [1.497, 1.503])
+def test_vtc_of_down_shifter_near_the_nmh_limit(margin, tmp_path):
+    stub = shifted_buffer(tmp_path, 3.6 - margin - unity_gain_offset(0.05, 1.08))
+    figures = run("vtc", stub, tmp_path)
+    assert figures["lsdn_x1_nmh_v"] == pytest.approx(margin, abs=0.002)
+    assert (figures["lsdn_x1_nmh_v"] >= 1.50) == (margin > 1.50)
+
+
+def test_vtc_of_stuck_down_shifter_prints_no_margin(tmp_path):
+    text = printed("vtc", "bench_stub_lsdn_stuck.sp", tmp_path)
+    values = dict(FIGURE.findall(text))
+    for name in ("lsdn_x1_nml_v", "lsdn_x1_nmh_v"):
+        with pytest.raises(ValueError):
+            float(values.get(name, ""))
+
+
+@pytest.mark.parametrize("stub", ["bench_stub_lsdn_leaky_high.sp", "bench_stub_lsdn_leaky_low.sp"])
+def test_static_of_down_shifter_takes_worst_state(stub, tmp_path):
+    # the ground rail carries both currents in the leaky state: 36 nA plus 50 nA
+    figures = run("static", stub, tmp_path)
+    assert figures["lsdn_x1_iddq_na"] == pytest.approx(86.0, rel=0.01)
+
+
+def test_static_of_down_shifter_takes_worst_rail(tmp_path):
+    # IOVDD carries 90 nA, VDD 70 nA and VSS 20 nA
+    figures = run("static", "bench_stub_lsdn_pad_rail.sp", tmp_path)
+    assert figures["lsdn_x1_iddq_na"] == pytest.approx(90.0, rel=0.01)
+
+
+def test_static_of_down_shifter_leaves_out_the_up_shifter(tmp_path):
+    # the stand-in of lsup_x1 draws 86 nA on its own supplies
+    figures = run("static", "bench_stub_leaky_high.sp", tmp_path)
+    assert figures["lsup_x1_iddq_na"] == pytest.approx(86.0, rel=0.01)
+    assert figures["lsdn_x1_iddq_na"] < 1.0

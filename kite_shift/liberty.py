@@ -134,7 +134,7 @@ def _index(values, where):
     return tuple(values)
 
 
-def _table(rows, slews, loads, where, least=None):
+def _table(rows, slews, loads, where, least=None, floors=None):
     if not isinstance(rows, list) or len(rows) != len(slews):
         count = len(rows) if isinstance(rows, list) else "no"
         raise LibertyError(f"{where}: {count} rows for {len(slews)} slews of index_1_ns")
@@ -146,6 +146,9 @@ def _table(rows, slews, loads, where, least=None):
         values = tuple(_finite(value, f"{where} row {row_number}") for value in row)
         if least is not None and min(values) < least:
             raise LibertyError(f"{where}: row {row_number} holds a negative value {min(values)}")
+        if floors is not None and min(values) < floors[row_number]:
+            raise LibertyError(f"{where}: row {row_number} holds {min(values)}, before the input ramp of "
+                               f"{slews[row_number]:g} ns reaches its threshold at {floors[row_number]:.6g}")
         table.append(values)
     return tuple(table)
 
@@ -225,7 +228,16 @@ def _leakage(data, cell, pins, where):
     return tuple(checked)
 
 
-def _arcs(data, cell, pins, where):
+def delay_floors(slews, thresholds, swing_in, swing_out):
+    # Where the input swings further than the output, as in a down-shifter, the output can
+    # cross its threshold before the input crosses its own, but not before the input ramp starts.
+    if swing_in <= swing_out:
+        return None
+    share = (thresholds["slew_upper_pct"] - thresholds["slew_lower_pct"]) / 100
+    return tuple(-thresholds["input_pct"] / 100 * slew / share for slew in slews)
+
+
+def _arcs(data, cell, pins, where, corner, thresholds):
     arcs = _need(data, "arcs", where)
     if not isinstance(arcs, list):
         raise LibertyError(f"{where}: arcs is not a list")
@@ -247,8 +259,14 @@ def _arcs(data, cell, pins, where):
             raise LibertyError(f"{place}: timing_sense {sense!r} is not one of {', '.join(SENSES)}")
         slews = _index(_need(entry, "index_1_ns", place), f"{place} index_1_ns")
         loads = _index(_need(entry, "index_2_pf", place), f"{place} index_2_pf")
-        tables = {key: _table(_need(entry, key, place), slews, loads, f"{place} {key}", least=0.0)
-                  for key in TIMING_TABLES.values()}
+        floors = delay_floors(slews, thresholds, corner.supply(pins[related]["power"]),
+                              corner.supply(pins[pin]["power"]))
+        tables = {}
+        for key in TIMING_TABLES.values():
+            if floors is not None and key in ("cell_rise_ns", "cell_fall_ns"):
+                tables[key] = _table(_need(entry, key, place), slews, loads, f"{place} {key}", floors=floors)
+            else:
+                tables[key] = _table(_need(entry, key, place), slews, loads, f"{place} {key}", least=0.0)
         energy = {}
         for key in POWER_TABLES.values():
             supplies = _need(entry, key, place)
@@ -291,12 +309,13 @@ def check_result(data, cell, corner, where):
         if name not in corner.voltages:
             raise LibertyError(f"{where}: supply {name} of {cell.name} has no voltage at corner {corner.name}")
     pins = _pins(data, cell, where)
+    thresholds = _thresholds(data, where)
     return Result(
         area=_positive(_need(data, "area_um2", where), f"{where}: area_um2"),
-        thresholds=_thresholds(data, where),
+        thresholds=thresholds,
         pins=pins,
         leakage=_leakage(data, cell, pins, where),
-        arcs=_arcs(data, cell, pins, where),
+        arcs=_arcs(data, cell, pins, where, corner, thresholds),
     )
 
 

@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import dataclasses
 import math
 import os
 import re
@@ -21,7 +22,9 @@ TIMEOUT = 900
 
 BENCH_FIGURES = {
     "vtc": ("lsup_x1_inverter_vil_v", "lsup_x1_inverter_vm_v", "lsup_x1_inverter_vih_v",
-            "lsup_x1_vil_v", "lsup_x1_vih_v", "lsup_x1_nml_v", "lsup_x1_nmh_v", "lsup_x1_dc_vih_v"),
+            "lsup_x1_vil_v", "lsup_x1_vih_v", "lsup_x1_nml_v", "lsup_x1_nmh_v", "lsup_x1_dc_vih_v",
+            "lsdn_x1_vil_v", "lsdn_x1_vm_v", "lsdn_x1_vih_v", "lsdn_x1_nml_v", "lsdn_x1_nmh_v",
+            "lsdn_x1_stage_vil_v", "lsdn_x1_stage_vm_v", "lsdn_x1_stage_vih_v"),
     "fight": ("lsup_x1_vmin_v", "lsup_x1_delay_ns"),
 }
 
@@ -269,20 +272,234 @@ def render(table, supplies, sizes, hand, simulated, figures, corners):
     return "\n".join(text)
 
 
+# lsdn_x1
+
+DOWN_FIGURES = (("vil", "VIL"), ("vm", "VM"), ("vih", "VIH"), ("nml", "NML"), ("nmh", "NMH"))
+DOWN_BEYOND = 2
+
+
+def down_sizes(sizes):
+    return {name: sizing.Size(**entry) for name, entry in sizes.items()}
+
+
+def down_hand(table, supplies, sizes, corner):
+    size = down_sizes(sizes)
+    voltages = sizing.receiver_voltages(table, supplies, corner, size["MN0"], size["MP0"])
+    return {"vil": voltages.vil, "vm": voltages.vm, "vih": voltages.vih, "nml": voltages.nml, "nmh": voltages.nmh}
+
+
+def down_hand_all(table, supplies, sizes, corners):
+    # a corner whose thresholds leave no input at which both devices conduct keeps its error
+    hand, cutoff = {}, {}
+    for corner in corners:
+        try:
+            hand[corner] = down_hand(table, supplies, sizes, corner)
+        except handcalc.CutoffError as error:
+            cutoff[corner] = str(error)
+    return hand, cutoff
+
+
+def down_simulated(figures):
+    return {key: figures[f"lsdn_x1_{key}_v"] for key, _ in DOWN_FIGURES}
+
+
+def down_rows(hand, simulated, corners):
+    return [Row(corner, figure, hand[corner][figure], simulated[corner][figure])
+            for corner in corners if corner in hand for figure, _ in DOWN_FIGURES]
+
+
+def down_steps(table, supplies, rows, size):
+    # the receiver's NML at the sizing corner for each PMOS finger count, a few past the chosen one
+    nmos, chosen = size["MN0"], size["MP0"]
+    finger = rows["window_pmos"]["max_finger"]
+    steps, before = [], None
+    for count in range(1, chosen.fingers + DOWN_BEYOND + 1):
+        pmos = sizing.Size(chosen.model, round(count * finger, 3), chosen.l_um, count)
+        nml = sizing.receiver_voltages(table, supplies, sizing.RECEIVER_CORNER, nmos, pmos).nml
+        kr = sizing.receiver_ratio(table, sizing.RECEIVER_CORNER, nmos, pmos)
+        steps.append((count, pmos.w_um, kr, nml, None if before is None else nml - before))
+        before = nml
+    return steps
+
+
+def _listed(names):
+    names = list(names)
+    if not names:
+        return "no corner"
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def render_down(table, supplies, sizes, rows, figures, corners):
+    size = down_sizes(sizes)
+    hand, cutoff = down_hand_all(table, supplies, sizes, corners)
+    simulated = {c: down_simulated(figures[c]) for c in corners}
+    compared = down_rows(hand, simulated, corners)
+    slow = sizing.RECEIVER_CORNER
+    text = [
+        "# Hand analysis of lsdn_x1",
+        "",
+        "The hand figures of this part come from kite_shift.handcalc and kite_shift.sizing with the same level-1 "
+        "table. The simulated figures come from the same `signoff sim signoff/kite_shift.toml vtc` runs, on "
+        "build/extracted/lsdn_x1.spice.",
+        "",
+        "## Circuit and sizes",
+        "",
+        "A thick-oxide inverter supplied from VDD receives A, which swings from 0 to IOVDD, and gives A_N. A "
+        "thin-oxide inverter at VDD restores the edge and drives X. MN0 and MP0 sit in the ThickGateOx window of the "
+        "core-side tier, MP0 in the VDD NWell with its body at VDD.",
+        "",
+    ]
+    text += _table(("Device", "Model", "W (um)", "L (um)", "Fingers"),
+                   [(name, s.model, f"{s.w_um:g}", f"{s.l_um:g}", str(s.fingers)) for name, s in size.items()])
+    text += [
+        "",
+        "## Well of the receiving PMOS",
+        "",
+        "MP0 has its source at VDD. In the IOVDD NWell its body would sit IOVDD - VDD above the source, and the body "
+        "effect (Ayers, Digital Integrated Circuits, second edition, section 4.3) would raise its threshold to about "
+        "VDD or above it. The table gives the threshold in each well and the level-1 current of MP0 with A at 0 V "
+        "and A_N at 0 V, which charges A_N when A falls. In the VDD NWell the threshold is VT0.",
+        "",
+    ]
+    lines, off = [], []
+    for c in corners:
+        vdd, vddio = supplies[c].vdd, supplies[c].vddio
+        device = dataclasses.replace(table[c]["sg13_hv_pmos"], w=size["MP0"].w_um, l=size["MP0"].l_um)
+        currents = [device.current(vdd, vdd, body - vdd) * 1e6 for body in (vdd, vddio)]
+        if currents[1] == 0:
+            off.append(c)
+        lines.append((c, f"{vdd:g}", f"{vddio:g}",
+                      _volts(sizing.receiver_threshold(table, supplies, c, "VDD")),
+                      _volts(sizing.receiver_threshold(table, supplies, c, "IOVDD")),
+                      f"{currents[0]:.1f}", f"{currents[1]:.2f}"))
+    text += _table(("Corner", "VDD (V)", "IOVDD (V)", "\\|VTP\\| in the VDD NWell (V)",
+                    "\\|VTP\\| in the IOVDD NWell (V)", "MP0 current in the VDD NWell (uA)",
+                    "MP0 current in the IOVDD NWell (uA)"), lines)
+    text += [
+        "",
+        f"In the IOVDD NWell MP0 would stay in cutoff at {_listed(off)}, and A_N would rise there only through "
+        "subthreshold current. The Design review of the kite-shift plan, finding 1, measured 16.7 nA in place of "
+        "32.6 uA at ss and 125 C with the kit's models.",
+    ]
+    text += [
+        "",
+        "## Switching threshold",
+        "",
+        "VM of a CMOS inverter lies between VTN and VDD - |VTP| for any KR (section 6.4), so VM = IOVDD/2, which "
+        "would balance the two noise margins, is out of reach of one stage supplied from VDD. kite_shift.handcalc "
+        "refuses it at every corner. The receiving inverter is therefore sized for the largest NML at the slow "
+        "corner, and its NMH stays large because A reaches IOVDD.",
+        "",
+    ]
+    lines = []
+    for c in corners:
+        vtn = table[c]["sg13_hv_nmos"].vt0
+        vtp = sizing.receiver_threshold(table, supplies, c)
+        try:
+            handcalc.ratio_for_threshold(supplies[c].vddio / 2, supplies[c].vdd, vtn, vtp)
+            verdict = "reached"
+        except handcalc.CutoffError:
+            verdict = "no input at which both devices conduct"
+        except handcalc.HandcalcError:
+            verdict = "no KR"
+        lines.append((c, _volts(supplies[c].vddio / 2), _volts(vtn), _volts(supplies[c].vdd - vtp), verdict))
+    text += _table(("Corner", "IOVDD/2 (V)", "VTN (V)", "VDD - \\|VTP\\| (V)", "KR for VM = IOVDD/2"), lines)
+    steps = down_steps(table, supplies, rows, size)
+    text += [
+        "",
+        "## Width of the receiving PMOS",
+        "",
+        f"MN0 is one finger of {size['MN0'].w_um:g} um, the narrowest whose drain via stays inside its Metal1 strip. "
+        f"As MP0 widens, KR falls and the NML at the {slow} corner rises towards VDD - |VTP|, by less with each "
+        f"finger. MP0 takes fingers of {rows['window_pmos']['max_finger']:g} um, the widest that the window leaves in "
+        f"row core_pmos, while one more finger still gains {sizing.RECEIVER_STEP * 1000:g} mV.",
+        "",
+    ]
+    text += _table(("Fingers", "W (um)", "KR", f"NML at {slow} (V)", "Gain of the last finger (mV)"),
+                   [(("**" + str(count) + "**") if count == size["MP0"].fingers else str(count), f"{width:g}",
+                     f"{kr:.3f}", f"{nml:.4f}", "" if gain is None else f"{gain * 1000:.2f}")
+                    for count, width, kr, nml, gain in steps])
+    text += [
+        "",
+        "## Critical voltages against the extracted cell",
+        "",
+        "The hand figures are those of the receiving inverter, from the regime equations with KR of MN0 and MP0. The "
+        "simulated figures come from the DC transfer curve of X with A swept from 0 to IOVDD, VIL and VIH at the "
+        "points of unity gain and VM where X crosses VDD/2. A comes from an IOVDD driver, so NML is VIL and NMH is "
+        "IOVDD less VIH.",
+        "",
+    ]
+    lines = []
+    for c in corners:
+        if c in hand:
+            cells = tuple(f"{_volts(hand[c][key])} / {_volts(simulated[c][key])}" for key, _ in DOWN_FIGURES)
+        else:
+            cells = tuple(f"cutoff / {_volts(simulated[c][key])}" for key, _ in DOWN_FIGURES)
+        lines.append((c, f"{supplies[c].vdd:g}", f"{supplies[c].vddio:g}") + cells)
+    text += _table(("Corner", "VDD (V)", "IOVDD (V)") + tuple(f"{label} hand / sim (V)" for _, label in DOWN_FIGURES),
+                   lines)
+    text += [
+        "",
+        "The receiving inverter alone, from the DC curve of A_N in the same runs, against the same hand figures:",
+        "",
+    ]
+    names = (("vil", "VIL"), ("vm", "VM"), ("vih", "VIH"))
+    lines = []
+    for c in corners:
+        stage = {key: figures[c][f"lsdn_x1_stage_{key}_v"] for key, _ in names}
+        lines.append((c,) + tuple(f"{'cutoff' if c not in hand else _volts(hand[c][key])} / {_volts(stage[key])}"
+                                  for key, _ in names))
+    text += _table(("Corner",) + tuple(f"{label} hand / sim (V)" for _, label in names), lines)
+    text += ["", "## Differences", ""]
+    for c, error in cutoff.items():
+        text += [
+            f"At {c} the level-1 solver finds no hand figure: {error}. The fitted thresholds of sg13_hv_nmos and "
+            f"sg13_hv_pmos sum to {table[c]['sg13_hv_nmos'].vt0 + table[c]['sg13_hv_pmos'].vt0:.3f} V, above VDD = "
+            f"{supplies[c].vdd:g} V, so the level-1 curve has a dead band in which neither device conducts. The "
+            "extracted cell still switches there, through the subthreshold conduction that level 1 leaves out, and "
+            "its figures in the table are the measured ones.",
+            "",
+        ]
+    flagged = [row for row in compared if row.flagged]
+    if flagged:
+        text += [f"These figures differ from the simulation by more than {LIMIT:.0%}."]
+        text += [""] + _table(("Corner", "Figure", "Hand", "Simulated", "Difference"),
+                              [(row.corner, row.figure, _volts(row.hand), _volts(row.simulated),
+                                f"{row.difference:+.0%}") for row in flagged])
+    else:
+        largest = worst(compared)
+        text += [f"No hand figure differs from the simulation by more than {LIMIT:.0%}. The largest difference is "
+                 f"{largest.difference:+.1%}, for {largest.figure} at {largest.corner}."]
+    low = [row for row in compared if row.figure == "vil"]
+    if low and all(row.hand < row.simulated for row in low):
+        text += [
+            "",
+            "The hand VIL lies below the simulated one at every corner with a hand figure. Level 1 keeps VM below "
+            "VDD - |VTP| of the fit, while the kit's sg13_hv_pmos still conducts below its fitted threshold, and the "
+            "restoring inverter puts the unity-gain point of the cell a little above that of the receiving stage.",
+        ]
+    text += [""]
+    return "\n".join(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kite_shift.report")
     parser.add_argument("--table", default=str(sizing.TABLE))
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--jobs", type=int, default=None, help="signoff sim runs side by side, one per core by default")
     args = parser.parse_args(argv)
     try:
         table = handcalc.load_table(args.table)
         supplies = sizing.load_supplies()
         sizes = sizing.load("lsup_x1")
         corners = list(supplies)
-        figures = simulate_all(corners)
+        figures = simulate_all(corners, jobs=args.jobs)
         hand = {c: hand_figures(table, supplies, sizes, c) for c in corners}
         simulated = {c: simulated_figures(figures[c], supplies[c].vdd) for c in corners}
         text = render(table, supplies, sizes, hand, simulated, figures, corners)
+        frame = frame_template.load()
+        rows = {**frame["rows"], **frame_template.window_rows(frame)}
+        text += "\n" + render_down(table, supplies, sizing.load("lsdn_x1"), rows, figures, corners)
     except (ReportError, handcalc.HandcalcError, sizing.SizingError, frame_template.TemplateError) as error:
         print(f"kite_shift.report: {error}", file=sys.stderr)
         return 1

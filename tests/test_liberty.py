@@ -257,6 +257,44 @@ def test_negative_delay_or_transition_is_refused(tmp_path, key):
     refused(tmp_path, negative, "negative value")
 
 
+# a 0.5 ns transition is a 0.625 ns ramp, which reaches its 50 % threshold 0.3125 ns after it starts
+
+def early_rise(value, row=1):
+    def change(result):
+        result["arcs"][0]["cell_rise_ns"][row][0] = value
+    return change
+
+
+def test_down_shifter_delay_ahead_of_the_input_threshold_is_written(tmp_path):
+    out = build(tmp_path, early_rise(-0.3124), cell="lsdn_x1")
+    cell = parse((out / LIBRARIES["typ"]).read_text()).one("cell", "lsdn_x1")
+    assert floats(cell.one("pin", "X").one("timing").one("cell_rise").complex["values"][0][1:2])[0] == -0.3124
+
+
+def test_down_shifter_delay_before_the_input_ramp_is_refused(tmp_path):
+    with pytest.raises(LibertyError, match="row 1 holds -0.3126, before the input ramp of 0.5 ns"):
+        build(tmp_path, early_rise(-0.3126), cell="lsdn_x1")
+
+
+def test_down_shifter_floor_follows_each_row(tmp_path):
+    # 0.05 ns gives a floor of -0.03125 ns
+    with pytest.raises(LibertyError, match="row 0 holds -0.0313"):
+        build(tmp_path, early_rise(-0.0313, row=0), cell="lsdn_x1")
+
+
+def test_down_shifter_negative_transition_is_refused(tmp_path):
+    def negative(result):
+        result["arcs"][0]["rise_transition_ns"][0][0] = -1e-6
+
+    with pytest.raises(LibertyError, match="negative value"):
+        build(tmp_path, negative, cell="lsdn_x1")
+
+
+@pytest.mark.parametrize("swing_in, swing_out", [(1.2, 3.3), (1.2, 1.2)])
+def test_no_delay_floor_unless_the_input_swings_further(swing_in, swing_out):
+    assert liberty.delay_floors((0.1, 1.0), TYPICAL["thresholds"], swing_in, swing_out) is None
+
+
 def test_zero_delay_is_written(tmp_path):
     def zero(result):
         result["arcs"][0]["cell_rise_ns"][0][0] = 0
@@ -357,6 +395,15 @@ def test_level_shifter_attributes(tmp_path):
     assert floats(cell.complex["output_voltage_range"][0]) == [3.0, 3.6]
     assert cell.one("pin", "A").attributes["level_shifter_data_pin"] == "true"
     assert "level_shifter_enable_pin" not in cell.one("pin", "A").attributes
+
+
+def test_down_shifter_attributes(tmp_path):
+    cell = library(tmp_path).one("cell", "lsdn_x1")
+    assert (cell.attributes["is_level_shifter"], cell.attributes["level_shifter_type"]) == ("true", "HL")
+    assert floats(cell.complex["input_voltage_range"][0]) == [3.0, 3.6]
+    assert floats(cell.complex["output_voltage_range"][0]) == [1.08, 1.32]
+    assert cell.one("pin", "A").attributes["related_power_pin"] == "IOVDD"
+    assert cell.one("pin", "X").attributes["related_power_pin"] == "VDD"
 
 
 def test_enable_pin_is_marked_on_en_only():

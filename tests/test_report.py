@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from kite_shift import report
+from kite_shift import handcalc, report, sizing, template
 from kite_shift.report import ReportError, Row
 
 NAMES = ("lsup_x1_vmin_v", "lsup_x1_delay_ns")
@@ -61,3 +63,92 @@ def test_worst_row_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(ReportError, match="no rows"):
         report.worst([])
+
+
+# lsdn_x1
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def down():
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    supplies = sizing.load_supplies()
+    sizes = sizing.load("lsdn_x1", ROOT / "sizing")
+    frame = template.load()
+    rows = {**frame["rows"], **template.window_rows(frame)}
+    return table, supplies, sizes, rows
+
+
+def down_figures(hand, corners, scale=1.0):
+    # the hand figures of each corner, or 0.6 V where level 1 has none, as if simulated
+    figures = {}
+    for corner in corners:
+        values = hand.get(corner, {key: 0.6 for key, _ in report.DOWN_FIGURES})
+        figures[corner] = {f"lsdn_x1_{key}_v": value * scale for key, value in values.items()}
+        figures[corner].update({f"lsdn_x1_stage_{key}_v": values[key] for key in ("vil", "vm", "vih")})
+    return figures
+
+
+def test_down_hand_keeps_the_cutoff_corner(down):
+    table, supplies, sizes, _ = down
+    hand, cutoff = report.down_hand_all(table, supplies, sizes, list(supplies))
+    assert set(cutoff) == {"fight_cold"}
+    assert "no input at which both devices conduct" in cutoff["fight_cold"]
+    assert set(hand) == {"typ", "slow", "fast", "fight_hot"}
+    assert hand["slow"]["nml"] == hand["slow"]["vil"]
+    assert hand["slow"]["nmh"] == pytest.approx(3.0 - hand["slow"]["vih"])
+
+
+def test_down_rows_leave_out_the_cutoff_corner(down):
+    table, supplies, sizes, _ = down
+    hand, _ = report.down_hand_all(table, supplies, sizes, list(supplies))
+    simulated = {corner: {key: 0.6 for key, _ in report.DOWN_FIGURES} for corner in supplies}
+    rows = report.down_rows(hand, simulated, list(supplies))
+    assert {row.corner for row in rows} == set(hand)
+    assert len(rows) == len(hand) * len(report.DOWN_FIGURES)
+
+
+def test_down_section_prints_the_cutoff_plainly(down):
+    table, supplies, sizes, rows = down
+    corners = list(supplies)
+    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
+    text = report.render_down(table, supplies, sizes, rows, down_figures(hand, corners), corners)
+    assert "| fight_cold | 1.08 | 3.6 | cutoff / 0.600 |" in text
+    assert "At fight_cold the level-1 solver finds no hand figure" in text
+    assert "No hand figure differs from the simulation by more than 20%" in text
+
+
+@pytest.mark.parametrize("scale, flagged", [(1 / 1.199, False), (1 / 1.201, True)])
+def test_down_section_flags_a_difference_just_past_the_limit(down, scale, flagged):
+    table, supplies, sizes, rows = down
+    corners = list(supplies)
+    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
+    text = report.render_down(table, supplies, sizes, rows, down_figures(hand, corners, scale), corners)
+    assert ("differ from the simulation by more than 20%." in text) == flagged
+
+
+def test_down_section_marks_the_chosen_finger_count(down):
+    table, supplies, sizes, rows = down
+    corners = list(supplies)
+    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
+    text = report.render_down(table, supplies, sizes, rows, down_figures(hand, corners), corners)
+    fingers = sizes["MP0"]["fingers"]
+    assert f"| **{fingers}** |" in text
+    assert f"| {fingers + 1} |" in text
+
+
+def test_down_section_without_a_figure_fails(down):
+    table, supplies, sizes, rows = down
+    corners = list(supplies)
+    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
+    figures = down_figures(hand, corners)
+    del figures["slow"]["lsdn_x1_nmh_v"]
+    with pytest.raises(KeyError):
+        report.render_down(table, supplies, sizes, rows, figures, corners)
+
+
+@pytest.mark.parametrize("names, text", [([], "no corner"), (["slow"], "slow"),
+                                         (["typ", "slow", "fast"], "typ, slow and fast")])
+def test_listed(names, text):
+    assert report._listed(names) == text

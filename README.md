@@ -43,6 +43,7 @@ After a change to a cell, `make views` refreshes the committed views, and the re
 | Cell | Function | Input domain | Output domain |
 |---|---|---|---|
 | lsup_x1 | X = A | A at VDD | IOVDD |
+| lsdn_x1 | X = A | A at IOVDD | VDD |
 | fill_pitch | rails, wells and ties only | | |
 
 The other cells of the library are listed in signoff/pending until they are drawn.
@@ -53,9 +54,19 @@ An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, 
 
 `kite_shift.sizing` sizes the cell from the level-1 table and writes sizing/lsup_x1.toml, which the layout generator reads. The input inverter takes the KR that puts its switching threshold at VDD/2, and the pull-down is the narrowest whole number of fingers that flips the latch at the fight corners with margin. A test checks that cells/lsup_x1.cdl holds the same sizes. doc/hand_analysis.md sets the hand figures beside those simulated on the extracted cell at every corner, and says why the two differ.
 
+### lsdn_x1
+
+A thick-oxide inverter supplied from VDD receives A, which swings to IOVDD, and gives A_N. A thin-oxide inverter at VDD restores the edge and drives X. The receiving sg13_hv_nmos and sg13_hv_pmos sit in the ThickGateOx window of the core-side tier, the PMOS in the VDD NWell with its body at VDD. In the IOVDD NWell the body effect would lift its threshold to about VDD or above, and A_N could not rise.
+
+No single stage supplied from VDD can switch at IOVDD/2, because its switching threshold stays below VDD - |VTP|. `kite_shift.sizing` therefore sizes the receiving inverter for the largest low-level noise margin at the slow corner. MN0 is one narrow finger, and MP0 takes fingers of the widest size that the window leaves in its row while one more finger still raises the level-1 NML by a millivolt. The output inverter has the sizes of the input inverter of lsup_x1. doc/hand_analysis.md shows the threshold that one stage cannot reach and the margins that the chosen one gives, beside the DC transfer curve of the extracted cell.
+
+Magic grows ThickGateOx around a thick diffusion, so a thick device in the window keeps its diffusion inside the window by that much. `kite_shift.template.window_rows` gives the rows that such a device meets, window_nmos and window_pmos, and the layout function returns the window's x extent, which `Canvas.frame_properties` checks against the side clearance.
+
+On a slow rising edge of A, X rises before A reaches half of IOVDD, so the rising delay is negative at the larger input transitions. `kite_shift.liberty` takes a negative delay only on an arc whose input swings further than its output, and never one earlier than the point at which the input ramp reaches its threshold.
+
 ### fill_pitch
 
-fill_pitch holds the rails, wells and ties of one pad slot and no transistor. Magic's extraction has no well junction, so an extracted fill_pitch draws no current at all. The fill bench therefore adds the junction of each NWell band to the substrate, with the kit's ddnwpsub diode, whose terminals are an NWell and the substrate, sized from the drawn band. `kite_shift.wells` writes these junctions to benches/wells.inc, and the static bench adds them to lsup_x1 as well. The fill bench stands in for the logic and arcs checks of fill_pitch, which has no signal pin.
+fill_pitch holds the rails, wells and ties of one pad slot and no transistor. Magic's extraction has no well junction, so an extracted fill_pitch draws no current at all. The fill bench therefore adds the junction of each NWell band to the substrate, with the kit's ddnwpsub diode, whose terminals are an NWell and the substrate, sized from the drawn band. `kite_shift.wells` writes these junctions to benches/wells.inc, and the static bench adds them to lsup_x1 and lsdn_x1 as well. The fill bench stands in for the logic and arcs checks of fill_pitch, which has no signal pin.
 
 ## Hand analysis
 
@@ -72,6 +83,8 @@ The benches in benches/ are plain ngspice decks that `signoff` runs on the extra
 | static | worst static current of any rail in either input state |
 
 An up-shifter's input thresholds are transient, because a DC sweep lets the latch flip through leakage. VIH is the lowest high level of A that X follows within 20 ns. VIL is the highest level to which A can fall from VDD with X falling within 20 ns and a low X staying low. The unit tests run each bench on a behavioural stub whose thresholds, delay and currents are known.
+
+The vtc bench sweeps A of lsdn_x1 from 0 to IOVDD in DC. VIL and VIH are the points of unity gain of X, VM is where X crosses VDD/2, NML is VIL and NMH is IOVDD less VIH. It also prints the critical voltages of the receiving inverter from A_N. The static bench gives lsdn_x1 supplies of its own, so that its worst rail current is not summed with that of lsup_x1.
 
 ## Characterisation and views
 

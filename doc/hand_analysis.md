@@ -89,3 +89,91 @@ III   ABC            1.457                  1.461                  1.46
 
 With the subcase nearest each figure, lambda 0.05 1/V matches the book better, within 2.3 mV of all three against 5.2 mV for lambda 0.01 1/V.
 ```
+
+# Hand analysis of lsdn_x1
+
+The hand figures of this part come from kite_shift.handcalc and kite_shift.sizing with the same level-1 table. The simulated figures come from the same `signoff sim signoff/kite_shift.toml vtc` runs, on build/extracted/lsdn_x1.spice.
+
+## Circuit and sizes
+
+A thick-oxide inverter supplied from VDD receives A, which swings from 0 to IOVDD, and gives A_N. A thin-oxide inverter at VDD restores the edge and drives X. MN0 and MP0 sit in the ThickGateOx window of the core-side tier, MP0 in the VDD NWell with its body at VDD.
+
+| Device | Model | W (um) | L (um) | Fingers |
+|---|---|---|---|---|
+| MN0 | sg13_hv_nmos | 0.4 | 0.45 | 1 |
+| MP0 | sg13_hv_pmos | 3.76 | 0.45 | 8 |
+| MN1 | sg13_lv_nmos | 1.6 | 0.13 | 2 |
+| MP1 | sg13_lv_pmos | 2.2 | 0.13 | 4 |
+
+## Well of the receiving PMOS
+
+MP0 has its source at VDD. In the IOVDD NWell its body would sit IOVDD - VDD above the source, and the body effect (Ayers, Digital Integrated Circuits, second edition, section 4.3) would raise its threshold to about VDD or above it. The table gives the threshold in each well and the level-1 current of MP0 with A at 0 V and A_N at 0 V, which charges A_N when A falls. In the VDD NWell the threshold is VT0.
+
+| Corner | VDD (V) | IOVDD (V) | \|VTP\| in the VDD NWell (V) | \|VTP\| in the IOVDD NWell (V) | MP0 current in the VDD NWell (uA) | MP0 current in the IOVDD NWell (uA) |
+|---|---|---|---|---|---|---|
+| typ | 1.2 | 3.3 | 0.566 | 1.224 | 56.2 | 0.00 |
+| slow | 1.08 | 3 | 0.505 | 1.173 | 30.2 | 0.00 |
+| fast | 1.32 | 3.6 | 0.561 | 1.220 | 109.8 | 1.90 |
+| fight_cold | 1.08 | 3.6 | 0.597 | 1.323 | 42.5 | 0.00 |
+| fight_hot | 1.08 | 3.6 | 0.403 | 1.192 | 46.6 | 0.00 |
+
+In the IOVDD NWell MP0 would stay in cutoff at typ, slow, fight_cold and fight_hot, and A_N would rise there only through subthreshold current. The Design review of the kite-shift plan, finding 1, measured 16.7 nA in place of 32.6 uA at ss and 125 C with the kit's models.
+
+## Switching threshold
+
+VM of a CMOS inverter lies between VTN and VDD - |VTP| for any KR (section 6.4), so VM = IOVDD/2, which would balance the two noise margins, is out of reach of one stage supplied from VDD. kite_shift.handcalc refuses it at every corner. The receiving inverter is therefore sized for the largest NML at the slow corner, and its NMH stays large because A reaches IOVDD.
+
+| Corner | IOVDD/2 (V) | VTN (V) | VDD - \|VTP\| (V) | KR for VM = IOVDD/2 |
+|---|---|---|---|---|
+| typ | 1.650 | 0.525 | 0.634 | no KR |
+| slow | 1.500 | 0.520 | 0.575 | no KR |
+| fast | 1.800 | 0.491 | 0.759 | no KR |
+| fight_cold | 1.800 | 0.597 | 0.483 | no input at which both devices conduct |
+| fight_hot | 1.800 | 0.485 | 0.677 | no KR |
+
+## Width of the receiving PMOS
+
+MN0 is one finger of 0.4 um, the narrowest whose drain via stays inside its Metal1 strip. As MP0 widens, KR falls and the NML at the slow corner rises towards VDD - |VTP|, by less with each finger. MP0 takes fingers of 0.47 um, the widest that the window leaves in row core_pmos, while one more finger still gains 1 mV.
+
+| Fingers | W (um) | KR | NML at slow (V) | Gain of the last finger (mV) |
+|---|---|---|---|---|
+| 1 | 0.47 | 2.008 | 0.5345 |  |
+| 2 | 0.94 | 1.004 | 0.5405 | 6.00 |
+| 3 | 1.41 | 0.669 | 0.5441 | 3.63 |
+| 4 | 1.88 | 0.502 | 0.5467 | 2.54 |
+| 5 | 2.35 | 0.402 | 0.5486 | 1.92 |
+| 6 | 2.82 | 0.335 | 0.5501 | 1.53 |
+| 7 | 3.29 | 0.287 | 0.5514 | 1.25 |
+| **8** | 3.76 | 0.251 | 0.5524 | 1.06 |
+| 9 | 4.23 | 0.223 | 0.5533 | 0.91 |
+| 10 | 4.7 | 0.201 | 0.5541 | 0.80 |
+
+## Critical voltages against the extracted cell
+
+The hand figures are those of the receiving inverter, from the regime equations with KR of MN0 and MP0. The simulated figures come from the DC transfer curve of X with A swept from 0 to IOVDD, VIL and VIH at the points of unity gain and VM where X crosses VDD/2. A comes from an IOVDD driver, so NML is VIL and NMH is IOVDD less VIH.
+
+| Corner | VDD (V) | IOVDD (V) | VIL hand / sim (V) | VM hand / sim (V) | VIH hand / sim (V) | NML hand / sim (V) | NMH hand / sim (V) |
+|---|---|---|---|---|---|---|---|
+| typ | 1.2 | 3.3 | 0.592 / 0.639 | 0.600 / 0.644 | 0.617 / 0.650 | 0.592 / 0.639 | 2.683 / 2.650 |
+| slow | 1.08 | 3 | 0.552 / 0.614 | 0.556 / 0.619 | 0.565 / 0.624 | 0.552 / 0.614 | 2.435 / 2.376 |
+| fast | 1.32 | 3.6 | 0.662 / 0.680 | 0.679 / 0.686 | 0.723 / 0.693 | 0.662 / 0.680 | 2.877 / 2.907 |
+| fight_cold | 1.08 | 3.6 | cutoff / 0.604 | cutoff / 0.607 | cutoff / 0.610 | cutoff / 0.604 | cutoff / 2.990 |
+| fight_hot | 1.08 | 3.6 | 0.601 / 0.652 | 0.614 / 0.658 | 0.646 / 0.664 | 0.601 / 0.652 | 2.954 / 2.936 |
+
+The receiving inverter alone, from the DC curve of A_N in the same runs, against the same hand figures:
+
+| Corner | VIL hand / sim (V) | VM hand / sim (V) | VIH hand / sim (V) |
+|---|---|---|---|
+| typ | 0.592 / 0.615 | 0.600 / 0.643 | 0.617 / 0.677 |
+| slow | 0.552 / 0.586 | 0.556 / 0.617 | 0.565 / 0.655 |
+| fast | 0.662 / 0.651 | 0.679 / 0.686 | 0.723 / 0.729 |
+| fight_cold | cutoff / 0.587 | cutoff / 0.607 | cutoff / 0.629 |
+| fight_hot | 0.601 / 0.621 | 0.614 / 0.656 | 0.646 / 0.702 |
+
+## Differences
+
+At fight_cold the level-1 solver finds no hand figure: VTN 0.5968 V and |VTP| 0.5969 V leave no input at which both devices conduct from a 1.08 V supply. The fitted thresholds of sg13_hv_nmos and sg13_hv_pmos sum to 1.194 V, above VDD = 1.08 V, so the level-1 curve has a dead band in which neither device conducts. The extracted cell still switches there, through the subthreshold conduction that level 1 leaves out, and its figures in the table are the measured ones.
+
+No hand figure differs from the simulation by more than 20%. The largest difference is -10.1%, for vm at slow.
+
+The hand VIL lies below the simulated one at every corner with a hand figure. Level 1 keeps VM below VDD - |VTP| of the fit, while the kit's sg13_hv_pmos still conducts below its fitted threshold, and the restoring inverter puts the unity-gain point of the cell a little above that of the receiving stage.

@@ -4,8 +4,9 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = lsup_x1 fill_pitch iso_lo_x1
-LOGIC_CELLS = lsup_x1
+CELLS = lsup_x1 lsdn_x1 fill_pitch iso_lo_x1
+LOGIC_CELLS = lsup_x1 lsdn_x1
+SIZED = lsup_x1 lsdn_x1 iso_lo_x1
 VENV = build/venv
 FLOW_HOME ?= /opt/orfs/flow
 RING_CORES ?= $(shell nproc)
@@ -18,14 +19,11 @@ all: layout models
 
 layout: $(CELLS:%=build/gds/%.gds) build/lef/kite_site.lef build/handcalc/level1.toml build/benches/wells.inc
 
-build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_shift.toml build/sizing/lsup_x1.toml build/sizing/iso_lo_x1.toml
+build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_shift.toml $(SIZED:%=build/sizing/%.toml)
 	$(PYTHON) -m kite_shift.layout $*
 
-build/sizing/lsup_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
-	$(PYTHON) -m kite_shift.sizing lsup_x1
-
-build/sizing/iso_lo_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
-	$(PYTHON) -m kite_shift.sizing iso_lo_x1
+build/sizing/%.toml: kite_shift/sizing.py kite_shift/handcalc.py kite_shift/template.py template/kite_shift.toml build/handcalc/level1.toml
+	$(PYTHON) -m kite_shift.sizing $*
 
 build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 	mkdir -p build/gds build/lef build/log
@@ -37,7 +35,7 @@ build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 build/lef/kite_site.lef: kite_shift/site.py kite_shift/template.py template/kite_shift.toml
 	$(PYTHON) -m kite_shift.site $@
 
-build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py template/kite_shift.toml build/sizing/lsup_x1.toml build/sizing/iso_lo_x1.toml
+build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py template/kite_shift.toml $(SIZED:%=build/sizing/%.toml)
 	$(PYTHON) -m kite_shift.wells $(CELLS)
 
 build/handcalc/level1.toml: kite_shift/fit.py signoff/kite_shift.limits.toml
@@ -51,8 +49,8 @@ views: layout models
 	cp $(CELLS:%=build/lef/%.lef) build/lef/kite_site.lef lef/
 	mkdir -p handcalc sizing
 	cp build/handcalc/level1.toml handcalc/level1.toml
-	cp build/sizing/lsup_x1.toml sizing/
-	cp build/sizing/iso_lo_x1.toml sizing/
+	cp $(SIZED:%=build/sizing/%.toml) sizing/
+
 	cp build/benches/wells.inc benches/
 
 extract: $(CELLS:%=build/extracted/%.spice)

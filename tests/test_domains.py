@@ -88,8 +88,8 @@ def test_no_liberty_fails():
 
 
 def test_cell_without_liberty_fails():
-    with pytest.raises(DomainError, match="no Liberty describes iso_lo_x1"):
-        check("domains_up_to_core.v", libs=[ROOT / "lib" / "kite_shift_typ_1p20V_3p30V_25C.lib"])
+    with pytest.raises(DomainError, match="no Liberty describes spare_x1"):
+        check("domains_undescribed_cell.v", libs=[ROOT / "lib" / "kite_shift_typ_1p20V_3p30V_25C.lib"])
 
 
 def test_pin_without_related_power_pin_fails():

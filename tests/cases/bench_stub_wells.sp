@@ -5,3 +5,6 @@
 .ends
 .subckt iso_lo_x1_wells VDD IOVDD VSS
 .ends
+
+.subckt lsdn_x1_wells VDD IOVDD VSS
+.ends

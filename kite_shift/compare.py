@@ -138,7 +138,8 @@ def kit_duts(pdk_root, work=WORK, extracted=ROOT / "build" / "extracted"):
         "sg13g2_LevelDown": Dut(
             "sg13g2_LevelDown_inverters", level_down, ("vdd", "vss", "padres", "core"),
             {"vdd": "VDD", "vss": "VSS"}, "padres", "core", {}, "IOVDD", "VDD",
-            gds_area(pdk_root, "sg13g2_LevelDown"), "its two inverters from the kit's netlist, no parasitics"),
+            gds_area(pdk_root, "sg13g2_LevelDown"),
+            "its two inverters from the kit's netlist, no parasitics; the area is the whole cell's, protection included"),
         "sg13g2_and2_1": Dut(
             "sg13g2_and2_1", and2, subckt_ports(and2, "sg13g2_and2_1"),
             {"VDD": "VDD", "VSS": "VSS"}, "A", "X", {"B": "VDD"}, "VDD", "VDD",
@@ -349,6 +350,11 @@ def measure(pairs, pdk_root, work=WORK, jobs=None):
         {key: future.result() for key, future in vmin.items()}, liberty, fight
 
 
+def _energy(value):
+    # a supply that only touches a well draws noise of either sign
+    return f"{value:.4f}" if abs(value) >= 5e-5 else "0"
+
+
 def _cell(value, digits=3):
     return "no" if math.isinf(value) else f"{value:.{digits}g}"
 
@@ -396,7 +402,7 @@ def render(pairs, duts, table, vmin, liberty, fight):
         for ours_name, kit_name in pairs.items():
             for name in (ours_name, kit_name):
                 item = table[name, corner.name]
-                energy = [f"{item.energy_pj[supply]:.4f}" if supply in item.energy_pj else "" for supply in
+                energy = [_energy(item.energy_pj[supply]) if supply in item.energy_pj else "" for supply in
                           ("VDD", "IOVDD")]
                 lines.append(f"| {name} | {item.rise_ns:.3f} | {item.fall_ns:.3f} | {energy[0]} | {energy[1]} | "
                              f"{item.leakage_nw:.3g} |")

@@ -21,6 +21,7 @@ make test
 | `make report` | doc/hand_analysis.md, from simulations of the extracted cell |
 | `make datasheets` | doc/datasheets/CELL.md, from build/lib and the last sign-off run |
 | `make crosscheck` | compares Liberty energies and transitions with a second simulation |
+| `make compare` | doc/kit_comparison.md, the kite cells beside the kit's |
 | `make ring` | the routed strip block in build/block |
 | `make domains` | the supply-domain check of the strip block |
 | `make views` | copies the built Tcl scripts, LEF, Liberty, Verilog, level-1 table, sizes and well include into layout/, lef/, lib/, verilog/, handcalc/, sizing/ and benches/ |
@@ -127,6 +128,10 @@ The vtc bench sweeps A of lsdn_x1 from 0 to IOVDD in DC. VIL and VIH are the poi
 `kite_shift.liberty` writes one library per Liberty corner of the specification to build/lib, with a voltage_map for VDD, IOVDD and VSS, pg_pin groups, a related power and ground pin on every signal pin, and the level-shifter attributes. Every cell carries dont_use, so that synthesis never maps logic onto it. `kite_shift.views` writes Verilog models to build/verilog, whose specify delays are min:typ:max triples read from the fast, typ and slow libraries at one table entry, the second input transition and the third load. The supply ports appear under `USE_POWER_PINS`. The datasheets in doc/datasheets show the same entry at every corner and the specification rows measured by the last sign-off run.
 
 `kite_shift.crosscheck` repeats two kinds of figure that the sign-off does not bound tightly. It toggles each shifter for several periods and compares the energy per cycle from each supply with the Liberty's rise and fall energies plus leakage and the load's C V², within 10 %. It also simulates the output transitions at max_capacitance and compares them with the tables, within 5 %.
+
+## Comparison with the kit
+
+`make compare` sets each kite cell beside the kit cell that does the same job and simulates both at the Liberty corners, and the up-shifters also at the fight corners. The kit's sg13g2_LevelUp is extracted from its IO layout through signoff/kit_cells.toml, and sg13g2_and2_1 from its standard-cell layout. sg13g2_LevelDown also holds its pad's secondary protection, so only its two inverters are read from the kit's netlist, without parasitics. doc/kit_comparison.md holds the tables of area, delay, energy, leakage and minimum VDD, and names the run that made them.
 
 ## Frame
 

@@ -4,8 +4,8 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = lsup_x1 fill_pitch
-LOGIC_CELLS = lsup_x1
+CELLS = lsup_x1 lsup_en_x1 fill_pitch
+LOGIC_CELLS = lsup_x1 lsup_en_x1
 VENV = build/venv
 
 .PHONY: all layout models views extract report datasheets crosscheck test unit signoff clean
@@ -15,11 +15,14 @@ all: layout models
 
 layout: $(CELLS:%=build/gds/%.gds) build/lef/kite_site.lef build/handcalc/level1.toml build/benches/wells.inc
 
-build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_shift.toml build/sizing/lsup_x1.toml
+build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_shift.toml build/sizing/lsup_x1.toml build/sizing/lsup_en_x1.toml
 	$(PYTHON) -m kite_shift.layout $*
 
 build/sizing/lsup_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
 	$(PYTHON) -m kite_shift.sizing lsup_x1
+
+build/sizing/lsup_en_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
+	$(PYTHON) -m kite_shift.sizing lsup_en_x1
 
 build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 	mkdir -p build/gds build/lef build/log
@@ -31,7 +34,7 @@ build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 build/lef/kite_site.lef: kite_shift/site.py kite_shift/template.py template/kite_shift.toml
 	$(PYTHON) -m kite_shift.site $@
 
-build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py template/kite_shift.toml build/sizing/lsup_x1.toml
+build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py template/kite_shift.toml build/sizing/lsup_x1.toml build/sizing/lsup_en_x1.toml
 	$(PYTHON) -m kite_shift.wells $(CELLS)
 
 build/handcalc/level1.toml: kite_shift/fit.py signoff/kite_shift.limits.toml
@@ -46,6 +49,7 @@ views: layout models
 	mkdir -p handcalc sizing
 	cp build/handcalc/level1.toml handcalc/level1.toml
 	cp build/sizing/lsup_x1.toml sizing/
+	cp build/sizing/lsup_en_x1.toml sizing/
 	cp build/benches/wells.inc benches/
 
 extract: $(CELLS:%=build/extracted/%.spice)

@@ -37,6 +37,12 @@ CELLS = {
         shifter="LH",
         about="level shifter from the VDD domain up to the IOVDD domain",
     ),
+    "lsup_en_x1": Cell(
+        "lsup_en_x1", "level_shifter",
+        (Pin("A", "input", "VDD"), Pin("EN", "input", "IOVDD"), Pin("X", "output", "IOVDD", function="A & EN")),
+        shifter="LH",
+        about="level shifter from the VDD domain up to the IOVDD domain, gated by an enable of the IOVDD domain",
+    ),
     "fill_pitch": Cell(
         "fill_pitch", "filler",
         about="rails, wells and ties of one pad slot, with no transistor",

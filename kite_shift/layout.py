@@ -46,6 +46,7 @@ class Device:
     length: float
     gate_side: str = "left"
     series: bool = False
+    rail: bool = True
     sources: list = field(default_factory=list)
     drains: list = field(default_factory=list)
     gate: tuple = (0.0, 0.0)
@@ -126,6 +127,8 @@ class Canvas:
                 continue
             if index % 2 == 0 and not (device.series and index == device.fingers):
                 device.sources.append(centre)
+                if not device.rail:
+                    continue
                 if row["grow"] == "up":
                     self.rect("m1", centre - STRIP / 2, rail, centre + STRIP / 2, bottom + 0.1)
                 else:
@@ -187,6 +190,13 @@ class Canvas:
             self.via1(x, device.drain_via_y)
             self.via1(x, y)
             self.metal2(x, device.drain_via_y, y)
+
+    def run(self, y, points, start=None, end=None):
+        # vias at the points joined by one Metal2 strip, which may reach on to start and end
+        for x in points:
+            self.via1(x, y)
+        xs = list(points) + [x for x in (start, end) if x is not None]
+        self.rect("m2", min(xs) - VIA / 2 - 0.05, y - METAL2 / 2, max(xs) + VIA / 2 + 0.05, y + METAL2 / 2)
 
     def gate_to(self, device, y):
         x, gate_y = device.gate
@@ -270,44 +280,53 @@ def hints(boxes):
     return " ".join(f"{x1:g} {y1:g} {x2:g} {y2:g}" for x1, y1, x2, y2 in boxes)
 
 
-def lsup_x1(canvas, sizes):
+def sized_device(canvas, sizes, name, row, x, **options):
+    size = sizes[name]
+    finger = size["w_um"] / size["fingers"]
+    return canvas.device(Device(name, size["model"], row, x, size["fingers"], finger, size["l_um"], **options))
+
+
+def series_pair(canvas, sizes, lower, upper, row, x):
+    first, second = sizes[lower], sizes[upper]
+    shape = [(size["model"], size["w_um"], size["l_um"], size["fingers"]) for size in (first, second)]
+    if shape[0] != shape[1] or first["fingers"] != 1:
+        raise ValueError(f"{canvas.name}: {lower} and {upper} share a diffusion and need one equal finger each")
+    return canvas.device(Device(f"{lower}_{upper}", first["model"], row, x, 2, first["w_um"], first["l_um"],
+                                series=True))
+
+
+def latch(canvas, sizes, rail=True):
+    # pull-downs and current-limited pull-ups of the up-shifting core
+    return {
+        "MN1": sized_device(canvas, sizes, "MN1", "pad_nmos", 8.0, rail=rail),
+        "pair1": series_pair(canvas, sizes, "MP1", "MD1", "pad_pmos", 13.0),
+        "MN2": sized_device(canvas, sizes, "MN2", "pad_nmos", 18.0, gate_side="right", rail=rail),
+        "pair2": series_pair(canvas, sizes, "MP2", "MD2", "pad_pmos", 22.0),
+    }
+
+
+def latch_wiring(canvas, sizes, core, n1_gates):
+    # Draws the rest of the core: diodes, input inverter, N1 on to the gate pads
+    # of the output stage, N2, A with its pin and A_N. The output stage is drawn
+    # between latch and latch_wiring.
     pad0, pad1 = canvas.track("pad", 0), canvas.track("pad", 1)
     core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
-
-    def device(name, row, x, **options):
-        size = sizes[name]
-        finger = size["w_um"] / size["fingers"]
-        return canvas.device(Device(name, size["model"], row, x, size["fingers"], finger, size["l_um"], **options))
-
-    def pair(lower, upper, row, x):
-        first, second = sizes[lower], sizes[upper]
-        shape = [(size["model"], size["w_um"], size["l_um"], size["fingers"]) for size in (first, second)]
-        if shape[0] != shape[1] or first["fingers"] != 1:
-            raise ValueError(f"lsup_x1: {lower} and {upper} share a diffusion and need one equal finger each")
-        return canvas.device(Device(f"{lower}_{upper}", first["model"], row, x, 2, first["w_um"], first["l_um"], series=True))
-
-    # pad-side tier: pull-downs, current-limited pull-ups, output inverter
-    mn1 = device("MN1", "pad_nmos", 8.0)
-    pair1 = pair("MP1", "MD1", "pad_pmos", 13.0)
-    mn2 = device("MN2", "pad_nmos", 18.0, gate_side="right")
-    pair2 = pair("MP2", "MD2", "pad_pmos", 22.0)
-    mnx = device("MNX", "pad_nmos", 32.0)
-    mpx = device("MPX", "pad_pmos", 32.0)
-    canvas.join_gates(mpx, mnx)
+    mn1, pair1, mn2, pair2 = core["MN1"], core["pair1"], core["MN2"], core["pair2"]
     canvas.diode(pair1)
     canvas.diode(pair2)
 
     # core-side tier: input inverter
-    mn0 = device("MN0", "core_nmos", 40.0)
-    mp0 = device("MP0", "core_pmos", 40.0)
+    mn0 = sized_device(canvas, sizes, "MN0", "core_nmos", 40.0)
+    mp0 = sized_device(canvas, sizes, "MP0", "core_pmos", 40.0)
     canvas.join_gates(mn0, mp0)
 
-    # N1: MN1, MD1 drain and gate, gates of MP2 and the output inverter
+    # N1: MN1, MD1 drain and gate, gate of MP2, on to the output stage
     canvas.drain_to(mn1, pad0)
     canvas.bridge(*pair1.gates[1], pad0)
     canvas.bridge(*pair2.gates[0], pad0)
-    canvas.bridge(mpx.gate[0], mpx.gate[1], pad0)
-    canvas.track_segment(pad0, mn1.drains[0], mpx.gate[0])
+    for gate_x, gate_y in n1_gates:
+        canvas.bridge(gate_x, gate_y, pad0)
+    canvas.track_segment(pad0, mn1.drains[0], n1_gates[-1][0])
 
     # N2: MN2, MD2 drain and gate, gate of MP1
     canvas.drain_to(mn2, pad1)
@@ -334,6 +353,16 @@ def lsup_x1(canvas, sizes):
     canvas.via1(an_x, core1)
     canvas.gate_to(mn2, core1)
 
+
+def lsup_x1(canvas, sizes):
+    core = latch(canvas, sizes)
+
+    # output inverter
+    mnx = sized_device(canvas, sizes, "MNX", "pad_nmos", 32.0)
+    mpx = sized_device(canvas, sizes, "MPX", "pad_pmos", 32.0)
+    canvas.join_gates(mpx, mnx)
+    latch_wiring(canvas, sizes, core, [mpx.gate])
+
     # X: output inverter drains
     x_x = mnx.drains[0]
     canvas.pin("X", x_x, mpx.drain_via_y - 0.25, mnx.drain_via_y + 0.25, 1, "output",
@@ -342,12 +371,80 @@ def lsup_x1(canvas, sizes):
     return None
 
 
+# Metal2 runs of lsup_en_x1 across the pad-side PMOS row: EN from the foot to
+# its pin, and X between the drains of the series pull-ups. Each run meets its
+# pin at the pin's lower edge, because the abstract keeps only those shapes of
+# a pin that lie within its port.
+ENABLE_RUN = 2.0
+OUTPUT_RUN = 1.75
+
+
+def lsup_en_x1(canvas, sizes):
+    pad1 = canvas.track("pad", 1)
+
+    # pull-downs on the foot
+    core = latch(canvas, sizes, rail=False)
+    mne = sized_device(canvas, sizes, "MNE", "pad_nmos", 14.5)
+
+    # hold, enable inverter, and the NOR with N1 at the top of each series pull-up
+    mnh = sized_device(canvas, sizes, "MNH", "pad_nmos", 23.6, gate_side="right")
+    mni = sized_device(canvas, sizes, "MNI", "pad_nmos", 27.5)
+    mpi = sized_device(canvas, sizes, "MPI", "pad_pmos", 27.5)
+    canvas.join_gates(mpi, mni)
+    chains = sorted(int(name[3:]) for name in sizes if name.startswith("MPX"))
+    if not chains or any(f"MPG{chain}" not in sizes for chain in chains):
+        raise ValueError(f"{canvas.name}: every MPXn of the NOR needs its MPGn")
+    mnx = sized_device(canvas, sizes, "MNX", "pad_nmos", 32.0)
+    mng = sized_device(canvas, sizes, "MNG", "pad_nmos", 34.0, gate_side="right")
+    pairs = [series_pair(canvas, sizes, f"MPX{chain}", f"MPG{chain}", "pad_pmos", 32.0 + 4.5 * index)
+             for index, chain in enumerate(chains)]
+    canvas.join_gates(pairs[0], mnx)
+
+    latch_wiring(canvas, sizes, core, [pair.gates[0] for pair in pairs])
+    mn1, mn2 = core["MN1"], core["MN2"]
+
+    # foot: MN1 and MN2 sources, MNE drains
+    foot_y = canvas.row("pad_nmos")["edge"] - 0.25
+    canvas.run(foot_y, mn1.sources + mne.drains + mn2.sources)
+
+    # N2 on to the hold device
+    canvas.drain_to(mnh, pad1)
+    canvas.track_segment(pad1, core["pair2"].gates[1][0], mnh.drains[0])
+
+    # EN: pin, foot gate, enable inverter gates
+    en_x = mni.gate[0]
+    canvas.via1(*mne.gate)
+    canvas.metal2(mne.gate[0], mne.gate[1], ENABLE_RUN)
+    canvas.run(ENABLE_RUN, [], mne.gate[0], en_x)
+    canvas.pin("EN", en_x, ENABLE_RUN + METAL2 / 2, mni.gate[1] + 0.25, 1, "input", vias=(mpi.gate[1], mni.gate[1]))
+
+    # EN_N: enable inverter drains, hold gate, NOR gates
+    canvas.drain_to(mni, pad1)
+    canvas.drain_to(mpi, pad1)
+    canvas.bridge(mnh.gate[0], mnh.gate[1], pad1)
+    canvas.bridge(mng.gate[0], mng.gate[1], pad1)
+    for pair in pairs:
+        pad_x, pad_y = pair.gates[1]
+        canvas.via1(pad_x, pad_y)
+        canvas.via1(pad_x, pad1)
+        canvas.metal2(pad_x, pad_y, pad1)
+    canvas.track_segment(pad1, mnh.gate[0], pairs[-1].gates[1][0])
+
+    # X: NOR drains, with the pin between the two runs and clear of the first pair's inner strip
+    x_x = mnx.drains[0]
+    canvas.run(OUTPUT_RUN, [pair.drains[0] for pair in pairs], start=x_x)
+    canvas.run(mnx.drain_via_y, mnx.drains + mng.drains)
+    canvas.pin("X", x_x, OUTPUT_RUN + METAL2 / 2, mnx.drain_via_y - METAL2 / 2, 2, "output")
+    canvas.rail_ports(3)
+    return None
+
+
 def fill_pitch(canvas, sizes):
     canvas.rail_ports(0)
     return None
 
 
-CELLS = {"lsup_x1": lsup_x1, "fill_pitch": fill_pitch}
+CELLS = {"lsup_x1": lsup_x1, "lsup_en_x1": lsup_en_x1, "fill_pitch": fill_pitch}
 
 
 def draw(name, frame, sizes=sizing.BUILT):

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import sys
 from dataclasses import dataclass
@@ -33,6 +34,13 @@ THICK_LENGTH = 0.45
 PULL_UP_WIDTH = 0.5
 OUTPUT_NMOS_WIDTH = 1.0
 OUTPUT_PMOS_FINGERS = 2
+
+# The foot that EN switches under the pull-downs of lsup_en_x1 may raise the
+# hand minimum VDD of the fight by this much over lsup_x1's at any corner.
+FOOT_BUDGET = 0.005
+ENABLE_CORNER = "typ"
+MOST_FINGERS = 8
+VOLTAGE_STEP = 1e-5
 
 
 class SizingError(ValueError):
@@ -106,16 +114,21 @@ def inverter_ratio(table, supplies, corner=INPUT_CORNER):
     return handcalc.ratio_for_threshold(vdd / 2, vdd, nmos.vt0, pmos.vt0)
 
 
+def matched_pmos(model, nmos, kr, nmos_kp, pmos_kp, finger):
+    # fewest fingers of at most the row's finger, each rounded up to 10 nm
+    width = nmos.ratio * nmos_kp / (pmos_kp * kr) * nmos.l_um
+    count = fingers_for(width, finger)
+    finger = math.ceil(width / count * 100 - 1e-6) / 100
+    return Size(model, round(count * finger, 3), nmos.l_um, count)
+
+
 def input_inverter(table, supplies, rows):
     nmos_finger = rows["core_nmos"]["max_finger"]
-    pmos_finger = rows["core_pmos"]["max_finger"]
     nmos = Size("sg13_lv_nmos", round(INPUT_FINGERS * nmos_finger, 3), THIN_LENGTH, INPUT_FINGERS)
-    kr = inverter_ratio(table, supplies)
     corner = table[INPUT_CORNER]
-    width = nmos.ratio * corner["sg13_lv_nmos"].kp / (corner["sg13_lv_pmos"].kp * kr) * THIN_LENGTH
-    count = fingers_for(width, pmos_finger)
-    finger = math.ceil(width / count * 100 - 1e-6) / 100
-    return nmos, Size("sg13_lv_pmos", round(count * finger, 3), THIN_LENGTH, count)
+    kr = inverter_ratio(table, supplies)
+    return nmos, matched_pmos("sg13_lv_pmos", nmos, kr, corner["sg13_lv_nmos"].kp, corner["sg13_lv_pmos"].kp,
+                              rows["core_pmos"]["max_finger"])
 
 
 def inverter_voltages(table, supplies, corner, nmos, pmos):
@@ -202,6 +215,125 @@ def lsup_x1(table, supplies, rows):
     }
 
 
+# lsup_en_x1
+
+def sized(device, size):
+    return dataclasses.replace(device, w=size.w_um, l=size.l_um)
+
+
+def stack_fight_vmin(table, supplies, corner, pull_down, foot, pull_up):
+    # The data device sits above the foot, so its source rises with the foot's drop
+    # and its threshold with the body effect.
+    nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
+    vddio = supplies[corner].vddio
+    up = diode_current(pmos) * pull_up.ratio
+    drain = trip_level(pmos, vddio, "diode")
+    stack = (sized(nmos, foot), sized(nmos, pull_down))
+
+    def flips(vdd):
+        return handcalc.series_stack(stack, (vddio, vdd), drain).current >= up
+
+    low, high = nmos.vt0, vddio
+    if not flips(high):
+        raise SizingError(f"the pull-down stack does not flip the latch at {corner} even with VDD at IOVDD")
+    while high - low > VOLTAGE_STEP:
+        middle = (low + high) / 2
+        if flips(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def foot(table, supplies, rows, pull_down, pull_up, corners=handcalc.CORNERS):
+    finger = rows["pad_nmos"]["max_finger"]
+    lone = {corner: fight_vmin(table, supplies, corner, pull_down, pull_up) for corner in corners}
+    for count in range(1, MOST_FINGERS + 1):
+        size = Size("sg13_hv_nmos", round(count * finger, 3), THICK_LENGTH, count)
+        if all(stack_fight_vmin(table, supplies, corner, pull_down, size, pull_up) - lone[corner] <= FOOT_BUDGET
+               for corner in corners):
+            return size
+    raise SizingError(f"no foot of up to {MOST_FINGERS} fingers keeps the minimum VDD within "
+                      f"{FOOT_BUDGET * 1000:g} mV of the lone pull-down")
+
+
+def enable_inverter(table, supplies, rows, corner=ENABLE_CORNER):
+    # switching threshold at IOVDD/2, for equal noise margins of EN
+    nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
+    if corner not in supplies:
+        raise SizingError(f"the limits have no corner {corner}")
+    vddio = supplies[corner].vddio
+    kr = handcalc.ratio_for_threshold(vddio / 2, vddio, nmos.vt0, pmos.vt0)
+    mni = Size("sg13_hv_nmos", rows["pad_nmos"]["max_finger"], THICK_LENGTH, 1)
+    return mni, matched_pmos("sg13_hv_pmos", mni, kr, nmos.kp, pmos.kp, rows["pad_pmos"]["max_finger"])
+
+
+def output_threshold(table, supplies, corner, nmos, pmos):
+    # lsup_x1's output inverter, solved as a one-input gate so that it carries
+    # the same channel-length modulation as the gated stage below
+    n, p = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
+    vddio = supplies[corner].vddio
+    gate = handcalc.NandGate(pull_up=(sized(n, nmos),), pull_down=(sized(p, pmos),), vdd=vddio)
+    return vddio - gate.threshold((0,))
+
+
+def gated_threshold(table, supplies, corner, nmos, gating_nmos, top, bottom):
+    # Switching threshold for N1 of the NOR of N1 and EN_N, with EN_N low. Measured
+    # down from IOVDD the NOR is a NAND: its PMOS stack is the series pull-down,
+    # with bodies at the stack's source rail, and its NMOS the parallel pull-up.
+    # N1 drives the top device, whose source sits at IOVDD and has no body effect.
+    n, p = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
+    vddio = supplies[corner].vddio
+    gate = handcalc.NandGate(pull_up=(sized(n, nmos), sized(n, gating_nmos)),
+                             pull_down=(sized(p, top), sized(p, bottom)), vdd=vddio)
+    return vddio - gate.threshold((0,))
+
+
+def gated_pull_up(table, supplies, rows, nmos, pmos, corners=handcalc.CORNERS):
+    # the whole number of fingers per stack device nearest lsup_x1's threshold at the worst corner
+    finger = rows["pad_pmos"]["max_finger"]
+    wanted = {corner: output_threshold(table, supplies, corner, nmos, pmos) for corner in corners}
+    best, distance = None, math.inf
+    for count in range(1, MOST_FINGERS + 1):
+        size = Size("sg13_hv_pmos", round(count * finger, 3), THICK_LENGTH, count)
+        worst = max(abs(gated_threshold(table, supplies, corner, nmos, nmos, size, size) - wanted[corner])
+                    for corner in corners)
+        if worst < distance:
+            best, distance = size, worst
+    return best
+
+
+def hold_ratio(table, supplies, corner, hold, pull_up):
+    # MNH, gate at IOVDD, against the diode current at the trip point of N2
+    nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
+    vddio = supplies[corner].vddio
+    drain = trip_level(pmos, vddio, "diode")
+    return sized(nmos, hold).current(vddio, drain) / (diode_current(pmos) * pull_up.ratio)
+
+
+def lsup_en_x1(table, supplies, rows):
+    core = lsup_x1(table, supplies, rows)
+    sizes = {name: core[name] for name in ("MN0", "MP0", "MN1", "MN2", "MP1", "MP2", "MD1", "MD2")}
+    sizes["MNE"] = foot(table, supplies, rows, core["MN1"], core["MD1"])
+
+    hold = Size("sg13_hv_nmos", rows["pad_nmos"]["max_finger"], THICK_LENGTH, 1)
+    for corner in handcalc.CORNERS:
+        if hold_ratio(table, supplies, corner, hold, core["MD1"]) <= 1:
+            raise SizingError(f"the hold device does not overcome the diode current at {corner}")
+    sizes["MNH"] = hold
+    sizes["MNI"], sizes["MPI"] = enable_inverter(table, supplies, rows)
+
+    # the NOR: one series pair per finger, each drawn in one diffusion
+    stack = gated_pull_up(table, supplies, rows, core["MNX"], core["MPX"])
+    unit = Size("sg13_hv_pmos", round(stack.w_um / stack.fingers, 3), THICK_LENGTH, 1)
+    sizes["MNX"] = core["MNX"]
+    sizes["MNG"] = core["MNX"]
+    for chain in range(1, stack.fingers + 1):
+        sizes[f"MPX{chain}"] = unit
+        sizes[f"MPG{chain}"] = unit
+    return sizes
+
+
 def write(sizes):
     lines = [HEADER]
     for name, size in sizes.items():
@@ -210,7 +342,7 @@ def write(sizes):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"lsup_x1": lsup_x1}
+CELLS = {"lsup_x1": lsup_x1, "lsup_en_x1": lsup_en_x1}
 
 
 def main(argv=None):

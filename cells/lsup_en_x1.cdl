@@ -3,10 +3,11 @@
 * input inverter at VDD
 MN0 A_N A VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
 MP0 A_N A VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=4
-* pull-downs on a foot that EN switches, against cross-coupled pull-ups, each limited by a diode-connected device
-MN1 N1 A FOOT VSS sg13_hv_nmos w=2u l=0.45u ng=2
-MN2 N2 A_N FOOT VSS sg13_hv_nmos w=2u l=0.45u ng=2
-MNE FOOT EN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2
+* pull-downs, each on a foot that EN switches, against cross-coupled pull-ups, each limited by a diode-connected device
+MN1 N1 A FOOT1 VSS sg13_hv_nmos w=2u l=0.45u ng=2
+MNE1 FOOT1 EN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2
+MN2 N2 A_N FOOT2 VSS sg13_hv_nmos w=2u l=0.45u ng=2
+MNE2 FOOT2 EN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2
 MP1 P1 N2 IOVDD IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 MD1 N1 N1 P1 IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 MP2 P2 N1 IOVDD IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1

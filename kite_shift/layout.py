@@ -382,9 +382,10 @@ OUTPUT_RUN = 1.75
 def lsup_en_x1(canvas, sizes):
     pad1 = canvas.track("pad", 1)
 
-    # pull-downs on the foot
+    # pull-downs, each on its foot
     core = latch(canvas, sizes, rail=False)
-    mne = sized_device(canvas, sizes, "MNE", "pad_nmos", 14.5)
+    mne1 = sized_device(canvas, sizes, "MNE1", "pad_nmos", 11.0)
+    mne2 = sized_device(canvas, sizes, "MNE2", "pad_nmos", 14.5)
 
     # hold, enable inverter, and the NOR with N1 at the top of each series pull-up
     mnh = sized_device(canvas, sizes, "MNH", "pad_nmos", 23.6, gate_side="right")
@@ -403,19 +404,21 @@ def lsup_en_x1(canvas, sizes):
     latch_wiring(canvas, sizes, core, [pair.gates[0] for pair in pairs])
     mn1, mn2 = core["MN1"], core["MN2"]
 
-    # foot: MN1 and MN2 sources, MNE drains
+    # feet: MN1 sources to MNE1 drains, MN2 sources to MNE2 drains
     foot_y = canvas.row("pad_nmos")["edge"] - 0.25
-    canvas.run(foot_y, mn1.sources + mne.drains + mn2.sources)
+    canvas.run(foot_y, mn1.sources + mne1.drains)
+    canvas.run(foot_y, mne2.drains + mn2.sources)
 
     # N2 on to the hold device
     canvas.drain_to(mnh, pad1)
     canvas.track_segment(pad1, core["pair2"].gates[1][0], mnh.drains[0])
 
-    # EN: pin, foot gate, enable inverter gates
+    # EN: pin, foot gates, enable inverter gates
     en_x = mni.gate[0]
-    canvas.via1(*mne.gate)
-    canvas.metal2(mne.gate[0], mne.gate[1], ENABLE_RUN)
-    canvas.run(ENABLE_RUN, [], mne.gate[0], en_x)
+    for mne in (mne1, mne2):
+        canvas.via1(*mne.gate)
+        canvas.metal2(mne.gate[0], mne.gate[1], ENABLE_RUN)
+    canvas.run(ENABLE_RUN, [], mne1.gate[0], en_x)
     canvas.pin("EN", en_x, ENABLE_RUN + METAL2 / 2, mni.gate[1] + 0.25, 1, "input", vias=(mpi.gate[1], mni.gate[1]))
 
     # EN_N: enable inverter drains, hold gate, NOR gates

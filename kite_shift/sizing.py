@@ -35,7 +35,7 @@ PULL_UP_WIDTH = 0.5
 OUTPUT_NMOS_WIDTH = 1.0
 OUTPUT_PMOS_FINGERS = 2
 
-# The foot that EN switches under the pull-downs of lsup_en_x1 may raise the
+# The foot that EN switches under each pull-down of lsup_en_x1 may raise the
 # hand minimum VDD of the fight by this much over lsup_x1's at any corner.
 FOOT_BUDGET = 0.005
 ENABLE_CORNER = "typ"
@@ -314,7 +314,11 @@ def hold_ratio(table, supplies, corner, hold, pull_up):
 def lsup_en_x1(table, supplies, rows):
     core = lsup_x1(table, supplies, rows)
     sizes = {name: core[name] for name in ("MN0", "MP0", "MN1", "MN2", "MP1", "MP2", "MD1", "MD2")}
-    sizes["MNE"] = foot(table, supplies, rows, core["MN1"], core["MD1"])
+
+    # Each pull-down has its own foot. With a shared one, an A between the rails
+    # would open MN1 and MN2 together and join N1 through them to N2, which the
+    # hold device pulls low.
+    sizes["MNE1"] = sizes["MNE2"] = foot(table, supplies, rows, core["MN1"], core["MD1"])
 
     hold = Size("sg13_hv_nmos", rows["pad_nmos"]["max_finger"], THICK_LENGTH, 1)
     for corner in handcalc.CORNERS:

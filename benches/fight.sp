@@ -1,6 +1,7 @@
 fight between the input pull-downs and the cross-coupled pull-ups of the up-shifters
 
 .param vtest = {vdd}
+.param vtest_en = {vdd}
 
 vvdd vdd 0 {vtest}
 viovdd iovdd 0 {vddio}
@@ -8,6 +9,13 @@ va a 0 pulse(0 {vtest} 5n 100p 100p 25n 50n)
 
 xlsup_x1 a x vdd iovdd 0 lsup_x1
 cx x 0 20f
+
+* lsup_en_x1 with EN high, on its own VDD so that its search runs beside lsup_x1's
+vvdd_en vdd_en 0 {vtest_en}
+va_en a_en 0 pulse(0 {vtest_en} 5n 100p 100p 25n 50n)
+
+xlsup_en_x1 a_en iovdd x_en vdd_en iovdd 0 lsup_en_x1
+cx_en x_en 0 20f
 
 .control
 set noaskquit
@@ -22,36 +30,59 @@ meas tran rise trig v(a) val=$&core_half rise=1 targ v(x) val=$&pad_half rise=1
 meas tran fall trig v(a) val=$&core_half fall=1 targ v(x) val=$&pad_half fall=1
 let delay = 1e9 * max(rise, fall)
 echo "lsup_x1_delay_ns = $&delay"
+meas tran rise_en trig v(a_en) val=$&core_half rise=1 targ v(x_en) val=$&pad_half rise=1
+meas tran fall_en trig v(a_en) val=$&core_half fall=1 targ v(x_en) val=$&pad_half fall=1
+let delay_en = 1e9 * max(rise_en, fall_en)
+echo "lsup_en_x1_delay_ns = $&delay_en"
 set pad = $&pad
 
-* lowest vdd at which x follows a both ways within 20 ns, by bisection in 8 steps;
-* the search state lives in control variables, because each tran opens a new plot
+* lowest vdd at which x follows a both ways within 20 ns, by bisection in 8 steps
+* for each cell; the search state lives in control variables, because each
+* tran opens a new plot
 set low = 0.45
 set high = 1.2
+set low_en = 0.45
+set high_en = 1.2
 set step = 0
 while $step lt 9
   if $step = 0
     let middle = $high
+    let middle_en = $high_en
   else
     let middle = ($low + $high) / 2
+    let middle_en = ($low_en + $high_en) / 2
   end
   set probe = $&middle
+  set probe_en = $&middle_en
   alterparam vtest = $probe
+  alterparam vtest_en = $probe_en
   reset
   tran 20p 55n
   meas tran after_rise find v(x) at=25n
   meas tran after_fall find v(x) at=50n
+  meas tran after_rise_en find v(x_en) at=25n
+  meas tran after_fall_en find v(x_en) at=50n
   let follows = (after_rise gt 0.9 * $pad) & (after_fall lt 0.1 * $pad)
+  let follows_en = (after_rise_en gt 0.9 * $pad) & (after_fall_en lt 0.1 * $pad)
+
+  * a cell that fails at the top of the range keeps low at high, and so reports no minimum
   if $step = 0
     if follows = 0
       set low = $high
-      set step = 9
+    end
+    if follows_en = 0
+      set low_en = $high_en
     end
   else
     if follows
       set high = $probe
     else
       set low = $probe
+    end
+    if follows_en
+      set high_en = $probe_en
+    else
+      set low_en = $probe_en
     end
   end
   let next = $step + 1
@@ -61,6 +92,11 @@ if $low = $high
   echo "lsup_x1_vmin_v = 9.99"
 else
   echo "lsup_x1_vmin_v = $high"
+end
+if $low_en = $high_en
+  echo "lsup_en_x1_vmin_v = 9.99"
+else
+  echo "lsup_en_x1_vmin_v = $high_en"
 end
 .endc
 .end

@@ -3,6 +3,7 @@ static supply current of each cell in each input state
 .include $ROOT/benches/wells.inc
 
 .param level = 0
+.param level_en = 0
 
 vvdd vdd 0 {vdd}
 viovdd iovdd 0 {vddio}
@@ -12,22 +13,41 @@ va a 0 {level * vdd}
 xlsup_x1 a x vdd iovdd vss lsup_x1
 xlsup_x1_wells vdd iovdd vss lsup_x1_wells
 
+* lsup_en_x1 on rails of its own, with EN swinging to IOVDD
+vvdd_en vdd_en 0 {vdd}
+viovdd_en iovdd_en 0 {vddio}
+vvss_en vss_en 0 0
+ven en 0 {level_en * vddio}
+
+xlsup_en_x1 a en x_en vdd_en iovdd_en vss_en lsup_en_x1
+xlsup_en_x1_wells vdd_en iovdd_en vss_en lsup_en_x1_wells
+
 .control
 set noaskquit
 
 * the inputs set the latch, so each state has one operating point; a transient
 * would reach it only after milliseconds of leakage charging the diode nodes
 set worst = 0
+set worst_en = 0
 foreach state 0 1
-  alterparam level = $state
-  reset
-  op
-  let core = i(vvdd)
-  let pad = i(viovdd)
-  let ground = i(vvss)
-  let largest = 1e9 * max(max(abs(core), abs(pad)), max(abs(ground), $worst * 1e-9))
-  set worst = $&largest
+  foreach state_en 0 1
+    alterparam level = $state
+    alterparam level_en = $state_en
+    reset
+    op
+    let core = i(vvdd)
+    let pad = i(viovdd)
+    let ground = i(vvss)
+    let largest = 1e9 * max(max(abs(core), abs(pad)), max(abs(ground), $worst * 1e-9))
+    set worst = $&largest
+    let core = i(vvdd_en)
+    let pad = i(viovdd_en)
+    let ground = i(vvss_en)
+    let largest = 1e9 * max(max(abs(core), abs(pad)), max(abs(ground), $worst_en * 1e-9))
+    set worst_en = $&largest
+  end
 end
 echo "lsup_x1_iddq_na = $worst"
+echo "lsup_en_x1_iddq_na = $worst_en"
 .endc
 .end

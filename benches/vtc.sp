@@ -2,6 +2,8 @@ input thresholds and noise margins of the receiving stages
 
 .param high_level = {vdd}
 .param low_level = 0
+.param high_level_en = {vdd}
+.param low_level_en = 0
 
 vvdd vdd 0 {vdd}
 viovdd iovdd 0 {vddio}
@@ -9,6 +11,12 @@ va a 0 pwl(0 0 5n 0 5.1n {high_level} 30n {high_level} 30.1n {low_level})
 
 xlsup_x1 a x vdd iovdd 0 lsup_x1
 cx x 0 20f
+
+* lsup_en_x1 with EN high, on its own input so that its searches run beside lsup_x1's
+va_en a_en 0 pwl(0 0 5n 0 5.1n {high_level_en} 30n {high_level_en} 30.1n {low_level_en})
+
+xlsup_en_x1 a_en iovdd x_en vdd iovdd 0 lsup_en_x1
+cx_en x_en 0 20f
 
 .control
 set noaskquit
@@ -35,24 +43,43 @@ echo "lsup_x1_inverter_vm_v = $&inverter_vm"
 echo "lsup_x1_inverter_vil_v = $&inverter_vil"
 echo "lsup_x1_inverter_vih_v = $&inverter_vih"
 
-* vih: lowest high level of a that x follows within 20 ns, in 10 steps
+dc va_en 0 $core 2m
+let pad_half = $pad / 2
+meas dc dc_vih_en when v(x_en)=$&pad_half rise=1
+echo "lsup_en_x1_dc_vih_v = $&dc_vih_en"
+
+* vih: lowest high level of a that x follows within 20 ns, in 10 steps for each cell
 set low = 0
 set high = $core
+set low_en = 0
+set high_en = $core
 set step = 0
 while $step lt 10
   let middle = ($low + $high) / 2
+  let middle_en = ($low_en + $high_en) / 2
   set probe = $&middle
+  set probe_en = $&middle_en
   alterparam high_level = $probe
   alterparam low_level = 0
+  alterparam high_level_en = $probe_en
+  alterparam low_level_en = 0
   reset
   tran 20p 55n
   meas tran after_rise find v(x) at=25n
   meas tran after_fall find v(x) at=50n
+  meas tran after_rise_en find v(x_en) at=25n
+  meas tran after_fall_en find v(x_en) at=50n
   let follows = (after_rise gt 0.9 * $pad) & (after_fall lt 0.1 * $pad)
+  let follows_en = (after_rise_en gt 0.9 * $pad) & (after_fall_en lt 0.1 * $pad)
   if follows
     set high = $probe
   else
     set low = $probe
+  end
+  if follows_en
+    set high_en = $probe_en
+  else
+    set low_en = $probe_en
   end
   let next = $step + 1
   set step = $&next
@@ -60,32 +87,52 @@ end
 let margin = $core - $high
 echo "lsup_x1_vih_v = $high"
 echo "lsup_x1_nmh_v = $&margin"
+let margin_en = $core - $high_en
+echo "lsup_en_x1_vih_v = $high_en"
+echo "lsup_en_x1_nmh_v = $&margin_en"
 
 * vil: highest level to which a can fall from vdd with x falling within 20 ns,
 * and at which a low x stays low to the end of the run
 set low = 0
 set high = $core
+set low_en = 0
+set high_en = $core
 set step = 0
 while $step lt 10
   let middle = ($low + $high) / 2
+  let middle_en = ($low_en + $high_en) / 2
   set probe = $&middle
+  set probe_en = $&middle_en
   alterparam high_level = $core
   alterparam low_level = $probe
+  alterparam high_level_en = $core
+  alterparam low_level_en = $probe_en
   reset
   tran 20p 80n
   meas tran after_rise find v(x) at=25n
   meas tran after_fall find v(x) at=50n
   meas tran at_end find v(x) at=80n
+  meas tran after_rise_en find v(x_en) at=25n
+  meas tran after_fall_en find v(x_en) at=50n
+  meas tran at_end_en find v(x_en) at=80n
   let follows = (after_rise gt 0.9 * $pad) & (after_fall lt 0.1 * $pad) & (at_end lt 0.1 * $pad)
+  let follows_en = (after_rise_en gt 0.9 * $pad) & (after_fall_en lt 0.1 * $pad) & (at_end_en lt 0.1 * $pad)
   if follows
     set low = $probe
   else
     set high = $probe
+  end
+  if follows_en
+    set low_en = $probe_en
+  else
+    set high_en = $probe_en
   end
   let next = $step + 1
   set step = $&next
 end
 echo "lsup_x1_vil_v = $low"
 echo "lsup_x1_nml_v = $low"
+echo "lsup_en_x1_vil_v = $low_en"
+echo "lsup_en_x1_nml_v = $low_en"
 .endc
 .end

@@ -63,3 +63,90 @@ def test_static_takes_worst_state_and_rail(stub, tmp_path):
     # the ground rail carries both currents in the leaky state: 36 nA plus 50 nA
     figures = run("static", stub, tmp_path)
     assert figures["lsup_x1_iddq_na"] == pytest.approx(86.0, rel=0.01)
+
+
+# lsup_en_x1 beside lsup_x1 in the shared benches
+
+def test_fight_finds_threshold_of_each_cell(tmp_path):
+    figures = run("fight", "bench_stub_threshold.sp", tmp_path)
+    assert 0.8 < figures["lsup_x1_vmin_v"] <= 0.8 + 0.75 / 256 + 1e-6
+    assert 0.9 < figures["lsup_en_x1_vmin_v"] <= 0.9 + 0.75 / 256 + 1e-6
+
+
+def test_fight_delay_of_enabled_cell_is_its_slower_edge(tmp_path):
+    # 3 kohm falling into 120 fF
+    figures = run("fight", "bench_stub_threshold.sp", tmp_path)
+    assert figures["lsup_en_x1_delay_ns"] == pytest.approx(3e3 * 120e-15 * 0.6931 * 1e9, abs=0.005)
+
+
+def test_fight_search_goes_on_when_the_other_cell_fails(tmp_path):
+    figures = run("fight", "bench_stub_split.sp", tmp_path)
+    assert figures["lsup_x1_vmin_v"] == 9.99
+    assert 0.7 < figures["lsup_en_x1_vmin_v"] <= 0.7 + 0.75 / 256 + 1e-6
+
+
+def test_fight_holds_en_high(tmp_path):
+    # a cell that follows A only while EN is low never follows in the fight
+    figures = run("fight", "bench_stub_gated_low.sp", tmp_path)
+    assert figures["lsup_en_x1_vmin_v"] == 9.99
+    assert 0.8 < figures["lsup_x1_vmin_v"] <= 0.8 + 0.75 / 256 + 1e-6
+
+
+def test_fight_reports_enabled_stub_that_never_follows(tmp_path):
+    figures = run("fight", "bench_stub_never.sp", tmp_path)
+    assert figures["lsup_en_x1_vmin_v"] == 9.99
+
+
+def test_vtc_finds_thresholds_of_enabled_stub(tmp_path):
+    figures = run("vtc", "bench_stub_hysteresis.sp", tmp_path)
+    step = 1.08 / 1024 + 1e-6
+    assert 0.75 < figures["lsup_en_x1_vih_v"] <= 0.75 + step
+    assert 0.35 - step <= figures["lsup_en_x1_vil_v"] < 0.35
+    assert figures["lsup_en_x1_nmh_v"] == pytest.approx(1.08 - figures["lsup_en_x1_vih_v"])
+    assert figures["lsup_en_x1_nml_v"] == figures["lsup_en_x1_vil_v"]
+    assert 0.7 < figures["lsup_x1_vih_v"] <= 0.7 + step
+
+
+@pytest.mark.parametrize("stub, worst", [("bench_stub_leaky_high.sp", 80.0), ("bench_stub_leaky_low.sp", 35.0)])
+def test_static_takes_worst_of_four_states_on_rails_of_its_own(stub, worst, tmp_path):
+    # 70 nA more on IOVDD and VSS with A high and EN low, or 25 nA more on VDD and VSS with A low
+    # and EN high; lsup_x1's 86 nA stays out
+    figures = run("static", stub, tmp_path)
+    assert figures["lsup_en_x1_iddq_na"] == pytest.approx(worst, rel=0.01)
+    assert figures["lsup_x1_iddq_na"] == pytest.approx(86.0, rel=0.01)
+
+
+# enable
+
+def test_enable_of_clean_stub(tmp_path):
+    figures = run("enable", "bench_stub_enable_clean.sp", tmp_path)
+    for name in ("off_x", "ramp_x", "vdd_first_x", "iovdd_first_x", "collapse_x"):
+        assert abs(figures[f"lsup_en_x1_{name}_v"]) < 1e-3, name
+    for name in ("off_iddq", "vdd_first_iddq", "iovdd_first_iddq", "collapse_iddq"):
+        assert figures[f"lsup_en_x1_{name}_na"] == pytest.approx(10.0, rel=0.01), name
+
+    # X was high with EN high before the collapse, so the window leaves the enabled phase out
+    assert figures["lsup_en_x1_collapse_enabled_x_v"] == pytest.approx(3.6, rel=0.01)
+
+
+@pytest.mark.parametrize("stub, x, iddq, low_x, open_x", [
+    ("bench_stub_enable_open.sp", 0.2, 70.0, 0.0, 0.2),
+    ("bench_stub_enable_low.sp", 0.15, 55.0, 0.15, 0.0),
+])
+def test_enable_off_takes_worse_of_low_and_open(stub, x, iddq, low_x, open_x, tmp_path):
+    figures = run("enable", stub, tmp_path)
+    assert figures["lsup_en_x1_off_x_v"] == pytest.approx(x, abs=1e-3)
+    assert figures["lsup_en_x1_off_iddq_na"] == pytest.approx(iddq, rel=0.01)
+    assert figures["lsup_en_x1_off_x_low_v"] == pytest.approx(low_x, abs=1e-3)
+    assert figures["lsup_en_x1_off_x_open_v"] == pytest.approx(open_x, abs=1e-3)
+
+
+def test_enable_sequences_see_their_own_glitches(tmp_path):
+    # 0.25 V while VDD passes 0.4 to 0.6 V with IOVDD up, 0.1 V while IOVDD passes 1 to 2 V
+    figures = run("enable", "bench_stub_enable_glitch.sp", tmp_path)
+    assert figures["lsup_en_x1_off_x_v"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["lsup_en_x1_ramp_x_v"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["lsup_en_x1_vdd_first_x_v"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["lsup_en_x1_iovdd_first_x_v"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["lsup_en_x1_collapse_x_v"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["lsup_en_x1_collapse_enabled_x_v"] == pytest.approx(3.6, rel=0.01)

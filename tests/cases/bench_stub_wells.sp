@@ -3,3 +3,5 @@
 .ends
 .subckt fill_pitch_wells VDD IOVDD VSS
 .ends
+.subckt lsup_en_x1_wells VDD IOVDD VSS
+.ends

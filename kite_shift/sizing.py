@@ -221,14 +221,14 @@ def sized(device, size):
     return dataclasses.replace(device, w=size.w_um, l=size.l_um)
 
 
-def stack_fight_vmin(table, supplies, corner, pull_down, foot, pull_up):
+def stack_fight_vmin(table, supplies, corner, pull_down, foot_size, pull_up):
     # The data device sits above the foot, so its source rises with the foot's drop
     # and its threshold with the body effect.
     nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
     vddio = supplies[corner].vddio
     up = diode_current(pmos) * pull_up.ratio
     drain = trip_level(pmos, vddio, "diode")
-    stack = (sized(nmos, foot), sized(nmos, pull_down))
+    stack = (sized(nmos, foot_size), sized(nmos, pull_down))
 
     def flips(vdd):
         return handcalc.series_stack(stack, (vddio, vdd), drain).current >= up
@@ -277,16 +277,16 @@ def output_threshold(table, supplies, corner, nmos, pmos):
     return vddio - gate.threshold((0,))
 
 
-def gated_threshold(table, supplies, corner, nmos, gating_nmos, top, bottom):
+def gated_threshold(table, supplies, corner, nmos, gating_nmos, top, bottom, n1_on_top=True):
     # Switching threshold for N1 of the NOR of N1 and EN_N, with EN_N low. Measured
     # down from IOVDD the NOR is a NAND: its PMOS stack is the series pull-down,
     # with bodies at the stack's source rail, and its NMOS the parallel pull-up.
-    # N1 drives the top device, whose source sits at IOVDD and has no body effect.
+    # A device at the top of the stack has its source at IOVDD and no body effect.
     n, p = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
     vddio = supplies[corner].vddio
     gate = handcalc.NandGate(pull_up=(sized(n, nmos), sized(n, gating_nmos)),
                              pull_down=(sized(p, top), sized(p, bottom)), vdd=vddio)
-    return vddio - gate.threshold((0,))
+    return vddio - gate.threshold((0,) if n1_on_top else (1,))
 
 
 def gated_pull_up(table, supplies, rows, nmos, pmos, corners=handcalc.CORNERS):
@@ -303,12 +303,20 @@ def gated_pull_up(table, supplies, rows, nmos, pmos, corners=handcalc.CORNERS):
     return best
 
 
-def hold_ratio(table, supplies, corner, hold, pull_up):
+def hold_ratio(table, supplies, corner, device, pull_up):
     # MNH, gate at IOVDD, against the diode current at the trip point of N2
     nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
     vddio = supplies[corner].vddio
     drain = trip_level(pmos, vddio, "diode")
-    return sized(nmos, hold).current(vddio, drain) / (diode_current(pmos) * pull_up.ratio)
+    return sized(nmos, device).current(vddio, drain) / (diode_current(pmos) * pull_up.ratio)
+
+
+def hold(table, supplies, rows, pull_up, corners=handcalc.CORNERS):
+    size = Size("sg13_hv_nmos", rows["pad_nmos"]["max_finger"], THICK_LENGTH, 1)
+    for corner in corners:
+        if hold_ratio(table, supplies, corner, size, pull_up) <= 1:
+            raise SizingError(f"the hold device does not overcome the diode current at {corner}")
+    return size
 
 
 def lsup_en_x1(table, supplies, rows):
@@ -320,11 +328,7 @@ def lsup_en_x1(table, supplies, rows):
     # hold device pulls low.
     sizes["MNE1"] = sizes["MNE2"] = foot(table, supplies, rows, core["MN1"], core["MD1"])
 
-    hold = Size("sg13_hv_nmos", rows["pad_nmos"]["max_finger"], THICK_LENGTH, 1)
-    for corner in handcalc.CORNERS:
-        if hold_ratio(table, supplies, corner, hold, core["MD1"]) <= 1:
-            raise SizingError(f"the hold device does not overcome the diode current at {corner}")
-    sizes["MNH"] = hold
+    sizes["MNH"] = hold(table, supplies, rows, core["MD1"])
     sizes["MNI"], sizes["MPI"] = enable_inverter(table, supplies, rows)
 
     # the NOR: one series pair per finger, each drawn in one diffusion

@@ -291,3 +291,166 @@ def test_table_without_fight_corner():
     table = {"typ": {}}
     with pytest.raises(SizingError, match="no corner fight_cold"):
         sizing.fight_ratio(table, {}, "fight_cold")
+
+
+# lsup_en_x1
+
+def flat(kp, vt0, gamma=0.0, lam=0.0):
+    return Level1(kp=kp, vt0=vt0, gamma=gamma, phi2=0.7, lam=lam)
+
+
+def stack_corner(gamma):
+    return corner(hv_nmos=flat(60e-6, 0.5, gamma, 0.25), hv_pmos=flat(40e-6, 0.6, 0.3, 0.05))
+
+
+PULL_DOWN = Size("sg13_hv_nmos", 2.0, 0.45, 2)
+PULL_UP = Size("sg13_hv_pmos", 0.5, 0.45, 1)
+
+
+def committed_table():
+    return handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+
+
+def test_stack_vmin_without_body_effect():
+    # diode 40 uA/V^2 / 2 * 0.3^2 = 1.8 uA at a trip of 3.3 - 0.6 - 0.3 = 2.4 V; the foot, W/L 2 at a gate
+    # drive of 2.8 V, drops 2.8 - sqrt(2.8^2 - 2 * 1.8 / 120) = 5.362 mV; the pull-down, W/L 4, needs
+    # sqrt(2 * 1.8 / 240) = 122.47 mV of overdrive above that
+    table = {"fight_cold": corner(hv_nmos=flat(60e-6, 0.5), hv_pmos=flat(40e-6, 0.6))}
+    vmin = sizing.stack_fight_vmin(table, SUPPLIES, "fight_cold", Size("sg13_hv_nmos", 2.0, 0.5, 2),
+                                   Size("sg13_hv_nmos", 1.0, 0.5, 1), Size("sg13_hv_pmos", 0.5, 0.5, 1))
+    assert vmin == pytest.approx(0.5 + 0.0053617 + 0.1224745, abs=2e-5)
+
+
+def test_stack_vmin_with_body_effect_of_the_upper_device():
+    # the same stack, with the pull-down's threshold raised by 0.4 (sqrt(0.7 + 5.362 mV) - sqrt(0.7))
+    table = {"fight_cold": corner(hv_nmos=flat(60e-6, 0.5, 0.4), hv_pmos=flat(40e-6, 0.6))}
+    vmin = sizing.stack_fight_vmin(table, SUPPLIES, "fight_cold", Size("sg13_hv_nmos", 2.0, 0.5, 2),
+                                   Size("sg13_hv_nmos", 1.0, 0.5, 1), Size("sg13_hv_pmos", 0.5, 0.5, 1))
+    shift = 0.4 * (math.sqrt(0.7 + 0.0053617) - math.sqrt(0.7))
+    assert vmin == pytest.approx(0.5 + shift + 0.0053617 + 0.1224745, abs=2e-5)
+
+
+def test_wide_foot_leaves_the_lone_pull_down():
+    table = {"fight_cold": stack_corner(0.3)}
+    wide = Size("sg13_hv_nmos", 1000.0, 0.45, 1000)
+    lone = sizing.fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, PULL_UP)
+    assert sizing.stack_fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, wide, PULL_UP) == \
+        pytest.approx(lone, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset, fingers", [(1e-6, 1), (-1e-6, 2)])
+def test_foot_at_the_budget(monkeypatch, offset, fingers):
+    table = {"fight_cold": stack_corner(0.3)}
+    one = Size("sg13_hv_nmos", 1.0, 0.45, 1)
+    rise = (sizing.stack_fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, one, PULL_UP)
+            - sizing.fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, PULL_UP))
+    monkeypatch.setattr(sizing, "FOOT_BUDGET", rise + offset)
+    assert sizing.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=("fight_cold",)).fingers == fingers
+
+
+@pytest.mark.parametrize("cold, hot", [(1.5, 0.0), (0.0, 1.5)])
+def test_foot_follows_the_corner_of_stronger_body_effect(cold, hot):
+    # a body-effect coefficient of 1.5 takes three fingers within the budget, none takes two
+    table = {"fight_cold": stack_corner(cold), "fight_hot": stack_corner(hot)}
+    alone = {name: sizing.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=(name,)).fingers
+             for name in table}
+    assert sorted(alone.values()) == [2, 3]
+    assert sizing.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=tuple(table)).fingers == 3
+
+
+def test_no_foot_within_a_zero_budget(monkeypatch):
+    monkeypatch.setattr(sizing, "FOOT_BUDGET", 0.0)
+    with pytest.raises(SizingError, match="no foot of up to 8 fingers"):
+        sizing.foot({"fight_cold": stack_corner(0.3)}, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=("fight_cold",))
+
+
+def test_enable_inverter():
+    # ((3.3 - 0.6 - 1.65) / (1.65 - 0.5))^2 = 0.8336; PMOS 1.0 * 60 / (40 * 0.8336) = 1.799 um,
+    # two fingers of 0.8996 rounded up to 0.90
+    table = {"typ": corner(hv_nmos=HV_NMOS, hv_pmos=HV_PMOS)}
+    supplies = {"typ": Supplies(vdd=1.2, vddio=3.3)}
+    nmos, pmos = sizing.enable_inverter(table, supplies, ROWS)
+    assert nmos == Size("sg13_hv_nmos", 1.0, 0.45, 1)
+    assert pmos == Size("sg13_hv_pmos", 1.8, 0.45, 2)
+
+
+def test_sized_enable_inverter_switches_at_half_iovdd():
+    table = committed_table()
+    supplies = sizing.load_supplies()
+    nmos, pmos = sizing.enable_inverter(table, supplies, frame_template.load()["rows"])
+    n, p = table["typ"]["sg13_hv_nmos"], table["typ"]["sg13_hv_pmos"]
+    kr = n.kp * nmos.ratio / (p.kp * pmos.ratio)
+    assert handcalc.switching_threshold(kr, 3.3, n.vt0, p.vt0) == pytest.approx(1.65, abs=0.01)
+
+
+def test_gated_threshold_with_a_wide_gating_device_is_the_inverter():
+    table = committed_table()
+    supplies = sizing.load_supplies()
+    nmos, pmos = Size("sg13_hv_nmos", 1.0, 0.45, 1), Size("sg13_hv_pmos", 2.0, 0.45, 2)
+    wide = Size("sg13_hv_pmos", 1000.0, 0.45, 1000)
+    for name in handcalc.CORNERS:
+        assert sizing.gated_threshold(table, supplies, name, nmos, nmos, pmos, wide) == \
+            pytest.approx(sizing.output_threshold(table, supplies, name, nmos, pmos), abs=0.005)
+
+
+def test_n1_at_the_top_of_the_stack_stays_nearer_the_inverter():
+    # below, N1's device carries the body effect of the gating device's drop
+    table = committed_table()
+    supplies = sizing.load_supplies()
+    nmos, pmos = Size("sg13_hv_nmos", 1.0, 0.45, 1), Size("sg13_hv_pmos", 2.0, 0.45, 2)
+    for name in handcalc.CORNERS:
+        wanted = sizing.output_threshold(table, supplies, name, nmos, pmos)
+        top = sizing.gated_threshold(table, supplies, name, nmos, nmos, pmos, pmos)
+        bottom = sizing.gated_threshold(table, supplies, name, nmos, nmos, pmos, pmos, n1_on_top=False)
+        assert abs(top - wanted) < abs(bottom - wanted), name
+
+
+def test_gated_pull_up_is_nearest_at_the_worst_corner():
+    table = committed_table()
+    supplies = sizing.load_supplies()
+    rows = frame_template.load()["rows"]
+    nmos, pmos = Size("sg13_hv_nmos", 1.0, 0.45, 1), Size("sg13_hv_pmos", 2.0, 0.45, 2)
+
+    def worst(count):
+        size = Size("sg13_hv_pmos", float(count), 0.45, count)
+        return max(abs(sizing.gated_threshold(table, supplies, name, nmos, nmos, size, size)
+                       - sizing.output_threshold(table, supplies, name, nmos, pmos)) for name in handcalc.CORNERS)
+
+    chosen = sizing.gated_pull_up(table, supplies, rows, nmos, pmos).fingers
+    assert chosen == 2
+    assert worst(2) < worst(1) and worst(2) < worst(3)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.001, True), (0.999, False)])
+def test_hold_at_the_diode_current(scale, passes):
+    table = committed_table()
+    supplies = sizing.load_supplies()
+    unit = Size("sg13_hv_nmos", 1.0, 0.45, 1)
+    ratio = min(sizing.hold_ratio(table, supplies, name, unit, PULL_UP) for name in handcalc.CORNERS)
+    rows = {**ROWS, "pad_nmos": {"max_finger": scale / ratio}}
+    if passes:
+        assert sizing.hold(table, supplies, rows, PULL_UP).w_um == pytest.approx(scale / ratio)
+    else:
+        with pytest.raises(SizingError, match="does not overcome"):
+            sizing.hold(table, supplies, rows, PULL_UP)
+
+
+def committed_en_sizes():
+    return {name: Size(entry["model"], entry["w_um"], entry["l_um"], entry["fingers"])
+            for name, entry in sizing.load("lsup_en_x1", ROOT / "sizing").items()}
+
+
+def test_enabled_schematic_matches_committed_sizes():
+    assert schematic_devices(ROOT / "cells" / "lsup_en_x1.cdl") == committed_en_sizes()
+
+
+def test_enabled_core_is_lsup_x1s():
+    core = committed_sizes()
+    sizes = committed_en_sizes()
+    for name in ("MN0", "MP0", "MN1", "MN2", "MP1", "MP2", "MD1", "MD2", "MNX"):
+        assert sizes[name] == core[name], name
+
+
+def test_committed_enabled_sizes_are_regenerated():
+    sizes = sizing.lsup_en_x1(committed_table(), sizing.load_supplies(), frame_template.load()["rows"])
+    assert sizing.write(sizes) == (ROOT / "sizing" / "lsup_en_x1.toml").read_text()

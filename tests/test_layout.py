@@ -76,3 +76,40 @@ def test_window_inside_side_clearance(frame):
 def test_site_lef(frame):
     statements = {line.strip() for line in site.site_lef(frame).splitlines()}
     assert {"SITE kite_site", "CLASS CORE ;", "SIZE 1.000 BY 11.340 ;"} <= statements
+
+
+# lsup_en_x1
+
+def test_enabled_signal_ports_on_metal2(frame):
+    ports = {(net, layer) for net, layer, _ in layout.ports("lsup_en_x1", frame, SIZES)
+             if net not in ("VDD", "IOVDD", "VSS")}
+    assert ports == {("A", "m2"), ("EN", "m2"), ("X", "m2")}
+
+
+def test_enabled_pins_are_one_box_each(frame):
+    # a run meets each pin at its edge, so the box is the whole pin
+    boxes = {net: box for net, layer, box in layout.ports("lsup_en_x1", frame, SIZES) if layer == "m2"}
+    for net in ("EN", "X"):
+        x1, y1, x2, y2 = boxes[net]
+        assert x2 - x1 == pytest.approx(frame["pins"]["width"]) and y2 > y1
+
+
+def test_series_pair_refuses_unequal_devices(frame):
+    sizes = {"MP1": {"model": "sg13_hv_pmos", "w_um": 0.5, "l_um": 0.45, "fingers": 1},
+             "MD1": {"model": "sg13_hv_pmos", "w_um": 0.6, "l_um": 0.45, "fingers": 1}}
+    with pytest.raises(ValueError, match="MP1 and MD1 share a diffusion"):
+        layout.series_pair(layout.Canvas("probe", frame), sizes, "MP1", "MD1", "pad_pmos", 13.0)
+
+
+def test_nor_pull_up_without_its_gating_device_is_refused(frame, tmp_path):
+    text = (SIZES / "lsup_en_x1.toml").read_text()
+    (tmp_path / "lsup_en_x1.toml").write_text(text.replace("[MPG2]", "[MPQ2]"))
+    with pytest.raises(ValueError, match="every MPXn of the NOR needs its MPGn"):
+        layout.script("lsup_en_x1", frame, tmp_path)
+
+
+def test_foot_leaves_the_pull_down_sources_off_the_rail(frame):
+    canvas = layout.Canvas("probe", frame)
+    device = canvas.device(layout.Device("MN1", "sg13_hv_nmos", "pad_nmos", 8.0, 2, 1.0, 0.45, rail=False))
+    rail = frame["rails"]["VSS"]["bottom"]
+    assert device.sources and not any(layer == "m1" and y2 > rail for layer, (_, _, _, y2) in canvas.shapes)

@@ -421,6 +421,15 @@ def cell_lines(cell, result, ranges):
         enables = _enable_pins(cell)
         for pin in cell.inputs:
             specials[pin.name].append(f"level_shifter_{'enable' if pin.name in enables else 'data'}_pin : true;")
+
+            # An enable pin may belong to the other domain, so it states its own
+            # range over the cell's, which is the data input's.
+            if pin.name in enables:
+                if pin.power not in ranges:
+                    raise LibertyError(f"{cell.name}: enable pin {pin.name} belongs to {pin.power}, which has no "
+                                       f"voltage range")
+                low, high = ranges[pin.power]
+                specials[pin.name].append(f"input_voltage_range ({printed(low)}, {printed(high)});")
     elif cell.kind == "isolation":
         enable, data = isolation_pins(cell)
         body.append("is_isolation_cell : true;")

@@ -6,8 +6,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from kite_shift import corners
+from kite_shift import characterise, corners
 from kite_shift.cells import CELLS
+from kite_shift.liberty import ENABLE_PINS
 from kite_shift.reading import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,6 +57,8 @@ PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 ROW_NOTES = {
     "fill_pitch_leak": "The figure includes the junctions of the NWell bands to the substrate, which the fill bench "
                        "adds because Magic's extraction has no well junction.",
+    "lsup_en_x1_off_iddq": "The figure includes the junction of the IOVDD NWell band to the substrate, which the "
+                           "enable bench adds.",
 }
 
 
@@ -533,7 +536,8 @@ def specify_delay(by_corner, pin, related_pin, entry=ENTRY):
     return f"({edges[0]}, {edges[1]})"
 
 
-def verilog_expression(function, inputs):
+def verilog_expression(function, inputs, rename=None):
+    rename = rename or {}
     pieces = re.findall(r"\w+|\S", function)
     operators = {"!": "~", "*": "&", "+": "|", "&": "&", "|": "|", "^": "^", "(": "(", ")": ")"}
     out = []
@@ -544,7 +548,7 @@ def verilog_expression(function, inputs):
         if operand:
             if piece not in inputs:
                 raise ViewsError(f"function '{function}' names {piece}, which is no input")
-            out.append(piece)
+            out.append(rename.get(piece, piece))
         elif piece in operators:
             out.append(operators[piece])
         else:
@@ -575,22 +579,33 @@ def verilog(name, by_corner):
               for index, pin in enumerate(descriptor.pins)]
     lines += ["`ifdef USE_POWER_PINS"] + [f"    , input {supply}" for supply in supplies] + ["`endif", ");"]
 
+    # With power pins, an input counts only while its own supply is up and an
+    # output drives only while its own is, so a low enable from a powered domain
+    # still holds the output of a gated cell while the other domain is off.
     inputs = [pin.name for pin in descriptor.inputs]
     outputs = descriptor.outputs
+    live = {name: f"{name}_live" for name in inputs}
+    domains = []
+    for pin in descriptor.pins:
+        if (pin.power, pin.ground) not in domains:
+            domains.append((pin.power, pin.ground))
     lines.append("")
     lines += [f"    wire {pin.name}_logic;" for pin in outputs]
-    lines.append("")
+    lines += ["", "`ifdef USE_POWER_PINS"]
+    lines += [f"    wire {power}_on = {power} === 1'b1 && {ground} === 1'b0;" for power, ground in domains]
+    lines += [f"    wire {live[pin.name]} = {pin.power}_on ? {pin.name} : 1'bx;" for pin in descriptor.inputs]
+    lines.append("`else")
+    lines += [f"    wire {live[name]} = {name};" for name in inputs]
+    lines += ["`endif", ""]
     for pin in outputs:
-        expression = verilog_expression(pin.function, inputs)
-        if expression in inputs:
+        expression = verilog_expression(pin.function, inputs, live)
+        if expression in live.values():
             lines.append(f"    buf ({pin.name}_logic, {expression});")
         else:
             lines.append(f"    assign {pin.name}_logic = {expression};")
 
-    levels = {supply: "1'b0" if SUPPLY_ROLES[supply][0] == "ground" else "1'b1" for supply in supplies}
-    condition = " && ".join(f"{supply} === {levels[supply]}" for supply in powered_supplies(descriptor))
-    lines += ["", "`ifdef USE_POWER_PINS", f"    wire powered = {condition};", ""]
-    lines += [f"    assign {pin.name} = powered ? {pin.name}_logic : 1'bx;" for pin in outputs]
+    lines += ["", "`ifdef USE_POWER_PINS"]
+    lines += [f"    assign {pin.name} = {pin.power}_on ? {pin.name}_logic : 1'bx;" for pin in outputs]
     lines.append("`else")
     lines += [f"    assign {pin.name} = {pin.name}_logic;" for pin in outputs]
     lines += ["`endif", "", "    specify"]
@@ -667,10 +682,16 @@ def _markdown_table(header, rows):
 def _state(when):
     if not when:
         return ""
-    match = re.fullmatch(r"(!?)(\w+)", when.replace(" ", ""))
-    if match:
-        return f"{match.group(2)} {'low' if match.group(1) else 'high'}"
+    terms = [re.fullmatch(r"(!?)(\w+)", term.strip()) for term in when.split("&")]
+    if all(terms):
+        return ", ".join(f"{term.group(2)} {'low' if term.group(1) else 'high'}" for term in terms)
     return f"`{when}`"
+
+
+def side_states(descriptor):
+    # the levels at which the other inputs hold each arc, as it was characterised
+    return {(arc.pin, arc.related): ", ".join(f"{name} {'high' if level else 'low'}" for name, level in arc.side)
+            for arc in characterise.arcs_of(descriptor)}
 
 
 def _limit(spec):
@@ -703,12 +724,14 @@ def summary(descriptor):
 
 def pin_rows(descriptor):
     rows = []
+    enables = ENABLE_PINS.get(descriptor.kind, ())
     for pin in descriptor.pins:
         if pin.direction == "output":
             role = f"{pin.name} = {pin.function}"
         else:
             driven = [out.name for out in descriptor.outputs if re.search(rf"\b{pin.name}\b", out.function)]
-            role = f"input of {' and '.join(driven)}" if driven else ""
+            kind = "enable" if pin.name in enables else "input"
+            role = f"{kind} of {' and '.join(driven)}" if driven else ""
         rows.append((pin.name, pin.direction, pin.power, role))
     for supply in descriptor.supplies:
         direction, _, role = SUPPLY_ROLES[supply]
@@ -716,11 +739,14 @@ def pin_rows(descriptor):
     return rows
 
 
-def corner_rows(view, entry=ENTRY):
+def corner_rows(view, entry=ENTRY, sides=None):
+    sides = sides or {}
     rows = [("Area", "", _figure(view.area_um2), "um2")]
     for arc in view.arcs:
         transition, load = arc.tables["cell_rise"].condition(entry)
         condition = f"input transition {_figure(transition)} ns, load {_figure(load)} pF"
+        if sides.get((arc.pin, arc.related_pin)):
+            condition += f", {sides[(arc.pin, arc.related_pin)]}"
         path = f"{arc.related_pin} to {arc.pin}"
         for kind, label in (("cell_rise", "Rise delay"), ("cell_fall", "Fall delay"),
                             ("rise_transition", "Rise transition"), ("fall_transition", "Fall transition")):
@@ -728,6 +754,8 @@ def corner_rows(view, entry=ENTRY):
     for energy in view.energies:
         transition, load = energy.rise.condition(entry)
         condition = f"input transition {_figure(transition)} ns, load {_figure(load)} pF"
+        if sides.get((energy.pin, energy.related_pin)):
+            condition += f", {sides[(energy.pin, energy.related_pin)]}"
         total = energy.rise.at(entry) + energy.fall.at(entry)
         rows.append((f"Energy from {energy.supply}, {energy.related_pin} to {energy.pin}", condition,
                      _figure(total), "pJ"))
@@ -773,8 +801,9 @@ def datasheet(name, by_corner, corners, libraries, measured, specs):
             "Leakage is the static power of each supply in each input state, at the DC operating point, with the gate "
             "current through a high input counted on that input's supply. The extracted netlist holds no well "
             "junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them.")
+    sides = side_states(descriptor)
     for corner_name, corner in corners.items():
-        rows = corner_rows(by_corner[corner_name])
+        rows = corner_rows(by_corner[corner_name], sides=sides)
         lines += ["", f"### {corner_name}", "",
                   f"Process {corner.process}, VDD {corner.vdd:.2f} V, IOVDD {corner.vddio:.2f} V, {corner.temp:g} C, "
                   f"from {Path(corner.lib).name}.", ""]

@@ -382,3 +382,36 @@ def test_isolation_cell_without_an_enable_pin_is_refused():
     cell = Cell("iso_lo_x1", "isolation", (Pin("A", "input", "VDD"), Pin("X", "output", "VDD", function="A")))
     with pytest.raises(LibertyError, match="needs one enable input"):
         liberty.isolation_pins(cell)
+
+
+# lsup_en_x1
+
+def test_enable_pin_states_the_range_of_its_own_domain():
+    cell = probe({"lsup_en_x1": CASES / "liberty_lsup_en_x1.json"}).one("cell", "lsup_en_x1")
+    assert floats(cell.complex["input_voltage_range"][0]) == [1.08, 1.32]
+    assert floats(cell.one("pin", "EN").complex["input_voltage_range"][0]) == [3.0, 3.6]
+    assert "input_voltage_range" not in cell.one("pin", "A").complex
+
+
+def test_enable_pin_without_a_domain_range_is_refused():
+    cell = Cell("probe_en", "level_shifter", (Pin("A", "input", "VDD"), Pin("EN", "input", "VDD2"),
+                                              Pin("X", "output", "IOVDD", function="A & EN")), shifter="LH")
+    result = liberty.Result(1.0, {}, {}, (("", {"VDD": 0.1}),), ())
+    with pytest.raises(LibertyError, match="enable pin EN belongs to VDD2"):
+        liberty.cell_lines(cell, result, {"VDD": (1.08, 1.32), "IOVDD": (3.0, 3.6)})
+
+
+def test_gated_shifter_has_both_arcs_positive_unate_with_their_own_tables():
+    data = json.loads((CASES / "liberty_lsup_en_x1.json").read_text())
+    cell = probe({"lsup_en_x1": CASES / "liberty_lsup_en_x1.json"}).one("cell", "lsup_en_x1")
+    timings = {group.attributes["related_pin"]: group for group in cell.one("pin", "X").all("timing")}
+    assert sorted(timings) == ["A", "EN"]
+    for arc in data["arcs"]:
+        group = timings[arc["related_pin"]]
+        assert group.attributes["timing_sense"] == "positive_unate"
+        assert "when" not in group.attributes
+        check_table(group.one("cell_rise"), arc["index_1_ns"], arc["index_2_pf"], arc["cell_rise_ns"])
+    powers = {(group.attributes["related_pin"], group.attributes["related_pg_pin"])
+              for group in cell.one("pin", "X").all("internal_power")}
+    assert powers == {(pin, supply) for pin in ("A", "EN") for supply in ("VDD", "IOVDD")}
+    assert cell.one("pin", "EN").attributes["related_power_pin"] == "IOVDD"

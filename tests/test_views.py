@@ -1,9 +1,10 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from kite_shift import views
+from kite_shift import liberty, views
 from kite_shift.views import Entry, ViewsError
 
 CASES = Path(__file__).parent / "cases"
@@ -139,8 +140,9 @@ def test_power_pins_only_under_ifdef(lib_dir, corners):
     assert plain[plain.index("module lsup_x1 ("):plain.index(");")] == ["module lsup_x1 (", "input A,", "output X"]
     assert powered[powered.index("output X") + 1:powered.index(");")] == [", input VDD", ", input IOVDD", ", input VSS"]
     assert not any(supply in line for line in plain for supply in ("VDD", "VSS"))
-    assert "wire powered = VDD === 1'b1 && IOVDD === 1'b1 && VSS === 1'b0;" in powered
-    assert "assign X = powered ? X_logic : 1'bx;" in powered
+    assert "wire VDD_on = VDD === 1'b1 && VSS === 1'b0;" in powered
+    assert "wire A_live = VDD_on ? A : 1'bx;" in powered
+    assert "assign X = IOVDD_on ? X_logic : 1'bx;" in powered
 
 
 def test_verilog_header_and_buffer(lib_dir, corners):
@@ -148,7 +150,7 @@ def test_verilog_header_and_buffer(lib_dir, corners):
     lines = text.splitlines()
     assert lines[0] == views.VERILOG_HEADER
     assert "`timescale 1ns/1ps" in lines and "`celldefine" in lines
-    assert "    buf (X_logic, A);" in lines
+    assert "    buf (X_logic, A_live);" in lines
     assert "        (A => X) = (0.121:1.121:2.121, 0.122:1.122:2.122);" in lines
 
 
@@ -244,7 +246,8 @@ def test_longer_cell_name_takes_its_rows(monkeypatch):
     monkeypatch.setitem(views.CELLS, "lsup_x1_en", views.CELLS["lsup_x1"])
     assert views.owner("lsup_x1_en_vmin") == "lsup_x1_en"
     assert views.owner("lsup_x1_vmin") == "lsup_x1"
-    assert views.owner("lsup_en_x1_vmin") is None
+    assert views.owner("lsup_en_x1_vmin") == "lsup_en_x1"
+    assert views.owner("por_clamp_trip") is None
 
 
 def test_garbled_values_fail():
@@ -268,9 +271,104 @@ def test_values_without_rows_of_cell_fail(lib_dir, tmp_path):
 
 def test_verilog_command_writes_each_cell(lib_dir, tmp_path):
     assert views.main(["verilog", "--lib-dir", str(lib_dir), "--out", str(tmp_path / "verilog")]) == 0
-    assert sorted(path.name for path in (tmp_path / "verilog").iterdir()) == ["fill_pitch.v", "lsup_x1.v"]
+    assert sorted(path.name for path in (tmp_path / "verilog").iterdir()) == ["fill_pitch.v", "lsup_en_x1.v", "lsup_x1.v"]
 
 
 def test_command_reports_missing_liberty(tmp_path, capsys):
     assert views.main(["verilog", "--lib-dir", str(tmp_path), "--out", str(tmp_path / "verilog")]) == 1
     assert "no such Liberty" in capsys.readouterr().err
+
+
+# two domains
+
+@pytest.fixture(scope="module")
+def built_verilog(tmp_path_factory):
+    # lsup_x1 and lsup_en_x1 through kite_shift.liberty from characterisation results
+    folder = tmp_path_factory.mktemp("views")
+    liberty.build(CASES / "liberty_characterise", folder / "lib")
+    views.write_verilog(folder / "lib", folder / "verilog")
+    return folder / "verilog"
+
+
+BENCH = """`timescale 1ns/1ps
+module bench;
+    reg a, en, vdd, iovdd, vss;
+    wire VDD = vdd, IOVDD = iovdd, VSS = vss;
+    wire x;
+    {instance}
+    task show(input [8*12-1:0] label);
+        $display("%0s %b", label, x);
+    endtask
+    initial begin
+        vdd = 1; iovdd = 1; vss = 0;
+        a = 0; en = 0; #5 show("on_00");
+        a = 1; en = 0; #5 show("on_10");
+        a = 0; en = 1; #5 show("on_01");
+        a = 1; en = 1; #5 show("on_11");
+        vdd = 0; en = 0; a = 1'bx; #5 show("vddoff_en0");
+        en = 1; #5 show("vddoff_en1");
+        vdd = 1; iovdd = 0; a = 1; #5 show("iovddoff");
+        $finish;
+    end
+endmodule
+"""
+
+
+def simulate(verilog, instance, tmp_path):
+    (tmp_path / "bench.v").write_text(BENCH.format(instance=instance))
+    build = subprocess.run(["iverilog", "-DUSE_POWER_PINS", "-o", str(tmp_path / "bench.vvp"),
+                            str(tmp_path / "bench.v"), str(verilog)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return dict(line.split() for line in run.stdout.splitlines() if len(line.split()) == 2)
+
+
+def test_gated_model_holds_x_low_while_vdd_is_off(built_verilog, tmp_path):
+    found = simulate(built_verilog / "lsup_en_x1.v",
+                     "lsup_en_x1 dut (.A(a), .EN(en), .X(x), .VDD(VDD), .IOVDD(IOVDD), .VSS(VSS));", tmp_path)
+    assert found == {"on_00": "0", "on_10": "0", "on_01": "0", "on_11": "1",
+                     "vddoff_en0": "0", "vddoff_en1": "x", "iovddoff": "x"}
+
+
+def test_ungated_model_goes_unknown_with_either_supply_off(built_verilog, tmp_path):
+    found = simulate(built_verilog / "lsup_x1.v",
+                     "lsup_x1 dut (.A(a), .X(x), .VDD(VDD), .IOVDD(IOVDD), .VSS(VSS));", tmp_path)
+    assert found == {"on_00": "0", "on_10": "1", "on_01": "0", "on_11": "1",
+                     "vddoff_en0": "x", "vddoff_en1": "x", "iovddoff": "x"}
+
+
+def test_gated_model_has_a_path_from_each_input(built_verilog):
+    text = (built_verilog / "lsup_en_x1.v").read_text()
+    assert "    assign X_logic = A_live & EN_live;" in text
+    paths = [line.strip().split(")")[0] + ")" for line in text.splitlines() if "=>" in line]
+    assert paths == ["(A => X)", "(EN => X)"]
+
+
+def test_two_input_states_are_named_in_words():
+    assert views._state("!A & EN") == "A low, EN high"
+    assert views._state("A & !EN") == "A high, EN low"
+    assert views._state("!A") == "A low"
+    assert views._state("A | EN") == "`A | EN`"
+
+
+def test_gated_corner_table_states_the_other_input(lib_dir, corners):
+    sides = views.side_states(views.CELLS["lsup_en_x1"])
+    assert sides == {("X", "A"): "EN high", ("X", "EN"): "A high"}
+    rows = views.corner_rows(libraries_of(lib_dir, corners)["typ"].cells["lsup_en_x1"], sides=sides)
+    condition = "input transition 0.1 ns, load 0.03 pF"
+    assert ("Rise delay, A to X", f"{condition}, EN high", "1.621", "ns") in rows
+    assert ("Fall delay, EN to X", f"{condition}, A high", "1.722", "ns") in rows
+    assert ("Energy from IOVDD, EN to X", f"{condition}, A high", "3.455", "pJ") in rows
+    assert ("Input capacitance, EN", "", "0.0031", "pF") in rows
+    assert ("Leakage from IOVDD", "A high, EN low", "0.012", "nW") in rows
+
+
+def test_gated_sheet_names_the_enable_and_its_rows(lib_dir, tmp_path):
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    text = (tmp_path / "doc" / "lsup_en_x1.md").read_text()
+    assert "| EN | input | IOVDD | enable of X |" in text
+    assert "| A | input | VDD | input of X |" in text
+    assert "| lsup_en_x1_vmin | typ | 0.71 V |" in text
+    assert "| lsup_en_x1_off_x |  | not measured in this run |" in text
+    assert "junction of the IOVDD NWell band" in text

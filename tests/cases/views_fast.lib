@@ -162,6 +162,245 @@ library (views_fast) {
       }
     }
   }
+  cell (lsup_en_x1) {
+    area : 907.2;
+    dont_use : true;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3.0, 3.6);
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (IOVDD) {
+      voltage_name : IOVDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : VDD;
+      value : 11;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : IOVDD;
+      value : 1;
+    }
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : VDD;
+      value : 11;
+    }
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : IOVDD;
+      value : 3.5;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : VDD;
+      value : 14;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : IOVDD;
+      value : 1.2;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : VDD;
+      value : 14;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : IOVDD;
+      value : 3.3;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0022;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.0021;
+      level_shifter_data_pin : true;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : IOVDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0031;
+      rise_capacitance : 0.0031;
+      fall_capacitance : 0.003;
+      level_shifter_enable_pin : true;
+      input_voltage_range (3.0, 3.6);
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : IOVDD;
+      related_ground_pin : VSS;
+      function : "A & EN";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+          cell_rise (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("0.501, 0.511, 0.521, 0.531, 0.541", \
+                    "0.601, 0.611, 0.621, 0.631, 0.641", \
+                    "0.701, 0.711, 0.721, 0.731, 0.741", \
+                    "0.801, 0.811, 0.821, 0.831, 0.841", \
+                    "0.901, 0.911, 0.921, 0.931, 0.941");
+          }
+          cell_fall (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("0.502, 0.512, 0.522, 0.532, 0.542", \
+                    "0.602, 0.612, 0.622, 0.632, 0.642", \
+                    "0.702, 0.712, 0.722, 0.732, 0.742", \
+                    "0.802, 0.812, 0.822, 0.832, 0.842", \
+                    "0.902, 0.912, 0.922, 0.932, 0.942");
+          }
+          rise_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("0.503, 0.513, 0.523, 0.533, 0.543", \
+                    "0.603, 0.613, 0.623, 0.633, 0.643", \
+                    "0.703, 0.713, 0.723, 0.733, 0.743", \
+                    "0.803, 0.813, 0.823, 0.833, 0.843", \
+                    "0.903, 0.913, 0.923, 0.933, 0.943");
+          }
+          fall_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("0.504, 0.514, 0.524, 0.534, 0.544", \
+                    "0.604, 0.614, 0.624, 0.634, 0.644", \
+                    "0.704, 0.714, 0.724, 0.734, 0.744", \
+                    "0.804, 0.814, 0.824, 0.834, 0.844", \
+                    "0.904, 0.914, 0.924, 0.934, 0.944");
+          }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+          cell_rise (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("0.601, 0.611, 0.621, 0.631, 0.641", \
+                    "0.701, 0.711, 0.721, 0.731, 0.741", \
+                    "0.801, 0.811, 0.821, 0.831, 0.841", \
+                    "0.901, 0.911, 0.921, 0.931, 0.941", \
+                    "1.001, 1.011, 1.021, 1.031, 1.041");
+          }
+          cell_fall (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("0.602, 0.612, 0.622, 0.632, 0.642", \
+                    "0.702, 0.712, 0.722, 0.732, 0.742", \
+                    "0.802, 0.812, 0.822, 0.832, 0.842", \
+                    "0.902, 0.912, 0.922, 0.932, 0.942", \
+                    "1.002, 1.012, 1.022, 1.032, 1.042");
+          }
+          rise_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("0.603, 0.613, 0.623, 0.633, 0.643", \
+                    "0.703, 0.713, 0.723, 0.733, 0.743", \
+                    "0.803, 0.813, 0.823, 0.833, 0.843", \
+                    "0.903, 0.913, 0.923, 0.933, 0.943", \
+                    "1.003, 1.013, 1.023, 1.033, 1.043");
+          }
+          fall_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("0.604, 0.614, 0.624, 0.634, 0.644", \
+                    "0.704, 0.714, 0.724, 0.734, 0.744", \
+                    "0.804, 0.814, 0.824, 0.834, 0.844", \
+                    "0.904, 0.914, 0.924, 0.934, 0.944", \
+                    "1.004, 1.014, 1.024, 1.034, 1.044");
+          }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+          rise_power (kite_energy_5x5) {
+            values ("0.505, 0.515, 0.525, 0.535, 0.545", \
+                    "0.605, 0.615, 0.625, 0.635, 0.645", \
+                    "0.705, 0.715, 0.725, 0.735, 0.745", \
+                    "0.805, 0.815, 0.825, 0.835, 0.845", \
+                    "0.905, 0.915, 0.925, 0.935, 0.945");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("0.506, 0.516, 0.526, 0.536, 0.546", \
+                    "0.606, 0.616, 0.626, 0.636, 0.646", \
+                    "0.706, 0.716, 0.726, 0.736, 0.746", \
+                    "0.806, 0.816, 0.826, 0.836, 0.846", \
+                    "0.906, 0.916, 0.926, 0.936, 0.946");
+          }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : IOVDD;
+          rise_power (kite_energy_5x5) {
+            values ("0.507, 0.517, 0.527, 0.537, 0.547", \
+                    "0.607, 0.617, 0.627, 0.637, 0.647", \
+                    "0.707, 0.717, 0.727, 0.737, 0.747", \
+                    "0.807, 0.817, 0.827, 0.837, 0.847", \
+                    "0.907, 0.917, 0.927, 0.937, 0.947");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("0.508, 0.518, 0.528, 0.538, 0.548", \
+                    "0.608, 0.618, 0.628, 0.638, 0.648", \
+                    "0.708, 0.718, 0.728, 0.738, 0.748", \
+                    "0.808, 0.818, 0.828, 0.838, 0.848", \
+                    "0.908, 0.918, 0.928, 0.938, 0.948");
+          }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : VDD;
+          rise_power (kite_energy_5x5) {
+            values ("0.605, 0.615, 0.625, 0.635, 0.645", \
+                    "0.705, 0.715, 0.725, 0.735, 0.745", \
+                    "0.805, 0.815, 0.825, 0.835, 0.845", \
+                    "0.905, 0.915, 0.925, 0.935, 0.945", \
+                    "1.005, 1.015, 1.025, 1.035, 1.045");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("0.606, 0.616, 0.626, 0.636, 0.646", \
+                    "0.706, 0.716, 0.726, 0.736, 0.746", \
+                    "0.806, 0.816, 0.826, 0.836, 0.846", \
+                    "0.906, 0.916, 0.926, 0.936, 0.946", \
+                    "1.006, 1.016, 1.026, 1.036, 1.046");
+          }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : IOVDD;
+          rise_power (kite_energy_5x5) {
+            values ("0.607, 0.617, 0.627, 0.637, 0.647", \
+                    "0.707, 0.717, 0.727, 0.737, 0.747", \
+                    "0.807, 0.817, 0.827, 0.837, 0.847", \
+                    "0.907, 0.917, 0.927, 0.937, 0.947", \
+                    "1.007, 1.017, 1.027, 1.037, 1.047");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("0.608, 0.618, 0.628, 0.638, 0.648", \
+                    "0.708, 0.718, 0.728, 0.738, 0.748", \
+                    "0.808, 0.818, 0.828, 0.838, 0.848", \
+                    "0.908, 0.918, 0.928, 0.938, 0.948", \
+                    "1.008, 1.018, 1.028, 1.038, 1.048");
+          }
+      }
+    }
+  }
   cell (fill_pitch) {
     area : 907.2;
     dont_touch : true;

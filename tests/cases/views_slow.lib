@@ -162,6 +162,245 @@ library (views_slow) {
       }
     }
   }
+  cell (lsup_en_x1) {
+    area : 907.2;
+    dont_use : true;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3.0, 3.6);
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (IOVDD) {
+      voltage_name : IOVDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : VDD;
+      value : 1100;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : IOVDD;
+      value : 100;
+    }
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : VDD;
+      value : 1100;
+    }
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : IOVDD;
+      value : 350;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : VDD;
+      value : 1400;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : IOVDD;
+      value : 120;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : VDD;
+      value : 1400;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : IOVDD;
+      value : 330;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0022;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.0021;
+      level_shifter_data_pin : true;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : IOVDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0031;
+      rise_capacitance : 0.0031;
+      fall_capacitance : 0.003;
+      level_shifter_enable_pin : true;
+      input_voltage_range (3.0, 3.6);
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : IOVDD;
+      related_ground_pin : VSS;
+      function : "A & EN";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+          cell_rise (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("2.501, 2.511, 2.521, 2.531, 2.541", \
+                    "2.601, 2.611, 2.621, 2.631, 2.641", \
+                    "2.701, 2.711, 2.721, 2.731, 2.741", \
+                    "2.801, 2.811, 2.821, 2.831, 2.841", \
+                    "2.901, 2.911, 2.921, 2.931, 2.941");
+          }
+          cell_fall (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("2.502, 2.512, 2.522, 2.532, 2.542", \
+                    "2.602, 2.612, 2.622, 2.632, 2.642", \
+                    "2.702, 2.712, 2.722, 2.732, 2.742", \
+                    "2.802, 2.812, 2.822, 2.832, 2.842", \
+                    "2.902, 2.912, 2.922, 2.932, 2.942");
+          }
+          rise_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("2.503, 2.513, 2.523, 2.533, 2.543", \
+                    "2.603, 2.613, 2.623, 2.633, 2.643", \
+                    "2.703, 2.713, 2.723, 2.733, 2.743", \
+                    "2.803, 2.813, 2.823, 2.833, 2.843", \
+                    "2.903, 2.913, 2.923, 2.933, 2.943");
+          }
+          fall_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("2.504, 2.514, 2.524, 2.534, 2.544", \
+                    "2.604, 2.614, 2.624, 2.634, 2.644", \
+                    "2.704, 2.714, 2.724, 2.734, 2.744", \
+                    "2.804, 2.814, 2.824, 2.834, 2.844", \
+                    "2.904, 2.914, 2.924, 2.934, 2.944");
+          }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+          cell_rise (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("2.601, 2.611, 2.621, 2.631, 2.641", \
+                    "2.701, 2.711, 2.721, 2.731, 2.741", \
+                    "2.801, 2.811, 2.821, 2.831, 2.841", \
+                    "2.901, 2.911, 2.921, 2.931, 2.941", \
+                    "3.001, 3.011, 3.021, 3.031, 3.041");
+          }
+          cell_fall (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("2.602, 2.612, 2.622, 2.632, 2.642", \
+                    "2.702, 2.712, 2.722, 2.732, 2.742", \
+                    "2.802, 2.812, 2.822, 2.832, 2.842", \
+                    "2.902, 2.912, 2.922, 2.932, 2.942", \
+                    "3.002, 3.012, 3.022, 3.032, 3.042");
+          }
+          rise_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("2.603, 2.613, 2.623, 2.633, 2.643", \
+                    "2.703, 2.713, 2.723, 2.733, 2.743", \
+                    "2.803, 2.813, 2.823, 2.833, 2.843", \
+                    "2.903, 2.913, 2.923, 2.933, 2.943", \
+                    "3.003, 3.013, 3.023, 3.033, 3.043");
+          }
+          fall_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("2.604, 2.614, 2.624, 2.634, 2.644", \
+                    "2.704, 2.714, 2.724, 2.734, 2.744", \
+                    "2.804, 2.814, 2.824, 2.834, 2.844", \
+                    "2.904, 2.914, 2.924, 2.934, 2.944", \
+                    "3.004, 3.014, 3.024, 3.034, 3.044");
+          }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+          rise_power (kite_energy_5x5) {
+            values ("2.505, 2.515, 2.525, 2.535, 2.545", \
+                    "2.605, 2.615, 2.625, 2.635, 2.645", \
+                    "2.705, 2.715, 2.725, 2.735, 2.745", \
+                    "2.805, 2.815, 2.825, 2.835, 2.845", \
+                    "2.905, 2.915, 2.925, 2.935, 2.945");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("2.506, 2.516, 2.526, 2.536, 2.546", \
+                    "2.606, 2.616, 2.626, 2.636, 2.646", \
+                    "2.706, 2.716, 2.726, 2.736, 2.746", \
+                    "2.806, 2.816, 2.826, 2.836, 2.846", \
+                    "2.906, 2.916, 2.926, 2.936, 2.946");
+          }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : IOVDD;
+          rise_power (kite_energy_5x5) {
+            values ("2.507, 2.517, 2.527, 2.537, 2.547", \
+                    "2.607, 2.617, 2.627, 2.637, 2.647", \
+                    "2.707, 2.717, 2.727, 2.737, 2.747", \
+                    "2.807, 2.817, 2.827, 2.837, 2.847", \
+                    "2.907, 2.917, 2.927, 2.937, 2.947");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("2.508, 2.518, 2.528, 2.538, 2.548", \
+                    "2.608, 2.618, 2.628, 2.638, 2.648", \
+                    "2.708, 2.718, 2.728, 2.738, 2.748", \
+                    "2.808, 2.818, 2.828, 2.838, 2.848", \
+                    "2.908, 2.918, 2.928, 2.938, 2.948");
+          }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : VDD;
+          rise_power (kite_energy_5x5) {
+            values ("2.605, 2.615, 2.625, 2.635, 2.645", \
+                    "2.705, 2.715, 2.725, 2.735, 2.745", \
+                    "2.805, 2.815, 2.825, 2.835, 2.845", \
+                    "2.905, 2.915, 2.925, 2.935, 2.945", \
+                    "3.005, 3.015, 3.025, 3.035, 3.045");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("2.606, 2.616, 2.626, 2.636, 2.646", \
+                    "2.706, 2.716, 2.726, 2.736, 2.746", \
+                    "2.806, 2.816, 2.826, 2.836, 2.846", \
+                    "2.906, 2.916, 2.926, 2.936, 2.946", \
+                    "3.006, 3.016, 3.026, 3.036, 3.046");
+          }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : IOVDD;
+          rise_power (kite_energy_5x5) {
+            values ("2.607, 2.617, 2.627, 2.637, 2.647", \
+                    "2.707, 2.717, 2.727, 2.737, 2.747", \
+                    "2.807, 2.817, 2.827, 2.837, 2.847", \
+                    "2.907, 2.917, 2.927, 2.937, 2.947", \
+                    "3.007, 3.017, 3.027, 3.037, 3.047");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("2.608, 2.618, 2.628, 2.638, 2.648", \
+                    "2.708, 2.718, 2.728, 2.738, 2.748", \
+                    "2.808, 2.818, 2.828, 2.838, 2.848", \
+                    "2.908, 2.918, 2.928, 2.938, 2.948", \
+                    "3.008, 3.018, 3.028, 3.038, 3.048");
+          }
+      }
+    }
+  }
   cell (fill_pitch) {
     area : 907.2;
     dont_touch : true;

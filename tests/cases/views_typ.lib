@@ -162,6 +162,245 @@ library (views_typ) {
       }
     }
   }
+  cell (lsup_en_x1) {
+    area : 907.2;
+    dont_use : true;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3.0, 3.6);
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (IOVDD) {
+      voltage_name : IOVDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : VDD;
+      value : 110;
+    }
+    leakage_power () {
+      when : "!A & !EN";
+      related_pg_pin : IOVDD;
+      value : 10;
+    }
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : VDD;
+      value : 110;
+    }
+    leakage_power () {
+      when : "!A & EN";
+      related_pg_pin : IOVDD;
+      value : 35;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : VDD;
+      value : 140;
+    }
+    leakage_power () {
+      when : "A & !EN";
+      related_pg_pin : IOVDD;
+      value : 12;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : VDD;
+      value : 140;
+    }
+    leakage_power () {
+      when : "A & EN";
+      related_pg_pin : IOVDD;
+      value : 33;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0022;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.0021;
+      level_shifter_data_pin : true;
+    }
+    pin (EN) {
+      direction : input;
+      related_power_pin : IOVDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0031;
+      rise_capacitance : 0.0031;
+      fall_capacitance : 0.003;
+      level_shifter_enable_pin : true;
+      input_voltage_range (3.0, 3.6);
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : IOVDD;
+      related_ground_pin : VSS;
+      function : "A & EN";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+          cell_rise (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("1.501, 1.511, 1.521, 1.531, 1.541", \
+                    "1.601, 1.611, 1.621, 1.631, 1.641", \
+                    "1.701, 1.711, 1.721, 1.731, 1.741", \
+                    "1.801, 1.811, 1.821, 1.831, 1.841", \
+                    "1.901, 1.911, 1.921, 1.931, 1.941");
+          }
+          cell_fall (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("1.502, 1.512, 1.522, 1.532, 1.542", \
+                    "1.602, 1.612, 1.622, 1.632, 1.642", \
+                    "1.702, 1.712, 1.722, 1.732, 1.742", \
+                    "1.802, 1.812, 1.822, 1.832, 1.842", \
+                    "1.902, 1.912, 1.922, 1.932, 1.942");
+          }
+          rise_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("1.503, 1.513, 1.523, 1.533, 1.543", \
+                    "1.603, 1.613, 1.623, 1.633, 1.643", \
+                    "1.703, 1.713, 1.723, 1.733, 1.743", \
+                    "1.803, 1.813, 1.823, 1.833, 1.843", \
+                    "1.903, 1.913, 1.923, 1.933, 1.943");
+          }
+          fall_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("1.504, 1.514, 1.524, 1.534, 1.544", \
+                    "1.604, 1.614, 1.624, 1.634, 1.644", \
+                    "1.704, 1.714, 1.724, 1.734, 1.744", \
+                    "1.804, 1.814, 1.824, 1.834, 1.844", \
+                    "1.904, 1.914, 1.924, 1.934, 1.944");
+          }
+      }
+      timing () {
+        related_pin : "EN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+          cell_rise (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("1.601, 1.611, 1.621, 1.631, 1.641", \
+                    "1.701, 1.711, 1.721, 1.731, 1.741", \
+                    "1.801, 1.811, 1.821, 1.831, 1.841", \
+                    "1.901, 1.911, 1.921, 1.931, 1.941", \
+                    "2.001, 2.011, 2.021, 2.031, 2.041");
+          }
+          cell_fall (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("1.602, 1.612, 1.622, 1.632, 1.642", \
+                    "1.702, 1.712, 1.722, 1.732, 1.742", \
+                    "1.802, 1.812, 1.822, 1.832, 1.842", \
+                    "1.902, 1.912, 1.922, 1.932, 1.942", \
+                    "2.002, 2.012, 2.022, 2.032, 2.042");
+          }
+          rise_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("1.603, 1.613, 1.623, 1.633, 1.643", \
+                    "1.703, 1.713, 1.723, 1.733, 1.743", \
+                    "1.803, 1.813, 1.823, 1.833, 1.843", \
+                    "1.903, 1.913, 1.923, 1.933, 1.943", \
+                    "2.003, 2.013, 2.023, 2.033, 2.043");
+          }
+          fall_transition (kite_5x5) {
+            index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+            index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+            values ("1.604, 1.614, 1.624, 1.634, 1.644", \
+                    "1.704, 1.714, 1.724, 1.734, 1.744", \
+                    "1.804, 1.814, 1.824, 1.834, 1.844", \
+                    "1.904, 1.914, 1.924, 1.934, 1.944", \
+                    "2.004, 2.014, 2.024, 2.034, 2.044");
+          }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+          rise_power (kite_energy_5x5) {
+            values ("1.505, 1.515, 1.525, 1.535, 1.545", \
+                    "1.605, 1.615, 1.625, 1.635, 1.645", \
+                    "1.705, 1.715, 1.725, 1.735, 1.745", \
+                    "1.805, 1.815, 1.825, 1.835, 1.845", \
+                    "1.905, 1.915, 1.925, 1.935, 1.945");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("1.506, 1.516, 1.526, 1.536, 1.546", \
+                    "1.606, 1.616, 1.626, 1.636, 1.646", \
+                    "1.706, 1.716, 1.726, 1.736, 1.746", \
+                    "1.806, 1.816, 1.826, 1.836, 1.846", \
+                    "1.906, 1.916, 1.926, 1.936, 1.946");
+          }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : IOVDD;
+          rise_power (kite_energy_5x5) {
+            values ("1.507, 1.517, 1.527, 1.537, 1.547", \
+                    "1.607, 1.617, 1.627, 1.637, 1.647", \
+                    "1.707, 1.717, 1.727, 1.737, 1.747", \
+                    "1.807, 1.817, 1.827, 1.837, 1.847", \
+                    "1.907, 1.917, 1.927, 1.937, 1.947");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("1.508, 1.518, 1.528, 1.538, 1.548", \
+                    "1.608, 1.618, 1.628, 1.638, 1.648", \
+                    "1.708, 1.718, 1.728, 1.738, 1.748", \
+                    "1.808, 1.818, 1.828, 1.838, 1.848", \
+                    "1.908, 1.918, 1.928, 1.938, 1.948");
+          }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : VDD;
+          rise_power (kite_energy_5x5) {
+            values ("1.605, 1.615, 1.625, 1.635, 1.645", \
+                    "1.705, 1.715, 1.725, 1.735, 1.745", \
+                    "1.805, 1.815, 1.825, 1.835, 1.845", \
+                    "1.905, 1.915, 1.925, 1.935, 1.945", \
+                    "2.005, 2.015, 2.025, 2.035, 2.045");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("1.606, 1.616, 1.626, 1.636, 1.646", \
+                    "1.706, 1.716, 1.726, 1.736, 1.746", \
+                    "1.806, 1.816, 1.826, 1.836, 1.846", \
+                    "1.906, 1.916, 1.926, 1.936, 1.946", \
+                    "2.006, 2.016, 2.026, 2.036, 2.046");
+          }
+      }
+      internal_power () {
+        related_pin : "EN";
+        related_pg_pin : IOVDD;
+          rise_power (kite_energy_5x5) {
+            values ("1.607, 1.617, 1.627, 1.637, 1.647", \
+                    "1.707, 1.717, 1.727, 1.737, 1.747", \
+                    "1.807, 1.817, 1.827, 1.837, 1.847", \
+                    "1.907, 1.917, 1.927, 1.937, 1.947", \
+                    "2.007, 2.017, 2.027, 2.037, 2.047");
+          }
+          fall_power (kite_energy_5x5) {
+            values ("1.608, 1.618, 1.628, 1.638, 1.648", \
+                    "1.708, 1.718, 1.728, 1.738, 1.748", \
+                    "1.808, 1.818, 1.828, 1.838, 1.848", \
+                    "1.908, 1.918, 1.928, 1.938, 1.948", \
+                    "2.008, 2.018, 2.028, 2.038, 2.048");
+          }
+      }
+    }
+  }
   cell (fill_pitch) {
     area : 907.2;
     dont_touch : true;

@@ -46,12 +46,23 @@ class Comparison:
         return abs(self.difference) <= max(self.bound * abs(self.simulated), self.floor)
 
 
-def cycle_energy(view, arc, supply, corner, leakage, load_pf, entry):
-    energy = next((e for e in view.energies if e.supply == supply and e.pin == arc.pin), None)
+def holds(when, side):
+    # whether a leakage state keeps every side input at its level
+    levels = {}
+    for term in (term.strip() for term in when.split("&") if term.strip()):
+        levels[term.lstrip("!")] = 0 if term.startswith("!") else 1
+    return all(levels.get(name, level) == level for name, level in side)
+
+
+def cycle_energy(view, arc, supply, corner, leakage, load_pf, entry, side=()):
+    energy = next((e for e in view.energies
+                   if e.supply == supply and e.pin == arc.pin and e.related_pin == arc.related_pin), None)
     if energy is None:
-        raise CrosscheckError(f"{view.name}: no internal power of {arc.pin} on {supply}")
+        raise CrosscheckError(f"{view.name}: no internal power of {arc.pin} on {supply} from {arc.related_pin}")
     total = energy.rise.at(entry) + energy.fall.at(entry)
-    states = [item.power_nw for item in leakage if item.supply == supply]
+
+    # the toggling input visits the states with the side inputs at their levels
+    states = [item.power_nw for item in leakage if item.supply == supply and holds(item.when, side)]
     if not states:
         raise CrosscheckError(f"{view.name}: no leakage on {supply}")
     total += sum(states) / len(states) * PERIOD_NS * 1e-3 * 1e-3
@@ -60,11 +71,11 @@ def cycle_energy(view, arc, supply, corner, leakage, load_pf, entry):
     return total
 
 
-def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf):
+def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc):
     ramp = characterise.full_ramp_ns(transition_ns) * 1e-9
     period = PERIOD_NS * 1e-9
-    pin = descriptor.inputs[0]
-    output = descriptor.outputs[0]
+    pin = next(pin for pin in descriptor.inputs if pin.name == arc.related)
+    output = next(pin for pin in descriptor.outputs if pin.name == arc.pin)
     high = corner.supply(pin.power)
     start, stop = period, PERIODS * period
     lines = characterise.header(f"{descriptor.name} toggling at {corner.name}", corner, netlist,
@@ -76,8 +87,11 @@ def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf):
         fall = rise + period / 2
         points += [f"{characterise.number(rise)} 0", f"{characterise.number(rise + ramp)} {characterise.number(high)}",
                    f"{characterise.number(fall)} {characterise.number(high)}", f"{characterise.number(fall + ramp)} 0"]
+    lines.append(f"vinput {pin.name} 0 pwl({' '.join(points)})")
+    for name, level in arc.side:
+        lines.append(f"vside_{name} {name} 0 "
+                     f"{characterise.number(level * characterise.pin_swing(descriptor, corner, name))}")
     lines += [
-        f"vinput {pin.name} 0 pwl({' '.join(points)})",
         f"xcell {' '.join(ports)} {descriptor.name}",
         f"cload {output.name} 0 {characterise.number(load_pf * 1e-12)}",
         ".control",
@@ -110,17 +124,17 @@ def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf):
 class ToggleDeck(characterise.Deck):
     @property
     def label(self):
-        return "toggling"
+        return f"{self.arc.related} toggling"
 
     @property
     def folder_name(self):
-        return f"{self.cell}_toggling"
+        return f"{self.cell}_{self.arc.related}_toggling"
 
 
-def simulate(descriptor, corner, netlist, transition_ns, load_pf, work=WORK):
+def simulate(descriptor, corner, netlist, transition_ns, load_pf, arc, work=WORK):
     ports = characterise.netlist_ports(netlist, descriptor.name)
-    lines, names = toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf)
-    deck = ToggleDeck(descriptor.name, corner, "\n".join(lines), tuple(names))
+    lines, names = toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc)
+    deck = ToggleDeck(descriptor.name, corner, "\n".join(lines), tuple(names), arc)
     figures, _ = characterise.run_deck(deck, work)
     energies = {name.removeprefix("cycle_"): -charge * corner.supply(name.removeprefix("cycle_")) * 1e12 / (PERIODS - 1)
                 for name, charge in figures.items() if name.startswith("cycle_")}
@@ -128,18 +142,26 @@ def simulate(descriptor, corner, netlist, transition_ns, load_pf, work=WORK):
     return energies, transitions
 
 
+def library_arc(view, arc):
+    found = next((item for item in view.arcs if (item.pin, item.related_pin) == (arc.pin, arc.related)), None)
+    if found is None:
+        raise CrosscheckError(f"{view.name}: the Liberty has no arc {arc.label}")
+    return found
+
+
 def energy_comparisons(name, libraries, corners, netlist, work=WORK, entry=views.ENTRY):
     descriptor = cells.cell(name)
     found = []
     for corner in corners:
         view = libraries[corner.name].cells[name]
-        arc = view.arcs[0]
-        transition, load = arc.tables["cell_rise"].condition(entry)
-        energies, _ = simulate(descriptor, corner, netlist, transition, load, work)
-        for supply, energy in energies.items():
-            library = cycle_energy(view, arc, supply, corner, view.leakages, load, entry)
-            found.append(Comparison(f"{name} energy per cycle from {supply}, pJ", corner.name, library, energy,
-                                    ENERGY_BOUND, ENERGY_FLOOR_PJ))
+        for arc in characterise.arcs_of(descriptor):
+            table_arc = library_arc(view, arc)
+            transition, load = table_arc.tables["cell_rise"].condition(entry)
+            energies, _ = simulate(descriptor, corner, netlist, transition, load, arc, work)
+            for supply, energy in energies.items():
+                library = cycle_energy(view, table_arc, supply, corner, view.leakages, load, entry, arc.side)
+                found.append(Comparison(f"{name} {arc.label} energy per cycle from {supply}, pJ", corner.name,
+                                        library, energy, ENERGY_BOUND, ENERGY_FLOOR_PJ))
     return found
 
 
@@ -159,19 +181,20 @@ def load_comparisons(name, libraries, corners, netlist, work=WORK):
     for corner in corners:
         library = libraries[corner.name]
         view = library.cells[name]
-        arc = view.arcs[0]
-        limit = max_capacitance(library.path, name, arc.pin)
-        loads = arc.tables["rise_transition"].loads
-        if abs(limit - loads[-1]) > 1e-9:
-            raise CrosscheckError(f"{name} at {corner.name}: max_capacitance {limit:g} pF is not the largest load "
-                                  f"of the tables, {loads[-1]:g} pF")
-        transition = arc.tables["rise_transition"].transitions[0]
-        _, simulated = simulate(descriptor, corner, netlist, transition, limit, work)
-        last = views.Entry(0, len(loads) - 1)
-        for edge in ("rise", "fall"):
-            table = arc.tables[f"{edge}_transition"].at(last)
-            found.append(Comparison(f"{name} {edge} transition at max_capacitance, ns", corner.name, table,
-                                    simulated[edge], TRANSITION_BOUND))
+        for arc in characterise.arcs_of(descriptor):
+            table_arc = library_arc(view, arc)
+            limit = max_capacitance(library.path, name, arc.pin)
+            loads = table_arc.tables["rise_transition"].loads
+            if abs(limit - loads[-1]) > 1e-9:
+                raise CrosscheckError(f"{name} at {corner.name}: max_capacitance {limit:g} pF is not the largest "
+                                      f"load of the tables, {loads[-1]:g} pF")
+            transition = table_arc.tables["rise_transition"].transitions[0]
+            _, simulated = simulate(descriptor, corner, netlist, transition, limit, arc, work)
+            last = views.Entry(0, len(loads) - 1)
+            for edge in ("rise", "fall"):
+                table = table_arc.tables[f"{edge}_transition"].at(last)
+                found.append(Comparison(f"{name} {arc.label} {edge} transition at max_capacitance, ns", corner.name,
+                                        table, simulated[edge], TRANSITION_BOUND))
     return found
 
 

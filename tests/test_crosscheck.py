@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import crosscheck, views
+from kite_shift import cells, characterise, crosscheck, views
 from kite_shift.characterise import Corner
 from kite_shift.crosscheck import Comparison, CrosscheckError
 
@@ -90,3 +90,65 @@ def test_garbled_library_fails():
 def test_missing_libraries_fail(tmp_path, capsys):
     assert crosscheck.main(["lsup_x1", "--lib-dir", str(tmp_path)]) == 1
     assert "kite_shift.crosscheck" in capsys.readouterr().err
+
+
+# two inputs
+
+GATED = cells.cell("lsup_en_x1")
+
+
+def gated_view(order=1):
+    energies = (
+        views.Energy("X", "A", "IOVDD", table(0.3), table(0.6)),
+        views.Energy("X", "EN", "IOVDD", table(0.2), table(0.1)),
+    )[::order]
+    pins = {"A": views.Pin("A", "input", "VDD", "", 0.02), "EN": views.Pin("EN", "input", "IOVDD", "", 0.02),
+            "X": views.Pin("X", "output", "IOVDD", "A & EN", 0.0)}
+    leakages = (views.Leakage("!A & !EN", "IOVDD", 1.0), views.Leakage("!A & EN", "IOVDD", 5.0),
+                views.Leakage("A & !EN", "IOVDD", 2.0), views.Leakage("A & EN", "IOVDD", 7.0))
+    arcs = (views.Arc("X", "A", {}), views.Arc("X", "EN", {}))
+    return views.CellView("probe", 907.2, {}, pins, arcs, energies, leakages)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cycle_energy_takes_the_arc_of_its_own_input(order):
+    # A: 0.9 pJ of edges and 6 nW, the mean of the states with EN high; EN: 0.3 pJ and 4.5 nW with A high
+    probe = gated_view(order)
+    by_a = crosscheck.cycle_energy(probe, views.Arc("X", "A", {}), "IOVDD", TYP, probe.leakages, 0.0, ENTRY,
+                                   (("EN", 1),))
+    by_en = crosscheck.cycle_energy(probe, views.Arc("X", "EN", {}), "IOVDD", TYP, probe.leakages, 0.0, ENTRY,
+                                    (("A", 1),))
+    assert by_a == pytest.approx(0.9 + 6.0 * 40e-6)
+    assert by_en == pytest.approx(0.3 + 4.5 * 40e-6)
+
+
+def test_leakage_states_that_hold_the_side_input():
+    assert crosscheck.holds("!A & EN", (("EN", 1),))
+    assert not crosscheck.holds("A & !EN", (("EN", 1),))
+    assert crosscheck.holds("A", (("EN", 1),))
+    assert crosscheck.holds("", ())
+
+
+def test_side_state_without_leakage_fails():
+    probe = gated_view()
+    with pytest.raises(CrosscheckError, match="no leakage on IOVDD"):
+        crosscheck.cycle_energy(probe, views.Arc("X", "A", {}), "IOVDD", TYP, probe.leakages[:1], 0.0, ENTRY,
+                                (("EN", 1),))
+
+
+def test_toggle_deck_holds_the_other_input_at_its_enabling_level():
+    ports = ["A", "EN", "X", "VDD", "IOVDD", "VSS"]
+    by_a, by_en = characterise.arcs_of(GATED)
+    lines, _ = crosscheck.toggle_deck(GATED, TYP, "netlist.spice", ports, 0.1, 0.03, by_a)
+    assert any(line.startswith("vinput A 0 pwl(") and " 1.2 " in line for line in lines)
+    assert "vside_EN EN 0 3.3" in lines
+    lines, _ = crosscheck.toggle_deck(GATED, TYP, "netlist.spice", ports, 0.1, 0.03, by_en)
+    assert any(line.startswith("vinput EN 0 pwl(") and " 3.3 " in line for line in lines)
+    assert "vside_A A 0 1.2" in lines
+
+
+def test_arc_missing_from_the_library_fails():
+    probe = gated_view()
+    lone = views.CellView("probe", 907.2, {}, probe.pins, probe.arcs[:1], probe.energies, probe.leakages)
+    with pytest.raises(CrosscheckError, match="no arc EN to X"):
+        crosscheck.library_arc(lone, characterise.arcs_of(GATED)[1])

@@ -51,6 +51,7 @@ LOAD_VARIABLE = "total_output_net_capacitance"
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 THRESHOLDS = ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct")
 STATISTICS = {"mean": "mean", "3sigma": "mean plus 3 sigma"}
+SMALLEST_PLAIN = 1e-4
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 # rows whose figure holds more than the extracted cell
@@ -668,6 +669,10 @@ def cell_rows(name, measured, specs, path):
 def _figure(value):
     if value == 0:
         return "0"
+
+    # below 0.1 m of its unit a figure reads better with an exponent than with a run of zeros
+    if abs(value) < SMALLEST_PLAIN:
+        return f"{value:.4g}"
     decimals = max(0, 3 - math.floor(math.log10(abs(value))))
     text = f"{value:.{decimals}f}"
     return text.rstrip("0").rstrip(".") if "." in text else text

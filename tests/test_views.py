@@ -372,3 +372,9 @@ def test_gated_sheet_names_the_enable_and_its_rows(lib_dir, tmp_path):
     assert "| lsup_en_x1_vmin | typ | 0.71 V |" in text
     assert "| lsup_en_x1_off_x |  | not measured in this run |" in text
     assert "junction of the IOVDD NWell band" in text
+
+
+@pytest.mark.parametrize("value, text", [(1.35e-10, "1.35e-10"), (-9.263e-08, "-9.263e-08"), (9.99e-05, "9.99e-05"),
+                                         (1e-4, "0.0001"), (0.0002877, "0.0002877"), (907.2, "907.2"), (0, "0")])
+def test_figures_take_an_exponent_only_when_small(value, text):
+    assert views._figure(value) == text

@@ -61,3 +61,28 @@ def test_worst_row_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(ReportError, match="no rows"):
         report.worst([])
+
+
+# lsup_en_x1
+
+def test_enabled_hand_figures_of_the_committed_sizes():
+    from pathlib import Path
+
+    from kite_shift import handcalc, sizing
+
+    root = Path(__file__).resolve().parent.parent
+    table = handcalc.load_table(root / "handcalc" / "level1.toml")
+    supplies = sizing.load_supplies()
+    enabled, core = sizing.load("lsup_en_x1", root / "sizing"), sizing.load("lsup_x1", root / "sizing")
+    for corner in handcalc.CORNERS:
+        hand = report.enabled_hand_figures(table, supplies, enabled, core, corner)
+        assert 0 <= hand["en_vmin"] - hand["en_lone_vmin"] <= sizing.FOOT_BUDGET
+        assert hand["en_cell_nmh"] == pytest.approx(supplies[corner].vdd - hand["en_vmin"])
+        assert hand["en_gated_vm"] == pytest.approx(hand["en_output_vm"], abs=0.05)
+
+
+def test_enabled_rows_are_compared():
+    figures = {"lsup_en_x1_vmin_v": 0.7166, "lsup_en_x1_nml_v": 0.5664, "lsup_en_x1_nmh_v": 0.3649}
+    simulated = report.enabled_simulated_figures(figures)
+    assert simulated == {"en_vmin": 0.7166, "en_cell_nml": 0.5664, "en_cell_nmh": 0.3649}
+    assert set(simulated) <= set(report.COMPARED)

@@ -43,6 +43,7 @@ After a change to a cell, `make views` refreshes the committed views, and the re
 | Cell | Function | Input domain | Output domain |
 |---|---|---|---|
 | lsup_x1 | X = A | A at VDD | IOVDD |
+| lsup_en_x1 | X = A & EN | A at VDD, EN at IOVDD | IOVDD |
 | fill_pitch | rails, wells and ties only | | |
 
 The other cells of the library are listed in signoff/pending until they are drawn.
@@ -53,9 +54,25 @@ An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, 
 
 `kite_shift.sizing` sizes the cell from the level-1 table and writes sizing/lsup_x1.toml, which the layout generator reads. The input inverter takes the KR that puts its switching threshold at VDD/2, and the pull-down is the narrowest whole number of fingers that flips the latch at the fight corners with margin. A test checks that cells/lsup_x1.cdl holds the same sizes. doc/hand_analysis.md sets the hand figures beside those simulated on the extracted cell at every corner, and says why the two differ.
 
+### lsup_en_x1
+
+lsup_en_x1 is an up-shifter with an enable of the IOVDD domain.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| A | input | VDD | data |
+| EN | input | IOVDD | enable, active high |
+| X | output | IOVDD | X = A & EN |
+
+The cell reuses the up-shifting core of lsup_x1 at lsup_x1's sizes: the input inverter at VDD, the pull-downs MN1 and MN2 and the diode-limited cross-coupled pull-ups. Each pull-down stands on a foot, MNE1 or MNE2, whose gate is EN. An inverter at IOVDD gives EN_N, and X is the NOR of N1 and EN_N at IOVDD. With EN high the feet conduct, the hold device MNH is off and the NOR passes the inverse of N1, so the cell shifts A as lsup_x1 does.
+
+With EN low the feet are off, so neither A nor A_N can pull a latch node, whatever VDD does and wherever an open A floats. MNH, driven by EN_N, pulls N2 low and so holds N1 high, and the NOR's NMOS on EN_N holds X low. No path then leads from IOVDD to VSS but leakage. Each pull-down has a foot of its own, because with a shared one an A between the rails would open MN1 and MN2 together and join N1 through them to the held N2.
+
+`kite_shift.sizing` takes lsup_x1's core sizes and adds the gating. Each foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the fight within the foot budget of kite_shift.sizing, a few millivolts above lsup_x1's. The series stack solver gives that minimum VDD with the foot's drop under the data device and the body effect that the drop adds to its threshold. In each series pull-up of the NOR, N1 drives the device at IOVDD, which has no body effect, and EN_N the device next to X. Each takes the whole number of fingers that puts the NOR's switching threshold for N1 nearest that of lsup_x1's output inverter. The enable inverter switches at IOVDD/2, and the hold device is one finger of the row. `kite_shift.layout` draws the core with lsup_x1's code and leaves the pull-down sources off the VSS rail for the feet. The section lsup_en_x1 of the Hand analysis sets the hand figures beside the simulated ones.
+
 ### fill_pitch
 
-fill_pitch holds the rails, wells and ties of one pad slot and no transistor. Magic's extraction has no well junction, so an extracted fill_pitch draws no current at all. The fill bench therefore adds the junction of each NWell band to the substrate, with the kit's ddnwpsub diode, whose terminals are an NWell and the substrate, sized from the drawn band. `kite_shift.wells` writes these junctions to benches/wells.inc, and the static bench adds them to lsup_x1 as well. The fill bench stands in for the logic and arcs checks of fill_pitch, which has no signal pin.
+fill_pitch holds the rails, wells and ties of one pad slot and no transistor. Magic's extraction has no well junction, so an extracted fill_pitch draws no current at all. The fill bench therefore adds the junction of each NWell band to the substrate, with the kit's ddnwpsub diode, whose terminals are an NWell and the substrate, sized from the drawn band. `kite_shift.wells` writes these junctions to benches/wells.inc, and the static and enable benches add them to the shifters as well. The fill bench stands in for the logic and arcs checks of fill_pitch, which has no signal pin.
 
 ## Hand analysis
 
@@ -65,11 +82,22 @@ fill_pitch holds the rails, wells and ties of one pad slot and no transistor. Ma
 
 The benches in benches/ are plain ngspice decks that `signoff` runs on the extracted netlists at every corner, with VDD from `{vdd}` and IOVDD from `{vddio}`.
 
-| Bench | Figures of lsup_x1 |
+| Bench | Figures |
 |---|---|
-| fight | lowest VDD at which X follows A both ways within 20 ns, found by bisection in one deck, and the slower delay at the corner |
-| vtc | transient VIH and VIL with both noise margins, the DC VIH for comparison, and the critical voltages of the input inverter |
-| static | worst static current of any rail in either input state |
+| fight | lowest VDD at which X follows A both ways within 20 ns, found by bisection in one deck, and the slower delay at the corner, for lsup_x1 and for lsup_en_x1 with EN high |
+| vtc | transient VIH and VIL with both noise margins and the DC VIH for comparison, for lsup_x1 and for lsup_en_x1 with EN high, and the critical voltages of lsup_x1's input inverter |
+| static | worst static current of any rail in any input state, with each cell on rails of its own |
+| enable | lsup_en_x1 with EN low: X and the IOVDD current with VDD at 0 V and A at 0 V or open, and the highest X while VDD ramps up in 1 us |
+
+The fight and vtc benches run a separate search for each cell within one transient, each on its own input and, in the fight, its own VDD.
+
+The enable bench runs three copies of lsup_en_x1 side by side, with A held low, A held at VDD and A open. The open input has 1 Tohm to ground, so that the operating point exists and a transient moves it by coupling alone. Each figure of X is its distance from ground. The bench also simulates power-up in either order and a collapse of VDD, each supply moving in 1 us with EN low, and prints the highest X and the IOVDD current 0.5 us after the last ramp, without a limit. The collapse starts with EN high and X high, drops EN and then VDD, and takes the highest X after EN fell. The run of `signoff run signoff/kite_shift.toml` on the committed views gave these figures, the highest over the five corners.
+
+| Sequence, EN low | Highest X | IOVDD current at the end |
+|---|---|---|
+| VDD first, then IOVDD | 59 mV, at fight_cold, while IOVDD is below the thresholds | 4.0 nA, at fight_hot |
+| IOVDD first, then VDD | 58 mV, at fight_cold, while IOVDD is below the thresholds | 2.1 nA, at fight_hot |
+| VDD collapsing | 5.2 uV, at fast | 2.0 nA, at fight_hot |
 
 An up-shifter's input thresholds are transient, because a DC sweep lets the latch flip through leakage. VIH is the lowest high level of A that X follows within 20 ns. VIL is the highest level to which A can fall from VDD with X falling within 20 ns and a low X staying low. The unit tests run each bench on a behavioural stub whose thresholds, delay and currents are known.
 
@@ -84,9 +112,11 @@ An up-shifter's input thresholds are transient, because a DC sweep lets the latc
 | Leakage | DC operating point of each input state, per supply pin, with the gate current through a high input counted on that input's supply |
 | Energy | charge from each supply over the edge times its voltage, less its leakage over the window, less the load's C V² on the supply that charges it |
 
-`kite_shift.liberty` writes one library per Liberty corner of the specification to build/lib, with a voltage_map for VDD, IOVDD and VSS, pg_pin groups, a related power and ground pin on every signal pin, and the level-shifter attributes. Every cell carries dont_use, so that synthesis never maps logic onto it. `kite_shift.views` writes Verilog models to build/verilog, whose specify delays are min:typ:max triples read from the fast, typ and slow libraries at one table entry, the second input transition and the third load. The supply ports appear under `USE_POWER_PINS`. The datasheets in doc/datasheets show the same entry at every corner and the specification rows measured by the last sign-off run.
+An arc of a cell with more than one input is characterised with the other inputs at the level that lets the arc's input through, A to X of lsup_en_x1 with EN high and EN to X with A high, and the datasheets state that level beside the condition.
 
-`kite_shift.crosscheck` repeats two kinds of figure that the sign-off does not bound tightly. It toggles each shifter for several periods and compares the energy per cycle from each supply with the Liberty's rise and fall energies plus leakage and the load's C V², within 10 %. It also simulates the output transitions at max_capacitance and compares them with the tables, within 5 %.
+`kite_shift.liberty` writes one library per Liberty corner of the specification to build/lib, with a voltage_map for VDD, IOVDD and VSS, pg_pin groups, a related power and ground pin on every signal pin, and the level-shifter attributes. An enable pin carries level_shifter_enable_pin and the input_voltage_range of its own domain, which for EN is IOVDD's rather than the cell's VDD range. Every cell carries dont_use, so that synthesis never maps logic onto it. `kite_shift.views` writes Verilog models to build/verilog, whose specify delays are min:typ:max triples read from the fast, typ and slow libraries at one table entry, the second input transition and the third load. The supply ports appear under `USE_POWER_PINS`. With them, each input counts only while its own supply is up and each output drives only while its own is, so lsup_en_x1's model holds X low from a low EN while VDD is off, as the cell does. The datasheets in doc/datasheets show the same entry at every corner and the specification rows measured by the last sign-off run.
+
+`kite_shift.crosscheck` repeats two kinds of figure that the sign-off does not bound tightly. It toggles the input of each arc of each shifter for several periods, with the other inputs at their enabling level, and compares the energy per cycle from each supply with the arc's rise and fall energies plus the leakage of the states it passes through and the load's C V², within 10 %. It also simulates the output transitions at max_capacitance and compares them with the tables, within 5 %.
 
 ## Frame
 

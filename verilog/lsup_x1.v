@@ -15,12 +15,18 @@ module lsup_x1 (
 
     wire X_logic;
 
-    buf (X_logic, A);
+`ifdef USE_POWER_PINS
+    wire VDD_on = VDD === 1'b1 && VSS === 1'b0;
+    wire IOVDD_on = IOVDD === 1'b1 && VSS === 1'b0;
+    wire A_live = VDD_on ? A : 1'bx;
+`else
+    wire A_live = A;
+`endif
+
+    buf (X_logic, A_live);
 
 `ifdef USE_POWER_PINS
-    wire powered = VDD === 1'b1 && IOVDD === 1'b1 && VSS === 1'b0;
-
-    assign X = powered ? X_logic : 1'bx;
+    assign X = IOVDD_on ? X_logic : 1'bx;
 `else
     assign X = X_logic;
 `endif

@@ -50,8 +50,11 @@ def test_subcircuit_names_nets():
 
 
 def test_committed_include_is_current(frame):
-    committed = (Path(__file__).parent.parent / "benches" / "wells.inc").read_text()
-    assert committed == wells.include(["fill_pitch", "lsup_x1"], frame, SIZES)
+    # make views writes the include for the cells of the Makefile
+    root = Path(__file__).parent.parent
+    cells = re.search(r"^CELLS = (.+)$", (root / "Makefile").read_text(), re.M).group(1).split()
+    committed = (root / "benches" / "wells.inc").read_text()
+    assert committed == wells.include(cells, frame, SIZES)
 
 
 def leakage(tmp_path, length):

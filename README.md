@@ -35,7 +35,7 @@ After a change to a cell, `make views` refreshes the committed views, and the re
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routing, logic, Liberty, arcs and spec rows |
 | Magic 8.3 | draws each cell from its Tcl script and writes GDS and LEF |
 | ngspice 45 | simulates the extracted netlists |
-| Icarus Verilog | runs the power-aware Verilog models in the unit tests |
+| Icarus Verilog 13.0 | runs the power-aware Verilog models in the unit tests |
 | Python 3.11 | the generators in `kite_shift`, with pytest for the unit tests, installed by `make test` |
 | IHP SG13G2 | the process kit under `$PDK_ROOT` |
 

@@ -4,9 +4,9 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = lsup_x1 lsdn_x1 fill_pitch iso_lo_x1
-LOGIC_CELLS = lsup_x1 lsdn_x1
-SIZED = lsup_x1 lsdn_x1 iso_lo_x1
+CELLS = lsup_x1 lsup_en_x1 lsdn_x1 fill_pitch iso_lo_x1
+LOGIC_CELLS = lsup_x1 lsup_en_x1 lsdn_x1
+SIZED = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1
 VENV = build/venv
 FLOW_HOME ?= /opt/orfs/flow
 RING_CORES ?= $(shell nproc)
@@ -24,6 +24,9 @@ build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_sh
 
 build/sizing/%.toml: kite_shift/sizing.py kite_shift/handcalc.py kite_shift/template.py template/kite_shift.toml build/handcalc/level1.toml
 	$(PYTHON) -m kite_shift.sizing $*
+
+build/sizing/lsup_en_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
+	$(PYTHON) -m kite_shift.sizing lsup_en_x1
 
 build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 	mkdir -p build/gds build/lef build/log

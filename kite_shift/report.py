@@ -23,11 +23,12 @@ TIMEOUT = 900
 BENCH_FIGURES = {
     "vtc": ("lsup_x1_inverter_vil_v", "lsup_x1_inverter_vm_v", "lsup_x1_inverter_vih_v",
             "lsup_x1_vil_v", "lsup_x1_vih_v", "lsup_x1_nml_v", "lsup_x1_nmh_v", "lsup_x1_dc_vih_v",
+            "lsup_en_x1_nml_v", "lsup_en_x1_nmh_v",
             "iso_lo_x1_vil_v", "iso_lo_x1_vm_v", "iso_lo_x1_vih_v", "iso_lo_x1_nml_v", "iso_lo_x1_nmh_v",
             "iso_lo_x1_nand_vil_v", "iso_lo_x1_nand_vm_v", "iso_lo_x1_nand_vih_v",
             "lsdn_x1_vil_v", "lsdn_x1_vm_v", "lsdn_x1_vih_v", "lsdn_x1_nml_v", "lsdn_x1_nmh_v",
             "lsdn_x1_stage_vil_v", "lsdn_x1_stage_vm_v", "lsdn_x1_stage_vih_v"),
-    "fight": ("lsup_x1_vmin_v", "lsup_x1_delay_ns"),
+    "fight": ("lsup_x1_vmin_v", "lsup_x1_delay_ns", "lsup_en_x1_vmin_v", "lsup_en_x1_delay_ns"),
 }
 
 
@@ -133,7 +134,33 @@ def simulated_figures(figures, vdd):
     }
 
 
-COMPARED = ("inverter_vil", "inverter_vm", "inverter_vih", "inverter_nml", "inverter_nmh", "vmin", "cell_nml", "cell_nmh")
+def enabled_hand_figures(table, supplies, sizes, core_sizes, corner):
+    vdd = supplies[corner].vdd
+    size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
+    core = {name: sizing.Size(**entry) for name, entry in core_sizes.items()}
+    vmin = sizing.stack_fight_vmin(table, supplies, corner, size["MN1"], size["MNE1"], size["MD1"])
+    chains = [name for name in size if name.startswith("MPX")]
+    stack = sizing.Size("sg13_hv_pmos", sum(size[name].w_um for name in chains), sizing.THICK_LENGTH, len(chains))
+    return {
+        "en_vmin": vmin,
+        "en_lone_vmin": sizing.fight_vmin(table, supplies, corner, size["MN1"], size["MD1"]),
+        "en_cell_nml": sizing.inverter_voltages(table, supplies, corner, size["MN0"], size["MP0"]).vil,
+        "en_cell_nmh": vdd - vmin,
+        "en_gated_vm": sizing.gated_threshold(table, supplies, corner, size["MNX"], size["MNG"], stack, stack),
+        "en_output_vm": sizing.output_threshold(table, supplies, corner, core["MNX"], core["MPX"]),
+    }
+
+
+def enabled_simulated_figures(figures):
+    return {
+        "en_vmin": figures["lsup_en_x1_vmin_v"],
+        "en_cell_nml": figures["lsup_en_x1_nml_v"],
+        "en_cell_nmh": figures["lsup_en_x1_nmh_v"],
+    }
+
+
+COMPARED = ("inverter_vil", "inverter_vm", "inverter_vih", "inverter_nml", "inverter_nmh", "vmin", "cell_nml", "cell_nmh",
+            "en_vmin", "en_cell_nml", "en_cell_nmh")
 
 
 def rows(hand, simulated, corners, compared=COMPARED):
@@ -265,7 +292,45 @@ def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=
     ]
     text += _table(("Corner", "DC VIH (V)", "Transient VIH (V)"),
                    [(c, _volts(figures[c]["lsup_x1_dc_vih_v"]), _volts(figures[c]["lsup_x1_vih_v"])) for c in corners])
-    text += ["", "### Differences", ""]
+    text += [
+        "",
+        "## lsup_en_x1",
+        "",
+        "lsup_en_x1 takes the input inverter, pull-downs, diodes and pull-ups of lsup_x1 at lsup_x1's sizes. Each "
+        "pull-down stands on a foot, MNE1 and MNE2, whose gate is EN, so that with EN low neither A nor A_N can pull "
+        "a latch node, whatever VDD does. A hold device MNH, driven by EN_N from an inverter at IOVDD, then pulls N2 "
+        "low and so holds N1 high. X is the NOR of N1 and EN_N, whose NMOS pulls X low whenever EN is low.",
+        "",
+        f"The foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the stack within "
+        f"{sizing.FOOT_BUDGET * 1000:g} mV of lsup_x1's lone pull-down at every corner. The data device stands above "
+        "the foot, so its source rises by the foot's drop and its threshold by the body effect of that drop, and the "
+        "series stack solver of kite_shift.handcalc gives both. Each pull-down has a foot of its own, because with a "
+        "shared one an A between the rails would open MN1 and MN2 together and join N1 through them to N2, which "
+        "the hold device pulls low.",
+        "",
+        "Each series pull-up of the NOR has N1 on its upper device, whose source is at IOVDD and which therefore has "
+        "no body effect, and EN_N on the device next to X, which is on while the cell is enabled. Each device takes "
+        "the whole number of fingers that puts the switching threshold for N1 nearest that of lsup_x1's output "
+        "inverter at the worst corner, both solved as gates with the NAND solver, measured down from IOVDD. With "
+        "N1 next to X instead, the drop across the upper device would raise N1's threshold through the body effect "
+        "of the sg13_hv_pmos, whose coefficient is large, and lower the NOR's switching threshold.",
+        "",
+    ]
+    text += _table(("Corner", "Minimum VDD, lone pull-down hand (V)", "Minimum VDD, stack hand / sim (V)",
+                    "NML hand / sim (V)", "NMH hand / sim (V)", "Delay sim (ns)", "VM of N1, NOR / lsup_x1 (V)"),
+                   [(c, _volts(hand[c]["en_lone_vmin"]), f"{_volts(hand[c]['en_vmin'])} / {_volts(simulated[c]['en_vmin'])}",
+                     f"{_volts(hand[c]['en_cell_nml'])} / {_volts(simulated[c]['en_cell_nml'])}",
+                     f"{_volts(hand[c]['en_cell_nmh'])} / {_volts(simulated[c]['en_cell_nmh'])}",
+                     f"{figures[c]['lsup_en_x1_delay_ns']:.2f}",
+                     f"{_volts(hand[c]['en_gated_vm'])} / {_volts(hand[c]['en_output_vm'])}") for c in corners])
+    text += [
+        "",
+        "The switching thresholds of the output stages are hand figures only. No bench sweeps N1, and the fight and "
+        "vtc benches judge the stage through the delay and the noise margins of the whole cell.",
+        "",
+        "### Differences of lsup_x1 and lsup_en_x1",
+        "",
+    ]
     if flagged:
         text += [f"These figures differ from the simulation by more than {LIMIT:.0%}."]
         text += [""] + _table(("Corner", "Figure", "Hand", "Simulated", "Difference"),
@@ -274,12 +339,12 @@ def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=
     else:
         text += [f"No hand figure differs from the simulation by more than {LIMIT:.0%}. The largest difference is "
                  f"{largest.difference:+.1%}, for {largest.figure} at {largest.corner}."]
-    if all(hand[c]["vmin"] < simulated[c]["vmin"] for c in corners):
+    if all(hand[c][key] < simulated[c][key] for c in corners for key in ("vmin", "en_vmin")):
         text += [
             "",
             "The hand minimum VDD balances the currents at the trip point. It leaves out the time that MN1 needs to "
             "discharge N1 and MP2 needs to charge N2 within the 20 ns of the bench, so it lies below the simulated "
-            "figure at every corner.",
+            "figure of both cells at every corner.",
         ]
     text += isolation
     text += [
@@ -577,18 +642,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="kite_shift.report")
     parser.add_argument("--table", default=str(sizing.TABLE))
     parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--jobs", type=int, default=None, help="simulations side by side, all cores by default")
-
     parser.add_argument("--jobs", type=int, default=None, help="signoff sim runs side by side, one per core by default")
     args = parser.parse_args(argv)
     try:
         table = handcalc.load_table(args.table)
         supplies = sizing.load_supplies()
         sizes = sizing.load("lsup_x1")
+        enabled = sizing.load("lsup_en_x1")
         corners = list(supplies)
         figures = simulate_all(corners, jobs=args.jobs)
-        hand = {c: hand_figures(table, supplies, sizes, c) for c in corners}
-        simulated = {c: simulated_figures(figures[c], supplies[c].vdd) for c in corners}
+        hand = {c: {**hand_figures(table, supplies, sizes, c), **enabled_hand_figures(table, supplies, enabled, sizes, c)}
+                for c in corners}
+        simulated = {c: {**simulated_figures(figures[c], supplies[c].vdd), **enabled_simulated_figures(figures[c])}
+                     for c in corners}
         isolation_sizes = sizing.load("iso_lo_x1")
         isolation = render_isolation(
             table, supplies, isolation_sizes,

@@ -8,3 +8,6 @@
 
 .subckt lsdn_x1_wells VDD IOVDD VSS
 .ends
+
+.subckt lsup_en_x1_wells VDD IOVDD VSS
+.ends

@@ -16,12 +16,19 @@ module iso_lo_x1 (
 
     wire X_logic;
 
-    assign X_logic = A & ISO_N;
+`ifdef USE_POWER_PINS
+    wire VDD_on = VDD === 1'b1 && VSS === 1'b0;
+    wire A_live = VDD_on ? A : 1'bx;
+    wire ISO_N_live = VDD_on ? ISO_N : 1'bx;
+`else
+    wire A_live = A;
+    wire ISO_N_live = ISO_N;
+`endif
+
+    assign X_logic = A_live & ISO_N_live;
 
 `ifdef USE_POWER_PINS
-    wire powered = VDD === 1'b1 && VSS === 1'b0;
-
-    assign X = powered ? X_logic : 1'bx;
+    assign X = VDD_on ? X_logic : 1'bx;
 `else
     assign X = X_logic;
 `endif

@@ -15,12 +15,18 @@ module lsdn_x1 (
 
     wire X_logic;
 
-    buf (X_logic, A);
+`ifdef USE_POWER_PINS
+    wire IOVDD_on = IOVDD === 1'b1 && VSS === 1'b0;
+    wire VDD_on = VDD === 1'b1 && VSS === 1'b0;
+    wire A_live = IOVDD_on ? A : 1'bx;
+`else
+    wire A_live = A;
+`endif
+
+    buf (X_logic, A_live);
 
 `ifdef USE_POWER_PINS
-    wire powered = VDD === 1'b1 && IOVDD === 1'b1 && VSS === 1'b0;
-
-    assign X = powered ? X_logic : 1'bx;
+    assign X = VDD_on ? X_logic : 1'bx;
 `else
     assign X = X_logic;
 `endif

@@ -2,13 +2,17 @@ module strip (
     input  a_core,
     input  data_core,
     input  iso_n_core,
+    input  enable_pad,
     output x_pad,
     output back_core,
+    output gated_pad,
     output held_core
 );
 
     // keep every instance, the fill too, which has no signal pin
     (* keep *) lsup_x1 up (.A(a_core), .X(x_pad));
+
+    (* keep *) lsup_en_x1 gate (.A(held_core), .EN(enable_pad), .X(gated_pad));
 
     (* keep *) lsdn_x1 down (.A(x_pad), .X(back_core));
 

@@ -492,13 +492,13 @@ def render_down(table, supplies, sizes, rows, figures, corners):
     compared = down_rows(hand, simulated, corners)
     slow = sizing.RECEIVER_CORNER
     text = [
-        "# Hand analysis of lsdn_x1",
+        "## lsdn_x1",
         "",
         "The hand figures of this part come from kite_shift.handcalc and kite_shift.sizing with the same level-1 "
         "table. The simulated figures come from the same `signoff sim signoff/kite_shift.toml vtc` runs, on "
         "build/extracted/lsdn_x1.spice.",
         "",
-        "## Circuit and sizes",
+        "### Circuit and sizes",
         "",
         "A thick-oxide inverter supplied from VDD receives A, which swings from 0 to IOVDD, and gives A_N. A "
         "thin-oxide inverter at VDD restores the edge and drives X. MN0 and MP0 sit in the ThickGateOx window of the "
@@ -509,7 +509,7 @@ def render_down(table, supplies, sizes, rows, figures, corners):
                    [(name, s.model, f"{s.w_um:g}", f"{s.l_um:g}", str(s.fingers)) for name, s in size.items()])
     text += [
         "",
-        "## Well of the receiving PMOS",
+        "### Well of the receiving PMOS",
         "",
         "MP0 has its source at VDD. In the IOVDD NWell its body would sit IOVDD - VDD above the source, and the body "
         "effect (Ayers, Digital Integrated Circuits, second edition, section 4.3) would raise its threshold to about "
@@ -539,7 +539,7 @@ def render_down(table, supplies, sizes, rows, figures, corners):
     ]
     text += [
         "",
-        "## Switching threshold",
+        "### Switching threshold",
         "",
         "VM of a CMOS inverter lies between VTN and VDD - |VTP| for any KR (section 6.4), so VM = IOVDD/2, which "
         "would balance the two noise margins, is out of reach of one stage supplied from VDD. kite_shift.handcalc "
@@ -563,7 +563,7 @@ def render_down(table, supplies, sizes, rows, figures, corners):
     steps = down_steps(table, supplies, rows, size)
     text += [
         "",
-        "## Width of the receiving PMOS",
+        "### Width of the receiving PMOS",
         "",
         f"MN0 is one finger of {size['MN0'].w_um:g} um, the narrowest whose drain via stays inside its Metal1 strip. "
         f"As MP0 widens, KR falls and the NML at the {slow} corner rises towards VDD - |VTP|, by less with each "
@@ -577,7 +577,7 @@ def render_down(table, supplies, sizes, rows, figures, corners):
                     for count, width, kr, nml, gain in steps])
     text += [
         "",
-        "## Critical voltages against the extracted cell",
+        "### Critical voltages against the extracted cell",
         "",
         "The hand figures are those of the receiving inverter, from the regime equations with KR of MN0 and MP0. The "
         "simulated figures come from the DC transfer curve of X with A swept from 0 to IOVDD, VIL and VIH at the "
@@ -606,7 +606,7 @@ def render_down(table, supplies, sizes, rows, figures, corners):
         lines.append((c,) + tuple(f"{'cutoff' if c not in hand else _volts(hand[c][key])} / {_volts(stage[key])}"
                                   for key, _ in names))
     text += _table(("Corner",) + tuple(f"{label} hand / sim (V)" for _, label in names), lines)
-    text += ["", "## Differences", ""]
+    text += ["", "### Differences", ""]
     for c, error in cutoff.items():
         text += [
             f"At {c} the level-1 solver finds no hand figure: {error}. The fitted thresholds of sg13_hv_nmos and "
@@ -660,10 +660,10 @@ def main(argv=None):
             table, supplies, isolation_sizes,
             {c: isolation_hand_figures(table, supplies, isolation_sizes, c) for c in corners},
             {c: isolation_simulated_figures(figures[c]) for c in corners}, corners)
-        text = render(table, supplies, sizes, hand, simulated, figures, corners, isolation)
         frame = frame_template.load()
         rows = {**frame["rows"], **frame_template.window_rows(frame)}
-        text += "\n" + render_down(table, supplies, sizing.load("lsdn_x1"), rows, figures, corners)
+        down = render_down(table, supplies, sizing.load("lsdn_x1"), rows, figures, corners)
+        text = render(table, supplies, sizes, hand, simulated, figures, corners, isolation + ["", down.rstrip()])
     except (ReportError, handcalc.HandcalcError, sizing.SizingError, frame_template.TemplateError) as error:
         print(f"kite_shift.report: {error}", file=sys.stderr)
         return 1

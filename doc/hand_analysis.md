@@ -73,11 +73,29 @@ A DC sweep of A lets the latch flip through leakage, at a level that a 20 ns edg
 | fight_cold | 0.573 | 0.700 |
 | fight_hot | 0.575 | 0.628 |
 
-### Differences
+## lsup_en_x1
 
-No hand figure differs from the simulation by more than 20%. The largest difference is +14.9%, for cell_nmh at fast.
+lsup_en_x1 takes the input inverter, pull-downs, diodes and pull-ups of lsup_x1 at lsup_x1's sizes. Each pull-down stands on a foot, MNE1 and MNE2, whose gate is EN, so that with EN low neither A nor A_N can pull a latch node, whatever VDD does. A hold device MNH, driven by EN_N from an inverter at IOVDD, then pulls N2 low and so holds N1 high. X is the NOR of N1 and EN_N, whose NMOS pulls X low whenever EN is low.
 
-The hand minimum VDD balances the currents at the trip point. It leaves out the time that MN1 needs to discharge N1 and MP2 needs to charge N2 within the 20 ns of the bench, so it lies below the simulated figure at every corner.
+The foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the stack within 5 mV of lsup_x1's lone pull-down at every corner. The data device stands above the foot, so its source rises by the foot's drop and its threshold by the body effect of that drop, and the series stack solver of kite_shift.handcalc gives both. Each pull-down has a foot of its own, because with a shared one an A between the rails would open MN1 and MN2 together and join N1 through them to N2, which the hold device pulls low.
+
+Each series pull-up of the NOR has N1 on its upper device, whose source is at IOVDD and which therefore has no body effect, and EN_N on the device next to X, which is on while the cell is enabled. Each device takes the whole number of fingers that puts the switching threshold for N1 nearest that of lsup_x1's output inverter at the worst corner, both solved as gates with the NAND solver, measured down from IOVDD. With N1 next to X instead, the drop across the upper device would raise N1's threshold through the body effect of the sg13_hv_pmos, whose coefficient is large, and lower the NOR's switching threshold.
+
+| Corner | Minimum VDD, lone pull-down hand (V) | Minimum VDD, stack hand / sim (V) | NML hand / sim (V) | NMH hand / sim (V) | Delay sim (ns) | VM of N1, NOR / lsup_x1 (V) |
+|---|---|---|---|---|---|---|
+| typ | 0.606 | 0.608 / 0.661 | 0.544 / 0.594 | 0.592 / 0.540 | 1.55 | 1.521 / 1.532 |
+| slow | 0.605 | 0.607 / 0.679 | 0.497 / 0.529 | 0.473 / 0.401 | 2.75 | 1.418 / 1.427 |
+| fast | 0.565 | 0.568 / 0.608 | 0.584 / 0.660 | 0.752 / 0.657 | 0.98 | 1.615 / 1.636 |
+| fight_cold | 0.673 | 0.677 / 0.717 | 0.557 / 0.566 | 0.403 / 0.365 | 1.40 | 1.688 / 1.699 |
+| fight_hot | 0.570 | 0.572 / 0.652 | 0.519 / 0.571 | 0.508 / 0.428 | 2.03 | 1.715 / 1.744 |
+
+The switching thresholds of the output stages are hand figures only. No bench sweeps N1, and the fight and vtc benches judge the stage through the delay and the noise margins of the whole cell.
+
+### Differences of lsup_x1 and lsup_en_x1
+
+No hand figure differs from the simulation by more than 20%. The largest difference is +18.6%, for en_cell_nmh at fight_hot.
+
+The hand minimum VDD balances the currents at the trip point. It leaves out the time that MN1 needs to discharge N1 and MP2 needs to charge N2 within the 20 ns of the bench, so it lies below the simulated figure of both cells at every corner.
 
 ## iso_lo_x1
 
@@ -124,24 +142,11 @@ The cell, from A to X:
 
 No hand figure differs from the simulation by more than 20%. The largest difference is +5.1%, for nand_vil at fight_cold.
 
-## The book's three-input NAND
-
-The same solver gives the switching thresholds of Figure 6.46 of the book. They are printed for context and judge nothing.
-
-```
-case  inputs varied  VM at lambda 0.01 1/V  VM at lambda 0.05 1/V  book
-I     A, B or C      1.050 to 1.137         1.055 to 1.142         1.14
-II    BC, AC or AB   1.309 to 1.345         1.314 to 1.349         1.35
-III   ABC            1.457                  1.461                  1.46
-
-With the subcase nearest each figure, lambda 0.05 1/V matches the book better, within 2.3 mV of all three against 5.2 mV for lambda 0.01 1/V.
-```
-
-# Hand analysis of lsdn_x1
+## lsdn_x1
 
 The hand figures of this part come from kite_shift.handcalc and kite_shift.sizing with the same level-1 table. The simulated figures come from the same `signoff sim signoff/kite_shift.toml vtc` runs, on build/extracted/lsdn_x1.spice.
 
-## Circuit and sizes
+### Circuit and sizes
 
 A thick-oxide inverter supplied from VDD receives A, which swings from 0 to IOVDD, and gives A_N. A thin-oxide inverter at VDD restores the edge and drives X. MN0 and MP0 sit in the ThickGateOx window of the core-side tier, MP0 in the VDD NWell with its body at VDD.
 
@@ -152,7 +157,7 @@ A thick-oxide inverter supplied from VDD receives A, which swings from 0 to IOVD
 | MN1 | sg13_lv_nmos | 1.6 | 0.13 | 2 |
 | MP1 | sg13_lv_pmos | 2.2 | 0.13 | 4 |
 
-## Well of the receiving PMOS
+### Well of the receiving PMOS
 
 MP0 has its source at VDD. In the IOVDD NWell its body would sit IOVDD - VDD above the source, and the body effect (Ayers, Digital Integrated Circuits, second edition, section 4.3) would raise its threshold to about VDD or above it. The table gives the threshold in each well and the level-1 current of MP0 with A at 0 V and A_N at 0 V, which charges A_N when A falls. In the VDD NWell the threshold is VT0.
 
@@ -166,7 +171,7 @@ MP0 has its source at VDD. In the IOVDD NWell its body would sit IOVDD - VDD abo
 
 In the IOVDD NWell MP0 would stay in cutoff at typ, slow, fight_cold and fight_hot, and A_N would rise there only through subthreshold current. The Design review of the kite-shift plan, finding 1, measured 16.7 nA in place of 32.6 uA at ss and 125 C with the kit's models.
 
-## Switching threshold
+### Switching threshold
 
 VM of a CMOS inverter lies between VTN and VDD - |VTP| for any KR (section 6.4), so VM = IOVDD/2, which would balance the two noise margins, is out of reach of one stage supplied from VDD. kite_shift.handcalc refuses it at every corner. The receiving inverter is therefore sized for the largest NML at the slow corner, and its NMH stays large because A reaches IOVDD.
 
@@ -178,7 +183,7 @@ VM of a CMOS inverter lies between VTN and VDD - |VTP| for any KR (section 6.4),
 | fight_cold | 1.800 | 0.597 | 0.483 | no input at which both devices conduct |
 | fight_hot | 1.800 | 0.485 | 0.677 | no KR |
 
-## Width of the receiving PMOS
+### Width of the receiving PMOS
 
 MN0 is one finger of 0.4 um, the narrowest whose drain via stays inside its Metal1 strip. As MP0 widens, KR falls and the NML at the slow corner rises towards VDD - |VTP|, by less with each finger. MP0 takes fingers of 0.47 um, the widest that the window leaves in row core_pmos, while one more finger still gains 1 mV.
 
@@ -195,7 +200,7 @@ MN0 is one finger of 0.4 um, the narrowest whose drain via stays inside its Meta
 | 9 | 4.23 | 0.223 | 0.5533 | 0.91 |
 | 10 | 4.7 | 0.201 | 0.5541 | 0.80 |
 
-## Critical voltages against the extracted cell
+### Critical voltages against the extracted cell
 
 The hand figures are those of the receiving inverter, from the regime equations with KR of MN0 and MP0. The simulated figures come from the DC transfer curve of X with A swept from 0 to IOVDD, VIL and VIH at the points of unity gain and VM where X crosses VDD/2. A comes from an IOVDD driver, so NML is VIL and NMH is IOVDD less VIH.
 
@@ -217,10 +222,23 @@ The receiving inverter alone, from the DC curve of A_N in the same runs, against
 | fight_cold | cutoff / 0.587 | cutoff / 0.607 | cutoff / 0.629 |
 | fight_hot | 0.601 / 0.621 | 0.614 / 0.656 | 0.646 / 0.702 |
 
-## Differences
+### Differences
 
 At fight_cold the level-1 solver finds no hand figure: VTN 0.5968 V and |VTP| 0.5969 V leave no input at which both devices conduct from a 1.08 V supply. The fitted thresholds of sg13_hv_nmos and sg13_hv_pmos sum to 1.194 V, above VDD = 1.08 V, so the level-1 curve has a dead band in which neither device conducts. The extracted cell still switches there, through the subthreshold conduction that level 1 leaves out, and its figures in the table are the measured ones.
 
 No hand figure differs from the simulation by more than 20%. The largest difference is -10.1%, for vm at slow.
 
 The hand VIL lies below the simulated one at every corner with a hand figure. Level 1 keeps VM below VDD - |VTP| of the fit, while the kit's sg13_hv_pmos still conducts below its fitted threshold, and the restoring inverter puts the unity-gain point of the cell a little above that of the receiving stage.
+
+## The book's three-input NAND
+
+The same solver gives the switching thresholds of Figure 6.46 of the book. They are printed for context and judge nothing.
+
+```
+case  inputs varied  VM at lambda 0.01 1/V  VM at lambda 0.05 1/V  book
+I     A, B or C      1.050 to 1.137         1.055 to 1.142         1.14
+II    BC, AC or AB   1.309 to 1.345         1.314 to 1.349         1.35
+III   ABC            1.457                  1.461                  1.46
+
+With the subcase nearest each figure, lambda 0.05 1/V matches the book better, within 2.3 mV of all three against 5.2 mV for lambda 0.01 1/V.
+```

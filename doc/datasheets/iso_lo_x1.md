@@ -9,7 +9,7 @@ iso_lo_x1 is a clamp-low isolation cell in the VDD domain, with X = A & ISO_N.
 | Pin | Direction | Supply | Function |
 |---|---|---|---|
 | A | input | VDD | input of X |
-| ISO_N | input | VDD | input of X |
+| ISO_N | input | VDD | enable of X |
 | X | output | VDD | X = A & ISO_N |
 | VDD | power |  | core supply |
 | IOVDD | power |  | pad-side supply |
@@ -26,18 +26,18 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.172 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.1448 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1182 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.08562 | ns |
-| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.172 | ns |
-| Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.1466 | ns |
-| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.1182 | ns |
-| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.08627 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02106 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 3.8e-08 | pJ |
-| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.02161 | pJ |
-| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF | -2.51e-07 | pJ |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.172 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1448 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1182 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.08562 | ns |
+| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.172 | ns |
+| Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1466 | ns |
+| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1182 | ns |
+| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.08627 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02106 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 3.8e-08 | pJ |
+| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.02161 | pJ |
+| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | -2.51e-07 | pJ |
 | Input capacitance, A |  | 0.0037 | pF |
 | Input capacitance, ISO_N |  | 0.0029 | pF |
 | Leakage from VDD | A low, ISO_N low | 0.199 | nW |
@@ -56,18 +56,18 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2634 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2132 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1842 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1367 | ns |
-| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.2648 | ns |
-| Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.2152 | ns |
-| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.1841 | ns |
-| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.1375 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01705 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -1.7e-07 | pJ |
-| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.01738 | pJ |
-| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF | -1.65e-07 | pJ |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2634 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2132 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1842 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1367 | ns |
+| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2648 | ns |
+| Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2152 | ns |
+| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1841 | ns |
+| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1375 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.01705 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -1.7e-07 | pJ |
+| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.01738 | pJ |
+| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | -1.65e-07 | pJ |
 | Input capacitance, A |  | 0.00362 | pF |
 | Input capacitance, ISO_N |  | 0.002818 | pF |
 | Leakage from VDD | A low, ISO_N low | 0.9433 | nW |
@@ -86,18 +86,18 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.1224 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.1029 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.07861 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.05926 | ns |
-| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.1204 | ns |
-| Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.1043 | ns |
-| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.07905 | ns |
-| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.05928 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02583 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -3.16e-07 | pJ |
-| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 0.02668 | pJ |
-| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF | 2.03e-07 | pJ |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1224 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1029 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.07861 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.05926 | ns |
+| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1204 | ns |
+| Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1043 | ns |
+| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.07905 | ns |
+| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.05928 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02583 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -3.16e-07 | pJ |
+| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.02668 | pJ |
+| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 2.03e-07 | pJ |
 | Input capacitance, A |  | 0.003782 | pF |
 | Input capacitance, ISO_N |  | 0.002985 | pF |
 | Leakage from VDD | A low, ISO_N low | 0.4191 | nW |

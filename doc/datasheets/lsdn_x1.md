@@ -30,12 +30,12 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.122 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1115 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02427 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -0.000000177 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -1.77e-07 | pJ |
 | Input capacitance, A |  | 0.007922 | pF |
 | Leakage from VDD | A low | 0.1752 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.07459 | nW |
-| Leakage from IOVDD | A high | -0.0000005496 | nW |
+| Leakage from IOVDD | A high | -5.496e-07 | nW |
 
 ### slow
 
@@ -49,12 +49,12 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1895 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1856 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01978 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -0.000000766 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -7.66e-07 | pJ |
 | Input capacitance, A |  | 0.00767 | pF |
 | Leakage from VDD | A low | 0.919 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.3017 | nW |
-| Leakage from IOVDD | A high | -0.0000004996 | nW |
+| Leakage from IOVDD | A high | -4.996e-07 | nW |
 
 ### fast
 
@@ -68,12 +68,12 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.08097 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.07264 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02927 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -0.00000033 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -3.3e-07 | pJ |
 | Input capacitance, A |  | 0.008272 | pF |
 | Leakage from VDD | A low | 0.3507 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.1179 | nW |
-| Leakage from IOVDD | A high | -0.000001399 | nW |
+| Leakage from IOVDD | A high | -1.399e-06 | nW |
 
 ## Specification
 

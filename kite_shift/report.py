@@ -198,6 +198,11 @@ def _volts(value):
     return f"{value:.3f}"
 
 
+def _sizes_table(size):
+    return _table(("Device", "Model", "W (um)", "L (um)", "Fingers"),
+                  [(name, s.model, f"{s.w_um:g}", f"{s.l_um:g}", str(s.fingers)) for name, s in size.items()])
+
+
 def _table(header, lines):
     out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     out += ["| " + " | ".join(line) + " |" for line in lines]
@@ -227,8 +232,7 @@ def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=
         "it and the switched node. An inverter at IOVDD buffers N1 to X.",
         "",
     ]
-    text += _table(("Device", "Model", "W (um)", "L (um)", "Fingers"),
-                   [(name, s.model, f"{s.w_um:g}", f"{s.l_um:g}", str(s.fingers)) for name, s in size.items()])
+    text += _sizes_table(size)
     text += [
         "",
         f"The input inverter takes the KR that puts its switching threshold at VDD/2 at the {sizing.INPUT_CORNER} "
@@ -382,8 +386,7 @@ def render_isolation(table, supplies, sizes, hand, simulated, corners):
         "All devices are thin-oxide and sit in the core-side tier.",
         "",
     ]
-    text += _table(("Device", "Model", "W (um)", "L (um)", "Fingers"),
-                   [(name, s.model, f"{s.w_um:g}", f"{s.l_um:g}", str(s.fingers)) for name, s in size.items()])
+    text += _sizes_table(size)
     text += [
         "",
         f"The NAND's switching threshold for A, with ISO_N high, is set to VDD/2 at the {corner} corner. At "
@@ -505,8 +508,7 @@ def render_down(table, supplies, sizes, rows, figures, corners):
         "core-side tier, MP0 in the VDD NWell with its body at VDD.",
         "",
     ]
-    text += _table(("Device", "Model", "W (um)", "L (um)", "Fingers"),
-                   [(name, s.model, f"{s.w_um:g}", f"{s.l_um:g}", str(s.fingers)) for name, s in size.items()])
+    text += _sizes_table(size)
     text += [
         "",
         "### Well of the receiving PMOS",

@@ -8,7 +8,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kite_shift import cells, corners, characterise
+from kite_shift import cells, characterise, corners, crosscheck
+from kite_shift.crosscheck import MAX_STEP_NS, PERIOD_NS, PERIODS, STEP_NS
+
+number = characterise.number
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "compare"
@@ -20,15 +23,10 @@ STDCELL_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 TRANSITION_NS = 0.1
 LOAD_PF = 0.03
-PERIOD_NS = 40.0
-PERIODS = 5
-STEP_NS = 0.01
-MAX_STEP_NS = 0.05
 FOLLOW_NS = 20.0
 VMIN_LOW = 0.45
 VMIN_HIGH = 1.2
 VMIN_STEPS = 8
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 class CompareError(ValueError):
@@ -63,11 +61,7 @@ class Figures:
 
 
 def subckt_ports(path, name):
-    text = Path(path).read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise CompareError(f"{path}: no .subckt {name}")
-    return tuple(match.group(1).split())
+    return tuple(characterise.netlist_ports(path, name))
 
 
 # devices under test
@@ -149,10 +143,6 @@ def kit_duts(pdk_root, work=WORK, extracted=ROOT / "build" / "extracted"):
 
 # decks
 
-def number(value):
-    return f"{value:.6g}"
-
-
 def header(dut, corner, pdk_root):
     return characterise.header(f"{dut.name} beside the kit at {corner.name}", corner, dut.netlist, pdk_root)
 
@@ -182,16 +172,6 @@ def instance(dut):
     return f"xdut {' '.join(nets)} {dut.name}"
 
 
-def toggle_points(high, ramp, period, periods):
-    points = ["0 0"]
-    for cycle in range(periods):
-        rise = cycle * period + period / 4
-        fall = rise + period / 2
-        points += [f"{number(rise)} 0", f"{number(rise + ramp)} {number(high)}",
-                   f"{number(fall)} {number(high)}", f"{number(fall + ramp)} 0"]
-    return " ".join(points)
-
-
 def figures_deck(dut, corner, pdk_root):
     lines = header(dut, corner, pdk_root)
     supply_lines, volts = sources(dut, corner)
@@ -200,25 +180,25 @@ def figures_deck(dut, corner, pdk_root):
     period = PERIOD_NS * 1e-9
     lines += supply_lines + [
         ".param level = 0",
-        f"vdata data 0 dc {{level * {number(high)}}} pwl({toggle_points(high, ramp, period, PERIODS)})",
+        f"vdata data 0 dc {{level * {number(high)}}} pwl({crosscheck.toggle_points(high, ramp)})",
         instance(dut),
         f"cload output 0 {number(LOAD_PF * 1e-12)}",
         ".control",
         "set num_threads=1",
         "set noaskquit",
         f"tran {number(STEP_NS * 1e-9)} {number(PERIODS * period)} 0 {number(MAX_STEP_NS * 1e-9)}",
-        f"meas tran rise trig v(data) val={number(high / 2)} rise=2 targ v(output) val={number(swing / 2)} rise=2",
-        f"meas tran fall trig v(data) val={number(high / 2)} fall=2 targ v(output) val={number(swing / 2)} fall=2",
-        "echo \"rise = $&rise\"",
-        "echo \"fall = $&fall\"",
+        f"meas tran m_rise trig v(data) val={number(high / 2)} rise=2 targ v(output) val={number(swing / 2)} rise=2",
+        f"meas tran m_fall trig v(data) val={number(high / 2)} fall=2 targ v(output) val={number(swing / 2)} fall=2",
+        "echo \"rise = $&m_rise\"",
+        "echo \"fall = $&m_fall\"",
     ]
     names = ["rise", "fall"]
     for supply in ("VDD", "IOVDD"):
         if dut.port_of(supply) is None:
             continue
-        lines += [f"meas tran charge_{supply} integ i(vsupply_{supply}) from={number(period)} "
+        lines += [f"meas tran m_charge_{supply} integ i(vsupply_{supply}) from={number(period)} "
                   f"to={number(PERIODS * period)}",
-                  f"echo \"charge_{supply} = $&charge_{supply}\""]
+                  f"echo \"charge_{supply} = $&m_charge_{supply}\""]
         names.append(f"charge_{supply}")
     for state in (0, 1):
         lines += [f"alterparam level = {state}", "reset", "op"]
@@ -243,10 +223,10 @@ def follows_deck(dut, corner, vdd, pdk_root):
         "set num_threads=1",
         "set noaskquit",
         "tran 20p 55n",
-        f"meas tran after_rise find v(output) at={number(5e-9 + FOLLOW_NS * 1e-9)}",
-        f"meas tran after_fall find v(output) at={number(30e-9 + FOLLOW_NS * 1e-9)}",
-        "echo \"after_rise = $&after_rise\"",
-        "echo \"after_fall = $&after_fall\"",
+        f"meas tran m_after_rise find v(output) at={number(5e-9 + FOLLOW_NS * 1e-9)}",
+        f"meas tran m_after_fall find v(output) at={number(30e-9 + FOLLOW_NS * 1e-9)}",
+        "echo \"after_rise = $&m_after_rise\"",
+        "echo \"after_fall = $&m_after_fall\"",
         ".endc",
         ".end",
         "",
@@ -256,42 +236,25 @@ def follows_deck(dut, corner, vdd, pdk_root):
 
 # running
 
-def parse(text, names, where):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise CompareError(f"{where}: {match.group(1)} is '{match.group(2)}', not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CompareError(f"{where}: no figure {', '.join(missing)}")
-    return found
+class CompareDeck(characterise.Deck):
+    @property
+    def label(self):
+        return self.arc
+
+    @property
+    def folder_name(self):
+        return f"{self.cell}_{self.arc}"
 
 
-def run(text, names, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    env = corners.environment()
-    spiceinit = Path(env["PDK_ROOT"]) / corners.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
-    (folder / "deck.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=600)
-    except subprocess.TimeoutExpired:
-        raise CompareError(f"{folder}: ngspice took more than 600 s") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CompareError(f"{folder}: ngspice exited with {result.returncode}")
-    return parse(result.stdout, names, folder / "ngspice.log")
+def run(text, names, dut, corner, label, work=WORK):
+    deck = CompareDeck(dut.name, corner, text, tuple(names), label)
+    figures, _ = characterise.run_deck(deck, work)
+    return figures
 
 
 def figures(dut, corner, pdk_root, work=WORK):
     text, names = figures_deck(dut, corner, pdk_root)
-    found = run(text, names, Path(work) / corner.name / dut.name)
+    found = run(text, names, dut, corner, "beside the kit", work)
     volts = {"VDD": corner.vdd, "IOVDD": corner.vddio}
     energy, leakage = {}, 0.0
     for supply in ("VDD", "IOVDD"):
@@ -308,7 +271,7 @@ def figures(dut, corner, pdk_root, work=WORK):
 
 def follows(dut, corner, vdd, pdk_root, work=WORK):
     text, names, swing = follows_deck(dut, corner, vdd, pdk_root)
-    found = run(text, names, Path(work) / corner.name / f"{dut.name}_vmin_{vdd:.4f}")
+    found = run(text, names, dut, corner, f"vmin_{vdd:.4f}", work)
     return found["after_rise"] > 0.9 * swing and found["after_fall"] < 0.1 * swing
 
 

@@ -71,6 +71,17 @@ def cycle_energy(view, arc, supply, corner, leakage, load_pf, entry, side=()):
     return total
 
 
+def toggle_points(high, ramp, period=PERIOD_NS * 1e-9, periods=PERIODS):
+    number = characterise.number
+    points = ["0 0"]
+    for cycle in range(periods):
+        rise = cycle * period + period / 4
+        fall = rise + period / 2
+        points += [f"{number(rise)} 0", f"{number(rise + ramp)} {number(high)}",
+                   f"{number(fall)} {number(high)}", f"{number(fall + ramp)} 0"]
+    return " ".join(points)
+
+
 def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc):
     ramp = characterise.full_ramp_ns(transition_ns) * 1e-9
     period = PERIOD_NS * 1e-9
@@ -81,13 +92,7 @@ def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc)
     lines = characterise.header(f"{descriptor.name} toggling at {corner.name}", corner, netlist,
                                  characterise.environment()["PDK_ROOT"])
     lines += characterise.supply_sources(descriptor, corner)
-    points = ["0 0"]
-    for cycle in range(PERIODS):
-        rise = cycle * period + period / 4
-        fall = rise + period / 2
-        points += [f"{characterise.number(rise)} 0", f"{characterise.number(rise + ramp)} {characterise.number(high)}",
-                   f"{characterise.number(fall)} {characterise.number(high)}", f"{characterise.number(fall + ramp)} 0"]
-    lines.append(f"vinput {pin.name} 0 pwl({' '.join(points)})")
+    lines.append(f"vinput {pin.name} 0 pwl({toggle_points(high, ramp)})")
     for name, level in arc.side:
         lines.append(f"vside_{name} {name} 0 "
                      f"{characterise.number(level * characterise.pin_swing(descriptor, corner, name))}")

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from kite_shift import compare
+from kite_shift.characterise import CharacteriseError
 from kite_shift.compare import CompareError, Dut
 from kite_shift.corners import Corner
 
@@ -80,24 +81,8 @@ def test_level_down_without_its_inverters_fails(tmp_path):
 
 def test_missing_subcircuit_fails(tmp_path):
     (tmp_path / "cell.spice").write_text(".subckt other a b\n.ends\n")
-    with pytest.raises(CompareError, match="no .subckt probe"):
+    with pytest.raises(CharacteriseError, match="no .subckt probe"):
         compare.subckt_ports(tmp_path / "cell.spice", "probe")
-
-
-# figures
-
-def test_figures_parsed():
-    assert compare.parse("rise = 4.2e-10\nfall = 1.3e-09\n", ["rise", "fall"], "log") == {"rise": 4.2e-10, "fall": 1.3e-09}
-
-
-def test_missing_figure_fails():
-    with pytest.raises(CompareError, match="no figure fall"):
-        compare.parse("rise = 4.2e-10\n", ["rise", "fall"], "log")
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(CompareError, match="fall is 'x1.3', not a number"):
-        compare.parse("rise = 4.2e-10\nfall = x1.3\n", ["rise", "fall"], "log")
 
 
 def test_stdcell_area_from_lef():

@@ -293,13 +293,14 @@ def sized_device(canvas, sizes, name, row, x, **options):
     return canvas.device(Device(name, size["model"], row, x, size["fingers"], finger, size["l_um"], **options))
 
 
-def series_pair(canvas, sizes, lower, upper, row, x):
+def series_pair(canvas, sizes, lower, upper, row, x, **options):
     first, second = sizes[lower], sizes[upper]
     shape = [(size["model"], size["w_um"], size["l_um"], size["fingers"]) for size in (first, second)]
     if shape[0] != shape[1] or first["fingers"] != 1:
         raise ValueError(f"{canvas.name}: {lower} and {upper} share a diffusion and need one equal finger each")
+    options = options or {"series": True}
     return canvas.device(Device(f"{lower}_{upper}", first["model"], row, x, 2, first["w_um"], first["l_um"],
-                                series=True))
+                                **options))
 
 
 def latch(canvas, sizes, rail=True):
@@ -382,17 +383,10 @@ def iso_lo_x1(canvas, sizes):
     core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
 
     def device(name, row, x, **options):
-        size = sizes[name]
-        finger = size["w_um"] / size["fingers"]
-        return canvas.device(Device(name, size["model"], row, x, size["fingers"], finger, size["l_um"], **options))
+        return sized_device(canvas, sizes, name, row, x, **options)
 
     def pair(left, right, row, x, **options):
-        first, second = sizes[left], sizes[right]
-        shape = [(size["model"], size["w_um"], size["l_um"], size["fingers"]) for size in (first, second)]
-        if shape[0] != shape[1] or first["fingers"] != 1:
-            raise ValueError(f"iso_lo_x1: {left} and {right} share a diffusion and need one equal finger each")
-        return canvas.device(Device(f"{left}_{right}", first["model"], row, x, 2, first["w_um"], first["l_um"],
-                                    **options))
+        return series_pair(canvas, sizes, left, right, row, x, **options)
 
     # nand: ISO_N gates on the left, A gates on the right, MNI at the bottom of the stack
     iso_x, stack_x, a_x, inverter_x = 4.0, 5.5, 8.0, 10.0
@@ -438,9 +432,7 @@ def lsdn_x1(canvas, sizes):
     core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
 
     def device(name, row, x, **options):
-        size = sizes[name]
-        finger = size["w_um"] / size["fingers"]
-        return canvas.device(Device(name, size["model"], row, x, size["fingers"], finger, size["l_um"], **options))
+        return sized_device(canvas, sizes, name, row, x, **options)
 
     # core-side tier: thick-oxide receiving inverter in the window, thin output inverter beside it
     mn0 = device("MN0", "window_nmos", 8.0)

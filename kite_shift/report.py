@@ -198,6 +198,18 @@ def _volts(value):
     return f"{value:.3f}"
 
 
+def _differences(compared):
+    flagged = [row for row in compared if row.flagged]
+    if not flagged:
+        largest = worst(compared)
+        return [f"No hand figure differs from the simulation by more than {LIMIT:.0%}. The largest difference is "
+                f"{largest.difference:+.1%}, for {largest.figure} at {largest.corner}."]
+    return [f"These figures differ from the simulation by more than {LIMIT:.0%}.", ""] + _table(
+        ("Corner", "Figure", "Hand", "Simulated", "Difference"),
+        [(row.corner, row.figure, _volts(row.hand), _volts(row.simulated), f"{row.difference:+.0%}")
+         for row in flagged])
+
+
 def _sizes_table(size):
     return _table(("Device", "Model", "W (um)", "L (um)", "Fingers"),
                   [(name, s.model, f"{s.w_um:g}", f"{s.l_um:g}", str(s.fingers)) for name, s in size.items()])
@@ -211,8 +223,6 @@ def _table(header, lines):
 
 def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=()):
     compared = rows(hand, simulated, corners)
-    largest = worst(compared)
-    flagged = [row for row in compared if row.flagged]
     size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
     text = [
         "# Hand analysis",
@@ -335,14 +345,7 @@ def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=
         "### Differences of lsup_x1 and lsup_en_x1",
         "",
     ]
-    if flagged:
-        text += [f"These figures differ from the simulation by more than {LIMIT:.0%}."]
-        text += [""] + _table(("Corner", "Figure", "Hand", "Simulated", "Difference"),
-                              [(row.corner, row.figure, _volts(row.hand), _volts(row.simulated),
-                                f"{row.difference:+.0%}") for row in flagged])
-    else:
-        text += [f"No hand figure differs from the simulation by more than {LIMIT:.0%}. The largest difference is "
-                 f"{largest.difference:+.1%}, for {largest.figure} at {largest.corner}."]
+    text += _differences(compared)
     if all(hand[c][key] < simulated[c][key] for c in corners for key in ("vmin", "en_vmin")):
         text += [
             "",
@@ -368,8 +371,6 @@ def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=
 
 def render_isolation(table, supplies, sizes, hand, simulated, corners):
     compared = rows(hand, simulated, corners, ISOLATION_COMPARED)
-    largest = worst(compared)
-    flagged = [row for row in compared if row.flagged]
     size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
     kr, share = sizing.stack_ratio(table, supplies)
     corner = sizing.ISOLATION_CORNER
@@ -420,14 +421,7 @@ def render_isolation(table, supplies, sizes, hand, simulated, corners):
                    [(c, f"{supplies[c].vdd:g}") + tuple(f"{_volts(hand[c][key])} / {_volts(simulated[c][key])}"
                                                        for key, _ in names) for c in corners])
     text += ["", "### Differences", ""]
-    if flagged:
-        text += [f"These figures differ from the simulation by more than {LIMIT:.0%}."]
-        text += [""] + _table(("Corner", "Figure", "Hand", "Simulated", "Difference"),
-                              [(row.corner, row.figure, _volts(row.hand), _volts(row.simulated),
-                                f"{row.difference:+.0%}") for row in flagged])
-    else:
-        text += [f"No hand figure differs from the simulation by more than {LIMIT:.0%}. The largest difference is "
-                 f"{largest.difference:+.1%}, for {largest.figure} at {largest.corner}."]
+    text += _differences(compared)
     return text
 
 
@@ -618,16 +612,7 @@ def render_down(table, supplies, sizes, rows, figures, corners):
             "its figures in the table are the measured ones.",
             "",
         ]
-    flagged = [row for row in compared if row.flagged]
-    if flagged:
-        text += [f"These figures differ from the simulation by more than {LIMIT:.0%}."]
-        text += [""] + _table(("Corner", "Figure", "Hand", "Simulated", "Difference"),
-                              [(row.corner, row.figure, _volts(row.hand), _volts(row.simulated),
-                                f"{row.difference:+.0%}") for row in flagged])
-    else:
-        largest = worst(compared)
-        text += [f"No hand figure differs from the simulation by more than {LIMIT:.0%}. The largest difference is "
-                 f"{largest.difference:+.1%}, for {largest.figure} at {largest.corner}."]
+    text += _differences(compared)
     low = [row for row in compared if row.figure == "vil"]
     if low and all(row.hand < row.simulated for row in low):
         text += [

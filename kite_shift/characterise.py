@@ -14,6 +14,7 @@ from pathlib import Path
 
 from kite_shift import cells, corners
 from kite_shift.corners import Corner
+from kite_shift.reading import lef_size
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kite_shift.limits.toml"
@@ -140,23 +141,9 @@ def check_ports(descriptor, ports, where):
 
 
 def area_um2(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise CharacteriseError(f"{cell_name}: no LEF {path}")
-    text = path.read_text()
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell_name)}\s*$(.*?)^\s*END\s+{re.escape(cell_name)}\s*$",
-                      text, re.M | re.S)
-    if not macro:
-        raise CharacteriseError(f"{path}: no MACRO {cell_name}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
-    if not size:
-        raise CharacteriseError(f"{path}: MACRO {cell_name} has no SIZE")
-    try:
-        width, height = float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise CharacteriseError(f"{path}: SIZE {size.group(1)} BY {size.group(2)} is not a number pair") from None
-    if not (width > 0 and height > 0 and math.isfinite(width * height)):
-        raise CharacteriseError(f"{path}: SIZE {width:g} BY {height:g} is not a positive area")
+    width, height = lef_size(path, cell_name, CharacteriseError)
     return round(width * height, 4)
 
 

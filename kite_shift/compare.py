@@ -10,6 +10,7 @@ from pathlib import Path
 
 from kite_shift import cells, characterise, corners, crosscheck
 from kite_shift.crosscheck import MAX_STEP_NS, PERIOD_NS, PERIODS, STEP_NS
+from kite_shift.reading import lef_size
 
 number = characterise.number
 
@@ -113,11 +114,8 @@ def gds_area(pdk_root, cell):
 
 
 def lef_area(pdk_root, cell):
-    text = (Path(pdk_root) / STDCELL_LEF).read_text()
-    match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M | re.S)
-    if not match:
-        raise CompareError(f"{STDCELL_LEF}: no SIZE of {cell}")
-    return float(match.group(1)) * float(match.group(2))
+    width, height = lef_size(Path(pdk_root) / STDCELL_LEF, cell, CompareError)
+    return width * height
 
 
 def kit_duts(pdk_root, work=WORK, extracted=ROOT / "build" / "extracted"):

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from kite_shift.reading import read_toml
+from kite_shift.reading import lef_size, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "template" / "kite_shift.toml"
@@ -211,20 +211,4 @@ def expand(text):
 
 
 def pad_width(lef_path, macro):
-    try:
-        text = Path(lef_path).read_text()
-    except FileNotFoundError:
-        raise TemplateError(f"{lef_path}: no such LEF") from None
-    block = re.search(rf"^MACRO\s+{re.escape(macro)}\s*$(.*?)^END\s+{re.escape(macro)}\s*$", text, re.M | re.S)
-    if not block:
-        raise TemplateError(f"{lef_path}: no MACRO {macro}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block.group(1), re.M)
-    if not size:
-        raise TemplateError(f"{lef_path}: MACRO {macro} has no SIZE")
-    try:
-        width = float(size.group(1))
-    except ValueError:
-        raise TemplateError(f"{lef_path}: MACRO {macro} has a garbled SIZE {size.group(1)!r}") from None
-    if not math.isfinite(width) or width <= 0:
-        raise TemplateError(f"{lef_path}: MACRO {macro} has width {width}")
-    return width
+    return lef_size(lef_path, macro, TemplateError)[0]

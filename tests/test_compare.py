@@ -90,5 +90,5 @@ def test_stdcell_area_from_lef():
 
 
 def test_missing_stdcell_fails():
-    with pytest.raises(CompareError, match="no SIZE of nokit_cell"):
+    with pytest.raises(CompareError, match="no MACRO nokit_cell"):
         compare.lef_area("/opt/pdk", "nokit_cell")

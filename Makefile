@@ -7,6 +7,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = lsup_x1 lsup_en_x1 lsdn_x1 fill_pitch iso_lo_x1
 LOGIC_CELLS = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1
 SIZED = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1
+CELL_MODULES = $(wildcard kite_shift/cells/*.py)
 VENV = build/venv
 FLOW_HOME ?= /opt/orfs/flow
 RING_CORES ?= $(shell nproc)
@@ -19,13 +20,13 @@ all: layout models
 
 layout: $(CELLS:%=build/gds/%.gds) build/lef/kite_site.lef build/handcalc/level1.toml build/benches/wells.inc
 
-build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_shift.toml $(SIZED:%=build/sizing/%.toml)
+build/layout/%.tcl: kite_shift/layout.py $(CELL_MODULES) kite_shift/template.py template/kite_shift.toml $(SIZED:%=build/sizing/%.toml)
 	$(PYTHON) -m kite_shift.layout $*
 
-build/sizing/%.toml: kite_shift/sizing.py kite_shift/handcalc.py kite_shift/template.py template/kite_shift.toml build/handcalc/level1.toml
+build/sizing/%.toml: kite_shift/sizing.py $(CELL_MODULES) kite_shift/handcalc.py kite_shift/template.py template/kite_shift.toml build/handcalc/level1.toml
 	$(PYTHON) -m kite_shift.sizing $*
 
-build/sizing/lsup_en_x1.toml: kite_shift/sizing.py kite_shift/handcalc.py build/handcalc/level1.toml
+build/sizing/lsup_en_x1.toml: kite_shift/sizing.py $(CELL_MODULES) kite_shift/handcalc.py build/handcalc/level1.toml
 	$(PYTHON) -m kite_shift.sizing lsup_en_x1
 
 build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
@@ -63,7 +64,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 
 models: build/lib/ready build/verilog/ready
 
-build/characterise/ready: $(CELLS:%=build/extracted/%.spice) kite_shift/characterise.py kite_shift/cells.py
+build/characterise/ready: $(CELLS:%=build/extracted/%.spice) kite_shift/characterise.py kite_shift/cells/__init__.py
 	$(PYTHON) -m kite_shift.characterise $(CELLS) $(if $(JOBS),--jobs $(JOBS))
 	touch $@
 

@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kite_shift import sizing
+from kite_shift import cells, sizing
 from kite_shift import template as frame_template
 
 CONTACT = 0.16
@@ -303,252 +303,6 @@ def series_pair(canvas, sizes, lower, upper, row, x, **options):
                                 **options))
 
 
-def latch(canvas, sizes, rail=True):
-    # pull-downs and current-limited pull-ups of the up-shifting core
-    return {
-        "MN1": sized_device(canvas, sizes, "MN1", "pad_nmos", 8.0, rail=rail),
-        "pair1": series_pair(canvas, sizes, "MP1", "MD1", "pad_pmos", 13.0),
-        "MN2": sized_device(canvas, sizes, "MN2", "pad_nmos", 18.0, gate_side="right", rail=rail),
-        "pair2": series_pair(canvas, sizes, "MP2", "MD2", "pad_pmos", 22.0),
-    }
-
-
-def latch_wiring(canvas, sizes, core, n1_gates):
-    # Draws the rest of the core: diodes, input inverter, N1 on to the gate pads
-    # of the output stage, N2, A with its pin and A_N. The output stage is drawn
-    # between latch and latch_wiring.
-    pad0, pad1 = canvas.track("pad", 0), canvas.track("pad", 1)
-    core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
-    mn1, pair1, mn2, pair2 = core["MN1"], core["pair1"], core["MN2"], core["pair2"]
-    canvas.diode(pair1)
-    canvas.diode(pair2)
-
-    # core-side tier: input inverter
-    mn0 = sized_device(canvas, sizes, "MN0", "core_nmos", 40.0)
-    mp0 = sized_device(canvas, sizes, "MP0", "core_pmos", 40.0)
-    canvas.join_gates(mn0, mp0)
-
-    # N1: MN1, MD1 drain and gate, gate of MP2, on to the output stage
-    canvas.drain_to(mn1, pad0)
-    canvas.bridge(*pair1.gates[1], pad0)
-    canvas.bridge(*pair2.gates[0], pad0)
-    for gate_x, gate_y in n1_gates:
-        canvas.bridge(gate_x, gate_y, pad0)
-    canvas.track_segment(pad0, mn1.drains[0], n1_gates[-1][0])
-
-    # N2: MN2, MD2 drain and gate, gate of MP1
-    canvas.drain_to(mn2, pad1)
-    pad_x, pad_y = pair2.gates[1]
-    canvas.via1(pad_x, pad_y)
-    canvas.via1(pad_x, pad1)
-    canvas.metal2(pad_x, pad_y, pad1)
-    canvas.gate_to(pair1, pad1)
-    canvas.track_segment(pad1, pair1.gate[0], pad_x)
-
-    # A: pin, MN1 gate, input inverter gate
-    a_x = 4.0
-    canvas.bridge(mn1.gate[0], mn1.gate[1], pad1)
-    canvas.track_segment(pad1, a_x, mn1.gate[0])
-    canvas.bridge(mn0.gate[0], mn0.gate[1], core0)
-    canvas.track_segment(core0, a_x, mn0.gate[0])
-    canvas.pin("A", a_x, pad1 - 0.3, core0 + 0.3, 0, "input", vias=(pad1, core0))
-
-    # A_N: input inverter to MN2 gate
-    canvas.drain_to(mn0, core1)
-    canvas.drain_to(mp0, core1)
-    an_x = mn2.gate[0]
-    canvas.track_segment(core1, an_x, max(mn0.drains + mp0.drains))
-    canvas.via1(an_x, core1)
-    canvas.gate_to(mn2, core1)
-
-
-def lsup_x1(canvas, sizes):
-    core = latch(canvas, sizes)
-
-    # output inverter
-    mnx = sized_device(canvas, sizes, "MNX", "pad_nmos", 32.0)
-    mpx = sized_device(canvas, sizes, "MPX", "pad_pmos", 32.0)
-    canvas.join_gates(mpx, mnx)
-    latch_wiring(canvas, sizes, core, [mpx.gate])
-
-    # X: output inverter drains
-    x_x = mnx.drains[0]
-    canvas.pin("X", x_x, mpx.drain_via_y - 0.25, mnx.drain_via_y + 0.25, 1, "output",
-               vias=(mpx.drain_via_y, mnx.drain_via_y))
-    canvas.rail_ports(2)
-    return None
-
-
-def iso_lo_x1(canvas, sizes):
-    core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
-
-    def device(name, row, x, **options):
-        return sized_device(canvas, sizes, name, row, x, **options)
-
-    def pair(left, right, row, x, **options):
-        return series_pair(canvas, sizes, left, right, row, x, **options)
-
-    # nand: ISO_N gates on the left, A gates on the right, MNI at the bottom of the stack
-    iso_x, stack_x, a_x, inverter_x = 4.0, 5.5, 8.0, 10.0
-    stack = pair("MNI", "MNA", "core_nmos", stack_x, series=True)
-    pull_ups = pair("MPI", "MPA", "core_pmos", stack_x, split=True)
-    canvas.join_gates(stack, pull_ups, 0)
-    canvas.join_gates(stack, pull_ups, 1)
-
-    # output inverter
-    mnx = device("MNX", "core_nmos", inverter_x)
-    mpx = device("MPX", "core_pmos", inverter_x)
-    canvas.join_gates(mnx, mpx)
-
-    # ISO_N and A: pins, tracks and the gate columns
-    pin_low, pin_high = stack.drain_via_y - 0.25, pull_ups.drain_via_y + 0.25
-    for net, x, (gate_x, gate_y), index in (("ISO_N", iso_x, stack.gates[0], 1), ("A", a_x, stack.gates[1], 0)):
-        canvas.bridge(gate_x, gate_y, core0)
-        canvas.track_segment(core0, x, gate_x)
-        canvas.pin(net, x, pin_low, pin_high, index, "input", vias=(core0,))
-
-    # X_N: stack and pull-up drains to the inverter gates
-    canvas.drain_to(stack, core1)
-    canvas.drain_to(pull_ups, core1)
-    gate_x, gate_y = mpx.gate
-    canvas.bridge(gate_x, gate_y, core1)
-    canvas.track_segment(core1, min(pull_ups.drains), gate_x)
-
-    # X: inverter drains, the PMOS ones joined on Metal1 between the diffusion and the gate bar. Metal2
-    # there would merge with the pin and leave its port uncovered in the LEF.
-    x_x = mnx.drains[0]
-    row = canvas.row("core_pmos")
-    low, high = row["gate_pad"] + 0.03, row["gate_pad"] + 0.03 + STRIP
-    for x in mpx.drains:
-        canvas.rect("m1", x - STRIP / 2, low, x + STRIP / 2, row["edge"] - mpx.width + 0.1)
-    canvas.rect("m1", min(mpx.drains) - STRIP / 2, low, max(mpx.drains) + STRIP / 2, high)
-    canvas.pin("X", x_x, mnx.drain_via_y - 0.25, mpx.drain_via_y + 0.25, 2, "output",
-               vias=(mnx.drain_via_y, mpx.drain_via_y))
-    canvas.rail_ports(3)
-    return None
-
-
-def lsdn_x1(canvas, sizes):
-    core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
-
-    def device(name, row, x, **options):
-        return sized_device(canvas, sizes, name, row, x, **options)
-
-    # core-side tier: thick-oxide receiving inverter in the window, thin output inverter beside it
-    mn0 = device("MN0", "window_nmos", 8.0)
-    mp0 = device("MP0", "window_pmos", 8.0)
-    canvas.join_gates(mn0, mp0)
-    mn1 = device("MN1", "core_nmos", 20.0)
-    mp1 = device("MP1", "core_pmos", 20.0)
-    canvas.join_gates(mn1, mp1)
-
-    # A: pin to the receiving gates
-    a_x = 4.0
-    canvas.bridge(mn0.gate[0], mn0.gate[1], core0)
-    canvas.track_segment(core0, a_x, mn0.gate[0])
-    canvas.pin("A", a_x, core0 - 0.3, core1 + 0.3, 0, "input", vias=(core0,))
-
-    # A_N: receiving drains to the output gates
-    canvas.drain_to(mn0, core1)
-    canvas.drain_to(mp0, core1)
-    canvas.bridge(mn1.gate[0], mn1.gate[1], core1)
-    canvas.track_segment(core1, min(mn0.drains + mp0.drains), mn1.gate[0])
-
-    # X: output drains
-    canvas.drain_to(mn1, core0)
-    canvas.drain_to(mp1, core0)
-    canvas.track_segment(core0, min(mn1.drains + mp1.drains), max(mn1.drains + mp1.drains))
-    x_x = mn1.drains[0]
-    canvas.pin("X", x_x, core0 - 0.3, mp1.drain_via_y + 0.25, 1, "output", vias=(mp1.drain_via_y, core0))
-    canvas.rail_ports(2)
-
-    # the window reaches WINDOW_MARGIN past the receiving gate pads and diffusions
-    thick = [mn0, mp0]
-    left = min(min(item.span[0], item.gate[0] - GATE_PAD / 2) for item in thick) - WINDOW_MARGIN
-    right = max(item.span[1] for item in thick) + WINDOW_MARGIN
-    return left, right
-
-
-# Metal2 runs of lsup_en_x1 across the pad-side PMOS row: EN from the foot to
-# its pin, and X between the drains of the series pull-ups. Each run meets its
-# pin at the pin's lower edge, because the abstract keeps only those shapes of
-# a pin that lie within its port.
-ENABLE_RUN = 2.0
-OUTPUT_RUN = 1.75
-
-
-def lsup_en_x1(canvas, sizes):
-    pad1 = canvas.track("pad", 1)
-
-    # pull-downs, each on its foot
-    core = latch(canvas, sizes, rail=False)
-    mne1 = sized_device(canvas, sizes, "MNE1", "pad_nmos", 11.0)
-    mne2 = sized_device(canvas, sizes, "MNE2", "pad_nmos", 14.5)
-
-    # hold, enable inverter, and the NOR with N1 at the top of each series pull-up
-    mnh = sized_device(canvas, sizes, "MNH", "pad_nmos", 23.6, gate_side="right")
-    mni = sized_device(canvas, sizes, "MNI", "pad_nmos", 27.5)
-    mpi = sized_device(canvas, sizes, "MPI", "pad_pmos", 27.5)
-    canvas.join_gates(mpi, mni)
-    chains = sorted(int(name[3:]) for name in sizes if name.startswith("MPX"))
-    if not chains or any(f"MPG{chain}" not in sizes for chain in chains):
-        raise ValueError(f"{canvas.name}: every MPXn of the NOR needs its MPGn")
-    mnx = sized_device(canvas, sizes, "MNX", "pad_nmos", 32.0)
-    mng = sized_device(canvas, sizes, "MNG", "pad_nmos", 34.0, gate_side="right")
-    pairs = [series_pair(canvas, sizes, f"MPX{chain}", f"MPG{chain}", "pad_pmos", 32.0 + 4.5 * index)
-             for index, chain in enumerate(chains)]
-    canvas.join_gates(pairs[0], mnx)
-
-    latch_wiring(canvas, sizes, core, [pair.gates[0] for pair in pairs])
-    mn1, mn2 = core["MN1"], core["MN2"]
-
-    # feet: MN1 sources to MNE1 drains, MN2 sources to MNE2 drains
-    foot_y = canvas.row("pad_nmos")["edge"] - 0.25
-    canvas.run(foot_y, mn1.sources + mne1.drains)
-    canvas.run(foot_y, mne2.drains + mn2.sources)
-
-    # N2 on to the hold device
-    canvas.drain_to(mnh, pad1)
-    canvas.track_segment(pad1, core["pair2"].gates[1][0], mnh.drains[0])
-
-    # EN: pin, foot gates, enable inverter gates
-    en_x = mni.gate[0]
-    for mne in (mne1, mne2):
-        canvas.via1(*mne.gate)
-        canvas.metal2(mne.gate[0], mne.gate[1], ENABLE_RUN)
-    canvas.run(ENABLE_RUN, [], mne1.gate[0], en_x)
-    canvas.pin("EN", en_x, ENABLE_RUN + METAL2 / 2, mni.gate[1] + 0.25, 1, "input", vias=(mpi.gate[1], mni.gate[1]))
-
-    # EN_N: enable inverter drains, hold gate, NOR gates
-    canvas.drain_to(mni, pad1)
-    canvas.drain_to(mpi, pad1)
-    canvas.bridge(mnh.gate[0], mnh.gate[1], pad1)
-    canvas.bridge(mng.gate[0], mng.gate[1], pad1)
-    for pair in pairs:
-        pad_x, pad_y = pair.gates[1]
-        canvas.via1(pad_x, pad_y)
-        canvas.via1(pad_x, pad1)
-        canvas.metal2(pad_x, pad_y, pad1)
-    canvas.track_segment(pad1, mnh.gate[0], pairs[-1].gates[1][0])
-
-    # X: NOR drains, with the pin between the two runs and clear of the first pair's inner strip
-    x_x = mnx.drains[0]
-    canvas.run(OUTPUT_RUN, [pair.drains[0] for pair in pairs], start=x_x)
-    canvas.run(mnx.drain_via_y, mnx.drains + mng.drains)
-    canvas.pin("X", x_x, OUTPUT_RUN + METAL2 / 2, mnx.drain_via_y - METAL2 / 2, 2, "output")
-    canvas.rail_ports(3)
-    return None
-
-
-def fill_pitch(canvas, sizes):
-    canvas.rail_ports(0)
-    return None
-
-
-CELLS = {"lsup_x1": lsup_x1, "lsup_en_x1": lsup_en_x1, "lsdn_x1": lsdn_x1, "fill_pitch": fill_pitch,
-         "iso_lo_x1": iso_lo_x1}
-
-
 def draw(name, frame, sizes=sizing.BUILT):
     canvas = Canvas(name, frame)
     canvas.lines += [
@@ -557,7 +311,7 @@ def draw(name, frame, sizes=sizing.BUILT):
         "load " + name,
     ]
     canvas.frame_shapes()
-    window = CELLS[name](canvas, sizing.load(name, sizes) if name in sizing.CELLS else {})
+    window = cells.module(name).draw(canvas, sizing.load(name, sizes) if cells.sized(name) else {})
     canvas.frame_properties(window)
     return canvas
 
@@ -579,7 +333,7 @@ def script(name, frame, sizes=sizing.BUILT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kite_shift.layout")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("cells", nargs="*", default=sorted(cells.CELLS))
     parser.add_argument("--out", default="build/layout")
     parser.add_argument("--sizes", default=str(sizing.BUILT))
     args = parser.parse_args(argv)
@@ -587,7 +341,7 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in args.cells:
-        if name not in CELLS:
+        if name not in cells.CELLS:
             print(f"kite_shift.layout: no cell {name}", file=sys.stderr)
             return 2
         (out / f"{name}.tcl").write_text(script(name, frame, args.sizes))

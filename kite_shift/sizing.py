@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from kite_shift import corners, handcalc
+from kite_shift import cells, corners, handcalc
 from kite_shift.reading import read_toml
 from kite_shift import template as frame_template
 
@@ -39,7 +39,6 @@ OUTPUT_PMOS_FINGERS = 2
 # The foot that EN switches under each pull-down of lsup_en_x1 may raise the
 # hand minimum VDD of the fight by this much over lsup_x1's at any corner.
 FOOT_BUDGET = 0.005
-ENABLE_CORNER = "typ"
 MOST_FINGERS = 8
 VOLTAGE_STEP = 1e-5
 
@@ -197,25 +196,6 @@ def pull_down(table, supplies, rows, corners=FIGHT_CORNERS):
     return Size("sg13_hv_nmos", round(count * finger, 3), THICK_LENGTH, count)
 
 
-def lsup_x1(table, supplies, rows):
-    mn0, mp0 = input_inverter(table, supplies, rows)
-    mn = pull_down(table, supplies, rows)
-    mp = Size("sg13_hv_pmos", PULL_UP_WIDTH, THICK_LENGTH, 1)
-    return {
-        "MN0": mn0,
-        "MP0": mp0,
-        "MN1": mn,
-        "MN2": mn,
-        "MP1": mp,
-        "MP2": mp,
-        "MD1": mp,
-        "MD2": mp,
-        "MNX": Size("sg13_hv_nmos", OUTPUT_NMOS_WIDTH, THICK_LENGTH, 1),
-        "MPX": Size("sg13_hv_pmos", round(OUTPUT_PMOS_FINGERS * rows["pad_pmos"]["max_finger"], 3), THICK_LENGTH,
-                    OUTPUT_PMOS_FINGERS),
-    }
-
-
 # isolation gate
 
 def stack_point(table, supplies, corner, vm=None):
@@ -240,25 +220,6 @@ def stack_ratio(table, supplies, corner=ISOLATION_CORNER):
     upper = point.thresholds[1]
     share = 2 * point.current / (nmos.beta * (vm - upper) ** 2)
     return handcalc.ratio_for_threshold(vm, vdd, upper, pmos.vt0), share
-
-
-def isolation_nand(table, supplies, rows):
-    # the pull-ups take the full finger of their row, and the stack the width that gives the wanted KR
-    width = rows["core_pmos"]["max_finger"]
-    pmos = Size("sg13_lv_pmos", width, THIN_LENGTH, 1)
-    kr, share = stack_ratio(table, supplies)
-    corner = table[ISOLATION_CORNER]
-    stack = kr * corner["sg13_lv_pmos"].kp * pmos.ratio / (share * corner["sg13_lv_nmos"].kp) * THIN_LENGTH
-    stack = math.ceil(stack * 100 - 1e-6) / 100
-    if stack > rows["core_nmos"]["max_finger"] + 1e-9:
-        raise SizingError(f"the stack needs {stack:.3g} um, more than one finger of the core NMOS row")
-    return Size("sg13_lv_nmos", stack, THIN_LENGTH, 1), pmos
-
-
-def iso_lo_x1(table, supplies, rows):
-    nmos, pmos = isolation_nand(table, supplies, rows)
-    mnx, mpx = input_inverter(table, supplies, rows)
-    return {"MNA": nmos, "MNI": nmos, "MPA": pmos, "MPI": pmos, "MNX": mnx, "MPX": mpx}
 
 
 def device_of(table, corner, size):
@@ -291,7 +252,7 @@ def isolation_voltages(table, supplies, corner, sizes):
             handcalc.transfer_points(cell, vdd, inverting=False))
 
 
-# lsdn_x1
+# receiving inverter of the down-shifters
 
 RECEIVER_CORNER = "slow"
 WELLS = ("VDD", "IOVDD")
@@ -299,10 +260,6 @@ WELLS = ("VDD", "IOVDD")
 # The receiver's NML rises towards VDD - |VTP| as its PMOS widens, by less with
 # each finger. The PMOS takes fingers while one more still gains this much.
 RECEIVER_STEP = 0.001
-RECEIVER_MOST_FINGERS = 24
-
-# narrowest finger whose drain via stays inside its Metal1 strip
-RECEIVER_NMOS_WIDTH = 0.40
 
 
 def receiver_threshold(table, supplies, corner, well="VDD"):
@@ -331,33 +288,7 @@ def receiver_voltages(table, supplies, corner, nmos, pmos, well="VDD"):
                                       vol=0.0, voh=supply.vddio)
 
 
-def receiver(table, supplies, rows, corner=RECEIVER_CORNER):
-    if RECEIVER_NMOS_WIDTH > rows["window_nmos"]["max_finger"] + 1e-9:
-        raise SizingError(f"the receiver's NMOS finger of {RECEIVER_NMOS_WIDTH} um is wider than row window_nmos")
-    finger = rows["window_pmos"]["max_finger"]
-    nmos = Size("sg13_hv_nmos", RECEIVER_NMOS_WIDTH, THICK_LENGTH, 1)
-
-    def margin(count):
-        pmos = Size("sg13_hv_pmos", round(count * finger, 3), THICK_LENGTH, count)
-        return pmos, receiver_voltages(table, supplies, corner, nmos, pmos).nml
-
-    pmos, nml = margin(1)
-    for count in range(2, RECEIVER_MOST_FINGERS + 1):
-        wider, larger = margin(count)
-        if larger - nml < RECEIVER_STEP:
-            return nmos, pmos
-        pmos, nml = wider, larger
-    raise SizingError(f"the receiver's NML at {corner} still gains {RECEIVER_STEP * 1000:g} mV per finger "
-                      f"at {RECEIVER_MOST_FINGERS} fingers")
-
-
-def lsdn_x1(table, supplies, rows):
-    mn0, mp0 = receiver(table, supplies, rows)
-    mn1, mp1 = input_inverter(table, supplies, rows)
-    return {"MN0": mn0, "MP0": mp0, "MN1": mn1, "MP1": mp1}
-
-
-# lsup_en_x1
+# gated up-shifters
 
 def sized(device, size):
     return dataclasses.replace(device, w=size.w_um, l=size.l_um)
@@ -387,29 +318,6 @@ def stack_fight_vmin(table, supplies, corner, pull_down, foot_size, pull_up):
     return high
 
 
-def foot(table, supplies, rows, pull_down, pull_up, corners=handcalc.CORNERS):
-    finger = rows["pad_nmos"]["max_finger"]
-    lone = {corner: fight_vmin(table, supplies, corner, pull_down, pull_up) for corner in corners}
-    for count in range(1, MOST_FINGERS + 1):
-        size = Size("sg13_hv_nmos", round(count * finger, 3), THICK_LENGTH, count)
-        if all(stack_fight_vmin(table, supplies, corner, pull_down, size, pull_up) - lone[corner] <= FOOT_BUDGET
-               for corner in corners):
-            return size
-    raise SizingError(f"no foot of up to {MOST_FINGERS} fingers keeps the minimum VDD within "
-                      f"{FOOT_BUDGET * 1000:g} mV of the lone pull-down")
-
-
-def enable_inverter(table, supplies, rows, corner=ENABLE_CORNER):
-    # switching threshold at IOVDD/2, for equal noise margins of EN
-    nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
-    if corner not in supplies:
-        raise SizingError(f"the limits have no corner {corner}")
-    vddio = supplies[corner].vddio
-    kr = handcalc.ratio_for_threshold(vddio / 2, vddio, nmos.vt0, pmos.vt0)
-    mni = Size("sg13_hv_nmos", rows["pad_nmos"]["max_finger"], THICK_LENGTH, 1)
-    return mni, matched_pmos("sg13_hv_pmos", mni, kr, nmos.kp, pmos.kp, rows["pad_pmos"]["max_finger"])
-
-
 def output_threshold(table, supplies, corner, nmos, pmos):
     # lsup_x1's output inverter, solved as a one-input gate so that it carries
     # the same channel-length modulation as the gated stage below
@@ -431,59 +339,6 @@ def gated_threshold(table, supplies, corner, nmos, gating_nmos, top, bottom, n1_
     return vddio - gate.threshold((0,) if n1_on_top else (1,))
 
 
-def gated_pull_up(table, supplies, rows, nmos, pmos, corners=handcalc.CORNERS):
-    # the whole number of fingers per stack device nearest lsup_x1's threshold at the worst corner
-    finger = rows["pad_pmos"]["max_finger"]
-    wanted = {corner: output_threshold(table, supplies, corner, nmos, pmos) for corner in corners}
-    best, distance = None, math.inf
-    for count in range(1, MOST_FINGERS + 1):
-        size = Size("sg13_hv_pmos", round(count * finger, 3), THICK_LENGTH, count)
-        worst = max(abs(gated_threshold(table, supplies, corner, nmos, nmos, size, size) - wanted[corner])
-                    for corner in corners)
-        if worst < distance:
-            best, distance = size, worst
-    return best
-
-
-def hold_ratio(table, supplies, corner, device, pull_up):
-    # MNH, gate at IOVDD, against the diode current at the trip point of N2
-    nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
-    vddio = supplies[corner].vddio
-    drain = trip_level(pmos, vddio, "diode")
-    return sized(nmos, device).current(vddio, drain) / (diode_current(pmos) * pull_up.ratio)
-
-
-def hold(table, supplies, rows, pull_up, corners=handcalc.CORNERS):
-    size = Size("sg13_hv_nmos", rows["pad_nmos"]["max_finger"], THICK_LENGTH, 1)
-    for corner in corners:
-        if hold_ratio(table, supplies, corner, size, pull_up) <= 1:
-            raise SizingError(f"the hold device does not overcome the diode current at {corner}")
-    return size
-
-
-def lsup_en_x1(table, supplies, rows):
-    core = lsup_x1(table, supplies, rows)
-    sizes = {name: core[name] for name in ("MN0", "MP0", "MN1", "MN2", "MP1", "MP2", "MD1", "MD2")}
-
-    # Each pull-down has its own foot. With a shared one, an A between the rails
-    # would open MN1 and MN2 together and join N1 through them to N2, which the
-    # hold device pulls low.
-    sizes["MNE1"] = sizes["MNE2"] = foot(table, supplies, rows, core["MN1"], core["MD1"])
-
-    sizes["MNH"] = hold(table, supplies, rows, core["MD1"])
-    sizes["MNI"], sizes["MPI"] = enable_inverter(table, supplies, rows)
-
-    # the NOR: one series pair per finger, each drawn in one diffusion
-    stack = gated_pull_up(table, supplies, rows, core["MNX"], core["MPX"])
-    unit = Size("sg13_hv_pmos", round(stack.w_um / stack.fingers, 3), THICK_LENGTH, 1)
-    sizes["MNX"] = core["MNX"]
-    sizes["MNG"] = core["MNX"]
-    for chain in range(1, stack.fingers + 1):
-        sizes[f"MPX{chain}"] = unit
-        sizes[f"MPG{chain}"] = unit
-    return sizes
-
-
 def write(sizes):
     lines = [HEADER]
     for name, size in sizes.items():
@@ -492,12 +347,9 @@ def write(sizes):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"lsup_x1": lsup_x1, "lsup_en_x1": lsup_en_x1, "lsdn_x1": lsdn_x1, "iso_lo_x1": iso_lo_x1}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kite_shift.sizing")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("cells", nargs="*", default=[name for name in sorted(cells.CELLS) if cells.sized(name)])
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--out", default=str(BUILT))
@@ -510,9 +362,9 @@ def main(argv=None):
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for name in args.cells:
-            if name not in CELLS:
+            if name not in cells.CELLS or not cells.sized(name):
                 raise SizingError(f"no cell {name}")
-            (out / f"{name}.toml").write_text(write(CELLS[name](table, supplies, rows)))
+            (out / f"{name}.toml").write_text(write(cells.module(name).size(table, supplies, rows)))
     except (handcalc.HandcalcError, SizingError, frame_template.TemplateError, KeyError) as error:
         print(f"kite_shift.sizing: {error}", file=sys.stderr)
         return 1

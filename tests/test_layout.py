@@ -3,6 +3,7 @@ import pytest
 from pathlib import Path
 
 from kite_shift import layout, site, sizing, template
+from kite_shift.cells import lsdn_x1
 
 SIZES = Path(__file__).parent.parent / "sizing"
 
@@ -138,7 +139,7 @@ THIN = ("ndiff", "pdiff")
 def down(frame):
     canvas = layout.Canvas("lsdn_x1", frame)
     canvas.frame_shapes()
-    window = layout.lsdn_x1(canvas, sizing.load("lsdn_x1", SIZES))
+    window = lsdn_x1.draw(canvas, sizing.load("lsdn_x1", SIZES))
     return canvas, window
 
 

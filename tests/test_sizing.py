@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from kite_shift import handcalc, sizing
+from kite_shift.cells import iso_lo_x1, lsdn_x1, lsup_en_x1, lsup_x1
 from kite_shift import template as frame_template
 from kite_shift.handcalc import CutoffError, Level1
 from kite_shift.sizing import Size, SizingError, Supplies
@@ -247,7 +248,7 @@ def test_schematic_has_no_device_beyond_the_sizes():
 
 def test_committed_sizes_are_regenerated():
     table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
-    sizes = sizing.lsup_x1(table, sizing.load_supplies(), frame_template.load()["rows"])
+    sizes = lsup_x1.size(table, sizing.load_supplies(), frame_template.load()["rows"])
     assert sizing.write(sizes) == (ROOT / "sizing" / "lsup_x1.toml").read_text()
 
 
@@ -330,7 +331,7 @@ def test_nand_threshold_lands_at_half_the_supply_without_lambda():
     # without channel-length modulation, the KR of the stack puts VM where it was asked for,
     # less what the rounding of the stack width to 10 nm moves it
     table = isolation_table()
-    nmos, pmos = sizing.isolation_nand(table, SUPPLIES, ROWS)
+    nmos, pmos = iso_lo_x1.isolation_nand(table, SUPPLIES, ROWS)
     sizes = {"MNA": nmos, "MNI": nmos, "MPA": pmos, "MPI": pmos,
              "MNX": Size("sg13_lv_nmos", 1.6, 0.13, 2), "MPX": Size("sg13_lv_pmos", 2.2, 0.13, 4)}
     nand, _ = sizing.isolation_stages(table, SUPPLIES, "typ", sizes)
@@ -339,17 +340,17 @@ def test_nand_threshold_lands_at_half_the_supply_without_lambda():
 
 def test_stack_just_within_one_finger():
     table = isolation_table()
-    stack, _ = sizing.isolation_nand(table, SUPPLIES, ROWS)
+    stack, _ = iso_lo_x1.isolation_nand(table, SUPPLIES, ROWS)
     rows = dict(ROWS, core_nmos={"max_finger": stack.w_um})
-    assert sizing.isolation_nand(table, SUPPLIES, rows)[0] == stack
+    assert iso_lo_x1.isolation_nand(table, SUPPLIES, rows)[0] == stack
 
 
 def test_stack_just_past_one_finger():
     table = isolation_table()
-    stack, _ = sizing.isolation_nand(table, SUPPLIES, ROWS)
+    stack, _ = iso_lo_x1.isolation_nand(table, SUPPLIES, ROWS)
     rows = dict(ROWS, core_nmos={"max_finger": stack.w_um - 0.01})
     with pytest.raises(SizingError, match="more than one finger of the core NMOS row"):
-        sizing.isolation_nand(table, SUPPLIES, rows)
+        iso_lo_x1.isolation_nand(table, SUPPLIES, rows)
 
 
 def test_isolation_without_its_corner():
@@ -373,7 +374,7 @@ def test_isolation_schematic_holds_the_committed_sizes():
 
 def test_committed_isolation_sizes_are_regenerated():
     table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
-    sizes = sizing.iso_lo_x1(table, sizing.load_supplies(), frame_template.load()["rows"])
+    sizes = iso_lo_x1.size(table, sizing.load_supplies(), frame_template.load()["rows"])
     assert sizing.write(sizes) == (ROOT / "sizing" / "iso_lo_x1.toml").read_text()
 
 
@@ -437,7 +438,7 @@ def test_receiver_at_a_dead_band_raises_cutoff():
 
 
 def receiver_gains(table, count):
-    nmos = Size("sg13_hv_nmos", sizing.RECEIVER_NMOS_WIDTH, 0.45, 1)
+    nmos = Size("sg13_hv_nmos", lsdn_x1.RECEIVER_NMOS_WIDTH, 0.45, 1)
     margins = [sizing.receiver_voltages(table, LEVELS, "slow", nmos,
                                         Size("sg13_hv_pmos", round(k * 0.47, 3), 0.45, k)).nml
                for k in range(1, count + 1)]
@@ -450,9 +451,9 @@ def test_receiver_step_just_either_side_of_a_finger(monkeypatch, share, fingers)
     table = receiver_table()
     gains = receiver_gains(table, 6)
     monkeypatch.setattr(sizing, "RECEIVER_STEP", gains[3] * share)
-    nmos, pmos = sizing.receiver(table, LEVELS, WINDOW_ROWS)
+    nmos, pmos = lsdn_x1.receiver(table, LEVELS, WINDOW_ROWS)
     assert pmos == Size("sg13_hv_pmos", round(fingers * 0.47, 3), 0.45, fingers)
-    assert nmos == Size("sg13_hv_nmos", sizing.RECEIVER_NMOS_WIDTH, 0.45, 1)
+    assert nmos == Size("sg13_hv_nmos", lsdn_x1.RECEIVER_NMOS_WIDTH, 0.45, 1)
 
 
 def test_receiver_gains_fall_with_each_finger():
@@ -462,19 +463,19 @@ def test_receiver_gains_fall_with_each_finger():
 
 def test_receiver_that_never_settles(monkeypatch):
     monkeypatch.setattr(sizing, "RECEIVER_STEP", 1e-9)
-    with pytest.raises(SizingError, match=f"at {sizing.RECEIVER_MOST_FINGERS} fingers"):
-        sizing.receiver(receiver_table(), LEVELS, WINDOW_ROWS)
+    with pytest.raises(SizingError, match=f"at {lsdn_x1.RECEIVER_MOST_FINGERS} fingers"):
+        lsdn_x1.receiver(receiver_table(), LEVELS, WINDOW_ROWS)
 
 
 def test_receiver_nmos_wider_than_the_window_row():
-    rows = {**WINDOW_ROWS, "window_nmos": {"max_finger": sizing.RECEIVER_NMOS_WIDTH - 0.01}}
+    rows = {**WINDOW_ROWS, "window_nmos": {"max_finger": lsdn_x1.RECEIVER_NMOS_WIDTH - 0.01}}
     with pytest.raises(SizingError, match="wider than row window_nmos"):
-        sizing.receiver(receiver_table(), LEVELS, rows)
+        lsdn_x1.receiver(receiver_table(), LEVELS, rows)
 
 
 def test_receiver_without_the_sizing_corner():
     with pytest.raises(SizingError, match="no corner slow"):
-        sizing.receiver({"fight_cold": receiver_table()["fight_cold"]}, LEVELS, WINDOW_ROWS)
+        lsdn_x1.receiver({"fight_cold": receiver_table()["fight_cold"]}, LEVELS, WINDOW_ROWS)
 
 
 def test_lsdn_schematic_has_every_committed_device():
@@ -492,7 +493,7 @@ def test_lsdn_committed_sizes_are_regenerated():
     table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
     frame = frame_template.load()
     rows = {**frame["rows"], **frame_template.window_rows(frame)}
-    sizes = sizing.lsdn_x1(table, sizing.load_supplies(), rows)
+    sizes = lsdn_x1.size(table, sizing.load_supplies(), rows)
     assert sizing.write(sizes) == (ROOT / "sizing" / "lsdn_x1.toml").read_text()
 
 
@@ -554,23 +555,23 @@ def test_foot_at_the_budget(monkeypatch, offset, fingers):
     rise = (sizing.stack_fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, one, PULL_UP)
             - sizing.fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, PULL_UP))
     monkeypatch.setattr(sizing, "FOOT_BUDGET", rise + offset)
-    assert sizing.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=("fight_cold",)).fingers == fingers
+    assert lsup_en_x1.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=("fight_cold",)).fingers == fingers
 
 
 @pytest.mark.parametrize("cold, hot", [(1.5, 0.0), (0.0, 1.5)])
 def test_foot_follows_the_corner_of_stronger_body_effect(cold, hot):
     # a body-effect coefficient of 1.5 takes three fingers within the budget, none takes two
     table = {"fight_cold": stack_corner(cold), "fight_hot": stack_corner(hot)}
-    alone = {name: sizing.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=(name,)).fingers
+    alone = {name: lsup_en_x1.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=(name,)).fingers
              for name in table}
     assert sorted(alone.values()) == [2, 3]
-    assert sizing.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=tuple(table)).fingers == 3
+    assert lsup_en_x1.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=tuple(table)).fingers == 3
 
 
 def test_no_foot_within_a_zero_budget(monkeypatch):
     monkeypatch.setattr(sizing, "FOOT_BUDGET", 0.0)
     with pytest.raises(SizingError, match="no foot of up to 8 fingers"):
-        sizing.foot({"fight_cold": stack_corner(0.3)}, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=("fight_cold",))
+        lsup_en_x1.foot({"fight_cold": stack_corner(0.3)}, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=("fight_cold",))
 
 
 def test_enable_inverter():
@@ -578,7 +579,7 @@ def test_enable_inverter():
     # two fingers of 0.8996 rounded up to 0.90
     table = {"typ": corner(hv_nmos=HV_NMOS, hv_pmos=HV_PMOS)}
     supplies = {"typ": Supplies(vdd=1.2, vddio=3.3)}
-    nmos, pmos = sizing.enable_inverter(table, supplies, ROWS)
+    nmos, pmos = lsup_en_x1.enable_inverter(table, supplies, ROWS)
     assert nmos == Size("sg13_hv_nmos", 1.0, 0.45, 1)
     assert pmos == Size("sg13_hv_pmos", 1.8, 0.45, 2)
 
@@ -586,7 +587,7 @@ def test_enable_inverter():
 def test_sized_enable_inverter_switches_at_half_iovdd():
     table = committed_table()
     supplies = sizing.load_supplies()
-    nmos, pmos = sizing.enable_inverter(table, supplies, frame_template.load()["rows"])
+    nmos, pmos = lsup_en_x1.enable_inverter(table, supplies, frame_template.load()["rows"])
     n, p = table["typ"]["sg13_hv_nmos"], table["typ"]["sg13_hv_pmos"]
     kr = n.kp * nmos.ratio / (p.kp * pmos.ratio)
     assert handcalc.switching_threshold(kr, 3.3, n.vt0, p.vt0) == pytest.approx(1.65, abs=0.01)
@@ -625,7 +626,7 @@ def test_gated_pull_up_is_nearest_at_the_worst_corner():
         return max(abs(sizing.gated_threshold(table, supplies, name, nmos, nmos, size, size)
                        - sizing.output_threshold(table, supplies, name, nmos, pmos)) for name in handcalc.CORNERS)
 
-    chosen = sizing.gated_pull_up(table, supplies, rows, nmos, pmos).fingers
+    chosen = lsup_en_x1.gated_pull_up(table, supplies, rows, nmos, pmos).fingers
     assert chosen == 2
     assert worst(2) < worst(1) and worst(2) < worst(3)
 
@@ -635,13 +636,13 @@ def test_hold_at_the_diode_current(scale, passes):
     table = committed_table()
     supplies = sizing.load_supplies()
     unit = Size("sg13_hv_nmos", 1.0, 0.45, 1)
-    ratio = min(sizing.hold_ratio(table, supplies, name, unit, PULL_UP) for name in handcalc.CORNERS)
+    ratio = min(lsup_en_x1.hold_ratio(table, supplies, name, unit, PULL_UP) for name in handcalc.CORNERS)
     rows = {**ROWS, "pad_nmos": {"max_finger": scale / ratio}}
     if passes:
-        assert sizing.hold(table, supplies, rows, PULL_UP).w_um == pytest.approx(scale / ratio)
+        assert lsup_en_x1.hold(table, supplies, rows, PULL_UP).w_um == pytest.approx(scale / ratio)
     else:
         with pytest.raises(SizingError, match="does not overcome"):
-            sizing.hold(table, supplies, rows, PULL_UP)
+            lsup_en_x1.hold(table, supplies, rows, PULL_UP)
 
 
 def committed_en_sizes():
@@ -661,5 +662,5 @@ def test_enabled_core_is_lsup_x1s():
 
 
 def test_committed_enabled_sizes_are_regenerated():
-    sizes = sizing.lsup_en_x1(committed_table(), sizing.load_supplies(), frame_template.load()["rows"])
+    sizes = lsup_en_x1.size(committed_table(), sizing.load_supplies(), frame_template.load()["rows"])
     assert sizing.write(sizes) == (ROOT / "sizing" / "lsup_en_x1.toml").read_text()

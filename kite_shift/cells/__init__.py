@@ -1,3 +1,4 @@
+import importlib
 from dataclasses import dataclass, field
 
 SUPPLIES = ("VDD", "IOVDD", "VSS")
@@ -66,3 +67,13 @@ def cell(name):
     if name not in CELLS:
         raise KeyError(f"no cell {name} in kite_shift.cells")
     return CELLS[name]
+
+
+# The cell modules import the shared solvers and the Canvas, so they are loaded
+# here on demand and never at the import of a shared module.
+def module(name):
+    return importlib.import_module(f"{__name__}.{cell(name).name}")
+
+
+def sized(name):
+    return hasattr(module(name), "size")

@@ -1,0 +1,3 @@
+def draw(canvas, sizes):
+    canvas.rail_ports(0)
+    return None

@@ -1,0 +1,160 @@
+import math
+
+from kite_shift import handcalc, sizing
+from kite_shift.cells.lsup_x1 import latch, latch_wiring
+from kite_shift.cells.lsup_x1 import size as core_size
+from kite_shift.layout import METAL2, series_pair, sized_device
+from kite_shift.sizing import (MOST_FINGERS, THICK_LENGTH, Size, SizingError, corner_table, diode_current,
+                               fight_vmin, gated_threshold, matched_pmos, output_threshold, sized, stack_fight_vmin,
+                               trip_level)
+
+
+ENABLE_CORNER = "typ"
+
+
+def foot(table, supplies, rows, pull_down, pull_up, corners=handcalc.CORNERS):
+    finger = rows["pad_nmos"]["max_finger"]
+    lone = {corner: fight_vmin(table, supplies, corner, pull_down, pull_up) for corner in corners}
+    for count in range(1, MOST_FINGERS + 1):
+        size = Size("sg13_hv_nmos", round(count * finger, 3), THICK_LENGTH, count)
+        rise = {corner: stack_fight_vmin(table, supplies, corner, pull_down, size, pull_up) - lone[corner]
+                for corner in corners}
+        if all(value <= sizing.FOOT_BUDGET for value in rise.values()):
+            return size
+    raise SizingError(f"no foot of up to {MOST_FINGERS} fingers keeps the minimum VDD within "
+                      f"{sizing.FOOT_BUDGET * 1000:g} mV of the lone pull-down")
+
+
+def enable_inverter(table, supplies, rows, corner=ENABLE_CORNER):
+    # switching threshold at IOVDD/2, for equal noise margins of EN
+    nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
+    if corner not in supplies:
+        raise SizingError(f"the limits have no corner {corner}")
+    vddio = supplies[corner].vddio
+    kr = handcalc.ratio_for_threshold(vddio / 2, vddio, nmos.vt0, pmos.vt0)
+    mni = Size("sg13_hv_nmos", rows["pad_nmos"]["max_finger"], THICK_LENGTH, 1)
+    return mni, matched_pmos("sg13_hv_pmos", mni, kr, nmos.kp, pmos.kp, rows["pad_pmos"]["max_finger"])
+
+
+def gated_pull_up(table, supplies, rows, nmos, pmos, corners=handcalc.CORNERS):
+    # the whole number of fingers per stack device nearest lsup_x1's threshold at the worst corner
+    finger = rows["pad_pmos"]["max_finger"]
+    wanted = {corner: output_threshold(table, supplies, corner, nmos, pmos) for corner in corners}
+    best, distance = None, math.inf
+    for count in range(1, MOST_FINGERS + 1):
+        size = Size("sg13_hv_pmos", round(count * finger, 3), THICK_LENGTH, count)
+        worst = max(abs(gated_threshold(table, supplies, corner, nmos, nmos, size, size) - wanted[corner])
+                    for corner in corners)
+        if worst < distance:
+            best, distance = size, worst
+    return best
+
+
+def hold_ratio(table, supplies, corner, device, pull_up):
+    # MNH, gate at IOVDD, against the diode current at the trip point of N2
+    nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
+    vddio = supplies[corner].vddio
+    drain = trip_level(pmos, vddio, "diode")
+    return sized(nmos, device).current(vddio, drain) / (diode_current(pmos) * pull_up.ratio)
+
+
+def hold(table, supplies, rows, pull_up, corners=handcalc.CORNERS):
+    size = Size("sg13_hv_nmos", rows["pad_nmos"]["max_finger"], THICK_LENGTH, 1)
+    for corner in corners:
+        if hold_ratio(table, supplies, corner, size, pull_up) <= 1:
+            raise SizingError(f"the hold device does not overcome the diode current at {corner}")
+    return size
+
+
+def size(table, supplies, rows):
+    core = core_size(table, supplies, rows)
+    sizes = {name: core[name] for name in ("MN0", "MP0", "MN1", "MN2", "MP1", "MP2", "MD1", "MD2")}
+
+    # Each pull-down has its own foot. With a shared one, an A between the rails
+    # would open MN1 and MN2 together and join N1 through them to N2, which the
+    # hold device pulls low.
+    sizes["MNE1"] = sizes["MNE2"] = foot(table, supplies, rows, core["MN1"], core["MD1"])
+
+    sizes["MNH"] = hold(table, supplies, rows, core["MD1"])
+    sizes["MNI"], sizes["MPI"] = enable_inverter(table, supplies, rows)
+
+    # the NOR: one series pair per finger, each drawn in one diffusion
+    stack = gated_pull_up(table, supplies, rows, core["MNX"], core["MPX"])
+    unit = Size("sg13_hv_pmos", round(stack.w_um / stack.fingers, 3), THICK_LENGTH, 1)
+    sizes["MNX"] = core["MNX"]
+    sizes["MNG"] = core["MNX"]
+    for chain in range(1, stack.fingers + 1):
+        sizes[f"MPX{chain}"] = unit
+        sizes[f"MPG{chain}"] = unit
+    return sizes
+
+
+# Metal2 runs of lsup_en_x1 across the pad-side PMOS row: EN from the foot to
+# its pin, and X between the drains of the series pull-ups. Each run meets its
+# pin at the pin's lower edge, because the abstract keeps only those shapes of
+# a pin that lie within its port.
+ENABLE_RUN = 2.0
+OUTPUT_RUN = 1.75
+
+
+def draw(canvas, sizes):
+    pad1 = canvas.track("pad", 1)
+
+    # pull-downs, each on its foot
+    core = latch(canvas, sizes, rail=False)
+    mne1 = sized_device(canvas, sizes, "MNE1", "pad_nmos", 11.0)
+    mne2 = sized_device(canvas, sizes, "MNE2", "pad_nmos", 14.5)
+
+    # hold, enable inverter, and the NOR with N1 at the top of each series pull-up
+    mnh = sized_device(canvas, sizes, "MNH", "pad_nmos", 23.6, gate_side="right")
+    mni = sized_device(canvas, sizes, "MNI", "pad_nmos", 27.5)
+    mpi = sized_device(canvas, sizes, "MPI", "pad_pmos", 27.5)
+    canvas.join_gates(mpi, mni)
+    chains = sorted(int(name[3:]) for name in sizes if name.startswith("MPX"))
+    if not chains or any(f"MPG{chain}" not in sizes for chain in chains):
+        raise ValueError(f"{canvas.name}: every MPXn of the NOR needs its MPGn")
+    mnx = sized_device(canvas, sizes, "MNX", "pad_nmos", 32.0)
+    mng = sized_device(canvas, sizes, "MNG", "pad_nmos", 34.0, gate_side="right")
+    pairs = [series_pair(canvas, sizes, f"MPX{chain}", f"MPG{chain}", "pad_pmos", 32.0 + 4.5 * index)
+             for index, chain in enumerate(chains)]
+    canvas.join_gates(pairs[0], mnx)
+
+    latch_wiring(canvas, sizes, core, [pair.gates[0] for pair in pairs])
+    mn1, mn2 = core["MN1"], core["MN2"]
+
+    # feet: MN1 sources to MNE1 drains, MN2 sources to MNE2 drains
+    foot_y = canvas.row("pad_nmos")["edge"] - 0.25
+    canvas.run(foot_y, mn1.sources + mne1.drains)
+    canvas.run(foot_y, mne2.drains + mn2.sources)
+
+    # N2 on to the hold device
+    canvas.drain_to(mnh, pad1)
+    canvas.track_segment(pad1, core["pair2"].gates[1][0], mnh.drains[0])
+
+    # EN: pin, foot gates, enable inverter gates
+    en_x = mni.gate[0]
+    for mne in (mne1, mne2):
+        canvas.via1(*mne.gate)
+        canvas.metal2(mne.gate[0], mne.gate[1], ENABLE_RUN)
+    canvas.run(ENABLE_RUN, [], mne1.gate[0], en_x)
+    canvas.pin("EN", en_x, ENABLE_RUN + METAL2 / 2, mni.gate[1] + 0.25, 1, "input", vias=(mpi.gate[1], mni.gate[1]))
+
+    # EN_N: enable inverter drains, hold gate, NOR gates
+    canvas.drain_to(mni, pad1)
+    canvas.drain_to(mpi, pad1)
+    canvas.bridge(mnh.gate[0], mnh.gate[1], pad1)
+    canvas.bridge(mng.gate[0], mng.gate[1], pad1)
+    for pair in pairs:
+        pad_x, pad_y = pair.gates[1]
+        canvas.via1(pad_x, pad_y)
+        canvas.via1(pad_x, pad1)
+        canvas.metal2(pad_x, pad_y, pad1)
+    canvas.track_segment(pad1, mnh.gate[0], pairs[-1].gates[1][0])
+
+    # X: NOR drains, with the pin between the two runs and clear of the first pair's inner strip
+    x_x = mnx.drains[0]
+    canvas.run(OUTPUT_RUN, [pair.drains[0] for pair in pairs], start=x_x)
+    canvas.run(mnx.drain_via_y, mnx.drains + mng.drains)
+    canvas.pin("X", x_x, OUTPUT_RUN + METAL2 / 2, mnx.drain_via_y - METAL2 / 2, 2, "output")
+    canvas.rail_ports(3)
+    return None

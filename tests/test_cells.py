@@ -1,0 +1,48 @@
+import ast
+from pathlib import Path
+
+import pytest
+
+from kite_shift import cells
+
+PACKAGE = Path(cells.__file__).parent
+SHARED = sorted(PACKAGE.parent.glob("*.py"))
+
+
+def imported(path):
+    names = []
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            names += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            names.append(node.module or "")
+            names += [f"{node.module}.{alias.name}" for alias in node.names]
+    return names
+
+
+@pytest.mark.parametrize("path", SHARED, ids=lambda path: path.name)
+def test_no_shared_module_imports_a_cell_module(path):
+    cell_modules = {f"kite_shift.cells.{name}" for name in cells.CELLS}
+    assert not cell_modules & set(imported(path))
+
+
+def test_every_registered_cell_has_a_module_that_draws():
+    for name in cells.CELLS:
+        assert callable(cells.module(name).draw)
+
+
+def test_every_cell_module_is_registered():
+    found = {path.stem for path in PACKAGE.glob("*.py")} - {"__init__"}
+    assert found == set(cells.CELLS)
+
+
+def test_a_cell_with_a_schematic_of_devices_is_sized():
+    for name in cells.CELLS:
+        schematic = Path("cells") / f"{name}.cdl"
+        devices = [line for line in schematic.read_text().splitlines() if line[:1].upper() == "M"]
+        assert cells.sized(name) == bool(devices), name
+
+
+def test_an_unknown_cell_is_refused():
+    with pytest.raises(KeyError, match="no cell nokit_x1"):
+        cells.module("nokit_x1")

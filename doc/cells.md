@@ -1,0 +1,91 @@
+# Cell design
+
+This document describes the circuit, sizing and layout of each cell of kite-shift, the hand analysis that sizes them and the benches that measure them after extraction. The datasheets in doc/datasheets give each cell's pins, timing and measured figures, and doc/hand_analysis.md sets the hand figures beside the simulated ones.
+
+The sizing and the drawing of each cell live together in kite_shift/cells/CELL.py, as the functions `size` and `draw`. They use the shared solvers of kite_shift.sizing and kite_shift.handcalc and the Canvas and device helpers of kite_shift.layout, and no shared module imports a cell module. `python3.11 -m kite_shift.sizing CELL` and `python3.11 -m kite_shift.layout CELL` look the cell up by its name in the registry of kite_shift.cells, which also holds its pins and function. A new cell adds its CDL, its module, its bench lines and its registry entry.
+
+## lsup_x1
+
+An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, fight a cross-coupled pair of sg13_hv_pmos at IOVDD, and an inverter at IOVDD buffers the latch node N1 to X. A diode-connected sg13_hv_pmos sits in series between each pull-up and its node. At the moment the latch flips, the diode passes only the current of a device just above its threshold, so the pull-down has to beat that current and not a PMOS at the full 3.6 V of gate drive. The kit's sg13g2_LevelUp is a plain latch.
+
+`kite_shift.sizing` sizes the cell from the level-1 table and writes sizing/lsup_x1.toml, which the layout generator reads. The input inverter takes the KR that puts its switching threshold at VDD/2, and the pull-down is the narrowest whole number of fingers that flips the latch at the fight corners with margin. A test checks that cells/lsup_x1.cdl holds the same sizes. doc/hand_analysis.md sets the hand figures beside those simulated on the extracted cell at every corner, and says why the two differ.
+
+## lsdn_x1
+
+A thick-oxide inverter supplied from VDD receives A, which swings to IOVDD, and gives A_N. A thin-oxide inverter at VDD restores the edge and drives X. The receiving sg13_hv_nmos and sg13_hv_pmos sit in the ThickGateOx window of the core-side tier, the PMOS in the VDD NWell with its body at VDD. In the IOVDD NWell the body effect would lift its threshold to about VDD or above, and A_N could not rise.
+
+No single stage supplied from VDD can switch at IOVDD/2, because its switching threshold stays below VDD - |VTP|. `kite_shift.sizing` therefore sizes the receiving inverter for the largest low-level noise margin at the slow corner. MN0 is one narrow finger, and MP0 takes fingers of the widest size that the window leaves in its row while one more finger still raises the level-1 NML by a millivolt. The output inverter has the sizes of the input inverter of lsup_x1. doc/hand_analysis.md shows the threshold that one stage cannot reach and the margins that the chosen one gives, beside the DC transfer curve of the extracted cell.
+
+Magic grows ThickGateOx around a thick diffusion, so a thick device in the window keeps its diffusion inside the window by that much. `kite_shift.template.window_rows` gives the rows that such a device meets, window_nmos and window_pmos, and the layout function returns the window's x extent, which `Canvas.frame_properties` checks against the side clearance.
+
+On a slow rising edge of A, X rises before A reaches half of IOVDD, so the rising delay is negative at the larger input transitions. `kite_shift.liberty` takes a negative delay only on an arc whose input swings further than its output, and never one earlier than the point at which the input ramp reaches its threshold.
+
+## lsup_en_x1
+
+lsup_en_x1 is an up-shifter with an enable of the IOVDD domain.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| A | input | VDD | data |
+| EN | input | IOVDD | enable, active high |
+| X | output | IOVDD | X = A & EN |
+
+The cell reuses the up-shifting core of lsup_x1 at lsup_x1's sizes: the input inverter at VDD, the pull-downs MN1 and MN2 and the diode-limited cross-coupled pull-ups. Each pull-down stands on a foot, MNE1 or MNE2, whose gate is EN. An inverter at IOVDD gives EN_N, and X is the NOR of N1 and EN_N at IOVDD. With EN high the feet conduct, the hold device MNH is off and the NOR passes the inverse of N1, so the cell shifts A as lsup_x1 does.
+
+With EN low the feet are off, so neither A nor A_N can pull a latch node, whatever VDD does and wherever an open A floats. MNH, driven by EN_N, pulls N2 low and so holds N1 high, and the NOR's NMOS on EN_N holds X low. No path then leads from IOVDD to VSS but leakage. Each pull-down has a foot of its own, because with a shared one an A between the rails would open MN1 and MN2 together and join N1 through them to the held N2.
+
+`kite_shift.sizing` takes lsup_x1's core sizes and adds the gating. Each foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the fight within the module's foot budget, a few millivolts above lsup_x1's. The series stack solver gives that minimum VDD with the foot's drop under the data device and the body effect that the drop adds to its threshold. In each series pull-up of the NOR, N1 drives the device at IOVDD, which has no body effect, and EN_N the device next to X. Each takes the whole number of fingers that puts the NOR's switching threshold for N1 nearest that of lsup_x1's output inverter. The enable inverter switches at IOVDD/2, and the hold device is one finger of the row. `kite_shift.layout` draws the core with lsup_x1's code and leaves the pull-down sources off the VSS rail for the feet. The section lsup_en_x1 of the Hand analysis sets the hand figures beside the simulated ones.
+
+## fill_pitch
+
+fill_pitch holds the rails, wells and ties of one pad slot and no transistor. Magic's extraction has no well junction, so an extracted fill_pitch draws no current at all. The fill bench therefore adds the junction of each NWell band to the substrate, with the kit's ddnwpsub diode, whose terminals are an NWell and the substrate, sized from the drawn band. `kite_shift.wells` writes these junctions to benches/wells.inc, and the static and enable benches add them to the shifters as well. The fill bench stands in for the logic and arcs checks of fill_pitch, which has no signal pin.
+
+## iso_lo_x1
+
+iso_lo_x1 is a clamp-low isolation cell in the VDD domain. A two-input NAND at VDD drives an inverter at VDD to X, so that X = A & ISO_N. While ISO_N is low, MPI holds the NAND output at VDD and X stays low, and A may sit at any level between the rails. The data device MNA sits above the enable device MNI in the NAND's series stack, so MNI, with its gate at VSS, cuts the stack whatever level A takes. All six devices are thin-oxide and lie in the core-side tier. The pad-side tier holds only the rails, the IOVDD well and the ties, and IOVDD serves no device of the cell.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| A | input | VDD | data |
+| ISO_N | input | VDD | isolation enable, active low |
+| X | output | VDD | A & ISO_N, low while ISO_N is low |
+
+`kite_shift.sizing` writes sizing/iso_lo_x1.toml. The pull-ups MPA and MPI take the full finger of the core PMOS row. The solver for series stacks finds the source voltage of MNA with A and the NAND output both at VDD/2, and the threshold of MNA, raised there by the body effect, gives the KR that puts the NAND's switching threshold for A at VDD/2 at the typ corner. The stack width follows from that KR, and a test checks that cells/iso_lo_x1.cdl holds the same sizes. The output inverter has the sizes of the input inverter of lsup_x1. In the layout the stack and the two pull-ups each share one diffusion, with the ISO_N gates on the left and the A gates on the right, and a poly column joins each NMOS gate to its PMOS gate.
+
+The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured X at most 8.7 uV from VSS and a VDD current of at most 14.1 nA with ISO_N low and A at VDD/2, the larger figures at fight_hot. With A at either rail the same run printed X within 0.1 uV and the VDD current within 0.07 nA of the VDD/2 case at every corner. Both noise margins of the DC transfer curve from A to X lie at 0.48 V or more at every corner. The same run gives iso_lo_x1 an area of 907.2 um², one full pad slot, as it gives lsup_x1. In the typ Liberty, at the table entry of the Verilog model (input transition 0.1 ns, load 0.03 pF), X follows A in 0.172 ns rising and 0.145 ns falling, against 0.474 ns and 1.381 ns for lsup_x1 at the same entry.
+
+## Hand analysis
+
+`kite_shift.fit` fits KP, VT0, gamma, 2 phi_F and lambda of the four MOS devices to the kit's models at each corner, from ngspice DC sweeps, and writes handcalc/level1.toml. `kite_shift.handcalc` holds the level-1 equations of Ayers, Digital Integrated Circuits, second edition: the switching threshold from KR and its inverse, VIL and VIH at the unity-gain points, the noise margins, the body effect and a solver for series stacks. `make test` prints the switching thresholds of the book's three-input NAND beside the book's figures. `make report` simulates the vtc and fight benches at every corner and writes doc/hand_analysis.md.
+
+## Benches
+
+The benches in benches/ are plain ngspice decks that `signoff` runs on the extracted netlists at every corner, with VDD from `{vdd}` and IOVDD from `{vddio}`.
+
+| Bench | Figures |
+|---|---|
+| fight | lowest VDD at which X follows A both ways within 20 ns, found by bisection in one deck, and the slower delay at the corner, for lsup_x1 and for lsup_en_x1 with EN high |
+| vtc | transient VIH and VIL with both noise margins and the DC VIH for comparison, for lsup_x1 and for lsup_en_x1 with EN high, and the critical voltages of lsup_x1's input inverter |
+| static | worst static current of any rail in any input state, with each cell on rails of its own |
+| enable | lsup_en_x1 with EN low: X and the IOVDD current with VDD at 0 V and A at 0 V or open, and the highest X while VDD ramps up in 1 us |
+
+The fight and vtc benches run a separate search for each cell within one transient, each on its own input and, in the fight, its own VDD.
+
+The enable bench runs three copies of lsup_en_x1 side by side, with A held low, A held at VDD and A open. The open input has 1 Tohm to ground, so that the operating point exists and a transient moves it by coupling alone. Each figure of X is its distance from ground. The bench also simulates power-up in either order and a collapse of VDD, each supply moving in 1 us with EN low, and prints the highest X and the IOVDD current 0.5 us after the last ramp, without a limit. The collapse starts with EN high and X high, drops EN and then VDD, and takes the highest X after EN fell. The run of `signoff run signoff/kite_shift.toml` on the committed views gave these figures, the highest over the five corners.
+
+| Sequence, EN low | Highest X | IOVDD current at the end |
+|---|---|---|
+| VDD first, then IOVDD | 59 mV, at fight_cold, with IOVDD near 0.4 V and below the thresholds | 4.0 nA, at fight_hot |
+| IOVDD first, then VDD | 58 mV, at fight_cold, with IOVDD near 0.4 V and below the thresholds | 2.1 nA, at fight_hot |
+| VDD collapsing | 5.2 uV, at fast | 2.0 nA, at fight_hot |
+
+| Bench | Figures of iso_lo_x1 |
+|---|---|
+| vtc | VM, VIL, VIH and both noise margins of the DC transfer curve from A to X with ISO_N high, and the critical voltages of the NAND |
+| isolation | X and the VDD current with ISO_N low and A at VDD/2, which the rows take, and the same with A at each rail |
+
+The isolation bench gives each cell a VDD source of its own, so that the current of one cell is read alone, and adds the junction of the VDD NWell band as the static bench does.
+
+An up-shifter's input thresholds are transient, because a DC sweep lets the latch flip through leakage. VIH is the lowest high level of A that X follows within 20 ns. VIL is the highest level to which A can fall from VDD with X falling within 20 ns and a low X staying low. The unit tests run each bench on a behavioural stub whose thresholds, delay and currents are known.
+
+The vtc bench sweeps A of lsdn_x1 from 0 to IOVDD in DC. VIL and VIH are the points of unity gain of X, VM is where X crosses VDD/2, NML is VIL and NMH is IOVDD less VIH. It also prints the critical voltages of the receiving inverter from A_N. The static bench gives lsdn_x1 supplies of its own, so that its worst rail current is not summed with that of lsup_x1.

@@ -17,7 +17,7 @@ STRIP = build/block/results/ihp-sg13g2/strip/base
 
 all: layout models
 
-layout: $(CELLS:%=build/gds/%.gds) build/lef/kite_site.lef build/handcalc/level1.toml build/benches/wells.inc
+layout: $(CELLS:%=build/gds/%.gds) build/lef/kite_site.lef build/lef/kite_shift.lef build/handcalc/level1.toml build/benches/wells.inc
 
 build/layout/%.tcl: kite_shift/layout.py kite_shift/template.py template/kite_shift.toml $(SIZED:%=build/sizing/%.toml)
 	$(PYTHON) -m kite_shift.layout $*
@@ -38,6 +38,10 @@ build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 build/lef/kite_site.lef: kite_shift/site.py kite_shift/template.py template/kite_shift.toml
 	$(PYTHON) -m kite_shift.site $@
 
+# the library LEF follows CELLS, so it is rebuilt whenever the Makefile changes
+build/lef/kite_shift.lef: kite_shift/library_lef.py kite_shift/abstract.py build/lef/kite_site.lef $(CELLS:%=build/gds/%.gds) Makefile
+	$(PYTHON) -m kite_shift.library_lef $@ $(CELLS)
+
 build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py template/kite_shift.toml $(SIZED:%=build/sizing/%.toml)
 	$(PYTHON) -m kite_shift.wells $(CELLS)
 
@@ -49,7 +53,7 @@ views: layout models
 	cp build/lib/*.lib lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 	cp $(CELLS:%=build/layout/%.tcl) layout/
-	cp $(CELLS:%=build/lef/%.lef) build/lef/kite_site.lef lef/
+	cp $(CELLS:%=build/lef/%.lef) build/lef/kite_site.lef build/lef/kite_shift.lef lef/
 	mkdir -p handcalc sizing
 	cp build/handcalc/level1.toml handcalc/level1.toml
 	cp $(SIZED:%=build/sizing/%.toml) sizing/

@@ -127,13 +127,17 @@ def test_lef_without_obstruction_reads():
 
 # committed views
 
-@pytest.mark.parametrize("path", sorted((ROOT / "lef").glob("*.lef")), ids=lambda p: p.name)
+# the library LEF holds these same macros, and the library tests compare it with them
+SEPARATE = sorted(path for path in (ROOT / "lef").glob("*.lef") if path.name != "kite_shift.lef")
+
+
+@pytest.mark.parametrize("path", SEPARATE, ids=lambda p: p.name)
 def test_committed_pins_hold_no_gate_poly(path):
     macro = abstract.parse(path.read_text())
     assert all(layer != "GatPoly" for p in macro.pins for layer, _ in p.shapes)
 
 
-@pytest.mark.parametrize("path", sorted((ROOT / "lef").glob("*.lef")), ids=lambda p: p.name)
+@pytest.mark.parametrize("path", SEPARATE, ids=lambda p: p.name)
 def test_committed_signal_pins_only_on_metal2(path):
     macro = abstract.parse(path.read_text())
     for p in macro.pins:

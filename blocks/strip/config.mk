@@ -14,8 +14,8 @@ $(shell mkdir -p -m 700 $(HOME) $(XDG_RUNTIME_DIR))
 export VERILOG_FILES = $(STRIP_DIR)/strip.v
 export SDC_FILE = $(STRIP_DIR)/strip.sdc
 
-# kite views
-export ADDITIONAL_LEFS = $(KITE_ROOT)/lef/kite_site.lef $(filter-out %/kite_site.lef,$(wildcard $(KITE_ROOT)/lef/*.lef))
+# kite views, with the site and every cell in the one library LEF
+export ADDITIONAL_LEFS = $(KITE_ROOT)/lef/kite_shift.lef
 export ADDITIONAL_TYP_LIBS = $(wildcard $(KITE_ROOT)/lib/kite_shift_typ_*.lib)
 export ADDITIONAL_SLOW_LIBS = $(wildcard $(KITE_ROOT)/lib/kite_shift_slow_*.lib)
 export ADDITIONAL_FAST_LIBS = $(wildcard $(KITE_ROOT)/lib/kite_shift_fast_*.lib)

@@ -72,5 +72,10 @@ The review of the plan and of the specification found the failing cases below. E
      - high
      - VIL is the highest level to which A can fall from VDD and make X fall within 20 ns, and at which a low X also stays low.
      - The vtc bench measures VIL of lsup_x1 this way, and a test runs the bench on a stub with a known hysteresis. The nml row of lsup_en_x1 comes with that cell.
+   * - 17
+     - Reading lef/\*.lef in name order loads fill_pitch and iso_lo_x1 before kite_site.lef. OpenROAD then warns ODB-0186 and leaves both masters without a site.
+     - medium
+     - `kite_shift.library_lef` writes the library LEF lef/kite_shift.lef beside the cell LEFs, with kite_site first and every cell of the Makefile after it. It refuses a missing or garbled cell LEF, a macro without SITE kite_site and two macros of one name. The strip block reads that file alone.
+     - A unit test reads lef/kite_shift.lef alone into OpenROAD after the kit's technology LEF and finds every cell on kite_site with no warning. A second one reads the cell LEFs in name order and sees ODB-0186 for the cells before kite_site.lef. The unit tests of the generator cover each refusal, and the strip block that the routed check judges is built from the same file.
 
-Rows 11 and 12 were found by reading the plan and the specification. Row 12 is now measured by the vtc bench. Row 11 has not been simulated, because iso_latch_x1 is not built yet.
+Rows 11 and 12 were found by reading the plan and the specification. Row 12 is now measured by the vtc bench. Row 11 has not been simulated, because iso_latch_x1 is not built yet. Row 17 was found by reading the views of release 1 into OpenROAD as a user of the library would.

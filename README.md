@@ -11,11 +11,11 @@ make
 make test
 ```
 
-`make` fits the level-1 table, sizes the cells, writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef. It then extracts each cell with `signoff extract`, characterises the extracted netlists with ngspice and writes Liberty to build/lib and Verilog to build/verilog. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell and the routed strip block from source, checks the block's supply domains and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
+`make` fits the level-1 table, sizes the cells, writes one Magic Tcl script per cell into build/layout, runs Magic in batch on it and leaves GDS in build/gds and LEF in build/lef, where it also writes the library LEF build/lef/kite_shift.lef. It then extracts each cell with `signoff extract`, characterises the extracted netlists with ngspice and writes Liberty to build/lib and Verilog to build/verilog. `make test` makes a Python environment in build/venv with the test dependencies of pyproject.toml, once, and then runs the unit tests, rebuilds every cell and the routed strip block from source, checks the block's supply domains and runs `signoff run signoff/kite_shift.toml`. Only the last line `SIGNOFF PASS` of that command means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending.
 
 | Target | Result |
 |---|---|
-| `make` | build/gds, build/lef, the site LEF, build/lib and build/verilog |
+| `make` | build/gds, the cell LEFs, the site LEF and the library LEF kite_shift.lef in build/lef, build/lib and build/verilog |
 | `make test` | unit tests and the whole sign-off run |
 | `make extract` | build/extracted/CELL.spice, the netlist that characterisation simulates |
 | `make report` | doc/hand_analysis.md, from simulations of the extracted cell |
@@ -24,14 +24,27 @@ make test
 | `make compare` | doc/kit_comparison.md, the kite cells beside the kit's |
 | `make ring` | the routed strip block in build/block |
 | `make domains` | the supply-domain check of the strip block |
-| `make views` | copies the built Tcl scripts, LEF, Liberty, Verilog, level-1 table, sizes and well include into layout/, lef/, lib/, verilog/, handcalc/, sizing/ and benches/ |
+| `make views` | copies the built Tcl scripts, the cell, site and library LEF, Liberty, Verilog, level-1 table, sizes and well include into layout/, lef/, lib/, verilog/, handcalc/, sizing/ and benches/ |
 | `make clean` | removes build/ |
 
 Magic writes the whole net of each pin into its LEF, gate poly included. `kite_shift.abstract` then cuts each pin down to the shapes under its labelled ports, the Metal2 pin of a signal and the Metal1 rail of a supply with the Metal3 strap of IOVDD, and writes the rest of the cell's metal as OBS. It refuses a pin whose shapes do not cover its port.
 
+`kite_shift.library_lef` then gathers build/lef/kite_site.lef and the cell LEFs into build/lef/kite_shift.lef, the site first and the cells after it in the order of the Makefile's CELLS. Each macro is copied as `kite_shift.abstract` wrote it. The generator refuses a missing or garbled cell LEF, a macro that does not sit on kite_site alone, a LEF statement outside the macro other than VERSION, DIVIDERCHAR and BUSBITCHARS, and two macros of one name.
+
 The characterisation and `make report` run as many ngspice processes side by side as the machine has cores. `JOBS=3` on the make command line holds them to three.
 
 After a change to a cell, `make views` refreshes the committed views, and the result is committed. CI never runs it, and the sign-off compares the committed views with the ones just built.
+
+## Using the library
+
+A place-and-route flow reads the kit's technology LEF and then lef/kite_shift.lef alone. That file holds kite_site and every cell, with the site before the first macro, so that each cell finds its site. The cell LEFs and kite_site.lef beside it hold the same views one at a time, for the sign-off. A flow that reads them in name order meets fill_pitch.lef and iso_lo_x1.lef before kite_site.lef, and OpenROAD then warns ODB-0186 and leaves both cells without a site.
+
+| View | File | Use |
+|---|---|---|
+| LEF | lef/kite_shift.lef | placement and routing, after the kit's technology LEF |
+| Liberty | lib/kite_shift_typ_1p20V_3p30V_25C.lib, lib/kite_shift_slow_1p08V_3p00V_125C.lib, lib/kite_shift_fast_1p32V_3p60V_m40C.lib | timing and power at each corner |
+| Verilog | verilog/CELL.v | simulation, with the supply ports under `USE_POWER_PINS` |
+| GDS | build/gds/CELL.gds, from `make` | the layout, which is not committed |
 
 ## Tools
 
@@ -183,7 +196,7 @@ The pad-side tier, below the VSS rail, holds thick-oxide devices in the IOVDD NW
 
 ## Routed block
 
-The strip block in blocks/strip holds every row cell of the library in one row of kite_site, and OpenROAD routes the nets between the cells and to the block's pins. OpenROAD-flow-scripts builds it on the ihp-sg13g2 platform, with the committed LEF and Liberty of lef/ and lib/ and the GDS that `make` leaves in build/gds. Today the block holds lsup_x1 and fill_pitch, and its signal nets form one legal chain.
+The strip block in blocks/strip holds every row cell of the library in one row of kite_site, and OpenROAD routes the nets between the cells and to the block's pins. OpenROAD-flow-scripts builds it on the ihp-sg13g2 platform, with the committed library LEF lef/kite_shift.lef, the Liberty of lib/ and the GDS that `make` leaves in build/gds. Today the block holds lsup_x1 and fill_pitch, and its signal nets form one legal chain.
 
 | Port | Direction | Domain | Reaches |
 |---|---|---|---|
@@ -191,7 +204,7 @@ The strip block in blocks/strip holds every row cell of the library in one row o
 | x_pad | output | IOVDD | X of lsup_x1 |
 | VDD, VSS, IOVDD | inout | | the rails of every cell |
 
-A cell joins the strip with one instance and its nets in blocks/strip/strip.v, and nothing else changes. The die follows the instances, the ports take their place and domain from their names, and the flow reads every LEF and Liberty file in lef/ and lib/. A port is named `*_core` when its outside end lies in the VDD domain and `*_pad` when it lies in the IOVDD domain. Each instance carries `(* keep *)`, because Yosys drops an instance that drives nothing, such as fill_pitch.
+A cell joins the strip with one instance and its nets in blocks/strip/strip.v, and nothing else changes. The die follows the instances, the ports take their place and domain from their names, and the flow reads lef/kite_shift.lef and every Liberty file in lib/. A port is named `*_core` when its outside end lies in the VDD domain and `*_pad` when it lies in the IOVDD domain. Each instance carries `(* keep *)`, because Yosys drops an instance that drives nothing, such as fill_pitch.
 
 | File | Content |
 |---|---|
@@ -245,7 +258,7 @@ verilog/     committed Verilog models, from make views
 sizing/      committed device sizes, from make views
 template/    the frame
 layout/      committed Magic Tcl scripts, from make views
-lef/         committed LEF, from make views
+lef/         committed cell, site and library LEF, from make views
 signoff/     sign-off configuration, the locked limits and the pending list
 spec/        the locked mismatch specification
 doc/         design review, hand analysis and datasheets

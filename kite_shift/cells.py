@@ -13,6 +13,14 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Latch:
+    data: str
+    enable: str
+    state: str = "IQ"
+    inverse: str = "IQN"
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     kind: str
@@ -20,6 +28,7 @@ class Cell:
     shifter: str = ""
     about: str = ""
     supplies: tuple = field(default=SUPPLIES)
+    latch: Latch = None
 
     @property
     def inputs(self):

@@ -30,6 +30,24 @@ INDEX_2_PF = (0.002, 0.01, 0.03, 0.08, 0.2)
 
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 10, "slew_upper_pct": 90}
 
+# constraint grid of a latch, transition of the enable (related pin) by transition of the data (constrained
+# pin), coarser than the delay grid; the output carries the smallest load of the delay grid
+CONSTRAINT_INDEX_NS = (0.02, 0.3, 2.0)
+CONSTRAINT_LOAD_PF = INDEX_2_PF[0]
+
+# Each constraint search stops once its bracket is narrower than 1 % of the edge, or 0.1 ps near zero.
+# The figure then steps 10 % of the edge's magnitude from the passing end toward the safe side, which
+# keeps it between the edge and the point 30 % short of it, for negative edges as well.
+MARGIN = 0.10
+STEP_SHARE = 0.01
+STEP_FLOOR_NS = 1e-4
+SEARCH_LIMIT = 24
+REACH_NS = 1.0
+GAP_NS = 0.5
+HELPER_NS = 0.05
+SETTLE_NS = 1.0
+STORED = 0.1
+
 # transient set-up of the arc decks; a 10 ps step keeps the fastest output transitions within 1 % of
 # a 2 ps run, while at 50 ps they come out 14 % slow
 LEAD_NS = 0.5
@@ -54,6 +72,7 @@ class Arc:
     related: str
     sense: str
     side: tuple = ()
+    timing_type: str = "combinational"
 
     @property
     def label(self):
@@ -61,8 +80,9 @@ class Arc:
 
     @property
     def first(self):
-        # the input always rises first, so the output edge that follows depends on the sense
-        return "rise" if self.sense == "positive_unate" else "fall"
+        # the input always rises first, so the output edge that follows depends on the sense;
+        # the enable of a latch first lets a high level through
+        return "rise" if self.sense in ("positive_unate", "non_unate") else "fall"
 
     @property
     def second(self):
@@ -76,13 +96,18 @@ class Deck:
     text: str
     names: tuple
     arc: Arc = None
+    search: str = ""
 
     @property
     def label(self):
+        if self.search:
+            return self.search
         return self.arc.label if self.arc else "leakage"
 
     @property
     def folder_name(self):
+        if self.search:
+            return f"{self.cell}_{self.search.replace(' ', '_')}"
         if self.arc:
             return f"{self.cell}_{self.arc.related}_{self.arc.pin}"
         return f"{self.cell}_leakage"
@@ -198,7 +223,30 @@ def parse_function(text, names):
     return evaluate
 
 
+def latch_pins(descriptor):
+    latch = descriptor.latch
+    inputs = [pin.name for pin in descriptor.inputs]
+    outputs = descriptor.outputs
+    if sorted(inputs) != sorted((latch.data, latch.enable)) or latch.data == latch.enable:
+        raise CharacteriseError(f"{descriptor.name}: a latch needs the inputs {latch.data} and {latch.enable}, "
+                                f"found {inputs}")
+    if len(outputs) != 1 or outputs[0].function != latch.state:
+        raise CharacteriseError(f"{descriptor.name}: a latch needs one output with function {latch.state}, found "
+                                f"{[(pin.name, pin.function) for pin in outputs]}")
+    return latch.data, latch.enable, outputs[0].name
+
+
+def latch_arcs(descriptor):
+    # the transparent arc with the enable high, and the enable's rising edge, which moves the output
+    # only where the stored level differs from the data
+    data, enable, output = latch_pins(descriptor)
+    return [Arc(output, data, "positive_unate", ((enable, 1),)),
+            Arc(output, enable, "non_unate", (), "rising_edge")]
+
+
 def arcs_of(descriptor):
+    if descriptor.latch:
+        return latch_arcs(descriptor)
     inputs = [pin.name for pin in descriptor.inputs]
     arcs = []
     for output in descriptor.outputs:
@@ -227,12 +275,30 @@ def arcs_of(descriptor):
 
 def states_of(descriptor):
     inputs = [pin.name for pin in descriptor.inputs]
+    names = list(inputs)
+    if descriptor.latch:
+        _, enable, output = latch_pins(descriptor)
+        names.append(output)
     states = []
-    for levels in itertools.product((0, 1), repeat=len(inputs)):
-        state = dict(zip(inputs, levels))
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        state = dict(zip(names, levels))
+
+        # an open latch stores its data, a closed one either level
+        if descriptor.latch and state[enable] and state[output] != state[descriptor.latch.data]:
+            continue
         when = " & ".join(name if level else f"!{name}" for name, level in state.items())
         states.append((when, state))
     return states
+
+
+def state_after(descriptor, arc, edge):
+    if descriptor.latch:
+        data, enable, output = latch_pins(descriptor)
+        level = 1 if edge == "rise" else 0
+        return {data: level, enable: 1, output: level}
+    state = dict(arc.side)
+    state[arc.related] = 1 if edge == arc.first else 0
+    return state
 
 
 def power_pins(descriptor, corner):
@@ -370,15 +436,311 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
                 arc_names(arc, descriptor, corner, index_1, index_2), arc)
 
 
+def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_NS, index_2=INDEX_2_PF):
+    # The enable rises twice. Before the first rise it has fallen and the data has risen behind it, so
+    # the output rises with the enable; before the second the data has fallen the same way.
+    index_1 = check_grid(index_1, "index_1")
+    index_2 = check_grid(index_2, "index_2")
+    data, enable, output = latch_pins(descriptor)
+    swing_in = pin_swing(descriptor, corner, enable)
+    swing_data = pin_swing(descriptor, corner, data)
+    swing_out = pin_swing(descriptor, corner, output)
+    lead, gap, helper = LEAD_NS * 1e-9, GAP_NS * 1e-9, HELPER_NS * 1e-9
+    high = number(swing_in)
+    opens = f"{number(lead + 2 * gap + helper)} + ramp"
+    reopens = f"{opens} + period + ramp + {number(2 * gap + helper)}"
+    lines = header(f"{descriptor.name} {arc.label} at {corner.name}", corner, netlist, pdk_root)
+    lines += [
+        f".param ramp = {number(full_ramp_ns(index_1[-1]) * 1e-9)}",
+        f".param load = {number(index_2[-1] * 1e-12)}",
+        f".param period = {number(PROBE_NS * 1e-9)}",
+        *supply_sources(descriptor, corner),
+        f"vinput_{enable} {enable} 0 pwl(0 {high} {number(lead)} {high} {{{number(lead)} + ramp}} 0 {{{opens}}} 0 "
+        f"{{{opens} + ramp}} {high} {{{opens} + period}} {high} {{{opens} + period + ramp}} 0 {{{reopens}}} 0 "
+        f"{{{reopens} + ramp}} {high})",
+        f"vinput_{data} {data} 0 pwl(0 0 {{{number(lead + gap)} + ramp}} 0 {{{number(lead + gap + helper)} + ramp}} "
+        f"{number(swing_data)} {{{opens} + period + ramp + {number(gap)}}} {number(swing_data)} "
+        f"{{{opens} + period + ramp + {number(gap + helper)}}} 0)",
+        f"xcell {' '.join(ports)} {descriptor.name}",
+        f"cload {output} 0 {{load}}",
+        ".control",
+        "set num_threads=1",
+        "set noaskquit",
+        "",
+    ]
+
+    # window from the slowest point
+    near = {"rise": number((1 - SETTLE) * swing_out), "fall": number(SETTLE * swing_out)}
+    ramp = full_ramp_ns(index_1[-1]) * 1e-9
+    first = lead + 2 * gap + helper + ramp
+    second = first + PROBE_NS * 1e-9 + ramp + 2 * gap + helper
+    lines += [
+        "echo \"point = probe\"",
+        f"tran {number(PROBE_STEP_NS * 1e-9)} {number(second + PROBE_NS * 1e-9)}",
+        f"meas tran m_settle_first when v({output})={near['rise']} rise=1",
+        f"meas tran m_settle_second when v({output})={near['fall']} fall=1",
+        f"let m_window = {WINDOW_MARGIN} * max(m_settle_first - {number(first)}, m_settle_second - {number(second)})",
+        "echo \"window = $&m_window\"",
+        "set window = $&m_window",
+        "alterparam period = $window",
+        "",
+    ]
+
+    half_in = number(swing_in / 2)
+    half_out = number(swing_out / 2)
+    lower = number(THRESHOLDS["slew_lower_pct"] / 100 * swing_out)
+    upper = number(THRESHOLDS["slew_upper_pct"] / 100 * swing_out)
+    for row, transition in enumerate(index_1):
+        ramp = full_ramp_ns(transition) * 1e-9
+        first = lead + 2 * gap + helper + ramp
+        for column, load in enumerate(index_2):
+            point = f"{row}_{column}"
+            lines += [
+                f"echo \"point = {point}\"",
+                f"alterparam ramp = {number(ramp)}",
+                f"alterparam load = {number(load * 1e-12)}",
+                "reset",
+                f"let m_first = {number(first)}",
+                "let m_held = m_first + $window",
+                f"let m_closed = m_held + {number(ramp + gap)}",
+                f"let m_second = m_held + {number(ramp + 2 * gap + helper)}",
+                "let m_stop = m_second + $window",
+                "set first = $&m_first",
+                "set held = $&m_held",
+                "set closed = $&m_closed",
+                "set second = $&m_second",
+                "set stop = $&m_stop",
+                f"tran {number(STEP_NS * 1e-9)} $stop",
+                f"meas tran m_delay_rise trig v({enable}) val={half_in} rise=1 targ v({output}) val={half_out} rise=1",
+                f"meas tran m_delay_fall trig v({enable}) val={half_in} rise=2 targ v({output}) val={half_out} fall=1",
+                f"meas tran m_transition_rise trig v({output}) val={lower} rise=1 targ v({output}) val={upper} rise=1",
+                f"meas tran m_transition_fall trig v({output}) val={upper} fall=1 targ v({output}) val={lower} fall=1",
+                f"meas tran m_end_rise find v({output}) at=$held",
+                f"let m_end_fall = v({output})[length(time) - 1]",
+            ]
+            for edge, (start, stop) in (("rise", ("$first", "$held")), ("fall", ("$second", "$stop"))):
+                for supply in power_pins(descriptor, corner):
+                    lines.append(f"meas tran m_charge_{edge}_{supply} integ i(vsupply_{supply}) from={start} to={stop}")
+            lines += [f"meas tran m_input_rise integ i(vinput_{enable}) from=$first to=$held",
+                      f"meas tran m_input_fall integ i(vinput_{enable}) from=$held to=$closed"]
+            for edge in ("rise", "fall"):
+                lines += [f"echo \"{figure}_{edge}_{point} = $&m_{figure}_{edge}\""
+                          for figure in ("delay", "transition", "end")]
+                lines += [f"echo \"charge_{edge}_{supply}_{point} = $&m_charge_{edge}_{supply}\""
+                          for supply in power_pins(descriptor, corner)]
+                lines.append(f"echo \"input_charge_{edge}_{point} = $&m_input_{edge}\"")
+            lines.append("")
+    lines += [".endc", ".end", ""]
+    return Deck(descriptor.name, corner, "\n".join(lines),
+                arc_names(arc, descriptor, corner, index_1, index_2), arc)
+
+
+# constraint searches of a latch
+
+EDGES = ("rise", "fall")
+
+
+def search_names(first_end):
+    names = ["steps"]
+    for edge in EDGES:
+        names += [f"{figure}_{edge}" for figure in ("reach", first_end, "pass", "fail", "stray")]
+    return tuple(names)
+
+
+def search_control(swing, first_end, stop, starts):
+    # Both copies are searched together by bisection. A copy passes where its output ends at the new
+    # level, and each bracket narrows until it is finer than STEP_SHARE of the edge or STEP_FLOOR_NS.
+    # Vectors live in the plot of one transient, so the state of the search is carried in variables.
+    half = number(swing / 2)
+    floor = number(STEP_FLOOR_NS * 1e-9)
+
+    def passes(edge, name):
+        return f"{name} {'gt' if edge == 'rise' else 'lt'} {half}"
+
+    def fails(edge, name):
+        return f"{name} {'le' if edge == 'rise' else 'ge'} {half}"
+
+    def least(first, second):
+        return f"(abs({first}) + abs({second}) - abs(abs({first}) - abs({second}))) / 2"
+
+    def simulate():
+        lines = ["reset", f"tran {number(STEP_NS * 1e-9)} {number(stop)}"]
+        for edge in EDGES:
+            lines += [
+                f"let x_{edge} = v(x_{edge})[length(time) - 1]",
+                f"let near_{edge} = {least(f'x_{edge}', f'{number(swing)} - x_{edge}')}",
+                f"let stray_{edge} = $stray_{edge}",
+                f"let stray_{edge} = (near_{edge} gt stray_{edge}) * near_{edge} + (near_{edge} le stray_{edge}) "
+                f"* stray_{edge}",
+                f"set stray_{edge} = \"$&stray_{edge}\"",
+            ]
+        return lines
+
+    lines = ["set num_threads=1", "set noaskquit"] + [f"set stray_{edge} = 0" for edge in EDGES]
+    for label, value in (("reach", starts[0]), (first_end, starts[1])):
+        lines += [f"alterparam offset_{edge} = {number(value)}" for edge in EDGES]
+        lines += simulate()
+        lines += [f"echo \"{label}_{edge} = $&x_{edge}\"" for edge in EDGES]
+        lines += [f"set {label}_{edge} = \"$&x_{edge}\"" for edge in EDGES]
+    lines += [f"set pass_{edge} = {number(starts[0])}" for edge in EDGES]
+    lines += [f"set fail_{edge} = {number(starts[1])}" for edge in EDGES]
+    sane = " and ".join(f"({passes(edge, f'$reach_{edge}')}) and ({fails(edge, f'${first_end}_{edge}')})"
+                        for edge in EDGES)
+    lines += ["set steps = 0", f"let sane = {sane}", "if sane eq 0", f"set steps = {SEARCH_LIMIT}", "end",
+              f"repeat {SEARCH_LIMIT}", "let steps = $steps", f"if steps ge {SEARCH_LIMIT}", "break", "end"]
+    for edge in EDGES:
+        lines += [
+            f"let pass_{edge} = $pass_{edge}",
+            f"let fail_{edge} = $fail_{edge}",
+            f"let width_{edge} = abs(pass_{edge} - fail_{edge})",
+            f"let step_{edge} = {STEP_SHARE} * {least(f'pass_{edge}', f'fail_{edge}')}",
+            f"let step_{edge} = (step_{edge} gt {floor}) * step_{edge} + (step_{edge} le {floor}) * {floor}",
+        ]
+    lines += ["let open = (width_rise gt step_rise) or (width_fall gt step_fall)", "if open eq 0", "break", "end"]
+    for edge in EDGES:
+        lines += [f"let mid_{edge} = (pass_{edge} + fail_{edge}) / 2", f"set mid_{edge} = \"$&mid_{edge}\"",
+                  f"alterparam offset_{edge} = $mid_{edge}"]
+    lines += simulate()
+    for edge in EDGES:
+        lines += [f"if {passes(edge, f'x_{edge}')}", f"set pass_{edge} = $mid_{edge}", "else",
+                  f"set fail_{edge} = $mid_{edge}", "end"]
+    lines += ["let steps = $steps + 1", "set steps = \"$&steps\"", "end", "echo \"steps = $steps\""]
+    for edge in EDGES:
+        lines += [f"echo \"{figure}_{edge} = ${figure}_{edge}\"" for figure in ("pass", "fail", "stray")]
+    return lines
+
+
+def capture_deck(descriptor, corner, row, column, netlist, ports, pdk_root, index=CONSTRAINT_INDEX_NS):
+    # The data moves at an offset before the enable falls and back long after. The capture instant of
+    # each data edge is the least offset at which the output still holds the new level at the end.
+    index = check_grid(index, "constraint index")
+    data, enable, output = latch_pins(descriptor)
+    swing = pin_swing(descriptor, corner, data)
+    related = full_ramp_ns(index[row]) * 1e-9
+    constrained = full_ramp_ns(index[column]) * 1e-9
+    span = (related + constrained) / 2 + REACH_NS * 1e-9
+    closing = LEAD_NS * 1e-9 + span + constrained / 2
+    back = closing + span + constrained / 2 + GAP_NS * 1e-9
+    stop = back + constrained + SETTLE_NS * 1e-9
+    high = number(swing)
+    lines = header(f"{descriptor.name} capture of {data} against falling {enable} at {corner.name}", corner,
+                   netlist, pdk_root)
+    # each ramp holds a corner at its 50 % point, so that the simulator steps exactly on both crossings
+    lines += [".param offset_rise = 0", ".param offset_fall = 0", *supply_sources(descriptor, corner),
+              f"vinput_{enable} {enable} 0 pwl(0 {high} {number(closing - related / 2)} {high} {number(closing)} "
+              f"{number(swing / 2)} {number(closing + related / 2)} 0)"]
+    for edge, (old, new) in (("rise", ("0", high)), ("fall", (high, "0"))):
+        lines += [
+            f"vinput_{data}_{edge} {data}_{edge} 0 pwl(0 {old} {{{number(closing - constrained / 2)} - offset_{edge}}} "
+            f"{old} {{{number(closing)} - offset_{edge}}} {number(swing / 2)} "
+            f"{{{number(closing + constrained / 2)} - offset_{edge}}} {new} {number(back)} {new} "
+            f"{number(back + constrained)} {old})",
+            f"xcell_{edge} {copy_ports(ports, {data: f'{data}_{edge}', output: f'x_{edge}'})} {descriptor.name}",
+            f"cload_{edge} x_{edge} 0 {number(CONSTRAINT_LOAD_PF * 1e-12)}",
+        ]
+    lines += [".control", *search_control(swing, "late", stop, (span, -span)), ".endc", ".end", ""]
+    return Deck(descriptor.name, corner, "\n".join(lines), search_names("late"),
+                search=f"setup and hold at {row}_{column}")
+
+
+def pulse_deck(descriptor, corner, row, netlist, ports, pdk_root, index=CONSTRAINT_INDEX_NS):
+    # The enable is low and the data waits at the new level for a high pulse of the enable, whose
+    # width runs from 50 % to 50 %. A pulse narrower than its ramp is a triangle that stops short of the rail.
+    # Its corners lie 1 fs apart where they would meet, so that the times of the wave keep rising.
+    index = check_grid(index, "constraint index")
+    data, enable, output = latch_pins(descriptor)
+    swing = pin_swing(descriptor, corner, enable)
+    ramp = full_ramp_ns(index[row]) * 1e-9
+    lead, gap, helper = LEAD_NS * 1e-9, GAP_NS * 1e-9, HELPER_NS * 1e-9
+    span = ramp + REACH_NS * 1e-9
+    moves = lead + ramp + gap
+    centre = moves + helper + gap + span / 2 + ramp / 2
+    back = centre + span / 2 + ramp / 2 + gap
+    stop = back + helper + SETTLE_NS * 1e-9
+    high = number(swing)
+    lines = header(f"{descriptor.name} high pulse of {enable} at {corner.name}", corner, netlist, pdk_root)
+    lines += [".param offset_rise = 0", ".param offset_fall = 0", *supply_sources(descriptor, corner)]
+    for edge, (old, new) in (("rise", ("0", high)), ("fall", (high, "0"))):
+        top = f"min(offset_{edge}, {number(ramp)})"
+        peak = f"{{{high} * (0.5 + {top} / {number(2 * ramp)})}}"
+        centre_text = number(centre)
+        corners = [
+            (f"{number(centre - ramp / 2)} - offset_{edge} / 2", "0"),
+            (f"{centre_text} - offset_{edge} / 2", number(swing / 2)),
+            (f"{centre_text} - offset_{edge} / 2 + {top} / 2 + 1e-15", peak),
+            (f"{centre_text} + offset_{edge} / 2 - {top} / 2 + 2e-15", peak),
+            (f"{centre_text} + offset_{edge} / 2 + 3e-15", number(swing / 2)),
+            (f"{number(centre + ramp / 2)} + offset_{edge} / 2 + 4e-15", "0"),
+        ]
+        lines += [
+            f"vinput_{enable}_{edge} {enable}_{edge} 0 pwl(0 {high} {number(lead)} {high} {number(lead + ramp)} 0 "
+            + " ".join(f"{{{time}}} {level}" for time, level in corners) + ")",
+            f"vinput_{data}_{edge} {data}_{edge} 0 pwl(0 {old} {number(moves)} {old} {number(moves + helper)} {new} "
+            f"{number(back)} {new} {number(back + helper)} {old})",
+            f"xcell_{edge} {copy_ports(ports, {data: f'{data}_{edge}', enable: f'{enable}_{edge}', output: f'x_{edge}'})} "
+            f"{descriptor.name}",
+            f"cload_{edge} x_{edge} 0 {number(CONSTRAINT_LOAD_PF * 1e-12)}",
+        ]
+    lines += [".control", *search_control(swing, "none", stop, (span, 0.0)), ".endc", ".end", ""]
+    return Deck(descriptor.name, corner, "\n".join(lines), search_names("none"), search=f"pulse width at {row}")
+
+
 def leakage_names(descriptor, corner):
     names = []
     for index in range(len(states_of(descriptor))):
         names += [f"leakage_{index}_{supply}" for supply in power_pins(descriptor, corner)]
         names += [f"leakage_{index}_input_{pin.name}" for pin in descriptor.inputs]
+        if descriptor.latch:
+            names.append(f"leakage_{index}_level")
     return tuple(names)
 
 
+def copy_ports(ports, nets):
+    return " ".join(nets.get(port, port) for port in ports)
+
+
+def latch_leakage_deck(descriptor, corner, netlist, ports, pdk_root):
+    # A closed latch holds either level at one input state, and an operating point of its own would
+    # settle on either or between them. Each state therefore gets a copy of the cell on supplies of its
+    # own, and one DC sweep leads every copy there from its open state with the data at the stored
+    # level: the enable falls over the first half of the sweep and the data moves over the second.
+    data, enable, output = latch_pins(descriptor)
+    lines = header(f"{descriptor.name} leakage at {corner.name}", corner, netlist, pdk_root)
+    lines.append("vsweep sweep 0 0")
+    states = states_of(descriptor)
+    for index, (_, state) in enumerate(states):
+        nets = {name: f"{name}_{index}" for name in [pin.name for pin in descriptor.pins] + list(descriptor.supplies)}
+        lines += [f"vsupply_{name}_{index} {name}_{index} 0 {number(corner.supply(name))}"
+                  for name in descriptor.supplies]
+        stored, level = state[output], state[data]
+        high = {name: number(pin_swing(descriptor, corner, name)) for name in (data, enable)}
+        if state[enable]:
+            drives = {enable: high[enable], data: f"{number(level)} * {high[data]}"}
+        else:
+            drives = {enable: f"{high[enable]} * max(0, min(1, 1 - v(sweep)))",
+                      data: f"{high[data]} * ({stored} + {level - stored} * max(0, min(1, v(sweep) - 1)))"}
+        for name in (data, enable):
+            lines += [f"bdrive_{name}_{index} drive_{name}_{index} 0 v = {drives[name]}",
+                      f"vinput_{name}_{index} {name}_{index} drive_{name}_{index} 0"]
+        lines.append(f"xcell_{index} {copy_ports(ports, nets)} {descriptor.name}")
+    lines += [".control", "set num_threads=1", "set noaskquit", "dc vsweep 0 2 0.05"]
+    for index in range(len(states)):
+        lines.append(f"echo \"state = {index}\"")
+        for supply in power_pins(descriptor, corner):
+            lines += [f"let m_leakage = i(vsupply_{supply}_{index})[length(i(vsupply_{supply}_{index})) - 1]",
+                      f"echo \"leakage_{index}_{supply} = $&m_leakage\""]
+        for pin in descriptor.inputs:
+            lines += [f"let m_input = i(vinput_{pin.name}_{index})[length(i(vinput_{pin.name}_{index})) - 1]",
+                      f"echo \"leakage_{index}_input_{pin.name} = $&m_input\""]
+        lines += [f"let m_level = v({output}_{index})[length(v({output}_{index})) - 1]",
+                  f"echo \"leakage_{index}_level = $&m_level\""]
+    lines += [".endc", ".end", ""]
+    return Deck(descriptor.name, corner, "\n".join(lines), leakage_names(descriptor, corner))
+
+
 def leakage_deck(descriptor, corner, netlist, ports, pdk_root):
+    if descriptor.latch:
+        return latch_leakage_deck(descriptor, corner, netlist, ports, pdk_root)
     states = states_of(descriptor)
     lines = header(f"{descriptor.name} leakage at {corner.name}", corner, netlist, pdk_root)
     lines += supply_sources(descriptor, corner)
@@ -486,6 +848,13 @@ def check_settled(value, rail, swing, where):
 def leakage_table(descriptor, corner, figures):
     table = []
     for index, (when, state) in enumerate(states_of(descriptor)):
+        if descriptor.latch:
+            _, _, output = latch_pins(descriptor)
+            rail = state[output] * pin_swing(descriptor, corner, output)
+            level = figures[f"leakage_{index}_level"]
+            if abs(level - rail) > SETTLE * pin_swing(descriptor, corner, output):
+                raise CharacteriseError(f"{descriptor.name} leakage at {corner.name}: state {when} has {output} at "
+                                        f"{level:.4g} V, not the stored {rail:g} V")
         entry = {"when": when}
         for supply in power_pins(descriptor, corner):
             current = figures[f"leakage_{index}_{supply}"]
@@ -499,9 +868,8 @@ def leakage_table(descriptor, corner, figures):
     return table
 
 
-def leakage_after(leakage, descriptor, arc, related_level):
-    state = dict(arc.side)
-    state[arc.related] = related_level
+def leakage_after(leakage, descriptor, arc, edge):
+    state = state_after(descriptor, arc, edge)
     for (_, levels), entry in zip(states_of(descriptor), leakage):
         if levels == state:
             return entry
@@ -514,8 +882,7 @@ def arc_tables(descriptor, corner, arc, figures, leakage, index_1, index_2, wher
     window_ns = figures["window"] * 1e9
     if not window_ns > 0:
         raise CharacteriseError(f"{where}: window of {window_ns:g} ns")
-    after = {arc.first: leakage_after(leakage, descriptor, arc, 1),
-             arc.second: leakage_after(leakage, descriptor, arc, 0)}
+    after = {edge: leakage_after(leakage, descriptor, arc, edge) for edge in ("rise", "fall")}
     rails = {"rise": swing_out, "fall": 0.0}
     tables = {key: [] for key in ("cell_rise_ns", "cell_fall_ns", "rise_transition_ns", "fall_transition_ns")}
     energies = {edge: {supply: [] for supply in power_pins(descriptor, corner)} for edge in ("rise", "fall")}
@@ -591,16 +958,89 @@ def rounded(value):
     return value
 
 
-def plan(descriptor, corner, netlist, pdk_root, index_1=INDEX_1_NS, index_2=INDEX_2_PF):
+def plan(descriptor, corner, netlist, pdk_root, index_1=INDEX_1_NS, index_2=INDEX_2_PF,
+         constraint_index=CONSTRAINT_INDEX_NS):
     ports = netlist_ports(netlist, descriptor.name)
     check_ports(descriptor, ports, str(netlist))
     decks = [leakage_deck(descriptor, corner, netlist, ports, pdk_root)]
-    decks += [arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1, index_2)
-              for arc in arcs_of(descriptor)]
+    for arc in arcs_of(descriptor):
+        make = enable_deck if arc.timing_type == "rising_edge" else arc_deck
+        decks.append(make(descriptor, corner, arc, netlist, ports, pdk_root, index_1, index_2))
+    if descriptor.latch:
+        points = range(len(check_grid(constraint_index, "constraint index")))
+        decks += [capture_deck(descriptor, corner, row, column, netlist, ports, pdk_root, constraint_index)
+                  for row in points for column in points]
+        decks += [pulse_deck(descriptor, corner, row, netlist, ports, pdk_root, constraint_index) for row in points]
     return decks
 
 
-def assemble(descriptor, corner, results, area, index_1=INDEX_1_NS, index_2=INDEX_2_PF):
+def searched(figures, swing, first_end, where):
+    for edge in EDGES:
+        if figures[f"stray_{edge}"] > STORED * swing:
+            raise CharacteriseError(f"{where}: the output never settles; after a {edge} of the data it ends "
+                                    f"{figures[f'stray_{edge}']:.4g} V from the nearer rail")
+    for edge in EDGES:
+        old, new = (0.0, swing) if edge == "rise" else (swing, 0.0)
+        if abs(figures[f"reach_{edge}"] - new) > STORED * swing:
+            raise CharacteriseError(f"{where}: the latch never stores; after a {edge} of the data at the far end of "
+                                    f"the search the output ends at {figures[f'reach_{edge}']:.4g} V")
+        if abs(figures[f"{first_end}_{edge}"] - old) > STORED * swing:
+            what = "does not close" if first_end == "late" else "stores without a pulse of the enable"
+            raise CharacteriseError(f"{where}: the latch {what}; after a {edge} of the data at the near end of the "
+                                    f"search the output ends at {figures[f'{first_end}_{edge}']:.4g} V")
+    if figures["steps"] >= SEARCH_LIMIT:
+        raise CharacteriseError(f"{where}: the search did not converge in {SEARCH_LIMIT} steps")
+    brackets = {}
+    for edge in EDGES:
+        passing, failing = figures[f"pass_{edge}"] * 1e9, figures[f"fail_{edge}"] * 1e9
+        step = max(STEP_SHARE * min(abs(passing), abs(failing)), STEP_FLOOR_NS)
+        if not 0 < passing - failing <= 2 * step:
+            raise CharacteriseError(f"{where}: the {edge} bracket runs from {failing:.6g} to {passing:.6g} ns, "
+                                    f"not upward within {2 * step:.3g} ns")
+        brackets[edge] = (passing, failing)
+    return brackets
+
+
+def backed_off(edge_ns):
+    return edge_ns + MARGIN * abs(edge_ns)
+
+
+def constraint_tables(descriptor, corner, results, index):
+    # A data edge is stored when it crosses before its capture instant and kept out when it crosses after.
+    # Setup is the least offset that stored it and hold the negated greatest offset that kept it out, so
+    # both come from one search, each backed off from its own end of the bracket.
+    data, enable, _ = latch_pins(descriptor)
+    swing = pin_swing(descriptor, corner, data)
+    setup = {edge: [] for edge in EDGES}
+    hold = {edge: [] for edge in EDGES}
+    width = []
+    for row in range(len(index)):
+        for table in (*setup.values(), *hold.values()):
+            table.append([])
+        for column in range(len(index)):
+            label = f"setup and hold at {row}_{column}"
+            where = f"{descriptor.name} {label} ({index[row]:g} ns on {enable}, {index[column]:g} ns on {data}) " \
+                    f"at {corner.name}"
+            for edge, (passing, failing) in searched(results[label], swing, "late", where).items():
+                setup[edge][row].append(backed_off(passing))
+                hold[edge][row].append(backed_off(-failing))
+        label = f"pulse width at {row}"
+        where = f"{descriptor.name} {label} ({index[row]:g} ns on {enable}) at {corner.name}"
+        brackets = searched(results[label], swing, "none", where)
+        width.append(backed_off(max(passing for passing, _ in brackets.values())))
+    grid = {"index_1_ns": list(index), "index_2_ns": list(index)}
+    return [
+        {"pin": data, "related_pin": enable, "timing_type": "setup_falling", **grid,
+         "rise_constraint_ns": setup["rise"], "fall_constraint_ns": setup["fall"]},
+        {"pin": data, "related_pin": enable, "timing_type": "hold_falling", **grid,
+         "rise_constraint_ns": hold["rise"], "fall_constraint_ns": hold["fall"]},
+        {"pin": enable, "related_pin": enable, "timing_type": "min_pulse_width", "index_1_ns": list(index),
+         "rise_constraint_ns": width},
+    ]
+
+
+def assemble(descriptor, corner, results, area, index_1=INDEX_1_NS, index_2=INDEX_2_PF,
+             constraint_index=CONSTRAINT_INDEX_NS):
     leakage = leakage_table(descriptor, corner, results["leakage"])
     pins = {}
     arcs = []
@@ -615,7 +1055,7 @@ def assemble(descriptor, corner, results, area, index_1=INDEX_1_NS, index_2=INDE
         figures = results[arc.label]
         tables, energies = arc_tables(descriptor, corner, arc, figures, leakage, index_1, index_2, where)
         arcs.append({
-            "pin": arc.pin, "related_pin": arc.related, "timing_sense": arc.sense,
+            "pin": arc.pin, "related_pin": arc.related, "timing_sense": arc.sense, "timing_type": arc.timing_type,
             "index_1_ns": list(index_1), "index_2_pf": list(index_2),
             **tables,
             "rise_energy_pj": energies["rise"], "fall_energy_pj": energies["fall"],
@@ -628,18 +1068,24 @@ def assemble(descriptor, corner, results, area, index_1=INDEX_1_NS, index_2=INDE
     for pin in descriptor.inputs:
         if "capacitance_pf" not in pins[pin.name]:
             raise CharacteriseError(f"{descriptor.name}: input {pin.name} has no arc to measure its capacitance")
-    return rounded({
+    found = {
         "cell": descriptor.name, "corner": corner.name, "process": corner.process, "temp": corner.temp,
         "vdd": corner.vdd, "vddio": corner.vddio, "area_um2": area,
         "thresholds": dict(THRESHOLDS),
         "pins": pins,
         "leakage_nw": leakage,
         "arcs": arcs,
-    })
+    }
+    if descriptor.latch:
+        found["latch"] = {"state": descriptor.latch.state, "inverse": descriptor.latch.inverse,
+                          "data": descriptor.latch.data, "enable": descriptor.latch.enable}
+        found["constraints"] = constraint_tables(descriptor, corner, results, constraint_index)
+    return rounded(found)
 
 
 def characterise(names, corners, out=OUT, jobs=None, extracted=EXTRACTED, lef=LEF,
-                 index_1=INDEX_1_NS, index_2=INDEX_2_PF, report=print):
+                 index_1=INDEX_1_NS, index_2=INDEX_2_PF, report=print, descriptors=None,
+                 constraint_index=CONSTRAINT_INDEX_NS):
     jobs = jobs or os.cpu_count() or 1
     pdk_root = environment()["PDK_ROOT"]
     out = Path(out)
@@ -652,9 +1098,10 @@ def characterise(names, corners, out=OUT, jobs=None, extracted=EXTRACTED, lef=LE
             if target.exists():
                 target.unlink()
             try:
-                descriptor = cells.cell(name)
+                descriptor = (descriptors or {}).get(name) or cells.cell(name)
                 area = area_um2(Path(lef) / f"{name}.lef", name)
-                decks = plan(descriptor, corner, Path(extracted) / f"{name}.spice", pdk_root, index_1, index_2)
+                decks = plan(descriptor, corner, Path(extracted) / f"{name}.spice", pdk_root, index_1, index_2,
+                             constraint_index)
             except (CharacteriseError, KeyError) as error:
                 errors.append(f"{name} at {corner.name}: {error}")
                 continue
@@ -678,7 +1125,7 @@ def characterise(names, corners, out=OUT, jobs=None, extracted=EXTRACTED, lef=LE
         if failed:
             continue
         try:
-            result = assemble(descriptor, corner, results, area, index_1, index_2)
+            result = assemble(descriptor, corner, results, area, index_1, index_2, constraint_index)
         except CharacteriseError as error:
             errors.append(str(error))
             continue

@@ -356,3 +356,234 @@ def test_ngspice_exit_fails(tmp_path):
                              ("leakage_0_VDD",))
     with pytest.raises(CharacteriseError, match="lsup_x1 leakage at typ"):
         characterise.run_deck(deck, tmp_path)
+
+
+# latch
+
+LATCH = cells.Cell("iso_latch_x1", "isolation", (
+    cells.Pin("A", "input", "VDD"), cells.Pin("ISO_N", "input", "VDD"), cells.Pin("X", "output", "VDD", function="IQ")),
+    about="latching isolation cell in the VDD domain", latch=cells.Latch("A", "ISO_N"))
+LATCH_PORTS = ["A", "ISO_N", "X", "VDD", "IOVDD", "VSS"]
+
+# the stubs store a data edge that crosses VDD/2 at least 10 kohm * 10 fF * ln 2 before ISO_N falls
+STORED_NS = 10e3 * 10e-15 * math.log(2) * 1e9
+
+
+def test_registered_cells_carry_no_latch():
+    assert all(descriptor.latch is None for descriptor in cells.CELLS.values())
+
+
+def test_latch_has_a_transparent_and_an_edge_arc():
+    assert characterise.arcs_of(LATCH) == [Arc("X", "A", "positive_unate", (("ISO_N", 1),)),
+                                           Arc("X", "ISO_N", "non_unate", (), "rising_edge")]
+
+
+def test_latch_states_name_the_stored_level():
+    assert [when for when, _ in characterise.states_of(LATCH)] == [
+        "!A & !ISO_N & !X", "!A & !ISO_N & X", "!A & ISO_N & !X", "A & !ISO_N & !X", "A & !ISO_N & X", "A & ISO_N & X"]
+
+
+@pytest.mark.parametrize("edge, state", [("rise", {"A": 1, "ISO_N": 1, "X": 1}), ("fall", {"A": 0, "ISO_N": 1, "X": 0})])
+def test_latch_edges_leave_an_open_latch(edge, state):
+    for arc in characterise.arcs_of(LATCH):
+        assert characterise.state_after(LATCH, arc, edge) == state
+
+
+@pytest.mark.parametrize("pins", [
+    (cells.Pin("A", "input", "VDD"), cells.Pin("ISO_N", "input", "VDD"), cells.Pin("X", "output", "VDD", function="A")),
+    (cells.Pin("A", "input", "VDD"), cells.Pin("EN", "input", "VDD"), cells.Pin("X", "output", "VDD", function="IQ")),
+])
+def test_latch_without_its_pins_fails(pins):
+    odd = cells.Cell("odd", "isolation", pins, latch=cells.Latch("A", "ISO_N"))
+    with pytest.raises(CharacteriseError, match="a latch needs"):
+        characterise.arcs_of(odd)
+
+
+def test_latch_leakage_sweeps_each_state_from_an_open_latch():
+    deck = characterise.leakage_deck(LATCH, TYP, "netlist.spice", LATCH_PORTS, "/opt/pdk")
+    assert "dc vsweep 0 2 0.05" in deck.text
+    assert "xcell_5 A_5 ISO_N_5 X_5 VDD_5 IOVDD_5 VSS_5 iso_latch_x1" in deck.text
+
+    # A high, ISO_N low, X low: the latch closes on a low A, which then rises
+    assert "bdrive_ISO_N_3 drive_ISO_N_3 0 v = 1.2 * max(0, min(1, 1 - v(sweep)))" in deck.text
+    assert "bdrive_A_3 drive_A_3 0 v = 1.2 * (0 + 1 * max(0, min(1, v(sweep) - 1)))" in deck.text
+
+
+def latch_leakage(level):
+    figures = {}
+    for index, (_, state) in enumerate(characterise.states_of(LATCH)):
+        figures.update({f"leakage_{index}_VDD": -1e-10, f"leakage_{index}_input_A": 0.0,
+                        f"leakage_{index}_input_ISO_N": 0.0, f"leakage_{index}_level": 1.2 * state["X"]})
+    figures["leakage_1_level"] = level
+    return figures
+
+
+def test_latch_state_just_inside_its_level_passes():
+    table = characterise.leakage_table(LATCH, Corner("typ", "tt", 1.2, 0.0, 25.0), latch_leakage(1.2 - 0.0119))
+    assert table[1] == {"when": "!A & !ISO_N & X", "VDD": pytest.approx(0.12)}
+
+
+def test_latch_state_that_lost_its_level_fails():
+    with pytest.raises(CharacteriseError, match="state !A & !ISO_N & X has X at 1.188 V, not the stored 1.2 V"):
+        characterise.leakage_table(LATCH, Corner("typ", "tt", 1.2, 0.0, 25.0), latch_leakage(1.2 - 0.0121))
+
+
+def test_enable_arc_times_the_output_from_both_rising_edges():
+    arc = characterise.arcs_of(LATCH)[1]
+    deck = characterise.enable_deck(LATCH, TYP, arc, "netlist.spice", LATCH_PORTS, "/opt/pdk", [0.1], [0.03])
+    assert "m_delay_rise trig v(ISO_N) val=0.6 rise=1 targ v(X) val=0.6 rise=1" in deck.text
+    assert "m_delay_fall trig v(ISO_N) val=0.6 rise=2 targ v(X) val=0.6 fall=1" in deck.text
+    assert deck.names == characterise.arc_names(arc, LATCH, TYP, [0.1], [0.03])
+
+
+# search results
+
+def figures(passing=0.1, failing=0.099, first_end="late", **changed):
+    found = {"steps": 12.0}
+    for edge, (old, new) in (("rise", (0.0, 1.2)), ("fall", (1.2, 0.0))):
+        found.update({f"reach_{edge}": new, f"{first_end}_{edge}": old, f"pass_{edge}": passing * 1e-9,
+                      f"fail_{edge}": failing * 1e-9, f"stray_{edge}": 0.0})
+    found.update(changed)
+    return found
+
+
+def test_search_returns_both_ends_of_each_bracket():
+    assert characterise.searched(figures(), 1.2, "late", "probe") == {
+        "rise": (pytest.approx(0.1), pytest.approx(0.099)), "fall": (pytest.approx(0.1), pytest.approx(0.099))}
+
+
+@pytest.mark.parametrize("changed, message", [
+    ({"stray_fall": 0.1201}, "never settles"),
+    ({"reach_rise": 1.2 - 0.1201}, "never stores"),
+    ({"reach_fall": 0.1201}, "never stores"),
+    ({"late_rise": 0.1201}, "does not close"),
+    ({"late_fall": 1.2 - 0.1201}, "does not close"),
+    ({"steps": float(characterise.SEARCH_LIMIT)}, "did not converge"),
+])
+def test_search_just_past_each_limit_fails(changed, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.searched(figures(**changed), 1.2, "late", "probe")
+
+
+@pytest.mark.parametrize("changed", [{"stray_fall": 0.1199}, {"reach_rise": 1.2 - 0.1199}, {"late_fall": 1.2 - 0.1199},
+                                     {"steps": characterise.SEARCH_LIMIT - 1.0}])
+def test_search_just_inside_each_limit_passes(changed):
+    characterise.searched(figures(**changed), 1.2, "late", "probe")
+
+
+def test_pulse_that_stores_without_a_pulse_fails():
+    with pytest.raises(CharacteriseError, match="stores without a pulse"):
+        characterise.searched(figures(first_end="none", none_rise=1.2), 1.2, "none", "probe")
+
+
+@pytest.mark.parametrize("passing, failing, good", [
+    (0.1, 0.0981, True), (0.1, 0.0979, False), (0.099, 0.1, False),
+    (0.00005, -0.00005, True), (0.00005, -0.00016, False),
+])
+def test_bracket_wider_than_two_steps_or_upside_down_fails(passing, failing, good):
+    if good:
+        characterise.searched(figures(passing, failing), 1.2, "late", "probe")
+    else:
+        with pytest.raises(CharacteriseError, match="bracket"):
+            characterise.searched(figures(passing, failing), 1.2, "late", "probe")
+
+
+@pytest.mark.parametrize("edge", [0.2, 0.01, 0.0005, -0.0005, -0.05, -0.4])
+def test_figures_sit_between_the_edge_and_thirty_percent_short_of_it(edge):
+    # a setup from the stored end of the bracket, and the hold of the same edge from its other end
+    for figure, limit in ((characterise.backed_off(edge), edge), (characterise.backed_off(-edge), -edge)):
+        assert limit < figure
+        assert figure - 0.3 * abs(figure) < limit
+
+
+def search_results(captures, widths):
+    found = {}
+    for row in range(2):
+        for column in range(2):
+            passing = captures[row][column]
+            found[f"setup and hold at {row}_{column}"] = figures(passing, passing - 0.0001)
+        found[f"pulse width at {row}"] = figures(first_end="none", pass_rise=widths[row][0] * 1e-9,
+                                                  fail_rise=(widths[row][0] - 0.0001) * 1e-9,
+                                                  pass_fall=widths[row][1] * 1e-9,
+                                                  fail_fall=(widths[row][1] - 0.0001) * 1e-9)
+    return found
+
+
+def test_negative_capture_gives_negative_setup_and_positive_hold():
+    results = search_results([[0.05, -0.02], [0.2, 0.3]], [[0.1, 0.1], [0.3, 0.3]])
+    setup, hold, _ = characterise.constraint_tables(LATCH, TYP, results, [0.02, 2.0])
+    assert setup["rise_constraint_ns"][0] == [pytest.approx(0.055), pytest.approx(-0.018)]
+    assert hold["rise_constraint_ns"][0] == [pytest.approx(-0.04491), pytest.approx(0.02211)]
+    assert (setup["index_1_ns"], hold["index_2_ns"]) == ([0.02, 2.0], [0.02, 2.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_width_takes_the_wider_level(order):
+    results = search_results([[0.05, 0.05], [0.05, 0.05]], [[0.1, 0.3][::order], [0.2, 0.25][::order]])
+    *_, width = characterise.constraint_tables(LATCH, TYP, results, [0.02, 2.0])
+    assert width["rise_constraint_ns"] == [pytest.approx(0.33), pytest.approx(0.275)]
+    assert (width["pin"], width["related_pin"], width["timing_type"]) == ("ISO_N", "ISO_N", "min_pulse_width")
+
+
+def test_garbled_search_output_fails():
+    deck = characterise.capture_deck(LATCH, TYP, 0, 0, "netlist.spice", LATCH_PORTS, "/opt/pdk")
+    text = "\n".join(f"{name} = 1e-10" for name in deck.names).replace("pass_rise = 1e-10", "pass_rise = 1.0e-1O")
+    with pytest.raises(CharacteriseError, match="pass_rise"):
+        characterise.parse_output(text, deck.names, "probe")
+
+
+# latch stubs in ngspice
+
+def latch_tree(tmp_path, stub):
+    extracted, lef = stub_tree(tmp_path, "iso_latch_x1", stub)
+    return {"extracted": extracted, "lef": lef, "descriptors": {"iso_latch_x1": LATCH}, "report": silent}
+
+
+def test_stub_latch_gives_back_its_capture_instant(tmp_path):
+    characterise.characterise(["iso_latch_x1"], [TYP], out=tmp_path / "out", jobs=3, index_1=[0.1], index_2=[0.03],
+                              constraint_index=[0.02, 2.0], **latch_tree(tmp_path, "characterise_latch_stub.sp"))
+    result = json.loads((tmp_path / "out" / "typ" / "iso_latch_x1.json").read_text())
+    setup, hold, width = result["constraints"]
+    step = characterise.STEP_SHARE * STORED_NS
+    for edge in ("rise", "fall"):
+        for row in setup[f"{edge}_constraint_ns"]:
+            for value in row:
+                assert value / (1 + characterise.MARGIN) == pytest.approx(STORED_NS, abs=step)
+        for row in hold[f"{edge}_constraint_ns"]:
+            for value in row:
+                assert value / (1 - characterise.MARGIN) == pytest.approx(-STORED_NS, abs=step)
+    for value in width["rise_constraint_ns"]:
+        assert value / (1 + characterise.MARGIN) == pytest.approx(STORED_NS, abs=step)
+    assert result["latch"] == {"state": "IQ", "inverse": "IQN", "data": "A", "enable": "ISO_N"}
+    assert [arc["timing_type"] for arc in result["arcs"]] == ["combinational", "rising_edge"]
+
+
+@pytest.mark.parametrize("stub, message", [("characterise_latch_never.sp", "never stores"),
+                                           ("characterise_latch_unsettled.sp", "never settles")])
+def test_stub_latch_that_fails_stops_the_search(tmp_path, stub, message):
+    tree = latch_tree(tmp_path, stub)
+    for label in ("setup and hold at 0_0", "pulse width at 0"):
+        make = characterise.capture_deck if label.startswith("setup") else characterise.pulse_deck
+        point = (0, 0) if label.startswith("setup") else (0,)
+        deck = make(LATCH, TYP, *point, tree["extracted"] / "iso_latch_x1.spice", LATCH_PORTS,
+                    characterise.environment()["PDK_ROOT"], [0.02])
+        found, _ = characterise.run_deck(deck, tmp_path / "work")
+        with pytest.raises(CharacteriseError, match=message):
+            characterise.searched(found, 1.2, "late" if label.startswith("setup") else "none", label)
+
+
+def test_transistor_latch_at_typ(tmp_path):
+    # the kit's thin-oxide devices, one grid point of each kind
+    characterise.characterise(["iso_latch_x1"], [TYP], out=tmp_path / "out", jobs=3, index_1=[0.1], index_2=[0.03],
+                              constraint_index=[0.3], **latch_tree(tmp_path, "characterise_latch.sp"))
+    result = json.loads((tmp_path / "out" / "typ" / "iso_latch_x1.json").read_text())
+    setup, hold, width = result["constraints"]
+    for edge in ("rise", "fall"):
+        edge_ns = setup[f"{edge}_constraint_ns"][0][0] / (1 + characterise.MARGIN)
+        assert 0.02 < edge_ns < 1.0
+        assert hold[f"{edge}_constraint_ns"][0][0] == pytest.approx(-edge_ns * (1 - characterise.MARGIN),
+                                                                     abs=2 * characterise.STEP_SHARE * edge_ns)
+    assert 0.02 < width["rise_constraint_ns"][0] < 1.0
+    for arc in result["arcs"]:
+        assert 0 < arc["cell_rise_ns"][0][0] < 1.0 and 0 < arc["cell_fall_ns"][0][0] < 1.0
+    assert [entry["when"] for entry in result["leakage_nw"]] == [when for when, _ in characterise.states_of(LATCH)]

@@ -19,6 +19,9 @@ GROUND = "VSS"
 SHIFTER_DOMAINS = {"LH": ("VDD", "IOVDD"), "HL": ("IOVDD", "VDD")}
 ENABLE_PINS = {"level_shifter": ("EN",), "isolation": ("ISO", "ISO_N")}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "rising_edge")
+CONSTRAINT_TYPES = ("setup_falling", "hold_falling")
+CONSTRAINT_TABLES = {"rise_constraint": "rise_constraint_ns", "fall_constraint": "fall_constraint_ns"}
 TIMING_TABLES = {
     "cell_rise": "cell_rise_ns",
     "cell_fall": "cell_fall_ns",
@@ -44,10 +47,25 @@ class Arc:
     loads: tuple
     tables: dict
     energy: dict
+    timing_type: str = "combinational"
 
     @property
     def shape(self):
         return len(self.slews), len(self.loads)
+
+
+@dataclass(frozen=True)
+class Constraint:
+    pin: str
+    related_pin: str
+    timing_type: str
+    related: tuple
+    constrained: tuple
+    tables: dict
+
+    @property
+    def shape(self):
+        return (len(self.related), len(self.constrained)) if self.constrained else (len(self.related),)
 
 
 @dataclass(frozen=True)
@@ -57,6 +75,7 @@ class Result:
     pins: dict
     leakage: tuple
     arcs: tuple
+    constraints: tuple = ()
 
 
 # numbers
@@ -206,6 +225,9 @@ def _leakage(data, cell, pins, where):
         raise LibertyError(f"{where}: leakage_nw is not a list of states")
     powers, _ = _supplies(cell)
     inputs = {name for name, pin in pins.items() if pin["direction"] == "input"}
+
+    # a latch's states name its stored level by the output
+    named = inputs | ({pin.name for pin in cell.outputs} if cell.latch else set())
     checked = []
     for position, state in enumerate(states):
         place = f"{where}: leakage_nw state {position}"
@@ -214,7 +236,7 @@ def _leakage(data, cell, pins, where):
             raise LibertyError(f"{place}: when {when!r} is not a string")
         if bool(when) != bool(inputs):
             raise LibertyError(f"{place}: when {when!r} does not suit a cell with inputs {sorted(inputs)}")
-        unknown = set(NAME.findall(when)) - inputs
+        unknown = set(NAME.findall(when)) - named
         if unknown:
             raise LibertyError(f"{place}: when {when!r} names {sorted(unknown)}, not inputs of {cell.name}")
         if any(when == earlier for earlier, _ in checked):
@@ -257,6 +279,11 @@ def _arcs(data, cell, pins, where, corner, thresholds):
         sense = _need(entry, "timing_sense", place)
         if sense not in SENSES:
             raise LibertyError(f"{place}: timing_sense {sense!r} is not one of {', '.join(SENSES)}")
+        timing_type = _need(entry, "timing_type", place)
+        if timing_type not in TIMING_TYPES:
+            raise LibertyError(f"{place}: timing_type {timing_type!r} is not one of {', '.join(TIMING_TYPES)}")
+        if timing_type == "rising_edge" and not (cell.latch and related == cell.latch.enable):
+            raise LibertyError(f"{place}: a rising_edge arc needs the enable of a latch as its related pin")
         slews = _index(_need(entry, "index_1_ns", place), f"{place} index_1_ns")
         loads = _index(_need(entry, "index_2_pf", place), f"{place} index_2_pf")
         floors = delay_floors(slews, thresholds, corner.supply(pins[related]["power"]),
@@ -277,11 +304,68 @@ def _arcs(data, cell, pins, where, corner, thresholds):
                            for name, rows in supplies.items()}
         if set(energy["rise_energy_pj"]) != set(energy["fall_energy_pj"]):
             raise LibertyError(f"{place}: rise and fall energies name different supplies")
-        checked.append(Arc(pin, related, sense, slews, loads, tables, energy))
+        checked.append(Arc(pin, related, sense, slews, loads, tables, energy, timing_type))
     for name, pin in pins.items():
         if pin["direction"] == "output" and not any(arc.pin == name for arc in checked):
             raise LibertyError(f"{where}: output {name} has no arc")
     return tuple(checked)
+
+
+def _latch(data, cell, where):
+    found = _need(data, "latch", where)
+    latch = cell.latch
+    expected = {"state": latch.state, "inverse": latch.inverse, "data": latch.data, "enable": latch.enable}
+    if found != expected:
+        raise LibertyError(f"{where}: latch {found!r} differs from kite_shift.cells {expected!r}")
+
+
+def _constraints(data, cell, where):
+    entries = _need(data, "constraints", where)
+    if not isinstance(entries, list):
+        raise LibertyError(f"{where}: constraints is not a list")
+    latch = cell.latch
+    wanted = [(latch.data, latch.enable, kind) for kind in CONSTRAINT_TYPES] + \
+             [(latch.enable, latch.enable, "min_pulse_width")]
+    checked = {}
+    for position, entry in enumerate(entries):
+        place = f"{where}: constraint {position}"
+        key = tuple(_need(entry, name, place) for name in ("pin", "related_pin", "timing_type"))
+        if key not in wanted:
+            raise LibertyError(f"{place}: {key[2]!r} of {key[0]!r} against {key[1]!r} is not a constraint of "
+                               f"{cell.name}")
+        if key in checked:
+            raise LibertyError(f"{place}: a second {key[2]} of {key[0]}")
+        place = f"{where}: {key[2]} of {key[0]}"
+        related = _index(_need(entry, "index_1_ns", place), f"{place} index_1_ns")
+        if key[2] == "min_pulse_width":
+            constrained = ()
+            rows = _need(entry, "rise_constraint_ns", place)
+            if not isinstance(rows, list) or len(rows) != len(related):
+                raise LibertyError(f"{place}: rise_constraint_ns is not a list of {len(related)} values")
+            widths = tuple(_finite(value, f"{place} rise_constraint_ns") for value in rows)
+            if min(widths) <= 0:
+                raise LibertyError(f"{place}: a pulse width of {min(widths)} is not positive")
+            tables = {"rise_constraint_ns": widths}
+        else:
+            constrained = _index(_need(entry, "index_2_ns", place), f"{place} index_2_ns")
+            tables = {key_ns: _table(_need(entry, key_ns, place), related, constrained, f"{place} {key_ns}")
+                      for key_ns in CONSTRAINT_TABLES.values()}
+        checked[key] = Constraint(key[0], key[1], key[2], related, constrained, tables)
+    missing = [kind for *_, kind in wanted if not any(key[2] == kind for key in checked)]
+    if missing:
+        raise LibertyError(f"{where}: no {', '.join(missing)}")
+
+    # setup and hold of one data edge bound a window that cannot close below zero
+    setup, hold = (checked[(latch.data, latch.enable, kind)] for kind in CONSTRAINT_TYPES)
+    if (setup.related, setup.constrained) != (hold.related, hold.constrained):
+        raise LibertyError(f"{where}: setup and hold of {latch.data} lie on different grids")
+    for key_ns in CONSTRAINT_TABLES.values():
+        for row, (before, after) in enumerate(zip(setup.tables[key_ns], hold.tables[key_ns])):
+            for column, (first, second) in enumerate(zip(before, after)):
+                if first + second < 0:
+                    raise LibertyError(f"{where}: {key_ns} setup {first} and hold {second} at row {row}, "
+                                       f"column {column} leave a window of {first + second:.6g} ns")
+    return tuple(checked[key] for key in wanted)
 
 
 def _thresholds(data, where):
@@ -310,12 +394,19 @@ def check_result(data, cell, corner, where):
             raise LibertyError(f"{where}: supply {name} of {cell.name} has no voltage at corner {corner.name}")
     pins = _pins(data, cell, where)
     thresholds = _thresholds(data, where)
+    constraints = ()
+    if cell.latch:
+        _latch(data, cell, where)
+        constraints = _constraints(data, cell, where)
+    elif "constraints" in data or "latch" in data:
+        raise LibertyError(f"{where}: {cell.name} is no latch but its result holds constraints")
     return Result(
         area=_positive(_need(data, "area_um2", where), f"{where}: area_um2"),
         thresholds=thresholds,
         pins=pins,
         leakage=_leakage(data, cell, pins, where),
         arcs=_arcs(data, cell, pins, where, corner, thresholds),
+        constraints=constraints,
     )
 
 
@@ -366,16 +457,26 @@ def _list(values):
     return ", ".join(printed(value) for value in values)
 
 
-def _lookup(kind, template, arc, rows):
-    body = [f'index_1 ("{_list(arc.slews)}");', f'index_2 ("{_list(arc.loads)}");', "values ( \\"]
+def _values(rows, indices):
+    body = [f'index_{number} ("{_list(values)}");' for number, values in enumerate(indices, start=1)]
+    if len(indices) == 1:
+        return body + [f'values ("{_list(rows)}");']
+    body.append("values ( \\")
     for index, row in enumerate(rows):
         comma = "," if index < len(rows) - 1 else ""
         body.append(f'  "{_list(row)}"{comma} \\')
-    body.append(");")
-    return _group(f"{kind} ({template})", body)
+    return body + [");"]
 
 
-def _templates(arcs):
+def _lookup(kind, template, arc, rows):
+    return _group(f"{kind} ({template})", _values(rows, (arc.slews, arc.loads)))
+
+
+def _constraint_template(constraint):
+    return f"{'constraint' if constraint.constrained else 'width'}_template_{'x'.join(map(str, constraint.shape))}"
+
+
+def _templates(arcs, constraints=()):
     shapes = {}
     for arc in arcs:
         shapes.setdefault(arc.shape, arc)
@@ -389,7 +490,27 @@ def _templates(arcs):
         # input_net_transition without a word and then stops report_power on unsupported table axes.
         lines += _group(f"power_lut_template (power_template_{rows}x{columns})",
                         ["variable_1 : input_transition_time;", "variable_2 : total_output_net_capacitance;"] + indices)
+    templates = {}
+    for constraint in constraints:
+        templates.setdefault(_constraint_template(constraint), constraint)
+    for name, constraint in sorted(templates.items()):
+        body = ["variable_1 : related_pin_transition;"]
+        indices = [f'index_1 ("{_list(constraint.related)}");']
+        if constraint.constrained:
+            body.append("variable_2 : constrained_pin_transition;")
+            indices.append(f'index_2 ("{_list(constraint.constrained)}");')
+        lines += _group(f"lu_table_template ({name})", body + indices)
     return lines
+
+
+def _constraint_group(constraint):
+    body = [f'related_pin : "{constraint.related_pin}";', f"timing_type : {constraint.timing_type};"]
+    indices = (constraint.related, constraint.constrained) if constraint.constrained else (constraint.related,)
+    for kind, key in CONSTRAINT_TABLES.items():
+        if key in constraint.tables:
+            body += _group(f"{kind} ({_constraint_template(constraint)})",
+                           _values(constraint.tables[key], indices))
+    return _group("timing ()", body)
 
 
 def _output_pin(name, pin, arcs, special):
@@ -403,7 +524,7 @@ def _output_pin(name, pin, arcs, special):
     for arc in arcs:
         rows, columns = arc.shape
         timing = [f'related_pin : "{arc.related_pin}";', f"timing_sense : {arc.sense};",
-                  "timing_type : combinational;"]
+                  f"timing_type : {arc.timing_type};"]
         for kind, key in TIMING_TABLES.items():
             timing += _lookup(kind, f"delay_template_{rows}x{columns}", arc, arc.tables[key])
         body += _group("timing ()", timing)
@@ -417,7 +538,7 @@ def _output_pin(name, pin, arcs, special):
     return _group(f"pin ({name})", body)
 
 
-def _input_pin(name, pin, special):
+def _input_pin(name, pin, special, constraints=()):
     body = [
         "direction : input;",
         f"related_power_pin : {pin['power']};",
@@ -426,6 +547,8 @@ def _input_pin(name, pin, special):
         f"rise_capacitance : {printed(pin['rise_capacitance_pf'])};",
         f"fall_capacitance : {printed(pin['fall_capacitance_pf'])};",
     ] + special
+    for constraint in constraints:
+        body += _constraint_group(constraint)
     return _group(f"pin ({name})", body)
 
 
@@ -466,10 +589,16 @@ def cell_lines(cell, result, ranges):
             state = [f'when : "{when}";'] if when else []
             body += _group("leakage_power ()", state + [f"value : {printed(value)};", f"related_pg_pin : {supply};"])
 
+    if cell.latch:
+        latch = cell.latch
+        body += _group(f"latch ({latch.state}, {latch.inverse})",
+                       [f'enable : "{latch.enable}";', f'data_in : "{latch.data}";'])
+
     for pin in cell.pins:
         entry = result.pins[pin.name]
         if entry["direction"] == "input":
-            body += _input_pin(pin.name, entry, specials[pin.name])
+            constraints = [item for item in result.constraints if item.pin == pin.name]
+            body += _input_pin(pin.name, entry, specials[pin.name], constraints)
         else:
             arcs = [arc for arc in result.arcs if arc.pin == pin.name]
             body += _output_pin(pin.name, entry, arcs, specials[pin.name])
@@ -515,7 +644,7 @@ def library(name, corner, results, cells, ranges):
     body.append("")
     body += [f"voltage_map ({supply}, {printed(volts)});" for supply, volts in corner.voltages.items()]
     body.append("")
-    body += _templates(arcs)
+    body += _templates(arcs, [item for result in results.values() for item in result.constraints])
 
     for cell_name, result in results.items():
         body.append("")

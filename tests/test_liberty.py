@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from kite_shift import liberty
-from kite_shift.cells import CELLS, Cell, Pin
+from kite_shift.cells import CELLS, Cell, Latch, Pin
 from kite_shift.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases"
@@ -25,6 +25,9 @@ ENABLED = Cell("lsup_en_x1", "level_shifter", (
     shifter="LH")
 ISOLATION = Cell("iso_lo_x1", "isolation", (
     Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="A & ISO_N")))
+LATCH = Cell("iso_latch_x1", "isolation", (
+    Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="IQ")),
+    about="latching isolation cell in the VDD domain", latch=Latch("A", "ISO_N"))
 
 
 # a small liberty reader
@@ -116,7 +119,7 @@ def library(tmp_path, change=None, corner="typ"):
 def probe(results):
     corners = liberty.load_corners()
     typical = next(corner for corner in corners if corner.name == "typ")
-    cells = {**CELLS, ENABLED.name: ENABLED, ISOLATION.name: ISOLATION}
+    cells = {**CELLS, ENABLED.name: ENABLED, ISOLATION.name: ISOLATION, LATCH.name: LATCH}
     checked = {name: liberty.check_result(json.loads(Path(path).read_text()), cells[name], typical, str(path))
                for name, path in results.items()}
     return parse(liberty.library("probe", typical, checked, cells, liberty.voltage_ranges(corners)))
@@ -481,3 +484,125 @@ def test_gated_shifter_has_both_arcs_positive_unate_with_their_own_tables():
               for group in cell.one("pin", "X").all("internal_power")}
     assert powers == {(pin, supply) for pin in ("A", "EN") for supply in ("VDD", "IOVDD")}
     assert cell.one("pin", "EN").attributes["related_power_pin"] == "IOVDD"
+
+
+# iso_latch_x1
+
+LATCH_RESULT = CASES / "liberty_iso_latch_x1.json"
+
+
+def latch_cell(change=None, tmp_path=None):
+    path = LATCH_RESULT
+    if change:
+        result = json.loads(LATCH_RESULT.read_text())
+        change(result)
+        path = tmp_path / "iso_latch_x1.json"
+        path.write_text(json.dumps(result))
+    return probe({"iso_latch_x1": path})
+
+
+def test_latch_group_names_its_enable_and_data():
+    cell = latch_cell().one("cell", "iso_latch_x1")
+    latch = cell.one("latch")
+    assert latch.args == ["IQ", "IQN"]
+    assert (latch.attributes["enable"], latch.attributes["data_in"]) == ("ISO_N", "A")
+    assert cell.one("pin", "X").attributes["function"] == "IQ"
+
+
+def test_latch_is_an_isolation_cell_kept_from_synthesis():
+    cell = latch_cell().one("cell", "iso_latch_x1")
+    assert (cell.attributes["is_isolation_cell"], cell.attributes["dont_use"]) == ("true", "true")
+    assert cell.one("pin", "ISO_N").attributes["isolation_cell_enable_pin"] == "true"
+    assert cell.one("pin", "A").attributes["isolation_cell_data_pin"] == "true"
+
+
+def test_latch_arcs_are_transparent_and_rising_edge():
+    data = json.loads(LATCH_RESULT.read_text())
+    timings = {group.attributes["related_pin"]: group
+               for group in latch_cell().one("cell", "iso_latch_x1").one("pin", "X").all("timing")}
+    assert (timings["A"].attributes["timing_type"], timings["A"].attributes["timing_sense"]) == \
+        ("combinational", "positive_unate")
+    assert (timings["ISO_N"].attributes["timing_type"], timings["ISO_N"].attributes["timing_sense"]) == \
+        ("rising_edge", "non_unate")
+    for arc in data["arcs"]:
+        check_table(timings[arc["related_pin"]].one("cell_fall"), arc["index_1_ns"], arc["index_2_pf"],
+                    arc["cell_fall_ns"])
+
+
+@pytest.mark.parametrize("kind, position", [("setup_falling", 0), ("hold_falling", 1)])
+def test_setup_and_hold_of_a_against_falling_iso_n(kind, position):
+    data = json.loads(LATCH_RESULT.read_text())["constraints"][position]
+    groups = {group.attributes["timing_type"]: group
+              for group in latch_cell().one("cell", "iso_latch_x1").one("pin", "A").all("timing")}
+    assert sorted(groups) == ["hold_falling", "setup_falling"]
+    group = groups[kind]
+    assert group.attributes["related_pin"] == "ISO_N"
+    for table in ("rise_constraint", "fall_constraint"):
+        check_table(group.one(table), data["index_1_ns"], data["index_2_ns"], data[f"{table}_ns"])
+        assert group.one(table).args == ["constraint_template_3x3"]
+
+
+def test_constraint_template_runs_over_both_transitions():
+    template = latch_cell().one("lu_table_template", "constraint_template_3x3")
+    assert (template.attributes["variable_1"], template.attributes["variable_2"]) == \
+        ("related_pin_transition", "constrained_pin_transition")
+
+
+def test_minimum_high_pulse_of_iso_n():
+    data = json.loads(LATCH_RESULT.read_text())["constraints"][2]
+    group = latch_cell().one("cell", "iso_latch_x1").one("pin", "ISO_N").one("timing")
+    assert (group.attributes["related_pin"], group.attributes["timing_type"]) == ("ISO_N", "min_pulse_width")
+    table = group.one("rise_constraint")
+    assert floats(table.complex["index_1"][0]) == pytest.approx(data["index_1_ns"])
+    assert floats(table.complex["values"][0]) == pytest.approx(data["rise_constraint_ns"])
+    assert "index_2" not in table.complex and "fall_constraint" not in {item.kind for item in group.groups}
+
+
+def test_latch_leakage_names_the_stored_level():
+    cell = latch_cell().one("cell", "iso_latch_x1")
+    assert {group.attributes["when"] for group in cell.all("leakage_power")} == {
+        "!A & !ISO_N & !X", "!A & !ISO_N & X", "!A & ISO_N & !X", "A & !ISO_N & !X", "A & !ISO_N & X", "A & ISO_N & X"}
+
+
+def window(value):
+    def change(result):
+        setup, hold, _ = result["constraints"]
+        setup["fall_constraint_ns"][1][2] = 0.2
+        hold["fall_constraint_ns"][1][2] = -0.2 + value
+    return change
+
+
+def test_setup_and_hold_that_meet_are_written(tmp_path):
+    group = latch_cell(window(0.0), tmp_path).one("cell", "iso_latch_x1").one("pin", "A").all("timing")[1]
+    assert floats(group.one("fall_constraint").complex["values"][0][1:2])[2] == -0.2
+
+
+def test_setup_and_hold_that_overlap_are_refused(tmp_path):
+    with pytest.raises(LibertyError, match="row 1, column 2 leave a window of -1e-06 ns"):
+        latch_cell(window(-1e-6), tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda result: result.pop("constraints"), "missing key 'constraints'"),
+    (lambda result: result["constraints"].pop(1), "no hold_falling"),
+    (lambda result: result["constraints"][2].update(rise_constraint_ns=[0.1, 0.0, 0.2]), "pulse width of 0.0"),
+    (lambda result: result["constraints"][0].update(pin="ISO_N"), "not a constraint of iso_latch_x1"),
+    (lambda result: result["constraints"].append(result["constraints"][0]), "a second setup_falling"),
+    (lambda result: result["constraints"][1]["rise_constraint_ns"].pop(), "2 rows for 3 slews"),
+    (lambda result: result["constraints"][0]["rise_constraint_ns"][0].__setitem__(1, "0.1"), "not a finite number"),
+    (lambda result: result["latch"].update(enable="A"), "differs from kite_shift.cells"),
+    (lambda result: result["arcs"][1].update(timing_type="falling_edge"), "timing_type 'falling_edge'"),
+])
+def test_garbled_latch_result_is_refused(tmp_path, change, message):
+    with pytest.raises(LibertyError, match=message):
+        latch_cell(change, tmp_path)
+
+
+def test_rising_edge_arc_of_a_cell_without_latch_is_refused(tmp_path):
+    refused(tmp_path, lambda result: result["arcs"][0].update(timing_type="rising_edge"),
+            "needs the enable of a latch")
+
+
+def test_constraints_of_a_cell_without_latch_are_refused(tmp_path):
+    constraints = json.loads(LATCH_RESULT.read_text())["constraints"]
+    refused(tmp_path, lambda result: result.update(constraints=constraints), "is no latch")

@@ -154,12 +154,17 @@ def library_arc(view, arc):
     return found
 
 
-def energy_comparisons(name, libraries, corners, netlist, work=WORK, entry=views.ENTRY):
-    descriptor = cells.cell(name)
+def toggled_arcs(descriptor):
+    # the enable of a latch moves its output once and then no more, so only its transparent arc toggles
+    return [arc for arc in characterise.arcs_of(descriptor) if arc.timing_type == "combinational"]
+
+
+def energy_comparisons(name, libraries, corners, netlist, work=WORK, entry=views.ENTRY, descriptor=None):
+    descriptor = descriptor or cells.cell(name)
     found = []
     for corner in corners:
         view = libraries[corner.name].cells[name]
-        for arc in characterise.arcs_of(descriptor):
+        for arc in toggled_arcs(descriptor):
             table_arc = library_arc(view, arc)
             transition, load = table_arc.tables["cell_rise"].condition(entry)
             energies, _ = simulate(descriptor, corner, netlist, transition, load, arc, work)
@@ -180,13 +185,13 @@ def max_capacitance(library_path, cell, pin):
     raise CrosscheckError(f"{library_path}: no pin {pin} of {cell}")
 
 
-def load_comparisons(name, libraries, corners, netlist, work=WORK):
-    descriptor = cells.cell(name)
+def load_comparisons(name, libraries, corners, netlist, work=WORK, descriptor=None):
+    descriptor = descriptor or cells.cell(name)
     found = []
     for corner in corners:
         library = libraries[corner.name]
         view = library.cells[name]
-        for arc in characterise.arcs_of(descriptor):
+        for arc in toggled_arcs(descriptor):
             table_arc = library_arc(view, arc)
             limit = max_capacitance(library.path, name, arc.pin)
             loads = table_arc.tables["rise_transition"].loads

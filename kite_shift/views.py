@@ -32,10 +32,21 @@ class Entry:
     load: int
 
 
+@dataclass(frozen=True)
+class Pair:
+    related: int
+    constrained: int
+
+
 # Verilog delays and datasheet figures come from this one entry of every table,
 # the second input transition (index_1) and the third load (index_2). The entry
 # lies off the diagonal, so a table read transposed gives another number.
 ENTRY = Entry(transition=1, load=2)
+
+# Verilog timing checks and datasheet constraints of a latch come from the second transition of the
+# enable (index_1) and the first of the data (index_2), and a pulse width from the second transition
+# of the enable.
+CONSTRAINT_ENTRY = Pair(related=1, constrained=0)
 
 # min:typ:max of a specify delay
 SPREAD = ("fast", "typ", "slow")
@@ -49,6 +60,9 @@ SUPPLY_ROLES = {
 TRANSITION_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLE = "total_output_net_capacitance"
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ARC_TYPES = ("combinational", "rising_edge")
+CONSTRAINT_TYPES = ("setup_falling", "hold_falling", "min_pulse_width")
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 THRESHOLDS = ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct")
 STATISTICS = {"mean": "mean", "3sigma": "mean plus 3 sigma"}
 SMALLEST_PLAIN = 1e-4
@@ -276,6 +290,54 @@ def _numbers(text, where):
     return tuple(_number(item.strip(), where) for item in text.split(","))
 
 
+@dataclass(frozen=True)
+class Limit:
+    related: tuple
+    constrained: tuple
+    values: tuple
+    place: str
+
+    def at(self, entry=CONSTRAINT_ENTRY):
+        if not self.constrained:
+            if entry.related >= len(self.related):
+                raise ViewsError(f"{self.place} has {len(self.related)} values, too few for entry {entry.related}")
+            return self.values[0][entry.related]
+        if entry.related >= len(self.related) or entry.constrained >= len(self.constrained):
+            raise ViewsError(f"{self.place} is {len(self.related)} by {len(self.constrained)}, "
+                             f"too small for entry ({entry.related}, {entry.constrained})")
+        return self.values[entry.related][entry.constrained]
+
+    def condition(self, entry=CONSTRAINT_ENTRY):
+        self.at(entry)
+        return self.related[entry.related], self.constrained[entry.constrained] if self.constrained else None
+
+
+def limit_table(group, templates, scale):
+    if not group.arguments:
+        raise ViewsError(f"{group.place} names no template")
+    template = templates.get(group.name)
+    if template is None:
+        raise ViewsError(f"{group.place}: no template {group.name} in the library")
+    variables = tuple(value for value in (template.value("variable_1"), template.value("variable_2", "")) if value)
+    if variables not in (CONSTRAINT_VARIABLES, CONSTRAINT_VARIABLES[:1]):
+        raise ViewsError(f"{group.place}: template {group.name} runs over {' and '.join(variables)}, "
+                         "not the related and constrained pin transitions")
+    indices = []
+    for number in range(1, len(variables) + 1):
+        found = group.arguments_of(f"index_{number}") or template.arguments_of(f"index_{number}")
+        if not found or len(found) != 1:
+            raise ViewsError(f"{group.place} has no index_{number}")
+        indices.append(tuple(value * scale.time for value in _numbers(found[0], f"{group.place}: index_{number}")))
+    rows = group.arguments_of("values")
+    if not rows:
+        raise ViewsError(f"{group.place} has no values")
+    values = tuple(tuple(value * scale.time for value in _numbers(row, f"{group.place}: values")) for row in rows)
+    shape = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
+    if len(values) != shape[0] or any(len(row) != shape[1] for row in values):
+        raise ViewsError(f"{group.place}: values are not {shape[0]} rows of {shape[1]}")
+    return Limit(indices[0], indices[1] if len(indices) == 2 else (), values, group.place)
+
+
 def table(group, templates, scale, value_scale):
     if not group.arguments:
         raise ViewsError(f"{group.place} names no template")
@@ -309,6 +371,24 @@ class Arc:
     pin: str
     related_pin: str
     tables: dict
+    timing_type: str = "combinational"
+
+
+@dataclass(frozen=True)
+class Constraint:
+    pin: str
+    related_pin: str
+    timing_type: str
+    rise: Limit
+    fall: Limit = None
+
+
+@dataclass(frozen=True)
+class LatchView:
+    state: str
+    inverse: str
+    enable: str
+    data: str
 
 
 @dataclass(frozen=True)
@@ -345,6 +425,8 @@ class CellView:
     arcs: tuple
     energies: tuple
     leakages: tuple
+    constraints: tuple = ()
+    latch: LatchView = None
 
 
 @dataclass(frozen=True)
@@ -362,13 +444,24 @@ def _pin(group, templates, scale, supplies):
     if power not in supplies:
         raise ViewsError(f"{group.place}: related_power_pin {power} is no pg_pin of the cell")
     capacitance = group.number("capacitance") * scale.capacitance if direction == "input" else 0.0
-    arcs, energies = [], []
+    arcs, energies, constraints = [], [], []
     for timing in group.children("timing"):
-        if timing.value("timing_type", "combinational") != "combinational" or "when" in timing.attributes:
-            raise ViewsError(f"{timing.place}: only unconditional combinational arcs are written")
-        tables = {kind: table(timing.child(kind), templates, scale, scale.time) for kind in TIMING_TABLES}
+        kind = timing.value("timing_type", "combinational")
+        if "when" in timing.attributes:
+            raise ViewsError(f"{timing.place}: only unconditional arcs and constraints are written")
+        if kind in CONSTRAINT_TYPES:
+            rise = limit_table(timing.child("rise_constraint"), templates, scale)
+            fall = None
+            if kind != "min_pulse_width":
+                fall = limit_table(timing.child("fall_constraint"), templates, scale)
+            for related in timing.value("related_pin").split():
+                constraints.append(Constraint(group.name, related, kind, rise, fall))
+            continue
+        if kind not in ARC_TYPES or direction != "output":
+            raise ViewsError(f"{timing.place}: timing_type {kind} on an {direction} is not written")
+        tables = {name: table(timing.child(name), templates, scale, scale.time) for name in TIMING_TABLES}
         for related in timing.value("related_pin").split():
-            arcs.append(Arc(group.name, related, tables))
+            arcs.append(Arc(group.name, related, tables, kind))
     for power_group in group.children("internal_power"):
         supply = power_group.value("related_pg_pin")
         if supply not in supplies:
@@ -379,31 +472,45 @@ def _pin(group, templates, scale, supplies):
             energies.append(Energy(group.name, related, supply, rise, fall))
     pin = Pin(group.name, direction, power, group.value("function", "") if direction == "output" else "",
               capacitance)
-    return pin, arcs, energies
+    return pin, arcs, energies, constraints
 
 
 def _cell(group, templates, scale):
     supplies = {}
     for pg_pin in group.children("pg_pin"):
         supplies[pg_pin.name] = pg_pin.value("pg_type")
-    pins, arcs, energies = {}, [], []
+    pins, arcs, energies, constraints = {}, [], [], []
     for pin_group in group.children("pin"):
         if pin_group.name in pins:
             raise ViewsError(f"{pin_group.place} appears twice")
-        pin, pin_arcs, pin_energies = _pin(pin_group, templates, scale, supplies)
+        pin, pin_arcs, pin_energies, pin_constraints = _pin(pin_group, templates, scale, supplies)
         pins[pin.name] = pin
         arcs += pin_arcs
         energies += pin_energies
-    for arc in arcs + energies:
+        constraints += pin_constraints
+    for arc in arcs + energies + constraints:
         if arc.related_pin not in pins:
             raise ViewsError(f"{group.place}: arc to {arc.pin} from {arc.related_pin}, which is no pin of the cell")
+    latch = None
+    latches = group.children("latch")
+    if len(latches) > 1:
+        raise ViewsError(f"{group.place} has {len(latches)} latch groups")
+    if latches:
+        found = latches[0]
+        if len(found.arguments) != 2:
+            raise ViewsError(f"{found.place} does not name its state and its inverse")
+        latch = LatchView(found.arguments[0], found.arguments[1], found.value("enable"), found.value("data_in"))
+        for name in (latch.enable, latch.data):
+            if name not in pins:
+                raise ViewsError(f"{found.place} names {name}, which is no pin of the cell")
     leakages = []
     for leakage in group.children("leakage_power"):
         supply = leakage.value("related_pg_pin")
         if supply not in supplies:
             raise ViewsError(f"{leakage.place}: related_pg_pin {supply} is no pg_pin of the cell")
         leakages.append(Leakage(leakage.value("when", ""), supply, leakage.number("value") * scale.leakage))
-    return CellView(group.name, group.number("area"), supplies, pins, tuple(arcs), tuple(energies), tuple(leakages))
+    return CellView(group.name, group.number("area"), supplies, pins, tuple(arcs), tuple(energies), tuple(leakages),
+                    tuple(constraints), latch)
 
 
 def _thresholds(group):
@@ -468,8 +575,8 @@ def load_libraries(lib_dir, corners):
     return libraries
 
 
-def cell_views(name, libraries):
-    descriptor = CELLS[name]
+def cell_views(name, libraries, descriptor=None):
+    descriptor = descriptor or CELLS[name]
     by_corner = {}
     for corner, library in libraries.items():
         if name not in library.cells:
@@ -500,6 +607,7 @@ def _agree(descriptor, view, where):
     arcs = [(arc.pin, arc.related_pin) for arc in view.arcs]
     if len(set(arcs)) != len(arcs):
         raise ViewsError(f"{where}: {view.name} has an arc twice")
+    _agree_latch(descriptor, view, where)
 
     # every arc and every state owes a figure to each supply that powers a pin
     supplies = [supply for supply in powered_supplies(descriptor) or descriptor.supplies
@@ -515,6 +623,26 @@ def _agree(descriptor, view, where):
             if (when, supply) not in leakages:
                 state = f" when {when}" if when else ""
                 raise ViewsError(f"{where}: {view.name} has no leakage_power of {supply}{state}")
+
+
+def _agree_latch(descriptor, view, where):
+    latch = descriptor.latch
+    if not latch:
+        if view.latch or view.constraints:
+            raise ViewsError(f"{where}: {view.name} has a latch group or constraints, kite_shift.cells has no latch")
+        return
+    expected = LatchView(latch.state, latch.inverse, latch.enable, latch.data)
+    if view.latch != expected:
+        raise ViewsError(f"{where}: {view.name} has latch {view.latch}, kite_shift.cells has {expected}")
+    found = sorted((item.pin, item.related_pin, item.timing_type) for item in view.constraints)
+    wanted = sorted([(latch.data, latch.enable, "setup_falling"), (latch.data, latch.enable, "hold_falling"),
+                     (latch.enable, latch.enable, "min_pulse_width")])
+    if found != wanted:
+        raise ViewsError(f"{where}: {view.name} has constraints {found}, not {wanted}")
+    kinds = {(arc.related_pin, arc.timing_type) for arc in view.arcs}
+    if kinds != {(latch.data, "combinational"), (latch.enable, "rising_edge")}:
+        raise ViewsError(f"{where}: {view.name} has arcs {sorted(kinds)}, not a combinational one from "
+                         f"{latch.data} and a rising_edge one from {latch.enable}")
 
 
 def described_cells(libraries):
@@ -566,8 +694,53 @@ def powered_supplies(descriptor):
     return [supply for supply in descriptor.supplies if supply in needed]
 
 
-def verilog(name, by_corner):
-    descriptor = CELLS[name]
+def check_limit(by_corner, constraint, edge, entry=CONSTRAINT_ENTRY):
+    spread = []
+    for corner in SPREAD:
+        found = [item for item in by_corner[corner].constraints
+                 if (item.pin, item.related_pin, item.timing_type) == constraint]
+        if len(found) != 1:
+            raise ViewsError(f"{by_corner[corner].name} at {corner}: {len(found)} {constraint[2]} groups of "
+                             f"{constraint[0]} against {constraint[1]}, not one")
+        limit = getattr(found[0], edge)
+        if limit is None:
+            raise ViewsError(f"{by_corner[corner].name} at {corner}: {constraint[2]} of {constraint[0]} has no "
+                             f"{edge}_constraint")
+        spread.append(f"{limit.at(entry):.3f}")
+    return ":".join(spread)
+
+
+def latch_lines(descriptor, live):
+    # Open, the latch follows its data and turns a z into an x. Closed, it keeps its level whatever
+    # the data does. An unknown enable keeps the level only where the data agrees with it.
+    latch = descriptor.latch
+    output = descriptor.outputs[0].name
+    data, enable = live[latch.data], live[latch.enable]
+    return [
+        f"    always @({data} or {enable})",
+        f"        if ({enable} === 1'b1)",
+        f"            {output}_logic = {data} === 1'b1 ? 1'b1 : {data} === 1'b0 ? 1'b0 : 1'bx;",
+        f"        else if ({enable} !== 1'b0 && {output}_logic !== {data})",
+        f"            {output}_logic = 1'bx;",
+    ]
+
+
+def latch_checks(descriptor, by_corner):
+    latch = descriptor.latch
+    setup = (latch.data, latch.enable, "setup_falling")
+    hold = (latch.data, latch.enable, "hold_falling")
+    width = (latch.enable, latch.enable, "min_pulse_width")
+    lines = []
+    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+        lines.append(f"        $setup({word} {latch.data}, negedge {latch.enable}, {check_limit(by_corner, setup, edge)});")
+    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+        lines.append(f"        $hold(negedge {latch.enable}, {word} {latch.data}, {check_limit(by_corner, hold, edge)});")
+    lines.append(f"        $width(posedge {latch.enable}, {check_limit(by_corner, width, 'rise')});")
+    return lines
+
+
+def verilog(name, by_corner, descriptor=None):
+    descriptor = descriptor or CELLS[name]
     lines = [VERILOG_HEADER, "", "`timescale 1ns/1ps", "", "`celldefine"]
     signals = [pin.name for pin in descriptor.pins]
     supplies = list(descriptor.supplies)
@@ -595,14 +768,16 @@ def verilog(name, by_corner):
         if (pin.power, pin.ground) not in domains:
             domains.append((pin.power, pin.ground))
     lines.append("")
-    lines += [f"    wire {pin.name}_logic;" for pin in outputs]
+    lines += [f"    {'reg' if descriptor.latch else 'wire'} {pin.name}_logic;" for pin in outputs]
     lines += ["", "`ifdef USE_POWER_PINS"]
     lines += [f"    wire {power}_on = {power} === 1'b1 && {ground} === 1'b0;" for power, ground in domains]
     lines += [f"    wire {live[pin.name]} = {pin.power}_on ? {pin.name} : 1'bx;" for pin in descriptor.inputs]
     lines.append("`else")
     lines += [f"    wire {live[name]} = {name};" for name in inputs]
     lines += ["`endif", ""]
-    for pin in outputs:
+    if descriptor.latch:
+        lines += latch_lines(descriptor, live)
+    for pin in outputs if not descriptor.latch else ():
         expression = verilog_expression(pin.function, inputs, live)
         if expression in live.values():
             lines.append(f"    buf ({pin.name}_logic, {expression});")
@@ -616,6 +791,8 @@ def verilog(name, by_corner):
     lines += ["`endif", "", "    specify"]
     for arc in sorted(by_corner["typ"].arcs, key=lambda arc: (signals.index(arc.pin), signals.index(arc.related_pin))):
         lines.append(f"        ({arc.related_pin} => {arc.pin}) = {specify_delay(by_corner, arc.pin, arc.related_pin)};")
+    if descriptor.latch:
+        lines += latch_checks(descriptor, by_corner)
     lines += ["    endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
@@ -699,8 +876,13 @@ def _state(when):
 
 def side_states(descriptor):
     # the levels at which the other inputs hold each arc, as it was characterised
-    return {(arc.pin, arc.related): ", ".join(f"{name} {'high' if level else 'low'}" for name, level in arc.side)
-            for arc in characterise.arcs_of(descriptor)}
+    sides = {}
+    for arc in characterise.arcs_of(descriptor):
+        if arc.timing_type == "rising_edge":
+            sides[(arc.pin, arc.related)] = f"{descriptor.latch.data} opposite to the stored level"
+        else:
+            sides[(arc.pin, arc.related)] = ", ".join(f"{name} {'high' if level else 'low'}" for name, level in arc.side)
+    return sides
 
 
 def _limit(spec):
@@ -727,6 +909,11 @@ def _limit(spec):
 def summary(descriptor):
     if descriptor.kind == "filler":
         return f"{descriptor.name} is a filler cell made of the {descriptor.about}."
+    if descriptor.latch:
+        latch = descriptor.latch
+        output = descriptor.outputs[0].name
+        return (f"{descriptor.name} is a {descriptor.about}. {output} follows {latch.data} while {latch.enable} is "
+                f"high and keeps the last level of {latch.data} while {latch.enable} is low.")
     functions = " and ".join(f"{pin.name} = {pin.function}" for pin in descriptor.outputs)
     return f"{descriptor.name} is a {descriptor.about}, with {functions}."
 
@@ -734,8 +921,12 @@ def summary(descriptor):
 def pin_rows(descriptor):
     rows = []
     enables = ENABLE_PINS.get(descriptor.kind, ())
+    latch = descriptor.latch
     for pin in descriptor.pins:
-        if pin.direction == "output":
+        if latch:
+            role = {latch.data: "data of the latch", latch.enable: "enable of the latch, transparent while high"}.get(
+                pin.name, f"the stored level {pin.function}")
+        elif pin.direction == "output":
             role = f"{pin.name} = {pin.function}"
         else:
             driven = [out.name for out in descriptor.outputs if re.search(rf"\b{pin.name}\b", out.function)]
@@ -768,6 +959,7 @@ def corner_rows(view, entry=ENTRY, sides=None):
         total = energy.rise.at(entry) + energy.fall.at(entry)
         rows.append((f"Energy from {energy.supply}, {energy.related_pin} to {energy.pin}", condition,
                      _figure(total), "pJ"))
+    rows += constraint_rows(view)
     for pin in view.pins.values():
         if pin.direction == "input":
             rows.append((f"Input capacitance, {pin.name}", "", _figure(pin.capacitance_pf), "pF"))
@@ -776,8 +968,53 @@ def corner_rows(view, entry=ENTRY, sides=None):
     return rows
 
 
-def datasheet(name, by_corner, corners, libraries, measured, specs):
-    descriptor = CELLS[name]
+def constraint_rows(view, entry=CONSTRAINT_ENTRY):
+    rows = []
+    words = {"setup_falling": ("Setup", "before"), "hold_falling": ("Hold", "after")}
+    for item in view.constraints:
+        related, constrained = item.rise.condition(entry)
+        if item.timing_type == "min_pulse_width":
+            rows.append((f"Minimum high pulse, {item.pin}", f"{item.pin} transition {_figure(related)} ns",
+                         _figure(item.rise.at(entry)), "ns"))
+            continue
+        label, side = words[item.timing_type]
+        condition = (f"{item.related_pin} transition {_figure(related)} ns, {item.pin} transition "
+                     f"{_figure(constrained)} ns")
+        for edge, limit in (("rising", item.rise), ("falling", item.fall)):
+            rows.append((f"{label}, {item.pin} {edge} {side} {item.related_pin} falls", condition,
+                         _figure(limit.at(entry)), "ns"))
+    return rows
+
+
+def latch_section(descriptor, thresholds):
+    latch = descriptor.latch
+    output = descriptor.outputs[0].name
+    lines = ["", "## Operation", "",
+             f"{latch.enable} high makes the latch transparent. {latch.enable} low closes it, and {output} keeps the "
+             f"level that {latch.data} had when {latch.enable} fell, whether {latch.data} then moves, floats or loses "
+             f"its supply.", ""]
+    lines += _markdown_table((latch.enable, latch.data, output), [
+        ("high", "low or high", f"{latch.data}"),
+        ("low", "any level, open or unpowered", f"the level of {latch.data} when {latch.enable} fell"),
+    ])
+    lines += ["",
+              f"A rising {latch.enable} moves {output} only where {latch.data} differs from the stored level, and "
+              f"its delay is given for that case. {latch.data} has to settle a setup time before {latch.enable} "
+              f"falls and stay a hold time after it, each from {thresholds['input_threshold_pct']:g} % of "
+              f"{latch.data} to {thresholds['input_threshold_pct']:g} % of {latch.enable}. A negative hold lets "
+              f"{latch.data} move that long before {latch.enable} falls. A high pulse of {latch.enable} shorter than "
+              f"the minimum width may leave the old level stored.",
+              "",
+              f"For each edge of {latch.data} the characterisation searches the instant before the fall of "
+              f"{latch.enable} up to which the new level is still stored, with {output} loaded by the smallest load "
+              f"of the delay tables. The setup is that instant and the hold its negative, each moved "
+              f"{characterise.MARGIN * 100:g} % of its magnitude toward the safe side. The minimum high pulse is the "
+              f"narrowest pulse of {latch.enable} that stores either level, widened by the same share."]
+    return lines
+
+
+def datasheet(name, by_corner, corners, libraries, measured, specs, descriptor=None):
+    descriptor = descriptor or CELLS[name]
     filler = descriptor.kind == "filler"
     lines = [DATASHEET_HEADER, "", f"# {name}", "", summary(descriptor)]
     if filler:
@@ -790,6 +1027,8 @@ def datasheet(name, by_corner, corners, libraries, measured, specs):
     for library in libraries.values():
         if library.thresholds != thresholds:
             raise ViewsError(f"{library.path}: thresholds {library.thresholds} differ from the typ corner's")
+    if descriptor.latch:
+        lines += latch_section(descriptor, thresholds)
     lines += ["", "## Characteristics", ""]
     if filler:
         lines.append("The area and the leakage of each supply are read from the Liberty of each corner. "
@@ -810,6 +1049,10 @@ def datasheet(name, by_corner, corners, libraries, measured, specs):
             "Leakage is the static power of each supply in each input state, at the DC operating point, with the gate "
             "current through a high input counted on that input's supply. The extracted netlist holds no well "
             "junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them.")
+    if descriptor.latch:
+        lines[-1] += (f" The leakage states of a latch name the stored level by {descriptor.outputs[0].name}. "
+                      "Setup, hold and pulse width are read at one entry of their tables, the same entry as the "
+                      "timing checks of the Verilog model.")
     sides = side_states(descriptor)
     for corner_name, corner in corners.items():
         rows = corner_rows(by_corner[corner_name], sides=sides)

@@ -152,3 +152,63 @@ def test_arc_missing_from_the_library_fails():
     lone = views.CellView("probe", 907.2, {}, probe.pins, probe.arcs[:1], probe.energies, probe.leakages)
     with pytest.raises(CrosscheckError, match="no arc EN to X"):
         crosscheck.library_arc(lone, characterise.arcs_of(GATED)[1])
+
+
+# iso_latch_x1
+
+LATCH = cells.Cell("iso_latch_x1", "isolation", (
+    cells.Pin("A", "input", "VDD"), cells.Pin("ISO_N", "input", "VDD"), cells.Pin("X", "output", "VDD", function="IQ")),
+    about="latching isolation cell in the VDD domain", latch=cells.Latch("A", "ISO_N"))
+
+
+def latch_view():
+    energies = (views.Energy("X", "A", "VDD", table(0.02), table(0.03)),
+                views.Energy("X", "ISO_N", "VDD", table(0.5), table(0.7)))
+    pins = {"A": views.Pin("A", "input", "VDD", "", 0.002), "ISO_N": views.Pin("ISO_N", "input", "VDD", "", 0.003),
+            "X": views.Pin("X", "output", "VDD", "IQ", 0.0)}
+    leakages = tuple(views.Leakage(when, "VDD", power) for when, power in (
+        ("!A & !ISO_N & !X", 9.0), ("!A & !ISO_N & X", 9.0), ("!A & ISO_N & !X", 0.2),
+        ("A & !ISO_N & !X", 9.0), ("A & !ISO_N & X", 9.0), ("A & ISO_N & X", 0.4)))
+    arcs = (views.Arc("X", "A", {}), views.Arc("X", "ISO_N", {}, "rising_edge"))
+    return views.CellView("iso_latch_x1", 907.2, {}, pins, arcs, energies, leakages)
+
+
+def test_latch_toggles_its_transparent_arc_only():
+    assert crosscheck.toggled_arcs(LATCH) == [characterise.Arc("X", "A", "positive_unate", (("ISO_N", 1),))]
+
+
+def test_transparent_energy_takes_the_open_states_only():
+    # 0.05 pJ of edges, the mean of 0.2 and 0.4 nW for 40 ns, 30 fF at 1.2 V squared
+    probe = latch_view()
+    energy = crosscheck.cycle_energy(probe, probe.arcs[0], "VDD", TYP, probe.leakages, 0.03, ENTRY, (("ISO_N", 1),))
+    assert energy == pytest.approx(0.05 + 0.3 * 40e-6 + 0.03 * 1.2 ** 2)
+
+
+def test_toggle_deck_holds_the_latch_open():
+    arc = crosscheck.toggled_arcs(LATCH)[0]
+    lines, names = crosscheck.toggle_deck(LATCH, TYP, "netlist.spice", ["A", "ISO_N", "X", "VDD", "IOVDD", "VSS"],
+                                          0.1, 0.03, arc)
+    assert "vside_ISO_N ISO_N 0 1.2" in lines
+    assert any(line.startswith("vinput A 0 pwl(") for line in lines)
+    assert "cycle_VDD" in names
+
+
+def test_latch_energy_is_compared_for_the_transparent_arc(monkeypatch):
+    probe = latch_view()
+    simulated = []
+
+    def simulate(descriptor, corner, netlist, transition, load, arc, work):
+        simulated.append(arc.label)
+        return {"VDD": 0.0945}, {"rise": 0.1, "fall": 0.1}
+
+    monkeypatch.setattr(crosscheck, "simulate", simulate)
+    rise = views.Table((0.02, 0.1), (0.01, 0.03), ((0.0, 0.0), (0.0, 0.0)), "probe")
+    probe = views.CellView(probe.name, probe.area_um2, {}, probe.pins,
+                           (views.Arc("X", "A", {"cell_rise": rise}), probe.arcs[1]),
+                           (views.Energy("X", "A", "VDD", table(0.02), table(0.03)),), probe.leakages)
+    library = views.Library("probe", Path("probe.lib"), {}, {}, {"iso_latch_x1": probe})
+    found = crosscheck.energy_comparisons("iso_latch_x1", {"typ": library}, [TYP], "netlist.spice",
+                                          entry=views.Entry(0, 1), descriptor=LATCH)
+    assert simulated == ["A to X"]
+    assert [(item.figure, item.held) for item in found] == [("iso_latch_x1 A to X energy per cycle from VDD, pJ", True)]
+    assert found[0].library == pytest.approx(0.05 + 0.3 * 40e-6 + 0.03 * 1.2 ** 2)

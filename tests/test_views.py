@@ -1,11 +1,12 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from kite_shift import liberty, views
-from kite_shift.views import Entry, ViewsError
+from kite_shift import cells, liberty, views
+from kite_shift.views import Entry, Pair, ViewsError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -423,3 +424,189 @@ def test_gated_sheet_names_the_enable_and_its_rows(lib_dir, tmp_path):
                                          (1e-4, "0.0001"), (0.0002877, "0.0002877"), (907.2, "907.2"), (0, "0")])
 def test_figures_take_an_exponent_only_when_small(value, text):
     assert views._figure(value) == text
+
+
+# iso_latch_x1
+
+LATCH = cells.Cell("iso_latch_x1", "isolation", (
+    cells.Pin("A", "input", "VDD"), cells.Pin("ISO_N", "input", "VDD"), cells.Pin("X", "output", "VDD", function="IQ")),
+    about="latching isolation cell in the VDD domain", latch=cells.Latch("A", "ISO_N"))
+
+
+@pytest.fixture
+def latch_dir(tmp_path, corners):
+    folder = tmp_path / "latch"
+    folder.mkdir()
+    for corner in corners.values():
+        shutil.copy(CASES / f"views_latch_{corner.name}.lib", folder / Path(corner.lib).name)
+    return folder
+
+
+def latch_views(latch_dir, corners):
+    return views.cell_views("iso_latch_x1", libraries_of(latch_dir, corners), LATCH)
+
+
+def test_stated_constraint_entry_is_second_enable_and_first_data_transition():
+    assert views.CONSTRAINT_ENTRY == Pair(related=1, constrained=0)
+
+
+def test_timing_checks_take_the_stated_entry_of_each_table(latch_dir, corners):
+    # each entry reads corner, table, row and column, so 1.110 is typ, table 1, row 1, column 0
+    lines = views.verilog("iso_latch_x1", latch_views(latch_dir, corners), LATCH).splitlines()
+    assert lines[lines.index("    specify") + 1:lines.index("    endspecify")] == [
+        "        (A => X) = (0.112:1.112:2.112, 0.212:1.212:2.212);",
+        "        (ISO_N => X) = (0.512:1.512:2.512, 0.612:1.612:2.612);",
+        "        $setup(posedge A, negedge ISO_N, 0.110:1.110:2.110);",
+        "        $setup(negedge A, negedge ISO_N, 0.210:1.210:2.210);",
+        "        $hold(negedge ISO_N, posedge A, -0.310:-1.310:-2.310);",
+        "        $hold(negedge ISO_N, negedge A, -0.410:-1.410:-2.410);",
+        "        $width(posedge ISO_N, 0.501:1.501:2.501);",
+    ]
+
+
+def test_constraint_read_transposed_gives_another_number(latch_dir, corners):
+    setup = next(item for item in latch_views(latch_dir, corners)["typ"].constraints
+                 if item.timing_type == "setup_falling")
+    assert setup.rise.at() == 1.110
+    assert setup.rise.at(Pair(related=0, constrained=1)) == 1.101
+    assert setup.rise.condition() == (0.3, 0.02)
+
+
+def test_latch_model_holds_a_register_behind_the_power_check(latch_dir, corners):
+    text = views.verilog("iso_latch_x1", latch_views(latch_dir, corners), LATCH)
+    plain, powered = active(text, False), active(text, True)
+    assert "reg X_logic;" in plain
+    assert "wire ISO_N_live = VDD_on ? ISO_N : 1'bx;" in powered
+    assert "assign X = VDD_on ? X_logic : 1'bx;" in powered
+    assert "if (ISO_N_live === 1'b1)" in plain
+
+
+LATCH_BENCH = """`timescale 1ns/1ps
+module bench;
+    reg a, iso_n, vdd, vss;
+    wire VDD = vdd, IOVDD = 1'b1, VSS = vss;
+    wire x;
+`ifdef USE_POWER_PINS
+    iso_latch_x1 dut (.A(a), .ISO_N(iso_n), .X(x), .VDD(VDD), .IOVDD(IOVDD), .VSS(VSS));
+`else
+    iso_latch_x1 dut (.A(a), .ISO_N(iso_n), .X(x));
+`endif
+    task show(input [8*12-1:0] label);
+        $display("%0s %b", label, x);
+    endtask
+    initial begin
+        vdd = 1; vss = 0;
+        iso_n = 1; a = 0; #10 show("open_0");
+        a = 1; #0.5 show("early_1"); #9.5 show("open_1");
+        iso_n = 0; #10 show("closed_1");
+        a = 1'bx; #10 show("a_x_1");
+        a = 1'bz; #10 show("a_z_1");
+        a = 0; #10 show("a_0_1");
+        iso_n = 1; #10 show("open_0b");
+        iso_n = 0; #10 a = 1'bz; #10 show("a_z_0");
+        a = 1'bx; #10 show("a_x_0");
+        a = 1; #10 show("a_1_0");
+        iso_n = 1'bx; #10 show("iso_x_1");
+        a = 0; iso_n = 1; #10 iso_n = 0; #10 vdd = 0; #10 show("vdd_off");
+        vdd = 1; #10 show("vdd_back");
+        $finish;
+    end
+endmodule
+"""
+
+HELD = {"open_0": "0", "open_1": "1", "closed_1": "1", "a_x_1": "1", "a_z_1": "1", "a_0_1": "1", "open_0b": "0",
+        "a_z_0": "0", "a_x_0": "0", "a_1_0": "0", "iso_x_1": "x"}
+
+
+def run_latch_bench(model, tmp_path, *flags):
+    (tmp_path / "bench.v").write_text(LATCH_BENCH)
+    build = subprocess.run(["iverilog", *flags, "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"),
+                            str(model)], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    assert "error" not in build.stderr.lower()
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return dict(line.split() for line in run.stdout.splitlines() if len(line.split()) == 2)
+
+
+@pytest.fixture
+def latch_model(latch_dir, corners, tmp_path):
+    path = tmp_path / "iso_latch_x1.v"
+    path.write_text(views.verilog("iso_latch_x1", latch_views(latch_dir, corners), LATCH))
+    return path
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)])
+def test_stored_level_survives_a_at_x_and_z_without_power_pins(latch_model, tmp_path, flags):
+    found = run_latch_bench(latch_model, tmp_path, *flags)
+    assert {name: found[name] for name in HELD} == HELD
+
+
+@pytest.mark.parametrize("flags", [(), ("-gspecify",)])
+def test_stored_level_survives_a_at_x_and_z_with_power_pins(latch_model, tmp_path, flags):
+    found = run_latch_bench(latch_model, tmp_path, "-DUSE_POWER_PINS", *flags)
+    assert {name: found[name] for name in HELD} == HELD
+
+    # the stored level goes with VDD and stays unknown once VDD returns with ISO_N low
+    assert (found["vdd_off"], found["vdd_back"]) == ("x", "x")
+
+
+@pytest.mark.parametrize("flags, early", [((), "1"), (("-gspecify",), "0")])
+def test_specify_delays_apply_with_gspecify(latch_model, tmp_path, flags, early):
+    # A to X rises after the typ 1.112 ns of the stated entry, so X still shows the old level 0.5 ns on
+    assert run_latch_bench(latch_model, tmp_path, *flags)["early_1"] == early
+
+
+def test_latch_sheet_states_the_behaviour_and_the_constraints(latch_dir, corners, monkeypatch):
+    monkeypatch.setitem(views.CELLS, "iso_latch_x1", LATCH)
+    libraries = libraries_of(latch_dir, corners)
+    measured = [views.Measured("iso_latch_x1_hold", "typ", 0.0012, "V")]
+    text = views.datasheet("iso_latch_x1", latch_views(latch_dir, corners), corners, libraries, measured,
+                           views.spec_rows())
+    assert "X follows A while ISO_N is high and keeps the last level of A while ISO_N is low." in text
+    assert "| low | any level, open or unpowered | the level of A when ISO_N fell |" in text
+    assert "| Setup, A rising before ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | 1.11 | ns |" in text
+    assert "| Hold, A falling after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -1.41 | ns |" in text
+    assert "| Minimum high pulse, ISO_N | ISO_N transition 0.3 ns | 2.501 | ns |" in text
+    assert "| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | " \
+           "1.512 | ns |" in text
+    assert "| Leakage from VDD | A high, ISO_N low, X low | 231 | pW |" not in text
+    assert "| Leakage from VDD | A high, ISO_N low, X low | 0.231 | nW |" in text
+    assert "| iso_latch_x1_hold | typ | 0.0012 V |" in text
+
+
+def test_latch_pins_name_their_roles():
+    assert views.pin_rows(LATCH)[:3] == [("A", "input", "VDD", "data of the latch"),
+                                         ("ISO_N", "input", "VDD", "enable of the latch, transparent while high"),
+                                         ("X", "output", "VDD", "the stored level IQ")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    latch (IQ, IQN) {", "    latch_probe (IQ, IQN) {", "has latch None"),
+    ('      enable : "ISO_N";', '      enable : "A";', "has latch LatchView"),
+    ("timing_type : hold_falling;", "timing_type : setup_rising;", "timing_type setup_rising on an input"),
+    ("timing_type : rising_edge;", "timing_type : combinational;", "not a combinational one from A"),
+    ("    variable_2 : constrained_pin_transition;", "    variable_2 : total_output_net_capacitance;",
+     "not the related and constrained pin transitions"),
+])
+def test_latch_library_unlike_the_descriptor_fails(latch_dir, corners, old, new, message):
+    edit(latch_dir, corners, "slow", old, new, 1)
+    with pytest.raises(ViewsError, match=message):
+        latch_views(latch_dir, corners)
+
+
+def test_latch_without_its_pulse_width_fails(latch_dir, corners):
+    path = latch_dir / Path(corners["fast"].lib).name
+    text = path.read_text()
+    pulse = re.search(r"      timing \(\) \{\n        related_pin : \"ISO_N\";\n        timing_type : min_pulse_width;.*?\n      \}\n",
+                      text, re.S)
+    path.write_text(text.replace(pulse.group(), ""))
+    with pytest.raises(ViewsError, match="has constraints .* not .*min_pulse_width"):
+        latch_views(latch_dir, corners)
+
+
+def test_cell_without_latch_refuses_a_latch_group(lib_dir, corners):
+    edit(lib_dir, corners, "typ", "    pin (A) {", "    latch (IQ, IQN) {\n      enable : \"A\";\n      data_in : \"A\";\n"
+         "    }\n    pin (A) {", 1)
+    with pytest.raises(ViewsError, match="lsup_x1 has a latch group or constraints"):
+        views.cell_views("lsup_x1", libraries_of(lib_dir, corners))

@@ -159,7 +159,40 @@ An arc of a cell with more than one input is characterised with the other inputs
 
 `kite_shift.liberty` writes one library per Liberty corner of the specification to build/lib, with a voltage_map for VDD, IOVDD and VSS, pg_pin groups, a related power and ground pin on every signal pin, and the level-shifter attributes. An enable pin carries level_shifter_enable_pin and the input_voltage_range of its own domain, which for EN is IOVDD's rather than the cell's VDD range. Every cell carries dont_use, so that synthesis never maps logic onto it. `kite_shift.views` writes Verilog models to build/verilog, whose specify delays are min:typ:max triples read from the fast, typ and slow libraries at one table entry, the second input transition and the third load. The supply ports appear under `USE_POWER_PINS`. With them, each input counts only while its own supply is up and each output drives only while its own is, so lsup_en_x1's model holds X low from a low EN while VDD is off, as the cell does. The datasheets in doc/datasheets show the same entry at every corner and the specification rows measured by the last sign-off run.
 
-`kite_shift.crosscheck` repeats two kinds of figure that the sign-off does not bound tightly. It toggles the input of each arc of each shifter and of iso_lo_x1 for several periods, with the other inputs at their enabling level, and compares the energy per cycle from each supply with the arc's rise and fall energies plus the leakage of the states it passes through and the load's C V², within 10 %. It also simulates the output transitions at max_capacitance and compares them with the tables, within 5 %.
+`kite_shift.crosscheck` repeats two kinds of figure that the sign-off does not bound tightly. It toggles the input of each arc of each shifter and of iso_lo_x1 for several periods, with the other inputs at their enabling level, and compares the energy per cycle from each supply with the arc's rise and fall energies plus the leakage of the states it passes through and the load's C V², within 10 %. It also simulates the output transitions at max_capacitance and compares them with the tables, within 5 %. Of a latch it toggles only the transparent arc, A to X of iso_latch_x1 with ISO_N high, because the enable moves the output once and then no more.
+
+### Latches
+
+A latch cell names its data and enable pins in the `latch` field of its descriptor in `kite_shift.cells`, and its output has the function IQ. The other cells leave the field empty. iso_latch_x1 is characterised this way once it is in the registry.
+
+| Arc or figure | Condition |
+|---|---|
+| A to X, combinational | ISO_N high, so that the latch is transparent |
+| ISO_N to X, rising_edge | A moved to the other level while ISO_N was low, so that X starts at the other rail |
+| Leakage | two open states and four closed ones, each closed level of A with either stored level, which the condition names by X |
+| Setup and hold of A against the falling ISO_N | rise and fall constraint tables over the transition of ISO_N (index_1) and of A (index_2), 0.02, 0.3 and 2 ns each |
+| Minimum high pulse of ISO_N | a table over the transition of ISO_N |
+
+An operating point cannot choose between the two stored levels. The leakage deck therefore gives each state a copy of the cell on supplies of its own, and one DC sweep leads each copy there from its open state. ISO_N falls with A at the stored level, and A then moves to the level of the state. The deck fails if X does not end within 1 % of the stored rail.
+
+Setup and hold come from one search for each data edge and grid point. A moves at an offset before ISO_N falls, both taken at 50 %, and back to its old level long after, and the edge counts as stored when X ends within 10 % of the new rail. Bisection narrows the offset to a bracket no wider than 1 % of its smaller end, or 0.1 ps near zero, between the shortest offset found to store the edge and the longest found not to. The bracket holds the capture instant of that edge. X carries 2 fF, the smallest load of the delay tables, during the search.
+
+| Constraint | Definition |
+|---|---|
+| Setup | the upper end of the bracket, the shortest offset found that stores the edge |
+| Hold | the negated lower end of the bracket, the earliest crossing after the fall of ISO_N found to leave the stored level alone |
+| Minimum high pulse | the narrowest pulse from 50 % to 50 % that stores a level waiting on A, the wider of the two levels |
+| Margin | each figure then moves by 10 % of its magnitude toward the safe side, which is upward for setup, hold and pulse width alike |
+
+The sign-off simulates each constraint at one grid point and requires the cell to work at the figure and to be disturbed 30 % short of it. A margin that scaled the figure would make a negative hold shorter. A step of 10 % of the magnitude lengthens every figure, whatever its sign, and with the search step of 1 % it keeps the figure between the edge and the point 30 % short of it, with room on both sides. The hold of a data edge is the negative of its setup apart from the two margins, because both ask on which side of one instant the edge crosses. On the transistor-level stand-in of tests/cases the capture instant is positive at every grid point and corner, so every hold is negative. A copy of the stand-in with 10 fF added on its inverted enable, searched at 0.3 ns on ISO_N and 0.02 ns on A, stored a falling A that crossed up to 1.5 ps after ISO_N fell at typ and 11 ps after at fast, and needed it 26 ps before at slow. Its falling setup at typ is then -1.38 ps and its falling hold 1.77 ps. Close to zero the interval between the edge and the point 30 % short of it shrinks below a picosecond, about as much as a coarser time step moves the edge, so a latch should keep its capture instants well clear of zero.
+
+The searches fail when the latch never stores, when it does not close or stores without a pulse, when X ends more than 10 % from both rails, and when a bracket has not closed after 24 steps. Characterising the stand-in tests/cases/characterise_latch.sp with the grids above took 58.6, 58.2 and 57.2 s of one core at typ, slow and fast.
+
+`kite_shift.liberty` writes a `latch (IQ, IQN)` group with the enable and the data_in of the descriptor, the rising_edge arc, setup_falling and hold_falling timing groups on A related to ISO_N, and a min_pulse_width timing group on ISO_N whose rise_constraint is the minimum high pulse. The pulse width is a table rather than the single min_pulse_width_high attribute, because on the stand-in at typ it grows from 0.13 ns at the sharpest ISO_N to 0.46 ns at the slowest, more than the 30 % that the sign-off allows around one figure. The writer refuses a setup and hold of one edge that add up to less than zero.
+
+The Verilog model of a latch keeps X in a register. ISO_N high makes it follow A, with an x for an A at x or z, and ISO_N low keeps its level whatever A does. An unknown ISO_N keeps the level only where A agrees with it. With `USE_POWER_PINS`, A and ISO_N count only while VDD is up, so the stored level is lost with VDD and stays unknown until ISO_N opens the latch again. The specify block holds `$setup` and `$hold` for each edge of A against the falling ISO_N and `$width` for the high pulse of ISO_N, as min:typ:max triples from the fast, typ and slow libraries at one entry of each table, the second transition of ISO_N and the first of A. A negative hold is written as it is. Icarus Verilog accepts it and, with -gspecify, warns that it does not run timing checks, so the checks serve other simulators.
+
+The datasheet of a latch adds a table of its operation, the definition of its constraints and, at every corner, the setup, hold and pulse width at the entry of the Verilog checks.
 
 ## Comparison with the kit
 

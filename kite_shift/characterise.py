@@ -42,6 +42,8 @@ MARGIN = 0.10
 STEP_SHARE = 0.01
 STEP_FLOOR_NS = 1e-4
 SEARCH_LIMIT = 24
+
+# timing of the latch decks, and the share of the swing within which the output counts as stored
 REACH_NS = 1.0
 GAP_NS = 0.5
 HELPER_NS = 0.05
@@ -625,6 +627,7 @@ def capture_deck(descriptor, corner, row, column, netlist, ports, pdk_root, inde
     high = number(swing)
     lines = header(f"{descriptor.name} capture of {data} against falling {enable} at {corner.name}", corner,
                    netlist, pdk_root)
+
     # each ramp holds a corner at its 50 % point, so that the simulator steps exactly on both crossings
     lines += [".param offset_rise = 0", ".param offset_fall = 0", *supply_sources(descriptor, corner),
               f"vinput_{enable} {enable} 0 pwl(0 {high} {number(closing - related / 2)} {high} {number(closing)} "

@@ -777,12 +777,13 @@ def verilog(name, by_corner, descriptor=None):
     lines += ["`endif", ""]
     if descriptor.latch:
         lines += latch_lines(descriptor, live)
-    for pin in outputs if not descriptor.latch else ():
-        expression = verilog_expression(pin.function, inputs, live)
-        if expression in live.values():
-            lines.append(f"    buf ({pin.name}_logic, {expression});")
-        else:
-            lines.append(f"    assign {pin.name}_logic = {expression};")
+    else:
+        for pin in outputs:
+            expression = verilog_expression(pin.function, inputs, live)
+            if expression in live.values():
+                lines.append(f"    buf ({pin.name}_logic, {expression});")
+            else:
+                lines.append(f"    assign {pin.name}_logic = {expression};")
 
     lines += ["", "`ifdef USE_POWER_PINS"]
     lines += [f"    assign {pin.name} = {pin.power}_on ? {pin.name}_logic : 1'bx;" for pin in outputs]
@@ -1009,7 +1010,7 @@ def latch_section(descriptor, thresholds):
               f"{latch.enable} up to which the new level is still stored, with {output} loaded by the smallest load "
               f"of the delay tables. The setup is that instant and the hold its negative, each moved "
               f"{characterise.MARGIN * 100:g} % of its magnitude toward the safe side. The minimum high pulse is the "
-              f"narrowest pulse of {latch.enable} that stores either level, widened by the same share."]
+              f"narrowest pulse of {latch.enable} that stores both levels, widened by the same share."]
     return lines
 
 

@@ -993,18 +993,18 @@ def latch_section(descriptor, thresholds):
     lines = ["", "## Operation", "",
              f"{latch.enable} high makes the latch transparent. {latch.enable} low closes it, and {output} keeps the "
              f"level that {latch.data} had when {latch.enable} fell, whether {latch.data} then moves, floats or loses "
-             f"its supply.", ""]
+             f"its driver to a switched-off domain.", ""]
     lines += _markdown_table((latch.enable, latch.data, output), [
         ("high", "low or high", f"{latch.data}"),
-        ("low", "any level, open or unpowered", f"the level of {latch.data} when {latch.enable} fell"),
+        ("low", "any level, or open", f"the level of {latch.data} when {latch.enable} fell"),
     ])
     lines += ["",
               f"A rising {latch.enable} moves {output} only where {latch.data} differs from the stored level, and "
               f"its delay is given for that case. {latch.data} has to settle a setup time before {latch.enable} "
               f"falls and stay a hold time after it, each from {thresholds['input_threshold_pct']:g} % of "
-              f"{latch.data} to {thresholds['input_threshold_pct']:g} % of {latch.enable}. A negative hold lets "
-              f"{latch.data} move that long before {latch.enable} falls. A high pulse of {latch.enable} shorter than "
-              f"the minimum width may leave the old level stored.",
+              f"{latch.data} to {thresholds['input_threshold_pct']:g} % of {latch.enable}. A negative hold means that "
+              f"{latch.data} may already move that long before {latch.enable} falls and the old level is still "
+              f"stored. A high pulse of {latch.enable} shorter than the minimum width may leave the old level stored.",
               "",
               f"For each edge of {latch.data} the characterisation searches the instant before the fall of "
               f"{latch.enable} up to which the new level is still stored, with {output} loaded by the smallest load "

@@ -564,7 +564,7 @@ def test_latch_sheet_states_the_behaviour_and_the_constraints(latch_dir, corners
     text = views.datasheet("iso_latch_x1", latch_views(latch_dir, corners), corners, libraries, measured,
                            views.spec_rows())
     assert "X follows A while ISO_N is high and keeps the last level of A while ISO_N is low." in text
-    assert "| low | any level, open or unpowered | the level of A when ISO_N fell |" in text
+    assert "| low | any level, or open | the level of A when ISO_N fell |" in text
     assert "| Setup, A rising before ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | 1.11 | ns |" in text
     assert "| Hold, A falling after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -1.41 | ns |" in text
     assert "| Minimum high pulse, ISO_N | ISO_N transition 0.3 ns | 2.501 | ns |" in text

@@ -675,13 +675,13 @@ def pulse_deck(descriptor, corner, row, netlist, ports, pdk_root, index=CONSTRAI
             (f"{centre_text} + offset_{edge} / 2 + 3e-15", number(swing / 2)),
             (f"{number(centre + ramp / 2)} + offset_{edge} / 2 + 4e-15", "0"),
         ]
+        nets = {data: f"{data}_{edge}", enable: f"{enable}_{edge}", output: f"x_{edge}"}
         lines += [
             f"vinput_{enable}_{edge} {enable}_{edge} 0 pwl(0 {high} {number(lead)} {high} {number(lead + ramp)} 0 "
             + " ".join(f"{{{time}}} {level}" for time, level in corners) + ")",
             f"vinput_{data}_{edge} {data}_{edge} 0 pwl(0 {old} {number(moves)} {old} {number(moves + helper)} {new} "
             f"{number(back)} {new} {number(back + helper)} {old})",
-            f"xcell_{edge} {copy_ports(ports, {data: f'{data}_{edge}', enable: f'{enable}_{edge}', output: f'x_{edge}'})} "
-            f"{descriptor.name}",
+            f"xcell_{edge} {copy_ports(ports, nets)} {descriptor.name}",
             f"cload_{edge} x_{edge} 0 {number(CONSTRAINT_LOAD_PF * 1e-12)}",
         ]
     lines += [".control", *search_control(swing, "none", stop, (span, 0.0)), ".endc", ".end", ""]

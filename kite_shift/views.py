@@ -730,11 +730,11 @@ def latch_checks(descriptor, by_corner):
     setup = (latch.data, latch.enable, "setup_falling")
     hold = (latch.data, latch.enable, "hold_falling")
     width = (latch.enable, latch.enable, "min_pulse_width")
-    lines = []
-    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
-        lines.append(f"        $setup({word} {latch.data}, negedge {latch.enable}, {check_limit(by_corner, setup, edge)});")
-    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
-        lines.append(f"        $hold(negedge {latch.enable}, {word} {latch.data}, {check_limit(by_corner, hold, edge)});")
+    edges = (("rise", "posedge"), ("fall", "negedge"))
+    lines = [f"        $setup({word} {latch.data}, negedge {latch.enable}, {check_limit(by_corner, setup, edge)});"
+             for edge, word in edges]
+    lines += [f"        $hold(negedge {latch.enable}, {word} {latch.data}, {check_limit(by_corner, hold, edge)});"
+              for edge, word in edges]
     lines.append(f"        $width(posedge {latch.enable}, {check_limit(by_corner, width, 'rise')});")
     return lines
 
@@ -882,7 +882,8 @@ def side_states(descriptor):
         if arc.timing_type == "rising_edge":
             sides[(arc.pin, arc.related)] = f"{descriptor.latch.data} opposite to the stored level"
         else:
-            sides[(arc.pin, arc.related)] = ", ".join(f"{name} {'high' if level else 'low'}" for name, level in arc.side)
+            sides[(arc.pin, arc.related)] = ", ".join(f"{name} {'high' if level else 'low'}"
+                                                      for name, level in arc.side)
     return sides
 
 

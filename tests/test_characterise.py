@@ -383,7 +383,8 @@ def test_latch_states_name_the_stored_level():
         "!A & !ISO_N & !X", "!A & !ISO_N & X", "!A & ISO_N & !X", "A & !ISO_N & !X", "A & !ISO_N & X", "A & ISO_N & X"]
 
 
-@pytest.mark.parametrize("edge, state", [("rise", {"A": 1, "ISO_N": 1, "X": 1}), ("fall", {"A": 0, "ISO_N": 1, "X": 0})])
+@pytest.mark.parametrize("edge, state", [("rise", {"A": 1, "ISO_N": 1, "X": 1}),
+                                         ("fall", {"A": 0, "ISO_N": 1, "X": 0})])
 def test_latch_edges_leave_an_open_latch(edge, state):
     for arc in characterise.arcs_of(LATCH):
         assert characterise.state_after(LATCH, arc, edge) == state

@@ -598,15 +598,15 @@ def test_latch_library_unlike_the_descriptor_fails(latch_dir, corners, old, new,
 def test_latch_without_its_pulse_width_fails(latch_dir, corners):
     path = latch_dir / Path(corners["fast"].lib).name
     text = path.read_text()
-    pulse = re.search(r"      timing \(\) \{\n        related_pin : \"ISO_N\";\n        timing_type : min_pulse_width;.*?\n      \}\n",
-                      text, re.S)
+    pulse = re.search(r"      timing \(\) \{\n        related_pin : \"ISO_N\";\n"
+                      r"        timing_type : min_pulse_width;.*?\n      \}\n", text, re.S)
     path.write_text(text.replace(pulse.group(), ""))
     with pytest.raises(ViewsError, match="has constraints .* not .*min_pulse_width"):
         latch_views(latch_dir, corners)
 
 
 def test_cell_without_latch_refuses_a_latch_group(lib_dir, corners):
-    edit(lib_dir, corners, "typ", "    pin (A) {", "    latch (IQ, IQN) {\n      enable : \"A\";\n      data_in : \"A\";\n"
-         "    }\n    pin (A) {", 1)
+    latch = "    latch (IQ, IQN) {\n      enable : \"A\";\n      data_in : \"A\";\n    }\n"
+    edit(lib_dir, corners, "typ", "    pin (A) {", latch + "    pin (A) {", 1)
     with pytest.raises(ViewsError, match="lsup_x1 has a latch group or constraints"):
         views.cell_views("lsup_x1", libraries_of(lib_dir, corners))

@@ -14,6 +14,14 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class Latch:
+    data: str
+    enable: str
+    state: str = "IQ"
+    inverse: str = "IQN"
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     kind: str
@@ -21,6 +29,7 @@ class Cell:
     shifter: str = ""
     about: str = ""
     supplies: tuple = field(default=SUPPLIES)
+    latch: Latch = None
 
     @property
     def inputs(self):

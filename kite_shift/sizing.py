@@ -252,6 +252,135 @@ def isolation_voltages(table, supplies, corner, sizes):
             handcalc.transfer_points(cell, vdd, inverting=False))
 
 
+# clocked inverters of the isolation latch
+
+LATCH_INPUT = (("MNA", "MNE"), ("MPA", "MPE"))
+LATCH_KEEPER = (("MNK", "MNH"), ("MPK", "MPH"))
+
+
+def stack_current(devices, gates, top):
+    # a stack with a device in cutoff carries nothing
+    try:
+        return handcalc.series_stack(devices, gates, top).current
+    except handcalc.CutoffError:
+        return 0.0
+
+
+def balance(pull_down, down_gates, pull_up, up_gates, vdd):
+    # Node voltage at which a series pull-down from VSS and a series pull-up from
+    # VDD carry one current. The pull-up is solved upside down from VDD, so its
+    # gate voltages are given below VDD and its bodies sit at VDD.
+    def surplus(v):
+        return stack_current(pull_up, up_gates, vdd - v) - stack_current(pull_down, down_gates, v)
+
+    low, high = 0.0, vdd
+    above, below = surplus(low), surplus(high)
+    if above == 0 and below == 0:
+        raise handcalc.CutoffError("the node floats: pull-up and pull-down both stay in cutoff")
+    if above <= 0:
+        return low
+    if below >= 0:
+        return high
+
+    # Regula falsi with the Illinois step keeps the bracket and needs about a
+    # quarter of the stack solutions of a bisection.
+    side = 0
+    while high - low > handcalc.VOLTAGE_TOLERANCE:
+        middle = (low * below - high * above) / (below - above)
+        if not low < middle < high:
+            middle = (low + high) / 2
+        value = surplus(middle)
+        if value == 0:
+            return middle
+        if value > 0:
+            low, above = middle, value
+            below = below / 2 if side < 0 else below
+            side = -1
+        else:
+            high, below = middle, value
+            above = above / 2 if side > 0 else above
+            side = 1
+    return (low + high) / 2
+
+
+def latch_stack(table, corner, sizes, names):
+    # devices from the rail inwards
+    devices = corner_table(table, corner)
+    missing = [name for name in names if name not in sizes]
+    if missing:
+        raise SizingError(f"the latch has no device {', '.join(missing)}")
+    return tuple(replace(devices[sizes[name].model], w=sizes[name].w_um, l=sizes[name].l_um) for name in names)
+
+
+def latch_supply(supplies, corner):
+    if corner not in supplies:
+        raise SizingError(f"the limits have no corner {corner}")
+    return supplies[corner].vdd
+
+
+def latch_input_level(table, supplies, corner, sizes, vin):
+    # S with ISO_N high, so that MNE and MPE conduct fully and the keeper is open
+    vdd = latch_supply(supplies, corner)
+    pull_down, pull_up = (latch_stack(table, corner, sizes, names) for names in LATCH_INPUT)
+    return balance(pull_down, (vin, vdd), pull_up, (vdd - vin, vdd), vdd)
+
+
+def latch_input_voltages(table, supplies, corner, sizes):
+    vdd = latch_supply(supplies, corner)
+    return handcalc.transfer_points(lambda vin: latch_input_level(table, supplies, corner, sizes, vin), vdd,
+                                    inverting=True)
+
+
+def latch_input_points(table, supplies, corner, sizes, vm):
+    # both stacks at vin = vout = vm, whose inner nodes give MNE and MPE their body effect
+    vdd = latch_supply(supplies, corner)
+    pull_down, pull_up = (latch_stack(table, corner, sizes, names) for names in LATCH_INPUT)
+    return (handcalc.series_stack(pull_down, (vm, vdd), vm),
+            handcalc.series_stack(pull_up, (vdd - vm, vdd), vdd - vm))
+
+
+def latch_fight(table, supplies, corner, sizes):
+    # S while the input stage drives a new level against the keeper, which still
+    # holds the old one, with every gate of both stages fully on: rising when the
+    # input's PMOS meets the keeper's NMOS, falling in the other case
+    vdd = latch_supply(supplies, corner)
+    input_down, input_up = (latch_stack(table, corner, sizes, names) for names in LATCH_INPUT)
+    keeper_down, keeper_up = (latch_stack(table, corner, sizes, names) for names in LATCH_KEEPER)
+    on = (vdd, vdd)
+    return balance(keeper_down, on, input_up, on, vdd), balance(input_down, on, keeper_up, on, vdd)
+
+
+def keeper_droop(table, supplies, corner, sizes, current):
+    # distance of S from its rail at which the keeper, every gate fully on, carries the current
+    vdd = latch_supply(supplies, corner)
+    droops = []
+    for names in LATCH_KEEPER:
+        stack = latch_stack(table, corner, sizes, names)
+        on = (vdd, vdd)
+        if stack_current(stack, on, vdd) < current:
+            raise SizingError(f"the keeper {'-'.join(names)} carries less than {current * 1e9:.4g} nA at {corner}")
+        low, high = 0.0, vdd
+        while high - low > handcalc.VOLTAGE_TOLERANCE:
+            middle = (low + high) / 2
+            if stack_current(stack, on, middle) >= current:
+                high = middle
+            else:
+                low = middle
+        droops.append(high)
+    return tuple(droops)
+
+
+def spec_limit(row, bound, path=LIMITS):
+    # a bound of a row of the locked specification
+    for entry in _read(path, "limits file").get("spec", []):
+        if isinstance(entry, dict) and entry.get("name") == row:
+            value = entry.get(bound)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"{path}: {row}.{bound} {value!r} is not a finite number")
+            return float(value)
+    raise SizingError(f"{path}: no row {row}")
+
+
 # receiving inverter of the down-shifters
 
 RECEIVER_CORNER = "slow"

@@ -5,6 +5,7 @@ import pytest
 
 from kite_shift import handcalc, sizing
 from kite_shift.cells import iso_lo_x1, lsdn_x1, lsup_en_x1, lsup_x1
+from kite_shift.cells import iso_latch_x1
 from kite_shift import template as frame_template
 from kite_shift.handcalc import CutoffError, Level1
 from kite_shift.sizing import Size, SizingError, Supplies
@@ -377,6 +378,172 @@ def test_committed_isolation_sizes_are_regenerated():
     sizes = iso_lo_x1.size(table, sizing.load_supplies(), frame_template.load()["rows"])
     assert sizing.write(sizes) == (ROOT / "sizing" / "iso_lo_x1.toml").read_text()
 
+
+
+# iso_latch_x1
+
+def latch_table(nmos_kp=60e-6, pmos_kp=60e-6):
+    nmos = Level1(kp=nmos_kp, vt0=0.35, gamma=0.3, phi2=0.7, lam=0.0)
+    pmos = Level1(kp=pmos_kp, vt0=0.35, gamma=0.3, phi2=0.7, lam=0.0)
+    return {"typ": corner(lv_nmos=nmos, lv_pmos=pmos)}
+
+
+def latch_sizes():
+    return {name: Size(entry["model"], entry["w_um"], entry["l_um"], entry["fingers"])
+            for name, entry in sizing.load("iso_latch_x1", ROOT / "sizing").items()}
+
+
+def level1_table():
+    return handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+
+
+def keeper_of(nmos_width, pmos_width, length):
+    nmos = Size("sg13_lv_nmos", nmos_width, length, 1)
+    pmos = Size("sg13_lv_pmos", pmos_width, length, 1)
+    return {"MNK": nmos, "MNH": nmos, "MPK": pmos, "MPH": pmos}
+
+
+def fight_margins(table, supplies, corner, sizes):
+    rising, falling = sizing.latch_fight(table, supplies, corner, sizes)
+    loop = sizing.inverter_voltages(table, supplies, corner, sizes["MNL"], sizes["MPL"])
+    return rising - loop.vih, loop.vil - falling
+
+
+def test_stack_with_a_device_in_cutoff_carries_nothing():
+    assert sizing.stack_current((LV_NMOS, LV_NMOS), (0.3, 1.2), 0.6) == 0.0
+    assert sizing.stack_current((LV_NMOS, LV_NMOS), (1.2, 1.2), 0.6) > 0.0
+
+
+def test_mirrored_stacks_balance_at_half_the_supply():
+    stack = (LV_NMOS, LV_NMOS)
+    assert sizing.balance(stack, (1.2, 1.2), stack, (1.2, 1.2), 1.2) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_node_without_pull_up_sits_at_ground_and_floats_without_either():
+    stack = (LV_NMOS, LV_NMOS)
+    assert sizing.balance(stack, (1.2, 1.2), stack, (0.2, 1.2), 1.2) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(CutoffError, match="the node floats"):
+        sizing.balance(stack, (0.2, 1.2), stack, (0.2, 1.2), 1.2)
+
+
+def test_input_stage_of_equal_devices_takes_equal_widths():
+    nmos, pmos = iso_latch_x1.input_stage(latch_table(), SUPPLIES, ROWS)
+    assert (nmos.w_um, pmos.w_um) == (0.68, 0.68)
+
+
+def test_input_stage_of_twice_the_nmos_kp_takes_half_the_width():
+    nmos, _ = iso_latch_x1.input_stage(latch_table(nmos_kp=120e-6), SUPPLIES, ROWS)
+    assert nmos.w_um == 0.34
+
+
+def test_input_stage_threshold_lands_at_half_the_supply():
+    # with channel-length modulation and the body effect, less what the rounding to 10 nm moves it
+    vm = sizing.latch_input_voltages(level1_table(), sizing.load_supplies(), "typ", latch_sizes()).vm
+    assert vm == pytest.approx(0.6, abs=0.003)
+
+
+def test_body_effect_raises_the_inner_thresholds():
+    down, up = sizing.latch_input_points(level1_table(), sizing.load_supplies(), "typ", latch_sizes(), 0.6)
+    assert down.sources[0] == 0.0 and down.sources[1] > 0.0
+    assert down.thresholds[1] > down.thresholds[0] and up.thresholds[1] > up.thresholds[0]
+
+
+def test_input_stage_just_within_one_finger():
+    rows = dict(ROWS, core_nmos={"max_finger": 1.36})
+    assert iso_latch_x1.input_stage(latch_table(nmos_kp=30e-6), SUPPLIES, rows)[0].w_um == 1.36
+
+
+def test_input_stage_just_past_one_finger():
+    rows = dict(ROWS, core_nmos={"max_finger": 1.35})
+    with pytest.raises(SizingError, match="more than one finger of the core NMOS row"):
+        iso_latch_x1.input_stage(latch_table(nmos_kp=30e-6), SUPPLIES, rows)
+
+
+def test_keeper_is_the_shortest_that_the_input_stage_overwrites():
+    table, supplies, sizes = level1_table(), sizing.load_supplies(), latch_sizes()
+    keeper = sizes["MNK"]
+    shorter = dict(sizes, **keeper_of(keeper.w_um, keeper.w_um, round(keeper.l_um - iso_latch_x1.KEEPER_STEP, 3)))
+    assert all(iso_latch_x1.overwrites(table, supplies, corner, sizes) for corner in handcalc.CORNERS)
+    assert not all(iso_latch_x1.overwrites(table, supplies, corner, shorter) for corner in handcalc.CORNERS)
+
+
+def test_overwrite_just_within_and_just_past_the_margin():
+    table, supplies, sizes = level1_table(), sizing.load_supplies(), latch_sizes()
+    margin = min(fight_margins(table, supplies, "typ", sizes))
+    assert iso_latch_x1.overwrites(table, supplies, "typ", sizes, margin - 1e-4)
+    assert not iso_latch_x1.overwrites(table, supplies, "typ", sizes, margin + 1e-4)
+
+
+@pytest.mark.parametrize("nmos_width, pmos_width", [(0.4, 3.0), (3.0, 0.4)])
+def test_a_keeper_too_strong_on_either_side_is_not_overwritten(nmos_width, pmos_width):
+    # one side keeps its margin and the other loses it
+    table, supplies = level1_table(), sizing.load_supplies()
+    sizes = dict(latch_sizes(), **keeper_of(nmos_width, pmos_width, 0.2))
+    rising, falling = fight_margins(table, supplies, "typ", sizes)
+    assert (rising < 0.1) != (falling < 0.1)
+    assert not iso_latch_x1.overwrites(table, supplies, "typ", sizes)
+
+
+def test_keeper_holds_just_within_and_fails_just_past_the_noise_margin():
+    table, supplies, sizes = level1_table(), sizing.load_supplies(), latch_sizes()
+    limits = []
+    for corner in handcalc.CORNERS:
+        loop = sizing.inverter_voltages(table, supplies, corner, sizes["MNL"], sizes["MPL"])
+        vdd = supplies[corner].vdd
+        down, up = (sizing.latch_stack(table, corner, sizes, names) for names in sizing.LATCH_KEEPER)
+        limits.append(sizing.stack_current(down, (vdd, vdd), loop.nml))
+        limits.append(sizing.stack_current(up, (vdd, vdd), loop.nmh))
+    current = min(limits)
+    iso_latch_x1.holds(table, supplies, sizes, current * 0.999)
+    with pytest.raises(SizingError, match="past the loop inverter's noise margin"):
+        iso_latch_x1.holds(table, supplies, sizes, current * 1.001)
+
+
+def test_keeper_droop_grows_with_the_current():
+    table, supplies, sizes = level1_table(), sizing.load_supplies(), latch_sizes()
+    small = sizing.keeper_droop(table, supplies, "slow", sizes, 10e-9)
+    large = sizing.keeper_droop(table, supplies, "slow", sizes, 100e-9)
+    assert 0 < small[0] < large[0] and 0 < small[1] < large[1]
+
+
+def test_keeper_that_cannot_carry_the_current_fails():
+    with pytest.raises(SizingError, match="carries less than"):
+        sizing.keeper_droop(level1_table(), sizing.load_supplies(), "slow", latch_sizes(), 1.0)
+
+
+def test_latch_without_a_device_fails():
+    sizes = latch_sizes()
+    del sizes["MNE"]
+    with pytest.raises(SizingError, match="no device MNE"):
+        sizing.latch_input_level(level1_table(), sizing.load_supplies(), "typ", sizes, 0.6)
+
+
+def test_latch_at_a_corner_the_limits_lack_fails():
+    with pytest.raises(SizingError, match="no corner fight_hot"):
+        sizing.latch_fight(level1_table(), {"typ": Supplies(1.2, 3.3)}, "fight_hot", latch_sizes())
+
+
+def test_leakage_bound_comes_from_its_row():
+    assert sizing.spec_limit(iso_latch_x1.LEAKAGE_ROW, "max") == 100.0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("latch_limits_without_row.toml", "no row iso_latch_x1_float_iddq"),
+    ("latch_limits_garbled_bound.toml", "is not a finite number"),
+    ("garbled.toml", "not TOML"),
+])
+def test_leakage_bound_from_a_bad_limits_file_fails(case, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.spec_limit(iso_latch_x1.LEAKAGE_ROW, "max", CASES / case)
+
+
+def test_latch_schematic_holds_the_committed_sizes():
+    assert schematic_devices(ROOT / "cells" / "iso_latch_x1.cdl") == latch_sizes()
+
+
+def test_committed_latch_sizes_are_regenerated():
+    sizes = iso_latch_x1.size(level1_table(), sizing.load_supplies(), frame_template.load()["rows"])
+    assert sizing.write(sizes) == (ROOT / "sizing" / "iso_latch_x1.toml").read_text()
 
 
 # lsdn_x1 receiver

@@ -60,6 +60,12 @@ CELLS = {
         (Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="A & ISO_N")),
         about="clamp-low isolation cell in the VDD domain",
     ),
+
+    "iso_latch_x1": Cell(
+        "iso_latch_x1", "isolation",
+        (Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD")),
+        about="latching isolation cell in the VDD domain, holding X while ISO_N is low",
+    ),
 }
 
 

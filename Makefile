@@ -4,9 +4,9 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = lsup_x1 lsup_en_x1 lsdn_x1 fill_pitch iso_lo_x1
+CELLS = lsup_x1 lsup_en_x1 lsdn_x1 fill_pitch iso_lo_x1 iso_latch_x1
 LOGIC_CELLS = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1
-SIZED = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1
+SIZED = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1 iso_latch_x1
 CELL_MODULES = $(wildcard kite_shift/cells/*.py)
 VENV = build/venv
 FLOW_HOME ?= /opt/orfs/flow

@@ -129,6 +129,31 @@ def test_isolation_pair_of_unequal_devices_is_refused(frame, tmp_path):
 
 
 
+# iso_latch_x1
+
+def test_latch_signal_ports_on_metal2(frame):
+    ports = {(net, layer) for net, layer, _ in layout.ports("iso_latch_x1", frame, SIZES)
+             if net in ("A", "ISO_N", "X")}
+    assert ports == {("A", "m2"), ("ISO_N", "m2"), ("X", "m2")}
+
+
+def test_latch_ports_lie_in_the_core_side_tier(frame):
+    bottom = frame["rails"]["VSS"]["top"]
+    top = frame["rails"]["VDD"]["bottom"]
+    for net, _, (x1, y1, x2, y2) in layout.ports("iso_latch_x1", frame, SIZES):
+        if net in ("A", "ISO_N", "X"):
+            assert bottom < y1 < y2 < top and 0 < x1 < x2 < frame.width, net
+
+
+def test_latch_keeper_of_unequal_devices_is_refused(frame, tmp_path):
+    text = (SIZES / "iso_latch_x1.toml").read_text().replace("[MNH]\nmodel = \"sg13_lv_nmos\"\nw_um = 0.4",
+                                                              "[MNH]\nmodel = \"sg13_lv_nmos\"\nw_um = 0.5")
+    assert "w_um = 0.5\n" in text
+    (tmp_path / "iso_latch_x1.toml").write_text(text)
+    with pytest.raises(ValueError, match="MNK and MNH share a diffusion"):
+        layout.script("iso_latch_x1", frame, tmp_path)
+
+
 # lsdn_x1
 
 THICK = ("hvndiff", "hvpdiff")

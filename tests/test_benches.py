@@ -14,6 +14,7 @@ ISOLATION_CURVE = "bench_stub_iso_lo_x1_logistic.sp"
 # a working stand-in for each cell of a bench that a test does not look at
 STAND_INS = {"lsup_x1": "bench_stub_hysteresis.sp", "lsdn_x1": "bench_stub_lsdn_buffer.sp",
              "iso_lo_x1": ISOLATION_CURVE}
+STAND_INS["iso_latch_x1"] = "bench_stub_iso_latch_x1_keeps.sp"
 
 
 def stubs(names, stand_ins=True):
@@ -160,6 +161,99 @@ def test_isolation_without_the_cell_fails(tmp_path):
     assert result.returncode != 0
     assert not [name for name, _ in FIGURE.findall(result.stdout) if name.startswith("iso_lo_x1")]
 
+
+
+# isolation of iso_latch_x1
+
+LATCH = "bench_stub_iso_latch_x1_keeps.sp"
+HOLD = re.compile(r"^\.param hold = (\d+)u$", re.M)
+
+
+def latch_stub(tmp_path, low="0.02", high="0.03", holding_low="40n", holding_high="60n", into_vdd=False):
+    # the keeping stub with its offsets of X and its currents while it holds changed
+    text = (CASES / LATCH).read_text()
+    for old, new in (("? 0.02 :", f"? {low} :"), ("- 0.03", f"- {high}"), ("? 40n : 60n", f"? {holding_low} : {holding_high}")):
+        assert old in text
+        text = text.replace(old, new)
+    if into_vdd:
+        text = text.replace("bcore VDD VSS", "bcore VSS VDD")
+    path = tmp_path / "stub.sp"
+    path.write_text(text)
+    return path
+
+
+def hold_window():
+    return float(HOLD.search((ROOT / "benches" / "isolation.sp").read_text()).group(1)) * 1e-6
+
+
+def test_latch_rows_take_a_at_half_the_supply_and_the_worse_level(tmp_path):
+    figures = run("isolation", LATCH, tmp_path)
+    assert figures["iso_latch_x1_hold_error_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["iso_latch_x1_float_iddq_na"] == pytest.approx(60.0, rel=1e-3)
+
+
+def test_latch_rows_take_the_worse_level_in_the_other_order(tmp_path):
+    stub = latch_stub(tmp_path, low="0.03", high="0.02", holding_low="60n", holding_high="40n")
+    figures = run("isolation", stub, tmp_path)
+    assert figures["iso_latch_x1_hold_error_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["iso_latch_x1_float_iddq_na"] == pytest.approx(60.0, rel=1e-3)
+
+
+def test_latch_prints_a_at_each_rail_and_the_window(tmp_path):
+    figures = run("isolation", LATCH, tmp_path)
+    assert figures["iso_latch_x1_iddq_a_low_na"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["iso_latch_x1_iddq_a_high_na"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["iso_latch_x1_hold_error_a_low_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["iso_latch_x1_hold_error_a_high_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["iso_latch_x1_hold_window_us"] == pytest.approx(hold_window() * 1e6)
+
+
+def test_latch_prints_each_row_once(tmp_path):
+    result = simulate("isolation", LATCH, tmp_path)
+    names = [name for name, _ in FIGURE.findall(result.stdout)]
+    assert names.count("iso_latch_x1_hold_error_v") == 1
+    assert names.count("iso_latch_x1_float_iddq_na") == 1
+
+
+def test_latch_just_past_both_limits_with_the_current_back_into_vdd(tmp_path):
+    figures = run("isolation", latch_stub(tmp_path, low="0.101", holding_low="100.5n", into_vdd=True), tmp_path)
+    assert figures["iso_latch_x1_hold_error_v"] == pytest.approx(0.101, abs=1e-6)
+    assert figures["iso_latch_x1_float_iddq_na"] == pytest.approx(100.5, rel=1e-4)
+
+
+def test_latch_that_loses_its_level_is_caught_by_the_end_of_the_window(tmp_path):
+    # S leaks from either rail towards A at vdd/2 with 50 us, from the time A moved, 5 ns after ISO_N fell
+    figures = run("isolation", "bench_stub_iso_latch_x1_leaky.sp", tmp_path)
+    expected = 0.54 * (1 - math.exp(-(hold_window() - 5e-9) / 50e-6))
+    assert figures["iso_latch_x1_hold_error_v"] == pytest.approx(expected, rel=0.01)
+    assert figures["iso_latch_x1_hold_error_v"] > 0.1
+
+
+def test_latch_that_does_not_isolate_fails_the_hold(tmp_path):
+    # X follows A, so A at 0.54 V leaves X at 1.08 / (1 + exp(0.4)), which is 1.08 / (1 + exp(-0.4)) below vdd
+    figures = run("isolation", "bench_stub_iso_latch_x1_open.sp", tmp_path)
+    assert figures["iso_latch_x1_hold_error_v"] == pytest.approx(1.08 / (1 + math.exp(-0.4)), abs=1e-3)
+
+
+def test_latch_input_stage_of_logistic_stub(tmp_path):
+    figures = run("isolation", LATCH, tmp_path)
+    vil, vih = logistic_unity_gain(1.08, 0.56, 0.05)
+    low, high = 0.0, 1.08
+    while high - low > 1e-6:
+        middle = (low + high) / 2
+        if 1.08 / (1 + math.exp((middle - 0.56) / 0.05)) > middle:
+            low = middle
+        else:
+            high = middle
+    assert figures["iso_latch_x1_stage_vm_v"] == pytest.approx(low, abs=0.002)
+    assert figures["iso_latch_x1_stage_vil_v"] == pytest.approx(vil, abs=0.003)
+    assert figures["iso_latch_x1_stage_vih_v"] == pytest.approx(vih, abs=0.003)
+
+
+def test_isolation_without_the_latch_fails(tmp_path):
+    result = simulate("isolation", ("bench_stub_iso_lo_x1_clamp.sp",), tmp_path, stand_ins=False)
+    assert result.returncode != 0
+    assert not [name for name, _ in FIGURE.findall(result.stdout) if name.startswith("iso_latch_x1")]
 
 
 # lsdn_x1

@@ -11,3 +11,6 @@
 
 .subckt lsup_en_x1_wells VDD IOVDD VSS
 .ends
+
+.subckt iso_latch_x1_wells VDD IOVDD VSS
+.ends

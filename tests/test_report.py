@@ -113,6 +113,109 @@ def test_vtc_log_without_an_isolation_figure_fails():
 
 
 
+# iso_latch_x1
+
+LATCH_SIMULATED = {"typ": (0.535, 0.600, 0.659), "slow": (0.488, 0.543, 0.596), "fast": (0.574, 0.659, 0.733),
+                   "fight_cold": (0.537, 0.578, 0.618), "fight_hot": (0.513, 0.581, 0.645)}
+
+# hand figures of the committed sizes, rounded, for the tests that only render them
+LATCH_HAND = {"typ": (0.518, 0.599, 0.660, 0.118), "slow": (0.476, 0.538, 0.588, 0.094),
+              "fast": (0.545, 0.659, 0.745, 0.166), "fight_cold": (0.549, 0.584, 0.612, 0.053),
+              "fight_hot": (0.488, 0.574, 0.652, 0.140)}
+LATCH_KEEPER = {"nmos_shift": 0.049, "pmos_shift": 0.056, "fight_rising": 0.764, "fight_falling": 0.120,
+                "loop_vil": 0.544, "loop_vih": 0.641, "droop_low": 0.001, "droop_high": 0.002}
+
+
+@pytest.fixture(scope="module")
+def latch():
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    return table, sizing.load_supplies(), sizing.load("iso_latch_x1", ROOT / "sizing"), report.latch_current()
+
+
+def latch_hand():
+    return {corner: dict(LATCH_KEEPER, **dict(zip(report.LATCH_COMPARED + ("flat_span",), values)))
+            for corner, values in LATCH_HAND.items()}
+
+
+def latch_simulated(corners, scale=1.0):
+    return {corner: {key: value * scale for key, value in zip(report.LATCH_COMPARED, LATCH_SIMULATED[corner])}
+            for corner in corners}
+
+
+def latch_text(latch, simulated, hand=None):
+    table, supplies, sizes, current = latch
+    hand = latch_hand() if hand is None else hand
+    return "\n".join(report.render_latch(table, supplies, sizes, hand, simulated, list(simulated), current))
+
+
+def test_latch_figures_come_from_the_isolation_bench():
+    printed = {f"iso_latch_x1_{key}_v": 0.5 + index / 100 for index, key in enumerate(report.LATCH_COMPARED)}
+    assert report.latch_simulated_figures(printed) == {"stage_vil": 0.5, "stage_vm": 0.51, "stage_vih": 0.52}
+    assert set(printed) <= set(report.BENCH_FIGURES["isolation"])
+
+
+def test_isolation_log_without_a_latch_figure_fails():
+    names = report.BENCH_FIGURES["isolation"]
+    text = "\n".join(f"{name} = 0.6" for name in names if name != "iso_latch_x1_stage_vm_v")
+    with pytest.raises(ReportError, match="no figure iso_latch_x1_stage_vm_v"):
+        report.parse_figures(text, names, "run.log")
+
+
+@pytest.mark.parametrize("corner", ["typ", "fight_cold"])
+def test_latch_hand_figures_of_the_committed_sizes(latch, corner):
+    table, supplies, sizes, current = latch
+    figures = report.latch_hand_figures(table, supplies, sizes, corner, current)
+    rounded = dict(zip(report.LATCH_COMPARED + ("flat_span",), LATCH_HAND[corner]))
+    for key, value in rounded.items():
+        assert figures[key] == pytest.approx(value, abs=0.001), key
+    assert figures["nmos_shift"] > 0 and figures["pmos_shift"] > 0
+    assert figures["fight_rising"] > figures["loop_vih"] and figures["fight_falling"] < figures["loop_vil"]
+    assert figures["droop_low"] < figures["loop_vil"]
+    assert figures["droop_high"] < supplies[corner].vdd - figures["loop_vih"]
+
+
+def test_latch_bound_is_the_row_of_the_vdd_current():
+    assert report.latch_current() == pytest.approx(100e-9)
+
+
+def test_latch_differences_within_the_limit_name_the_largest(latch):
+    text = latch_text(latch, latch_simulated(LATCH_SIMULATED))
+    assert "No hand figure differs from the simulation by more than 20%" in text
+    assert "for stage_vil at fast" in text
+
+
+@pytest.mark.parametrize("scale, flagged", [(1 / 1.199, False), (1 / 1.201, True)])
+def test_latch_difference_just_past_the_limit_is_listed(latch, scale, flagged):
+    hand = latch_hand()
+    simulated = {"typ": {key: hand["typ"][key] * scale for key in report.LATCH_COMPARED}}
+    text = latch_text(latch, simulated, hand)
+    assert ("differ from the simulation by more than 20%." in text) == flagged
+
+
+def test_latch_reasons_name_the_wider_and_the_narrower_corners(latch):
+    text = latch_text(latch, latch_simulated(LATCH_SIMULATED))
+    assert "At typ, slow, fast and fight_hot the hand curve switches over a wider span" in text
+    assert "At fight_cold the hand curve switches over a narrower span" in text
+
+
+@pytest.mark.parametrize("spread, wider", [(-0.05, True), (0.05, False)])
+def test_latch_reasons_in_either_direction_alone(latch, spread, wider):
+    # a simulated span 50 mV narrower or wider than the hand one at every corner
+    hand = latch_hand()
+    simulated = {corner: {"stage_vil": figures["stage_vil"] - spread / 2, "stage_vm": figures["stage_vm"],
+                          "stage_vih": figures["stage_vih"] + spread / 2} for corner, figures in hand.items()}
+    text = latch_text(latch, simulated, hand)
+    assert ("over a wider span" in text) == wider
+    assert ("over a narrower span" in text) != wider
+
+
+def test_latch_section_without_a_figure_fails(latch):
+    simulated = latch_simulated(LATCH_SIMULATED)
+    del simulated["slow"]["stage_vih"]
+    with pytest.raises(KeyError):
+        latch_text(latch, simulated)
+
+
 # lsdn_x1
 
 ROOT = Path(__file__).resolve().parent.parent

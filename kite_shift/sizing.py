@@ -122,9 +122,9 @@ def matched_pmos(model, nmos, kr, nmos_kp, pmos_kp, finger):
     return Size(model, round(count * finger, 3), nmos.l_um, count)
 
 
-def input_inverter(table, supplies, rows):
+def input_inverter(table, supplies, rows, fingers=INPUT_FINGERS):
     nmos_finger = rows["core_nmos"]["max_finger"]
-    nmos = Size("sg13_lv_nmos", round(INPUT_FINGERS * nmos_finger, 3), THIN_LENGTH, INPUT_FINGERS)
+    nmos = Size("sg13_lv_nmos", round(fingers * nmos_finger, 3), THIN_LENGTH, fingers)
     corner = table[INPUT_CORNER]
     kr = inverter_ratio(table, supplies)
     return nmos, matched_pmos("sg13_lv_pmos", nmos, kr, corner["sg13_lv_nmos"].kp, corner["sg13_lv_pmos"].kp,
@@ -196,34 +196,48 @@ def pull_down(table, supplies, rows, corners=FIGHT_CORNERS):
     return Size("sg13_hv_nmos", round(count * finger, 3), THICK_LENGTH, count)
 
 
-# isolation gate
+# isolation gates
 
-def stack_point(table, supplies, corner, vm=None):
-    # the enable device sits at the bottom with its gate at VDD, the data device
-    # above it with gate and drain at VM
-    nmos = corner_table(table, corner)["sg13_lv_nmos"]
+# the parallel device that each series stack of an isolation gate works against
+STACK_PARTNERS = {"sg13_lv_nmos": "sg13_lv_pmos", "sg13_lv_pmos": "sg13_lv_nmos"}
+
+
+def stack_point(table, supplies, corner, vm=None, model="sg13_lv_nmos"):
+    # The enable device sits at the rail with its gate fully on, the data device
+    # next to the output with gate and drain at VM. A PMOS stack is solved measured
+    # down from VDD, where it is an NMOS stack of the same form.
+    if model not in STACK_PARTNERS:
+        raise SizingError(f"no series stack of {model}")
+    device = corner_table(table, corner)[model]
     if corner not in supplies:
         raise SizingError(f"the limits have no corner {corner}")
     vdd = supplies[corner].vdd
     vm = vdd / 2 if vm is None else vm
-    return handcalc.series_stack((nmos, nmos), (vdd, vm), vm)
+    level = vdd - vm if model == "sg13_lv_pmos" else vm
+    return handcalc.series_stack((device, device), (vdd, level), level)
 
 
-def stack_ratio(table, supplies, corner=ISOLATION_CORNER):
-    # KR of the stack against one pull-up, with the threshold of the upper device
-    # raised by its source voltage. The stack's beta is what one device at that
-    # threshold needs to carry the stack current.
-    nmos, pmos = corner_table(table, corner)["sg13_lv_nmos"], table[corner]["sg13_lv_pmos"]
-    point = stack_point(table, supplies, corner)
+def stack_ratio(table, supplies, corner=ISOLATION_CORNER, model="sg13_lv_nmos"):
+    # KR of the stack against one parallel device, with the threshold of the data
+    # device raised by the body effect of the drop across the enable device. The
+    # stack's beta is what one device at that threshold needs to carry the stack
+    # current.
+    point = stack_point(table, supplies, corner, model=model)
+    stack, parallel = table[corner][model], table[corner][STACK_PARTNERS[model]]
     vdd = supplies[corner].vdd
     vm = vdd / 2
-    upper = point.thresholds[1]
-    share = 2 * point.current / (nmos.beta * (vm - upper) ** 2)
-    return handcalc.ratio_for_threshold(vm, vdd, upper, pmos.vt0), share
+    data = point.thresholds[1]
+    share = 2 * point.current / (stack.beta * (vm - data) ** 2)
+    return handcalc.ratio_for_threshold(vm, vdd, data, parallel.vt0), share
 
 
 def device_of(table, corner, size):
     return replace(table[corner][size.model], w=size.w_um, l=size.l_um)
+
+
+def output_inverter(table, corner, sizes, vdd):
+    return handcalc.NandGate(pull_up=(device_of(table, corner, sizes["MPX"]),),
+                             pull_down=(device_of(table, corner, sizes["MNX"]),), vdd=vdd)
 
 
 def isolation_stages(table, supplies, corner, sizes):
@@ -232,9 +246,7 @@ def isolation_stages(table, supplies, corner, sizes):
         pull_up=(device_of(table, corner, sizes["MPI"]), device_of(table, corner, sizes["MPA"])),
         pull_down=(device_of(table, corner, sizes["MNI"]), device_of(table, corner, sizes["MNA"])),
         vdd=vdd)
-    inverter = handcalc.NandGate(pull_up=(device_of(table, corner, sizes["MPX"]),),
-                                 pull_down=(device_of(table, corner, sizes["MNX"]),), vdd=vdd)
-    return nand, inverter
+    return nand, output_inverter(table, corner, sizes, vdd)
 
 
 def isolation_voltages(table, supplies, corner, sizes):
@@ -244,6 +256,33 @@ def isolation_voltages(table, supplies, corner, sizes):
 
     def gate(vin):
         return nand.output([vdd, vin])
+
+    def cell(vin):
+        return inverter.output([gate(vin)])
+
+    return (handcalc.transfer_points(gate, vdd, inverting=True),
+            handcalc.transfer_points(cell, vdd, inverting=False))
+
+
+def nor_stages(table, supplies, corner, sizes):
+    # Measured down from VDD the NOR is a NAND. Its PMOS stack, MPI at the rail,
+    # is the series pull-down with the bodies at the rail, and its NMOS the
+    # parallel pull-up.
+    vdd = supplies[corner].vdd
+    nor = handcalc.NandGate(
+        pull_up=(device_of(table, corner, sizes["MNI"]), device_of(table, corner, sizes["MNA"])),
+        pull_down=(device_of(table, corner, sizes["MPI"]), device_of(table, corner, sizes["MPA"])),
+        vdd=vdd)
+    return nor, output_inverter(table, corner, sizes, vdd)
+
+
+def nor_voltages(table, supplies, corner, sizes):
+    # transfer from A with ISO at VSS, through the NOR alone and through the cell
+    nor, inverter = nor_stages(table, supplies, corner, sizes)
+    vdd = supplies[corner].vdd
+
+    def gate(vin):
+        return vdd - nor.output([vdd, vdd - vin])
 
     def cell(vin):
         return inverter.output([gate(vin)])

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from kite_shift import handcalc, sizing
-from kite_shift.cells import iso_lo_x1, lsdn_x1, lsup_en_x1, lsup_x1
+from kite_shift.cells import iso_hi_x1, iso_lo_x1, lsdn_x1, lsup_en_x1, lsup_x1
 from kite_shift import template as frame_template
 from kite_shift.handcalc import CutoffError, Level1
 from kite_shift.sizing import Size, SizingError, Supplies
@@ -377,6 +377,145 @@ def test_committed_isolation_sizes_are_regenerated():
     sizes = iso_lo_x1.size(table, sizing.load_supplies(), frame_template.load()["rows"])
     assert sizing.write(sizes) == (ROOT / "sizing" / "iso_lo_x1.toml").read_text()
 
+
+# iso_hi_x1
+
+PMOS_STACK = "sg13_lv_pmos"
+
+
+def clamp_high_table():
+    # a stronger PMOS than isolation_table's, so that the pull-downs come out 0.45 um wide
+    nmos = Level1(kp=100e-6, vt0=0.4, gamma=0.3, phi2=0.7, lam=0.0)
+    pmos = Level1(kp=40e-6, vt0=0.3, gamma=0.3, phi2=0.7, lam=0.0)
+    return {"typ": corner(lv_nmos=nmos, lv_pmos=pmos)}
+
+
+def clamp_high_sizes():
+    return {name: Size(entry["model"], entry["w_um"], entry["l_um"], entry["fingers"])
+            for name, entry in sizing.load("iso_hi_x1", ROOT / "sizing").items()}
+
+
+def nor_sizes(nmos, pmos):
+    return {"MPI": pmos, "MPA": pmos, "MNA": nmos, "MNI": nmos,
+            "MNX": Size("sg13_lv_nmos", 1.6, 0.13, 2), "MPX": Size("sg13_lv_pmos", 2.2, 0.13, 4)}
+
+
+def test_pmos_stack_without_body_effect_takes_vt0():
+    kr, _ = sizing.stack_ratio(isolation_table(gamma=0.0), SUPPLIES, model=PMOS_STACK)
+    assert kr == pytest.approx(handcalc.ratio_for_threshold(0.6, 1.2, 0.3, 0.4))
+
+
+def test_body_effect_raises_the_threshold_of_the_lower_pmos():
+    table = isolation_table(gamma=0.3)
+    point = sizing.stack_point(table, SUPPLIES, "typ", model=PMOS_STACK)
+    assert point.sources[0] == 0.0 and point.sources[1] > 0.0
+    assert point.thresholds[0] == 0.3 and point.thresholds[1] > 0.3
+    with_body, _ = sizing.stack_ratio(table, SUPPLIES, model=PMOS_STACK)
+    without_body, _ = sizing.stack_ratio(isolation_table(gamma=0.0), SUPPLIES, model=PMOS_STACK)
+    assert with_body > without_body
+
+
+def test_pmos_stack_is_the_nmos_stack_of_the_swapped_devices():
+    table = isolation_table(gamma=0.3)
+    devices = table["typ"]
+    swapped = {"typ": corner(lv_nmos=devices["sg13_lv_pmos"], lv_pmos=devices["sg13_lv_nmos"])}
+    assert sizing.stack_ratio(table, SUPPLIES, model=PMOS_STACK) == \
+        pytest.approx(sizing.stack_ratio(swapped, SUPPLIES))
+
+
+def test_pmos_stack_point_away_from_half_the_supply_is_measured_from_vdd():
+    # with vm 0.1 V below vdd/2 the data device sees 0.1 V more gate drive and drain voltage
+    table = isolation_table(gamma=0.3)
+    devices = table["typ"]
+    swapped = {"typ": corner(lv_nmos=devices["sg13_lv_pmos"], lv_pmos=devices["sg13_lv_nmos"])}
+    point = sizing.stack_point(table, SUPPLIES, "typ", 0.5, model=PMOS_STACK)
+    assert point == sizing.stack_point(swapped, SUPPLIES, "typ", 0.7)
+
+
+def test_stack_of_an_unknown_model_is_refused():
+    with pytest.raises(SizingError, match="no series stack of sg13_hv_pmos"):
+        sizing.stack_point(isolation_table(), SUPPLIES, "typ", model="sg13_hv_pmos")
+
+
+def test_clamp_high_without_its_corner():
+    with pytest.raises(SizingError, match="no corner typ"):
+        sizing.stack_ratio({"slow": {}}, SUPPLIES, model=PMOS_STACK)
+
+
+def test_nor_threshold_lands_at_half_the_supply_without_lambda():
+    # less what the rounding of the pull-downs to 10 nm moves it
+    table = clamp_high_table()
+    nmos, pmos = iso_hi_x1.isolation_nor(table, SUPPLIES, ROWS)
+    assert nmos == Size("sg13_lv_nmos", 0.45, 0.13, 1)
+    assert pmos == Size("sg13_lv_pmos", 0.68, 0.13, 1)
+    nor, _ = sizing.nor_stages(table, SUPPLIES, "typ", nor_sizes(nmos, pmos))
+    assert 1.2 - nor.threshold((1,)) == pytest.approx(0.6, abs=0.005)
+
+
+def test_wider_pull_downs_lower_the_nor_threshold():
+    table = clamp_high_table()
+    pmos = Size("sg13_lv_pmos", 0.68, 0.13, 1)
+    narrow, wide = (sizing.nor_voltages(table, SUPPLIES, "typ", nor_sizes(Size("sg13_lv_nmos", w, 0.13, 1), pmos))
+                    for w in (0.45, 0.8))
+    assert wide[0].vm < narrow[0].vm
+    assert wide[1].vm < narrow[1].vm
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0, True), (0.01, False)])
+def test_pull_downs_at_the_narrowest_finger(monkeypatch, offset, passes):
+    table = clamp_high_table()
+    nmos, _ = iso_hi_x1.isolation_nor(table, SUPPLIES, ROWS)
+    monkeypatch.setattr(iso_hi_x1, "NARROWEST_NMOS", nmos.w_um + offset)
+    if passes:
+        assert iso_hi_x1.isolation_nor(table, SUPPLIES, ROWS)[0] == nmos
+    else:
+        with pytest.raises(SizingError, match="less than the narrowest finger"):
+            iso_hi_x1.isolation_nor(table, SUPPLIES, ROWS)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0, True), (-0.01, False)])
+def test_pull_downs_at_one_finger_of_the_row(offset, passes):
+    table = clamp_high_table()
+    nmos, _ = iso_hi_x1.isolation_nor(table, SUPPLIES, ROWS)
+    rows = dict(ROWS, core_nmos={"max_finger": nmos.w_um + offset})
+    if passes:
+        assert iso_hi_x1.isolation_nor(table, SUPPLIES, rows)[0] == nmos
+    else:
+        with pytest.raises(SizingError, match="more than one finger of the core NMOS row"):
+            iso_hi_x1.isolation_nor(table, SUPPLIES, rows)
+
+
+def test_clamp_high_cell_switches_near_the_nor_and_more_steeply():
+    nor, cell = sizing.nor_voltages(committed_table(), sizing.load_supplies(), "typ", clamp_high_sizes())
+    assert nor.vil < nor.vm < nor.vih
+    assert cell.vil < cell.vm < cell.vih
+    assert abs(cell.vm - nor.vm) < 0.01
+    assert cell.vih - cell.vil < nor.vih - nor.vil
+
+
+def test_clamp_high_schematic_holds_the_committed_sizes():
+    assert schematic_devices(ROOT / "cells" / "iso_hi_x1.cdl") == clamp_high_sizes()
+
+
+def test_committed_clamp_high_sizes_are_regenerated():
+    sizes = iso_hi_x1.size(committed_table(), sizing.load_supplies(), frame_template.load()["rows"])
+    assert sizing.write(sizes) == (ROOT / "sizing" / "iso_hi_x1.toml").read_text()
+
+
+def test_clamp_high_output_inverter_is_one_finger_at_half_the_supply():
+    sizes = clamp_high_sizes()
+    assert sizes["MNX"] == Size("sg13_lv_nmos", 0.8, 0.13, 1)
+    n, p = committed_table()["typ"]["sg13_lv_nmos"], committed_table()["typ"]["sg13_lv_pmos"]
+    kr = n.kp * sizes["MNX"].ratio / (p.kp * sizes["MPX"].ratio)
+    assert handcalc.switching_threshold(kr, 1.2, n.vt0, p.vt0) == pytest.approx(0.6, abs=0.01)
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_input_inverter_of_either_finger_count_switches_at_half_the_supply(fingers):
+    table, supplies = committed_table(), sizing.load_supplies()
+    nmos, pmos = sizing.input_inverter(table, supplies, frame_template.load()["rows"], fingers=fingers)
+    assert nmos.fingers == fingers
+    assert sizing.inverter_voltages(table, supplies, "typ", nmos, pmos).vm == pytest.approx(0.6, abs=0.01)
 
 
 # lsdn_x1 receiver

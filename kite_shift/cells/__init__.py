@@ -60,6 +60,11 @@ CELLS = {
         (Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="A & ISO_N")),
         about="clamp-low isolation cell in the VDD domain",
     ),
+    "iso_hi_x1": Cell(
+        "iso_hi_x1", "isolation",
+        (Pin("A", "input", "VDD"), Pin("ISO", "input", "VDD"), Pin("X", "output", "VDD", function="A | ISO")),
+        about="clamp-high isolation cell in the VDD domain, whose X stays high while ISO is high",
+    ),
 }
 
 

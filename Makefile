@@ -4,9 +4,9 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = lsup_x1 lsup_en_x1 lsdn_x1 fill_pitch iso_lo_x1
-LOGIC_CELLS = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1
-SIZED = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1
+CELLS = lsup_x1 lsup_en_x1 lsdn_x1 fill_pitch iso_lo_x1 iso_hi_x1
+LOGIC_CELLS = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
+SIZED = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1 iso_hi_x1
 CELL_MODULES = $(wildcard kite_shift/cells/*.py)
 VENV = build/venv
 FLOW_HOME ?= /opt/orfs/flow
@@ -79,7 +79,8 @@ build/verilog/ready: build/lib/ready kite_shift/views.py
 compare: extract
 	signoff extract signoff/kit_cells.toml sg13g2_LevelUp
 	signoff extract signoff/kite_shift.toml sg13g2_and2_1
-	$(PYTHON) -m kite_shift.compare
+	signoff extract signoff/kite_shift.toml sg13g2_or2_1
+	$(PYTHON) -m kite_shift.compare $(if $(JOBS),--jobs $(JOBS))
 	cp build/doc/kit_comparison.md doc/kit_comparison.md
 
 datasheets: build/lib/ready

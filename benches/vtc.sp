@@ -15,6 +15,9 @@ cx x 0 20f
 viso_n iso_n 0 {vdd}
 xiso_lo_x1 a iso_n iso_lo_x vdd iovdd 0 iso_lo_x1
 
+viso iso 0 0
+xiso_hi_x1 a iso iso_hi_x vdd iovdd 0 iso_hi_x1
+
 vlsdn_a lsdn_a 0 0
 xlsdn_x1 lsdn_a lsdn_x vdd iovdd 0 lsdn_x1
 
@@ -164,6 +167,29 @@ meas dc nand_vih when nand_gain=-1 rise=1
 echo "iso_lo_x1_nand_vm_v = $&nand_vm"
 echo "iso_lo_x1_nand_vil_v = $&nand_vil"
 echo "iso_lo_x1_nand_vih_v = $&nand_vih"
+
+* iso_hi_x1 with iso low, from the same sweep
+let iso_hi = v(iso_hi_x)
+let iso_hi_gain = deriv(iso_hi)
+meas dc iso_hi_vm when iso_hi=$&half
+meas dc iso_hi_vil when iso_hi_gain=1 rise=1
+meas dc iso_hi_vih when iso_hi_gain=1 fall=1
+let iso_hi_nmh = $core - iso_hi_vih
+echo "iso_hi_x1_vm_v = $&iso_hi_vm"
+echo "iso_hi_x1_vil_v = $&iso_hi_vil"
+echo "iso_hi_x1_vih_v = $&iso_hi_vih"
+echo "iso_hi_x1_nml_v = $&iso_hi_vil"
+echo "iso_hi_x1_nmh_v = $&iso_hi_nmh"
+
+* critical voltages of its nor
+let nor = v(xiso_hi_x1.x_n)
+let nor_gain = deriv(nor)
+meas dc nor_vm when nor=v(a)
+meas dc nor_vil when nor_gain=-1 fall=1
+meas dc nor_vih when nor_gain=-1 rise=1
+echo "iso_hi_x1_nor_vm_v = $&nor_vm"
+echo "iso_hi_x1_nor_vil_v = $&nor_vil"
+echo "iso_hi_x1_nor_vih_v = $&nor_vih"
 
 
 * lsdn_x1: dc transfer curve with a from 0 to iovdd. a comes from an iovdd

@@ -10,10 +10,11 @@ CASES = Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\w+)", re.M | re.I)
 ISOLATION_CURVE = "bench_stub_iso_lo_x1_logistic.sp"
+CLAMP_HIGH_CURVE = "bench_stub_iso_hi_x1_logistic.sp"
 
 # a working stand-in for each cell of a bench that a test does not look at
 STAND_INS = {"lsup_x1": "bench_stub_hysteresis.sp", "lsdn_x1": "bench_stub_lsdn_buffer.sp",
-             "iso_lo_x1": ISOLATION_CURVE}
+             "iso_lo_x1": ISOLATION_CURVE, "iso_hi_x1": CLAMP_HIGH_CURVE}
 
 
 def stubs(names, stand_ins=True):
@@ -160,6 +161,90 @@ def test_isolation_without_the_cell_fails(tmp_path):
     assert result.returncode != 0
     assert not [name for name, _ in FIGURE.findall(result.stdout) if name.startswith("iso_lo_x1")]
 
+
+# iso_hi_x1
+
+def falling_crossing(vdd, middle, scale):
+    # where the falling logistic curve of the nor meets vout = vin
+    low, high = 0.0, vdd
+    while high - low > 1e-6:
+        point = (low + high) / 2
+        if vdd - vdd / (1 + math.exp(-(point - middle) / scale)) > point:
+            low = point
+        else:
+            high = point
+    return low
+
+
+def test_vtc_finds_clamp_high_thresholds_of_logistic_stub(tmp_path):
+    figures = run("vtc", ("bench_stub_hysteresis.sp", CLAMP_HIGH_CURVE), tmp_path)
+    vil, vih = logistic_unity_gain(1.08, 0.62, 0.03)
+    assert figures["iso_hi_x1_vm_v"] == pytest.approx(0.62, abs=0.002)
+    assert figures["iso_hi_x1_vil_v"] == pytest.approx(vil, abs=0.003)
+    assert figures["iso_hi_x1_vih_v"] == pytest.approx(vih, abs=0.003)
+    assert figures["iso_hi_x1_nml_v"] == figures["iso_hi_x1_vil_v"]
+    # both figures are printed to six digits
+    assert figures["iso_hi_x1_nmh_v"] == pytest.approx(1.08 - figures["iso_hi_x1_vih_v"], abs=2e-6)
+
+
+def test_vtc_finds_nor_thresholds_of_logistic_stub(tmp_path):
+    figures = run("vtc", ("bench_stub_hysteresis.sp", CLAMP_HIGH_CURVE), tmp_path)
+    vil, vih = logistic_unity_gain(1.08, 0.58, 0.06)
+    assert figures["iso_hi_x1_nor_vm_v"] == pytest.approx(falling_crossing(1.08, 0.58, 0.06), abs=0.002)
+    assert figures["iso_hi_x1_nor_vil_v"] == pytest.approx(vil, abs=0.003)
+    assert figures["iso_hi_x1_nor_vih_v"] == pytest.approx(vih, abs=0.003)
+
+
+def test_vtc_reads_each_isolation_cell_from_its_own_curve(tmp_path):
+    figures = run("vtc", ("bench_stub_hysteresis.sp", ISOLATION_CURVE, CLAMP_HIGH_CURVE), tmp_path)
+    assert figures["iso_lo_x1_vm_v"] == pytest.approx(0.5, abs=0.002)
+    assert figures["iso_hi_x1_vm_v"] == pytest.approx(0.62, abs=0.002)
+
+
+def test_vtc_holds_iso_low(tmp_path):
+    # the clamp stub follows a only while iso is low, and crosses half the supply at vdd/2
+    figures = run("vtc", ("bench_stub_hysteresis.sp", "bench_stub_iso_hi_x1_clamp.sp"), tmp_path)
+    assert figures["iso_hi_x1_vm_v"] == pytest.approx(0.54, abs=0.002)
+
+
+def test_isolation_drop_below_vdd_with_a_at_half_the_supply(tmp_path):
+    figures = run("isolation", "bench_stub_iso_hi_x1_clamp.sp", tmp_path)
+    assert figures["iso_hi_x1_clamp_drop_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["iso_hi_x1_float_iddq_na"] == pytest.approx(60.0, rel=1e-3)
+
+
+def test_isolation_prints_the_clamp_high_cell_at_each_rail(tmp_path):
+    figures = run("isolation", "bench_stub_iso_hi_x1_clamp.sp", tmp_path)
+    assert figures["iso_hi_x1_iddq_a_low_na"] == pytest.approx(15.0, rel=1e-3)
+    assert figures["iso_hi_x1_iddq_a_high_na"] == pytest.approx(35.0, rel=1e-3)
+    assert figures["iso_hi_x1_clamp_drop_a_low_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["iso_hi_x1_clamp_drop_a_high_v"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_isolation_reads_the_current_of_each_cell_alone(tmp_path):
+    # 40 nA of iso_lo_x1 and 60 nA of iso_hi_x1, each from a source of its own
+    figures = run("isolation", ("bench_stub_iso_lo_x1_clamp.sp", "bench_stub_iso_hi_x1_clamp.sp"), tmp_path)
+    assert figures["iso_lo_x1_float_iddq_na"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["iso_hi_x1_float_iddq_na"] == pytest.approx(60.0, rel=1e-3)
+
+
+def test_isolation_prints_each_clamp_high_row_once(tmp_path):
+    result = simulate("isolation", "bench_stub_iso_hi_x1_clamp.sp", tmp_path)
+    names = [name for name, _ in FIGURE.findall(result.stdout)]
+    assert names.count("iso_hi_x1_clamp_drop_v") == 1
+    assert names.count("iso_hi_x1_float_iddq_na") == 1
+
+
+def test_isolation_just_past_both_clamp_high_limits_and_back_into_vdd(tmp_path):
+    figures = run("isolation", "bench_stub_iso_hi_x1_leaky.sp", tmp_path)
+    assert figures["iso_hi_x1_clamp_drop_v"] == pytest.approx(0.101, abs=1e-6)
+    assert figures["iso_hi_x1_float_iddq_na"] == pytest.approx(100.5, rel=1e-4)
+
+
+def test_isolation_without_the_clamp_high_cell_fails(tmp_path):
+    result = simulate("isolation", ("bench_stub_wells.sp", ISOLATION_CURVE), tmp_path, stand_ins=False)
+    assert result.returncode != 0
+    assert not [name for name, _ in FIGURE.findall(result.stdout) if name.startswith("iso_hi_x1")]
 
 
 # lsdn_x1

@@ -11,3 +11,6 @@
 
 .subckt lsup_en_x1_wells VDD IOVDD VSS
 .ends
+
+.subckt iso_hi_x1_wells VDD IOVDD VSS
+.ends

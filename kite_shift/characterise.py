@@ -30,10 +30,11 @@ INDEX_2_PF = (0.002, 0.01, 0.03, 0.08, 0.2)
 
 THRESHOLDS = {"input_pct": 50, "output_pct": 50, "slew_lower_pct": 10, "slew_upper_pct": 90}
 
-# transient set-up of the arc decks; a 10 ps step keeps the fastest output transitions within 1 % of
-# a 2 ps run, while at 50 ps they come out 14 % slow
+# transient set-up of the arc decks. The step bounds the time points between which the measures
+# interpolate. With 5 ps the fastest output transitions, about 30 ps of the isolation cells at 2 fF,
+# stay within 2 % of a 1 ps run. A 10 ps step leaves them up to 8 % slow, past what the arcs check allows.
 LEAD_NS = 0.5
-STEP_NS = 0.01
+STEP_NS = 0.005
 PROBE_NS = 100.0
 PROBE_STEP_NS = 0.05
 SETTLE = 0.01

@@ -225,3 +225,89 @@ def test_enabled_rows_are_compared():
     simulated = report.enabled_simulated_figures(figures)
     assert simulated == {"en_vmin": 0.7166, "en_cell_nml": 0.5664, "en_cell_nmh": 0.3649}
     assert set(simulated) <= set(report.COMPARED)
+
+
+# iso_hi_x1
+
+@pytest.fixture(scope="module")
+def clamp_high():
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    frame = template.load()
+    return table, sizing.load_supplies(), sizing.load("iso_hi_x1", ROOT / "sizing"), frame["rows"]
+
+
+def clamp_high_figures(scale=1.0):
+    return {key: value * scale for key, value in zip(report.CLAMP_HIGH_COMPARED,
+                                                     (0.51, 0.59, 0.66, 0.58, 0.59, 0.60, 0.58, 0.60))}
+
+
+def test_clamp_high_figures_come_from_the_vtc_bench():
+    printed = {f"iso_hi_x1_{key}_v": value for key, value in clamp_high_figures().items()}
+    assert report.clamp_high_simulated_figures(printed) == clamp_high_figures()
+    assert set(printed) <= set(report.BENCH_FIGURES["vtc"])
+
+
+def test_clamp_high_hand_figures_of_the_committed_sizes(clamp_high):
+    table, supplies, sizes, _ = clamp_high
+    hand = report.clamp_high_hand_figures(table, supplies, sizes, "typ")
+    assert hand["nor_vm"] == pytest.approx(0.6, abs=0.02)
+    assert hand["nor_vil"] < hand["vil"] < hand["vm"] < hand["vih"] < hand["nor_vih"]
+    assert hand["nmh"] == pytest.approx(1.2 - hand["vih"])
+    assert hand["stack_drop"] > 0 and hand["stack_shift"] > 0
+
+
+def test_clamp_high_differences_within_the_limit_name_the_largest(clamp_high):
+    table, supplies, sizes, rows = clamp_high
+    hand = {"typ": dict(clamp_high_figures(), nor_vih=0.66 * 0.81, stack_drop=0.03, stack_shift=0.004)}
+    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, {"typ": clamp_high_figures()},
+                                              ["typ"]))
+    assert "No hand figure differs from the simulation by more than 20%" in text
+    assert "-19.0%, for nor_vih at typ" in text
+
+
+def test_clamp_high_difference_just_past_the_limit_is_listed(clamp_high):
+    table, supplies, sizes, rows = clamp_high
+    hand = {"typ": dict(clamp_high_figures(), nml=0.58 * 1.21, stack_drop=0.03, stack_shift=0.004)}
+    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, {"typ": clamp_high_figures()},
+                                              ["typ"]))
+    assert "| typ | nml | 0.702 | 0.580 | +21% |" in text
+    assert "No hand figure differs" not in text
+
+
+def test_clamp_high_section_states_the_stack_that_full_pull_downs_would_need(clamp_high):
+    table, supplies, sizes, rows = clamp_high
+    hand = {"typ": dict(clamp_high_figures(), stack_drop=0.03, stack_shift=0.004)}
+    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, {"typ": clamp_high_figures()},
+                                              ["typ"]))
+    kr, share = sizing.stack_ratio(table, supplies, model="sg13_lv_pmos")
+    devices = table["typ"]
+    width = kr * devices["sg13_lv_nmos"].kp * 0.8 / (share * devices["sg13_lv_pmos"].kp)
+    assert width > rows["core_pmos"]["max_finger"]
+    assert f"would need {width:.2f} um in each stack device" in text
+
+
+def test_vtc_log_without_a_clamp_high_figure_fails():
+    names = report.BENCH_FIGURES["vtc"]
+    text = "\n".join(f"{name} = 0.6" for name in names if name != "iso_hi_x1_nor_vm_v")
+    with pytest.raises(ReportError, match="no figure iso_hi_x1_nor_vm_v"):
+        report.parse_figures(text, names, "run.log")
+
+
+@pytest.mark.parametrize("offset, stated", [(-0.001, True), (0.001, False)])
+def test_clamp_high_names_a_low_hand_vih_only_at_every_corner(clamp_high, offset, stated):
+    table, supplies, sizes, rows = clamp_high
+    simulated = {"typ": clamp_high_figures(), "slow": clamp_high_figures()}
+    hand = {"typ": dict(clamp_high_figures(), nor_vih=0.66 - 0.001, stack_drop=0.03, stack_shift=0.004),
+            "slow": dict(clamp_high_figures(), nor_vih=0.66 + offset, stack_drop=0.02, stack_shift=0.003)}
+    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, simulated, ["typ", "slow"]))
+    assert ("The hand VIH of the NOR lies below the simulated one at every corner." in text) == stated
+
+
+@pytest.mark.parametrize("order", [("typ", "slow"), ("slow", "typ")])
+def test_clamp_high_states_the_largest_body_effect_in_either_order(clamp_high, order):
+    table, supplies, sizes, rows = clamp_high
+    simulated = {"typ": clamp_high_figures(), "slow": clamp_high_figures()}
+    hand = {"typ": dict(clamp_high_figures(), stack_drop=0.045, stack_shift=0.0059),
+            "slow": dict(clamp_high_figures(), stack_drop=0.02, stack_shift=0.0029)}
+    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, simulated, list(order)))
+    assert "raises the threshold of MPA by at most 5.9 mV at VM, because MPI drops at most 45.0 mV" in text

@@ -142,6 +142,59 @@ The cell, from A to X:
 
 No hand figure differs from the simulation by more than 20%. The largest difference is +5.1%, for nand_vil at fight_cold.
 
+## iso_hi_x1
+
+### Circuit and sizes
+
+A two-input NOR at VDD drives an inverter at VDD to X. In the NOR's series stack the enable device MPI, gated by ISO, sits next to VDD and the data device MPA, gated by A, below it. The pull-downs MNA and MNI are in parallel. All devices are thin-oxide and sit in the core-side tier.
+
+| Device | Model | W (um) | L (um) | Fingers |
+|---|---|---|---|---|
+| MPI | sg13_lv_pmos | 0.68 | 0.13 | 1 |
+| MPA | sg13_lv_pmos | 0.68 | 0.13 | 1 |
+| MNA | sg13_lv_nmos | 0.46 | 0.13 | 1 |
+| MNI | sg13_lv_nmos | 0.46 | 0.13 | 1 |
+| MNX | sg13_lv_nmos | 0.8 | 0.13 | 1 |
+| MPX | sg13_lv_pmos | 1.1 | 0.13 | 2 |
+
+The NOR's switching threshold for A, with ISO low, is set to VDD/2 at the typ corner. Measured down from VDD, the PMOS stack is a series stack of the same form as the NMOS stack of iso_lo_x1. At vin = vout = 0.6 V the solver for series stacks puts the source of MPA 27.1 mV below VDD, and the body effect raises the magnitude of its threshold from 0.3804 V to 0.3840 V. With that threshold, equation 6.28 of Ayers, Digital Integrated Circuits, second edition, gives KR = 0.624 for the stack against one pull-down. The stack carries the current of one device at that threshold with 0.945 of its transconductance, because MPI stays deep in the linear region.
+
+The stack takes the full finger of the core PMOS row, so that MPI and MPA share one diffusion with N1 inside it, and the pull-downs take the width that gives this KR, rounded up to 10 nm. Pull-downs of the full core NMOS finger, as the pull-ups of iso_lo_x1 are, would need 1.20 um in each stack device, more than one finger of the core PMOS row.
+
+The output inverter has one finger of the core NMOS row in MNX and the MPX that puts its switching threshold at VDD/2 at the typ corner. Its drive is about that of the output stage of the kit's sg13g2_or2_1, so that the cell draws about the energy per cycle of that gate, as the Comparison with the kit's cells shows.
+
+### Transfer curves
+
+The hand curves come from the NandGate of kite_shift.handcalc, solved measured down from VDD, where the NOR is a NAND whose series pull-down is the PMOS stack with its bodies at the rail, and from a one-input NandGate for the inverter. Both carry channel-length modulation, and the critical voltages are read from them numerically. The simulated ones come from the DC sweep of A in the vtc bench, with ISO at VSS. The NOR's VM is where its output equals its input and its VIL and VIH are where its gain is -1. The cell's VM is where X crosses VDD/2 and its VIL and VIH are where its gain is +1. NML is VIL and NMH is VDD less VIH.
+
+The NOR, from A to X_N:
+
+| Corner | VDD (V) | VIL hand / sim (V) | VM hand / sim (V) | VIH hand / sim (V) | Drop of N1 below VDD at VM (mV) | Rise of MPA's \|VTP\| at VM (mV) |
+|---|---|---|---|---|---|---|
+| typ | 1.2 | 0.513 / 0.519 | 0.590 / 0.595 | 0.645 / 0.666 | 29.3 | 3.9 |
+| slow | 1.08 | 0.472 / 0.473 | 0.531 / 0.540 | 0.578 / 0.605 | 20.3 | 2.9 |
+| fast | 1.32 | 0.539 / 0.558 | 0.643 / 0.649 | 0.717 / 0.732 | 45.0 | 5.9 |
+| fight_cold | 1.08 | 0.546 / 0.526 | 0.581 / 0.576 | 0.611 / 0.630 | 8.2 | 1.1 |
+| fight_hot | 1.08 | 0.481 / 0.496 | 0.561 / 0.572 | 0.626 / 0.647 | 32.3 | 5.1 |
+
+The cell, from A to X:
+
+| Corner | VDD (V) | VIL hand / sim (V) | VM hand / sim (V) | VIH hand / sim (V) | NML hand / sim (V) | NMH hand / sim (V) |
+|---|---|---|---|---|---|---|
+| typ | 1.2 | 0.584 / 0.583 | 0.590 / 0.595 | 0.595 / 0.608 | 0.584 / 0.583 | 0.605 / 0.592 |
+| slow | 1.08 | 0.527 / 0.530 | 0.531 / 0.540 | 0.535 / 0.552 | 0.527 / 0.530 | 0.545 / 0.528 |
+| fast | 1.32 | 0.633 / 0.634 | 0.642 / 0.649 | 0.651 / 0.664 | 0.633 / 0.634 | 0.669 / 0.656 |
+| fight_cold | 1.08 | 0.579 / 0.569 | 0.581 / 0.576 | 0.583 / 0.584 | 0.579 / 0.569 | 0.497 / 0.496 |
+| fight_hot | 1.08 | 0.553 / 0.558 | 0.560 / 0.572 | 0.567 / 0.587 | 0.553 / 0.558 | 0.513 / 0.493 |
+
+### Differences
+
+No hand figure differs from the simulation by more than 20%. The largest difference is -4.5%, for nor_vih at slow.
+
+The hand VIH of the NOR lies below the simulated one at every corner. Near VIH the PMOS stack is close to cutoff, where the kit's sg13_lv_pmos still conducts below its fitted threshold and level 1 carries no current. The simulated X_N therefore falls more slowly there and reaches a gain of -1 at a higher input.
+
+The body effect raises the threshold of MPA by at most 5.9 mV at VM, because MPI drops at most 45.0 mV there and the body-effect coefficient of sg13_lv_pmos is small. The place of the enable device at the top of the stack therefore costs the NOR little in its threshold, and the differences above come from the level-1 fit rather than from the stack.
+
 ## lsdn_x1
 
 The hand figures of this part come from kite_shift.handcalc and kite_shift.sizing with the same level-1 table. The simulated figures come from the same `signoff sim signoff/kite_shift.toml vtc` runs, on build/extracted/lsdn_x1.spice.

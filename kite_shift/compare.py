@@ -67,16 +67,28 @@ def subckt_ports(path, name):
 
 # devices under test
 
+def side_levels(descriptor):
+    # the rail that holds each other input at the level that lets the first input through
+    inputs = descriptor.inputs
+    if not inputs or not descriptor.outputs:
+        raise CompareError(f"{descriptor.name} has no signal path to compare")
+    data, output = inputs[0], descriptor.outputs[0]
+    arc = next((arc for arc in characterise.arcs_of(descriptor)
+                if arc.pin == output.name and arc.related == data.name), None)
+    if arc is None:
+        raise CompareError(f"{descriptor.name}: {data.name} never reaches {output.name}")
+    pins = {pin.name: pin for pin in inputs}
+    return {name: pins[name].power if level else pins[name].ground for name, level in arc.side}
+
+
 def ours(name, extracted=ROOT / "build" / "extracted"):
     descriptor = cells.cell(name)
     netlist = Path(extracted) / f"{name}.spice"
+    side = side_levels(descriptor)
     inputs = descriptor.inputs
-    if not inputs or not descriptor.outputs:
-        raise CompareError(f"{name} has no signal path to compare")
     return Dut(
         name, netlist, subckt_ports(netlist, name), {supply: supply for supply in descriptor.supplies},
-        inputs[0].name, descriptor.outputs[0].name,
-        {pin.name: pin.power for pin in inputs[1:]},
+        inputs[0].name, descriptor.outputs[0].name, side,
         inputs[0].power, descriptor.outputs[0].power,
         characterise.area_um2(ROOT / "build" / "lef" / f"{name}.lef", name),
         "extracted by signoff extract",
@@ -121,6 +133,7 @@ def lef_area(pdk_root, cell):
 def kit_duts(pdk_root, work=WORK, extracted=ROOT / "build" / "extracted"):
     level_up = Path(extracted) / "sg13g2_LevelUp.spice"
     and2 = Path(extracted) / "sg13g2_and2_1.spice"
+    or2 = Path(extracted) / "sg13g2_or2_1.spice"
     level_down = level_down_inverters(pdk_root, Path(work) / "sg13g2_LevelDown_inverters.spice")
     return {
         "sg13g2_LevelUp": Dut(
@@ -136,6 +149,10 @@ def kit_duts(pdk_root, work=WORK, extracted=ROOT / "build" / "extracted"):
             "sg13g2_and2_1", and2, subckt_ports(and2, "sg13g2_and2_1"),
             {"VDD": "VDD", "VSS": "VSS"}, "A", "X", {"B": "VDD"}, "VDD", "VDD",
             lef_area(pdk_root, "sg13g2_and2_1"), "extracted by signoff extract from the kit's layout"),
+        "sg13g2_or2_1": Dut(
+            "sg13g2_or2_1", or2, subckt_ports(or2, "sg13g2_or2_1"),
+            {"VDD": "VDD", "VSS": "VSS"}, "A", "X", {"B": "VSS"}, "VDD", "VDD",
+            lef_area(pdk_root, "sg13g2_or2_1"), "extracted by signoff extract from the kit's layout"),
     }
 
 
@@ -288,7 +305,37 @@ def minimum_vdd(dut, corner, pdk_root, work=WORK, probe=follows):
 
 # report
 
-PAIRS = {"lsup_x1": "sg13g2_LevelUp", "lsdn_x1": "sg13g2_LevelDown", "iso_lo_x1": "sg13g2_and2_1"}
+PAIRS = {"lsup_x1": "sg13g2_LevelUp", "lsdn_x1": "sg13g2_LevelDown", "iso_lo_x1": "sg13g2_and2_1",
+         "iso_hi_x1": "sg13g2_or2_1"}
+
+# an isolation cell aims at no more than this much above its kit gate in each
+# delay and in energy per cycle at the first Liberty corner
+ISOLATION_AIM = 0.10
+
+
+@dataclass(frozen=True)
+class Ratios:
+    rise: float
+    fall: float
+    energy: float
+
+    @property
+    def worst(self):
+        return max(("rise delay", self.rise), ("fall delay", self.fall), ("energy", self.energy),
+                   key=lambda item: item[1])
+
+    @property
+    def met(self):
+        return self.worst[1] <= 1 + ISOLATION_AIM
+
+
+def ratios(mine, theirs):
+    kit_energy = sum(theirs.energy_pj.values())
+    if theirs.rise_ns <= 0 or theirs.fall_ns <= 0 or kit_energy <= 0:
+        raise CompareError(f"the kit cell's rise {theirs.rise_ns} ns, fall {theirs.fall_ns} ns or energy "
+                           f"{kit_energy} pJ is not positive, so no ratio can be taken")
+    return Ratios(mine.rise_ns / theirs.rise_ns, mine.fall_ns / theirs.fall_ns,
+                  sum(mine.energy_pj.values()) / kit_energy)
 
 
 def measure(pairs, pdk_root, work=WORK, jobs=None):
@@ -320,6 +367,22 @@ def _cell(value, digits=3):
     return "no" if math.isinf(value) else f"{value:.{digits}g}"
 
 
+def aim_lines(pairs, table, typ):
+    isolation = [(ours_name, kit_name) for ours_name, kit_name in pairs.items()
+                 if cells.cell(ours_name).kind == "isolation"]
+    if not isolation:
+        return []
+    lines = ["", f"The library aims for each isolation cell at no more than {ISOLATION_AIM * 100:g} % above its kit gate "
+                 f"in rise delay, fall delay and energy per cycle at {typ.name}."]
+    for ours_name, kit_name in isolation:
+        found = ratios(table[ours_name, typ.name], table[kit_name, typ.name])
+        figure, ratio = found.worst
+        verdict = "meets" if found.met else "misses"
+        lines.append(f"{ours_name} {verdict} the aim against {kit_name}. Its largest ratio is {ratio:.3f}, for "
+                     f"{figure}.")
+    return lines
+
+
 def render(pairs, duts, table, vmin, liberty, fight):
     lines = [
         "# Comparison with the kit's cells",
@@ -345,14 +408,14 @@ def render(pairs, duts, table, vmin, liberty, fight):
     typ = liberty[0]
     lines += ["", "## Summary", ""]
     for ours_name, kit_name in pairs.items():
-        mine, theirs = table[ours_name, typ.name], table[kit_name, typ.name]
-        sentence = (f"At {typ.name}, {ours_name} rises in {mine.rise_ns / theirs.rise_ns:.2f} and falls in "
-                    f"{mine.fall_ns / theirs.fall_ns:.2f} of the time of {kit_name}, and draws "
-                    f"{sum(mine.energy_pj.values()) / sum(theirs.energy_pj.values()):.2f} times its energy per cycle.")
+        found = ratios(table[ours_name, typ.name], table[kit_name, typ.name])
+        sentence = (f"At {typ.name}, {ours_name} rises in {found.rise:.2f} and falls in {found.fall:.2f} of the "
+                    f"time of {kit_name}, and draws {found.energy:.2f} times its energy per cycle.")
         if (ours_name, fight[0].name) in vmin:
             sentence += (f" At {fight[0].name} it follows down to {_cell(vmin[ours_name, fight[0].name])} V of VDD, "
                          f"against {_cell(vmin[kit_name, fight[0].name])} V.")
         lines.append(sentence)
+    lines += aim_lines(pairs, table, typ)
     for corner in liberty:
         lines += ["", f"## {corner.name}", "",
                   f"Process {corner.process}, VDD {corner.vdd:.2f} V, IOVDD {corner.vddio:.2f} V, {corner.temp:g} C.",
@@ -385,11 +448,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="kite_shift.compare")
     parser.add_argument("cells", nargs="*", default=list(PAIRS))
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side, one per core by default")
     args = parser.parse_args(argv)
     try:
         pairs = {name: PAIRS[name] for name in args.cells}
         pdk_root = corners.environment()["PDK_ROOT"]
-        duts, table, vmin, liberty, fight = measure(pairs, pdk_root)
+        duts, table, vmin, liberty, fight = measure(pairs, pdk_root, jobs=args.jobs)
         text = render(pairs, duts, table, vmin, liberty, fight)
     except (CompareError, characterise.CharacteriseError, KeyError, OSError) as error:
         print(f"kite_shift.compare: {error}", file=sys.stderr)

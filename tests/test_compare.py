@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import compare
+from kite_shift import cells, compare
 from kite_shift.characterise import CharacteriseError
 from kite_shift.compare import CompareError, Dut
 from kite_shift.corners import Corner
@@ -92,3 +92,69 @@ def test_stdcell_area_from_lef():
 def test_missing_stdcell_fails():
     with pytest.raises(CompareError, match="no MACRO nokit_cell"):
         compare.lef_area("/opt/pdk", "nokit_cell")
+
+
+def test_or2_area_from_lef():
+    assert compare.lef_area("/opt/pdk", "sg13g2_or2_1") == pytest.approx(2.4 * 3.78)
+
+
+# side inputs
+
+@pytest.mark.parametrize("name, side", [("iso_hi_x1", {"ISO": "VSS"}), ("iso_lo_x1", {"ISO_N": "VDD"}),
+                                        ("lsup_en_x1", {"EN": "IOVDD"}), ("lsup_x1", {})])
+def test_side_inputs_held_where_they_let_the_data_through(name, side):
+    assert compare.side_levels(cells.cell(name)) == side
+
+
+def test_side_input_at_vss_gets_a_zero_source():
+    gate = dut(ports=("A", "ISO", "X", "VDD", "IOVDD", "VSS"), supplies={"VDD": "VDD", "IOVDD": "IOVDD", "VSS": "VSS"},
+               data="A", output="X", side={"ISO": "VSS"}, output_supply="VDD")
+    lines, _ = compare.sources(gate, Corner("typ", "tt", 1.2, 3.3, 25.0))
+    assert "vside_ISO side_ISO 0 0" in lines
+
+
+def test_data_input_that_never_reaches_the_output_fails():
+    cell = cells.Cell("nokit_x1", "isolation", (cells.Pin("A", "input", "VDD"), cells.Pin("B", "input", "VDD"),
+                                                cells.Pin("X", "output", "VDD", function="B")))
+    with pytest.raises(CompareError, match="A never reaches X"):
+        compare.side_levels(cell)
+
+
+def test_cell_without_a_signal_path_fails():
+    with pytest.raises(CompareError, match="fill_pitch has no signal path"):
+        compare.side_levels(cells.cell("fill_pitch"))
+
+
+# the aim of an isolation cell against its kit gate
+
+def figures(rise=0.1, fall=0.1, energy=0.01):
+    return compare.Figures(rise, fall, {"VDD": energy}, 0.1)
+
+
+@pytest.mark.parametrize("scale, met", [(1.099, True), (1.101, False)])
+@pytest.mark.parametrize("figure", ["rise", "fall", "energy"])
+def test_aim_just_either_side_of_its_bound(figure, scale, met):
+    base = {"rise": 0.1, "fall": 0.1, "energy": 0.01}
+    mine = figures(**dict(base, **{figure: base[figure] * scale}))
+    assert compare.ratios(mine, figures()).met == met
+
+
+def test_aim_takes_the_worst_ratio_in_either_order():
+    slow_rise = compare.ratios(figures(rise=0.13, energy=0.0105), figures())
+    costly = compare.ratios(figures(rise=0.105, energy=0.013), figures())
+    assert slow_rise.worst == ("rise delay", pytest.approx(1.3))
+    assert costly.worst == ("energy", pytest.approx(1.3))
+
+
+def test_aim_against_a_kit_cell_without_energy_fails():
+    with pytest.raises(CompareError, match="no ratio can be taken"):
+        compare.ratios(figures(), figures(energy=0.0))
+
+
+def test_aim_is_stated_for_isolation_cells_only():
+    typ = Corner("typ", "tt", 1.2, 3.3, 25.0)
+    table = {("iso_hi_x1", "typ"): figures(fall=0.1101), ("sg13g2_or2_1", "typ"): figures(),
+             ("lsup_x1", "typ"): figures(rise=1.0), ("sg13g2_LevelUp", "typ"): figures()}
+    text = "\n".join(compare.aim_lines({"lsup_x1": "sg13g2_LevelUp", "iso_hi_x1": "sg13g2_or2_1"}, table, typ))
+    assert "iso_hi_x1 misses the aim against sg13g2_or2_1. Its largest ratio is 1.101, for fall delay." in text
+    assert "lsup_x1" not in text

@@ -9,12 +9,18 @@ Delays run from 50 % of the input swing to 50 % of the output swing, with an inp
 | lsup_x1 | sg13g2_LevelUp | extracted by signoff extract from the kit's IO layout | 907.2 | 95.2 |
 | lsdn_x1 | sg13g2_LevelDown | its two inverters from the kit's netlist, no parasitics; the area is the whole cell's, protection included | 907.2 | 221.4 |
 | iso_lo_x1 | sg13g2_and2_1 | extracted by signoff extract from the kit's layout | 907.2 | 9.1 |
+| iso_hi_x1 | sg13g2_or2_1 | extracted by signoff extract from the kit's layout | 907.2 | 9.1 |
 
 ## Summary
 
 At typ, lsup_x1 rises in 0.70 and falls in 2.00 of the time of sg13g2_LevelUp, and draws 1.51 times its energy per cycle. At fight_cold it follows down to 0.702 V of VDD, against 0.986 V.
 At typ, lsdn_x1 rises in 2.20 and falls in 0.69 of the time of sg13g2_LevelDown, and draws 0.49 times its energy per cycle.
 At typ, iso_lo_x1 rises in 1.06 and falls in 1.03 of the time of sg13g2_and2_1, and draws 1.72 times its energy per cycle.
+At typ, iso_hi_x1 rises in 1.07 and falls in 1.11 of the time of sg13g2_or2_1, and draws 1.02 times its energy per cycle.
+
+The library aims for each isolation cell at no more than 10 % above its kit gate in rise delay, fall delay and energy per cycle at typ.
+iso_lo_x1 misses the aim against sg13g2_and2_1. Its largest ratio is 1.718, for energy.
+iso_hi_x1 misses the aim against sg13g2_or2_1. Its largest ratio is 1.105, for fall delay.
 
 ## typ
 
@@ -28,6 +34,8 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C.
 | sg13g2_LevelDown | 0.074 | 0.389 | 0.0487 |  | 0.252 |
 | iso_lo_x1 | 0.172 | 0.145 | 0.0203 | 0 | 0.173 |
 | sg13g2_and2_1 | 0.163 | 0.141 | 0.0118 |  | 0.116 |
+| iso_hi_x1 | 0.165 | 0.204 | 0.0132 | 0 | 0.106 |
+| sg13g2_or2_1 | 0.155 | 0.184 | 0.0129 |  | 0.102 |
 
 ## slow
 
@@ -41,6 +49,8 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C.
 | sg13g2_LevelDown | 0.114 | 0.613 | 0.0370 |  | 1.36 |
 | iso_lo_x1 | 0.263 | 0.212 | 0.0174 | 0 | 0.93 |
 | sg13g2_and2_1 | 0.248 | 0.214 | 0.0096 |  | 0.711 |
+| iso_hi_x1 | 0.251 | 0.310 | 0.0108 | 0 | 0.515 |
+| sg13g2_or2_1 | 0.231 | 0.280 | 0.0106 |  | 0.625 |
 
 ## fast
 
@@ -54,6 +64,8 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C.
 | sg13g2_LevelDown | 0.046 | 0.264 | 0.0621 |  | 0.506 |
 | iso_lo_x1 | 0.122 | 0.102 | 0.0274 | 0 | 0.275 |
 | sg13g2_and2_1 | 0.113 | 0.100 | 0.0138 |  | 0.157 |
+| iso_hi_x1 | 0.114 | 0.139 | 0.0158 | 0 | 0.182 |
+| sg13g2_or2_1 | 0.107 | 0.126 | 0.0158 |  | 0.166 |
 
 ## Minimum VDD of the up-shifters
 

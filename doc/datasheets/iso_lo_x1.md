@@ -26,20 +26,20 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.172 | ns |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1719 | ns |
 | Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1448 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1182 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.08562 | ns |
-| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.172 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1179 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.08483 | ns |
+| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1719 | ns |
 | Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1466 | ns |
-| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1182 | ns |
-| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.08627 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02106 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 3.8e-08 | pJ |
+| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1178 | ns |
+| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.08553 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02105 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 7e-09 | pJ |
 | Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.02161 | pJ |
-| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | -2.51e-07 | pJ |
-| Input capacitance, A |  | 0.0037 | pF |
-| Input capacitance, ISO_N |  | 0.0029 | pF |
+| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | -1.01e-07 | pJ |
+| Input capacitance, A |  | 0.003699 | pF |
+| Input capacitance, ISO_N |  | 0.002899 | pF |
 | Leakage from VDD | A low, ISO_N low | 0.199 | nW |
 | Leakage from IOVDD | A low, ISO_N low | 0 | nW |
 | Leakage from VDD | A low, ISO_N high | 0.2132 | nW |
@@ -56,18 +56,18 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2634 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2132 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1842 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1367 | ns |
-| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2648 | ns |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2635 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2133 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.184 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1363 | ns |
+| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2647 | ns |
 | Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2152 | ns |
-| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1841 | ns |
-| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1375 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.01705 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -1.7e-07 | pJ |
-| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.01738 | pJ |
-| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | -1.65e-07 | pJ |
+| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1839 | ns |
+| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1373 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.01706 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -9e-08 | pJ |
+| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.0174 | pJ |
+| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | -8.2e-08 | pJ |
 | Input capacitance, A |  | 0.00362 | pF |
 | Input capacitance, ISO_N |  | 0.002818 | pF |
 | Leakage from VDD | A low, ISO_N low | 0.9433 | nW |
@@ -86,20 +86,20 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1224 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1029 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.07861 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.05926 | ns |
-| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1204 | ns |
-| Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1043 | ns |
-| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.07905 | ns |
-| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.05928 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02583 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -3.16e-07 | pJ |
-| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.02668 | pJ |
-| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 2.03e-07 | pJ |
-| Input capacitance, A |  | 0.003782 | pF |
-| Input capacitance, ISO_N |  | 0.002985 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1222 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1028 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.07839 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.05827 | ns |
+| Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1202 | ns |
+| Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1042 | ns |
+| Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.07829 | ns |
+| Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.05872 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02575 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -1.33e-07 | pJ |
+| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.02659 | pJ |
+| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0 | pJ |
+| Input capacitance, A |  | 0.003783 | pF |
+| Input capacitance, ISO_N |  | 0.002984 | pF |
 | Leakage from VDD | A low, ISO_N low | 0.4191 | nW |
 | Leakage from IOVDD | A low, ISO_N low | 0 | nW |
 | Leakage from VDD | A low, ISO_N high | 0.4639 | nW |

@@ -26,12 +26,12 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
 | Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.158 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2868 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.122 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1115 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02427 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -1.77e-07 | pJ |
-| Input capacitance, A |  | 0.007922 | pF |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2873 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1217 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1108 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02431 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 1.4e-08 | pJ |
+| Input capacitance, A |  | 0.007923 | pF |
 | Leakage from VDD | A low | 0.1752 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.07459 | nW |
@@ -45,12 +45,12 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
 | Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2384 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.4549 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1895 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1856 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01978 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -7.66e-07 | pJ |
-| Input capacitance, A |  | 0.00767 | pF |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.4554 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1892 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1852 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01983 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -3.38e-07 | pJ |
+| Input capacitance, A |  | 0.007671 | pF |
 | Leakage from VDD | A low | 0.919 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.3017 | nW |
@@ -63,13 +63,13 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.1103 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.187 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.08097 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.07264 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02927 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -3.3e-07 | pJ |
-| Input capacitance, A |  | 0.008272 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.1102 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.1874 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.08021 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.07153 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02947 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -8e-08 | pJ |
+| Input capacitance, A |  | 0.00827 | pF |
 | Leakage from VDD | A low | 0.3507 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.1179 | nW |

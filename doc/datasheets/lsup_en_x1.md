@@ -26,19 +26,19 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.755 | ns |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.7552 | ns |
 | Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.643 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.6644 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.6643 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.9413 | ns |
 | Rise delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.6615 | ns |
-| Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2293 | ns |
+| Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2292 | ns |
 | Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.663 | ns |
-| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2142 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.02206 | pJ |
+| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.214 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.02212 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.101 | pJ |
-| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 6.113e-06 | pJ |
-| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.8536 | pJ |
-| Input capacitance, A |  | 0.02263 | pF |
+| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.345e-05 | pJ |
+| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.8535 | pJ |
+| Input capacitance, A |  | 0.02261 | pF |
 | Input capacitance, EN |  | 0.01941 | pF |
 | Leakage from VDD | A low, EN low | 0.07451 | nW |
 | Leakage from IOVDD | A low, EN low | 0.001427 | nW |
@@ -57,17 +57,17 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
 | Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.454 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 2.908 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 2.909 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.206 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.566 | ns |
 | Rise delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.288 | ns |
 | Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.3338 | ns |
 | Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.205 | ns |
-| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.3196 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.01815 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.9245 | pJ |
-| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 8.846e-06 | pJ |
-| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.7221 | pJ |
+| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.3195 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.01821 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.9246 | pJ |
+| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.063e-05 | pJ |
+| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.7222 | pJ |
 | Input capacitance, A |  | 0.02213 | pF |
 | Input capacitance, EN |  | 0.01867 | pF |
 | Leakage from VDD | A low, EN low | 0.2907 | nW |
@@ -86,20 +86,20 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.4525 | ns |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.4526 | ns |
 | Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.045 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.417 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.6397 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.4168 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.6395 | ns |
 | Rise delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.3853 | ns |
 | Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1749 | ns |
-| Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.4146 | ns |
-| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1613 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.02798 | pJ |
+| Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.4145 | ns |
+| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1609 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.02774 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.339 | pJ |
-| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 7.426e-06 | pJ |
-| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.032 | pJ |
-| Input capacitance, A |  | 0.02325 | pF |
-| Input capacitance, EN |  | 0.02026 | pF |
+| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.585e-05 | pJ |
+| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.033 | pJ |
+| Input capacitance, A |  | 0.02321 | pF |
+| Input capacitance, EN |  | 0.02025 | pF |
 | Leakage from VDD | A low, EN low | 0.1171 | nW |
 | Leakage from IOVDD | A low, EN low | 0.004099 | nW |
 | Leakage from VDD | A low, EN high | 0.1171 | nW |

@@ -25,13 +25,13 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.4742 | ns |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.4743 | ns |
 | Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 1.381 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.3676 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.7692 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02198 | pJ |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.3674 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.7691 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02203 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.8993 | pJ |
-| Input capacitance, A |  | 0.02262 | pF |
+| Input capacitance, A |  | 0.0226 | pF |
 | Leakage from VDD | A low | 0.07451 | nW |
 | Leakage from IOVDD | A low | 0.006046 | nW |
 | Leakage from VDD | A high | 0.1752 | nW |
@@ -44,11 +44,11 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.9335 | ns |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.9337 | ns |
 | Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 2.408 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.7107 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.7106 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 1.266 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01808 | pJ |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01814 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.7482 | pJ |
 | Input capacitance, A |  | 0.02211 | pF |
 | Leakage from VDD | A low | 0.2907 | nW |
@@ -64,12 +64,12 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
 | Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2831 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.8902 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.2231 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.5233 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02783 | pJ |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.8901 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.2227 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.5232 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02762 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 1.099 | pJ |
-| Input capacitance, A |  | 0.02323 | pF |
+| Input capacitance, A |  | 0.02319 | pF |
 | Leakage from VDD | A low | 0.1171 | nW |
 | Leakage from IOVDD | A low | 0.003796 | nW |
 | Leakage from VDD | A high | 0.3507 | nW |

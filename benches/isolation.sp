@@ -14,6 +14,11 @@ viso_n iso_n 0 0
 xiso_lo_x1 a iso_n iso_lo_x vdd_iso_lo_x1 iovdd vss iso_lo_x1
 xiso_lo_x1_wells vdd_iso_lo_x1 iovdd vss iso_lo_x1_wells
 
+vvdd_iso_hi_x1 vdd_iso_hi_x1 0 {vdd}
+viso iso 0 {vdd}
+xiso_hi_x1 a iso iso_hi_x vdd_iso_hi_x1 iovdd vss iso_hi_x1
+xiso_hi_x1_wells vdd_iso_hi_x1 iovdd vss iso_hi_x1_wells
+
 * iso_latch_x1 stores A low and then A high. After each fall of ISO_N, A moves
 * to float_level * vdd, and X is judged hold after ISO_N fell. At 125 C the
 * off input stage leaks enough in 20 us to move an S that no keeper held far
@@ -44,6 +49,10 @@ let iso_lo_clamp = abs(v(iso_lo_x))
 let iso_lo_current = 1e9 * abs(i(vvdd_iso_lo_x1))
 echo "iso_lo_x1_clamp_v = $&iso_lo_clamp"
 echo "iso_lo_x1_float_iddq_na = $&iso_lo_current"
+let iso_hi_drop = abs(v(vdd_iso_hi_x1) - v(iso_hi_x))
+let iso_hi_current = 1e9 * abs(i(vvdd_iso_hi_x1))
+echo "iso_hi_x1_clamp_drop_v = $&iso_hi_drop"
+echo "iso_hi_x1_float_iddq_na = $&iso_hi_current"
 
 alterparam level = 0
 reset
@@ -52,6 +61,10 @@ let iso_lo_clamp = abs(v(iso_lo_x))
 let iso_lo_current = 1e9 * abs(i(vvdd_iso_lo_x1))
 echo "iso_lo_x1_clamp_a_low_v = $&iso_lo_clamp"
 echo "iso_lo_x1_iddq_a_low_na = $&iso_lo_current"
+let iso_hi_drop = abs(v(vdd_iso_hi_x1) - v(iso_hi_x))
+let iso_hi_current = 1e9 * abs(i(vvdd_iso_hi_x1))
+echo "iso_hi_x1_clamp_drop_a_low_v = $&iso_hi_drop"
+echo "iso_hi_x1_iddq_a_low_na = $&iso_hi_current"
 
 alterparam level = 1
 reset
@@ -60,6 +73,10 @@ let iso_lo_clamp = abs(v(iso_lo_x))
 let iso_lo_current = 1e9 * abs(i(vvdd_iso_lo_x1))
 echo "iso_lo_x1_clamp_a_high_v = $&iso_lo_clamp"
 echo "iso_lo_x1_iddq_a_high_na = $&iso_lo_current"
+let iso_hi_drop = abs(v(vdd_iso_hi_x1) - v(iso_hi_x))
+let iso_hi_current = 1e9 * abs(i(vvdd_iso_hi_x1))
+echo "iso_hi_x1_clamp_drop_a_high_v = $&iso_hi_drop"
+echo "iso_hi_x1_iddq_a_high_na = $&iso_hi_current"
 
 * iso_latch_x1: the input stage with ISO_N high, for the hand analysis
 let latch_supply = v(vdd_iso_latch_x1)

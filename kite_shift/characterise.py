@@ -50,10 +50,11 @@ HELPER_NS = 0.05
 SETTLE_NS = 1.0
 STORED = 0.1
 
-# transient set-up of the arc decks; a 10 ps step keeps the fastest output transitions within 1 % of
-# a 2 ps run, while at 50 ps they come out 14 % slow
+# transient set-up of the arc decks. The step bounds the time points between which the measures
+# interpolate. With 5 ps the fastest output transitions, about 30 ps of the isolation cells at 2 fF,
+# stay within 2 % of a 1 ps run. A 10 ps step leaves them up to 8 % slow, past what the arcs check allows.
 LEAD_NS = 0.5
-STEP_NS = 0.01
+STEP_NS = 0.005
 PROBE_NS = 100.0
 PROBE_STEP_NS = 0.05
 SETTLE = 0.01
@@ -707,6 +708,9 @@ def latch_leakage_deck(descriptor, corner, netlist, ports, pdk_root):
     # settle on either or between them. Each state therefore gets a copy of the cell on supplies of its
     # own, and one DC sweep leads every copy there from its open state with the data at the stored
     # level: the enable falls over the first half of the sweep and the data moves over the second.
+    # While the enable passes mid-rail the input stage and the keeper both conduct, and the stored level
+    # is a second solution there. Steps of 50 mV let the continuation jump to the wrong level at typ, so
+    # the sweep takes 10 mV steps.
     data, enable, output = latch_pins(descriptor)
     lines = header(f"{descriptor.name} leakage at {corner.name}", corner, netlist, pdk_root)
     lines.append("vsweep sweep 0 0")
@@ -726,7 +730,7 @@ def latch_leakage_deck(descriptor, corner, netlist, ports, pdk_root):
             lines += [f"bdrive_{name}_{index} drive_{name}_{index} 0 v = {drives[name]}",
                       f"vinput_{name}_{index} {name}_{index} drive_{name}_{index} 0"]
         lines.append(f"xcell_{index} {copy_ports(ports, nets)} {descriptor.name}")
-    lines += [".control", "set num_threads=1", "set noaskquit", "dc vsweep 0 2 0.05"]
+    lines += [".control", "set num_threads=1", "set noaskquit", "dc vsweep 0 2 0.01"]
     for index in range(len(states)):
         lines.append(f"echo \"state = {index}\"")
         for supply in power_pins(descriptor, corner):

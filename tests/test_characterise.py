@@ -369,8 +369,8 @@ LATCH_PORTS = ["A", "ISO_N", "X", "VDD", "IOVDD", "VSS"]
 STORED_NS = 10e3 * 10e-15 * math.log(2) * 1e9
 
 
-def test_registered_cells_carry_no_latch():
-    assert all(descriptor.latch is None for descriptor in cells.CELLS.values())
+def test_only_the_latching_isolation_cell_carries_a_latch():
+    assert [name for name, descriptor in cells.CELLS.items() if descriptor.latch] == ["iso_latch_x1"]
 
 
 def test_latch_has_a_transparent_and_an_edge_arc():
@@ -402,7 +402,7 @@ def test_latch_without_its_pins_fails(pins):
 
 def test_latch_leakage_sweeps_each_state_from_an_open_latch():
     deck = characterise.leakage_deck(LATCH, TYP, "netlist.spice", LATCH_PORTS, "/opt/pdk")
-    assert "dc vsweep 0 2 0.05" in deck.text
+    assert "dc vsweep 0 2 0.01" in deck.text
     assert "xcell_5 A_5 ISO_N_5 X_5 VDD_5 IOVDD_5 VSS_5 iso_latch_x1" in deck.text
 
     # A high, ISO_N low, X low: the latch closes on a low A, which then rises

@@ -231,7 +231,9 @@ def test_templates_are_named_for_the_grid(tmp_path):
 
 def test_grid_limits_reach_the_library(tmp_path):
     lib = library(tmp_path)
-    assert float(lib.attributes["default_max_transition"]) == max(ARC["index_1_ns"])
+    slowest = max(max(arc["index_1_ns"]) for path in (DATA / "typ").glob("*.json")
+                  for arc in json.loads(path.read_text())["arcs"])
+    assert float(lib.attributes["default_max_transition"]) == slowest
     assert float(lib.one("cell", "lsup_x1").one("pin", "X").attributes["max_capacitance"]) == max(ARC["index_2_pf"])
 
 

@@ -69,11 +69,16 @@ CELLS = {
         (Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="A & ISO_N")),
         about="clamp-low isolation cell in the VDD domain",
     ),
-
+    "iso_hi_x1": Cell(
+        "iso_hi_x1", "isolation",
+        (Pin("A", "input", "VDD"), Pin("ISO", "input", "VDD"), Pin("X", "output", "VDD", function="A | ISO")),
+        about="clamp-high isolation cell in the VDD domain, whose X stays high while ISO is high",
+    ),
     "iso_latch_x1": Cell(
         "iso_latch_x1", "isolation",
-        (Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD")),
+        (Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="IQ")),
         about="latching isolation cell in the VDD domain, holding X while ISO_N is low",
+        latch=Latch("A", "ISO_N"),
     ),
 }
 

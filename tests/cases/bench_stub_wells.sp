@@ -12,5 +12,8 @@
 .subckt lsup_en_x1_wells VDD IOVDD VSS
 .ends
 
+.subckt iso_hi_x1_wells VDD IOVDD VSS
+.ends
+
 .subckt iso_latch_x1_wells VDD IOVDD VSS
 .ends

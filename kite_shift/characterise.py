@@ -550,9 +550,10 @@ def search_names(first_end):
     return tuple(names)
 
 
-def search_control(swing, first_end, stop, starts):
+def search_control(swing, first_end, stop, starts, moved=False):
     # Both copies are searched together by bisection. A copy passes where its output ends at the new
-    # level, and each bracket narrows until it is finer than STEP_SHARE of the edge or STEP_FLOOR_NS.
+    # level, or with moved where it reaches past half the swing towards it at any time, and each bracket
+    # narrows until it is finer than STEP_SHARE of the edge or STEP_FLOOR_NS.
     # Vectors live in the plot of one transient, so the state of the search is carried in variables.
     half = number(swing / 2)
     floor = number(STEP_FLOOR_NS * 1e-9)
@@ -570,13 +571,17 @@ def search_control(swing, first_end, stop, starts):
         lines = ["reset", f"tran {number(STEP_NS * 1e-9)} {number(stop)}"]
         for edge in EDGES:
             lines += [
-                f"let x_{edge} = v(x_{edge})[length(time) - 1]",
-                f"let near_{edge} = {least(f'x_{edge}', f'{number(swing)} - x_{edge}')}",
+                f"let last_{edge} = v(x_{edge})[length(time) - 1]",
+                f"let near_{edge} = {least(f'last_{edge}', f'{number(swing)} - last_{edge}')}",
                 f"let stray_{edge} = $stray_{edge}",
                 f"let stray_{edge} = (near_{edge} gt stray_{edge}) * near_{edge} + (near_{edge} le stray_{edge}) "
                 f"* stray_{edge}",
                 f"set stray_{edge} = \"$&stray_{edge}\"",
             ]
+            if moved:
+                lines.append(f"let x_{edge} = {'vecmax' if edge == 'rise' else 'vecmin'}(v(x_{edge}))")
+            else:
+                lines.append(f"let x_{edge} = last_{edge}")
         return lines
 
     lines = ["set num_threads=1", "set noaskquit"] + [f"set stray_{edge} = 0" for edge in EDGES]
@@ -613,9 +618,13 @@ def search_control(swing, first_end, stop, starts):
     return lines
 
 
-def capture_deck(descriptor, corner, row, column, netlist, ports, pdk_root, index=CONSTRAINT_INDEX_NS):
+def capture_deck(descriptor, corner, row, column, netlist, ports, pdk_root, index=CONSTRAINT_INDEX_NS,
+                 moved=False):
     # The data moves at an offset before the enable falls and back long after. The capture instant of
     # each data edge is the least offset at which the output still holds the new level at the end.
+    # A data edge a little later than that is kept out, but the output may still swing most of the way
+    # towards it and back, which an output that should stand must not do. The hold search therefore
+    # runs with moved, and finds the least offset at which the output passes half its swing at all.
     index = check_grid(index, "constraint index")
     data, enable, output = latch_pins(descriptor)
     swing = pin_swing(descriptor, corner, data)
@@ -642,9 +651,9 @@ def capture_deck(descriptor, corner, row, column, netlist, ports, pdk_root, inde
             f"xcell_{edge} {copy_ports(ports, {data: f'{data}_{edge}', output: f'x_{edge}'})} {descriptor.name}",
             f"cload_{edge} x_{edge} 0 {number(CONSTRAINT_LOAD_PF * 1e-12)}",
         ]
-    lines += [".control", *search_control(swing, "late", stop, (span, -span)), ".endc", ".end", ""]
+    lines += [".control", *search_control(swing, "late", stop, (span, -span), moved), ".endc", ".end", ""]
     return Deck(descriptor.name, corner, "\n".join(lines), search_names("late"),
-                search=f"setup and hold at {row}_{column}")
+                search=f"{'hold' if moved else 'setup'} at {row}_{column}")
 
 
 def pulse_deck(descriptor, corner, row, netlist, ports, pdk_root, index=CONSTRAINT_INDEX_NS):
@@ -975,8 +984,8 @@ def plan(descriptor, corner, netlist, pdk_root, index_1=INDEX_1_NS, index_2=INDE
         decks.append(make(descriptor, corner, arc, netlist, ports, pdk_root, index_1, index_2))
     if descriptor.latch:
         points = range(len(check_grid(constraint_index, "constraint index")))
-        decks += [capture_deck(descriptor, corner, row, column, netlist, ports, pdk_root, constraint_index)
-                  for row in points for column in points]
+        decks += [capture_deck(descriptor, corner, row, column, netlist, ports, pdk_root, constraint_index, moved)
+                  for moved in (False, True) for row in points for column in points]
         decks += [pulse_deck(descriptor, corner, row, netlist, ports, pdk_root, constraint_index) for row in points]
     return decks
 
@@ -1013,9 +1022,9 @@ def backed_off(edge_ns):
 
 
 def constraint_tables(descriptor, corner, results, index):
-    # A data edge is stored when it crosses before its capture instant and kept out when it crosses after.
-    # Setup is the least offset that stored it and hold the negated greatest offset that kept it out, so
-    # both come from one search, each backed off from its own end of the bracket.
+    # Setup is the least offset that stored the data edge, from the search on the final level. Hold is
+    # the negated greatest offset at which the output stayed within half its swing of the old level, from
+    # the search on the whole waveform. Each is backed off from its own end of its bracket.
     data, enable, _ = latch_pins(descriptor)
     swing = pin_swing(descriptor, corner, data)
     setup = {edge: [] for edge in EDGES}
@@ -1025,12 +1034,12 @@ def constraint_tables(descriptor, corner, results, index):
         for table in (*setup.values(), *hold.values()):
             table.append([])
         for column in range(len(index)):
-            label = f"setup and hold at {row}_{column}"
-            where = f"{descriptor.name} {label} ({index[row]:g} ns on {enable}, {index[column]:g} ns on {data}) " \
-                    f"at {corner.name}"
-            for edge, (passing, failing) in searched(results[label], swing, "late", where).items():
-                setup[edge][row].append(backed_off(passing))
-                hold[edge][row].append(backed_off(-failing))
+            for kind, tables, end in (("setup", setup, 0), ("hold", hold, 1)):
+                label = f"{kind} at {row}_{column}"
+                where = f"{descriptor.name} {label} ({index[row]:g} ns on {enable}, {index[column]:g} ns on " \
+                        f"{data}) at {corner.name}"
+                for edge, bracket in searched(results[label], swing, "late", where).items():
+                    tables[edge][row].append(backed_off(bracket[end] if kind == "setup" else -bracket[end]))
         label = f"pulse width at {row}"
         where = f"{descriptor.name} {label} ({index[row]:g} ns on {enable}) at {corner.name}"
         brackets = searched(results[label], swing, "none", where)

@@ -860,9 +860,14 @@ def _figure(value):
     return text.rstrip("0").rstrip(".") if "." in text else text
 
 
+def _cell_text(text):
+    # a bar inside a cell, as in the function A | ISO, would end the cell
+    return str(text).replace("|", "\\|")
+
+
 def _markdown_table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    lines = ["| " + " | ".join(map(_cell_text, header)) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(map(_cell_text, row)) + " |" for row in rows]
     return lines
 
 

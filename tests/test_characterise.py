@@ -497,12 +497,15 @@ def test_figures_sit_between_the_edge_and_thirty_percent_short_of_it(edge):
         assert figure - 0.3 * abs(figure) < limit
 
 
-def search_results(captures, widths):
+def search_results(captures, widths, moves=None):
     found = {}
+    moves = moves or captures
     for row in range(2):
         for column in range(2):
             passing = captures[row][column]
-            found[f"setup and hold at {row}_{column}"] = figures(passing, passing - 0.0001)
+            found[f"setup at {row}_{column}"] = figures(passing, passing - 0.0001)
+            passing = moves[row][column]
+            found[f"hold at {row}_{column}"] = figures(passing, passing - 0.0001)
         found[f"pulse width at {row}"] = figures(first_end="none", pass_rise=widths[row][0] * 1e-9,
                                                   fail_rise=(widths[row][0] - 0.0001) * 1e-9,
                                                   pass_fall=widths[row][1] * 1e-9,
@@ -516,6 +519,22 @@ def test_negative_capture_gives_negative_setup_and_positive_hold():
     assert setup["rise_constraint_ns"][0] == [pytest.approx(0.055), pytest.approx(-0.018)]
     assert hold["rise_constraint_ns"][0] == [pytest.approx(-0.04491), pytest.approx(0.02211)]
     assert (setup["index_1_ns"], hold["index_2_ns"]) == ([0.02, 2.0], [0.02, 2.0])
+
+
+@pytest.mark.parametrize("captures, moves", [(0.05, 0.03), (0.03, 0.05)])
+def test_setup_comes_from_the_stored_level_and_hold_from_the_waveform(captures, moves):
+    results = search_results([[captures] * 2] * 2, [[0.1, 0.1], [0.3, 0.3]], [[moves] * 2] * 2)
+    setup, hold, _ = characterise.constraint_tables(LATCH, TYP, results, [0.02, 2.0])
+    assert setup["fall_constraint_ns"][1][1] == pytest.approx(characterise.backed_off(captures))
+    assert hold["fall_constraint_ns"][1][1] == pytest.approx(characterise.backed_off(-(moves - 0.0001)))
+
+
+def test_only_the_hold_search_judges_the_whole_waveform():
+    setup = characterise.capture_deck(LATCH, TYP, 0, 0, "netlist.spice", LATCH_PORTS, "/opt/pdk")
+    hold = characterise.capture_deck(LATCH, TYP, 0, 0, "netlist.spice", LATCH_PORTS, "/opt/pdk", moved=True)
+    assert (setup.search, hold.search) == ("setup at 0_0", "hold at 0_0")
+    assert "vecmax(v(x_rise))" in hold.text and "vecmin(v(x_fall))" in hold.text
+    assert "vecmax" not in setup.text and "vecmin" not in setup.text
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -563,7 +582,7 @@ def test_stub_latch_gives_back_its_capture_instant(tmp_path):
                                            ("characterise_latch_unsettled.sp", "never settles")])
 def test_stub_latch_that_fails_stops_the_search(tmp_path, stub, message):
     tree = latch_tree(tmp_path, stub)
-    for label in ("setup and hold at 0_0", "pulse width at 0"):
+    for label in ("setup at 0_0", "pulse width at 0"):
         make = characterise.capture_deck if label.startswith("setup") else characterise.pulse_deck
         point = (0, 0) if label.startswith("setup") else (0,)
         deck = make(LATCH, TYP, *point, tree["extracted"] / "iso_latch_x1.spice", LATCH_PORTS,
@@ -582,8 +601,9 @@ def test_transistor_latch_at_typ(tmp_path):
     for edge in ("rise", "fall"):
         edge_ns = setup[f"{edge}_constraint_ns"][0][0] / (1 + characterise.MARGIN)
         assert 0.02 < edge_ns < 1.0
-        assert hold[f"{edge}_constraint_ns"][0][0] == pytest.approx(-edge_ns * (1 - characterise.MARGIN),
-                                                                     abs=2 * characterise.STEP_SHARE * edge_ns)
+        # the output may swing past half its swing for a data edge that it keeps out, never the other way
+        assert hold[f"{edge}_constraint_ns"][0][0] >= -edge_ns * (1 - characterise.MARGIN) \
+            - 2 * characterise.STEP_SHARE * edge_ns
     assert 0.02 < width["rise_constraint_ns"][0] < 1.0
     for arc in result["arcs"]:
         assert 0 < arc["cell_rise_ns"][0][0] < 1.0 and 0 < arc["cell_fall_ns"][0][0] < 1.0

@@ -263,6 +263,12 @@ def test_isolation_sheet_shows_each_input(lib_dir, corners, tmp_path):
     assert "with ISO_N low and A at VDD/2. The figure includes the junction of the VDD NWell band" in text
 
 
+def test_bar_of_a_function_stays_inside_its_cell(lib_dir, corners, tmp_path):
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    text = (tmp_path / "doc" / "iso_hi_x1.md").read_text()
+    assert "| X | output | VDD | X = A \\| ISO |" in text
+
+
 def test_filler_sheet_shows_area_and_leakage_only(lib_dir, corners, tmp_path):
     views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
     text = (tmp_path / "doc" / "fill_pitch.md").read_text()

@@ -66,6 +66,8 @@ A place-and-route flow reads the kit's technology LEF and then lef/kite_shift.le
 | lsup_en_x1 | X = A & EN | A at VDD, EN at IOVDD | IOVDD |
 | lsdn_x1 | X = A | A at IOVDD | VDD |
 | iso_lo_x1 | X = A & ISO_N | VDD | VDD |
+| iso_hi_x1 | X = A \| ISO | VDD | VDD |
+| iso_latch_x1 | X follows A while ISO_N is high and holds while it is low | VDD | VDD |
 | fill_pitch | rails, wells and ties only | | |
 
 Every cell is 80 um wide and 11.34 um high and has the supply pins VDD, IOVDD and VSS, even where a supply serves no device. The other cells of the library are listed in signoff/pending until they are drawn. doc/cells.md describes the circuit, sizing and layout of each cell and the benches that measure it, and doc/datasheets holds one datasheet a cell.
@@ -89,7 +91,7 @@ An arc of a cell with more than one input is characterised with the other inputs
 
 ### Latches
 
-A latch cell names its data and enable pins in the `latch` field of its descriptor in `kite_shift.cells`, and its output has the function IQ. The other cells leave the field empty. iso_latch_x1 is characterised this way once it is in the registry.
+A latch cell names its data and enable pins in the `latch` field of its descriptor in `kite_shift.cells`, and its output has the function IQ. The other cells leave the field empty. iso_latch_x1 is the only such cell.
 
 | Arc or figure | Condition |
 |---|---|
@@ -142,12 +144,21 @@ The pad-side tier, below the VSS rail, holds thick-oxide devices in the IOVDD NW
 
 ## Routed block
 
-The strip block in blocks/strip holds every row cell of the library in one row of kite_site, and OpenROAD routes the nets between the cells and to the block's pins. OpenROAD-flow-scripts builds it on the ihp-sg13g2 platform, with the committed library LEF lef/kite_shift.lef, the Liberty of lib/ and the GDS that `make` leaves in build/gds. Today the block holds lsup_x1 and fill_pitch, and its signal nets form one legal chain.
+The strip block in blocks/strip holds every row cell of the library in one row of kite_site, and OpenROAD routes the nets between the cells and to the block's pins. OpenROAD-flow-scripts builds it on the ihp-sg13g2 platform, with the committed library LEF lef/kite_shift.lef, the Liberty of lib/ and the GDS that `make` leaves in build/gds. The block holds one instance of each of the seven row cells, and every signal net stays in one supply domain.
 
 | Port | Direction | Domain | Reaches |
 |---|---|---|---|
 | a_core | input | VDD | A of lsup_x1 |
-| x_pad | output | IOVDD | X of lsup_x1 |
+| x_pad | output | IOVDD | X of lsup_x1 and A of lsdn_x1 |
+| back_core | output | VDD | X of lsdn_x1 |
+| data_core | input | VDD | A of iso_lo_x1, iso_hi_x1 and iso_latch_x1 |
+| iso_n_core | input | VDD | ISO_N of iso_lo_x1 and iso_latch_x1 |
+| iso_core | input | VDD | ISO of iso_hi_x1 |
+| held_core | output | VDD | X of iso_lo_x1 and A of lsup_en_x1 |
+| raised_core | output | VDD | X of iso_hi_x1 |
+| kept_core | output | VDD | X of iso_latch_x1 |
+| enable_pad | input | IOVDD | EN of lsup_en_x1 |
+| gated_pad | output | IOVDD | X of lsup_en_x1 |
 | VDD, VSS, IOVDD | inout | | the rails of every cell |
 
 A cell joins the strip with one instance and its nets in blocks/strip/strip.v, and nothing else changes. The die follows the instances, the ports take their place and domain from their names, and the flow reads lef/kite_shift.lef and every Liberty file in lib/. A port is named `*_core` when its outside end lies in the VDD domain and `*_pad` when it lies in the IOVDD domain. Each instance carries `(* keep *)`, because Yosys drops an instance that drives nothing, such as fill_pitch.

@@ -54,6 +54,46 @@ iso_lo_x1 is a clamp-low isolation cell in the VDD domain. A two-input NAND at V
 
 The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured X at most 8.7 uV from VSS and a VDD current of at most 14.1 nA with ISO_N low and A at VDD/2, the larger figures at fight_hot. With A at either rail the same run printed X within 0.1 uV and the VDD current within 0.07 nA of the VDD/2 case at every corner. Both noise margins of the DC transfer curve from A to X lie at 0.48 V or more at every corner. The same run gives iso_lo_x1 an area of 907.2 um², one full pad slot, as it gives lsup_x1. In the typ Liberty, at the table entry of the Verilog model (input transition 0.1 ns, load 0.03 pF), X follows A in 0.172 ns rising and 0.145 ns falling, against 0.474 ns and 1.381 ns for lsup_x1 at the same entry.
 
+## iso_hi_x1
+
+iso_hi_x1 is a clamp-high isolation cell in the VDD domain. A two-input NOR at VDD drives an inverter at VDD to X, so that X = A | ISO. While ISO is high, MNI holds the NOR output low and X stays high, and A may sit at any level between the rails. In the NOR's series pull-up the enable device MPI, gated by ISO, sits next to VDD and the data device MPA, gated by A, below it, so MPI cuts the stack whatever level A takes. All six devices are thin-oxide and lie in the core-side tier, and IOVDD serves no device of the cell.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| A | input | VDD | data |
+| ISO | input | VDD | isolation enable, active high |
+| X | output | VDD | A \| ISO, high while ISO is high |
+
+`kite_shift.cells.iso_hi_x1` sizes the cell as the dual of iso_lo_x1. Measured down from VDD the PMOS stack is a series stack of the same form as the NMOS stack of iso_lo_x1, so the same solver finds the drop across MPI with A and the NOR output at VDD/2, and the threshold of MPA raised there by the body effect. That threshold gives the KR that puts the NOR's switching threshold for A at VDD/2 at the typ corner. The stack takes the full finger of the core PMOS row and the pull-downs MNA and MNI the width that gives this KR. The output inverter has one finger of the core NMOS row in MNX and the MPX that puts its threshold at VDD/2, about the drive of the output stage of the kit's sg13g2_or2_1, so that the cell's energy per cycle stays near that gate's. The layout is that of iso_lo_x1 with the rows of the stack exchanged, the ISO gates on the left and the A gates on the right.
+
+The isolation bench holds ISO high with A at VDD/2 and prints the drop of X below VDD and the VDD current of the cell with the junction of its VDD NWell band, and the same with A at each rail. The vtc bench sweeps A with ISO low for the hand analysis.
+
+## iso_latch_x1
+
+iso_latch_x1 is a latching isolation cell in the VDD domain. While ISO_N is high, a clocked inverter drives the storage node S from A and X follows A through the output inverter. When ISO_N falls, the clocked inverter turns off and a second clocked inverter, the keeper, closes the loop through the loop inverter, so X holds the last value of A while A floats, sits at any level between the rails or its domain is off.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| A | input | VDD | data |
+| ISO_N | input | VDD | isolation enable, active low, holds X while low |
+| X | output | VDD | follows A while ISO_N is high, holds while it is low |
+
+| Stage | Devices | Role |
+|---|---|---|
+| enable inverter | MNI, MPI | ISO from ISO_N |
+| input clocked inverter | MNA, MNE, MPA, MPE | drives S from A while ISO_N is high |
+| keeper | MNK, MNH, MPK, MPH | drives S from S_N while ISO_N is low |
+| loop inverter | MNL, MPL | S_N from S |
+| output inverter | MNX, MPX | X from S |
+
+The A gates sit in the devices next to the rails, MNA and MPA, and the enable gates in the inner ones, MNE and MPE, so that with ISO_N low no level of A opens a path between the rails. The keeper takes S_N from a loop inverter of its own rather than from X, so that the load on X does not slow the loop and the setup and hold of A do not depend on the output load.
+
+`kite_shift.cells.iso_latch_x1` sizes the input stage for a switching threshold of A at VDD/2 at the typ corner, with the body effect of MNE and MPE from the series-stack solver. The keeper is made of the narrowest fingers whose drain via stays inside its Metal1 strip, and takes the shortest length, in 10 nm steps, that the input stage overwrites at every corner. When A moves just before ISO_N falls, both stages conduct for a moment, the input stage towards the new level and the keeper towards the old one. With every gate of both fully on, the level of S at which their currents balance must lie 0.10 V beyond the unity-gain point of the loop inverter, so that the loop inverter reads the new level. While the cell holds, the keeper supplies all the leakage at S, and it must carry the bound of the iso_latch_x1_float_iddq row with S inside the loop inverter's noise margins. The enable and output inverters take one full finger of the core NMOS row and the loop inverter one narrow finger, each with the PMOS that puts its threshold at VDD/2.
+
+The isolation bench stores a low and then a high. After each fall of ISO_N, A moves to VDD/2, and X is judged 20 us after ISO_N fell, long enough at 125 C for the leakage of the off input stage to move an S that no keeper held far beyond the 0.1 V of the hold row. The VDD current is the mean over the last tenth of each hold, because a single point of the transient carries a few nA of integration noise through the capacitance of the well. The same figures with A at each rail are printed beside them.
+
+Setup and hold of A against the falling ISO_N and the minimum high pulse of ISO_N come from the characteriser's own search on the extracted cell, described in the README under Latches, and the sign-off simulates each of them again and disturbs it 30 % short.
+
 ## Hand analysis
 
 `kite_shift.fit` fits KP, VT0, gamma, 2 phi_F and lambda of the four MOS devices to the kit's models at each corner, from ngspice DC sweeps, and writes handcalc/level1.toml. `kite_shift.handcalc` holds the level-1 equations of Ayers, Digital Integrated Circuits, second edition: the switching threshold from KR and its inverse, VIL and VIH at the unity-gain points, the noise margins, the body effect and a solver for series stacks. `make test` prints the switching thresholds of the book's three-input NAND beside the book's figures. `make report` simulates the vtc and fight benches at every corner and writes doc/hand_analysis.md.

@@ -66,7 +66,7 @@ The review of the plan and of the specification found the failing cases below. E
      - iso_latch_x1 captures A when ISO_N falls. With A changing just before that edge, the latch may keep the old value or go metastable, and neither static timing nor the Verilog sees a constraint between A and ISO_N. The hold row starts from a level already latched and passes.
      - high
      - Setup and hold of A against falling ISO_N and the minimum high pulse of ISO_N are characterised at each Liberty corner and written as a latch group in the Liberty and as timing checks in the Verilog.
-     - Comes with iso_latch_x1 and its characterisation.
+     - The characteriser searches setup and hold of each edge of A and the minimum high pulse of ISO_N on the extracted iso_latch_x1 at each Liberty corner, and the Verilog model carries them as $setup, $hold and $width checks. The arcs check of the sign-off simulates each at one grid point of each corner, at the figure and 30 % short of it. Unit tests run the searches on a stub latch whose setup and hold are known, and on stubs that never store and never settle.
    * - 12
      - If VIL of an up-shifter is the highest low level that a low X leaves alone, it equals VIH, and the two margins add up to VDD for any input stage. A skewed input inverter that lets X fall only below 0.25 V would still pass the nml row.
      - high
@@ -78,4 +78,4 @@ The review of the plan and of the specification found the failing cases below. E
      - `kite_shift.library_lef` writes the library LEF lef/kite_shift.lef beside the cell LEFs, with kite_site first and every cell of the Makefile after it. It refuses a missing or garbled cell LEF, a macro without SITE kite_site and two macros of one name. The strip block reads that file alone.
      - A unit test reads lef/kite_shift.lef alone into OpenROAD after the kit's technology LEF and finds every cell on kite_site with no warning. A second one reads the cell LEFs in name order and sees ODB-0186 for the cells before kite_site.lef. The unit tests of the generator cover each refusal, and the strip block that the routed check judges is built from the same file.
 
-Rows 11 and 12 were found by reading the plan and the specification. Row 12 is now measured by the vtc bench. Row 11 has not been simulated, because iso_latch_x1 is not built yet. Row 17 was found by reading the views of release 1 into OpenROAD as a user of the library would.
+Rows 11 and 12 were found by reading the plan and the specification. Row 12 is measured by the vtc bench, and row 11 by the arcs check of the sign-off on iso_latch_x1. Its first characterisation took the hold from the same search as the setup, and the arcs check failed it where a data edge that the latch kept out still moved X past half its swing. The hold now comes from a search on the whole waveform of X. Row 17 was found by reading the views of release 1 into OpenROAD as a user of the library would.

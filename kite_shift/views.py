@@ -1012,9 +1012,10 @@ def latch_section(descriptor, thresholds):
               f"{latch.data} may already move that long before {latch.enable} falls and the old level is still "
               f"stored. A high pulse of {latch.enable} shorter than the minimum width may leave the old level stored.",
               "",
-              f"For each edge of {latch.data} the characterisation searches the instant before the fall of "
-              f"{latch.enable} up to which the new level is still stored, with {output} loaded by the smallest load "
-              f"of the delay tables. The setup is that instant and the hold its negative, each moved "
+              f"For each edge of {latch.data} the characterisation searches, with {output} loaded by the smallest "
+              f"load of the delay tables, the shortest time before the fall of {latch.enable} at which the new level "
+              f"is still stored, which gives the setup. It then searches the longest time at which {output} stays "
+              f"within half its swing of the old level throughout, whose negative gives the hold. Each is moved "
               f"{characterise.MARGIN * 100:g} % of its magnitude toward the safe side. The minimum high pulse is the "
               f"narrowest pulse of {latch.enable} that stores both levels, widened by the same share."]
     return lines

@@ -103,18 +103,20 @@ A latch cell names its data and enable pins in the `latch` field of its descript
 
 An operating point cannot choose between the two stored levels. The leakage deck therefore gives each state a copy of the cell on supplies of its own, and one DC sweep leads each copy there from its open state. ISO_N falls with A at the stored level, and A then moves to the level of the state. The deck fails if X does not end within 1 % of the stored rail.
 
-Setup and hold come from one search for each data edge and grid point. A moves at an offset before ISO_N falls, both taken at 50 %, and back to its old level long after, and the edge counts as stored when X ends within 10 % of the new rail. Bisection narrows the offset to a bracket no wider than 1 % of its smaller end, or 0.1 ps near zero, between the shortest offset found to store the edge and the longest found not to. The bracket holds the capture instant of that edge. X carries 2 fF, the smallest load of the delay tables, during the search.
+Setup and hold come from two searches for each data edge and grid point. A moves at an offset before ISO_N falls, both taken at 50 %, and back to its old level long after. Bisection narrows the offset to a bracket no wider than 1 % of its smaller end, or 0.1 ps near zero. X carries 2 fF, the smallest load of the delay tables, during the searches.
 
 | Constraint | Definition |
 |---|---|
-| Setup | the upper end of the bracket, the shortest offset found that stores the edge |
-| Hold | the negated lower end of the bracket, the earliest crossing after the fall of ISO_N found to leave the stored level alone |
+| Setup | the shortest offset found at which X ends within 10 % of the new rail, the upper end of the setup search's bracket |
+| Hold | the negated longest offset found at which X stays within half its swing of the old level throughout, the lower end of the hold search's bracket |
 | Minimum high pulse | the narrowest pulse from 50 % to 50 % that stores a level waiting on A, the wider of the two levels |
 | Margin | each figure then moves by 10 % of its magnitude toward the safe side, which is upward for setup, hold and pulse width alike |
 
-The sign-off simulates each constraint at one grid point and requires the cell to work at the figure and to be disturbed 30 % short of it. A margin that scaled the figure would make a negative hold shorter. A step of 10 % of the magnitude lengthens every figure, whatever its sign, and with the search step of 1 % it keeps the figure between the edge and the point 30 % short of it, with room on both sides. The hold of a data edge is the negative of its setup apart from the two margins, because both ask on which side of one instant the edge crosses. On the transistor-level stand-in of tests/cases the capture instant is positive at every grid point and corner, so every hold is negative. A copy of the stand-in with 10 fF added on its inverted enable, searched at 0.3 ns on ISO_N and 0.02 ns on A, stored a falling A that crossed up to 1.5 ps after ISO_N fell at typ and 11 ps after at fast, and needed it 26 ps before at slow. Its falling setup at typ is then -1.38 ps and its falling hold 1.77 ps. Close to zero the interval between the edge and the point 30 % short of it shrinks below a picosecond, about as much as a coarser time step moves the edge, so a latch should keep its capture instants well clear of zero.
+The two searches differ because a data edge that crosses a little after the capture instant is kept out, yet X may swing most of the way towards it and back while the loop closes. The sign-off counts such a swing past half the rail as a disturbed output, so the hold search judges the whole waveform of X and the setup search only its final level. With the hold taken from the setup search, iso_latch_x1 failed the sign-off's hold check of a falling A at 20 ps on ISO_N and 300 ps on A at typ, slow and fast, where X moved by 60 to 66 % of its swing at a hold 5 % longer than the table's.
 
-The searches fail when the latch never stores, when it does not close or stores without a pulse, when X ends more than 10 % from both rails, and when a bracket has not closed after 24 steps. Characterising the stand-in tests/cases/characterise_latch.sp with the grids above took 58.6, 58.2 and 57.2 s of one core at typ, slow and fast.
+The sign-off simulates each constraint at one grid point and requires the cell to work at the figure and to be disturbed 30 % short of it. A margin that scaled the figure would make a negative hold shorter. A step of 10 % of the magnitude lengthens every figure, whatever its sign, and with the search step of 1 % it keeps the figure between the edge and the point 30 % short of it, with room on both sides. Close to zero that interval shrinks below a picosecond, about as much as a coarser time step moves the edge, so a latch should keep its capture instants well clear of zero. The capture instants of iso_latch_x1 are positive at every grid point and corner, so its holds are negative.
+
+The searches fail when the latch never stores, when it does not close or stores without a pulse, when X ends more than 10 % from both rails, and when a bracket has not closed after 24 steps. Characterising iso_latch_x1 with the grids above took 214, 193 and 196 s of one core at typ, slow and fast in the `make` of this release on an 8-core machine.
 
 `kite_shift.liberty` writes a `latch (IQ, IQN)` group with the enable and the data_in of the descriptor, the rising_edge arc, setup_falling and hold_falling timing groups on A related to ISO_N, and a min_pulse_width timing group on ISO_N whose rise_constraint is the minimum high pulse. The pulse width is a table rather than the single min_pulse_width_high attribute, because on the stand-in at typ it grows from 0.13 ns at the sharpest ISO_N to 0.46 ns at the slowest, more than the 30 % that the sign-off allows around one figure. The writer refuses a setup and hold of one edge that add up to less than zero.
 

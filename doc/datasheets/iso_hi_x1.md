@@ -10,7 +10,7 @@ iso_hi_x1 is a clamp-high isolation cell in the VDD domain, whose X stays high w
 |---|---|---|---|
 | A | input | VDD | input of X |
 | ISO | input | VDD | enable of X |
-| X | output | VDD | X = A | ISO |
+| X | output | VDD | X = A \| ISO |
 | VDD | power |  | core supply |
 | IOVDD | power |  | pad-side supply |
 | VSS | ground |  | common ground |

@@ -24,39 +24,38 @@ def size(table, supplies, rows):
 
 
 def draw(canvas, sizes):
+    return gated_inverter(canvas, sizes, "ISO_N", "core_nmos")
+
+
+def gated_inverter(canvas, sizes, enable, series_row):
+    # A two-input gate, whose series pair sits in series_row and parallel pair in the other row, and an
+    # output inverter. The enable gates lie on the left and the A gates on the right of both pairs.
     core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
-
-    def device(name, row, x, **options):
-        return sized_device(canvas, sizes, name, row, x, **options)
-
-    def pair(left, right, row, x, **options):
-        return series_pair(canvas, sizes, left, right, row, x, **options)
-
-    # nand: ISO_N gates on the left, A gates on the right, MNI at the bottom of the stack
-    iso_x, stack_x, a_x, inverter_x = 4.0, 5.5, 8.0, 10.0
-    stack = pair("MNI", "MNA", "core_nmos", stack_x, series=True)
-    pull_ups = pair("MPI", "MPA", "core_pmos", stack_x, split=True)
-    canvas.join_gates(stack, pull_ups, 0)
-    canvas.join_gates(stack, pull_ups, 1)
+    enable_x, gate_x, a_x, inverter_x = 4.0, 5.5, 8.0, 10.0
+    nmos, pmos = (series_pair(canvas, sizes, f"M{kind}I", f"M{kind}A", row, gate_x,
+                              **({"series": True} if row == series_row else {"split": True}))
+                  for kind, row in (("N", "core_nmos"), ("P", "core_pmos")))
+    canvas.join_gates(nmos, pmos, 0)
+    canvas.join_gates(nmos, pmos, 1)
 
     # output inverter
-    mnx = device("MNX", "core_nmos", inverter_x)
-    mpx = device("MPX", "core_pmos", inverter_x)
+    mnx = sized_device(canvas, sizes, "MNX", "core_nmos", inverter_x)
+    mpx = sized_device(canvas, sizes, "MPX", "core_pmos", inverter_x)
     canvas.join_gates(mnx, mpx)
 
-    # ISO_N and A: pins, tracks and the gate columns
-    pin_low, pin_high = stack.drain_via_y - 0.25, pull_ups.drain_via_y + 0.25
-    for net, x, (gate_x, gate_y), index in (("ISO_N", iso_x, stack.gates[0], 1), ("A", a_x, stack.gates[1], 0)):
-        canvas.bridge(gate_x, gate_y, core0)
-        canvas.track_segment(core0, x, gate_x)
+    # enable and A: pins, tracks and the gate columns
+    pin_low, pin_high = nmos.drain_via_y - 0.25, pmos.drain_via_y + 0.25
+    for net, x, (column_x, column_y), index in ((enable, enable_x, nmos.gates[0], 1), ("A", a_x, nmos.gates[1], 0)):
+        canvas.bridge(column_x, column_y, core0)
+        canvas.track_segment(core0, x, column_x)
         canvas.pin(net, x, pin_low, pin_high, index, "input", vias=(core0,))
 
-    # X_N: stack and pull-up drains to the inverter gates
-    canvas.drain_to(stack, core1)
-    canvas.drain_to(pull_ups, core1)
-    gate_x, gate_y = mpx.gate
-    canvas.bridge(gate_x, gate_y, core1)
-    canvas.track_segment(core1, min(pull_ups.drains), gate_x)
+    # X_N: drains of both pairs to the inverter gates
+    canvas.drain_to(nmos, core1)
+    canvas.drain_to(pmos, core1)
+    column_x, column_y = mpx.gate
+    canvas.bridge(column_x, column_y, core1)
+    canvas.track_segment(core1, min(nmos.drains + pmos.drains), column_x)
 
     # X: inverter drains, the PMOS ones joined on Metal1 between the diffusion and the gate bar. Metal2
     # there would merge with the pin and leave its port uncovered in the LEF.

@@ -1,6 +1,6 @@
 from kite_shift.layout import series_pair, sized_device
-from kite_shift.sizing import (OUTPUT_NMOS_WIDTH, OUTPUT_PMOS_FINGERS, PULL_UP_WIDTH, THICK_LENGTH, Size, input_inverter,
-                               pull_down)
+from kite_shift.sizing import (OUTPUT_NMOS_WIDTH, OUTPUT_PMOS_FINGERS, PULL_UP_WIDTH, THICK_LENGTH, Size,
+                               input_inverter, pull_down)
 
 
 def size(table, supplies, rows):

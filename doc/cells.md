@@ -119,10 +119,11 @@ The enable bench runs three copies of lsup_en_x1 side by side, with A held low, 
 | IOVDD first, then VDD | 58 mV, at fight_cold, with IOVDD near 0.4 V and below the thresholds | 2.1 nA, at fight_hot |
 | VDD collapsing | 5.2 uV, at fast | 2.0 nA, at fight_hot |
 
-| Bench | Figures of iso_lo_x1 |
+| Bench | Figures of the isolation cells |
 |---|---|
-| vtc | VM, VIL, VIH and both noise margins of the DC transfer curve from A to X with ISO_N high, and the critical voltages of the NAND |
-| isolation | X and the VDD current with ISO_N low and A at VDD/2, which the rows take, and the same with A at each rail |
+| vtc | VM, VIL, VIH and both noise margins of the DC transfer curve from A to X of iso_lo_x1 with ISO_N high and of iso_hi_x1 with ISO low, and the critical voltages of the NAND and the NOR |
+| isolation | X and the VDD current of iso_lo_x1 with ISO_N low and of iso_hi_x1 with ISO high, A at VDD/2, which the rows take, and the same with A at each rail |
+| isolation | the distance of X of iso_latch_x1 from each stored level and its VDD current, 20 us after ISO_N fell with A at VDD/2, which the rows take, the same with A at each rail, and the critical voltages of its input stage with ISO_N high |
 
 The isolation bench gives each cell a VDD source of its own, so that the current of one cell is read alone, and adds the junction of the VDD NWell band as the static bench does.
 

@@ -68,6 +68,8 @@ iso_hi_x1 is a clamp-high isolation cell in the VDD domain. A two-input NOR at V
 
 The isolation bench holds ISO high with A at VDD/2 and prints the drop of X below VDD and the VDD current of the cell with the junction of its VDD NWell band, and the same with A at each rail. The vtc bench sweeps A with ISO low for the hand analysis.
 
+The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured X at most 0.75 uV below VDD and a VDD current of at most 3.8 nA with ISO high and A at VDD/2, both at fight_hot. The same run gives the cell an area of 907.2 um². In the typ Liberty, at the table entry of the Verilog model, X follows A in 0.169 ns rising and 0.203 ns falling. doc/kit_comparison.md sets these beside sg13g2_or2_1.
+
 ## iso_latch_x1
 
 iso_latch_x1 is a latching isolation cell in the VDD domain. While ISO_N is high, a clocked inverter drives the storage node S from A and X follows A through the output inverter. When ISO_N falls, the clocked inverter turns off and a second clocked inverter, the keeper, closes the loop through the loop inverter, so X holds the last value of A while A floats, sits at any level between the rails or its domain is off.
@@ -93,6 +95,8 @@ The A gates sit in the devices next to the rails, MNA and MPA, and the enable ga
 The isolation bench stores a low and then a high. After each fall of ISO_N, A moves to VDD/2, and X is judged 20 us after ISO_N fell, long enough at 125 C for the leakage of the off input stage to move an S that no keeper held far beyond the 0.1 V of the hold row. The VDD current is the mean over the last tenth of each hold, because a single point of the transient carries a few nA of integration noise through the capacitance of the well. The same figures with A at each rail are printed beside them.
 
 Setup and hold of A against the falling ISO_N and the minimum high pulse of ISO_N come from the characteriser's own search on the extracted cell, described in the README under Latches, and the sign-off simulates each of them again and disturbs it 30 % short.
+
+The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured X at most 8.7 uV from its stored level and a VDD current of at most 11.9 nA while the cell held with A at VDD/2, both at fight_hot. In the typ Liberty, at the entry of the Verilog checks (0.3 ns on ISO_N, 0.02 ns on A), the setup is 0.201 ns for a rising A and 0.113 ns for a falling one, the hold -0.158 ns and -0.063 ns, and the minimum high pulse of ISO_N 0.247 ns.
 
 ## Hand analysis
 

@@ -578,6 +578,21 @@ def test_stub_latch_gives_back_its_capture_instant(tmp_path):
     assert [arc["timing_type"] for arc in result["arcs"]] == ["combinational", "rising_edge"]
 
 
+def test_stub_latch_whose_output_swings_back_gets_its_hold_from_the_swing(tmp_path):
+    characterise.characterise(["iso_latch_x1"], [TYP], out=tmp_path / "out", jobs=3, index_1=[0.1], index_2=[0.03],
+                              constraint_index=[0.02], **latch_tree(tmp_path, "characterise_latch_glitch.sp"))
+    setup, hold, _ = json.loads((tmp_path / "out" / "typ" / "iso_latch_x1.json").read_text())["constraints"]
+    tau = 10e3 * 10e-15 * 1e9
+    stored = {"rise": tau * math.log(1 / 0.3), "fall": tau * math.log(1 / 0.7)}
+    moved = {"rise": tau * math.log(2), "fall": stored["fall"]}
+    # The switches of the stand-in act at the simulator's time points, which moves a figure by up to a
+    # picosecond, beside the step of the search. The rising edge's setup and hold lie 51 ps apart.
+    for edge in ("rise", "fall"):
+        step = max(characterise.STEP_SHARE * stored[edge], 0.001)
+        assert setup[f"{edge}_constraint_ns"][0][0] / (1 + characterise.MARGIN) == pytest.approx(stored[edge], abs=step)
+        assert hold[f"{edge}_constraint_ns"][0][0] / (1 - characterise.MARGIN) == pytest.approx(-moved[edge], abs=step)
+
+
 @pytest.mark.parametrize("stub, message", [("characterise_latch_never.sp", "never stores"),
                                            ("characterise_latch_unsettled.sp", "never settles")])
 def test_stub_latch_that_fails_stops_the_search(tmp_path, stub, message):

@@ -348,6 +348,27 @@ def arc_names(arc, descriptor, corner, index_1, index_2):
     return tuple(names)
 
 
+def transition_measures(output, lower, upper):
+    return [f"meas tran m_transition_rise trig v({output}) val={lower} rise=1 targ v({output}) val={upper} rise=1",
+            f"meas tran m_transition_fall trig v({output}) val={upper} fall=1 targ v({output}) val={lower} fall=1"]
+
+
+def charge_measures(descriptor, corner, edge, start, stop):
+    return [f"meas tran m_charge_{edge}_{supply} integ i(vsupply_{supply}) from={start} to={stop}"
+            for supply in power_pins(descriptor, corner)]
+
+
+def point_echoes(descriptor, corner, point):
+    lines = []
+    for edge in ("rise", "fall"):
+        lines += [f"echo \"{figure}_{edge}_{point} = $&m_{figure}_{edge}\""
+                  for figure in ("delay", "transition", "end")]
+        lines += [f"echo \"charge_{edge}_{supply}_{point} = $&m_charge_{edge}_{supply}\""
+                  for supply in power_pins(descriptor, corner)]
+        lines.append(f"echo \"input_charge_{edge}_{point} = $&m_input_{edge}\"")
+    return lines + [""]
+
+
 def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_NS, index_2=INDEX_2_PF):
     index_1 = check_grid(index_1, "index_1")
     index_2 = check_grid(index_2, "index_2")
@@ -416,24 +437,15 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
                 f"targ v({output}) val={half_out} rise=1",
                 f"meas tran m_delay_fall trig v({related}) val={half_in} {input_edge['fall']}=1 "
                 f"targ v({output}) val={half_out} fall=1",
-                f"meas tran m_transition_rise trig v({output}) val={lower} rise=1 targ v({output}) val={upper} rise=1",
-                f"meas tran m_transition_fall trig v({output}) val={upper} fall=1 targ v({output}) val={lower} fall=1",
+                *transition_measures(output, lower, upper),
                 f"meas tran m_end_{arc.first} find v({output}) at=$edge",
                 f"let m_end_{arc.second} = v({output})[length(time) - 1]",
             ]
             for edge in ("rise", "fall"):
-                start, stop = windows[edge]
-                for supply in power_pins(descriptor, corner):
-                    lines.append(f"meas tran m_charge_{edge}_{supply} integ i(vsupply_{supply}) from={start} to={stop}")
+                lines += charge_measures(descriptor, corner, edge, *windows[edge])
                 start, stop = input_windows[edge]
                 lines.append(f"meas tran m_input_{edge} integ i(vinput_{related}) from={start} to={stop}")
-            for edge in ("rise", "fall"):
-                lines += [f"echo \"{figure}_{edge}_{point} = $&m_{figure}_{edge}\""
-                          for figure in ("delay", "transition", "end")]
-                lines += [f"echo \"charge_{edge}_{supply}_{point} = $&m_charge_{edge}_{supply}\""
-                          for supply in power_pins(descriptor, corner)]
-                lines.append(f"echo \"input_charge_{edge}_{point} = $&m_input_{edge}\"")
-            lines.append("")
+            lines += point_echoes(descriptor, corner, point)
     lines += [".endc", ".end", ""]
     return Deck(descriptor.name, corner, "\n".join(lines),
                 arc_names(arc, descriptor, corner, index_1, index_2), arc)
@@ -516,23 +528,15 @@ def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX
                 f"tran {number(STEP_NS * 1e-9)} $stop",
                 f"meas tran m_delay_rise trig v({enable}) val={half_in} rise=1 targ v({output}) val={half_out} rise=1",
                 f"meas tran m_delay_fall trig v({enable}) val={half_in} rise=2 targ v({output}) val={half_out} fall=1",
-                f"meas tran m_transition_rise trig v({output}) val={lower} rise=1 targ v({output}) val={upper} rise=1",
-                f"meas tran m_transition_fall trig v({output}) val={upper} fall=1 targ v({output}) val={lower} fall=1",
+                *transition_measures(output, lower, upper),
                 f"meas tran m_end_rise find v({output}) at=$held",
                 f"let m_end_fall = v({output})[length(time) - 1]",
             ]
             for edge, (start, stop) in (("rise", ("$first", "$held")), ("fall", ("$second", "$stop"))):
-                for supply in power_pins(descriptor, corner):
-                    lines.append(f"meas tran m_charge_{edge}_{supply} integ i(vsupply_{supply}) from={start} to={stop}")
+                lines += charge_measures(descriptor, corner, edge, start, stop)
             lines += [f"meas tran m_input_rise integ i(vinput_{enable}) from=$first to=$held",
                       f"meas tran m_input_fall integ i(vinput_{enable}) from=$held to=$closed"]
-            for edge in ("rise", "fall"):
-                lines += [f"echo \"{figure}_{edge}_{point} = $&m_{figure}_{edge}\""
-                          for figure in ("delay", "transition", "end")]
-                lines += [f"echo \"charge_{edge}_{supply}_{point} = $&m_charge_{edge}_{supply}\""
-                          for supply in power_pins(descriptor, corner)]
-                lines.append(f"echo \"input_charge_{edge}_{point} = $&m_input_{edge}\"")
-            lines.append("")
+            lines += point_echoes(descriptor, corner, point)
     lines += [".endc", ".end", ""]
     return Deck(descriptor.name, corner, "\n".join(lines),
                 arc_names(arc, descriptor, corner, index_1, index_2), arc)

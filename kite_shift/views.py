@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kite_shift import characterise, corners
-from kite_shift.cells import CELLS
+from kite_shift.cells import CELLS, Latch
 from kite_shift.liberty import ENABLE_PINS
 from kite_shift.reading import read_toml
 
@@ -384,14 +384,6 @@ class Constraint:
 
 
 @dataclass(frozen=True)
-class LatchView:
-    state: str
-    inverse: str
-    enable: str
-    data: str
-
-
-@dataclass(frozen=True)
 class Energy:
     pin: str
     related_pin: str
@@ -426,7 +418,7 @@ class CellView:
     energies: tuple
     leakages: tuple
     constraints: tuple = ()
-    latch: LatchView = None
+    latch: Latch = None
 
 
 @dataclass(frozen=True)
@@ -499,7 +491,7 @@ def _cell(group, templates, scale):
         found = latches[0]
         if len(found.arguments) != 2:
             raise ViewsError(f"{found.place} does not name its state and its inverse")
-        latch = LatchView(found.arguments[0], found.arguments[1], found.value("enable"), found.value("data_in"))
+        latch = Latch(found.value("data_in"), found.value("enable"), found.arguments[0], found.arguments[1])
         for name in (latch.enable, latch.data):
             if name not in pins:
                 raise ViewsError(f"{found.place} names {name}, which is no pin of the cell")
@@ -631,9 +623,8 @@ def _agree_latch(descriptor, view, where):
         if view.latch or view.constraints:
             raise ViewsError(f"{where}: {view.name} has a latch group or constraints, kite_shift.cells has no latch")
         return
-    expected = LatchView(latch.state, latch.inverse, latch.enable, latch.data)
-    if view.latch != expected:
-        raise ViewsError(f"{where}: {view.name} has latch {view.latch}, kite_shift.cells has {expected}")
+    if view.latch != latch:
+        raise ViewsError(f"{where}: {view.name} has latch {view.latch}, kite_shift.cells has {latch}")
     found = sorted((item.pin, item.related_pin, item.timing_type) for item in view.constraints)
     wanted = sorted([(latch.data, latch.enable, "setup_falling"), (latch.data, latch.enable, "hold_falling"),
                      (latch.enable, latch.enable, "min_pulse_width")])

@@ -589,7 +589,7 @@ def test_latch_pins_name_their_roles():
 
 @pytest.mark.parametrize("old, new, message", [
     ("    latch (IQ, IQN) {", "    latch_probe (IQ, IQN) {", "has latch None"),
-    ('      enable : "ISO_N";', '      enable : "A";', "has latch LatchView"),
+    ('      enable : "ISO_N";', '      enable : "A";', "has latch Latch"),
     ("timing_type : hold_falling;", "timing_type : setup_rising;", "timing_type setup_rising on an input"),
     ("timing_type : rising_edge;", "timing_type : combinational;", "not a combinational one from A"),
     ("    variable_2 : constrained_pin_transition;", "    variable_2 : total_output_net_capacitance;",

@@ -122,13 +122,18 @@ def matched_pmos(model, nmos, kr, nmos_kp, pmos_kp, finger):
     return Size(model, round(count * finger, 3), nmos.l_um, count)
 
 
+def matched_inverter(table, supplies, rows, nmos):
+    # the PMOS that puts a thin-oxide inverter's switching threshold at VDD/2
+    kr = inverter_ratio(table, supplies)
+    corner = table[INPUT_CORNER]
+    return nmos, matched_pmos("sg13_lv_pmos", nmos, kr, corner["sg13_lv_nmos"].kp, corner["sg13_lv_pmos"].kp,
+                              rows["core_pmos"]["max_finger"])
+
+
 def input_inverter(table, supplies, rows, fingers=INPUT_FINGERS):
     nmos_finger = rows["core_nmos"]["max_finger"]
     nmos = Size("sg13_lv_nmos", round(fingers * nmos_finger, 3), THIN_LENGTH, fingers)
-    corner = table[INPUT_CORNER]
-    kr = inverter_ratio(table, supplies)
-    return nmos, matched_pmos("sg13_lv_pmos", nmos, kr, corner["sg13_lv_nmos"].kp, corner["sg13_lv_pmos"].kp,
-                              rows["core_pmos"]["max_finger"])
+    return matched_inverter(table, supplies, rows, nmos)
 
 
 def inverter_voltages(table, supplies, corner, nmos, pmos):

@@ -2,9 +2,8 @@ import math
 
 from kite_shift import handcalc
 from kite_shift.layout import series_pair, sized_device
-from kite_shift.sizing import (ISOLATION_CORNER, THIN_LENGTH, Size, SizingError, corner_table, inverter_ratio,
-                               inverter_voltages, keeper_droop, latch_fight, latch_input_points, latch_supply,
-                               matched_pmos, spec_limit)
+from kite_shift.sizing import (ISOLATION_CORNER, THIN_LENGTH, Size, SizingError, inverter_voltages, keeper_droop,
+                               latch_fight, latch_input_points, latch_supply, matched_inverter, spec_limit)
 
 # narrowest finger whose drain via stays inside its Metal1 strip
 NARROW_FINGER = 0.40
@@ -38,11 +37,7 @@ def input_stage(table, supplies, rows, corner=ISOLATION_CORNER):
 
 
 def inverter(table, supplies, rows, nmos_width):
-    # switching threshold at VDD/2
-    nmos = Size("sg13_lv_nmos", nmos_width, THIN_LENGTH, 1)
-    devices = corner_table(table, ISOLATION_CORNER)
-    return nmos, matched_pmos("sg13_lv_pmos", nmos, inverter_ratio(table, supplies, ISOLATION_CORNER),
-                              devices["sg13_lv_nmos"].kp, devices["sg13_lv_pmos"].kp, rows["core_pmos"]["max_finger"])
+    return matched_inverter(table, supplies, rows, Size("sg13_lv_nmos", nmos_width, THIN_LENGTH, 1))
 
 
 def overwrites(table, supplies, corner, sizes, margin=FIGHT_MARGIN):

@@ -11,6 +11,7 @@ class Pin:
     power: str
     ground: str = "VSS"
     function: str = ""
+    max_transition_ns: float = None
 
 
 @dataclass(frozen=True)
@@ -30,6 +31,7 @@ class Cell:
     about: str = ""
     supplies: tuple = field(default=SUPPLIES)
     latch: Latch = None
+    loads_pf: tuple = None
 
     @property
     def inputs(self):

@@ -16,6 +16,10 @@ BUILT = ROOT / "build" / "lib"
 LIMITS = ROOT / "signoff" / "kite_shift.limits.toml"
 
 GROUND = "VSS"
+
+# the corner whose output transitions set max_capacitance in every library
+SLOW = "slow"
+
 SHIFTER_DOMAINS = {"LH": ("VDD", "IOVDD"), "HL": ("IOVDD", "VDD")}
 ENABLE_PINS = {"level_shifter": ("EN",), "isolation": ("ISO", "ISO_N")}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -414,6 +418,55 @@ def worst_leakage(states):
     return max(sum(supplies.values()) for _, supplies in states)
 
 
+# load limits
+
+def default_max_transition(results):
+    slews = [arc.slews[-1] for result in results.values() for arc in result.arcs]
+    if not slews:
+        raise LibertyError("no cell has a timing arc, so the library has no grid")
+    return max(slews)
+
+
+def transition_limit(pin, default):
+    if pin.max_transition_ns is None:
+        return default
+    return _positive(pin.max_transition_ns, f"output {pin.name}: max_transition_ns")
+
+
+def largest_load(loads, values, limit, where):
+    # the first crossing of the limit counts, so that a table that dips again past it cannot widen the range
+    if values[0] > limit:
+        raise LibertyError(f"{where}: {printed(values[0])} ns at the smallest load of {printed(loads[0])} pF is past "
+                           f"the limit of {printed(limit)} ns")
+    for low, high, before, after in zip(loads, loads[1:], values, values[1:]):
+        if after > limit:
+            return low + (limit - before) / (after - before) * (high - low)
+    return loads[-1]
+
+
+def max_capacitance(arcs, limit, where):
+    if not arcs:
+        raise LibertyError(f"{where}: no arc to set max_capacitance")
+    found = []
+    for arc in arcs:
+        for key in ("rise_transition_ns", "fall_transition_ns"):
+            for slew, values in zip(arc.slews, arc.tables[key]):
+                place = f"{where}: {key} from {arc.related_pin} at {printed(slew)} ns"
+                found.append(largest_load(arc.loads, values, limit, place))
+    return min(found)
+
+
+def max_capacitances(results, cells, corner=SLOW):
+    default = default_max_transition(results)
+    found = {}
+    for name, result in results.items():
+        for pin in cells[name].outputs:
+            arcs = [arc for arc in result.arcs if arc.pin == pin.name]
+            limit = transition_limit(pin, default)
+            found[(name, pin.name)] = max_capacitance(arcs, limit, f"{name} pin {pin.name} at {corner}")
+    return found
+
+
 # special cells
 
 def _enable_pins(cell):
@@ -513,14 +566,17 @@ def _constraint_group(constraint):
     return _group("timing ()", body)
 
 
-def _output_pin(name, pin, arcs, special):
+def _output_pin(name, pin, arcs, special, capacitance, transition=None):
     body = [
         "direction : output;",
         f"related_power_pin : {pin['power']};",
         f"related_ground_pin : {pin['ground']};",
         f'function : "{pin["function"]}";',
-        f"max_capacitance : {printed(max(arc.loads[-1] for arc in arcs))};",
-    ] + special
+        f"max_capacitance : {printed(capacitance)};",
+    ]
+    if transition is not None:
+        body.append(f"max_transition : {printed(transition)};")
+    body += special
     for arc in arcs:
         rows, columns = arc.shape
         timing = [f'related_pin : "{arc.related_pin}";', f"timing_sense : {arc.sense};",
@@ -552,7 +608,8 @@ def _input_pin(name, pin, special, constraints=()):
     return _group(f"pin ({name})", body)
 
 
-def cell_lines(cell, result, ranges):
+def cell_lines(cell, result, ranges, capacitances=None):
+    capacitances = capacitances or {}
     body = [f"area : {printed(result.area)};", "dont_use : true;"]
     specials = {pin.name: [] for pin in cell.pins}
     if cell.kind == "level_shifter":
@@ -601,11 +658,14 @@ def cell_lines(cell, result, ranges):
             body += _input_pin(pin.name, entry, specials[pin.name], constraints)
         else:
             arcs = [arc for arc in result.arcs if arc.pin == pin.name]
-            body += _output_pin(pin.name, entry, arcs, specials[pin.name])
+            if (cell.name, pin.name) not in capacitances:
+                raise LibertyError(f"{cell.name}: output {pin.name} has no max_capacitance from the {SLOW} corner")
+            body += _output_pin(pin.name, entry, arcs, specials[pin.name], capacitances[(cell.name, pin.name)],
+                                transition_limit(pin, None))
     return _group(f"cell ({cell.name})", body)
 
 
-def library(name, corner, results, cells, ranges):
+def library(name, corner, results, cells, ranges, capacitances):
     arcs = [arc for result in results.values() for arc in result.arcs]
     if not arcs:
         raise LibertyError(f"{name}: no cell has a timing arc, so the library has no grid")
@@ -638,8 +698,7 @@ def library(name, corner, results, cells, ranges):
                  f"output_threshold_pct_{edge} : {printed(threshold['output_pct'])};",
                  f"slew_lower_threshold_pct_{edge} : {printed(threshold['slew_lower_pct'])};",
                  f"slew_upper_threshold_pct_{edge} : {printed(threshold['slew_upper_pct'])};"]
-    slowest = max(arc.slews[-1] for arc in arcs)
-    body += ["slew_derate_from_library : 1;", f"default_max_transition : {printed(slowest)};"]
+    body += ["slew_derate_from_library : 1;", f"default_max_transition : {printed(default_max_transition(results))};"]
 
     body.append("")
     body += [f"voltage_map ({supply}, {printed(volts)});" for supply, volts in corner.voltages.items()]
@@ -648,7 +707,7 @@ def library(name, corner, results, cells, ranges):
 
     for cell_name, result in results.items():
         body.append("")
-        body += cell_lines(cells[cell_name], result, ranges)
+        body += cell_lines(cells[cell_name], result, ranges, capacitances)
 
     header = f"/* generated by kite_shift.liberty from the characterisation of corner {corner.name} */"
     return "\n".join([header] + _group(f"library ({name})", body)) + "\n"
@@ -660,19 +719,27 @@ def build(data=DATA, out=BUILT, limits=LIMITS, cells=None):
     cells = CELLS if cells is None else cells
     corners = load_corners(limits)
     ranges = voltage_ranges(corners)
-    written = {}
-    for corner in corners:
-        if not corner.libs:
-            continue
+    lib_corners = [corner for corner in corners if corner.libs]
+    if not lib_corners:
+        raise LibertyError(f"{limits}: no corner has a lib")
+    if SLOW not in [corner.name for corner in lib_corners]:
+        raise LibertyError(f"{limits}: no Liberty corner {SLOW}, whose output transitions set max_capacitance")
+    by_corner = {}
+    for corner in lib_corners:
         results = {}
         for name in sorted(cells):
             path = Path(data) / corner.name / f"{name}.json"
             results[name] = check_result(read_result(path), cells[name], corner, str(path))
+        by_corner[corner.name] = results
+
+    # max_capacitance is a design rule of the cell, so every corner states the slow one
+    capacitances = max_capacitances(by_corner[SLOW], cells)
+    written = {}
+    for corner in lib_corners:
         for lib in corner.libs:
             name = Path(lib).name
-            written[Path(out) / name] = library(name[: -len(".lib")], corner, results, cells, ranges)
-    if not written:
-        raise LibertyError(f"{limits}: no corner has a lib")
+            written[Path(out) / name] = library(name[: -len(".lib")], corner, by_corner[corner.name], cells, ranges,
+                                                capacitances)
     Path(out).mkdir(parents=True, exist_ok=True)
     for path, text in written.items():
         path.write_text(text)

@@ -122,7 +122,10 @@ def probe(results):
     cells = {**CELLS, ENABLED.name: ENABLED, ISOLATION.name: ISOLATION, LATCH.name: LATCH}
     checked = {name: liberty.check_result(json.loads(Path(path).read_text()), cells[name], typical, str(path))
                for name, path in results.items()}
-    return parse(liberty.library("probe", typical, checked, cells, liberty.voltage_ranges(corners)))
+
+    # a one-corner probe takes its load limits from its own tables
+    capacitances = liberty.max_capacitances(checked, cells, typical.name)
+    return parse(liberty.library("probe", typical, checked, cells, liberty.voltage_ranges(corners), capacitances))
 
 
 def timing(lib):
@@ -235,6 +238,128 @@ def test_grid_limits_reach_the_library(tmp_path):
                   for arc in json.loads(path.read_text())["arcs"])
     assert float(lib.attributes["default_max_transition"]) == slowest
     assert float(lib.one("cell", "lsup_x1").one("pin", "X").attributes["max_capacitance"]) == max(ARC["index_2_pf"])
+
+
+# load limits; the slow lsup_x1 of the cases has loads of 0.002, 0.02 and 0.2 pF, and 2 ns is the largest
+# input transition of the library
+
+def transitions(rise=None, fall=None):
+    def change(result):
+        arc = result["arcs"][0]
+        for key, rows in (("rise_transition_ns", rise), ("fall_transition_ns", fall)):
+            for row, values in (rows or {}).items():
+                arc[key][row] = values
+    return change
+
+
+def capacitance(out, corner="slow", cell="lsup_x1"):
+    lib = parse((out / LIBRARIES[corner]).read_text())
+    return float(lib.one("cell", cell).one("pin", "X").attributes["max_capacitance"])
+
+
+def test_max_capacitance_sits_where_the_transition_crosses_the_limit(tmp_path):
+    # 0.2 ns at 0.02 pF and 3.2 ns at 0.2 pF cross 2 ns at 0.02 + 0.18 * 1.8 / 3.0 pF
+    out = build(tmp_path, transitions(rise={1: [0.1, 0.2, 3.2]}), corner="slow")
+    assert capacitance(out) == pytest.approx(0.128)
+    assert 0.02 < capacitance(out) < 0.2
+
+
+def test_every_corner_states_the_slow_max_capacitance(tmp_path):
+    out = build(tmp_path, transitions(rise={1: [0.1, 0.2, 3.2]}), corner="slow")
+    assert [capacitance(out, corner) for corner in LIBRARIES] == pytest.approx([0.128] * 3)
+
+
+def test_typical_tables_do_not_set_max_capacitance(tmp_path):
+    out = build(tmp_path, transitions(rise={1: [0.1, 0.2, 3.2]}), corner="typ")
+    assert [capacitance(out, corner) for corner in LIBRARIES] == pytest.approx([0.2] * 3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worse_edge_and_transition_set_max_capacitance(tmp_path, order):
+    # 3.2 ns crosses at 0.128 pF and 4.2 ns at 0.02 + 0.18 * 1.8 / 4.0 = 0.101 pF
+    crossing = ([0.1, 0.2, 3.2], [0.1, 0.2, 4.2])[::order]
+    out = build(tmp_path, transitions(rise={1: crossing[0]}, fall={0: crossing[1]}), corner="slow")
+    assert capacitance(out) == pytest.approx(0.101)
+
+
+def test_limit_reached_at_the_smallest_load_gives_that_load(tmp_path):
+    out = build(tmp_path, transitions(fall={0: [2.0, 2.5, 3.0]}), corner="slow")
+    assert capacitance(out) == pytest.approx(0.002)
+
+
+def test_limit_passed_at_the_smallest_load_is_refused(tmp_path):
+    with pytest.raises(LibertyError, match="lsup_x1 pin X at slow: fall_transition_ns from A at 0.05 ns: 2.00001 "
+                                           "ns at the smallest load of 0.002 pF is past the limit of 2 ns"):
+        build(tmp_path, transitions(fall={0: [2.00001, 2.5, 3.0]}), corner="slow")
+
+
+def test_first_crossing_counts_where_a_table_dips_again(tmp_path):
+    def dip(result):
+        arc = result["arcs"][0]
+        arc["index_2_pf"] = [0.002, 0.02, 0.1, 0.2]
+        for key in ("cell_rise_ns", "cell_fall_ns", "rise_transition_ns", "fall_transition_ns"):
+            arc[key] = [[0.1, 0.2, 0.3, 0.4]] * 2
+        arc["rise_transition_ns"][0] = [0.1, 1.0, 3.0, 1.5]
+        for key in ("rise_energy_pj", "fall_energy_pj"):
+            arc[key] = {supply: [row + row[-1:] for row in rows] for supply, rows in arc[key].items()}
+
+    # 1 ns at 0.02 pF and 3 ns at 0.1 pF cross 2 ns at 0.06 pF
+    assert capacitance(build(tmp_path, dip, corner="slow")) == pytest.approx(0.06)
+
+
+OWN_LIMIT = Cell("lsup_x1", "level_shifter", (Pin("A", "input", "VDD"),
+                                              Pin("X", "output", "IOVDD", function="A", max_transition_ns=1.0)),
+                 shifter="LH")
+
+
+def test_output_with_its_own_limit_uses_it_and_states_it(tmp_path):
+    shutil.copytree(DATA, tmp_path / "characterise")
+    liberty.build(tmp_path / "characterise", tmp_path / "lib", cells={**CELLS, "lsup_x1": OWN_LIMIT})
+
+    # the slow rise of 0.2128 ns at 0.02 pF and 1.2782 ns at 0.2 pF crosses 1 ns first
+    expected = 0.02 + 0.18 * (1.0 - 0.2128) / (1.2782 - 0.2128)
+    for corner in LIBRARIES:
+        lib = parse((tmp_path / "lib" / LIBRARIES[corner]).read_text())
+        pin = lib.one("cell", "lsup_x1").one("pin", "X")
+        assert float(pin.attributes["max_capacitance"]) == pytest.approx(expected, rel=1e-5)
+        assert pin.attributes["max_transition"] == "1"
+        assert lib.attributes["default_max_transition"] == "2"
+        other = lib.one("cell", "lsdn_x1").one("pin", "X")
+        assert "max_transition" not in other.attributes
+        assert float(other.attributes["max_capacitance"]) == 0.2
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan])
+def test_output_limit_that_is_no_positive_number_is_refused(tmp_path, value):
+    pins = (Pin("A", "input", "VDD"), Pin("X", "output", "IOVDD", function="A", max_transition_ns=value))
+    shutil.copytree(DATA, tmp_path / "characterise")
+    with pytest.raises(LibertyError, match="max_transition_ns"):
+        liberty.build(tmp_path / "characterise", tmp_path / "lib",
+                      cells={**CELLS, "lsup_x1": Cell("lsup_x1", "level_shifter", pins, shifter="LH")})
+
+
+def test_missing_slow_result_fails(tmp_path):
+    data = tmp_path / "characterise"
+    shutil.copytree(DATA, data)
+    (data / "slow" / "lsup_x1.json").unlink()
+    with pytest.raises(LibertyError, match="slow/lsup_x1.json: no characterisation result"):
+        liberty.build(data, tmp_path / "lib")
+    assert not (tmp_path / "lib").exists()
+
+
+def test_limits_without_a_slow_library_fail(tmp_path):
+    text = liberty.LIMITS.read_text()
+    line = 'lib = ["lib/kite_shift_slow_1p08V_3p00V_125C.lib"]\n'
+    assert line in text
+    (tmp_path / "limits.toml").write_text(text.replace(line, ""))
+    with pytest.raises(LibertyError, match="no Liberty corner slow"):
+        liberty.build(DATA, tmp_path / "lib", tmp_path / "limits.toml")
+
+
+def test_output_without_a_slow_max_capacitance_is_refused():
+    result = liberty.check_result(TYPICAL, CELLS["lsup_x1"], liberty.load_corners()[0], "typ")
+    with pytest.raises(LibertyError, match="output X has no max_capacitance from the slow corner"):
+        liberty.cell_lines(CELLS["lsup_x1"], result, liberty.voltage_ranges(liberty.load_corners()), {})
 
 
 @pytest.mark.parametrize("index", ["index_1_ns", "index_2_pf"])

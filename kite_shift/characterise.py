@@ -24,7 +24,7 @@ OUT = ROOT / "build" / "characterise"
 KIT = corners.KIT
 TIMEOUT = 600
 
-# table grid, input transition (10 % to 90 %) by output load
+# table grid, input transition (10 % to 90 %) by output load; a cell may state loads of its own
 INDEX_1_NS = (0.02, 0.1, 0.3, 0.8, 2.0)
 INDEX_2_PF = (0.002, 0.01, 0.03, 0.08, 0.2)
 
@@ -53,9 +53,13 @@ STORED = 0.1
 # transient set-up of the arc decks. The step bounds the time points between which the measures
 # interpolate. With 5 ps the fastest output transitions, about 30 ps of the isolation cells at 2 fF,
 # stay within 2 % of a 1 ps run. A 10 ps step leaves them up to 8 % slow, past what the arcs check allows.
+# A cell with loads of its own keeps this step, so its smallest load must give no faster edges.
+# Each half of the probe must hold the delay and the settling to 1 % of the slowest point. An edge of
+# 20 ns from 10 % to 90 %, as a 30 pF load gives, settles within about 50 ns of the input, so the probe
+# allows 200 ns. The window that follows comes from the settling measured, not from the probe.
 LEAD_NS = 0.5
 STEP_NS = 0.005
-PROBE_NS = 100.0
+PROBE_NS = 200.0
 PROBE_STEP_NS = 0.05
 SETTLE = 0.01
 WINDOW_MARGIN = 1.5
@@ -133,6 +137,13 @@ def check_grid(values, what):
         if high <= low:
             raise CharacteriseError(f"{what}: {high:g} does not rise above {low:g}")
     return list(values)
+
+
+def load_grid(descriptor, index_2=None):
+    # a grid given by the caller stands for every cell
+    if index_2 is not None:
+        return index_2
+    return INDEX_2_PF if descriptor.loads_pf is None else descriptor.loads_pf
 
 
 def nominal_point(index_1, index_2):
@@ -369,9 +380,9 @@ def point_echoes(descriptor, corner, point):
     return lines + [""]
 
 
-def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_NS, index_2=INDEX_2_PF):
+def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_NS, index_2=None):
     index_1 = check_grid(index_1, "index_1")
-    index_2 = check_grid(index_2, "index_2")
+    index_2 = check_grid(load_grid(descriptor, index_2), "index_2")
     swing_in = pin_swing(descriptor, corner, arc.related)
     swing_out = pin_swing(descriptor, corner, arc.pin)
     lead = LEAD_NS * 1e-9
@@ -451,11 +462,11 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
                 arc_names(arc, descriptor, corner, index_1, index_2), arc)
 
 
-def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_NS, index_2=INDEX_2_PF):
+def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_NS, index_2=None):
     # The enable rises twice. Before the first rise it has fallen and the data has risen behind it, so
     # the output rises with the enable; before the second the data has fallen the same way.
     index_1 = check_grid(index_1, "index_1")
-    index_2 = check_grid(index_2, "index_2")
+    index_2 = check_grid(load_grid(descriptor, index_2), "index_2")
     data, enable, output = latch_pins(descriptor)
     swing_in = pin_swing(descriptor, corner, enable)
     swing_data = pin_swing(descriptor, corner, data)
@@ -978,7 +989,7 @@ def rounded(value):
     return value
 
 
-def plan(descriptor, corner, netlist, pdk_root, index_1=INDEX_1_NS, index_2=INDEX_2_PF,
+def plan(descriptor, corner, netlist, pdk_root, index_1=INDEX_1_NS, index_2=None,
          constraint_index=CONSTRAINT_INDEX_NS):
     ports = netlist_ports(netlist, descriptor.name)
     check_ports(descriptor, ports, str(netlist))
@@ -1059,8 +1070,9 @@ def constraint_tables(descriptor, corner, results, index):
     ]
 
 
-def assemble(descriptor, corner, results, area, index_1=INDEX_1_NS, index_2=INDEX_2_PF,
+def assemble(descriptor, corner, results, area, index_1=INDEX_1_NS, index_2=None,
              constraint_index=CONSTRAINT_INDEX_NS):
+    index_2 = load_grid(descriptor, index_2)
     leakage = leakage_table(descriptor, corner, results["leakage"])
     pins = {}
     arcs = []
@@ -1104,7 +1116,7 @@ def assemble(descriptor, corner, results, area, index_1=INDEX_1_NS, index_2=INDE
 
 
 def characterise(names, corners, out=OUT, jobs=None, extracted=EXTRACTED, lef=LEF,
-                 index_1=INDEX_1_NS, index_2=INDEX_2_PF, report=print, descriptors=None,
+                 index_1=INDEX_1_NS, index_2=None, report=print, descriptors=None,
                  constraint_index=CONSTRAINT_INDEX_NS):
     jobs = jobs or os.cpu_count() or 1
     pdk_root = environment()["PDK_ROOT"]

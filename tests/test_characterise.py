@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import shutil
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import cells, characterise
+from kite_shift import cells, characterise, liberty
 from kite_shift.characterise import Arc, CharacteriseError, Corner
 
 CASES = Path(__file__).parent / "cases"
@@ -44,6 +45,35 @@ def test_full_ramp_is_index_over_eighty_percent():
     assert characterise.full_ramp_ns(0.8) == pytest.approx(1.0)
     assert characterise.full_ramp_ns(2.0) == pytest.approx(2.5)
     assert characterise.full_ramp_ns(0.02) == pytest.approx(0.025)
+
+
+# a cell with loads of its own, up to the 30 pF beyond a pad
+OWN_LOADS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 15.0, 30.0)
+OWN = dataclasses.replace(LSUP, loads_pf=OWN_LOADS)
+
+
+def deck_loads(text):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("alterparam load = ")]
+
+
+def test_deck_takes_the_cell_grid_of_its_own():
+    deck = characterise.arc_deck(OWN, TYP, ARC, "netlist.spice", ["A", "X", "VDD", "IOVDD", "VSS"], "/opt/pdk")
+    loads = deck_loads(deck.text)
+    assert loads == pytest.approx([load * 1e-12 for load in OWN_LOADS] * len(characterise.INDEX_1_NS))
+    assert ".param load = 3e-11" in deck.text
+    assert f"delay_rise_0_{len(OWN_LOADS) - 1}" in deck.names
+
+
+def test_deck_without_a_grid_takes_the_library_grid():
+    deck = characterise.arc_deck(LSUP, TYP, ARC, "netlist.spice", ["A", "X", "VDD", "IOVDD", "VSS"], "/opt/pdk")
+    assert deck_loads(deck.text) == pytest.approx([load * 1e-12 for load in characterise.INDEX_2_PF] * 5)
+
+
+@pytest.mark.parametrize("grid", [(), (0.1, 0.03), (0.0, 0.1)])
+def test_cell_grid_that_is_no_rising_list_of_loads_fails(grid):
+    with pytest.raises(CharacteriseError, match="index_2"):
+        characterise.arc_deck(dataclasses.replace(LSUP, loads_pf=grid), TYP, ARC, "netlist.spice",
+                              ["A", "X", "VDD", "IOVDD", "VSS"], "/opt/pdk")
 
 
 def test_deck_ramps_by_full_ramp():
@@ -323,6 +353,30 @@ def test_rc_stub_matches_hand_figures(tmp_path):
     assert result["area_um2"] == pytest.approx(907.2)
 
 
+def test_rc_stub_on_a_grid_of_its_own_reaches_max_capacitance(tmp_path):
+    # 10 % to 90 % in ln(9) R C through 40 kohm reaches 20 ns at 0.2276 pF, inside the grid
+    loads = (0.01, 0.03, 0.1, 0.3)
+    pins = (cells.Pin("A", "input", "VDD"), cells.Pin("X", "output", "IOVDD", function="A", max_transition_ns=20.0))
+    own = dataclasses.replace(LSUP, pins=pins, loads_pf=loads)
+    extracted, lef = stub_tree(tmp_path, "lsup_x1", "characterise_rc.sp")
+    characterise.characterise(["lsup_x1"], [TYP], out=tmp_path / "out", jobs=2, extracted=extracted, lef=lef,
+                              index_1=[0.1], report=silent, descriptors={"lsup_x1": own})
+    data = json.loads((tmp_path / "out" / "typ" / "lsup_x1.json").read_text())
+    arc = data["arcs"][0]
+    assert arc["index_2_pf"] == list(loads)
+    for column, load in enumerate(loads):
+        assert arc["rise_transition_ns"][0][column] == pytest.approx(2.1972 * 40e3 * load * 1e-12 * 1e9, rel=0.02)
+
+    result = liberty.check_result(data, own, TYP, "stub")
+    found = liberty.max_capacitances({"lsup_x1": result}, {"lsup_x1": own}, "typ")[("lsup_x1", "X")]
+    assert found == pytest.approx(20e-9 / (2.1972 * 40e3) * 1e12, rel=0.02)
+    assert found < loads[-1]
+
+    # a limit that the grid never reaches gives its last load and no more
+    relaxed = dataclasses.replace(own, pins=(pins[0], dataclasses.replace(pins[1], max_transition_ns=100.0)))
+    assert liberty.max_capacitances({"lsup_x1": result}, {"lsup_x1": relaxed}, "typ")[("lsup_x1", "X")] == loads[-1]
+
+
 def test_stuck_stub_fails_naming_cell_corner_and_point(tmp_path):
     extracted, lef = stub_tree(tmp_path, "lsup_x1", "characterise_stuck.sp")
     with pytest.raises(CharacteriseError, match="lsup_x1 A to X at typ.*point probe"):
@@ -446,6 +500,19 @@ def figures(passing=0.1, failing=0.099, first_end="late", **changed):
                       f"fail_{edge}": failing * 1e-9, f"stray_{edge}": 0.0})
     found.update(changed)
     return found
+
+
+def test_enable_deck_takes_the_cell_grid_of_its_own():
+    latch = dataclasses.replace(LATCH, loads_pf=OWN_LOADS)
+    arc = characterise.arcs_of(latch)[1]
+    deck = characterise.enable_deck(latch, TYP, arc, "netlist.spice", LATCH_PORTS, "/opt/pdk")
+    assert sorted(set(deck_loads(deck.text))) == pytest.approx([load * 1e-12 for load in OWN_LOADS])
+
+
+def test_latch_searches_keep_their_own_load():
+    latch = dataclasses.replace(LATCH, loads_pf=OWN_LOADS)
+    deck = characterise.capture_deck(latch, TYP, 0, 0, "netlist.spice", LATCH_PORTS, "/opt/pdk")
+    assert "cload_rise x_rise 0 2e-15" in deck.text
 
 
 def test_search_returns_both_ends_of_each_bracket():

@@ -10,9 +10,12 @@ WORK = ROOT / "build" / "crosscheck"
 LIB_DIR = ROOT / "build" / "lib"
 
 # A toggling input runs for this many periods; the first one settles the latch
-# and the rest are averaged.
+# and the rest are averaged. A half period holds the slower delay and four of the
+# slower transitions of the table, which settles an exponential edge well within
+# 1 %, and is never shorter than half of PERIOD_NS.
 PERIOD_NS = 40.0
 PERIODS = 5
+SETTLING = 4
 STEP_NS = 0.01
 
 # Without a step limit ngspice stops with a time step too small at the second
@@ -22,6 +25,11 @@ MAX_STEP_NS = 0.05
 ENERGY_BOUND = 0.10
 ENERGY_FLOOR_PJ = 0.002
 TRANSITION_BOUND = 0.05
+BETWEEN_BOUND = 0.05
+
+# the Liberty corner whose transitions set max_capacitance, and the rounding of a printed figure
+SLOW = "slow"
+PRINTED = 1e-4
 
 
 class CrosscheckError(ValueError):
@@ -54,7 +62,7 @@ def holds(when, side):
     return all(levels.get(name, level) == level for name, level in side)
 
 
-def cycle_energy(view, arc, supply, corner, leakage, load_pf, entry, side=()):
+def cycle_energy(view, arc, supply, corner, leakage, load_pf, entry, side=(), period_ns=PERIOD_NS):
     energy = next((e for e in view.energies
                    if e.supply == supply and e.pin == arc.pin and e.related_pin == arc.related_pin), None)
     if energy is None:
@@ -65,7 +73,7 @@ def cycle_energy(view, arc, supply, corner, leakage, load_pf, entry, side=()):
     states = [item.power_nw for item in leakage if item.supply == supply and holds(item.when, side)]
     if not states:
         raise CrosscheckError(f"{view.name}: no leakage on {supply}")
-    total += sum(states) / len(states) * PERIOD_NS * 1e-3 * 1e-3
+    total += sum(states) / len(states) * period_ns * 1e-3 * 1e-3
     if supply == view.pins[arc.pin].related_power_pin:
         total += load_pf * corner.supply(supply) ** 2
     return total
@@ -82,9 +90,15 @@ def toggle_points(high, ramp, period=PERIOD_NS * 1e-9, periods=PERIODS):
     return " ".join(points)
 
 
-def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc):
+def toggle_period_ns(table_arc, entry):
+    figures = [table_arc.tables[kind].at(entry) for kind in ("cell_rise", "cell_fall")]
+    edges = [table_arc.tables[kind].at(entry) for kind in ("rise_transition", "fall_transition")]
+    return max(PERIOD_NS, 2 * (max(figures) + SETTLING * max(edges)))
+
+
+def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc, period_ns=PERIOD_NS):
     ramp = characterise.full_ramp_ns(transition_ns) * 1e-9
-    period = PERIOD_NS * 1e-9
+    period = period_ns * 1e-9
     pin = next(pin for pin in descriptor.inputs if pin.name == arc.related)
     output = next(pin for pin in descriptor.outputs if pin.name == arc.pin)
     high = corner.supply(pin.power)
@@ -92,7 +106,7 @@ def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc)
     lines = characterise.header(f"{descriptor.name} toggling at {corner.name}", corner, netlist,
                                  characterise.environment()["PDK_ROOT"])
     lines += characterise.supply_sources(descriptor, corner)
-    lines.append(f"vinput {pin.name} 0 pwl({toggle_points(high, ramp)})")
+    lines.append(f"vinput {pin.name} 0 pwl({toggle_points(high, ramp, period)})")
     for name, level in arc.side:
         lines.append(f"vside_{name} {name} 0 "
                      f"{characterise.number(level * characterise.pin_swing(descriptor, corner, name))}")
@@ -136,9 +150,9 @@ class ToggleDeck(characterise.Deck):
         return f"{self.cell}_{self.arc.related}_toggling"
 
 
-def simulate(descriptor, corner, netlist, transition_ns, load_pf, arc, work=WORK):
+def simulate(descriptor, corner, netlist, transition_ns, load_pf, arc, work=WORK, period_ns=PERIOD_NS):
     ports = characterise.netlist_ports(netlist, descriptor.name)
-    lines, names = toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc)
+    lines, names = toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc, period_ns)
     deck = ToggleDeck(descriptor.name, corner, "\n".join(lines), tuple(names), arc)
     figures, _ = characterise.run_deck(deck, work)
     energies = {name.removeprefix("cycle_"): -charge * corner.supply(name.removeprefix("cycle_")) * 1e12 / (PERIODS - 1)
@@ -159,6 +173,13 @@ def toggled_arcs(descriptor):
     return [arc for arc in characterise.arcs_of(descriptor) if arc.timing_type == "combinational"]
 
 
+def energy_entry(descriptor, table, entry=views.ENTRY):
+    # a cell with loads of its own is built for its largest one
+    if descriptor.loads_pf is None:
+        return entry
+    return views.Entry(entry.transition, len(table.loads) - 1)
+
+
 def energy_comparisons(name, libraries, corners, netlist, work=WORK, entry=views.ENTRY, descriptor=None):
     descriptor = descriptor or cells.cell(name)
     found = []
@@ -166,46 +187,166 @@ def energy_comparisons(name, libraries, corners, netlist, work=WORK, entry=views
         view = libraries[corner.name].cells[name]
         for arc in toggled_arcs(descriptor):
             table_arc = library_arc(view, arc)
-            transition, load = table_arc.tables["cell_rise"].condition(entry)
-            energies, _ = simulate(descriptor, corner, netlist, transition, load, arc, work)
+            point = energy_entry(descriptor, table_arc.tables["cell_rise"], entry)
+            transition, load = table_arc.tables["cell_rise"].condition(point)
+            period = toggle_period_ns(table_arc, point)
+            energies, _ = simulate(descriptor, corner, netlist, transition, load, arc, work, period)
             for supply, energy in energies.items():
-                library = cycle_energy(view, table_arc, supply, corner, view.leakages, load, entry, arc.side)
+                library = cycle_energy(view, table_arc, supply, corner, view.leakages, load, point, arc.side,
+                                       period)
                 found.append(Comparison(f"{name} {arc.label} energy per cycle from {supply}, pJ", corner.name,
                                         library, energy, ENERGY_BOUND, ENERGY_FLOOR_PJ))
     return found
 
 
-def max_capacitance(library_path, cell, pin):
+def output_pin(library_path, cell, pin):
     tree = views.parse(Path(library_path).read_text(), str(library_path))
     for group in tree.children("cell"):
         if group.name == cell:
             for item in group.children("pin"):
                 if item.name == pin:
-                    return item.number("max_capacitance")
+                    return tree, item
     raise CrosscheckError(f"{library_path}: no pin {pin} of {cell}")
 
 
+def max_capacitance(library_path, cell, pin):
+    _, item = output_pin(library_path, cell, pin)
+    return item.number("max_capacitance")
+
+
+def max_transition(library_path, cell, pin):
+    tree, item = output_pin(library_path, cell, pin)
+    if "max_transition" in item.attributes:
+        return item.number("max_transition")
+    return tree.number("default_max_transition")
+
+
+def interpolated(table, transition, load):
+    # bilinear in input transition and load, as OpenSTA reads a table inside its grid
+    def bracket(axis, value, what):
+        if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+            raise CrosscheckError(f"{table.place}: {what} {value:g} lies outside {axis[0]:g} to {axis[-1]:g}")
+        if len(axis) == 1:
+            return 0, 0, 0.0
+        high = next((index for index, point in enumerate(axis) if point >= value), len(axis) - 1)
+        high = max(high, 1)
+        low = high - 1
+        return low, high, (value - axis[low]) / (axis[high] - axis[low])
+
+    row, next_row, across = bracket(table.transitions, transition, "input transition")
+    column, next_column, along = bracket(table.loads, load, "load")
+    values = table.values
+
+    def along_load(index):
+        return values[index][column] + along * (values[index][next_column] - values[index][column])
+
+    return along_load(row) + across * (along_load(next_row) - along_load(row))
+
+
+def binding_transition(table_arc, load, limit):
+    # the input transition of the grid at which an output edge comes closest to the limit
+    worst = None
+    for transition in table_arc.tables["rise_transition"].transitions:
+        edge = max(interpolated(table_arc.tables[kind], transition, load) for kind in ("rise_transition",
+                                                                                       "fall_transition"))
+        if worst is None or edge > worst[0]:
+            worst = (edge, transition)
+    if worst[0] > limit * (1 + PRINTED):
+        raise CrosscheckError(f"{table_arc.tables['rise_transition'].place}: {worst[0]:g} ns at max_capacitance "
+                              f"{load:g} pF is past the limit of {limit:g} ns")
+    return worst[1]
+
+
 def load_comparisons(name, libraries, corners, netlist, work=WORK, descriptor=None):
+    # every corner states the slow corner's max_capacitance inside its grid, and each is simulated there
+    # at the input transition that binds at slow
     descriptor = descriptor or cells.cell(name)
+    if SLOW not in libraries:
+        raise CrosscheckError(f"{name}: no {SLOW} Liberty, whose transitions set max_capacitance")
+    slow = libraries[SLOW]
+    found = []
+    for arc in toggled_arcs(descriptor):
+        limit = max_capacitance(slow.path, name, arc.pin)
+        for corner in corners:
+            library = libraries[corner.name]
+            stated = max_capacitance(library.path, name, arc.pin)
+            if abs(stated - limit) > PRINTED * limit:
+                raise CrosscheckError(f"{name} at {corner.name}: max_capacitance {stated:g} pF differs from "
+                                      f"{limit:g} pF at {SLOW}")
+            loads = library_arc(library.cells[name], arc).tables["rise_transition"].loads
+            if limit > loads[-1] * (1 + PRINTED):
+                raise CrosscheckError(f"{name} at {corner.name}: max_capacitance {limit:g} pF lies past the largest "
+                                      f"load of the tables, {loads[-1]:g} pF")
+        transition = binding_transition(library_arc(slow.cells[name], arc), limit,
+                                        max_transition(slow.path, name, arc.pin))
+        for corner in corners:
+            table_arc = library_arc(libraries[corner.name].cells[name], arc)
+            table = table_arc.tables["rise_transition"]
+            slowest = views.Entry(len(table.transitions) - 1, len(table.loads) - 1)
+            _, simulated = simulate(descriptor, corner, netlist, transition, limit, arc, work,
+                                    toggle_period_ns(table_arc, slowest))
+            for edge in ("rise", "fall"):
+                figure = interpolated(table_arc.tables[f"{edge}_transition"], transition, limit)
+                found.append(Comparison(f"{name} {arc.label} {edge} transition at {transition:g} ns and "
+                                        f"max_capacitance, ns", corner.name, figure, simulated[edge],
+                                        TRANSITION_BOUND))
+    return found
+
+
+# between the loads of a grid of its own
+
+def midpoints(loads):
+    return [(low + high) / 2 for low, high in zip(loads, loads[1:])]
+
+
+def between_figures(descriptor, corner, output, figures, loads, where):
+    swing = characterise.pin_swing(descriptor, corner, output)
+    rails = {"rise": swing, "fall": 0.0}
+    found = []
+    for column, load in enumerate(loads):
+        point = f"0_{column}"
+        place = f"{where} at {load:g} pF"
+        for edge in ("rise", "fall"):
+            characterise.check_settled(figures[f"end_{edge}_{point}"], rails[edge], swing, f"{place}, {edge}")
+            edge_ns = figures[f"transition_{edge}_{point}"] * 1e9
+            if edge_ns <= 0:
+                raise CrosscheckError(f"{place}: {edge} transition of {edge_ns:g} ns")
+            found.append((load, edge, figures[f"delay_{edge}_{point}"] * 1e9, edge_ns))
+    return found
+
+
+def between_comparisons(name, libraries, corners, netlist, work=WORK, descriptor=None):
+    descriptor = descriptor or cells.cell(name)
+    if descriptor.loads_pf is None:
+        return []
+    loads = midpoints(characterise.check_grid(descriptor.loads_pf, f"{name} loads_pf"))
+    if not loads:
+        raise CrosscheckError(f"{name}: a grid of one load has no points between its loads")
+    transition = characterise.INDEX_1_NS[len(characterise.INDEX_1_NS) // 2]
+    ports = characterise.netlist_ports(netlist, descriptor.name)
+    pdk_root = characterise.environment()["PDK_ROOT"]
     found = []
     for corner in corners:
-        library = libraries[corner.name]
-        view = library.cells[name]
-        for arc in toggled_arcs(descriptor):
+        view = libraries[corner.name].cells[name]
+        for arc in characterise.arcs_of(descriptor):
             table_arc = library_arc(view, arc)
-            limit = max_capacitance(library.path, name, arc.pin)
-            loads = table_arc.tables["rise_transition"].loads
-            if abs(limit - loads[-1]) > 1e-9:
-                raise CrosscheckError(f"{name} at {corner.name}: max_capacitance {limit:g} pF is not the largest "
-                                      f"load of the tables, {loads[-1]:g} pF")
-            transition = table_arc.tables["rise_transition"].transitions[0]
-            _, simulated = simulate(descriptor, corner, netlist, transition, limit, arc, work)
-            last = views.Entry(0, len(loads) - 1)
-            for edge in ("rise", "fall"):
-                table = table_arc.tables[f"{edge}_transition"].at(last)
-                found.append(Comparison(f"{name} {arc.label} {edge} transition at max_capacitance, ns", corner.name,
-                                        table, simulated[edge], TRANSITION_BOUND))
+            make = characterise.enable_deck if arc.timing_type == "rising_edge" else characterise.arc_deck
+            deck = make(descriptor, corner, arc, netlist, ports, pdk_root, [transition], loads)
+            deck = BetweenDeck(deck.cell, deck.corner, deck.text, deck.names, deck.arc)
+            figures, _ = characterise.run_deck(deck, work)
+            where = f"{name} {arc.label} at {corner.name}"
+            for load, edge, delay, edge_ns in between_figures(descriptor, corner, arc.pin, figures, loads, where):
+                for kind, simulated in ((f"cell_{edge}", delay), (f"{edge}_transition", edge_ns)):
+                    table = interpolated(table_arc.tables[kind], transition, load)
+                    found.append(Comparison(f"{name} {arc.label} {kind} at {transition:g} ns and {load:g} pF, ns",
+                                            corner.name, table, simulated, BETWEEN_BOUND))
     return found
+
+
+class BetweenDeck(characterise.Deck):
+    @property
+    def folder_name(self):
+        return f"{self.cell}_{self.arc.related}_{self.arc.pin}_between"
 
 
 def main(argv=None):
@@ -221,9 +362,13 @@ def main(argv=None):
             netlist = ROOT / "build" / "extracted" / f"{name}.spice"
             comparisons += energy_comparisons(name, libraries, corners, netlist)
             comparisons += load_comparisons(name, libraries, corners, netlist)
+            comparisons += between_comparisons(name, libraries, corners, netlist)
     except (CrosscheckError, characterise.CharacteriseError, views.ViewsError, KeyError) as error:
         print(f"kite_shift.crosscheck: {error}", file=sys.stderr)
         return 1
+    for name in args.cells:
+        if cells.cell(name).loads_pf is None:
+            print(f"crosscheck: {name} has the library grid, so no loads of its own lie between the tables' points")
     failed = 0
     for item in comparisons:
         verdict = "held" if item.held else "MISSED"

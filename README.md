@@ -78,16 +78,18 @@ Every cell is 80 um wide and 11.34 um high and has the supply pins VDD, IOVDD an
 
 | Figure | Definition |
 |---|---|
-| Delay and transition | tables over input transitions of 0.02 to 2 ns and loads of 2 fF to 0.2 pF |
+| Delay and transition | tables over input transitions of 0.02 to 2 ns and loads of 2 fF to 0.2 pF, or the loads that the cell's descriptor gives |
 | Input capacitance | charge drawn from the input over one edge, divided by the swing |
 | Leakage | DC operating point of each input state, per supply pin, with the gate current through a high input counted on that input's supply |
 | Energy | charge from each supply over the edge times its voltage, less its leakage over the window, less the load's C V² on the supply that charges it |
+
+Each output's max_capacitance is the largest load at which its rise and fall transitions stay within its limit at the slow corner, at every input transition of the grid, interpolated between the two loads around the crossing. The limit is the library's default_max_transition, the largest input transition of the grid, unless the output's descriptor in `kite_shift.cells` gives its own max_transition_ns, which its pin then also states as max_transition. The libraries of all corners carry the slow figure.
 
 An arc of a cell with more than one input is characterised with the other inputs at the level that lets the arc's input through, A to X of lsup_en_x1 with EN high and EN to X with A high, and the datasheets state that level beside the condition.
 
 `kite_shift.liberty` writes one library per Liberty corner of the specification to build/lib, with a voltage_map for VDD, IOVDD and VSS, pg_pin groups, a related power and ground pin on every signal pin, and the level-shifter attributes. An enable pin carries level_shifter_enable_pin and the input_voltage_range of its own domain, which for EN is IOVDD's rather than the cell's VDD range. Every cell carries dont_use, so that synthesis never maps logic onto it. `kite_shift.views` writes Verilog models to build/verilog, whose specify delays are min:typ:max triples read from the fast, typ and slow libraries at one table entry, the second input transition and the third load. The supply ports appear under `USE_POWER_PINS`. With them, each input counts only while its own supply is up and each output drives only while its own is, so lsup_en_x1's model holds X low from a low EN while VDD is off, as the cell does. The datasheets in doc/datasheets show the same entry at every corner and the specification rows measured by the last sign-off run.
 
-`kite_shift.crosscheck` repeats two kinds of figure that the sign-off does not bound tightly. It toggles the input of each arc of each shifter and isolation cell for several periods, with the other inputs at their enabling level, and compares the energy per cycle from each supply with the arc's rise and fall energies plus the leakage of the states it passes through and the load's C V², within 10 %. It also simulates the output transitions at max_capacitance and compares them with the tables, within 5 %. Of a latch it toggles only the transparent arc, A to X of iso_latch_x1 with ISO_N high, because the enable moves the output once and then no more.
+`kite_shift.crosscheck` repeats two kinds of figure that the sign-off does not bound tightly. It toggles the input of each arc of each shifter and isolation cell for several periods, with the other inputs at their enabling level, and compares the energy per cycle from each supply with the arc's rise and fall energies plus the leakage of the states it passes through and the load's C V², within 10 %. It also simulates the output transitions at max_capacitance, at the input transition where the slow table comes closest to the limit, and compares them with the tables interpolated in load, within 5 %. A cell with loads of its own is toggled at its largest load, and its delays and transitions are simulated at an input transition of 0.3 ns and at each midpoint between its loads, where the tables, interpolated linearly in load as OpenSTA reads them, must lie within 5 % of the simulation. Of a latch it toggles only the transparent arc, A to X of iso_latch_x1 with ISO_N high, because the enable moves the output once and then no more.
 
 ### Latches
 

@@ -2,6 +2,7 @@ import json
 import math
 import re
 import shutil
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from kite_shift.cells import CELLS, Cell, Latch, Pin
 from kite_shift.liberty import LibertyError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 DATA = CASES / "liberty_characterise"
 TYPICAL = json.loads((DATA / "typ" / "lsup_x1.json").read_text())
 ARC = TYPICAL["arcs"][0]
@@ -733,3 +735,45 @@ def test_rising_edge_arc_of_a_cell_without_latch_is_refused(tmp_path):
 def test_constraints_of_a_cell_without_latch_are_refused(tmp_path):
     constraints = json.loads(LATCH_RESULT.read_text())["constraints"]
     refused(tmp_path, lambda result: result.update(constraints=constraints), "is no latch")
+
+
+# the committed slow library in OpenSTA
+
+def slew_violators(tmp_path, share):
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH"
+    path = ROOT / "lib" / LIBRARIES["slow"]
+    lib = parse(path.read_text())
+    driven = [cell for cell in CELLS.values() if cell.outputs]
+    ports = [f"{cell.name}_{pin.name}" for cell in driven for pin in cell.pins]
+    lines = [f"module top ({', '.join(ports)});"]
+    for cell in driven:
+        lines += [f"  {pin.direction} {cell.name}_{pin.name};" for pin in cell.pins]
+        connections = ", ".join(f".{pin.name}({cell.name}_{pin.name})" for pin in cell.pins)
+        lines.append(f"  {cell.name} u_{cell.name} ({connections});")
+    (tmp_path / "top.v").write_text("\n".join(lines + ["endmodule", ""]))
+    script = [f"read_liberty {{{path}}}", "read_verilog top.v", "link_design top",
+              "create_clock -name virtual -period 100",
+              "set_input_delay 0 -clock virtual [all_inputs]",
+              f"set_input_transition {lib.attributes['default_max_transition']} [all_inputs]"]
+    for cell in driven:
+        for pin in cell.outputs:
+            limit = float(lib.one("cell", cell.name).one("pin", pin.name).attributes["max_capacitance"])
+            script.append(f"set_load {limit * share:.6g} [get_ports {cell.name}_{pin.name}]")
+    script += ["report_check_types -max_slew -violators", 'puts "checks reported"', ""]
+    (tmp_path / "slew.tcl").write_text("\n".join(script))
+    run = subprocess.run([sta, "-no_init", "-exit", "slew.tcl"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "checks reported" in output, output
+    assert not re.search(r"^(Warning|Error)", output, re.M), output
+    return {name for name, _ in re.findall(r"^u_(\w+)/(\w+)\s.*VIOLATED", output, re.M)}
+
+
+def test_opensta_finds_no_slew_past_the_limit_at_max_capacitance(tmp_path):
+    assert slew_violators(tmp_path, 1.0) == set()
+
+
+def test_opensta_finds_the_slew_past_the_limit_just_beyond_max_capacitance(tmp_path):
+    # lsdn_x1 and the isolation cells stay within 2 ns over the whole grid
+    assert slew_violators(tmp_path, 1.02) == {"lsup_x1", "lsup_en_x1"}

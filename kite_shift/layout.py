@@ -48,12 +48,14 @@ class Device:
     gate_side: str = "left"
     series: bool = False
     split: bool = False
+    folded: bool = False
 
     rail: bool = True
     sources: list = field(default_factory=list)
     drains: list = field(default_factory=list)
     gate: tuple = (0.0, 0.0)
     gates: list = field(default_factory=list)
+    inner: list = field(default_factory=list)
     span: tuple = (0.0, 0.0)
 
 
@@ -112,6 +114,8 @@ class Canvas:
             raise ValueError(f"{self.name}: {device.name} finger {device.width} is wider than row {device.row}")
         if (device.series or device.split) and device.fingers != 2:
             raise ValueError(f"{self.name}: {device.name} is a series or split pair and needs two fingers")
+        if device.folded and device.fingers != 4:
+            raise ValueError(f"{self.name}: {device.name} is a folded pair and needs four fingers")
         if row["grow"] == "up":
             bottom, top = row["edge"], row["edge"] + device.width
         else:
@@ -131,6 +135,12 @@ class Canvas:
             self.rect(contact, left, bottom + ACTIVE_OVER_CONTACT, left + CONTACT, top - ACTIVE_OVER_CONTACT)
             self.rect("m1", centre - STRIP / 2, bottom + 0.02, centre + STRIP / 2, top - 0.02)
             if device.series and 0 < index < device.fingers:
+                continue
+            if device.folded and index % 2 == 1:
+                device.inner.append(centre)
+                continue
+            if device.folded and index != 2:
+                device.drains.append(centre)
                 continue
             if index % 2 == 0 and not (device.series and index == device.fingers):
                 device.sources.append(centre)
@@ -154,6 +164,9 @@ class Canvas:
         right_pad = right + GATE_CONTACT_GAP + GATE_PAD / 2
         if device.series or device.split:
             groups = [([gates[0]], left_pad), ([gates[1]], right_pad)]
+        elif device.folded:
+            middle = strips[2] + CONTACT / 2
+            groups = [([gates[0]], left_pad), (gates[1:3], middle), ([gates[3]], right_pad)]
         else:
             groups = [(gates, left_pad if device.gate_side == "left" else right_pad)]
         for members, pad_x in groups:
@@ -169,15 +182,21 @@ class Canvas:
         return device
 
     def diode(self, device):
-        # ties the drain of a series pair to the gate pad on its right
-        drain = device.drains[-1]
-        pad_x, pad_y = device.gates[-1]
+        # ties each drain of a series or folded pair to the gate pad on its outer side
         row = self.row(device.row)
-        if row["grow"] == "up":
-            self.rect("m1", drain - STRIP / 2, row["edge"] + device.width - 0.1, drain + STRIP / 2, pad_y + GATE_PAD / 2)
-        else:
-            self.rect("m1", drain - STRIP / 2, pad_y - GATE_PAD / 2, drain + STRIP / 2, row["edge"] - device.width + 0.1)
-        self.rect("m1", drain - STRIP / 2, pad_y - GATE_PAD / 2, pad_x, pad_y + GATE_PAD / 2)
+        ends = [(device.drains[-1], device.gates[-1])]
+        if device.folded:
+            ends.append((device.drains[0], device.gates[0]))
+            self.run(inner_level(row), device.inner)
+        for drain, (pad_x, pad_y) in ends:
+            if row["grow"] == "up":
+                self.rect("m1", drain - STRIP / 2, row["edge"] + device.width - 0.1, drain + STRIP / 2,
+                          pad_y + GATE_PAD / 2)
+            else:
+                self.rect("m1", drain - STRIP / 2, pad_y - GATE_PAD / 2, drain + STRIP / 2,
+                          row["edge"] - device.width + 0.1)
+            self.rect("m1", min(drain - STRIP / 2, pad_x), pad_y - GATE_PAD / 2, max(drain + STRIP / 2, pad_x),
+                      pad_y + GATE_PAD / 2)
 
     def join_gates(self, lower, upper, index=0):
         # a poly column joins the gate bars of an inverter's two rows
@@ -283,6 +302,13 @@ class Canvas:
                   indices[strap["net"]], uses[strap["net"]], "inout", "abutment")
 
 
+def inner_level(row):
+    # The Metal2 strap between the inner nodes of a folded pair runs 0.21 short
+    # of the vias on the gate pads, which leaves a Metal2 track free between
+    # it and the rail.
+    return row["edge"] + 0.44 if row["grow"] == "up" else row["edge"] - 0.44
+
+
 def hints(boxes):
     return " ".join(f"{x1:g} {y1:g} {x2:g} {y2:g}" for x1, y1, x2, y2 in boxes)
 
@@ -301,6 +327,31 @@ def series_pair(canvas, sizes, lower, upper, row, x, **options):
     options = options or {"series": True}
     return canvas.device(Device(f"{lower}_{upper}", first["model"], row, x, 2, first["w_um"], first["l_um"],
                                 **options))
+
+
+def folded_pair(canvas, sizes, lower, upper, row, x):
+    # Two fingers each of a series pair in one diffusion, outer drains and the
+    # source in the middle. The gate pads are the upper device's on both sides
+    # and the lower device's over the source.
+    first, second = sizes[lower], sizes[upper]
+    shape = [(size["model"], size["w_um"], size["l_um"], size["fingers"]) for size in (first, second)]
+    if shape[0] != shape[1] or first["fingers"] != 2:
+        raise ValueError(f"{canvas.name}: {lower} and {upper} fold into one diffusion and need two equal fingers each")
+    return canvas.device(Device(f"{lower}_{upper}", first["model"], row, x, 4, first["w_um"] / 2, first["l_um"],
+                                folded=True))
+
+
+def pull_up_pair(canvas, sizes, lower, upper, row, x):
+    if sizes[lower]["fingers"] == 1:
+        return series_pair(canvas, sizes, lower, upper, row, x)
+    return folded_pair(canvas, sizes, lower, upper, row, x)
+
+
+def pair_gates(pair):
+    # the gate pads of a pull-up pair, lower device first and the diode's after
+    if pair.folded:
+        return pair.gates[1], [pair.gates[0], pair.gates[2]]
+    return pair.gates[0], [pair.gates[1]]
 
 
 def draw(name, frame, sizes=sizing.BUILT):

@@ -201,6 +201,46 @@ def pull_down(table, supplies, rows, corners=FIGHT_CORNERS):
     return Size("sg13_hv_nmos", round(count * finger, 3), THICK_LENGTH, count)
 
 
+# edges of the up-shifting core
+
+def scaled(size, scale):
+    return replace(size, w_um=round(size.w_um * scale, 3), fingers=size.fingers * scale)
+
+
+def core_edges(table, supplies, corner, sizes, load_pf, oxides):
+    # Hand delays of X for both edges of A, in seconds, from gate capacitance
+    # alone. N1 and N2 sit at IOVDD less one threshold while high, because the
+    # diode drops it. On a falling A, MN2 pulls N2 to half that level, then the
+    # diode current charges N1 to the output threshold, then MNX discharges
+    # the load. On a rising A, MN1 pulls N1 down to the output threshold and
+    # MPX charges the load.
+    nmos, pmos = corner_table(table, corner)["sg13_hv_nmos"], table[corner]["sg13_hv_pmos"]
+    if corner not in supplies:
+        raise SizingError(f"the limits have no corner {corner}")
+    vdd, vddio = supplies[corner].vdd, supplies[corner].vddio
+    gate_n, gate_p = oxides["sg13_hv_nmos"].gate, oxides["sg13_hv_pmos"].gate
+    pull_down, pull_up, mnx, mpx = sizes["MN1"], sizes["MD1"], sizes["MNX"], sizes["MPX"]
+
+    latch = 2 * gate_p(pull_up.w_um, pull_up.l_um)
+    node_n1 = latch + gate_n(mnx.w_um, mnx.l_um) + gate_p(mpx.w_um, mpx.l_um)
+    load = load_pf * 1e-12
+    high = vddio - pmos.vt0
+    threshold = output_threshold(table, supplies, corner, mnx, mpx)
+    if not 0 < threshold < high:
+        raise SizingError(f"the output threshold {threshold:.3f} V at {corner} lies outside the swing of N1")
+
+    sink = pull_down_current(nmos, vdd, high) * pull_down.ratio - diode_current(pmos) * pull_up.ratio
+    if sink <= 0:
+        raise SizingError(f"the pull-down does not overcome the diode at {corner}")
+    diode = pmos.kp / 2 * pull_up.ratio
+    fall = (latch * high / 2 / sink
+            + node_n1 / diode * (1 / (high - threshold) - 1 / high)
+            + load * vddio / 2 / (nmos.kp / 2 * mnx.ratio * (high - nmos.vt0) ** 2))
+    rise = (node_n1 * (high - threshold) / sink
+            + load * vddio / 2 / (pmos.kp / 2 * mpx.ratio * (vddio - pmos.vt0) ** 2))
+    return fall, rise
+
+
 # isolation gates
 
 # the parallel device that each series stack of an isolation gate works against

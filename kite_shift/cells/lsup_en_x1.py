@@ -1,7 +1,7 @@
 import math
 
 from kite_shift import handcalc, sizing
-from kite_shift.cells.lsup_x1 import latch, latch_wiring
+from kite_shift.cells.lsup_x1 import DEVICE_GAP, PAD_REACH, latch, latch_wiring
 from kite_shift.cells.lsup_x1 import size as core_size
 from kite_shift.layout import METAL2, series_pair, sized_device
 from kite_shift.sizing import (MOST_FINGERS, THICK_LENGTH, Size, SizingError, corner_table, diode_current,
@@ -89,47 +89,53 @@ def size(table, supplies, rows):
     return sizes
 
 
-# Metal2 runs of lsup_en_x1 across the pad-side PMOS row: EN from the foot to
-# its pin, and X between the drains of the series pull-ups. Each run meets its
-# pin at the pin's lower edge, because the abstract keeps only those shapes of
-# a pin that lie within its port.
-ENABLE_RUN = 2.0
+# Metal2 runs of lsup_en_x1 across the pad-side PMOS row: EN from the feet to
+# its pin, below the straps of the folded pull-ups, and X between the drains of
+# the series pull-ups. Each run meets its pin at the pin's lower edge, because
+# the abstract keeps only those shapes of a pin that lie within its port.
+ENABLE_RUN = 1.27
 OUTPUT_RUN = 1.75
 
 
 def draw(canvas, sizes):
     pad1 = canvas.track("pad", 1)
 
-    # pull-downs, each on its foot
-    core = latch(canvas, sizes, rail=False)
-    mne1 = sized_device(canvas, sizes, "MNE1", "pad_nmos", 11.0)
-    mne2 = sized_device(canvas, sizes, "MNE2", "pad_nmos", 14.5)
+    def after(device, gate_right=False):
+        return device.span[1] + (PAD_REACH if gate_right else 0.0) + PAD_REACH + DEVICE_GAP
+
+    # pull-downs, each beside its foot, with the feet's gates clear of the folded pull-ups
+    mne1 = sized_device(canvas, sizes, "MNE1", "pad_nmos", 8.0)
+    core = latch(canvas, sizes, rail=False, left=after(mne1), between="MNE2")
+    mn1, mn2 = core["MN1"], core["MN2"]
+    mne2 = core["MNE2"]
 
     # hold, enable inverter, and the NOR with N1 at the top of each series pull-up
-    mnh = sized_device(canvas, sizes, "MNH", "pad_nmos", 23.6, gate_side="right")
-    mni = sized_device(canvas, sizes, "MNI", "pad_nmos", 27.5)
-    mpi = sized_device(canvas, sizes, "MPI", "pad_pmos", 27.5)
+    mnh = sized_device(canvas, sizes, "MNH", "pad_nmos", after(mn2, gate_right=True), gate_side="right")
+    mni = sized_device(canvas, sizes, "MNI", "pad_nmos", after(mnh, gate_right=True))
+    mpi = sized_device(canvas, sizes, "MPI", "pad_pmos", mni.span[0])
     canvas.join_gates(mpi, mni)
     chains = sorted(int(name[3:]) for name in sizes if name.startswith("MPX"))
     if not chains or any(f"MPG{chain}" not in sizes for chain in chains):
         raise ValueError(f"{canvas.name}: every MPXn of the NOR needs its MPGn")
-    mnx = sized_device(canvas, sizes, "MNX", "pad_nmos", 32.0)
-    mng = sized_device(canvas, sizes, "MNG", "pad_nmos", 34.0, gate_side="right")
-    pairs = [series_pair(canvas, sizes, f"MPX{chain}", f"MPG{chain}", "pad_pmos", 32.0 + 4.5 * index)
-             for index, chain in enumerate(chains)]
+    output = max(after(mni), after(mpi))
+    mnx = sized_device(canvas, sizes, "MNX", "pad_nmos", output)
+    mng = sized_device(canvas, sizes, "MNG", "pad_nmos", mnx.span[1] + DEVICE_GAP, gate_side="right")
+    pairs = []
+    for chain in chains:
+        pairs.append(series_pair(canvas, sizes, f"MPX{chain}", f"MPG{chain}", "pad_pmos",
+                                 pairs[-1].span[1] + 2 * PAD_REACH + DEVICE_GAP if pairs else output))
     canvas.join_gates(pairs[0], mnx)
 
     latch_wiring(canvas, sizes, core, [pair.gates[0] for pair in pairs])
-    mn1, mn2 = core["MN1"], core["MN2"]
 
     # feet: MN1 sources to MNE1 drains, MN2 sources to MNE2 drains
     foot_y = canvas.row("pad_nmos")["edge"] - 0.25
-    canvas.run(foot_y, mn1.sources + mne1.drains)
+    canvas.run(foot_y, mne1.drains + mn1.sources)
     canvas.run(foot_y, mne2.drains + mn2.sources)
 
     # N2 on to the hold device
     canvas.drain_to(mnh, pad1)
-    canvas.track_segment(pad1, core["pair2"].gates[1][0], mnh.drains[0])
+    canvas.track_segment(pad1, max(mn2.drains), mnh.drains[0])
 
     # EN: pin, foot gates, enable inverter gates
     en_x = mni.gate[0]
@@ -149,7 +155,7 @@ def draw(canvas, sizes):
         canvas.via1(pad_x, pad_y)
         canvas.via1(pad_x, pad1)
         canvas.metal2(pad_x, pad_y, pad1)
-    canvas.track_segment(pad1, mnh.gate[0], pairs[-1].gates[1][0])
+    canvas.track_segment(pad1, mnh.gate[0], max(pairs[-1].gates[1][0], mng.gate[0]))
 
     # X: NOR drains, with the pin between the two runs and clear of the first pair's inner strip
     x_x = mnx.drains[0]

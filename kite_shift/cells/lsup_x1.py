@@ -1,35 +1,96 @@
-from kite_shift.layout import series_pair, sized_device
-from kite_shift.sizing import (OUTPUT_NMOS_WIDTH, OUTPUT_PMOS_FINGERS, PULL_UP_WIDTH, THICK_LENGTH, Size,
-                               input_inverter, pull_down)
+from kite_shift import cards
+from kite_shift.layout import METAL2, VIA, pair_gates, pull_up_pair, sized_device
+from kite_shift.sizing import (OUTPUT_NMOS_WIDTH, OUTPUT_PMOS_FINGERS, PULL_UP_WIDTH, THICK_LENGTH, Size, SizingError,
+                               core_edges, fingers_for, input_inverter, pull_down, scaled)
+
+LATCH_SCALES = (1, 2, 3, 4)
+OUTPUT_NMOS_MOST = 3
+EDGE_CORNER = "typ"
+EDGE_LOAD_PF = 0.03
+
+# The hand delay leaves out wiring and the coupling of N1 to N2, so it reads
+# about half the extracted figure. The core is therefore chosen by the ratio of
+# two hand figures: release 1's sizes fell in 1.385 ns at typ with 30 fF after
+# extraction, and the kit's sg13g2_LevelUp in 0.694 ns, on the bench of the kit comparison.
+RELEASE_ONE_FALL_NS = 1.385
+KIT_FALL_NS = 0.694
 
 
-def size(table, supplies, rows):
-    mn0, mp0 = input_inverter(table, supplies, rows)
-    mn = pull_down(table, supplies, rows)
-    mp = Size("sg13_hv_pmos", PULL_UP_WIDTH, THICK_LENGTH, 1)
+def core(table, supplies, rows, scale, output_fingers):
+    # the release 1 latch widened at the same pull-down to pull-up ratio
+    mn = scaled(pull_down(table, supplies, rows), scale)
+    width = PULL_UP_WIDTH * scale
+    mp = Size("sg13_hv_pmos", width, THICK_LENGTH, fingers_for(width, rows["pad_pmos"]["max_finger"]))
     return {
-        "MN0": mn0,
-        "MP0": mp0,
         "MN1": mn,
         "MN2": mn,
         "MP1": mp,
         "MP2": mp,
         "MD1": mp,
         "MD2": mp,
-        "MNX": Size("sg13_hv_nmos", OUTPUT_NMOS_WIDTH, THICK_LENGTH, 1),
+        "MNX": Size("sg13_hv_nmos", round(output_fingers * OUTPUT_NMOS_WIDTH, 3), THICK_LENGTH, output_fingers),
         "MPX": Size("sg13_hv_pmos", round(OUTPUT_PMOS_FINGERS * rows["pad_pmos"]["max_finger"], 3), THICK_LENGTH,
                     OUTPUT_PMOS_FINGERS),
     }
 
 
-def latch(canvas, sizes, rail=True):
-    # pull-downs and current-limited pull-ups of the up-shifting core
-    return {
-        "MN1": sized_device(canvas, sizes, "MN1", "pad_nmos", 8.0, rail=rail),
-        "pair1": series_pair(canvas, sizes, "MP1", "MD1", "pad_pmos", 13.0),
-        "MN2": sized_device(canvas, sizes, "MN2", "pad_nmos", 18.0, gate_side="right", rail=rail),
-        "pair2": series_pair(canvas, sizes, "MP2", "MD2", "pad_pmos", 22.0),
-    }
+def fall_share(table, supplies, rows, scale, output_fingers, oxides):
+    def fall(sizes):
+        return core_edges(table, supplies, EDGE_CORNER, sizes, EDGE_LOAD_PF, oxides)[0]
+
+    return fall(core(table, supplies, rows, scale, output_fingers)) / fall(core(table, supplies, rows, 1, 1))
+
+
+def choose_core(table, supplies, rows, oxides):
+    # the narrowest latch, then the fewest output fingers, that cut the fall enough
+    wanted = KIT_FALL_NS / RELEASE_ONE_FALL_NS
+    for scale in LATCH_SCALES:
+        for output_fingers in range(1, OUTPUT_NMOS_MOST + 1):
+            if fall_share(table, supplies, rows, scale, output_fingers, oxides) <= wanted:
+                return scale, output_fingers
+    raise SizingError(f"no latch of up to {LATCH_SCALES[-1]} times release 1's with up to {OUTPUT_NMOS_MOST} "
+                      f"output fingers cuts the hand fall to {wanted:.3f} of release 1's")
+
+
+def thick_oxides():
+    return {device: cards.oxide(device) for device in ("sg13_hv_nmos", "sg13_hv_pmos")}
+
+
+def size(table, supplies, rows):
+    mn0, mp0 = input_inverter(table, supplies, rows)
+    scale, output_fingers = choose_core(table, supplies, rows, thick_oxides())
+    return {"MN0": mn0, "MP0": mp0, **core(table, supplies, rows, scale, output_fingers)}
+
+
+# clearance between neighbouring devices of a row, gate pads included
+DEVICE_GAP = 0.8
+PAD_REACH = 0.6
+
+# two vias of one net on a track closer than this share one
+SHARED_VIA = 0.7
+
+
+def latch(canvas, sizes, rail=True, left=8.0, between=None):
+    # Each pull-up pair sits above its pull-down, so that N1 and N2 stay short.
+    # A device named by between goes into the NMOS row between the pull-downs.
+    mn1 = sized_device(canvas, sizes, "MN1", "pad_nmos", left, rail=rail)
+    pair1 = pull_up_pair(canvas, sizes, "MP1", "MD1", "pad_pmos", left)
+    devices = {"MN1": mn1, "pair1": pair1}
+    x = mn1.span[1] + DEVICE_GAP
+    if between:
+        middle = sized_device(canvas, sizes, between, "pad_nmos", x + PAD_REACH)
+        devices[between] = middle
+        x = middle.span[1] + DEVICE_GAP
+    mn2 = sized_device(canvas, sizes, "MN2", "pad_nmos", x, gate_side="right", rail=rail)
+    pair2 = pull_up_pair(canvas, sizes, "MP2", "MD2", "pad_pmos",
+                         max(mn2.span[0], pair1.span[1] + 2 * PAD_REACH + DEVICE_GAP))
+    devices.update({"MN2": mn2, "pair2": pair2})
+    return devices
+
+
+def latch_end(core):
+    # the first x to the right of the core that another device's gate pad may take
+    return max(core["MN2"].span[1], core["pair2"].span[1]) + PAD_REACH + DEVICE_GAP
 
 
 def latch_wiring(canvas, sizes, core, n1_gates):
@@ -48,21 +109,28 @@ def latch_wiring(canvas, sizes, core, n1_gates):
     canvas.join_gates(mn0, mp0)
 
     # N1: MN1, MD1 drain and gate, gate of MP2, on to the output stage
+    pull_up1, diodes1 = pair_gates(pair1)
+    pull_up2, diodes2 = pair_gates(pair2)
     canvas.drain_to(mn1, pad0)
-    canvas.bridge(*pair1.gates[1], pad0)
-    canvas.bridge(*pair2.gates[0], pad0)
-    for gate_x, gate_y in n1_gates:
+    n1 = diodes1 + [pull_up2] + list(n1_gates)
+    for gate_x, gate_y in n1:
         canvas.bridge(gate_x, gate_y, pad0)
-    canvas.track_segment(pad0, mn1.drains[0], n1_gates[-1][0])
+    canvas.track_segment(pad0, min(x for x, _ in n1), max(x for x, _ in n1))
 
     # N2: MN2, MD2 drain and gate, gate of MP1
     canvas.drain_to(mn2, pad1)
-    pad_x, pad_y = pair2.gates[1]
-    canvas.via1(pad_x, pad_y)
-    canvas.via1(pad_x, pad1)
-    canvas.metal2(pad_x, pad_y, pad1)
-    canvas.gate_to(pair1, pad1)
-    canvas.track_segment(pad1, pair1.gate[0], pad_x)
+    n2 = [pull_up1] + diodes2
+    for pad_x, pad_y in n2:
+        canvas.via1(pad_x, pad_y)
+        near = [x for x in mn2.drains if abs(x - pad_x) < SHARED_VIA]
+        if near:
+            # a drain of MN2 lands on the track beside this pad, so the pad joins its via
+            canvas.rect("m2", min(pad_x, near[0]) - METAL2 / 2, pad_y - VIA / 2 - 0.05,
+                        max(pad_x, near[0]) + METAL2 / 2, pad1 + VIA / 2 + 0.05)
+            continue
+        canvas.via1(pad_x, pad1)
+        canvas.metal2(pad_x, pad_y, pad1)
+    canvas.track_segment(pad1, min(x for x, _ in n2), max([x for x, _ in n2] + mn2.drains))
 
     # A: pin, MN1 gate, input inverter gate
     a_x = 4.0
@@ -85,14 +153,15 @@ def draw(canvas, sizes):
     core = latch(canvas, sizes)
 
     # output inverter
-    mnx = sized_device(canvas, sizes, "MNX", "pad_nmos", 32.0)
-    mpx = sized_device(canvas, sizes, "MPX", "pad_pmos", 32.0)
+    mnx = sized_device(canvas, sizes, "MNX", "pad_nmos", latch_end(core))
+    mpx = sized_device(canvas, sizes, "MPX", "pad_pmos", latch_end(core))
     canvas.join_gates(mpx, mnx)
     latch_wiring(canvas, sizes, core, [mpx.gate])
 
-    # X: output inverter drains
+    # X: output inverter drains, the pin ending where the run along the NMOS drains begins
     x_x = mnx.drains[0]
-    canvas.pin("X", x_x, mpx.drain_via_y - 0.25, mnx.drain_via_y + 0.25, 1, "output",
-               vias=(mpx.drain_via_y, mnx.drain_via_y))
+    canvas.run(mnx.drain_via_y, mnx.drains)
+    canvas.pin("X", x_x, mpx.drain_via_y - 0.25, mnx.drain_via_y - METAL2 / 2, 1, "output",
+               vias=(mpx.drain_via_y,))
     canvas.rail_ports(2)
     return None

@@ -312,6 +312,9 @@ PAIRS = {"lsup_x1": "sg13g2_LevelUp", "lsdn_x1": "sg13g2_LevelDown", "iso_lo_x1"
 # delay and in energy per cycle at the first Liberty corner
 ISOLATION_AIM = 0.10
 
+# lsup_x1 followed down to 0.702 V at fight_cold in release 1
+SHIFTER_VMIN_AIM_V = 0.712
+
 
 @dataclass(frozen=True)
 class Ratios:
@@ -367,6 +370,24 @@ def _cell(value, digits=3):
     return "no" if math.isinf(value) else f"{value:.{digits}g}"
 
 
+def shifter_lines(pairs, table, vmin, typ, fight):
+    shifters = [(ours_name, kit_name) for ours_name, kit_name in pairs.items() if cells.cell(ours_name).shifter == "LH"]
+    if not shifters:
+        return []
+    lines = ["", f"The library aims for each up-shifter at a fall delay no longer than its kit cell's at {typ.name}, "
+                 f"with its minimum VDD at {fight.name} no higher than {SHIFTER_VMIN_AIM_V:g} V, release 1's "
+                 "figure with 10 mV to spare."]
+    for ours_name, kit_name in shifters:
+        if (ours_name, fight.name) not in vmin:
+            raise CompareError(f"no minimum VDD of {ours_name} at {fight.name}")
+        fall = ratios(table[ours_name, typ.name], table[kit_name, typ.name]).fall
+        lowest = vmin[ours_name, fight.name]
+        verdict = "meets" if fall <= 1 and lowest <= SHIFTER_VMIN_AIM_V else "misses"
+        lines.append(f"{ours_name} {verdict} the aim. It falls in {fall:.3f} of the time of {kit_name} and follows "
+                     f"down to {_cell(lowest)} V.")
+    return lines
+
+
 def aim_lines(pairs, table, typ):
     isolation = [(ours_name, kit_name) for ours_name, kit_name in pairs.items()
                  if cells.cell(ours_name).kind == "isolation"]
@@ -415,6 +436,7 @@ def render(pairs, duts, table, vmin, liberty, fight):
             sentence += (f" At {fight[0].name} it follows down to {_cell(vmin[ours_name, fight[0].name])} V of VDD, "
                          f"against {_cell(vmin[kit_name, fight[0].name])} V.")
         lines.append(sentence)
+    lines += shifter_lines(pairs, table, vmin, typ, fight[0])
     lines += aim_lines(pairs, table, typ)
     for corner in liberty:
         lines += ["", f"## {corner.name}", "",

@@ -249,6 +249,48 @@ def _table(header, lines):
     return out
 
 
+def core_choice(table, supplies):
+    core = cells.module("lsup_x1")
+    rows = frame_template.load()["rows"]
+    oxides = core.thick_oxides()
+    chosen = core.choose_core(table, supplies, rows, oxides)
+    wanted = core.KIT_FALL_NS / core.RELEASE_ONE_FALL_NS
+    lines = []
+    for scale in core.LATCH_SCALES:
+        for fingers in range(1, core.OUTPUT_NMOS_MOST + 1):
+            devices = core.core(table, supplies, rows, scale, fingers)
+            fall, rise = sizing.core_edges(table, supplies, core.EDGE_CORNER, devices, core.EDGE_LOAD_PF, oxides)
+            share = core.fall_share(table, supplies, rows, scale, fingers, oxides)
+            mark = "chosen" if (scale, fingers) == chosen else ""
+            lines.append((f"{scale}", f"{fingers}", f"{fall * 1e9:.3f}", f"{rise * 1e9:.3f}", f"{share:.3f}", mark))
+    text = [
+        "### Latch and output stage",
+        "",
+        "The falling edge of X waits for three steps. MN2 pulls N2 down from IOVDD less one PMOS threshold, where "
+        "the diode leaves it, until MP1 conducts. The diode current then charges N1 up to the switching threshold of "
+        "the output inverter, and MNX discharges the load. The rising edge waits for MN1 to pull N1 down to that "
+        "threshold and for MPX to charge the load. Each step is a charge over a level-1 current, with the gate "
+        "capacitance from the oxide thickness and overlap length of the kit's model cards of sg13_hv_nmos and "
+        "sg13_hv_pmos. A wider latch charges N1 with more current, and its own gates add less than the fixed load "
+        "of the output stage. A wider MNX discharges the load faster and lowers the threshold that N1 must reach, "
+        "but its gate loads N1.",
+        "",
+        "The model leaves out the wiring, the junctions and the coupling of N1 to N2, and it gives about half of the "
+        "extracted delay. The choice therefore rests on the ratio of two hand figures. After extraction, release 1's "
+        f"lsup_x1 fell in {core.RELEASE_ONE_FALL_NS} ns at {core.EDGE_CORNER} with "
+        f"{core.EDGE_LOAD_PF * 1000:g} fF and the kit's sg13g2_LevelUp in {core.KIT_FALL_NS} ns, on the bench of "
+        "Comparison with the kit's cells. The core is the narrowest latch, and within it the fewest output fingers, "
+        f"whose hand fall is at most {wanted:.3f} of release 1's. The table gives the hand delays at "
+        f"{core.EDGE_CORNER} with {core.EDGE_LOAD_PF * 1000:g} fF. Review runs on the extracted release 1 cell, "
+        "with devices repeated in its netlist, fell in 0.86, 0.69, 0.58 and 0.49 of its time with MNX doubled, "
+        "with the latch doubled, with both doubled, and with the latch tripled and MNX doubled, against 0.83, "
+        "0.77, 0.58 and 0.50 by hand.",
+        "",
+    ]
+    return text + _table(("Latch width, times release 1", "MNX fingers", "Fall hand (ns)", "Rise hand (ns)",
+                          "Fall, share of release 1", "Choice"), lines)
+
+
 def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=()):
     compared = rows(hand, simulated, corners)
     size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
@@ -279,7 +321,9 @@ def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=
         f"{sizing.inverter_ratio(table, supplies):.3f}. The pull-down is the narrowest whole number of fingers that "
         f"flips the latch at VDD = {sizing.FIGHT_TARGET} V at both fight corners. The trip point is N1 at IOVDD less "
         f"one PMOS threshold less {sizing.DIODE_OVERDRIVE} V, where the diode conducts with that overdrive and MP2 "
-        "turns on. The pull-ups, diodes and output inverter have fixed sizes.",
+        "turns on. The latch is that of release 1, with 0.5 um pull-ups, widened as a whole by the factor that the "
+        "falling edge asks for, so the ratio of pull-down to pull-up and the hand minimum VDD stay as they were. The "
+        "output PMOS has two fingers of the row's width.",
         "",
         "### Choice of the pull-up",
         "",
@@ -299,6 +343,10 @@ def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=
         f"With the same pull-ups, a plain latch would need {plain_width:.0f} um of pull-down to flip at "
         f"{sizing.FIGHT_TARGET} V at every corner, against {size['MN1'].w_um:g} um for the diode-limited one, and "
         "its drain capacitance would slow both edges. lsup_x1 therefore uses the diode-limited pull-up.",
+        "",
+    ]
+    text += core_choice(table, supplies)
+    text += [
         "",
         "### Input inverter",
         "",

@@ -158,3 +158,32 @@ def test_aim_is_stated_for_isolation_cells_only():
     text = "\n".join(compare.aim_lines({"lsup_x1": "sg13g2_LevelUp", "iso_hi_x1": "sg13g2_or2_1"}, table, typ))
     assert "iso_hi_x1 misses the aim against sg13g2_or2_1. Its largest ratio is 1.101, for fall delay." in text
     assert "lsup_x1" not in text
+
+
+# the aim of an up-shifter against the kit's LevelUp
+
+TYP = Corner("typ", "tt", 1.2, 3.3, 25.0)
+COLD = Corner("fight_cold", "sf", 1.08, 3.6, -40.0)
+SHIFTER = {"lsup_x1": "sg13g2_LevelUp"}
+
+
+def shifter_text(fall=0.1, lowest=0.70):
+    table = {("lsup_x1", "typ"): figures(fall=fall), ("sg13g2_LevelUp", "typ"): figures()}
+    return "\n".join(compare.shifter_lines(SHIFTER, table, {("lsup_x1", "fight_cold"): lowest}, TYP, COLD))
+
+
+@pytest.mark.parametrize("fall, lowest, verdict", [
+    (0.1, 0.712, "meets"), (0.1001, 0.70, "misses"), (0.1, 0.7121, "misses"), (0.0999, 0.711, "meets")])
+def test_shifter_aim_either_side_of_both_bounds(fall, lowest, verdict):
+    assert f"lsup_x1 {verdict} the aim." in shifter_text(fall, lowest)
+
+
+def test_shifter_aim_without_a_minimum_vdd_fails():
+    table = {("lsup_x1", "typ"): figures(), ("sg13g2_LevelUp", "typ"): figures()}
+    with pytest.raises(CompareError, match="no minimum VDD of lsup_x1"):
+        compare.shifter_lines(SHIFTER, table, {}, TYP, COLD)
+
+
+def test_shifter_aim_leaves_out_other_cells():
+    table = {("iso_hi_x1", "typ"): figures(), ("sg13g2_or2_1", "typ"): figures()}
+    assert compare.shifter_lines({"iso_hi_x1": "sg13g2_or2_1"}, table, {}, TYP, COLD) == []

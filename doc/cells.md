@@ -8,7 +8,11 @@ The sizing and the drawing of each cell live together in kite_shift/cells/CELL.p
 
 An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, fight a cross-coupled pair of sg13_hv_pmos at IOVDD, and an inverter at IOVDD buffers the latch node N1 to X. A diode-connected sg13_hv_pmos sits in series between each pull-up and its node. At the moment the latch flips, the diode passes only the current of a device just above its threshold, so the pull-down has to beat that current and not a PMOS at the full 3.6 V of gate drive. The kit's sg13g2_LevelUp is a plain latch.
 
-`kite_shift.sizing` sizes the cell from the level-1 table and writes sizing/lsup_x1.toml, which the layout generator reads. The input inverter takes the KR that puts its switching threshold at VDD/2, and the pull-down is the narrowest whole number of fingers that flips the latch at the fight corners with margin. A test checks that cells/lsup_x1.cdl holds the same sizes. doc/hand_analysis.md sets the hand figures beside those simulated on the extracted cell at every corner, and says why the two differ.
+`kite_shift.sizing` sizes the cell from the level-1 table and writes sizing/lsup_x1.toml, which the layout generator reads. The input inverter takes the KR that puts its switching threshold at VDD/2, and the pull-down is the narrowest whole number of fingers that flips the latch at the fight corners with margin against a 0.5 um pull-up. A test checks that cells/lsup_x1.cdl holds the same sizes. doc/hand_analysis.md sets the hand figures beside those simulated on the extracted cell at every corner, and says why the two differ.
+
+The falling edge of X waits for N1 to rise through the diode-limited pull-up, so the latch and the output inverter are sized together. The whole latch is widened at the same pull-down to pull-up ratio, which charges N1 with more current and leaves the fight's ratio and the hand minimum VDD unchanged, and the output NMOS takes more fingers. The hand analysis gives the delay of both edges from the gate capacitance of the kit's model cards and level-1 currents, and the sizing takes the narrowest latch, then the fewest output fingers, that cuts release 1's fall to the share of the kit's sg13g2_LevelUp. It chose three times the latch and three fingers of MNX, and the section Latch and output stage of the Hand analysis gives the table.
+
+Each pull-up and its diode are folded into one diffusion of four fingers, with the two drains on N1 or N2 at the ends and IOVDD in the middle, and a Metal2 strap joins the two inner nodes. Each pair sits above its pull-down, and the output inverter follows the latch directly, so that N1 stays short. Its coupling to N2, which moves the other way during the falling edge, is the largest part of N1's wiring.
 
 ## lsdn_x1
 
@@ -30,11 +34,11 @@ lsup_en_x1 is an up-shifter with an enable of the IOVDD domain.
 | EN | input | IOVDD | enable, active high |
 | X | output | IOVDD | X = A & EN |
 
-The cell reuses the up-shifting core of lsup_x1 at lsup_x1's sizes: the input inverter at VDD, the pull-downs MN1 and MN2 and the diode-limited cross-coupled pull-ups. Each pull-down stands on a foot, MNE1 or MNE2, whose gate is EN. An inverter at IOVDD gives EN_N, and X is the NOR of N1 and EN_N at IOVDD. With EN high the feet conduct, the hold device MNH is off and the NOR passes the inverse of N1, so the cell shifts A as lsup_x1 does.
+The cell reuses the up-shifting core of lsup_x1 at lsup_x1's sizes: the input inverter at VDD, the pull-downs MN1 and MN2, the diode-limited cross-coupled pull-ups and the output NMOS. Each pull-down stands on a foot, MNE1 or MNE2, whose gate is EN. An inverter at IOVDD gives EN_N, and X is the NOR of N1 and EN_N at IOVDD. With EN high the feet conduct, the hold device MNH is off and the NOR passes the inverse of N1, so the cell shifts A as lsup_x1 does.
 
 With EN low the feet are off, so neither A nor A_N can pull a latch node, whatever VDD does and wherever an open A floats. MNH, driven by EN_N, pulls N2 low and so holds N1 high, and the NOR's NMOS on EN_N holds X low. No path then leads from IOVDD to VSS but leakage. Each pull-down has a foot of its own, because with a shared one an A between the rails would open MN1 and MN2 together and join N1 through them to the held N2.
 
-`kite_shift.sizing` takes lsup_x1's core sizes and adds the gating. Each foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the fight within the module's foot budget, a few millivolts above lsup_x1's. The series stack solver gives that minimum VDD with the foot's drop under the data device and the body effect that the drop adds to its threshold. In each series pull-up of the NOR, N1 drives the device at IOVDD, which has no body effect, and EN_N the device next to X. Each takes the whole number of fingers that puts the NOR's switching threshold for N1 nearest that of lsup_x1's output inverter. The enable inverter switches at IOVDD/2, and the hold device is one finger of the row. `kite_shift.layout` draws the core with lsup_x1's code and leaves the pull-down sources off the VSS rail for the feet. The section lsup_en_x1 of the Hand analysis sets the hand figures beside the simulated ones.
+`kite_shift.sizing` takes lsup_x1's core sizes and adds the gating. Each foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the fight within the module's foot budget, a few millivolts above lsup_x1's. The series stack solver gives that minimum VDD with the foot's drop under the data device and the body effect that the drop adds to its threshold. In each series pull-up of the NOR, N1 drives the device at IOVDD, which has no body effect, and EN_N the device next to X. Each takes the whole number of fingers that puts the NOR's switching threshold for N1 nearest that of lsup_x1's output inverter. The enable inverter switches at IOVDD/2, and the hold device is one finger of the row. `kite_shift.layout` draws the core with lsup_x1's code, places MNE2 between the pull-downs and MNE1 before MN1, and leaves the pull-down sources off the VSS rail for the feet. EN runs on Metal2 below the straps of the folded pull-ups. The section lsup_en_x1 of the Hand analysis sets the hand figures beside the simulated ones.
 
 ## fill_pitch
 

@@ -8,6 +8,9 @@ RECEIVER_MOST_FINGERS = 24
 # narrowest finger whose drain via stays inside its Metal1 strip
 RECEIVER_NMOS_WIDTH = 0.40
 
+RECEIVER_X = 8.0
+OUTPUT_X = 20.0
+
 
 def receiver(table, supplies, rows, corner=RECEIVER_CORNER):
     if RECEIVER_NMOS_WIDTH > rows["window_nmos"]["max_finger"] + 1e-9:
@@ -35,18 +38,18 @@ def size(table, supplies, rows):
     return {"MN0": mn0, "MP0": mp0, "MN1": mn1, "MP1": mp1}
 
 
-def draw(canvas, sizes):
+def draw(canvas, sizes, output_x=OUTPUT_X):
     core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
 
     def device(name, row, x, **options):
         return sized_device(canvas, sizes, name, row, x, **options)
 
     # core-side tier: thick-oxide receiving inverter in the window, thin output inverter beside it
-    mn0 = device("MN0", "window_nmos", 8.0)
-    mp0 = device("MP0", "window_pmos", 8.0)
+    mn0 = device("MN0", "window_nmos", RECEIVER_X)
+    mp0 = device("MP0", "window_pmos", RECEIVER_X)
     canvas.join_gates(mn0, mp0)
-    mn1 = device("MN1", "core_nmos", 20.0)
-    mp1 = device("MP1", "core_pmos", 20.0)
+    mn1 = device("MN1", "core_nmos", output_x)
+    mp1 = device("MP1", "core_pmos", output_x)
     canvas.join_gates(mn1, mp1)
 
     # A: pin to the receiving gates

@@ -55,6 +55,12 @@ CELLS = {
         shifter="HL",
         about="level shifter from the IOVDD domain down to the VDD domain",
     ),
+    "lsdn_x4": Cell(
+        "lsdn_x4", "level_shifter",
+        (Pin("A", "input", "IOVDD"), Pin("X", "output", "VDD", function="A")),
+        shifter="HL",
+        about="level shifter from the IOVDD domain down to the VDD domain, with four times the drive of lsdn_x1",
+    ),
 
     "lsup_en_x1": Cell(
         "lsup_en_x1", "level_shifter",

@@ -20,6 +20,13 @@ vlsdn_a lsdn_a 0 {level * vddio}
 xlsdn_x1 lsdn_a lsdn_x lsdn_vdd lsdn_iovdd lsdn_vss lsdn_x1
 xlsdn_x1_wells lsdn_vdd lsdn_iovdd lsdn_vss lsdn_x1_wells
 
+vlsdn4_vdd lsdn4_vdd 0 {vdd}
+vlsdn4_iovdd lsdn4_iovdd 0 {vddio}
+vlsdn4_vss lsdn4_vss 0 0
+vlsdn4_a lsdn4_a 0 {level * vddio}
+xlsdn_x4 lsdn4_a lsdn4_x lsdn4_vdd lsdn4_iovdd lsdn4_vss lsdn_x4
+xlsdn_x4_wells lsdn4_vdd lsdn4_iovdd lsdn4_vss lsdn_x4_wells
+
 * lsup_en_x1 on rails of its own, with EN swinging to IOVDD
 vvdd_en vdd_en 0 {vdd}
 viovdd_en iovdd_en 0 {vddio}
@@ -56,8 +63,9 @@ foreach state 0 1
 end
 echo "lsup_x1_iddq_na = $worst"
 
-* lsdn_x1 on its own supplies, with a at 0 or iovdd
+* lsdn_x1 and lsdn_x4, each on its own supplies, with a at 0 or iovdd
 set lsdn_worst = 0
+set lsdn4_worst = 0
 foreach state 0 1
   alterparam level = $state
   reset
@@ -67,8 +75,14 @@ foreach state 0 1
   let ground = i(vlsdn_vss)
   let largest = 1e9 * max(max(abs(core), abs(pad)), max(abs(ground), $lsdn_worst * 1e-9))
   set lsdn_worst = $&largest
+  let core = i(vlsdn4_vdd)
+  let pad = i(vlsdn4_iovdd)
+  let ground = i(vlsdn4_vss)
+  let largest = 1e9 * max(max(abs(core), abs(pad)), max(abs(ground), $lsdn4_worst * 1e-9))
+  set lsdn4_worst = $&largest
 end
 echo "lsdn_x1_iddq_na = $lsdn_worst"
+echo "lsdn_x4_iddq_na = $lsdn4_worst"
 
 echo "lsup_en_x1_iddq_na = $worst_en"
 .endc

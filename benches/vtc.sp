@@ -21,6 +21,9 @@ xiso_hi_x1 a iso iso_hi_x vdd iovdd 0 iso_hi_x1
 vlsdn_a lsdn_a 0 0
 xlsdn_x1 lsdn_a lsdn_x vdd iovdd 0 lsdn_x1
 
+vlsdn4_a lsdn4_a 0 0
+xlsdn_x4 lsdn4_a lsdn4_x vdd iovdd 0 lsdn_x4
+
 * lsup_en_x1 with EN high, on its own input so that its searches run beside lsup_x1's
 va_en a_en 0 pwl(0 0 5n 0 5.1n {high_level_en} 30n {high_level_en} 30.1n {low_level_en})
 
@@ -214,6 +217,28 @@ echo "lsdn_x1_nmh_v = $&lsdn_nmh"
 echo "lsdn_x1_stage_vm_v = $&lsdn_stage_vm"
 echo "lsdn_x1_stage_vil_v = $&lsdn_stage_vil"
 echo "lsdn_x1_stage_vih_v = $&lsdn_stage_vih"
+
+* lsdn_x4 on its own input, from the same kind of sweep
+dc vlsdn4_a 0 $pad 1m
+let core_half = $core / 2
+let cell_gain = deriv(v(lsdn4_x))
+let stage = v(xlsdn_x4.a_n)
+let stage_gain = deriv(stage)
+meas dc lsdn4_vm when v(lsdn4_x)=$&core_half rise=1
+meas dc lsdn4_vil when cell_gain=1 rise=1
+meas dc lsdn4_vih when cell_gain=1 fall=last
+meas dc lsdn4_stage_vm when stage=v(lsdn4_a)
+meas dc lsdn4_stage_vil when stage_gain=-1 fall=1
+meas dc lsdn4_stage_vih when stage_gain=-1 rise=1
+let lsdn4_nmh = $pad - lsdn4_vih
+echo "lsdn_x4_vm_v = $&lsdn4_vm"
+echo "lsdn_x4_vil_v = $&lsdn4_vil"
+echo "lsdn_x4_vih_v = $&lsdn4_vih"
+echo "lsdn_x4_nml_v = $&lsdn4_vil"
+echo "lsdn_x4_nmh_v = $&lsdn4_nmh"
+echo "lsdn_x4_stage_vm_v = $&lsdn4_stage_vm"
+echo "lsdn_x4_stage_vil_v = $&lsdn4_stage_vil"
+echo "lsdn_x4_stage_vih_v = $&lsdn4_stage_vih"
 
 echo "lsup_en_x1_vil_v = $low_en"
 echo "lsup_en_x1_nml_v = $low_en"

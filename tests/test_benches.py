@@ -16,6 +16,7 @@ CLAMP_HIGH_CURVE = "bench_stub_iso_hi_x1_logistic.sp"
 STAND_INS = {"lsup_x1": "bench_stub_hysteresis.sp", "lsdn_x1": "bench_stub_lsdn_buffer.sp",
              "iso_lo_x1": ISOLATION_CURVE, "iso_hi_x1": CLAMP_HIGH_CURVE}
 STAND_INS["iso_latch_x1"] = "bench_stub_iso_latch_x1_keeps.sp"
+STAND_INS["lsdn_x4"] = "bench_stub_lsdn_x4_buffer.sp"
 
 
 def stubs(names, stand_ins=True):
@@ -423,6 +424,94 @@ def test_static_of_down_shifter_leaves_out_the_up_shifter(tmp_path):
     figures = run("static", "bench_stub_leaky_high.sp", tmp_path)
     assert figures["lsup_x1_iddq_na"] == pytest.approx(86.0, rel=0.01)
     assert figures["lsdn_x1_iddq_na"] < 1.0
+
+
+# lsdn_x4
+
+def as_lsdn_x4(tmp_path, case, centre=None):
+    # a stub of lsdn_x1 renamed, its curve of x moved to the centre if one is given
+    text = (CASES / case).read_text().replace(".subckt lsdn_x1 ", ".subckt lsdn_x4 ")
+    if centre is not None:
+        text = text.replace("- 0.9)", f"- {centre:.6f})")
+    path = tmp_path / f"lsdn_x4_{case}"
+    path.write_text(text)
+    return path
+
+
+def test_vtc_of_lsdn_x4_reads_its_own_curve(tmp_path):
+    # the stand-in of lsdn_x1 switches at 0.9 V, that of lsdn_x4 at 0.8 V
+    figures = run("vtc", "bench_stub_lsdn_x4_buffer.sp", tmp_path)
+    offset = unity_gain_offset(0.04, 1.08)
+    assert figures["lsdn_x4_vm_v"] == pytest.approx(0.8, abs=0.002)
+    assert figures["lsdn_x4_vil_v"] == pytest.approx(0.8 - offset, abs=0.003)
+    assert figures["lsdn_x4_vih_v"] == pytest.approx(0.8 + offset, abs=0.003)
+    assert figures["lsdn_x4_nml_v"] == figures["lsdn_x4_vil_v"]
+    assert figures["lsdn_x4_nmh_v"] == pytest.approx(3.6 - figures["lsdn_x4_vih_v"], abs=1e-5)
+    assert figures["lsdn_x1_vm_v"] == pytest.approx(0.9, abs=0.002)
+
+
+def test_vtc_of_lsdn_x4_reads_its_receiving_stage(tmp_path):
+    low, high = 0.0, 1.08
+    while high - low > 1e-9:
+        middle = (low + high) / 2
+        if 1.08 / (1 + math.exp((middle - 0.75) / 0.04)) > middle:
+            low = middle
+        else:
+            high = middle
+    figures = run("vtc", "bench_stub_lsdn_x4_buffer.sp", tmp_path)
+    offset = unity_gain_offset(0.04, 1.08)
+    assert figures["lsdn_x4_stage_vm_v"] == pytest.approx(low, abs=0.002)
+    assert figures["lsdn_x4_stage_vil_v"] == pytest.approx(0.75 - offset, abs=0.003)
+    assert figures["lsdn_x4_stage_vih_v"] == pytest.approx(0.75 + offset, abs=0.003)
+
+
+@pytest.mark.parametrize("margin", [0.297, 0.303])
+def test_vtc_of_lsdn_x4_near_the_nml_limit(margin, tmp_path):
+    stub = as_lsdn_x4(tmp_path, "bench_stub_lsdn_buffer.sp", margin + unity_gain_offset(0.05, 1.08))
+    figures = run("vtc", stub, tmp_path)
+    assert figures["lsdn_x4_nml_v"] == pytest.approx(margin, abs=0.002)
+    assert (figures["lsdn_x4_nml_v"] >= 0.30) == (margin > 0.30)
+
+
+def test_vtc_of_stuck_lsdn_x4_prints_no_margin(tmp_path):
+    text = printed("vtc", as_lsdn_x4(tmp_path, "bench_stub_lsdn_stuck.sp"), tmp_path)
+    values = dict(FIGURE.findall(text))
+    for name in ("lsdn_x4_nml_v", "lsdn_x4_nmh_v"):
+        with pytest.raises(ValueError):
+            float(values.get(name, ""))
+    assert float(values["lsdn_x1_nml_v"]) > 0.3
+
+
+def test_vtc_without_lsdn_x4_fails(tmp_path):
+    others = [case for cell, case in STAND_INS.items() if cell != "lsdn_x4"]
+    result = simulate("vtc", others, tmp_path, stand_ins=False)
+    assert result.returncode != 0
+    assert not [name for name, _ in FIGURE.findall(result.stdout) if name.startswith("lsdn_x4")]
+
+
+@pytest.mark.parametrize("case", ["bench_stub_lsdn_leaky_high.sp", "bench_stub_lsdn_leaky_low.sp"])
+def test_static_of_lsdn_x4_takes_worst_state(case, tmp_path):
+    figures = run("static", as_lsdn_x4(tmp_path, case), tmp_path)
+    assert figures["lsdn_x4_iddq_na"] == pytest.approx(86.0, rel=0.01)
+    assert figures["lsdn_x1_iddq_na"] < 1.0
+
+
+def test_static_of_lsdn_x4_takes_worst_rail(tmp_path):
+    figures = run("static", as_lsdn_x4(tmp_path, "bench_stub_lsdn_pad_rail.sp"), tmp_path)
+    assert figures["lsdn_x4_iddq_na"] == pytest.approx(90.0, rel=0.01)
+
+
+@pytest.mark.parametrize("high, low", [(90, 40), (40, 90)])
+def test_static_of_the_two_down_shifters_is_read_apart(high, low, tmp_path):
+    # each cell draws a steady current of its own from IOVDD into VDD
+    def stub(cell, current):
+        path = tmp_path / f"{cell}_{current}.sp"
+        path.write_text(f".subckt {cell} A X VDD IOVDD VSS\nbpad IOVDD VDD i = {current}n\nrx X VSS 1k\n.ends\n")
+        return path
+
+    figures = run("static", (stub("lsdn_x1", high), stub("lsdn_x4", low)), tmp_path)
+    assert figures["lsdn_x1_iddq_na"] == pytest.approx(high, rel=0.01)
+    assert figures["lsdn_x4_iddq_na"] == pytest.approx(low, rel=0.01)
 
 
 # lsup_en_x1 beside lsup_x1 in the shared benches

@@ -9,6 +9,9 @@
 .subckt lsdn_x1_wells VDD IOVDD VSS
 .ends
 
+.subckt lsdn_x4_wells VDD IOVDD VSS
+.ends
+
 .subckt lsup_en_x1_wells VDD IOVDD VSS
 .ends
 

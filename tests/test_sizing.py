@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import handcalc, sizing
-from kite_shift.cells import iso_hi_x1, iso_latch_x1, iso_lo_x1, lsdn_x1, lsup_en_x1, lsup_x1
+from kite_shift import cells, handcalc, sizing
+from kite_shift.cells import iso_hi_x1, iso_latch_x1, iso_lo_x1, lsdn_x1, lsdn_x4, lsup_en_x1, lsup_x1
 from kite_shift import template as frame_template
 from kite_shift.handcalc import CutoffError, Level1
 from kite_shift.sizing import Size, SizingError, Supplies
@@ -806,6 +806,104 @@ def test_lsdn_receiving_devices_are_thick():
     sizes = committed_lsdn_sizes()
     assert sizes["MN0"].model == "sg13_hv_nmos" and sizes["MP0"].model == "sg13_hv_pmos"
     assert sizes["MN1"].model == "sg13_lv_nmos" and sizes["MP1"].model == "sg13_lv_pmos"
+
+
+# lsdn_x4
+
+def window_rows():
+    frame = frame_template.load()
+    return {**frame["rows"], **frame_template.window_rows(frame)}
+
+
+def output_pmos_table(kp):
+    return {"typ": corner(lv_pmos=device(kp, 0.3, 0.1))}
+
+
+def test_lsdn_x4_output_inverter_takes_four_times_the_nmos_fingers():
+    # PMOS 6.4 * 100 / (50 * 2.25) = 5.689 um, nine fingers of 0.632 rounded up to 0.64
+    nmos, pmos = lsdn_x4.output_inverter(TABLE, SUPPLIES, ROWS)
+    assert nmos == Size("sg13_lv_nmos", 6.4, 0.13, 8)
+    assert pmos == Size("sg13_lv_pmos", 5.76, 0.13, 9)
+    x1 = sizing.input_inverter(TABLE, SUPPLIES, ROWS)
+    assert nmos.w_um == pytest.approx(4 * x1[0].w_um)
+
+
+@pytest.mark.parametrize("share, fingers, finger", [(1.000001, 13, 0.68), (0.999999, 14, 0.64)])
+def test_lsdn_x4_output_pmos_either_side_of_thirteen_fingers(share, fingers, finger):
+    # a PMOS K' of 640 / (2.25 * 8.84) uA/V^2 asks for exactly 13 fingers of 0.68 um
+    nmos, pmos = lsdn_x4.output_inverter(output_pmos_table(share * 640e-6 / (2.25 * 8.84)), SUPPLIES, ROWS)
+    assert pmos == Size("sg13_lv_pmos", round(fingers * finger, 3), 0.13, fingers)
+
+
+@pytest.mark.parametrize("share, finger", [(1.000001, 0.67), (0.999999, 0.68)])
+def test_lsdn_x4_output_pmos_either_side_of_a_10_nm_step(share, finger):
+    # 13 fingers of exactly 0.67 um; a weaker PMOS rounds each finger up to the next 10 nm
+    nmos, pmos = lsdn_x4.output_inverter(output_pmos_table(share * 640e-6 / (2.25 * 13 * 0.67)), SUPPLIES, ROWS)
+    assert pmos == Size("sg13_lv_pmos", round(13 * finger, 3), 0.13, 13)
+
+
+def test_lsdn_x4_output_inverter_switches_at_half_the_supply():
+    table = committed_table()
+    supplies = sizing.load_supplies()
+    nmos, pmos = lsdn_x4.output_inverter(table, supplies, window_rows())
+    vm = sizing.inverter_voltages(table, supplies, sizing.INPUT_CORNER, nmos, pmos).vm
+    assert vm == pytest.approx(supplies[sizing.INPUT_CORNER].vdd / 2, abs=0.005)
+
+
+def test_lsdn_x4_receiver_repeats_lsdn_x1s():
+    table = receiver_table()
+    nmos, pmos = lsdn_x1.receiver(table, LEVELS, WINDOW_ROWS)
+    wide_nmos, wide_pmos = lsdn_x4.receiver(table, LEVELS, WINDOW_ROWS)
+    assert wide_nmos == Size(nmos.model, round(4 * nmos.w_um, 3), nmos.l_um, 4 * nmos.fingers)
+    assert wide_pmos == Size(pmos.model, round(4 * pmos.w_um, 3), pmos.l_um, 4 * pmos.fingers)
+    single = sizing.receiver_voltages(table, LEVELS, "slow", nmos, pmos)
+    assert sizing.receiver_voltages(table, LEVELS, "slow", wide_nmos, wide_pmos).nml == pytest.approx(single.nml)
+
+
+def test_lsdn_x4_receiver_of_one_copy_is_lsdn_x1s():
+    table = receiver_table()
+    assert lsdn_x4.receiver(table, LEVELS, WINDOW_ROWS, copies=1) == lsdn_x1.receiver(table, LEVELS, WINDOW_ROWS)
+
+
+def test_lsdn_x4_without_the_inverter_corner_fails():
+    table = {name: entry for name, entry in committed_table().items() if name != sizing.INPUT_CORNER}
+    with pytest.raises(SizingError, match=f"no corner {sizing.INPUT_CORNER}"):
+        lsdn_x4.size(table, sizing.load_supplies(), window_rows())
+
+
+def test_lsdn_x4_without_the_receiver_corner_fails():
+    table = {name: entry for name, entry in committed_table().items() if name != sizing.RECEIVER_CORNER}
+    with pytest.raises(SizingError, match=f"no corner {sizing.RECEIVER_CORNER}"):
+        lsdn_x4.size(table, sizing.load_supplies(), window_rows())
+
+
+def test_lsdn_x4_without_a_device_of_the_output_inverter_fails():
+    table = committed_table()
+    table[sizing.INPUT_CORNER] = {name: entry for name, entry in table[sizing.INPUT_CORNER].items()
+                                  if name != "sg13_lv_pmos"}
+    with pytest.raises(KeyError, match="sg13_lv_pmos"):
+        lsdn_x4.size(table, sizing.load_supplies(), window_rows())
+
+
+def test_lsdn_x4_committed_sizes_are_regenerated():
+    sizes = lsdn_x4.size(committed_table(), sizing.load_supplies(), window_rows())
+    assert sizing.write(sizes) == (ROOT / "sizing" / "lsdn_x4.toml").read_text()
+
+
+# every sized cell
+
+SIZED = sorted(name for name in cells.CELLS if cells.sized(name))
+
+
+def test_the_sized_cells_include_lsdn_x4():
+    assert "lsdn_x4" in SIZED
+
+
+@pytest.mark.parametrize("name", SIZED)
+def test_schematic_holds_the_committed_sizes(name):
+    committed = {device: Size(entry["model"], entry["w_um"], entry["l_um"], entry["fingers"])
+                 for device, entry in sizing.load(name, ROOT / "sizing").items()}
+    assert schematic_devices(ROOT / "cells" / f"{name}.cdl") == committed
 
 
 # lsup_en_x1

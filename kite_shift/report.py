@@ -29,7 +29,9 @@ BENCH_FIGURES = {
             "iso_hi_x1_vil_v", "iso_hi_x1_vm_v", "iso_hi_x1_vih_v", "iso_hi_x1_nml_v", "iso_hi_x1_nmh_v",
             "iso_hi_x1_nor_vil_v", "iso_hi_x1_nor_vm_v", "iso_hi_x1_nor_vih_v",
             "lsdn_x1_vil_v", "lsdn_x1_vm_v", "lsdn_x1_vih_v", "lsdn_x1_nml_v", "lsdn_x1_nmh_v",
-            "lsdn_x1_stage_vil_v", "lsdn_x1_stage_vm_v", "lsdn_x1_stage_vih_v"),
+            "lsdn_x1_stage_vil_v", "lsdn_x1_stage_vm_v", "lsdn_x1_stage_vih_v",
+            "lsdn_x4_vil_v", "lsdn_x4_vm_v", "lsdn_x4_vih_v", "lsdn_x4_nml_v", "lsdn_x4_nmh_v",
+            "lsdn_x4_stage_vil_v", "lsdn_x4_stage_vm_v", "lsdn_x4_stage_vih_v"),
     "fight": ("lsup_x1_vmin_v", "lsup_x1_delay_ns", "lsup_en_x1_vmin_v", "lsup_en_x1_delay_ns"),
     "isolation": ("iso_latch_x1_stage_vil_v", "iso_latch_x1_stage_vm_v", "iso_latch_x1_stage_vih_v"),
 }
@@ -727,8 +729,8 @@ def down_hand_all(table, supplies, sizes, corners):
     return hand, cutoff
 
 
-def down_simulated(figures):
-    return {key: figures[f"lsdn_x1_{key}_v"] for key, _ in DOWN_FIGURES}
+def down_simulated(figures, cell="lsdn_x1"):
+    return {key: figures[f"{cell}_{key}_v"] for key, _ in DOWN_FIGURES}
 
 
 def down_rows(hand, simulated, corners):
@@ -757,11 +759,65 @@ def _listed(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def down_comparison(cell, table, supplies, hand, cutoff, simulated, figures, corners):
+    compared = down_rows(hand, simulated, corners)
+    text = [
+        "",
+        "### Critical voltages against the extracted cell",
+        "",
+        "The hand figures are those of the receiving inverter, from the regime equations with KR of MN0 and MP0. The "
+        "simulated figures come from the DC transfer curve of X with A swept from 0 to IOVDD, VIL and VIH at the "
+        "points of unity gain and VM where X crosses VDD/2. A comes from an IOVDD driver, so NML is VIL and NMH is "
+        "IOVDD less VIH.",
+        "",
+    ]
+    lines = []
+    for c in corners:
+        if c in hand:
+            cells = tuple(f"{_volts(hand[c][key])} / {_volts(simulated[c][key])}" for key, _ in DOWN_FIGURES)
+        else:
+            cells = tuple(f"cutoff / {_volts(simulated[c][key])}" for key, _ in DOWN_FIGURES)
+        lines.append((c, f"{supplies[c].vdd:g}", f"{supplies[c].vddio:g}") + cells)
+    text += _table(("Corner", "VDD (V)", "IOVDD (V)") + tuple(f"{label} hand / sim (V)" for _, label in DOWN_FIGURES),
+                   lines)
+    text += [
+        "",
+        "The receiving inverter alone, from the DC curve of A_N in the same runs, against the same hand figures:",
+        "",
+    ]
+    names = (("vil", "VIL"), ("vm", "VM"), ("vih", "VIH"))
+    lines = []
+    for c in corners:
+        stage = {key: figures[c][f"{cell}_stage_{key}_v"] for key, _ in names}
+        lines.append((c,) + tuple(f"{'cutoff' if c not in hand else _volts(hand[c][key])} / {_volts(stage[key])}"
+                                  for key, _ in names))
+    text += _table(("Corner",) + tuple(f"{label} hand / sim (V)" for _, label in names), lines)
+    text += ["", "### Differences", ""]
+    for c, error in cutoff.items():
+        text += [
+            f"At {c} the level-1 solver finds no hand figure: {error}. The fitted thresholds of sg13_hv_nmos and "
+            f"sg13_hv_pmos sum to {table[c]['sg13_hv_nmos'].vt0 + table[c]['sg13_hv_pmos'].vt0:.3f} V, above VDD = "
+            f"{supplies[c].vdd:g} V, so the level-1 curve has a dead band in which neither device conducts. The "
+            "extracted cell still switches there, through the subthreshold conduction that level 1 leaves out, and "
+            "its figures in the table are the measured ones.",
+            "",
+        ]
+    text += _differences(compared)
+    low = [row for row in compared if row.figure == "vil"]
+    if low and all(row.hand < row.simulated for row in low):
+        text += [
+            "",
+            "The hand VIL lies below the simulated one at every corner with a hand figure. Level 1 keeps VM below "
+            "VDD - |VTP| of the fit, while the kit's sg13_hv_pmos still conducts below its fitted threshold, and the "
+            "restoring inverter puts the unity-gain point of the cell a little above that of the receiving stage.",
+        ]
+    return text
+
+
 def render_down(table, supplies, sizes, rows, figures, corners):
     size = down_sizes(sizes)
     hand, cutoff = down_hand_all(table, supplies, sizes, corners)
     simulated = {c: down_simulated(figures[c]) for c in corners}
-    compared = down_rows(hand, simulated, corners)
     slow = sizing.RECEIVER_CORNER
     text = [
         "## lsdn_x1",
@@ -846,56 +902,92 @@ def render_down(table, supplies, sizes, rows, figures, corners):
                    [(("**" + str(count) + "**") if count == size["MP0"].fingers else str(count), f"{width:g}",
                      f"{kr:.3f}", f"{nml:.4f}", "" if gain is None else f"{gain * 1000:.2f}")
                     for count, width, kr, nml, gain in steps])
-    text += [
+    text += down_comparison("lsdn_x1", table, supplies, hand, cutoff, simulated, figures, corners)
+    text += [""]
+    return "\n".join(text)
+
+
+# lsdn_x4
+
+OUTPUT_GATE = ("MN1", "MP1")
+
+
+def gate_width(size):
+    return sum(size[name].w_um for name in OUTPUT_GATE)
+
+
+def receiver_currents(table, supplies, corner, size):
+    # MP0 charging A_N with A at 0 V, and MN0 discharging it with A at IOVDD, both with A_N at VDD/2
+    devices = sizing.corner_table(table, corner)
+    vdd, vddio = supplies[corner].vdd, supplies[corner].vddio
+    pmos = dataclasses.replace(devices["sg13_hv_pmos"], w=size["MP0"].w_um, l=size["MP0"].l_um)
+    nmos = dataclasses.replace(devices["sg13_hv_nmos"], w=size["MN0"].w_um, l=size["MN0"].l_um)
+    return pmos.current(vdd, vdd / 2), nmos.current(vddio, vdd / 2)
+
+
+def render_down_x4(table, supplies, sizes, single_sizes, figures, corners):
+    size, single = down_sizes(sizes), down_sizes(single_sizes)
+    hand, cutoff = down_hand_all(table, supplies, sizes, corners)
+    simulated = {c: down_simulated(figures[c], "lsdn_x4") for c in corners}
+    copies = size["MP0"].fingers // single["MP0"].fingers
+    kr_single = sizing.receiver_ratio(table, sizing.RECEIVER_CORNER, single["MN0"], single["MP0"])
+    kr = sizing.receiver_ratio(table, sizing.RECEIVER_CORNER, size["MN0"], size["MP0"])
+    load = gate_width(size) / gate_width(single)
+    text = [
+        "## lsdn_x4",
         "",
-        "### Critical voltages against the extracted cell",
+        "The hand figures of this part come from the same level-1 table, and the simulated ones from the same "
+        "`signoff sim signoff/kite_shift.toml vtc` runs, on build/extracted/lsdn_x4.spice.",
         "",
-        "The hand figures are those of the receiving inverter, from the regime equations with KR of MN0 and MP0. The "
-        "simulated figures come from the DC transfer curve of X with A swept from 0 to IOVDD, VIL and VIH at the "
-        "points of unity gain and VM where X crosses VDD/2. A comes from an IOVDD driver, so NML is VIL and NMH is "
-        "IOVDD less VIH.",
+        "### Circuit and sizes",
+        "",
+        "lsdn_x4 is lsdn_x1 with four times the drive. Its receiving inverter is lsdn_x1's repeated, in the "
+        "ThickGateOx window of the core-side tier with MP0 in the VDD NWell, and its output inverter at VDD has "
+        f"{size['MN1'].fingers} fingers in MN1 against {single['MN1'].fingers} in lsdn_x1, with the MP1 that puts its "
+        f"switching threshold at VDD/2 at the {sizing.INPUT_CORNER} corner (KR = "
+        f"{sizing.inverter_ratio(table, supplies):.3f}).",
         "",
     ]
+    text += _sizes_table(size)
     lines = []
     for c in corners:
-        if c in hand:
-            cells = tuple(f"{_volts(hand[c][key])} / {_volts(simulated[c][key])}" for key, _ in DOWN_FIGURES)
-        else:
-            cells = tuple(f"cutoff / {_volts(simulated[c][key])}" for key, _ in DOWN_FIGURES)
-        lines.append((c, f"{supplies[c].vdd:g}", f"{supplies[c].vddio:g}") + cells)
-    text += _table(("Corner", "VDD (V)", "IOVDD (V)") + tuple(f"{label} hand / sim (V)" for _, label in DOWN_FIGURES),
+        up, down = receiver_currents(table, supplies, c, size)
+        single_up, _ = receiver_currents(table, supplies, c, single)
+        lines.append((c, f"{up * 1e6:.1f}", f"{down * 1e6:.1f}",
+                      f"{single_up * 1e6 / gate_width(single):.2f}", f"{single_up * 1e6 / gate_width(size):.2f}",
+                      f"{up * 1e6 / gate_width(size):.2f}"))
+    text += [
+        "",
+        "### Receiving stage",
+        "",
+        f"The gate of the output inverter, MN1 and MP1 together, is {gate_width(size):g} um wide against "
+        f"{gate_width(single):g} um in lsdn_x1, {load:.2f} times as much. MP0 charges A_N with only VDD on its gate, "
+        "while MN0 discharges it with IOVDD on its gate, so MP0 gives the slower edge of A_N and with it the falling "
+        "edge of X. The table gives the level-1 current of each with A_N at VDD/2, and the current of MP0 per um of "
+        "the output gate that it charges.",
+        "",
+    ]
+    text += _table(("Corner", "MP0 current (uA)", "MN0 current (uA)", "MP0 per um of gate, lsdn_x1 (uA/um)",
+                    "MP0 per um of gate, lsdn_x1's stage in lsdn_x4 (uA/um)", "MP0 per um of gate, lsdn_x4 (uA/um)"),
                    lines)
     text += [
         "",
-        "The receiving inverter alone, from the DC curve of A_N in the same runs, against the same hand figures:",
+        f"Kept at lsdn_x1's size, the receiving stage would charge {load:.2f} times the gate on the same current, and "
+        f"each edge of A_N would take about that much longer. The stage is therefore lsdn_x1's repeated {copies} "
+        f"times. Its KR at the {sizing.RECEIVER_CORNER} corner is {kr:.3f}, against {kr_single:.3f} in lsdn_x1, so "
+        "its critical voltages are those of lsdn_x1, and its current per um of the gate it drives stays that of "
+        f"lsdn_x1. The cost is {copies} times the gate capacitance on A, which the driver in the IOVDD domain "
+        f"carries, and a window that holds {size['MP0'].fingers} fingers of MP0.",
+    ]
+    text += down_comparison("lsdn_x4", table, supplies, hand, cutoff, simulated, figures, corners)
+    text += [
+        "",
+        "The DC transfer curves of the two down-shifters, from the same runs:",
         "",
     ]
-    names = (("vil", "VIL"), ("vm", "VM"), ("vih", "VIH"))
-    lines = []
-    for c in corners:
-        stage = {key: figures[c][f"lsdn_x1_stage_{key}_v"] for key, _ in names}
-        lines.append((c,) + tuple(f"{'cutoff' if c not in hand else _volts(hand[c][key])} / {_volts(stage[key])}"
-                                  for key, _ in names))
-    text += _table(("Corner",) + tuple(f"{label} hand / sim (V)" for _, label in names), lines)
-    text += ["", "### Differences", ""]
-    for c, error in cutoff.items():
-        text += [
-            f"At {c} the level-1 solver finds no hand figure: {error}. The fitted thresholds of sg13_hv_nmos and "
-            f"sg13_hv_pmos sum to {table[c]['sg13_hv_nmos'].vt0 + table[c]['sg13_hv_pmos'].vt0:.3f} V, above VDD = "
-            f"{supplies[c].vdd:g} V, so the level-1 curve has a dead band in which neither device conducts. The "
-            "extracted cell still switches there, through the subthreshold conduction that level 1 leaves out, and "
-            "its figures in the table are the measured ones.",
-            "",
-        ]
-    text += _differences(compared)
-    low = [row for row in compared if row.figure == "vil"]
-    if low and all(row.hand < row.simulated for row in low):
-        text += [
-            "",
-            "The hand VIL lies below the simulated one at every corner with a hand figure. Level 1 keeps VM below "
-            "VDD - |VTP| of the fit, while the kit's sg13_hv_pmos still conducts below its fitted threshold, and the "
-            "restoring inverter puts the unity-gain point of the cell a little above that of the receiving stage.",
-        ]
+    text += _table(("Corner", "VM lsdn_x1 / lsdn_x4 (V)", "NML lsdn_x1 / lsdn_x4 (V)", "NMH lsdn_x1 / lsdn_x4 (V)"),
+                   [(c,) + tuple(f"{_volts(figures[c][f'lsdn_x1_{key}_v'])} / {_volts(figures[c][f'lsdn_x4_{key}_v'])}"
+                                 for key in ("vm", "nml", "nmh")) for c in corners])
     text += [""]
     return "\n".join(text)
 
@@ -936,8 +1028,9 @@ def main(argv=None):
             {c: latch_hand_figures(table, supplies, latch_sizes, c, current) for c in corners},
             {c: latch_simulated_figures(figures[c]) for c in corners}, corners, current)
         down = render_down(table, supplies, sizing.load("lsdn_x1"), rows, figures, corners)
+        down_x4 = render_down_x4(table, supplies, sizing.load("lsdn_x4"), sizing.load("lsdn_x1"), figures, corners)
         text = render(table, supplies, sizes, hand, simulated, figures, corners,
-                      isolation + clamp_high + latch + ["", down.rstrip()])
+                      isolation + clamp_high + latch + ["", down.rstrip(), "", down_x4.rstrip()])
     except (ReportError, handcalc.HandcalcError, sizing.SizingError, frame_template.TemplateError) as error:
         print(f"kite_shift.report: {error}", file=sys.stderr)
         return 1

@@ -305,6 +305,95 @@ def test_listed(names, text):
     assert report._listed(names) == text
 
 
+# lsdn_x4
+
+@pytest.fixture(scope="module")
+def down_x4(down):
+    table, supplies, single, _ = down
+    return table, supplies, sizing.load("lsdn_x4", ROOT / "sizing"), single
+
+
+def down_x4_figures(hand, corners, scale=1.0):
+    figures = down_figures(hand, corners)
+    for corner, values in down_figures(hand, corners, scale).items():
+        figures[corner].update({name.replace("lsdn_x1", "lsdn_x4"): value for name, value in values.items()})
+    return figures
+
+
+def render_x4(down_x4, scale=1.0, change=None):
+    table, supplies, sizes, single = down_x4
+    corners = list(supplies)
+    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
+    figures = down_x4_figures(hand, corners, scale)
+    if change:
+        change(figures)
+    return report.render_down_x4(table, supplies, sizes, single, figures, corners)
+
+
+def test_down_x4_hand_figures_are_lsdn_x1s(down_x4):
+    table, supplies, sizes, single = down_x4
+    corners = list(supplies)
+    wide, _ = report.down_hand_all(table, supplies, sizes, corners)
+    narrow, _ = report.down_hand_all(table, supplies, single, corners)
+    for corner in wide:
+        assert wide[corner] == pytest.approx(narrow[corner])
+
+
+def test_down_x4_section_reads_its_own_figures(down_x4):
+    def move(figures):
+        figures["typ"]["lsdn_x4_vm_v"] = 0.777
+
+    text = render_x4(down_x4, change=move)
+    assert "/ 0.777 |" in text
+    assert "| typ | 0.600 / 0.777 |" in text
+
+
+def test_down_x4_section_prints_the_cutoff_plainly(down_x4):
+    text = render_x4(down_x4)
+    assert "| fight_cold | 1.08 | 3.6 | cutoff / 0.600 |" in text
+    assert "At fight_cold the level-1 solver finds no hand figure" in text
+
+
+@pytest.mark.parametrize("scale, flagged", [(1 / 1.199, False), (1 / 1.201, True)])
+def test_down_x4_section_flags_a_difference_just_past_the_limit(down_x4, scale, flagged):
+    text = render_x4(down_x4, scale)
+    assert ("differ from the simulation by more than 20%." in text) == flagged
+
+
+def test_down_x4_section_without_a_figure_fails(down_x4):
+    def drop(figures):
+        del figures["fast"]["lsdn_x4_stage_vm_v"]
+
+    with pytest.raises(KeyError):
+        render_x4(down_x4, change=drop)
+
+
+def test_down_x4_section_names_the_copies_and_the_load(down_x4):
+    table, supplies, sizes, single = down_x4
+    text = render_x4(down_x4)
+    copies = sizes["MP0"]["fingers"] // single["MP0"]["fingers"]
+    assert f"lsdn_x1's repeated {copies} times" in text
+    load = report.gate_width(report.down_sizes(sizes)) / report.gate_width(report.down_sizes(single))
+    assert f"{load:.2f} times as much" in text
+
+
+@pytest.mark.parametrize("corner", ["typ", "fight_hot"])
+def test_down_x4_keeps_lsdn_x1s_current_per_um_of_gate(down_x4, corner):
+    table, supplies, sizes, single = down_x4
+    wide, narrow = report.down_sizes(sizes), report.down_sizes(single)
+    up, down = report.receiver_currents(table, supplies, corner, wide)
+    single_up, single_down = report.receiver_currents(table, supplies, corner, narrow)
+    assert up / report.gate_width(wide) == pytest.approx(single_up / report.gate_width(narrow), rel=0.01)
+    assert down / report.gate_width(wide) == pytest.approx(single_down / report.gate_width(narrow), rel=0.01)
+    assert single_up / report.gate_width(wide) < 0.26 * single_up / report.gate_width(narrow)
+
+
+def test_receiver_currents_at_a_corner_the_table_lacks(down_x4):
+    table, supplies, sizes, _ = down_x4
+    with pytest.raises(sizing.SizingError, match="no corner slow"):
+        report.receiver_currents({"typ": table["typ"]}, supplies, "slow", report.down_sizes(sizes))
+
+
 # lsup_en_x1
 
 def test_enabled_hand_figures_of_the_committed_sizes():

@@ -352,6 +352,75 @@ No hand figure differs from the simulation by more than 20%. The largest differe
 
 The hand VIL lies below the simulated one at every corner with a hand figure. Level 1 keeps VM below VDD - |VTP| of the fit, while the kit's sg13_hv_pmos still conducts below its fitted threshold, and the restoring inverter puts the unity-gain point of the cell a little above that of the receiving stage.
 
+## lsdn_x4
+
+The hand figures of this part come from the same level-1 table, and the simulated ones from the same `signoff sim signoff/kite_shift.toml vtc` runs, on build/extracted/lsdn_x4.spice.
+
+### Circuit and sizes
+
+lsdn_x4 is lsdn_x1 with four times the drive. Its receiving inverter is lsdn_x1's repeated, in the ThickGateOx window of the core-side tier with MP0 in the VDD NWell, and its output inverter at VDD has 8 fingers in MN1 against 2 in lsdn_x1, with the MP1 that puts its switching threshold at VDD/2 at the typ corner (KR = 1.655).
+
+| Device | Model | W (um) | L (um) | Fingers |
+|---|---|---|---|---|
+| MN0 | sg13_hv_nmos | 1.6 | 0.45 | 4 |
+| MP0 | sg13_hv_pmos | 15.04 | 0.45 | 32 |
+| MN1 | sg13_lv_nmos | 6.4 | 0.13 | 8 |
+| MP1 | sg13_lv_pmos | 8.84 | 0.13 | 13 |
+
+### Receiving stage
+
+The gate of the output inverter, MN1 and MP1 together, is 15.24 um wide against 3.8 um in lsdn_x1, 4.01 times as much. MP0 charges A_N with only VDD on its gate, while MN0 discharges it with IOVDD on its gate, so MP0 gives the slower edge of A_N and with it the falling edge of X. The table gives the level-1 current of each with A_N at VDD/2, and the current of MP0 per um of the output gate that it charges.
+
+| Corner | MP0 current (uA) | MN0 current (uA) | MP0 per um of gate, lsdn_x1 (uA/um) | MP0 per um of gate, lsdn_x1's stage in lsdn_x4 (uA/um) | MP0 per um of gate, lsdn_x4 (uA/um) |
+|---|---|---|---|---|---|
+| typ | 220.0 | 414.0 | 14.47 | 3.61 | 14.43 |
+| slow | 118.4 | 230.9 | 7.79 | 1.94 | 7.77 |
+| fast | 423.1 | 653.0 | 27.83 | 6.94 | 27.76 |
+| fight_cold | 167.0 | 406.1 | 10.98 | 2.74 | 10.96 |
+| fight_hot | 176.2 | 308.0 | 11.59 | 2.89 | 11.56 |
+
+Kept at lsdn_x1's size, the receiving stage would charge 4.01 times the gate on the same current, and each edge of A_N would take about that much longer. The stage is therefore lsdn_x1's repeated 4 times. Its KR at the slow corner is 0.251, against 0.251 in lsdn_x1, so its critical voltages are those of lsdn_x1, and its current per um of the gate it drives stays that of lsdn_x1. The cost is 4 times the gate capacitance on A, which the driver in the IOVDD domain carries, and a window that holds 32 fingers of MP0.
+
+### Critical voltages against the extracted cell
+
+The hand figures are those of the receiving inverter, from the regime equations with KR of MN0 and MP0. The simulated figures come from the DC transfer curve of X with A swept from 0 to IOVDD, VIL and VIH at the points of unity gain and VM where X crosses VDD/2. A comes from an IOVDD driver, so NML is VIL and NMH is IOVDD less VIH.
+
+| Corner | VDD (V) | IOVDD (V) | VIL hand / sim (V) | VM hand / sim (V) | VIH hand / sim (V) | NML hand / sim (V) | NMH hand / sim (V) |
+|---|---|---|---|---|---|---|---|
+| typ | 1.2 | 3.3 | 0.592 / 0.639 | 0.600 / 0.644 | 0.617 / 0.650 | 0.592 / 0.639 | 2.683 / 2.650 |
+| slow | 1.08 | 3 | 0.552 / 0.614 | 0.556 / 0.619 | 0.565 / 0.624 | 0.552 / 0.614 | 2.435 / 2.376 |
+| fast | 1.32 | 3.6 | 0.662 / 0.680 | 0.679 / 0.686 | 0.723 / 0.693 | 0.662 / 0.680 | 2.877 / 2.907 |
+| fight_cold | 1.08 | 3.6 | cutoff / 0.604 | cutoff / 0.607 | cutoff / 0.610 | cutoff / 0.604 | cutoff / 2.990 |
+| fight_hot | 1.08 | 3.6 | 0.601 / 0.652 | 0.614 / 0.658 | 0.646 / 0.664 | 0.601 / 0.652 | 2.954 / 2.936 |
+
+The receiving inverter alone, from the DC curve of A_N in the same runs, against the same hand figures:
+
+| Corner | VIL hand / sim (V) | VM hand / sim (V) | VIH hand / sim (V) |
+|---|---|---|---|
+| typ | 0.592 / 0.615 | 0.600 / 0.643 | 0.617 / 0.677 |
+| slow | 0.552 / 0.586 | 0.556 / 0.617 | 0.565 / 0.655 |
+| fast | 0.662 / 0.651 | 0.679 / 0.686 | 0.723 / 0.729 |
+| fight_cold | cutoff / 0.587 | cutoff / 0.607 | cutoff / 0.629 |
+| fight_hot | 0.601 / 0.621 | 0.614 / 0.656 | 0.646 / 0.702 |
+
+### Differences
+
+At fight_cold the level-1 solver finds no hand figure: VTN 0.5968 V and |VTP| 0.5969 V leave no input at which both devices conduct from a 1.08 V supply. The fitted thresholds of sg13_hv_nmos and sg13_hv_pmos sum to 1.194 V, above VDD = 1.08 V, so the level-1 curve has a dead band in which neither device conducts. The extracted cell still switches there, through the subthreshold conduction that level 1 leaves out, and its figures in the table are the measured ones.
+
+No hand figure differs from the simulation by more than 20%. The largest difference is -10.1%, for vm at slow.
+
+The hand VIL lies below the simulated one at every corner with a hand figure. Level 1 keeps VM below VDD - |VTP| of the fit, while the kit's sg13_hv_pmos still conducts below its fitted threshold, and the restoring inverter puts the unity-gain point of the cell a little above that of the receiving stage.
+
+The DC transfer curves of the two down-shifters, from the same runs:
+
+| Corner | VM lsdn_x1 / lsdn_x4 (V) | NML lsdn_x1 / lsdn_x4 (V) | NMH lsdn_x1 / lsdn_x4 (V) |
+|---|---|---|---|
+| typ | 0.644 / 0.644 | 0.639 / 0.639 | 2.650 / 2.650 |
+| slow | 0.619 / 0.619 | 0.614 / 0.614 | 2.376 / 2.376 |
+| fast | 0.686 / 0.686 | 0.680 / 0.680 | 2.907 / 2.907 |
+| fight_cold | 0.607 / 0.607 | 0.604 / 0.604 | 2.990 / 2.990 |
+| fight_hot | 0.658 / 0.658 | 0.652 / 0.652 | 2.936 / 2.936 |
+
 ## The book's three-input NAND
 
 The same solver gives the switching thresholds of Figure 6.46 of the book. They are printed for context and judge nothing.

@@ -59,7 +59,7 @@ CELLS = {
         "lsdn_x4", "level_shifter",
         (Pin("A", "input", "IOVDD"), Pin("X", "output", "VDD", function="A")),
         shifter="HL",
-        about="level shifter from the IOVDD domain down to the VDD domain, with four times the drive of lsdn_x1",
+        about="level shifter from the IOVDD domain down to the VDD domain at four times the drive of lsdn_x1",
     ),
 
     "lsup_en_x1": Cell(

@@ -65,6 +65,7 @@ A place-and-route flow reads the kit's technology LEF and then lef/kite_shift.le
 | lsup_x1 | X = A | A at VDD | IOVDD |
 | lsup_en_x1 | X = A & EN | A at VDD, EN at IOVDD | IOVDD |
 | lsdn_x1 | X = A | A at IOVDD | VDD |
+| lsdn_x4 | X = A, four times the drive | A at IOVDD | VDD |
 | iso_lo_x1 | X = A & ISO_N | VDD | VDD |
 | iso_hi_x1 | X = A \| ISO | VDD | VDD |
 | iso_latch_x1 | X follows A while ISO_N is high and holds while it is low | VDD | VDD |

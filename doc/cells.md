@@ -20,6 +20,23 @@ Magic grows ThickGateOx around a thick diffusion, so a thick device in the windo
 
 On a slow rising edge of A, X rises before A reaches half of IOVDD, so the rising delay is negative at the larger input transitions. `kite_shift.liberty` takes a negative delay only on an arc whose input swings further than its output, and never one earlier than the point at which the input ramp reaches its threshold.
 
+## lsdn_x4
+
+lsdn_x4 is lsdn_x1 with four times the drive. Its output inverter at VDD has four times the NMOS fingers of lsdn_x1's, eight full fingers of the core NMOS row, and the PMOS that the shared matched-inverter solver gives for the same KR, so that its switching threshold stays at VDD/2 at the typ corner.
+
+The output inverter loads A_N with four times lsdn_x1's gate. MP0 charges A_N with only VDD on its gate, so a receiving stage kept at lsdn_x1's size would leave the falling edge of X slower than lsdn_x1's at any load up to several hundred fF. `kite_shift.cells.lsdn_x4` therefore takes the receiving inverter from lsdn_x1's solver and repeats it four times, MN0 in 4 fingers and MP0 in 32. KR stays that of lsdn_x1, and with it every critical voltage, and so does the current of the stage per um of the gate that it drives. A study on schematic netlists at typ, with an input transition of 0.1 ns, set the four copies against fewer.
+
+| Receiving stage | Output inverter | Delay rise / fall at 30 fF (ns) | Delay rise / fall at 120 fF (ns) | Capacitance of A (fF) |
+|---|---|---|---|---|
+| lsdn_x1's | lsdn_x1's | 0.152 / 0.249 | 0.281 / 0.350 | 7.6 |
+| lsdn_x1's | four times | 0.195 / 0.439 | 0.251 / 0.500 | 7.6 |
+| lsdn_x1's twice | four times | 0.140 / 0.288 | 0.185 / 0.334 | 15.2 |
+| lsdn_x1's four times | four times | 0.109 / 0.206 | 0.148 / 0.243 | 30.5 |
+
+With four copies, lsdn_x4 at 120 fF switches as fast as lsdn_x1 at 30 fF. The price is about 30 fF on A, which the pad or the IOVDD driver that serves a down-shifter carries easily, and a ThickGateOx window that reaches to 35.4 um. The layout is lsdn_x1's with the output inverter moved to x = 40 um, beyond the wider window. The section lsdn_x4 of the Hand analysis gives the currents of the stage per um of the output gate and the critical voltages against the extracted cell.
+
+The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured an NML of at least 0.604 V, at fight_cold, within 0.1 mV of lsdn_x1's at every corner. The worst static current is 53.5 nA at fight_hot, against 14.7 nA for lsdn_x1, because four times the devices leak at 125 C. In the typ Liberty, at the table entry of the Verilog model (input transition 0.1 ns, load 0.03 pF), X follows A in 0.111 ns rising and 0.234 ns falling. At 0.2 pF it takes 0.181 ns and 0.297 ns, against 0.400 ns and 0.471 ns for lsdn_x1. The input capacitance of A is 29.2 fF.
+
 ## lsup_en_x1
 
 lsup_en_x1 is an up-shifter with an enable of the IOVDD domain.
@@ -133,4 +150,4 @@ The isolation bench gives each cell a VDD source of its own, so that the current
 
 An up-shifter's input thresholds are transient, because a DC sweep lets the latch flip through leakage. VIH is the lowest high level of A that X follows within 20 ns. VIL is the highest level to which A can fall from VDD with X falling within 20 ns and a low X staying low. The unit tests run each bench on a behavioural stub whose thresholds, delay and currents are known.
 
-The vtc bench sweeps A of lsdn_x1 from 0 to IOVDD in DC. VIL and VIH are the points of unity gain of X, VM is where X crosses VDD/2, NML is VIL and NMH is IOVDD less VIH. It also prints the critical voltages of the receiving inverter from A_N. The static bench gives lsdn_x1 supplies of its own, so that its worst rail current is not summed with that of lsup_x1.
+The vtc bench sweeps A of lsdn_x1 from 0 to IOVDD in DC, and then A of lsdn_x4, which has an input of its own. VIL and VIH are the points of unity gain of X, VM is where X crosses VDD/2, NML is VIL and NMH is IOVDD less VIH. It also prints the critical voltages of each receiving inverter from A_N. The static bench gives lsdn_x1 and lsdn_x4 supplies of their own, so that the worst rail current of each is not summed with that of another cell.

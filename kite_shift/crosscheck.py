@@ -19,8 +19,10 @@ SETTLING = 4
 STEP_NS = 0.01
 
 # Without a step limit ngspice stops with a time step too small at the second
-# rising edge of the input.
-MAX_STEP_NS = 0.05
+# rising edge of the input. The limit also spaces the points between which the
+# transition measures interpolate, so it is the characteriser's 5 ps; with 50 ps
+# the 0.1 ns falls of lsdn_x4 read 12 to 19 % slow.
+MAX_STEP_NS = 0.005
 
 ENERGY_BOUND = 0.10
 ENERGY_FLOOR_PJ = 0.002

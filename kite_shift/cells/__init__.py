@@ -60,6 +60,7 @@ CELLS = {
         (Pin("A", "input", "IOVDD"), Pin("X", "output", "VDD", function="A")),
         shifter="HL",
         about="level shifter from the IOVDD domain down to the VDD domain at four times the drive of lsdn_x1",
+        loads_pf=(0.008, 0.04, 0.12, 0.32, 0.8),
     ),
 
     "lsup_en_x1": Cell(

@@ -32,7 +32,7 @@ module lsdn_x4 (
 `endif
 
     specify
-        (A => X) = (0.079:0.111:0.165, 0.155:0.234:0.366);
+        (A => X) = (0.105:0.151:0.227, 0.179:0.272:0.429);
     endspecify
 endmodule
 `endcelldefine

@@ -32,7 +32,7 @@ module lsup_x1 (
 `endif
 
     specify
-        (A => X) = (0.283:0.474:0.934, 0.890:1.381:2.408);
+        (A => X) = (0.228:0.367:0.703, 0.425:0.662:1.143);
     endspecify
 endmodule
 `endcelldefine

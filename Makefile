@@ -111,7 +111,7 @@ unit: $(VENV)/ready
 	$(VENV)/bin/python -m kite_shift.handcalc nand3
 
 crosscheck: models
-	$(PYTHON) -m kite_shift.crosscheck $(LOGIC_CELLS)
+	$(PYTHON) -m kite_shift.crosscheck $(LOGIC_CELLS) $(if $(JOBS),--jobs $(JOBS))
 
 # the strip block, always from a clean flow folder, so that no step of an older run survives
 ring: $(STRIP)/6_final.gds

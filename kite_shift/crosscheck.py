@@ -1,4 +1,6 @@
 import argparse
+import concurrent.futures
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -355,16 +357,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="kite_shift.crosscheck")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lib-dir", default=str(LIB_DIR))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        print(f"kite_shift.crosscheck: --jobs {args.jobs} is not a positive count", file=sys.stderr)
+        return 2
     try:
         corners = list(characterise.load_corners().values())
         libraries = views.load_libraries(Path(args.lib_dir), views.liberty_corners())
-        comparisons = []
-        for name in args.cells:
+
+        # one cell a worker, because the checks of one cell share its deck folders
+        def cell_comparisons(name):
             netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-            comparisons += energy_comparisons(name, libraries, corners, netlist)
-            comparisons += load_comparisons(name, libraries, corners, netlist)
-            comparisons += between_comparisons(name, libraries, corners, netlist)
+            return (energy_comparisons(name, libraries, corners, netlist)
+                    + load_comparisons(name, libraries, corners, netlist)
+                    + between_comparisons(name, libraries, corners, netlist))
+
+        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+            futures = [pool.submit(cell_comparisons, name) for name in args.cells]
+            comparisons = [item for future in futures for item in future.result()]
     except (CrosscheckError, characterise.CharacteriseError, views.ViewsError, KeyError) as error:
         print(f"kite_shift.crosscheck: {error}", file=sys.stderr)
         return 1

@@ -469,3 +469,8 @@ def test_rc_stub_between_points(tmp_path):
     assert len(found) == 8 and all(item.held for item in found)
     found = crosscheck.between_comparisons("lsup_x1", library(1.15), [TYP], RC, tmp_path / "bowed", own)
     assert len(found) == 8 and not any(item.held for item in found)
+
+
+def test_no_workers_fails(capsys):
+    assert crosscheck.main(["lsup_x1", "--jobs", "0"]) == 2
+    assert "not a positive count" in capsys.readouterr().err

@@ -20,8 +20,10 @@ MPI EN_N EN IOVDD IOVDD sg13_hv_pmos w=2.25u l=0.45u ng=3
 * output NOR of N1 and EN_N at IOVDD, N1 at the top of each series pull-up
 MNX X N1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=3
 MNG X EN_N VSS VSS sg13_hv_nmos w=3u l=0.45u ng=3
-MPX1 S1 N1 IOVDD IOVDD sg13_hv_pmos w=1u l=0.45u ng=1
-MPG1 X EN_N S1 IOVDD sg13_hv_pmos w=1u l=0.45u ng=1
-MPX2 S2 N1 IOVDD IOVDD sg13_hv_pmos w=1u l=0.45u ng=1
-MPG2 X EN_N S2 IOVDD sg13_hv_pmos w=1u l=0.45u ng=1
+MPX1 S1 N1 IOVDD IOVDD sg13_hv_pmos w=0.8u l=0.45u ng=1
+MPG1 X EN_N S1 IOVDD sg13_hv_pmos w=0.8u l=0.45u ng=1
+MPX2 S2 N1 IOVDD IOVDD sg13_hv_pmos w=0.8u l=0.45u ng=1
+MPG2 X EN_N S2 IOVDD sg13_hv_pmos w=0.8u l=0.45u ng=1
+MPX3 S3 N1 IOVDD IOVDD sg13_hv_pmos w=0.8u l=0.45u ng=1
+MPG3 X EN_N S3 IOVDD sg13_hv_pmos w=0.8u l=0.45u ng=1
 .ENDS

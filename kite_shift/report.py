@@ -402,9 +402,9 @@ def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=
         "the hold device pulls low.",
         "",
         "Each series pull-up of the NOR has N1 on its upper device, whose source is at IOVDD and which therefore has "
-        "no body effect, and EN_N on the device next to X, which is on while the cell is enabled. Each device takes "
-        "the whole number of fingers that puts the switching threshold for N1 nearest that of lsup_x1's output "
-        "inverter at the worst corner, both solved as gates with the NAND solver, measured down from IOVDD. With "
+        "no body effect, and EN_N on the device next to X, which is on while the cell is enabled. The NOR takes the "
+        "number of series pull-ups, and their width in steps of 50 nm, that puts the switching threshold for N1 "
+        "nearest that of lsup_x1's output inverter at the worst corner, both solved as gates with the NAND solver, measured down from IOVDD. With "
         "N1 next to X instead, the drop across the upper device would raise N1's threshold through the body effect "
         "of the sg13_hv_pmos, whose coefficient is large, and lower the NOR's switching threshold.",
         "",

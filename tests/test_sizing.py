@@ -1024,14 +1024,32 @@ def test_gated_pull_up_is_nearest_at_the_worst_corner():
     rows = frame_template.load()["rows"]
     nmos, pmos = Size("sg13_hv_nmos", 1.0, 0.45, 1), Size("sg13_hv_pmos", 2.0, 0.45, 2)
 
-    def worst(count):
-        size = Size("sg13_hv_pmos", float(count), 0.45, count)
+    def worst(size):
         return max(abs(sizing.gated_threshold(table, supplies, name, nmos, nmos, size, size)
                        - sizing.output_threshold(table, supplies, name, nmos, pmos)) for name in handcalc.CORNERS)
 
-    chosen = lsup_en_x1.gated_pull_up(table, supplies, rows, nmos, pmos).fingers
-    assert chosen == 2
-    assert worst(2) < worst(1) and worst(2) < worst(3)
+    def sized(count, finger):
+        return Size("sg13_hv_pmos", round(count * finger, 3), 0.45, count)
+
+    chosen = lsup_en_x1.gated_pull_up(table, supplies, rows, nmos, pmos)
+    whole = [sized(count, 1.0) for count in range(1, 9)]
+    assert worst(chosen) <= min(worst(size) for size in whole)
+    finger = chosen.w_um / chosen.fingers
+    for neighbour in (finger - lsup_en_x1.FINGER_STEP, finger + lsup_en_x1.FINGER_STEP):
+        if lsup_en_x1.NARROWEST_FINGER - 1e-9 <= neighbour <= 1.0 + 1e-9:
+            assert worst(chosen) <= worst(sized(chosen.fingers, neighbour))
+
+
+def test_gated_pull_up_with_three_output_fingers_stays_near():
+    table = committed_table()
+    supplies = sizing.load_supplies()
+    rows = frame_template.load()["rows"]
+    nmos, pmos = Size("sg13_hv_nmos", 3.0, 0.45, 3), Size("sg13_hv_pmos", 2.0, 0.45, 2)
+    size = lsup_en_x1.gated_pull_up(table, supplies, rows, nmos, pmos)
+    for name in handcalc.CORNERS:
+        gap = (sizing.gated_threshold(table, supplies, name, nmos, nmos, size, size)
+               - sizing.output_threshold(table, supplies, name, nmos, pmos))
+        assert abs(gap) < 0.02, name
 
 
 @pytest.mark.parametrize("scale, passes", [(1.001, True), (0.999, False)])

@@ -36,17 +36,27 @@ def enable_inverter(table, supplies, rows, corner=ENABLE_CORNER):
     return mni, matched_pmos("sg13_hv_pmos", mni, kr, nmos.kp, pmos.kp, rows["pad_pmos"]["max_finger"])
 
 
+# finger widths of the NOR's series pull-ups, from the row's width down in these steps
+FINGER_STEP = 0.05
+NARROWEST_FINGER = 0.5
+
+
 def gated_pull_up(table, supplies, rows, nmos, pmos, corners=handcalc.CORNERS):
-    # the whole number of fingers per stack device nearest lsup_x1's threshold at the worst corner
-    finger = rows["pad_pmos"]["max_finger"]
+    # The fingers per stack device, and their width, nearest lsup_x1's threshold
+    # at the worst corner. Whole fingers of the row's width alone step the
+    # threshold by about 0.1 V once MNX has three fingers.
+    widest = rows["pad_pmos"]["max_finger"]
+    steps = int(round((widest - NARROWEST_FINGER) / FINGER_STEP))
+    widths = [round(widest - step * FINGER_STEP, 3) for step in range(steps + 1)]
     wanted = {corner: output_threshold(table, supplies, corner, nmos, pmos) for corner in corners}
     best, distance = None, math.inf
     for count in range(1, MOST_FINGERS + 1):
-        size = Size("sg13_hv_pmos", round(count * finger, 3), THICK_LENGTH, count)
-        worst = max(abs(gated_threshold(table, supplies, corner, nmos, nmos, size, size) - wanted[corner])
-                    for corner in corners)
-        if worst < distance:
-            best, distance = size, worst
+        for finger in widths:
+            size = Size("sg13_hv_pmos", round(count * finger, 3), THICK_LENGTH, count)
+            worst = max(abs(gated_threshold(table, supplies, corner, nmos, nmos, size, size) - wanted[corner])
+                        for corner in corners)
+            if worst < distance:
+                best, distance = size, worst
     return best
 
 

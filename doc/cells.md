@@ -55,7 +55,7 @@ The cell reuses the up-shifting core of lsup_x1 at lsup_x1's sizes: the input in
 
 With EN low the feet are off, so neither A nor A_N can pull a latch node, whatever VDD does and wherever an open A floats. MNH, driven by EN_N, pulls N2 low and so holds N1 high, and the NOR's NMOS on EN_N holds X low. No path then leads from IOVDD to VSS but leakage. Each pull-down has a foot of its own, because with a shared one an A between the rails would open MN1 and MN2 together and join N1 through them to the held N2.
 
-`kite_shift.sizing` takes lsup_x1's core sizes and adds the gating. Each foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the fight within the module's foot budget, a few millivolts above lsup_x1's. The series stack solver gives that minimum VDD with the foot's drop under the data device and the body effect that the drop adds to its threshold. In each series pull-up of the NOR, N1 drives the device at IOVDD, which has no body effect, and EN_N the device next to X. Each takes the whole number of fingers that puts the NOR's switching threshold for N1 nearest that of lsup_x1's output inverter. The enable inverter switches at IOVDD/2, and the hold device is one finger of the row. `kite_shift.layout` draws the core with lsup_x1's code, places MNE2 between the pull-downs and MNE1 before MN1, and leaves the pull-down sources off the VSS rail for the feet. EN runs on Metal2 below the straps of the folded pull-ups. The section lsup_en_x1 of the Hand analysis sets the hand figures beside the simulated ones.
+`kite_shift.sizing` takes lsup_x1's core sizes and adds the gating. Each foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the fight within the module's foot budget, a few millivolts above lsup_x1's. The series stack solver gives that minimum VDD with the foot's drop under the data device and the body effect that the drop adds to its threshold. In each series pull-up of the NOR, N1 drives the device at IOVDD, which has no body effect, and EN_N the device next to X. The NOR takes the number of series pull-ups, and their width in steps of 50 nm, that puts its switching threshold for N1 nearest that of lsup_x1's output inverter. Whole fingers of the row's width alone would leave it about 70 mV away once MNX has three fingers. The enable inverter switches at IOVDD/2, and the hold device is one finger of the row. `kite_shift.layout` draws the core with lsup_x1's code, places MNE2 between the pull-downs and MNE1 before MN1, and leaves the pull-down sources off the VSS rail for the feet. EN runs on Metal2 below the straps of the folded pull-ups. The section lsup_en_x1 of the Hand analysis sets the hand figures beside the simulated ones.
 
 ## fill_pitch
 

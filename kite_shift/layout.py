@@ -36,6 +36,15 @@ def um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".") + "um"
 
 
+def finger_pitch(length):
+    return CONTACT + 2 * CONTACT_TO_GATE + length
+
+
+def diffusion_length(fingers, length):
+    # from the left end of a device's diffusion to its right end
+    return 2 * ACTIVE_OVER_CONTACT + CONTACT + fingers * finger_pitch(length)
+
+
 @dataclass
 class Device:
     name: str
@@ -118,7 +127,7 @@ class Canvas:
             bottom, top = row["edge"] - device.width, row["edge"]
         pad_low = row["gate_pad"]
         pad_high = pad_low + GATE_PAD
-        pitch = CONTACT + 2 * CONTACT_TO_GATE + device.length
+        pitch = finger_pitch(device.length)
 
         # diffusion and contact strips
         x = device.x

@@ -512,6 +512,106 @@ def gated_threshold(table, supplies, corner, nmos, gating_nmos, top, bottom, n1_
     return vddio - gate.threshold((0,) if n1_on_top else (1,))
 
 
+# tapered output buffer
+
+TRANSITION_CORNER = "slow"
+TRANSITION_LOW = 0.1
+TRANSITION_HIGH = 0.9
+
+# The last stage's hand delay may take this share of what the delay row leaves
+# after the core. The rest covers the middle stage and the input edge of the
+# last stage, which the stepped gate of the hand delay leaves out.
+BUFFER_DELAY_SHARE = 0.5
+
+# The hand transition stays within the limit divided by this, so that the load
+# at which the transition reaches its limit lies well above the sized load.
+TRANSITION_MARGIN = 1.5
+
+SWING_STEPS = 400
+
+
+def swing_time(device, supply, load_f, start, stop, steps=SWING_STEPS):
+    # Time in which one device, its gate stepped to the full supply, carries its
+    # drain from start to stop, both measured from its source rail. Midpoint rule
+    # over the level-1 current.
+    if not 0 < stop < start <= supply:
+        raise SizingError(f"no swing from {start:.4g} V to {stop:.4g} V on a {supply:.4g} V supply")
+    if device.current(supply, stop) <= 0:
+        raise handcalc.CutoffError(f"a gate at {supply:.4g} V leaves the device in cutoff")
+    step = (start - stop) / steps
+    return load_f * sum(step / device.current(supply, stop + (index + 0.5) * step) for index in range(steps))
+
+
+def drive_width(table, corner, model, supply, load_f, start, stop, time_s, length=THICK_LENGTH):
+    # the swing time falls as 1/W, so one micrometre gives the width for any time
+    devices = corner_table(table, corner)
+    if model not in devices:
+        raise SizingError(f"the level-1 table has no {model} at {corner}")
+    unit = replace(devices[model], w=1.0, l=length)
+    return swing_time(unit, supply, load_f, start, stop) / time_s
+
+
+@dataclass(frozen=True)
+class StageNeed:
+    delay_um: float
+    transition_um: float
+    delay_corner: str
+
+    @property
+    def width(self):
+        return max(self.delay_um, self.transition_um)
+
+
+def output_need(table, supplies, model, load_pf, delay_ns, transition_ns, delay_corners=FIGHT_CORNERS,
+                transition_corner=TRANSITION_CORNER, length=THICK_LENGTH):
+    # widths that bring the load through half the supply within the delay at the
+    # worst delay corner, and from 10 % to 90 % within the transition
+    if not delay_corners:
+        raise SizingError("no corner for the delay of the buffer")
+    load = load_pf * 1e-12
+    delays = {}
+    for corner in (*delay_corners, transition_corner):
+        if corner not in supplies:
+            raise SizingError(f"the limits have no corner {corner}")
+    for corner in delay_corners:
+        vddio = supplies[corner].vddio
+        delays[corner] = drive_width(table, corner, model, vddio, load, vddio, vddio / 2, delay_ns * 1e-9, length)
+    worst = max(delays, key=delays.get)
+    vddio = supplies[transition_corner].vddio
+    transition = drive_width(table, transition_corner, model, vddio, load, TRANSITION_HIGH * vddio,
+                             TRANSITION_LOW * vddio, transition_ns * 1e-9, length)
+    return StageNeed(delays[worst], transition, worst)
+
+
+@dataclass(frozen=True)
+class Buffer:
+    middle: Size
+    last: Size
+    need: StageNeed
+
+
+def taper(first, last, finger):
+    # whole fingers of the geometric mean of the first and last widths
+    if first.model != last.model or first.l_um != last.l_um:
+        raise SizingError(f"no taper from {first.model} of L {first.l_um:g} um to {last.model} of L {last.l_um:g} um")
+    count = fingers_for(math.sqrt(first.w_um * last.w_um), finger)
+    return Size(first.model, round(count * finger, 3), first.l_um, count)
+
+
+def tapered_buffer(table, supplies, first, finger, room, load_pf, delay_ns, transition_ns, **corners):
+    # The last stage takes whole fingers of the larger width that the delay and
+    # the transition need, and the middle stage the taper between the first and
+    # the last. Both together must fit in room fingers of the row.
+    need = output_need(table, supplies, first.model, load_pf, delay_ns, transition_ns, length=first.l_um, **corners)
+    count = fingers_for(need.width, finger)
+    last = Size(first.model, round(count * finger, 3), first.l_um, count)
+    middle = taper(first, last, finger)
+    if middle.fingers + last.fingers > room:
+        raise SizingError(f"the {first.model} stages of the buffer need {middle.fingers} and {last.fingers} fingers, "
+                          f"more than the {room} that the row leaves")
+    return Buffer(middle, last, need)
+
+
 def write(sizes):
     lines = [HEADER]
     for name, size in sizes.items():

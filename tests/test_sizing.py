@@ -969,3 +969,145 @@ def test_enabled_core_is_lsup_x1s():
 def test_committed_enabled_sizes_are_regenerated():
     sizes = lsup_en_x1.size(committed_table(), sizing.load_supplies(), frame_template.load()["rows"])
     assert sizing.write(sizes) == (ROOT / "sizing" / "lsup_en_x1.toml").read_text()
+
+
+# tapered buffer
+
+BUFFER_NMOS = Level1(kp=50e-6, vt0=0.5, gamma=0.3, phi2=0.7, lam=0.0, w=1.0, l=0.45)
+BUFFER_CORNERS = ("slow", "fight_cold", "fight_hot")
+BUFFER_SUPPLIES = {name: Supplies(vdd=1.08, vddio=3.0 if name == "slow" else 3.6) for name in BUFFER_CORNERS}
+FIRST_NMOS = Size("sg13_hv_nmos", 1.0, 0.45, 1)
+PAD_PF = 15.0
+
+
+def closed_swing(device, supply, load, start, stop):
+    # level 1 without channel-length modulation: saturated down to the overdrive, then linear
+    overdrive = supply - device.vt0
+    time = 0.0
+    if start > overdrive:
+        time += load * (start - max(stop, overdrive)) / (device.beta / 2 * overdrive ** 2)
+    top = min(start, overdrive)
+    if stop < top:
+        time += load / (device.beta * overdrive) * math.log(top * (2 * overdrive - stop) / (stop * (2 * overdrive - top)))
+    return time
+
+
+def buffer_table(cold=50e-6, hot=50e-6, slow=50e-6):
+    strengths = {"slow": slow, "fight_cold": cold, "fight_hot": hot}
+    return {name: corner(hv_nmos=Level1(kp=kp, vt0=0.5, gamma=0.3, phi2=0.7, lam=0.0)) for name, kp in strengths.items()}
+
+
+def unit_time(supply, start, stop):
+    return sizing.swing_time(BUFFER_NMOS, supply, PAD_PF * 1e-12, start, stop)
+
+
+def delay_unit():
+    return unit_time(3.6, 3.6, 1.8) * 1e9
+
+
+def transition_unit():
+    return unit_time(3.0, 2.7, 0.3) * 1e9
+
+
+def test_swing_time_of_the_transition_is_the_closed_form():
+    assert unit_time(3.0, 2.7, 0.3) == pytest.approx(closed_swing(BUFFER_NMOS, 3.0, 15e-12, 2.7, 0.3), rel=1e-4)
+
+
+def test_swing_time_of_the_delay_is_the_closed_form():
+    assert unit_time(3.6, 3.6, 1.8) == pytest.approx(closed_swing(BUFFER_NMOS, 3.6, 15e-12, 3.6, 1.8), rel=1e-4)
+
+
+def test_swing_time_falls_as_the_width_grows():
+    wide = Level1(kp=50e-6, vt0=0.5, gamma=0.3, phi2=0.7, lam=0.0, w=3.0, l=0.45)
+    assert sizing.swing_time(wide, 3.0, 15e-12, 2.7, 0.3) == pytest.approx(unit_time(3.0, 2.7, 0.3) / 3, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(0.3, 2.7), (2.7, 0.0), (3.1, 0.3)])
+def test_swing_outside_the_supply_fails(start, stop):
+    with pytest.raises(SizingError, match="no swing"):
+        unit_time(3.0, start, stop)
+
+
+def test_swing_of_a_device_in_cutoff_fails():
+    off = Level1(kp=50e-6, vt0=3.2, gamma=0.3, phi2=0.7, lam=0.0, w=1.0, l=0.45)
+    with pytest.raises(CutoffError):
+        sizing.swing_time(off, 3.0, 15e-12, 2.7, 0.3)
+
+
+@pytest.mark.parametrize("cold, hot, weaker", [(40e-6, 60e-6, "fight_cold"), (60e-6, 40e-6, "fight_hot")])
+def test_delay_width_comes_from_the_weaker_corner(cold, hot, weaker):
+    need = sizing.output_need(buffer_table(cold, hot), BUFFER_SUPPLIES, "sg13_hv_nmos", PAD_PF, 5.0, 1e6)
+    assert need.delay_corner == weaker
+    assert need.delay_um == pytest.approx(delay_unit() / 5.0 * 50e-6 / 40e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("delay_ns, transition_ns, wins", [(1.0, 1e6, "delay"), (1e6, 1.0, "transition")])
+def test_last_stage_takes_the_larger_width(delay_ns, transition_ns, wins):
+    found = sizing.tapered_buffer(buffer_table(), BUFFER_SUPPLIES, FIRST_NMOS, 1.0, 1000, PAD_PF, delay_ns,
+                                  transition_ns)
+    delay, transition = delay_unit() / delay_ns, transition_unit() / transition_ns
+    assert found.need.delay_um == pytest.approx(delay, rel=1e-6)
+    assert found.need.transition_um == pytest.approx(transition, rel=1e-6)
+    assert found.last.fingers == math.ceil(delay if wins == "delay" else transition)
+
+
+@pytest.mark.parametrize("share, fingers", [(1 - 1e-6, 3), (1 + 1e-6, 4)])
+def test_last_stage_just_within_and_past_the_delay(share, fingers):
+    delay_ns = delay_unit() / (3.0 * share)
+    found = sizing.tapered_buffer(buffer_table(), BUFFER_SUPPLIES, FIRST_NMOS, 1.0, 1000, PAD_PF, delay_ns, 1e6)
+    assert found.last == Size("sg13_hv_nmos", float(fingers), 0.45, fingers)
+
+
+@pytest.mark.parametrize("share, fingers", [(1 - 1e-6, 9), (1 + 1e-6, 10)])
+def test_last_stage_just_within_and_past_the_transition(share, fingers):
+    transition_ns = transition_unit() / (9.0 * share)
+    found = sizing.tapered_buffer(buffer_table(), BUFFER_SUPPLIES, FIRST_NMOS, 1.0, 1000, PAD_PF, 1e6, transition_ns)
+    assert found.last == Size("sg13_hv_nmos", float(fingers), 0.45, fingers)
+
+
+def test_buffer_just_fits_and_is_one_finger_short_of_the_room():
+    transition_ns = transition_unit() / 9.0
+    found = sizing.tapered_buffer(buffer_table(), BUFFER_SUPPLIES, FIRST_NMOS, 1.0, 1000, PAD_PF, 1e6, transition_ns)
+    room = found.middle.fingers + found.last.fingers
+    assert sizing.tapered_buffer(buffer_table(), BUFFER_SUPPLIES, FIRST_NMOS, 1.0, room, PAD_PF, 1e6,
+                                 transition_ns) == found
+    with pytest.raises(SizingError, match="more than the 11 that the row leaves"):
+        sizing.tapered_buffer(buffer_table(), BUFFER_SUPPLIES, FIRST_NMOS, 1.0, room - 1, PAD_PF, 1e6, transition_ns)
+
+
+@pytest.mark.parametrize("first, last, fingers", [(1, 16, 4), (1, 17, 5), (2, 27, 8), (2, 32, 8)])
+def test_middle_stage_is_the_geometric_mean_in_whole_fingers(first, last, fingers):
+    middle = sizing.taper(Size("sg13_hv_pmos", float(first), 0.45, first), Size("sg13_hv_pmos", float(last), 0.45, last),
+                          1.0)
+    assert middle == Size("sg13_hv_pmos", float(fingers), 0.45, fingers)
+
+
+def test_no_taper_between_two_models():
+    with pytest.raises(SizingError, match="no taper"):
+        sizing.taper(FIRST_NMOS, Size("sg13_hv_pmos", 9.0, 0.45, 9), 1.0)
+
+
+def test_buffer_without_the_transition_corner_in_the_table_fails():
+    table = {name: entries for name, entries in buffer_table().items() if name != "slow"}
+    with pytest.raises(SizingError, match="the level-1 table has no corner slow"):
+        sizing.tapered_buffer(table, BUFFER_SUPPLIES, FIRST_NMOS, 1.0, 1000, PAD_PF, 5.0, 10.0)
+
+
+def test_buffer_without_its_device_in_the_table_fails():
+    table = buffer_table()
+    del table["fight_hot"]["sg13_hv_nmos"]
+    with pytest.raises(SizingError, match="the level-1 table has no sg13_hv_nmos at fight_hot"):
+        sizing.tapered_buffer(table, BUFFER_SUPPLIES, FIRST_NMOS, 1.0, 1000, PAD_PF, 5.0, 10.0)
+
+
+def test_buffer_without_the_transition_corner_in_the_limits_fails():
+    supplies = {name: supply for name, supply in BUFFER_SUPPLIES.items() if name != "slow"}
+    with pytest.raises(SizingError, match="the limits have no corner slow"):
+        sizing.tapered_buffer(buffer_table(), supplies, FIRST_NMOS, 1.0, 1000, PAD_PF, 5.0, 10.0)
+
+
+def test_buffer_without_a_delay_corner_fails():
+    with pytest.raises(SizingError, match="no corner for the delay"):
+        sizing.tapered_buffer(buffer_table(), BUFFER_SUPPLIES, FIRST_NMOS, 1.0, 1000, PAD_PF, 5.0, 10.0,
+                              delay_corners=())
+

@@ -4,9 +4,9 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = lsup_x1 lsup_en_x1 lsdn_x1 fill_pitch iso_lo_x1 iso_hi_x1 iso_latch_x1
-LOGIC_CELLS = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1 iso_hi_x1 iso_latch_x1
-SIZED = lsup_x1 lsup_en_x1 lsdn_x1 iso_lo_x1 iso_hi_x1 iso_latch_x1
+CELLS = lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 fill_pitch iso_lo_x1 iso_hi_x1 iso_latch_x1
+LOGIC_CELLS = lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 iso_lo_x1 iso_hi_x1 iso_latch_x1
+SIZED = lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 iso_lo_x1 iso_hi_x1 iso_latch_x1
 CELL_MODULES = $(wildcard kite_shift/cells/*.py)
 VENV = build/venv
 FLOW_HOME ?= /opt/orfs/flow
@@ -43,7 +43,7 @@ build/lef/kite_site.lef: kite_shift/site.py kite_shift/template.py template/kite
 build/lef/kite_shift.lef: kite_shift/library_lef.py kite_shift/abstract.py build/lef/kite_site.lef $(CELLS:%=build/gds/%.gds) Makefile
 	$(PYTHON) -m kite_shift.library_lef $@ $(CELLS)
 
-build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py template/kite_shift.toml $(SIZED:%=build/sizing/%.toml)
+build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py $(CELL_MODULES) template/kite_shift.toml $(SIZED:%=build/sizing/%.toml)
 	$(PYTHON) -m kite_shift.wells $(CELLS)
 
 build/handcalc/level1.toml: kite_shift/fit.py signoff/kite_shift.limits.toml

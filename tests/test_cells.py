@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from kite_shift import cells
+from kite_shift.cells import lsup_x4
 
 PACKAGE = Path(cells.__file__).parent
 SHARED = sorted(PACKAGE.parent.glob("*.py"))
@@ -46,3 +47,14 @@ def test_a_cell_with_a_schematic_of_devices_is_sized():
 def test_an_unknown_cell_is_refused():
     with pytest.raises(KeyError, match="no cell nokit_x1"):
         cells.module("nokit_x1")
+
+
+def test_lsup_x4_load_grid_rises_through_the_pad_load():
+    loads = cells.cell("lsup_x4").loads_pf
+    assert all(low < high for low, high in zip(loads, loads[1:]))
+    assert loads[0] <= 0.01 and lsup_x4.PAD_LOAD_PF in loads and loads[-1] > lsup_x4.PAD_LOAD_PF
+
+
+def test_lsup_x4_output_takes_the_transition_limit_of_the_fight_delay_row():
+    (output,) = cells.cell("lsup_x4").outputs
+    assert output.max_transition_ns == 20.0

@@ -248,3 +248,53 @@ def test_foot_leaves_the_pull_down_sources_off_the_rail(frame):
     device = canvas.device(layout.Device("MN1", "sg13_hv_nmos", "pad_nmos", 8.0, 2, 1.0, 0.45, rail=False))
     rail = frame["rails"]["VSS"]["bottom"]
     assert device.sources and not any(layer == "m1" and y2 > rail for layer, (_, _, _, y2) in canvas.shapes)
+
+
+# lsup_x4
+
+def x4_sizes(tmp_path, **changes):
+    text = (SIZES / "lsup_x4.toml").read_text()
+    for name, fingers in changes.items():
+        head, rest = text.split(f"[{name}]\n", 1)
+        entry, tail = rest.split("\n\n", 1) if "\n\n" in rest else (rest, "")
+        lines = [line for line in entry.splitlines() if not line.startswith(("w_um", "fingers"))]
+        lines += [f"w_um = {float(fingers)!r}", f"fingers = {fingers}"]
+        text = head + f"[{name}]\n" + "\n".join(lines) + "\n\n" + tail
+    (tmp_path / "lsup_x4.toml").write_text(text)
+    return tmp_path
+
+
+def pin_x(frame, sizes, net):
+    boxes = [box for name, _, box in layout.ports("lsup_x4", frame, sizes) if name == net]
+    assert len(boxes) == 1
+    x1, _, x2, _ = boxes[0]
+    return (x1 + x2) / 2
+
+
+def test_lsup_x4_buffer_follows_a_wider_latch(frame, tmp_path):
+    # MN2 of ten fingers reaches past the series pair at x = 22, whose diffusion ends at 23.96 um
+    grown = x4_sizes(tmp_path, MN2=10)
+    reach = 18.0 + layout.diffusion_length(10, 0.45)
+    assert pin_x(frame, grown, "X") - pin_x(frame, SIZES, "X") == pytest.approx(reach - (22.0 + layout.diffusion_length(2, 0.45)))
+
+
+def test_lsup_x4_signal_ports_on_metal2(frame):
+    ports = {(net, layer) for net, layer, _ in layout.ports("lsup_x4", frame, SIZES) if net in ("A", "X")}
+    assert ports == {("A", "m2"), ("X", "m2")}
+
+
+@pytest.mark.parametrize("fingers, fits", [(29, True), (30, False)])
+def test_lsup_x4_last_stage_keeps_clear_of_the_side(frame, tmp_path, fingers, fits):
+    # MN2 of 29 fingers ends at 42.37 um and MPO at 77.98 um, 0.02 um short of the side
+    # clearance; one more finger moves MPO 0.83 um on
+    sizes = x4_sizes(tmp_path, MN2=fingers)
+    if fits:
+        layout.draw("lsup_x4", frame, sizes)
+    else:
+        with pytest.raises(ValueError, match="within 2 um of the side"):
+            layout.draw("lsup_x4", frame, sizes)
+
+
+def test_lsup_x4_output_nmos_needs_a_pmos_drain_above_each_drain(frame, tmp_path):
+    with pytest.raises(ValueError, match="MNO has a drain with no drain of MPO above it"):
+        layout.draw("lsup_x4", frame, x4_sizes(tmp_path, MNO=29, MPO=27))

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import handcalc, sizing
-from kite_shift.cells import iso_hi_x1, iso_latch_x1, iso_lo_x1, lsdn_x1, lsup_en_x1, lsup_x1
+from kite_shift import handcalc, layout, sizing
+from kite_shift.cells import iso_hi_x1, iso_latch_x1, iso_lo_x1, lsdn_x1, lsup_en_x1, lsup_x1, lsup_x4
 from kite_shift import template as frame_template
 from kite_shift.handcalc import CutoffError, Level1
 from kite_shift.sizing import Size, SizingError, Supplies
@@ -1111,3 +1111,61 @@ def test_buffer_without_a_delay_corner_fails():
         sizing.tapered_buffer(buffer_table(), BUFFER_SUPPLIES, FIRST_NMOS, 1.0, 1000, PAD_PF, 5.0, 10.0,
                               delay_corners=())
 
+
+# lsup_x4
+
+def committed_x4_sizes():
+    return {name: Size(entry["model"], entry["w_um"], entry["l_um"], entry["fingers"])
+            for name, entry in sizing.load("lsup_x4", ROOT / "sizing").items()}
+
+
+def test_lsup_x4_schematic_holds_the_committed_sizes():
+    assert schematic_devices(ROOT / "cells" / "lsup_x4.cdl") == committed_x4_sizes()
+
+
+def test_committed_lsup_x4_sizes_are_regenerated():
+    sizes = lsup_x4.size(committed_table(), sizing.load_supplies(), frame_template.load()["rows"])
+    assert sizing.write(sizes) == (ROOT / "sizing" / "lsup_x4.toml").read_text()
+
+
+def test_lsup_x4_core_and_first_stage_are_lsup_x1s():
+    core = committed_sizes()
+    sizes = committed_x4_sizes()
+    for name, size in core.items():
+        assert sizes[name] == size, name
+
+
+def test_lsup_x4_buffer_has_three_inverters_from_n1():
+    sizes = committed_x4_sizes()
+    for first, middle, last, _ in lsup_x4.STAGES:
+        assert sizes[first].model == sizes[middle].model == sizes[last].model
+        assert sizes[first].w_um < sizes[middle].w_um < sizes[last].w_um
+
+
+@pytest.mark.parametrize("offset, fingers", [(0.0, 47), (-1e-6, 46)])
+def test_lsup_x4_room_just_at_and_short_of_a_whole_finger(offset, fingers):
+    pitch = layout.finger_pitch(0.45)
+    width = (lsup_x4.SIDE_CLEARANCE + lsup_x4.CORE_REACH + 2 * lsup_x4.STAGE_GAP + 2 * layout.diffusion_length(0, 0.45)
+             + 47 * pitch + offset)
+    assert lsup_x4.room(width) == fingers
+
+
+def test_lsup_x4_too_narrow_a_cell_leaves_no_room_for_the_buffer():
+    rows = frame_template.load()["rows"]
+    with pytest.raises(SizingError, match="that the row leaves"):
+        lsup_x4.size(committed_table(), sizing.load_supplies(), rows, width=60.0)
+
+
+def test_lsup_x4_delay_budget_is_a_share_of_what_the_core_leaves():
+    assert lsup_x4.delay_budget() == pytest.approx((20.0 - 3.0) * sizing.BUFFER_DELAY_SHARE)
+
+
+def test_lsup_x4_delay_budget_without_the_core_row_fails(tmp_path):
+    limits = '[[spec]]\nname = "lsup_x4_fight_delay"\nfigure = "fight.lsup_x4_delay_ns"\nmax = 20\n'
+    (tmp_path / "limits.toml").write_text(limits)
+    with pytest.raises(SizingError, match="no row lsup_x1_fight_delay"):
+        lsup_x4.delay_budget(tmp_path / "limits.toml")
+
+
+def test_lsup_x4_transition_target_is_the_registry_limit_with_the_margin():
+    assert lsup_x4.transition_target() == pytest.approx(20.0 / sizing.TRANSITION_MARGIN)

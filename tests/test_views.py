@@ -323,7 +323,8 @@ def test_values_without_rows_of_cell_fail(lib_dir, tmp_path):
 def test_verilog_command_writes_each_cell(lib_dir, tmp_path):
     assert views.main(["verilog", "--lib-dir", str(lib_dir), "--out", str(tmp_path / "verilog")]) == 0
     assert sorted(path.name for path in (tmp_path / "verilog").iterdir()) == [
-        "fill_pitch.v", "iso_hi_x1.v", "iso_latch_x1.v", "iso_lo_x1.v", "lsdn_x1.v", "lsup_en_x1.v", "lsup_x1.v"]
+        "fill_pitch.v", "iso_hi_x1.v", "iso_latch_x1.v", "iso_lo_x1.v", "lsdn_x1.v", "lsup_en_x1.v", "lsup_x1.v",
+        "lsup_x4.v"]
 
 
 def test_command_reports_missing_liberty(tmp_path, capsys):

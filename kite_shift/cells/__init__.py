@@ -49,6 +49,16 @@ CELLS = {
         shifter="LH",
         about="level shifter from the VDD domain up to the IOVDD domain",
     ),
+    "lsup_x4": Cell(
+        "lsup_x4", "level_shifter",
+        (Pin("A", "input", "VDD"),
+         # X drives the padres pin of an analog pad, not a cell input, so its limit
+         # is the 20 ns of the fight-delay row and not the library's
+         Pin("X", "output", "IOVDD", function="A", max_transition_ns=20.0)),
+        shifter="LH",
+        about="level shifter from the VDD domain up to the IOVDD domain, whose tapered buffer drives an analog pad",
+        loads_pf=(0.01, 0.1, 0.5, 2.0, 5.0, 10.0, 15.0, 22.0, 30.0),
+    ),
     "lsdn_x1": Cell(
         "lsdn_x1", "level_shifter",
         (Pin("A", "input", "IOVDD"), Pin("X", "output", "VDD", function="A")),

@@ -162,6 +162,137 @@ library (views_slow) {
       }
     }
   }
+  cell (lsup_x4) {
+    area : 907.2;
+    dont_use : true;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3.0, 3.6);
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (IOVDD) {
+      voltage_name : IOVDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 1200;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : IOVDD;
+      value : 3000;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 1500;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : IOVDD;
+      value : 2800;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0023;
+      rise_capacitance : 0.0023;
+      fall_capacitance : 0.0022;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : IOVDD;
+      related_ground_pin : VSS;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (kite_5x5) {
+          index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+          index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+          values ("2.001, 2.011, 2.021, 2.031, 2.041", \
+                  "2.101, 2.111, 2.121, 2.131, 2.141", \
+                  "2.201, 2.211, 2.221, 2.231, 2.241", \
+                  "2.301, 2.311, 2.321, 2.331, 2.341", \
+                  "2.401, 2.411, 2.421, 2.431, 2.441");
+        }
+        cell_fall (kite_5x5) {
+          index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+          index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+          values ("2.002, 2.012, 2.022, 2.032, 2.042", \
+                  "2.102, 2.112, 2.122, 2.132, 2.142", \
+                  "2.202, 2.212, 2.222, 2.232, 2.242", \
+                  "2.302, 2.312, 2.322, 2.332, 2.342", \
+                  "2.402, 2.412, 2.422, 2.432, 2.442");
+        }
+        rise_transition (kite_5x5) {
+          index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+          index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+          values ("2.003, 2.013, 2.023, 2.033, 2.043", \
+                  "2.103, 2.113, 2.123, 2.133, 2.143", \
+                  "2.203, 2.213, 2.223, 2.233, 2.243", \
+                  "2.303, 2.313, 2.323, 2.333, 2.343", \
+                  "2.403, 2.413, 2.423, 2.433, 2.443");
+        }
+        fall_transition (kite_5x5) {
+          index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+          index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+          values ("2.004, 2.014, 2.024, 2.034, 2.044", \
+                  "2.104, 2.114, 2.124, 2.134, 2.144", \
+                  "2.204, 2.214, 2.224, 2.234, 2.244", \
+                  "2.304, 2.314, 2.324, 2.334, 2.344", \
+                  "2.404, 2.414, 2.424, 2.434, 2.444");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (kite_energy_5x5) {
+          values ("2.005, 2.015, 2.025, 2.035, 2.045", \
+                  "2.105, 2.115, 2.125, 2.135, 2.145", \
+                  "2.205, 2.215, 2.225, 2.235, 2.245", \
+                  "2.305, 2.315, 2.325, 2.335, 2.345", \
+                  "2.405, 2.415, 2.425, 2.435, 2.445");
+        }
+        fall_power (kite_energy_5x5) {
+          values ("2.006, 2.016, 2.026, 2.036, 2.046", \
+                  "2.106, 2.116, 2.126, 2.136, 2.146", \
+                  "2.206, 2.216, 2.226, 2.236, 2.246", \
+                  "2.306, 2.316, 2.326, 2.336, 2.346", \
+                  "2.406, 2.416, 2.426, 2.436, 2.446");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : IOVDD;
+        rise_power (kite_energy_5x5) {
+          values ("2.007, 2.017, 2.027, 2.037, 2.047", \
+                  "2.107, 2.117, 2.127, 2.137, 2.147", \
+                  "2.207, 2.217, 2.227, 2.237, 2.247", \
+                  "2.307, 2.317, 2.327, 2.337, 2.347", \
+                  "2.407, 2.417, 2.427, 2.437, 2.447");
+        }
+        fall_power (kite_energy_5x5) {
+          values ("2.008, 2.018, 2.028, 2.038, 2.048", \
+                  "2.108, 2.118, 2.128, 2.138, 2.148", \
+                  "2.208, 2.218, 2.228, 2.238, 2.248", \
+                  "2.308, 2.318, 2.328, 2.338, 2.348", \
+                  "2.408, 2.418, 2.428, 2.438, 2.448");
+        }
+      }
+    }
+  }
   cell (lsdn_x1) {
     area : 907.2;
     dont_use : true;

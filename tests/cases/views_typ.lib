@@ -162,6 +162,137 @@ library (views_typ) {
       }
     }
   }
+  cell (lsup_x4) {
+    area : 907.2;
+    dont_use : true;
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3.0, 3.6);
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (IOVDD) {
+      voltage_name : IOVDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 120;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : IOVDD;
+      value : 300;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 150;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : IOVDD;
+      value : 280;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0022;
+      rise_capacitance : 0.0022;
+      fall_capacitance : 0.0021;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : IOVDD;
+      related_ground_pin : VSS;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (kite_5x5) {
+          index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+          index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+          values ("1.001, 1.011, 1.021, 1.031, 1.041", \
+                  "1.101, 1.111, 1.121, 1.131, 1.141", \
+                  "1.201, 1.211, 1.221, 1.231, 1.241", \
+                  "1.301, 1.311, 1.321, 1.331, 1.341", \
+                  "1.401, 1.411, 1.421, 1.431, 1.441");
+        }
+        cell_fall (kite_5x5) {
+          index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+          index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+          values ("1.002, 1.012, 1.022, 1.032, 1.042", \
+                  "1.102, 1.112, 1.122, 1.132, 1.142", \
+                  "1.202, 1.212, 1.222, 1.232, 1.242", \
+                  "1.302, 1.312, 1.322, 1.332, 1.342", \
+                  "1.402, 1.412, 1.422, 1.432, 1.442");
+        }
+        rise_transition (kite_5x5) {
+          index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+          index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+          values ("1.003, 1.013, 1.023, 1.033, 1.043", \
+                  "1.103, 1.113, 1.123, 1.133, 1.143", \
+                  "1.203, 1.213, 1.223, 1.233, 1.243", \
+                  "1.303, 1.313, 1.323, 1.333, 1.343", \
+                  "1.403, 1.413, 1.423, 1.433, 1.443");
+        }
+        fall_transition (kite_5x5) {
+          index_1 ("0.02, 0.1, 0.3, 0.8, 2.0");
+          index_2 ("0.002, 0.01, 0.03, 0.08, 0.2");
+          values ("1.004, 1.014, 1.024, 1.034, 1.044", \
+                  "1.104, 1.114, 1.124, 1.134, 1.144", \
+                  "1.204, 1.214, 1.224, 1.234, 1.244", \
+                  "1.304, 1.314, 1.324, 1.334, 1.344", \
+                  "1.404, 1.414, 1.424, 1.434, 1.444");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (kite_energy_5x5) {
+          values ("1.005, 1.015, 1.025, 1.035, 1.045", \
+                  "1.105, 1.115, 1.125, 1.135, 1.145", \
+                  "1.205, 1.215, 1.225, 1.235, 1.245", \
+                  "1.305, 1.315, 1.325, 1.335, 1.345", \
+                  "1.405, 1.415, 1.425, 1.435, 1.445");
+        }
+        fall_power (kite_energy_5x5) {
+          values ("1.006, 1.016, 1.026, 1.036, 1.046", \
+                  "1.106, 1.116, 1.126, 1.136, 1.146", \
+                  "1.206, 1.216, 1.226, 1.236, 1.246", \
+                  "1.306, 1.316, 1.326, 1.336, 1.346", \
+                  "1.406, 1.416, 1.426, 1.436, 1.446");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : IOVDD;
+        rise_power (kite_energy_5x5) {
+          values ("1.007, 1.017, 1.027, 1.037, 1.047", \
+                  "1.107, 1.117, 1.127, 1.137, 1.147", \
+                  "1.207, 1.217, 1.227, 1.237, 1.247", \
+                  "1.307, 1.317, 1.327, 1.337, 1.347", \
+                  "1.407, 1.417, 1.427, 1.437, 1.447");
+        }
+        fall_power (kite_energy_5x5) {
+          values ("1.008, 1.018, 1.028, 1.038, 1.048", \
+                  "1.108, 1.118, 1.128, 1.138, 1.148", \
+                  "1.208, 1.218, 1.228, 1.238, 1.248", \
+                  "1.308, 1.318, 1.328, 1.338, 1.348", \
+                  "1.408, 1.418, 1.428, 1.438, 1.448");
+        }
+      }
+    }
+  }
   cell (lsdn_x1) {
     area : 907.2;
     dont_use : true;

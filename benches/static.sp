@@ -29,6 +29,15 @@ ven en 0 {level_en * vddio}
 xlsup_en_x1 a en x_en vdd_en iovdd_en vss_en lsup_en_x1
 xlsup_en_x1_wells vdd_en iovdd_en vss_en lsup_en_x1_wells
 
+* lsup_x4 on rails of its own
+vvdd_x4 vdd_x4 0 {vdd}
+viovdd_x4 iovdd_x4 0 {vddio}
+vvss_x4 vss_x4 0 0
+va_x4 a_x4 0 {level * vdd}
+
+xlsup_x4 a_x4 x_x4 vdd_x4 iovdd_x4 vss_x4 lsup_x4
+xlsup_x4_wells vdd_x4 iovdd_x4 vss_x4 lsup_x4_wells
+
 .control
 set noaskquit
 
@@ -71,5 +80,19 @@ end
 echo "lsdn_x1_iddq_na = $lsdn_worst"
 
 echo "lsup_en_x1_iddq_na = $worst_en"
+
+* lsup_x4 with a at 0 or vdd
+set worst_x4 = 0
+foreach state 0 1
+  alterparam level = $state
+  reset
+  op
+  let core = i(vvdd_x4)
+  let pad = i(viovdd_x4)
+  let ground = i(vvss_x4)
+  let largest = 1e9 * max(max(abs(core), abs(pad)), max(abs(ground), $worst_x4 * 1e-9))
+  set worst_x4 = $&largest
+end
+echo "lsup_x4_iddq_na = $worst_x4"
 .endc
 .end

@@ -16,6 +16,7 @@ CLAMP_HIGH_CURVE = "bench_stub_iso_hi_x1_logistic.sp"
 STAND_INS = {"lsup_x1": "bench_stub_hysteresis.sp", "lsdn_x1": "bench_stub_lsdn_buffer.sp",
              "iso_lo_x1": ISOLATION_CURVE, "iso_hi_x1": CLAMP_HIGH_CURVE}
 STAND_INS["iso_latch_x1"] = "bench_stub_iso_latch_x1_keeps.sp"
+STAND_INS["lsup_x4"] = "bench_stub_lsup_x4_threshold.sp"
 
 
 def stubs(names, stand_ins=True):
@@ -510,3 +511,55 @@ def test_enable_sequences_see_their_own_glitches(tmp_path):
     assert figures["lsup_en_x1_iovdd_first_x_v"] == pytest.approx(0.25, abs=1e-3)
     assert figures["lsup_en_x1_collapse_x_v"] == pytest.approx(0.25, abs=1e-3)
     assert figures["lsup_en_x1_collapse_enabled_x_v"] == pytest.approx(3.6, rel=0.01)
+
+
+# lsup_x4 beside the other up-shifters, with 15 pF on X
+
+def test_fight_finds_threshold_of_lsup_x4(tmp_path):
+    figures = run("fight", "bench_stub_threshold.sp", tmp_path)
+    assert 0.75 < figures["lsup_x4_vmin_v"] <= 0.75 + 0.75 / 256 + 1e-6
+    assert 0.8 < figures["lsup_x1_vmin_v"] <= 0.8 + 0.75 / 256 + 1e-6
+
+
+def test_fight_delay_of_lsup_x4_is_its_slower_edge_on_15_pf(tmp_path):
+    # 200 ohm rising into 15 pF
+    figures = run("fight", "bench_stub_threshold.sp", tmp_path)
+    assert figures["lsup_x4_delay_ns"] == pytest.approx(200 * 15e-12 * 0.6931 * 1e9, abs=0.01)
+
+
+def test_fight_of_lsup_x4_just_within_20_ns_on_15_pf(tmp_path):
+    figures = run("fight", ("bench_stub_threshold.sp", "bench_stub_lsup_x4_within.sp"), tmp_path)
+    assert figures["lsup_x4_vmin_v"] < 0.5
+
+
+def test_fight_of_lsup_x4_just_past_20_ns_on_15_pf(tmp_path):
+    figures = run("fight", ("bench_stub_threshold.sp", "bench_stub_lsup_x4_past.sp"), tmp_path)
+    assert figures["lsup_x4_vmin_v"] == 9.99
+    assert 0.8 < figures["lsup_x1_vmin_v"] <= 0.8 + 0.75 / 256 + 1e-6
+
+
+def test_fight_reports_lsup_x4_that_never_follows(tmp_path):
+    figures = run("fight", ("bench_stub_threshold.sp", "bench_stub_lsup_x4_never.sp"), tmp_path)
+    assert figures["lsup_x4_vmin_v"] == 9.99
+    assert 0.9 < figures["lsup_en_x1_vmin_v"] <= 0.9 + 0.75 / 256 + 1e-6
+
+
+def test_fight_search_of_lsup_x4_goes_on_when_the_others_fail(tmp_path):
+    figures = run("fight", ("bench_stub_never.sp", "bench_stub_lsup_x4_threshold.sp"), tmp_path)
+    assert figures["lsup_x1_vmin_v"] == 9.99
+    assert 0.75 < figures["lsup_x4_vmin_v"] <= 0.75 + 0.75 / 256 + 1e-6
+
+
+def test_fight_without_lsup_x4_fails(tmp_path):
+    result = simulate("fight", "bench_stub_threshold.sp", tmp_path, stand_ins=False)
+    assert result.returncode != 0
+    assert not [name for name, _ in FIGURE.findall(result.stdout) if name.startswith("lsup_x4")]
+
+
+@pytest.mark.parametrize("stub", ["bench_stub_lsup_x4_leaky_high.sp", "bench_stub_lsup_x4_leaky_low.sp"])
+def test_static_of_lsup_x4_takes_worst_state_and_rail_on_rails_of_its_own(stub, tmp_path):
+    # the ground rail carries 40 nA from VDD and 120 nA from IOVDD in the leaky state; the
+    # stand-ins of the other cells draw nothing
+    figures = run("static", ("bench_stub_hysteresis.sp", stub), tmp_path)
+    assert figures["lsup_x4_iddq_na"] == pytest.approx(160.0, rel=0.01)
+    assert figures["lsup_x1_iddq_na"] < 1.0

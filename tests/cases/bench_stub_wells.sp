@@ -17,3 +17,6 @@
 
 .subckt iso_latch_x1_wells VDD IOVDD VSS
 .ends
+
+.subckt lsup_x4_wells VDD IOVDD VSS
+.ends

@@ -46,6 +46,18 @@ meas tran rise_x4 trig v(a_x4) val=$&core_half rise=1 targ v(x_x4) val=$&pad_hal
 meas tran fall_x4 trig v(a_x4) val=$&core_half fall=1 targ v(x_x4) val=$&pad_half fall=1
 let delay_x4 = 1e9 * max(rise_x4, fall_x4)
 echo "lsup_x4_delay_ns = $&delay_x4"
+let pad_low = pad / 10
+let pad_high = 9 * pad / 10
+meas tran transition_rise_x4 trig v(x_x4) val=$&pad_low rise=1 targ v(x_x4) val=$&pad_high rise=1
+meas tran transition_fall_x4 trig v(x_x4) val=$&pad_high fall=1 targ v(x_x4) val=$&pad_low fall=1
+let rise_x4_ns = 1e9 * rise_x4
+let fall_x4_ns = 1e9 * fall_x4
+let transition_rise_x4_ns = 1e9 * transition_rise_x4
+let transition_fall_x4_ns = 1e9 * transition_fall_x4
+echo "lsup_x4_rise_ns = $&rise_x4_ns"
+echo "lsup_x4_fall_ns = $&fall_x4_ns"
+echo "lsup_x4_rise_transition_ns = $&transition_rise_x4_ns"
+echo "lsup_x4_fall_transition_ns = $&transition_fall_x4_ns"
 set pad = $&pad
 
 * lowest vdd at which x follows a both ways within 20 ns, by bisection in 8 steps

@@ -563,3 +563,12 @@ def test_static_of_lsup_x4_takes_worst_state_and_rail_on_rails_of_its_own(stub, 
     figures = run("static", ("bench_stub_hysteresis.sp", stub), tmp_path)
     assert figures["lsup_x4_iddq_na"] == pytest.approx(160.0, rel=0.01)
     assert figures["lsup_x1_iddq_na"] < 1.0
+
+
+def test_fight_prints_each_edge_of_lsup_x4_on_15_pf(tmp_path):
+    # 200 ohm rising and 100 ohm falling into 15 pF; 10 % to 90 % takes rc ln 9
+    figures = run("fight", "bench_stub_threshold.sp", tmp_path)
+    assert figures["lsup_x4_rise_ns"] == pytest.approx(200 * 15e-12 * 0.6931 * 1e9, abs=0.01)
+    assert figures["lsup_x4_fall_ns"] == pytest.approx(100 * 15e-12 * 0.6931 * 1e9, abs=0.01)
+    assert figures["lsup_x4_rise_transition_ns"] == pytest.approx(200 * 15e-12 * math.log(9) * 1e9, abs=0.01)
+    assert figures["lsup_x4_fall_transition_ns"] == pytest.approx(100 * 15e-12 * math.log(9) * 1e9, abs=0.01)

@@ -30,7 +30,9 @@ BENCH_FIGURES = {
             "iso_hi_x1_nor_vil_v", "iso_hi_x1_nor_vm_v", "iso_hi_x1_nor_vih_v",
             "lsdn_x1_vil_v", "lsdn_x1_vm_v", "lsdn_x1_vih_v", "lsdn_x1_nml_v", "lsdn_x1_nmh_v",
             "lsdn_x1_stage_vil_v", "lsdn_x1_stage_vm_v", "lsdn_x1_stage_vih_v"),
-    "fight": ("lsup_x1_vmin_v", "lsup_x1_delay_ns", "lsup_en_x1_vmin_v", "lsup_en_x1_delay_ns"),
+    "fight": ("lsup_x1_vmin_v", "lsup_x1_delay_ns", "lsup_en_x1_vmin_v", "lsup_en_x1_delay_ns",
+              "lsup_x4_vmin_v", "lsup_x4_delay_ns", "lsup_x4_rise_ns", "lsup_x4_fall_ns",
+              "lsup_x4_rise_transition_ns", "lsup_x4_fall_transition_ns"),
     "isolation": ("iso_latch_x1_stage_vil_v", "iso_latch_x1_stage_vm_v", "iso_latch_x1_stage_vih_v"),
 }
 
@@ -700,6 +702,127 @@ def latch_reasons(table, supplies, hand, simulated, corners):
     return text
 
 
+# lsup_x4
+
+BUFFER = "lsup_x4"
+BUFFER_EDGES = (("rise", "MPO"), ("fall", "MNO"))
+BUFFER_COMPARED = ("rise_transition", "fall_transition")
+
+
+def buffer_hand_figures(table, supplies, sizes, corner):
+    # the last stage alone, its gate stepped, on the pad's load
+    size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
+    vddio = supplies[corner].vddio
+    load = cells.module(BUFFER).PAD_LOAD_PF * 1e-12
+    figures = {}
+    for edge, name in BUFFER_EDGES:
+        device = sizing.device_of(table, corner, size[name])
+        figures[f"{edge}_delay"] = sizing.swing_time(device, vddio, load, vddio, vddio / 2) * 1e9
+        figures[f"{edge}_transition"] = sizing.swing_time(
+            device, vddio, load, sizing.TRANSITION_HIGH * vddio, sizing.TRANSITION_LOW * vddio) * 1e9
+    return figures
+
+
+def buffer_simulated_figures(figures):
+    return {
+        "rise_delay": figures[f"{BUFFER}_rise_ns"], "fall_delay": figures[f"{BUFFER}_fall_ns"],
+        "rise_transition": figures[f"{BUFFER}_rise_transition_ns"],
+        "fall_transition": figures[f"{BUFFER}_fall_transition_ns"],
+        "vmin": figures[f"{BUFFER}_vmin_v"], "core_vmin": figures["lsup_x1_vmin_v"],
+    }
+
+
+def _nanoseconds(value):
+    return f"{value:.2f}"
+
+
+def render_buffer(table, supplies, sizes, frame_rows, hand, simulated, corners):
+    compared = rows(hand, simulated, corners, BUFFER_COMPARED)
+    size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
+    cell = cells.module(BUFFER)
+    found = cell.buffers(table, supplies, frame_rows)
+    delay, transition = cell.delay_budget(), cell.transition_target()
+    row = sizing.spec_limit("lsup_x4_fight_delay", "max")
+    core = sizing.spec_limit("lsup_x1_fight_delay", "max")
+    deciding = {"transition" if entry.need.transition_um >= entry.need.delay_um else "delay"
+                for entry in found.values()}
+    text = [
+        "",
+        f"## {BUFFER}",
+        "",
+        "### Circuit and sizes",
+        "",
+        "lsup_x4 takes the input inverter, pull-downs, diodes and pull-ups of lsup_x1 at lsup_x1's sizes, and a "
+        "buffer of three inverters at IOVDD from N1 to X. The first is lsup_x1's output inverter, MNX and MPX, so "
+        "that N1 carries the load it carries in lsup_x1. The middle stage MNB and MPB drives the last stage MNO and "
+        "MPO, which drives X. X drives the padres pin of sg13g2_IOPadAnalog, whose bond pad and package make a "
+        f"load of {cell.PAD_LOAD_PF:g} pF.",
+        "",
+    ]
+    text += _sizes_table(size)
+    text += [
+        "",
+        "### Last stage",
+        "",
+        f"The last stage is sized for the pad's load. Each of its devices takes the larger of two widths. The first "
+        f"brings X through half of IOVDD within {delay:g} ns at both fight corners, which is "
+        f"{sizing.BUFFER_DELAY_SHARE:.0%} of what the {row:g} ns of the lsup_x4_fight_delay row leaves after the "
+        f"{core:g} ns of the lsup_x1_fight_delay row, the bound on the core and its output inverter. The rest "
+        "covers the middle stage and the edge at the last stage's gate, which the hand delay leaves out. The second "
+        f"keeps the transition of X from 10 % to 90 % at the {sizing.TRANSITION_CORNER} corner within "
+        f"{transition:.1f} ns, the {transition * sizing.TRANSITION_MARGIN:g} ns limit of X divided by "
+        f"{sizing.TRANSITION_MARGIN:g}, so that the load at "
+        "which the transition reaches its limit lies well above the pad's. Both come from the level-1 current of one "
+        "device whose gate is stepped to IOVDD, integrated over the swing of X, and the swing time falls as 1/W.",
+        "",
+    ]
+    text += _table(("Device", "Width for the delay (um)", "Corner of the delay", "Width for the transition (um)",
+                    "Fingers", "Middle stage fingers"),
+                   [(last, f"{found[first].need.delay_um:.2f}", found[first].need.delay_corner,
+                     f"{found[first].need.transition_um:.2f}", str(size[last].fingers), str(size[middle].fingers))
+                    for first, middle, last, _ in cell.STAGES])
+    text += [
+        "",
+        (f"The {deciding.pop()} decides both devices. " if len(deciding) == 1 else
+         "The delay decides one device and the transition the other. ")
+        + "The middle stage takes the whole fingers of the geometric mean of the first and last stages' widths. The "
+        "core may grow to the right as far as "
+        f"{cell.CORE_REACH:g} um, and the row beyond it leaves {cell.room(frame_template.load().width)} fingers of "
+        f"{frame_rows['pad_nmos']['max_finger']:g} um for the middle and last stages of each polarity together.",
+        "",
+        "### Delay and transition on the pad's load",
+        "",
+        "The hand figures are those of the last stage alone. The simulated ones come from the fight bench on the "
+        f"extracted cell, with {cell.PAD_LOAD_PF:g} pF on X and a 100 ps edge on A. X rises through MPO and falls "
+        "through MNO. The simulated delay runs from A and holds the core and the first two stages as well.",
+        "",
+    ]
+    text += _table(("Corner", "Rise delay hand / sim (ns)", "Fall delay hand / sim (ns)",
+                    "Rise transition hand / sim (ns)", "Fall transition hand / sim (ns)"),
+                   [(c,) + tuple(f"{_nanoseconds(hand[c][key])} / {_nanoseconds(simulated[c][key])}"
+                                 for key in ("rise_delay", "fall_delay", "rise_transition", "fall_transition"))
+                    for c in corners])
+    text += [
+        "",
+        "The minimum VDD of lsup_x4 in the fight bench, with the pad's load on X, beside that of lsup_x1:",
+        "",
+    ]
+    text += _table(("Corner", "lsup_x4 (V)", "lsup_x1 (V)"),
+                   [(c, _volts(simulated[c]["vmin"]), _volts(simulated[c]["core_vmin"])) for c in corners])
+    text += ["", "### Differences", ""]
+    text += _differences(compared)
+    rest = {c: max(simulated[c][f"{edge}_delay"] - hand[c][f"{edge}_delay"] for edge, _ in BUFFER_EDGES)
+            for c in corners}
+    worst = max(rest, key=rest.get)
+    text += [
+        "",
+        "Only the transitions are compared. The delay of the whole cell exceeds the last stage's hand delay by at "
+        f"most {rest[worst]:.2f} ns, at {worst}, which the core, the first two stages and the level-1 fit of the "
+        "last stage share.",
+    ]
+    return text
+
+
 # lsdn_x1
 
 DOWN_FIGURES = (("vil", "VIL"), ("vm", "VM"), ("vih", "VIH"), ("nml", "NML"), ("nmh", "NMH"))
@@ -935,9 +1058,14 @@ def main(argv=None):
             table, supplies, latch_sizes,
             {c: latch_hand_figures(table, supplies, latch_sizes, c, current) for c in corners},
             {c: latch_simulated_figures(figures[c]) for c in corners}, corners, current)
+        buffer_sizes = sizing.load(BUFFER)
+        buffer = render_buffer(
+            table, supplies, buffer_sizes, rows,
+            {c: buffer_hand_figures(table, supplies, buffer_sizes, c) for c in corners},
+            {c: buffer_simulated_figures(figures[c]) for c in corners}, corners)
         down = render_down(table, supplies, sizing.load("lsdn_x1"), rows, figures, corners)
         text = render(table, supplies, sizes, hand, simulated, figures, corners,
-                      isolation + clamp_high + latch + ["", down.rstrip()])
+                      isolation + clamp_high + latch + buffer + ["", down.rstrip()])
     except (ReportError, handcalc.HandcalcError, sizing.SizingError, frame_template.TemplateError) as error:
         print(f"kite_shift.report: {error}", file=sys.stderr)
         return 1

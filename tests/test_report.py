@@ -414,3 +414,88 @@ def test_clamp_high_states_the_largest_body_effect_in_either_order(clamp_high, o
             "slow": dict(clamp_high_figures(), stack_drop=0.02, stack_shift=0.0029)}
     text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, simulated, list(order)))
     assert "raises the threshold of MPA by at most 5.9 mV at VM, because MPI drops at most 45.0 mV" in text
+
+
+# lsup_x4
+
+BUFFER_PRINTED = ("lsup_x4_rise_ns", "lsup_x4_fall_ns", "lsup_x4_rise_transition_ns", "lsup_x4_fall_transition_ns",
+                  "lsup_x4_vmin_v", "lsup_x1_vmin_v")
+
+
+@pytest.fixture(scope="module")
+def buffer():
+    root = Path(__file__).resolve().parent.parent
+    frame = template.load()
+    return (handcalc.load_table(root / "handcalc" / "level1.toml"), sizing.load_supplies(),
+            sizing.load("lsup_x4", root / "sizing"), {**frame["rows"], **template.window_rows(frame)})
+
+
+def buffer_hand(buffer):
+    table, supplies, sizes, _ = buffer
+    return {corner: report.buffer_hand_figures(table, supplies, sizes, corner) for corner in supplies}
+
+
+def buffer_text(buffer, simulated, hand=None):
+    table, supplies, sizes, frame_rows = buffer
+    hand = buffer_hand(buffer) if hand is None else hand
+    return "\n".join(report.render_buffer(table, supplies, sizes, frame_rows, hand, simulated, list(simulated)))
+
+
+def buffer_simulated(hand, scale=1.0, extra=None):
+    extra = extra or {}
+    return {corner: dict({key: value * scale for key, value in figures.items()},
+                         **{key: value + extra.get((corner, key), 0.0) for key, value in figures.items()
+                            if key.endswith("_delay")},
+                         vmin=0.70, core_vmin=0.69)
+            for corner, figures in hand.items()}
+
+
+def test_buffer_figures_come_from_the_fight_bench():
+    printed = {name: 1.0 + index for index, name in enumerate(BUFFER_PRINTED)}
+    assert report.buffer_simulated_figures(printed) == {
+        "rise_delay": 1.0, "fall_delay": 2.0, "rise_transition": 3.0, "fall_transition": 4.0, "vmin": 5.0,
+        "core_vmin": 6.0}
+    assert set(printed) <= set(report.BENCH_FIGURES["fight"])
+
+
+def test_fight_log_without_a_buffer_figure_fails():
+    names = report.BENCH_FIGURES["fight"]
+    text = "\n".join(f"{name} = 0.6" for name in names if name != "lsup_x4_fall_transition_ns")
+    with pytest.raises(ReportError, match="no figure lsup_x4_fall_transition_ns"):
+        report.parse_figures(text, names, "run.log")
+
+
+def test_buffer_hand_transition_at_slow_is_within_its_target_and_one_finger_short_is_not(buffer):
+    _, _, sizes, _ = buffer
+    hand = buffer_hand(buffer)["slow"]
+    target = 20.0 / sizing.TRANSITION_MARGIN
+    for edge, name in report.BUFFER_EDGES:
+        fingers = sizes[name]["fingers"]
+        assert hand[f"{edge}_transition"] <= target
+        assert hand[f"{edge}_transition"] * fingers / (fingers - 1) > target
+
+
+@pytest.mark.parametrize("scale, flagged", [(1 / 1.199, False), (1 / 1.201, True)])
+def test_buffer_difference_just_past_the_limit_is_listed(buffer, scale, flagged):
+    text = buffer_text(buffer, buffer_simulated(buffer_hand(buffer), scale))
+    assert ("differ from the simulation by more than 20%." in text) == flagged
+
+
+@pytest.mark.parametrize("first, second, named", [("typ", "slow", "slow"), ("slow", "typ", "typ")])
+def test_buffer_names_the_largest_delay_beyond_the_last_stage(buffer, first, second, named):
+    extra = {(first, "rise_delay"): 2.0, (second, "fall_delay"): 3.0}
+    text = buffer_text(buffer, buffer_simulated(buffer_hand(buffer), extra=extra))
+    assert f"by at most 3.00 ns, at {named}," in text
+
+
+def test_buffer_section_states_the_deciding_bound(buffer):
+    text = buffer_text(buffer, buffer_simulated(buffer_hand(buffer)))
+    assert "The transition decides both devices." in text
+    assert "| MPO | 11.62 | fight_hot | 26.91 | 27 | 8 |" in text
+
+
+def test_buffer_section_without_a_figure_fails(buffer):
+    simulated = buffer_simulated(buffer_hand(buffer))
+    del simulated["fight_hot"]["fall_transition"]
+    with pytest.raises(KeyError):
+        buffer_text(buffer, simulated)

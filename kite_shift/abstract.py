@@ -101,12 +101,17 @@ def _inside(box, port):
 
 
 def covered(boxes, port):
-    xs = sorted({port[0], port[2]} | {x for box in boxes for x in (box[0], box[2]) if port[0] < x < port[2]})
-    ys = sorted({port[1], port[3]} | {y for box in boxes for y in (box[1], box[3]) if port[1] < y < port[3]})
+    # A port computed in floating point may lie a rounding error off the edges
+    # that Magic writes, so edges within EPSILON count as one.
+    xs = sorted({port[0], port[2]} | {x for box in boxes for x in (box[0], box[2])
+                                       if port[0] + EPSILON < x < port[2] - EPSILON})
+    ys = sorted({port[1], port[3]} | {y for box in boxes for y in (box[1], box[3])
+                                       if port[1] + EPSILON < y < port[3] - EPSILON})
     for x1, x2 in zip(xs, xs[1:]):
         for y1, y2 in zip(ys, ys[1:]):
             middle = ((x1 + x2) / 2, (y1 + y2) / 2)
-            if not any(b[0] <= middle[0] <= b[2] and b[1] <= middle[1] <= b[3] for b in boxes):
+            if not any(b[0] - EPSILON <= middle[0] <= b[2] + EPSILON and b[1] - EPSILON <= middle[1] <= b[3] + EPSILON
+                       for b in boxes):
                 return False
     return True
 

@@ -55,6 +55,17 @@ def test_shape_just_inside_tolerance_stays_in_pin():
     assert len(pin(cut(text), "A").shapes) == 1
 
 
+def test_port_a_rounding_error_off_the_written_edges_is_covered():
+    port = ("m2", (3.5999999999999996, 3.21, 4.3999999999999995, 8.930000000000001))
+    assert pin(cut(port_map=ports(a=port)), "A").shapes == [("Metal2", (3.6, 3.21, 4.4, 8.93))]
+
+
+def test_gap_wider_than_the_tolerance_is_refused():
+    text = PROBE.replace("RECT 3.600 3.210 4.400 8.930 ;", "RECT 3.6005 3.210 4.400 8.930 ;")
+    with pytest.raises(AbstractError, match="PIN A: Metal2 does not cover its port"):
+        cut(text)
+
+
 def test_shape_just_past_port_leaves_pin():
     text = PROBE.replace("RECT 3.600 3.210 4.400 8.930 ;", "RECT 3.600 3.210 4.401 8.930 ;")
     with pytest.raises(AbstractError, match="PIN A: Metal2 does not cover its port"):

@@ -14,7 +14,7 @@ MD2 N2 N2 P2 IOVDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 MNX B1 N1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 MPX B1 N1 IOVDD IOVDD sg13_hv_pmos w=2u l=0.45u ng=2
 MNB B2 B1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=4
-MPB B2 B1 IOVDD IOVDD sg13_hv_pmos w=8u l=0.45u ng=8
-MNO X B2 VSS VSS sg13_hv_nmos w=11u l=0.45u ng=11
-MPO X B2 IOVDD IOVDD sg13_hv_pmos w=27u l=0.45u ng=27
+MPB B2 B1 IOVDD IOVDD sg13_hv_pmos w=9u l=0.45u ng=9
+MNO X B2 VSS VSS sg13_hv_nmos w=14u l=0.45u ng=14
+MPO X B2 IOVDD IOVDD sg13_hv_pmos w=36u l=0.45u ng=36
 .ENDS

@@ -523,9 +523,11 @@ TRANSITION_HIGH = 0.9
 # last stage, which the stepped gate of the hand delay leaves out.
 BUFFER_DELAY_SHARE = 0.5
 
-# The hand transition stays within the limit divided by this, so that the load
-# at which the transition reaches its limit lies well above the sized load.
-TRANSITION_MARGIN = 1.5
+# The hand transition stays within the limit divided by this. The load at which
+# the transition reaches its limit then lies well above the sized load, and on
+# that load X settles early enough in the fight's 20 ns to keep the minimum VDD
+# at the slow corner well below its row.
+TRANSITION_MARGIN = 2.0
 
 SWING_STEPS = 400
 

@@ -283,9 +283,9 @@ def test_lsup_x4_signal_ports_on_metal2(frame):
     assert ports == {("A", "m2"), ("X", "m2")}
 
 
-@pytest.mark.parametrize("fingers, fits", [(29, True), (30, False)])
+@pytest.mark.parametrize("fingers, fits", [(19, True), (20, False)])
 def test_lsup_x4_last_stage_keeps_clear_of_the_side(frame, tmp_path, fingers, fits):
-    # MN2 of 29 fingers ends at 42.37 um and MPO at 77.98 um, 0.02 um short of the side
+    # MN2 of 19 fingers ends at 34.07 um and MPO at 77.98 um, 0.02 um short of the side
     # clearance; one more finger moves MPO 0.83 um on
     sizes = x4_sizes(tmp_path, MN2=fingers)
     if fits:

@@ -491,7 +491,7 @@ def test_buffer_names_the_largest_delay_beyond_the_last_stage(buffer, first, sec
 def test_buffer_section_states_the_deciding_bound(buffer):
     text = buffer_text(buffer, buffer_simulated(buffer_hand(buffer)))
     assert "The transition decides both devices." in text
-    assert "| MPO | 11.62 | fight_hot | 26.91 | 27 | 8 |" in text
+    assert "| MPO | 11.62 | fight_hot | 35.88 | 36 | 9 |" in text
 
 
 def test_buffer_section_without_a_figure_fails(buffer):

@@ -63,6 +63,7 @@ A place-and-route flow reads the kit's technology LEF and then lef/kite_shift.le
 | Cell | Function | Input domain | Output domain |
 |---|---|---|---|
 | lsup_x1 | X = A | A at VDD | IOVDD |
+| lsup_x4 | X = A, driving the 15 pF of an analog pad | A at VDD | IOVDD |
 | lsup_en_x1 | X = A & EN | A at VDD, EN at IOVDD | IOVDD |
 | lsdn_x1 | X = A | A at IOVDD | VDD |
 | iso_lo_x1 | X = A & ISO_N | VDD | VDD |

@@ -36,6 +36,33 @@ With EN low the feet are off, so neither A nor A_N can pull a latch node, whatev
 
 `kite_shift.sizing` takes lsup_x1's core sizes and adds the gating. Each foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the fight within the module's foot budget, a few millivolts above lsup_x1's. The series stack solver gives that minimum VDD with the foot's drop under the data device and the body effect that the drop adds to its threshold. In each series pull-up of the NOR, N1 drives the device at IOVDD, which has no body effect, and EN_N the device next to X. Each takes the whole number of fingers that puts the NOR's switching threshold for N1 nearest that of lsup_x1's output inverter. The enable inverter switches at IOVDD/2, and the hold device is one finger of the row. `kite_shift.layout` draws the core with lsup_x1's code and leaves the pull-down sources off the VSS rail for the feet. The section lsup_en_x1 of the Hand analysis sets the hand figures beside the simulated ones.
 
+## lsup_x4
+
+lsup_x4 is an up-shifter whose X drives the padres pin of sg13g2_IOPadAnalog, about 15 pF with the bond pad and package.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| A | input | VDD | data |
+| X | output | IOVDD | X = A |
+
+The cell reuses the core of lsup_x1 and its output inverter MNX and MPX at lsup_x1's sizes, so that N1 carries the load it carries in lsup_x1 and the fight is the same. Two more inverters at IOVDD follow, the middle stage MNB and MPB and the last stage MNO and MPO, three from N1 to X in all.
+
+The last stage is sized for the pad's load and not as a multiple of lsup_x1's output. The tapered-buffer solver of `kite_shift.sizing` gives each of its devices the larger of two widths from the level-1 current of a device with its gate stepped to IOVDD. One brings X through half of IOVDD at both fight corners within half of what the lsup_x4_fight_delay row leaves after the lsup_x1_fight_delay row, which bounds the core. The other keeps the transition from 10 % to 90 % at the slow corner within half of X's limit. The middle stage takes the geometric mean of the first and last stages. X drives a pad rather than a cell input, so its transition limit in the registry is the 20 ns of the fight-delay row and not the library's, and the registry gives the cell a load grid that reaches past the pad's load.
+
+`kite_shift.layout` draws the core with lsup_x1's code and places the three stages to its right in the pad-side tier, each from where the diffusions before it end, so that they follow as the latch grows. The solver sizes the middle and last stages for the room that the row leaves beyond the furthest the core may reach, and the drawing fails if the last stage comes within the side clearance of the right edge. N1 runs on the first track of the pad-side tier to the first stage, B1 on the second track to the middle stage and B2 on the first track to the last stage. A Metal2 run joins the drains of the last stage in each row, and the X pin is the strap between the two runs at the first NMOS drain. The section lsup_x4 of the Hand analysis sets the hand delay and transition of the last stage beside the simulated ones.
+
+The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured these figures with 15 pF on X. The fight delay is the slower edge, and the iddq row's worst rail current was 16.1 nA, at fight_hot.
+
+| Corner | Minimum VDD (V) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |
+|---|---|---|---|---|---|
+| typ | 0.670 | 3.92 | 4.99 | 6.93 | 6.51 |
+| slow | 0.743 | 6.34 | 7.55 | 11.05 | 9.58 |
+| fast | 0.602 | 2.66 | 3.70 | 4.69 | 4.95 |
+| fight_cold | 0.714 | 3.27 | 4.63 | 5.11 | 5.91 |
+| fight_hot | 0.667 | 4.54 | 6.04 | 7.12 | 8.05 |
+
+At the slow corner X settles last, so that corner sets the minimum VDD. There the buffer's edge takes most of the 20 ns in which the fight bench lets X follow A, and a buffer sized for two thirds of X's transition limit instead of half followed only down to 0.834 V.
+
 ## fill_pitch
 
 fill_pitch holds the rails, wells and ties of one pad slot and no transistor. Magic's extraction has no well junction, so an extracted fill_pitch draws no current at all. The fill bench therefore adds the junction of each NWell band to the substrate, with the kit's ddnwpsub diode, whose terminals are an NWell and the substrate, sized from the drawn band. `kite_shift.wells` writes these junctions to benches/wells.inc, and the static and enable benches add them to the shifters as well. The fill bench stands in for the logic and arcs checks of fill_pitch, which has no signal pin.
@@ -108,7 +135,7 @@ The benches in benches/ are plain ngspice decks that `signoff` runs on the extra
 
 | Bench | Figures |
 |---|---|
-| fight | lowest VDD at which X follows A both ways within 20 ns, found by bisection in one deck, and the slower delay at the corner, for lsup_x1 and for lsup_en_x1 with EN high |
+| fight | lowest VDD at which X follows A both ways within 20 ns, found by bisection in one deck, and the slower delay at the corner, for lsup_x1, for lsup_en_x1 with EN high and for lsup_x4 with 15 pF on X, whose delay and transition of each edge it prints as well |
 | vtc | transient VIH and VIL with both noise margins and the DC VIH for comparison, for lsup_x1 and for lsup_en_x1 with EN high, and the critical voltages of lsup_x1's input inverter |
 | static | worst static current of any rail in any input state, with each cell on rails of its own |
 | enable | lsup_en_x1 with EN low: X and the IOVDD current with VDD at 0 V and A at 0 V or open, and the highest X while VDD ramps up in 1 us |

@@ -811,6 +811,7 @@ def render_buffer(table, supplies, sizes, frame_rows, hand, simulated, corners):
                    [(c, _volts(simulated[c]["vmin"]), _volts(simulated[c]["core_vmin"])) for c in corners])
     text += ["", "### Differences", ""]
     text += _differences(compared)
+    text += _buffer_reasons(table, supplies, size, compared)
     rest = {c: max(simulated[c][f"{edge}_delay"] - hand[c][f"{edge}_delay"] for edge, _ in BUFFER_EDGES)
             for c in corners}
     worst = max(rest, key=rest.get)
@@ -820,6 +821,36 @@ def render_buffer(table, supplies, sizes, frame_rows, hand, simulated, corners):
         f"most {rest[worst]:.2f} ns, at {worst}, which the core, the first two stages and the level-1 fit of the "
         "last stage share.",
     ]
+    return text
+
+
+
+def _buffer_reasons(table, supplies, size, compared):
+    # a flagged transition against the channel-length modulation of its device's fit
+    text = []
+    devices = dict(BUFFER_EDGES)
+    sizing_corner = sizing.TRANSITION_CORNER
+    for figure in BUFFER_COMPARED:
+        flagged = [row for row in compared if row.flagged and row.figure == figure]
+        if not flagged:
+            continue
+        edge = figure.split("_")[0]
+        model = size[devices[edge]].model
+        at = sorted({row.corner for row in flagged}, key=[row.corner for row in compared].index)
+        lambdas = _listed(f"{table[c][model].lam:.2f} 1/V at {c}" for c in at)
+        gains = _listed(f"{1 + table[c][model].lam * supplies[c].vddio:.2f} at {c}" for c in at)
+        home = table[sizing_corner][model].lam
+        within = next(row for row in compared if row.corner == sizing_corner and row.figure == figure)
+        text += [
+            "",
+            f"The hand {edge} transition is short at {_listed(at)}. The fit gives {model} a lambda of {lambdas}, "
+            f"against {home:.2f} 1/V at {sizing_corner}, so level 1 multiplies the saturated current at the start of "
+            f"the edge, with IOVDD on the drain, by {gains}, against "
+            f"{1 + home * supplies[sizing_corner].vddio:.2f}. The kit's device loses current at full gate drive to "
+            "mobility reduction and velocity saturation instead, which the fit near threshold leaves out. The "
+            f"buffer is sized at {sizing_corner}, where the hand {edge} transition lies within "
+            f"{abs(within.difference):.1%} of the simulated one.",
+        ]
     return text
 
 

@@ -499,3 +499,23 @@ def test_buffer_section_without_a_figure_fails(buffer):
     del simulated["fight_hot"]["fall_transition"]
     with pytest.raises(KeyError):
         buffer_text(buffer, simulated)
+
+
+@pytest.mark.parametrize("figure, corner, model", [("fall_transition", "fight_cold", "sg13_hv_nmos"),
+                                                   ("rise_transition", "fast", "sg13_hv_pmos")])
+def test_buffer_names_the_fit_behind_a_short_hand_transition(buffer, figure, corner, model):
+    table = buffer[0]
+    hand = buffer_hand(buffer)
+    simulated = buffer_simulated(hand)
+    simulated[corner][figure] = hand[corner][figure] / 0.75
+    text = buffer_text(buffer, simulated, hand)
+    edge = figure.split("_")[0]
+    reason = (f"The hand {edge} transition is short at {corner}. The fit gives {model} a lambda of "
+              f"{table[corner][model].lam:.2f} 1/V at {corner},")
+    assert reason in text
+    assert f"where the hand {edge} transition lies within 0.0% of the simulated one." in text
+
+
+def test_buffer_gives_no_reason_without_a_flagged_transition(buffer):
+    text = buffer_text(buffer, buffer_simulated(buffer_hand(buffer), 1 / 1.199))
+    assert "transition is short" not in text

@@ -264,6 +264,75 @@ At typ, slow, fast and fight_hot the hand curve switches over a wider span than 
 
 At fight_cold the hand curve switches over a narrower span. VDD less VTN and |VTP| leaves 0.188 V at fight_cold, so both devices of each stack are barely on at VM. The square law of level 1, with no current below threshold, then turns more sharply than the kit's devices, which still conduct below threshold.
 
+## lsup_x4
+
+### Circuit and sizes
+
+lsup_x4 takes the input inverter, pull-downs, diodes and pull-ups of lsup_x1 at lsup_x1's sizes, and a buffer of three inverters at IOVDD from N1 to X. The first is lsup_x1's output inverter, MNX and MPX, so that N1 carries the load it carries in lsup_x1. The middle stage MNB and MPB drives the last stage MNO and MPO, which drives X. X drives the padres pin of sg13g2_IOPadAnalog, whose bond pad and package make a load of 15 pF.
+
+| Device | Model | W (um) | L (um) | Fingers |
+|---|---|---|---|---|
+| MN0 | sg13_lv_nmos | 1.6 | 0.13 | 2 |
+| MP0 | sg13_lv_pmos | 2.2 | 0.13 | 4 |
+| MN1 | sg13_hv_nmos | 2 | 0.45 | 2 |
+| MN2 | sg13_hv_nmos | 2 | 0.45 | 2 |
+| MP1 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
+| MP2 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
+| MD1 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
+| MD2 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
+| MNX | sg13_hv_nmos | 1 | 0.45 | 1 |
+| MPX | sg13_hv_pmos | 2 | 0.45 | 2 |
+| MNB | sg13_hv_nmos | 4 | 0.45 | 4 |
+| MPB | sg13_hv_pmos | 9 | 0.45 | 9 |
+| MNO | sg13_hv_nmos | 14 | 0.45 | 14 |
+| MPO | sg13_hv_pmos | 36 | 0.45 | 36 |
+
+### Last stage
+
+The last stage is sized for the pad's load. Each of its devices takes the larger of two widths. The first brings X through half of IOVDD within 8.5 ns at both fight corners, which is 50% of what the 20 ns of the lsup_x4_fight_delay row leaves after the 3 ns of the lsup_x1_fight_delay row, the bound on the core and its output inverter. The rest covers the middle stage and the edge at the last stage's gate, which the hand delay leaves out. The second keeps the transition of X from 10 % to 90 % at the slow corner within 10.0 ns, the 20 ns limit of X divided by 2, so that the load at which the transition reaches its limit lies well above the pad's. Both come from the level-1 current of one device whose gate is stepped to IOVDD, integrated over the swing of X, and the swing time falls as 1/W.
+
+| Device | Width for the delay (um) | Corner of the delay | Width for the transition (um) | Fingers | Middle stage fingers |
+|---|---|---|---|---|---|
+| MNO | 4.20 | fight_hot | 13.37 | 14 | 4 |
+| MPO | 11.62 | fight_hot | 35.88 | 36 | 9 |
+
+The transition decides both devices. The middle stage takes the whole fingers of the geometric mean of the first and last stages' widths. The core may grow to the right as far as 36 um, and the row beyond it leaves 47 fingers of 1 um for the middle and last stages of each polarity together.
+
+### Delay and transition on the pad's load
+
+The hand figures are those of the last stage alone. The simulated ones come from the fight bench on the extracted cell, with 15 pF on X and a 100 ps edge on A. X rises through MPO and falls through MNO. The simulated delay runs from A and holds the core and the first two stages as well.
+
+| Corner | Rise delay hand / sim (ns) | Fall delay hand / sim (ns) | Rise transition hand / sim (ns) | Fall transition hand / sim (ns) |
+|---|---|---|---|---|
+| typ | 2.48 / 3.92 | 1.88 / 4.99 | 5.96 / 6.93 | 5.56 / 6.51 |
+| slow | 4.15 / 6.34 | 3.59 / 7.55 | 9.97 / 11.05 | 9.55 / 9.58 |
+| fast | 1.60 / 2.66 | 1.05 / 3.70 | 3.90 / 4.69 | 3.58 / 4.95 |
+| fight_cold | 1.70 / 3.27 | 1.23 / 4.63 | 4.12 / 5.11 | 4.42 / 5.91 |
+| fight_hot | 2.74 / 4.54 | 2.55 / 6.04 | 6.79 / 7.12 | 7.03 / 8.05 |
+
+The minimum VDD of lsup_x4 in the fight bench, with the pad's load on X, beside that of lsup_x1:
+
+| Corner | lsup_x4 (V) | lsup_x1 (V) |
+|---|---|---|
+| typ | 0.670 | 0.643 |
+| slow | 0.743 | 0.658 |
+| fast | 0.602 | 0.594 |
+| fight_cold | 0.714 | 0.702 |
+| fight_hot | 0.667 | 0.629 |
+
+### Differences
+
+These figures differ from the simulation by more than 20%.
+
+| Corner | Figure | Hand | Simulated | Difference |
+|---|---|---|---|---|
+| fast | fall_transition | 3.585 | 4.955 | -28% |
+| fight_cold | fall_transition | 4.416 | 5.910 | -25% |
+
+The hand fall transition is short at fast and fight_cold. The fit gives sg13_hv_nmos a lambda of 0.55 1/V at fast and 0.75 1/V at fight_cold, against 0.16 1/V at slow, so level 1 multiplies the saturated current at the start of the edge, with IOVDD on the drain, by 2.98 at fast and 3.68 at fight_cold, against 1.49. The kit's device loses current at full gate drive to mobility reduction and velocity saturation instead, which the fit near threshold leaves out. The buffer is sized at slow, where the hand fall transition lies within 0.4% of the simulated one.
+
+Only the transitions are compared. The delay of the whole cell exceeds the last stage's hand delay by at most 3.96 ns, at slow, which the core, the first two stages and the level-1 fit of the last stage share.
+
 ## lsdn_x1
 
 The hand figures of this part come from kite_shift.handcalc and kite_shift.sizing with the same level-1 table. The simulated figures come from the same `signoff sim signoff/kite_shift.toml vtc` runs, on build/extracted/lsdn_x1.spice.

@@ -53,12 +53,16 @@ STORED = 0.1
 # transient set-up of the arc decks. The step bounds the time points between which the measures
 # interpolate. With 5 ps the fastest output transitions, about 30 ps of the isolation cells at 2 fF,
 # stay within 2 % of a 1 ps run. A 10 ps step leaves them up to 8 % slow, past what the arcs check allows.
-# A cell with loads of its own keeps this step, so its smallest load must give no faster edges.
-# Each half of the probe must hold the delay and the settling to 1 % of the slowest point. An edge of
-# 20 ns from 10 % to 90 %, as a 30 pF load gives, settles within about 50 ns of the input, so the probe
-# allows 200 ns. The window that follows comes from the settling measured, not from the probe.
+# A cell with loads of its own keeps this step up to STEP_LOAD_PF, so its smaller loads must give no
+# faster edges. Beyond it the step grows with the load, as the edges do: the strongest output, lsdn_x4's,
+# still takes about 17 steps an edge at 0.8 pF, and lsup_x4 over 25 at 30 pF. At 5 ps throughout, one
+# arc of lsup_x4 at slow ran past the time-out.
+# Each half of a probe must hold the delay and the settling to 1 % of the slowest point of its load. An
+# edge of 20 ns from 10 % to 90 %, as a 30 pF load gives, settles within about 50 ns of the input, so the
+# probe allows 200 ns. The window of each load comes from the settling measured, not from the probe.
 LEAD_NS = 0.5
 STEP_NS = 0.005
+STEP_LOAD_PF = INDEX_2_PF[-1]
 PROBE_NS = 200.0
 PROBE_STEP_NS = 0.05
 SETTLE = 0.01
@@ -347,8 +351,12 @@ def pin_swing(descriptor, corner, name):
     raise CharacteriseError(f"{descriptor.name}: no pin {name}")
 
 
+def load_step_ns(load_pf):
+    return STEP_NS * max(1.0, load_pf / STEP_LOAD_PF)
+
+
 def arc_names(arc, descriptor, corner, index_1, index_2):
-    names = ["window"]
+    names = [f"window_{column}" for column in range(len(index_2))]
     for row, column in itertools.product(range(len(index_1)), range(len(index_2))):
         point = f"{row}_{column}"
         names += [f"{figure}_{edge}_{point}" for figure in ("delay", "transition", "end")
@@ -407,27 +415,10 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
         "",
     ]
 
-    # window from the slowest point
+    # whole grid, one load at a time after a probe of its slowest point that sets the load's window; the
+    # first edge starts from the operating point, the second from the state the first left
     near = {"rise": number((1 - SETTLE) * swing_out), "fall": number(SETTLE * swing_out)}
     probe_stop = lead + 2 * PROBE_NS * 1e-9
-    lines += [
-        "echo \"point = probe\"",
-        f"tran {number(PROBE_STEP_NS * 1e-9)} {number(probe_stop)}",
-        f"meas tran m_settle_first when v({output})={near[arc.first]} {arc.first}=1",
-        f"meas tran m_settle_second when v({output})={near[arc.second]} {arc.second}=1",
-        f"let m_window = {WINDOW_MARGIN} * max(m_settle_first - {number(lead)}, "
-        f"m_settle_second - {number(lead + PROBE_NS * 1e-9)})",
-        f"let m_edge = {number(lead)} + m_window",
-        f"let m_stop = {number(lead)} + 2 * m_window",
-        "echo \"window = $&m_window\"",
-        "set window = $&m_window",
-        "set edge = $&m_edge",
-        "set stop = $&m_stop",
-        "alterparam period = $window",
-        "",
-    ]
-
-    # whole grid; the first edge starts from the operating point, the second from the state the first left
     half_in = number(swing_in / 2)
     half_out = number(swing_out / 2)
     lower = number(THRESHOLDS["slew_lower_pct"] / 100 * swing_out)
@@ -435,15 +426,35 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
     windows = {arc.first: (number(lead), "$edge"), arc.second: ("$edge", "$stop")}
     input_windows = {"rise": (number(lead), "$edge"), "fall": ("$edge", "$stop")}
     input_edge = {arc.first: "rise", arc.second: "fall"}
-    for row, transition in enumerate(index_1):
-        for column, load in enumerate(index_2):
+    for column, load in enumerate(index_2):
+        lines += [
+            f"echo \"point = probe_{column}\"",
+            f"alterparam ramp = {number(full_ramp_ns(index_1[-1]) * 1e-9)}",
+            f"alterparam load = {number(load * 1e-12)}",
+            f"alterparam period = {number(PROBE_NS * 1e-9)}",
+            "reset",
+            f"tran {number(PROBE_STEP_NS * 1e-9)} {number(probe_stop)}",
+            f"meas tran m_settle_first when v({output})={near[arc.first]} {arc.first}=1",
+            f"meas tran m_settle_second when v({output})={near[arc.second]} {arc.second}=1",
+            f"let m_window = {WINDOW_MARGIN} * max(m_settle_first - {number(lead)}, "
+            f"m_settle_second - {number(lead + PROBE_NS * 1e-9)})",
+            f"let m_edge = {number(lead)} + m_window",
+            f"let m_stop = {number(lead)} + 2 * m_window",
+            f"echo \"window_{column} = $&m_window\"",
+            "set window = $&m_window",
+            "set edge = $&m_edge",
+            "set stop = $&m_stop",
+            "alterparam period = $window",
+            "",
+        ]
+        for row, transition in enumerate(index_1):
             point = f"{row}_{column}"
             lines += [
                 f"echo \"point = {point}\"",
                 f"alterparam ramp = {number(full_ramp_ns(transition) * 1e-9)}",
                 f"alterparam load = {number(load * 1e-12)}",
                 "reset",
-                f"tran {number(STEP_NS * 1e-9)} $stop",
+                f"tran {number(load_step_ns(load) * 1e-9)} $stop",
                 f"meas tran m_delay_rise trig v({related}) val={half_in} {input_edge['rise']}=1 "
                 f"targ v({output}) val={half_out} rise=1",
                 f"meas tran m_delay_fall trig v({related}) val={half_in} {input_edge['fall']}=1 "
@@ -506,7 +517,7 @@ def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX
         f"meas tran m_settle_first when v({output})={near['rise']} rise=1",
         f"meas tran m_settle_second when v({output})={near['fall']} fall=1",
         f"let m_window = {WINDOW_MARGIN} * max(m_settle_first - {number(first)}, m_settle_second - {number(second)})",
-        "echo \"window = $&m_window\"",
+        *[f"echo \"window_{column} = $&m_window\"" for column in range(len(index_2))],
         "set window = $&m_window",
         "alterparam period = $window",
         "",
@@ -536,7 +547,7 @@ def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX
                 "set closed = $&m_closed",
                 "set second = $&m_second",
                 "set stop = $&m_stop",
-                f"tran {number(STEP_NS * 1e-9)} $stop",
+                f"tran {number(load_step_ns(load) * 1e-9)} $stop",
                 f"meas tran m_delay_rise trig v({enable}) val={half_in} rise=1 targ v({output}) val={half_out} rise=1",
                 f"meas tran m_delay_fall trig v({enable}) val={half_in} rise=2 targ v({output}) val={half_out} fall=1",
                 *transition_measures(output, lower, upper),
@@ -910,9 +921,10 @@ def leakage_after(leakage, descriptor, arc, edge):
 def arc_tables(descriptor, corner, arc, figures, leakage, index_1, index_2, where):
     swing_out = pin_swing(descriptor, corner, arc.pin)
     output_power = next(pin.power for pin in descriptor.pins if pin.name == arc.pin)
-    window_ns = figures["window"] * 1e9
-    if not window_ns > 0:
-        raise CharacteriseError(f"{where}: window of {window_ns:g} ns")
+    windows_ns = [figures[f"window_{column}"] * 1e9 for column in range(len(index_2))]
+    for load, window_ns in zip(index_2, windows_ns):
+        if not window_ns > 0:
+            raise CharacteriseError(f"{where}: window of {window_ns:g} ns at {load:g} pF")
     after = {edge: leakage_after(leakage, descriptor, arc, edge) for edge in ("rise", "fall")}
     rails = {"rise": swing_out, "fall": 0.0}
     tables = {key: [] for key in ("cell_rise_ns", "cell_fall_ns", "rise_transition_ns", "fall_transition_ns")}
@@ -933,7 +945,7 @@ def arc_tables(descriptor, corner, arc, figures, leakage, index_1, index_2, wher
                 for supply in power_pins(descriptor, corner):
                     drawn = -figures[f"charge_{edge}_{supply}_{point}"]
                     energies[edge][supply][row].append(energy_pj(
-                        drawn, corner.supply(supply), after[edge][supply], window_ns, load,
+                        drawn, corner.supply(supply), after[edge][supply], windows_ns[column], load,
                         edge == "rise" and supply == output_power))
     return tables, energies
 

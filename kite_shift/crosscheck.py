@@ -22,9 +22,8 @@ STEP_NS = 0.01
 
 # Without a step limit ngspice stops with a time step too small at the second
 # rising edge of the input. The limit also spaces the points between which the
-# transition measures interpolate, so it is the characteriser's 5 ps; with 50 ps
-# the 0.1 ns falls of lsdn_x4 read 12 to 19 % slow.
-MAX_STEP_NS = 0.005
+# transition measures interpolate, so it is the characteriser's step for the
+# load; with 50 ps the 0.1 ns falls of lsdn_x4 read 12 to 19 % slow.
 
 ENERGY_BOUND = 0.10
 ENERGY_FLOOR_PJ = 0.002
@@ -120,7 +119,8 @@ def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc,
         ".control",
         "set num_threads=1",
         "set noaskquit",
-        f"tran {characterise.number(STEP_NS * 1e-9)} {characterise.number(stop)} 0 {characterise.number(MAX_STEP_NS * 1e-9)}",
+        f"tran {characterise.number(STEP_NS * 1e-9)} {characterise.number(stop)} 0 "
+        f"{characterise.number(characterise.load_step_ns(load_pf) * 1e-9)}",
     ]
     low = characterise.THRESHOLDS["slew_lower_pct"] / 100 * corner.supply(output.power)
     upper = characterise.THRESHOLDS["slew_upper_pct"] / 100 * corner.supply(output.power)

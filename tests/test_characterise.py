@@ -59,14 +59,16 @@ def deck_loads(text):
 def test_deck_takes_the_cell_grid_of_its_own():
     deck = characterise.arc_deck(OWN, TYP, ARC, "netlist.spice", ["A", "X", "VDD", "IOVDD", "VSS"], "/opt/pdk")
     loads = deck_loads(deck.text)
-    assert loads == pytest.approx([load * 1e-12 for load in OWN_LOADS] * len(characterise.INDEX_1_NS))
+    # a probe and then every input transition at each load
+    per_load = len(characterise.INDEX_1_NS) + 1
+    assert loads == pytest.approx([load * 1e-12 for load in OWN_LOADS for _ in range(per_load)])
     assert ".param load = 3e-11" in deck.text
     assert f"delay_rise_0_{len(OWN_LOADS) - 1}" in deck.names
 
 
 def test_deck_without_a_grid_takes_the_library_grid():
     deck = characterise.arc_deck(LSUP, TYP, ARC, "netlist.spice", ["A", "X", "VDD", "IOVDD", "VSS"], "/opt/pdk")
-    assert deck_loads(deck.text) == pytest.approx([load * 1e-12 for load in characterise.INDEX_2_PF] * 5)
+    assert deck_loads(deck.text) == pytest.approx([load * 1e-12 for load in characterise.INDEX_2_PF for _ in range(6)])
 
 
 @pytest.mark.parametrize("grid", [(), (0.1, 0.03), (0.0, 0.1)])
@@ -96,7 +98,8 @@ def arc_names():
 def test_parse_captured_arc_log():
     figures = characterise.parse_output(arc_log(), arc_names(), "log")
     assert set(figures) == set(arc_names())
-    assert figures["window"] == pytest.approx(3.77175e-09)
+    assert figures["window_0"] == pytest.approx(3.77175e-09)
+    assert figures["window_1"] == pytest.approx(3.91442e-09)
     assert figures["delay_rise_0_1"] == pytest.approx(4.74149e-10)
     assert figures["charge_fall_IOVDD_0_0"] == pytest.approx(-1.8192e-13)
 
@@ -135,7 +138,7 @@ def test_parse_refuses_missing_measurement():
 
 
 def test_parse_refuses_repeated_measurement():
-    text = arc_log() + "window = 3.77175E-09\n"
+    text = arc_log() + "window_0 = 3.77175E-09\n"
     with pytest.raises(CharacteriseError, match="twice"):
         characterise.parse_output(text, arc_names(), "log")
 
@@ -264,7 +267,7 @@ def test_energy_subtracts_leakage_and_load():
 
 def figures_1x1(end_rise=3.3, end_fall=0.0):
     return {
-        "window": 4e-9,
+        "window_0": 4e-9,
         "delay_rise_0_0": 0.3e-9, "delay_fall_0_0": 1.1e-9,
         "transition_rise_0_0": 0.2e-9, "transition_fall_0_0": 0.5e-9,
         "end_rise_0_0": end_rise, "end_fall_0_0": end_fall,
@@ -690,3 +693,25 @@ def test_transistor_latch_at_typ(tmp_path):
     for arc in result["arcs"]:
         assert 0 < arc["cell_rise_ns"][0][0] < 1.0 and 0 < arc["cell_fall_ns"][0][0] < 1.0
     assert [entry["when"] for entry in result["leakage_nw"]] == [when for when, _ in characterise.states_of(LATCH)]
+
+
+# step of a load beyond the library grid
+
+def test_step_stays_within_the_library_grid():
+    assert characterise.load_step_ns(characterise.INDEX_2_PF[0]) == characterise.STEP_NS
+    assert characterise.load_step_ns(characterise.STEP_LOAD_PF) == characterise.STEP_NS
+
+
+def test_step_grows_with_a_load_past_the_grid():
+    assert characterise.load_step_ns(characterise.STEP_LOAD_PF * 1.01) == pytest.approx(characterise.STEP_NS * 1.01)
+    assert characterise.load_step_ns(30.0) == pytest.approx(characterise.STEP_NS * 30.0 / characterise.STEP_LOAD_PF)
+
+
+def test_each_load_has_its_own_probe_and_window():
+    deck = characterise.arc_deck(LSUP, TYP, ARC, CASES / "characterise_arc.log", ["A", "X", "VDD", "IOVDD", "VSS"],
+                                 "/pdk", [0.1, 2.0], [0.01, 3.0])
+    text = deck.text
+    assert text.count("point = probe_") == 2
+    assert "window_0" in deck.names and "window_1" in deck.names
+    assert text.index("point = probe_1") > text.index("point = 1_0")
+    assert "tran 5e-12 $stop" in text and "tran 7.5e-11 $stop" in text

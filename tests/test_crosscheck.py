@@ -391,7 +391,7 @@ def between_library(delay=(1.0, 3.0), transition=(2.0, 6.0)):
 
 
 def between_output(delay, transition, end_rise=3.3, end_fall=0.0):
-    lines = ["window = 1e-08", "point = 0_0"]
+    lines = ["window_0 = 1e-08", "point = 0_0"]
     for edge in ("rise", "fall"):
         lines += [f"delay_{edge}_0_0 = {delay * 1e-9:.9e}", f"transition_{edge}_0_0 = {transition * 1e-9:.9e}",
                   f"charge_{edge}_IOVDD_0_0 = -1e-13", f"charge_{edge}_VDD_0_0 = -1e-15",
@@ -433,7 +433,7 @@ def test_table_off_the_simulation_between_points(monkeypatch, share, held):
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("delay_fall_0_0", "delay_fail_0_0"), "no delay_fall_0_0"),
     (lambda text: text.replace("transition_rise_0_0 = 4", "transition_rise_0_0 = 4.O"), "not a number"),
-    (lambda text: text.replace("window = 1e-08", "Error: measure m_window failed"), "ngspice says"),
+    (lambda text: text.replace("window_0 = 1e-08", "Error: measure m_window failed"), "ngspice says"),
     (lambda text: text.replace("end_fall_0_0 = 0.0", "end_fall_0_0 = 0.5"), "has not settled"),
 ])
 def test_missing_or_garbled_simulation_between_points_fails(monkeypatch, change, message):

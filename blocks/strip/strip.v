@@ -9,11 +9,17 @@ module strip (
     output gated_pad,
     output held_core,
     output raised_core,
-    output kept_core
+    output kept_core,
+    output driven_pad,
+    output received_core
 );
 
     // keep every instance, the fill too, which has no signal pin
     (* keep *) lsup_x1 up (.A(a_core), .X(x_pad));
+
+    (* keep *) lsup_x4 drive (.A(a_core), .X(driven_pad));
+
+    (* keep *) lsdn_x4 receive (.A(driven_pad), .X(received_core));
 
     (* keep *) lsup_en_x1 gate (.A(held_core), .EN(enable_pad), .X(gated_pad));
 

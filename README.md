@@ -150,13 +150,15 @@ The pad-side tier, below the VSS rail, holds thick-oxide devices in the IOVDD NW
 
 ## Routed block
 
-The strip block in blocks/strip holds every row cell of the library in one row of kite_site, and OpenROAD routes the nets between the cells and to the block's pins. OpenROAD-flow-scripts builds it on the ihp-sg13g2 platform, with the committed library LEF lef/kite_shift.lef, the Liberty of lib/ and the GDS that `make` leaves in build/gds. The block holds one instance of each of the seven row cells, and every signal net stays in one supply domain.
+The strip block in blocks/strip holds every row cell of the library in one row of kite_site, and OpenROAD routes the nets between the cells and to the block's pins. OpenROAD-flow-scripts builds it on the ihp-sg13g2 platform, with the committed library LEF lef/kite_shift.lef, the Liberty of lib/ and the GDS that `make` leaves in build/gds. The block holds one instance of each of the nine row cells, and every signal net stays in one supply domain.
 
 | Port | Direction | Domain | Reaches |
 |---|---|---|---|
-| a_core | input | VDD | A of lsup_x1 |
+| a_core | input | VDD | A of lsup_x1 and lsup_x4 |
 | x_pad | output | IOVDD | X of lsup_x1 and A of lsdn_x1 |
 | back_core | output | VDD | X of lsdn_x1 |
+| driven_pad | output | IOVDD | X of lsup_x4 and A of lsdn_x4 |
+| received_core | output | VDD | X of lsdn_x4 |
 | data_core | input | VDD | A of iso_lo_x1, iso_hi_x1 and iso_latch_x1 |
 | iso_n_core | input | VDD | ISO_N of iso_lo_x1 and iso_latch_x1 |
 | iso_core | input | VDD | ISO of iso_hi_x1 |

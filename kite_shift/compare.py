@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kite_shift import cells, characterise, corners, crosscheck
-from kite_shift.crosscheck import MAX_STEP_NS, PERIOD_NS, PERIODS, STEP_NS
+from kite_shift.crosscheck import PERIOD_NS, PERIODS, STEP_NS
 from kite_shift.reading import lef_size
 
 number = characterise.number
@@ -201,7 +201,7 @@ def figures_deck(dut, corner, pdk_root):
         ".control",
         "set num_threads=1",
         "set noaskquit",
-        f"tran {number(STEP_NS * 1e-9)} {number(PERIODS * period)} 0 {number(MAX_STEP_NS * 1e-9)}",
+        f"tran {number(STEP_NS * 1e-9)} {number(PERIODS * period)} 0 {number(characterise.load_step_ns(LOAD_PF) * 1e-9)}",
         f"meas tran m_rise trig v(data) val={number(high / 2)} rise=2 targ v(output) val={number(swing / 2)} rise=2",
         f"meas tran m_fall trig v(data) val={number(high / 2)} fall=2 targ v(output) val={number(swing / 2)} fall=2",
         "echo \"rise = $&m_rise\"",

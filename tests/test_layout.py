@@ -272,10 +272,11 @@ def pin_x(frame, sizes, net):
 
 
 def test_lsup_x4_buffer_follows_a_wider_latch(frame, tmp_path):
-    # MN2 of ten fingers reaches past the series pair at x = 22, whose diffusion ends at 23.96 um
+    # MN2 of six fingers ends the core at 19.36 um, past the folded pair above it at 17.70 um, so
+    # four fingers more move the buffer by four finger pitches
     grown = x4_sizes(tmp_path, MN2=10)
-    reach = 18.0 + layout.diffusion_length(10, 0.45)
-    assert pin_x(frame, grown, "X") - pin_x(frame, SIZES, "X") == pytest.approx(reach - (22.0 + layout.diffusion_length(2, 0.45)))
+    reach = layout.diffusion_length(10, 0.45) - layout.diffusion_length(6, 0.45)
+    assert pin_x(frame, grown, "X") - pin_x(frame, SIZES, "X") == pytest.approx(reach)
 
 
 def test_lsup_x4_signal_ports_on_metal2(frame):
@@ -283,10 +284,10 @@ def test_lsup_x4_signal_ports_on_metal2(frame):
     assert ports == {("A", "m2"), ("X", "m2")}
 
 
-@pytest.mark.parametrize("fingers, fits", [(19, True), (20, False)])
+@pytest.mark.parametrize("fingers, fits", [(22, True), (23, False)])
 def test_lsup_x4_last_stage_keeps_clear_of_the_side(frame, tmp_path, fingers, fits):
-    # MN2 of 19 fingers ends at 34.07 um and MPO at 77.98 um, 0.02 um short of the side
-    # clearance; one more finger moves MPO 0.83 um on
+    # MN2 of 22 fingers puts the end of the last stage at 77.38 um, short of the side
+    # clearance; one more finger moves it 0.83 um on, to 78.21 um
     sizes = x4_sizes(tmp_path, MN2=fingers)
     if fits:
         layout.draw("lsup_x4", frame, sizes)

@@ -32,7 +32,7 @@ module lsup_x1 (
 `endif
 
     specify
-        (A => X) = (0.228:0.367:0.703, 0.425:0.662:1.143);
+        (A => X) = (0.228:0.367:0.703, 0.424:0.660:1.134);
     endspecify
 endmodule
 `endcelldefine

@@ -32,7 +32,7 @@ module lsup_x4 (
 `endif
 
     specify
-        (A => X) = (0.396:0.617:1.134, 1.026:1.553:2.638);
+        (A => X) = (0.406:0.614:1.083, 0.676:1.003:1.650);
     endspecify
 endmodule
 `endcelldefine

@@ -85,7 +85,9 @@ Every cell is 80 um wide and 11.34 um high and has the supply pins VDD, IOVDD an
 | Leakage | DC operating point of each input state, per supply pin, with the gate current through a high input counted on that input's supply |
 | Energy | charge from each supply over the edge times its voltage, less its leakage over the window, less the load's C V² on the supply that charges it |
 
-Each output's max_capacitance is the largest load at which its rise and fall transitions stay within its limit at the slow corner, at every input transition of the grid, interpolated between the two loads around the crossing. The limit is the library's default_max_transition, the largest input transition of the grid, unless the output's descriptor in `kite_shift.cells` gives its own max_transition_ns, which its pin then also states as max_transition. The libraries of all corners carry the slow figure.
+Each output's max_capacitance is the largest load at which its rise and fall transitions stay within its limit at the slow corner, at every input transition of the grid, interpolated between the two loads around the crossing. The limit is the library's default_max_transition, the largest input transition of the grid, unless the output's descriptor in `kite_shift.cells` gives its own max_transition_ns, which its pin then also states as max_transition. The libraries of all corners carry the slow figure. X of lsup_x4 drives the padres pin of an analog pad rather than a cell input, so its descriptor gives it a limit of 20 ns, the time within which its fight-delay row asks it to follow A, and a load grid from 0.01 to 30 pF. Its max_capacitance then lies above the pad's 15 pF.
+
+Each deck probes every load at the slowest input transition and takes the time that the output needs to settle within 1 % at that load, with half as much again, as the window of that load's points. The transient step is 5 ps up to 0.2 pF and grows in proportion to a larger load, since the output edges do.
 
 An arc of a cell with more than one input is characterised with the other inputs at the level that lets the arc's input through, A to X of lsup_en_x1 with EN high and EN to X with A high, and the datasheets state that level beside the condition.
 

@@ -72,17 +72,17 @@ The last stage is sized for the pad's load and not as a multiple of lsup_x1's ou
 
 `kite_shift.layout` draws the core with lsup_x1's code and places the three stages to its right in the pad-side tier, each from where the diffusions before it end, so that they follow as the latch grows. The solver sizes the middle and last stages for the room that the row leaves beyond the furthest the core may reach, and the drawing fails if the last stage comes within the side clearance of the right edge. N1 runs on the first track of the pad-side tier to the first stage, B1 on the second track to the middle stage and B2 on the first track to the last stage. A Metal2 run joins the drains of the last stage in each row, and the X pin is the strap between the two runs at the first NMOS drain. The section lsup_x4 of the Hand analysis sets the hand delay and transition of the last stage beside the simulated ones.
 
-The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured these figures with 15 pF on X. The fight delay is the slower edge, and the iddq row's worst rail current was 16.1 nA, at fight_hot.
+The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured these figures with 15 pF on X. The fight delay is the slower edge, and the iddq row's worst rail current was 16.4 nA, at fight_hot.
 
 | Corner | Minimum VDD (V) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |
 |---|---|---|---|---|---|
-| typ | 0.670 | 3.92 | 4.99 | 6.93 | 6.51 |
-| slow | 0.743 | 6.34 | 7.55 | 11.05 | 9.58 |
-| fast | 0.602 | 2.66 | 3.70 | 4.69 | 4.95 |
-| fight_cold | 0.714 | 3.27 | 4.63 | 5.11 | 5.91 |
-| fight_hot | 0.667 | 4.54 | 6.04 | 7.12 | 8.05 |
+| typ | 0.638 | 3.80 | 4.30 | 6.93 | 6.51 |
+| slow | 0.693 | 6.10 | 6.35 | 11.05 | 9.58 |
+| fast | 0.582 | 2.59 | 3.25 | 4.68 | 4.95 |
+| fight_cold | 0.690 | 3.07 | 4.02 | 5.10 | 5.91 |
+| fight_hot | 0.623 | 4.26 | 5.13 | 7.12 | 8.05 |
 
-At the slow corner X settles last, so that corner sets the minimum VDD. There the buffer's edge takes most of the 20 ns in which the fight bench lets X follow A, and a buffer sized for two thirds of X's transition limit instead of half followed only down to 0.834 V.
+At the slow corner X settles last, so that corner sets the minimum VDD. There the buffer's edge takes most of the 20 ns in which the fight bench lets X follow A, and a buffer sized for two thirds of X's transition limit instead of half followed only down to 0.834 V with release 1's latch.
 
 ## fill_pitch
 

@@ -31,15 +31,15 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | 0.1917 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | 0.1469 | ns |
 | Rise delay, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.1697 | ns |
-| Fall delay, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.2011 | ns |
+| Fall delay, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.201 | ns |
 | Rise transition, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.192 | ns |
 | Fall transition, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.1468 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | 0.01347 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | -4.3e-08 | pJ |
-| Energy from VDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.01408 | pJ |
-| Energy from IOVDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | -1.78e-07 | pJ |
-| Input capacitance, A |  | 0.003558 | pF |
-| Input capacitance, ISO |  | 0.002778 | pF |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | 0.01346 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | -1.79e-07 | pJ |
+| Energy from VDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.01406 | pJ |
+| Energy from IOVDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | -1.77e-07 | pJ |
+| Input capacitance, A |  | 0.003557 | pF |
+| Input capacitance, ISO |  | 0.002774 | pF |
 | Leakage from VDD | A low, ISO low | 0.1291 | nW |
 | Leakage from IOVDD | A low, ISO low | 0 | nW |
 | Leakage from VDD | A low, ISO high | 0.0804 | nW |
@@ -61,15 +61,15 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | 0.2971 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | 0.2379 | ns |
 | Rise delay, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.2534 | ns |
-| Fall delay, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.311 | ns |
+| Fall delay, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.3106 | ns |
 | Rise transition, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.2977 | ns |
 | Fall transition, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.2379 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | 0.01101 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | -1.5e-08 | pJ |
-| Energy from VDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.01143 | pJ |
-| Energy from IOVDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | -1.4e-08 | pJ |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | 0.011 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | -1.17e-07 | pJ |
+| Energy from VDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.0114 | pJ |
+| Energy from IOVDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | -1.08e-07 | pJ |
 | Input capacitance, A |  | 0.003484 | pF |
-| Input capacitance, ISO |  | 0.002708 | pF |
+| Input capacitance, ISO |  | 0.002702 | pF |
 | Leakage from VDD | A low, ISO low | 0.596 | nW |
 | Leakage from IOVDD | A low, ISO low | 0 | nW |
 | Leakage from VDD | A low, ISO high | 0.5228 | nW |
@@ -96,10 +96,10 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Fall transition, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.1008 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | 0.01635 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | -3.9e-08 | pJ |
-| Energy from VDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.01718 | pJ |
-| Energy from IOVDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | -8.6e-08 | pJ |
+| Energy from VDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.01716 | pJ |
+| Energy from IOVDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | -8.2e-08 | pJ |
 | Input capacitance, A |  | 0.003635 | pF |
-| Input capacitance, ISO |  | 0.00286 | pF |
+| Input capacitance, ISO |  | 0.002857 | pF |
 | Leakage from VDD | A low, ISO low | 0.2498 | nW |
 | Leakage from IOVDD | A low, ISO low | 0 | nW |
 | Leakage from VDD | A low, ISO high | 0.1378 | nW |

@@ -40,15 +40,15 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
 | Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2396 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2772 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.277 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2094 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1765 | ns |
 | Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.2262 | ns |
 | Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.3039 | ns |
 | Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.2095 | ns |
 | Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.176 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02864 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -1.9e-08 | pJ |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02858 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -1.61e-07 | pJ |
 | Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.02547 | pJ |
 | Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | -5.762e-05 | pJ |
 | Setup, A rising before ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | 0.2011 | ns |
@@ -56,7 +56,7 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Hold, A rising after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.1577 | ns |
 | Hold, A falling after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.06328 | ns |
 | Minimum high pulse, ISO_N | ISO_N transition 0.3 ns | 0.2467 | ns |
-| Input capacitance, A |  | 0.003156 | pF |
+| Input capacitance, A |  | 0.003152 | pF |
 | Input capacitance, ISO_N |  | 0.009954 | pF |
 | Leakage from VDD | A low, ISO_N low, X low | 0.2165 | nW |
 | Leakage from IOVDD | A low, ISO_N low, X low | 0 | nW |
@@ -79,15 +79,15 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
 | Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.3757 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.4312 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.4308 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.3267 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.2836 | ns |
 | Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.3523 | ns |
 | Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.4705 | ns |
 | Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.3268 | ns |
 | Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.283 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02314 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -1.04e-07 | pJ |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02307 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -9.8e-08 | pJ |
 | Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.02096 | pJ |
 | Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | -4.735e-05 | pJ |
 | Setup, A rising before ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | 0.2694 | ns |
@@ -95,7 +95,7 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Hold, A rising after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.2088 | ns |
 | Hold, A falling after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.1065 | ns |
 | Minimum high pulse, ISO_N | ISO_N transition 0.3 ns | 0.3368 | ns |
-| Input capacitance, A |  | 0.003079 | pF |
+| Input capacitance, A |  | 0.003073 | pF |
 | Input capacitance, ISO_N |  | 0.009759 | pF |
 | Leakage from VDD | A low, ISO_N low, X low | 1.094 | nW |
 | Leakage from IOVDD | A low, ISO_N low, X low | 0 | nW |
@@ -118,15 +118,15 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
 | Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1642 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1822 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1821 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1371 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.1195 | ns |
 | Rise delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.1568 | ns |
 | Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.2014 | ns |
 | Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.137 | ns |
 | Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.1192 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.03515 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -3.44e-07 | pJ |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.03511 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -3.41e-07 | pJ |
 | Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.03106 | pJ |
 | Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | -6.876e-05 | pJ |
 | Setup, A rising before ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | 0.1566 | ns |
@@ -134,7 +134,7 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Hold, A rising after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.1239 | ns |
 | Hold, A falling after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.04113 | ns |
 | Minimum high pulse, ISO_N | ISO_N transition 0.3 ns | 0.1772 | ns |
-| Input capacitance, A |  | 0.003242 | pF |
+| Input capacitance, A |  | 0.00324 | pF |
 | Input capacitance, ISO_N |  | 0.01017 | pF |
 | Leakage from VDD | A low, ISO_N low, X low | 0.3905 | nW |
 | Leakage from IOVDD | A low, ISO_N low, X low | 0 | nW |

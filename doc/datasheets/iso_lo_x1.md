@@ -35,9 +35,9 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1178 | ns |
 | Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.08553 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02105 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 7e-09 | pJ |
-| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.02161 | pJ |
-| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | -1.01e-07 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -1.09e-07 | pJ |
+| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.0216 | pJ |
+| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 1e-08 | pJ |
 | Input capacitance, A |  | 0.003699 | pF |
 | Input capacitance, ISO_N |  | 0.002899 | pF |
 | Leakage from VDD | A low, ISO_N low | 0.199 | nW |
@@ -65,8 +65,8 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1839 | ns |
 | Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1373 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.01706 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -9e-08 | pJ |
-| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.0174 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -9.1e-08 | pJ |
+| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.01738 | pJ |
 | Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | -8.2e-08 | pJ |
 | Input capacitance, A |  | 0.00362 | pF |
 | Input capacitance, ISO_N |  | 0.002818 | pF |
@@ -94,10 +94,10 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Fall delay, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1042 | ns |
 | Rise transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.07829 | ns |
 | Fall transition, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.05872 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02575 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -1.33e-07 | pJ |
-| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.02659 | pJ |
-| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0 | pJ |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 0.02576 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | 6e-09 | pJ |
+| Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | 0.02658 | pJ |
+| Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A high | -1.33e-07 | pJ |
 | Input capacitance, A |  | 0.003783 | pF |
 | Input capacitance, ISO_N |  | 0.002984 | pF |
 | Leakage from VDD | A low, ISO_N low | 0.4191 | nW |

@@ -29,9 +29,9 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2873 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1217 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1108 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02431 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 1.4e-08 | pJ |
-| Input capacitance, A |  | 0.007923 | pF |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02428 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -4.34e-07 | pJ |
+| Input capacitance, A |  | 0.007918 | pF |
 | Leakage from VDD | A low | 0.1752 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.07459 | nW |
@@ -48,9 +48,9 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.4554 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1892 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1852 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01983 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -3.38e-07 | pJ |
-| Input capacitance, A |  | 0.007671 | pF |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01986 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 3.5e-08 | pJ |
+| Input capacitance, A |  | 0.007676 | pF |
 | Leakage from VDD | A low | 0.919 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.3017 | nW |
@@ -68,7 +68,7 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.08021 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.07153 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02947 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -8e-08 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -9e-08 | pJ |
 | Input capacitance, A |  | 0.00827 | pF |
 | Leakage from VDD | A low | 0.3507 | nW |
 | Leakage from IOVDD | A low | 0 | nW |

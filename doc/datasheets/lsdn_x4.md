@@ -25,13 +25,13 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.1114 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2341 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.05473 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.06596 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.08795 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -1.14e-06 | pJ |
-| Input capacitance, A |  | 0.02917 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.12 pF | 0.1508 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.12 pF | 0.2717 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.1192 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.1064 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.12 pF | 0.09076 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.12 pF | 1e-07 | pJ |
+| Input capacitance, A |  | 0.02919 | pF |
 | Leakage from VDD | A low | 0.6867 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.3048 | nW |
@@ -44,12 +44,12 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.1648 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.3658 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.08501 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.111 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.07184 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -8.6e-07 | pJ |
+| Rise delay, A to X | input transition 0.1 ns, load 0.12 pF | 0.2267 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.12 pF | 0.4286 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.1847 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.1774 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.12 pF | 0.07417 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.12 pF | -8.7e-07 | pJ |
 | Input capacitance, A |  | 0.02818 | pF |
 | Leakage from VDD | A low | 3.748 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
@@ -63,13 +63,13 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.07938 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.155 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.0386 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.04074 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.1077 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | -1.12e-06 | pJ |
-| Input capacitance, A |  | 0.03056 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.12 pF | 0.1052 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.12 pF | 0.1789 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.07883 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.06889 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.12 pF | 0.11 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.12 pF | 3.1e-07 | pJ |
+| Input capacitance, A |  | 0.03058 | pF |
 | Leakage from VDD | A low | 1.371 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.4944 | nW |

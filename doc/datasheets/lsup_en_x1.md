@@ -26,28 +26,28 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.7552 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.643 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.6643 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.9413 | ns |
-| Rise delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.6615 | ns |
-| Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2292 | ns |
-| Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.663 | ns |
-| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.214 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.02212 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.101 | pJ |
-| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.345e-05 | pJ |
-| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.8535 | pJ |
-| Input capacitance, A |  | 0.02261 | pF |
-| Input capacitance, EN |  | 0.01941 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.599 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.8659 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.5429 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.4032 | ns |
+| Rise delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.5396 | ns |
+| Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1739 | ns |
+| Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.5397 | ns |
+| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1046 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.0309 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.595 | pJ |
+| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 3.325e-05 | pJ |
+| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.46 | pJ |
+| Input capacitance, A |  | 0.02881 | pF |
+| Input capacitance, EN |  | 0.03642 | pF |
 | Leakage from VDD | A low, EN low | 0.07451 | nW |
-| Leakage from IOVDD | A low, EN low | 0.001427 | nW |
+| Leakage from IOVDD | A low, EN low | 0.002203 | nW |
 | Leakage from VDD | A low, EN high | 0.07451 | nW |
-| Leakage from IOVDD | A low, EN high | 0.006265 | nW |
+| Leakage from IOVDD | A low, EN high | 0.01192 | nW |
 | Leakage from VDD | A high, EN low | 0.1752 | nW |
-| Leakage from IOVDD | A high, EN low | 0.00174 | nW |
+| Leakage from IOVDD | A high, EN low | 0.002894 | nW |
 | Leakage from VDD | A high, EN high | 0.1752 | nW |
-| Leakage from IOVDD | A high, EN high | 0.0047 | nW |
+| Leakage from IOVDD | A high, EN high | 0.009852 | nW |
 
 ### slow
 
@@ -56,28 +56,28 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.454 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 2.909 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.206 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.566 | ns |
-| Rise delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.288 | ns |
-| Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.3338 | ns |
-| Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.205 | ns |
-| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.3195 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.01821 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.9246 | pJ |
-| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.063e-05 | pJ |
-| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.7222 | pJ |
-| Input capacitance, A |  | 0.02213 | pF |
-| Input capacitance, EN |  | 0.01867 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.151 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.52 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.9588 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.6832 | ns |
+| Rise delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.059 | ns |
+| Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.2576 | ns |
+| Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.9507 | ns |
+| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.159 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.02453 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.306 | pJ |
+| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 2.336e-05 | pJ |
+| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.215 | pJ |
+| Input capacitance, A |  | 0.02783 | pF |
+| Input capacitance, EN |  | 0.03497 | pF |
 | Leakage from VDD | A low, EN low | 0.2907 | nW |
-| Leakage from IOVDD | A low, EN low | 0.1754 | nW |
+| Leakage from IOVDD | A low, EN low | 0.3134 | nW |
 | Leakage from VDD | A low, EN high | 0.2907 | nW |
-| Leakage from IOVDD | A low, EN high | 0.6263 | nW |
+| Leakage from IOVDD | A low, EN high | 1.028 | nW |
 | Leakage from VDD | A high, EN low | 0.9166 | nW |
-| Leakage from IOVDD | A high, EN low | 0.2024 | nW |
+| Leakage from IOVDD | A high, EN low | 0.3695 | nW |
 | Leakage from VDD | A high, EN high | 0.9166 | nW |
-| Leakage from IOVDD | A high, EN high | 0.3983 | nW |
+| Leakage from IOVDD | A high, EN high | 0.7883 | nW |
 
 ### fast
 
@@ -86,28 +86,28 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.4526 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.045 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.4168 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.6395 | ns |
-| Rise delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.3853 | ns |
-| Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1749 | ns |
-| Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.4145 | ns |
-| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1609 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.02774 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.339 | pJ |
-| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.585e-05 | pJ |
-| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.033 | pJ |
-| Input capacitance, A |  | 0.02321 | pF |
-| Input capacitance, EN |  | 0.02025 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.3638 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.5471 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.3463 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.2709 | ns |
+| Rise delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.3184 | ns |
+| Fall delay, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.1305 | ns |
+| Rise transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.3431 | ns |
+| Fall transition, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 0.07749 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 0.03969 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.967 | pJ |
+| Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 4.898e-05 | pJ |
+| Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.784 | pJ |
+| Input capacitance, A |  | 0.03007 | pF |
+| Input capacitance, EN |  | 0.03812 | pF |
 | Leakage from VDD | A low, EN low | 0.1171 | nW |
-| Leakage from IOVDD | A low, EN low | 0.004099 | nW |
+| Leakage from IOVDD | A low, EN low | 0.005114 | nW |
 | Leakage from VDD | A low, EN high | 0.1171 | nW |
-| Leakage from IOVDD | A low, EN high | 0.005198 | nW |
+| Leakage from IOVDD | A low, EN high | 0.00594 | nW |
 | Leakage from VDD | A high, EN low | 0.3507 | nW |
-| Leakage from IOVDD | A high, EN low | 0.004099 | nW |
+| Leakage from IOVDD | A high, EN low | 0.005114 | nW |
 | Leakage from VDD | A high, EN high | 0.3507 | nW |
-| Leakage from IOVDD | A high, EN high | 0.004855 | nW |
+| Leakage from IOVDD | A high, EN high | 0.005433 | nW |
 
 ## Specification
 
@@ -130,42 +130,42 @@ The values were measured by `signoff run signoff/kite_shift.toml`.
 
 | Row | Where | Measured |
 |---|---|---|
-| lsup_en_x1_vmin | typ | 0.6609 V |
-| lsup_en_x1_vmin | slow | 0.6785 V |
-| lsup_en_x1_vmin | fast | 0.6082 V |
-| lsup_en_x1_vmin | fight_cold | 0.7166 V |
-| lsup_en_x1_vmin | fight_hot | 0.6521 V |
-| lsup_en_x1_fight_delay | fight_cold | 1.403 ns |
-| lsup_en_x1_fight_delay | fight_hot | 2.034 ns |
-| lsup_en_x1_nml | typ | 0.5941 V |
-| lsup_en_x1_nml | slow | 0.5295 V |
+| lsup_en_x1_vmin | typ | 0.6375 V |
+| lsup_en_x1_vmin | slow | 0.6463 V |
+| lsup_en_x1_vmin | fast | 0.5906 V |
+| lsup_en_x1_vmin | fight_cold | 0.6961 V |
+| lsup_en_x1_vmin | fight_hot | 0.6199 V |
+| lsup_en_x1_fight_delay | fight_cold | 0.7815 ns |
+| lsup_en_x1_fight_delay | fight_hot | 1.166 ns |
+| lsup_en_x1_nml | typ | 0.5965 V |
+| lsup_en_x1_nml | slow | 0.5326 V |
 | lsup_en_x1_nml | fast | 0.66 V |
-| lsup_en_x1_nml | fight_cold | 0.5664 V |
-| lsup_en_x1_nml | fight_hot | 0.5706 V |
-| lsup_en_x1_nmh | typ | 0.5402 V |
-| lsup_en_x1_nmh | slow | 0.4008 V |
+| lsup_en_x1_nml | fight_cold | 0.5674 V |
+| lsup_en_x1_nml | fight_hot | 0.5727 V |
+| lsup_en_x1_nmh | typ | 0.5648 V |
+| lsup_en_x1_nmh | slow | 0.4335 V |
 | lsup_en_x1_nmh | fast | 0.6574 V |
-| lsup_en_x1_nmh | fight_cold | 0.3649 V |
-| lsup_en_x1_nmh | fight_hot | 0.4282 V |
-| lsup_en_x1_iddq | typ | 0.1654 nA |
-| lsup_en_x1_iddq | slow | 2.452 nA |
-| lsup_en_x1_iddq | fast | 0.2867 nA |
-| lsup_en_x1_iddq | fight_cold | 0.03813 nA |
-| lsup_en_x1_iddq | fight_hot | 15.23 nA |
-| lsup_en_x1_off_x | typ | 1.35e-10 V |
-| lsup_en_x1_off_x | slow | 3.045e-08 V |
-| lsup_en_x1_off_x | fast | 5.812e-10 V |
-| lsup_en_x1_off_x | fight_cold | 1.294e-10 V |
-| lsup_en_x1_off_x | fight_hot | 9.263e-08 V |
-| lsup_en_x1_off_iddq | typ | 0.01364 nA |
-| lsup_en_x1_off_iddq | slow | 0.8138 nA |
-| lsup_en_x1_off_iddq | fast | 0.01554 nA |
-| lsup_en_x1_off_iddq | fight_cold | 0.01464 nA |
-| lsup_en_x1_off_iddq | fight_hot | 0.9577 nA |
-| lsup_en_x1_ramp_x | typ | 1.264e-07 V |
-| lsup_en_x1_ramp_x | slow | 1.435e-07 V |
-| lsup_en_x1_ramp_x | fast | 3.835e-08 V |
-| lsup_en_x1_ramp_x | fight_cold | 3.262e-08 V |
-| lsup_en_x1_ramp_x | fight_hot | 1.483e-07 V |
+| lsup_en_x1_nmh | fight_cold | 0.3839 V |
+| lsup_en_x1_nmh | fight_hot | 0.462 V |
+| lsup_en_x1_iddq | typ | 0.167 nA |
+| lsup_en_x1_iddq | slow | 2.582 nA |
+| lsup_en_x1_iddq | fast | 0.2869 nA |
+| lsup_en_x1_iddq | fight_cold | 0.03819 nA |
+| lsup_en_x1_iddq | fight_hot | 15.59 nA |
+| lsup_en_x1_off_x | typ | 5.695e-11 V |
+| lsup_en_x1_off_x | slow | 1.252e-08 V |
+| lsup_en_x1_off_x | fast | 2.33e-10 V |
+| lsup_en_x1_off_x | fight_cold | 5.221e-11 V |
+| lsup_en_x1_off_x | fight_hot | 4.023e-08 V |
+| lsup_en_x1_off_iddq | typ | 0.01387 nA |
+| lsup_en_x1_off_iddq | slow | 0.8598 nA |
+| lsup_en_x1_off_iddq | fast | 0.01582 nA |
+| lsup_en_x1_off_iddq | fight_cold | 0.01471 nA |
+| lsup_en_x1_off_iddq | fight_hot | 1.103 nA |
+| lsup_en_x1_ramp_x | typ | 1.48e-07 V |
+| lsup_en_x1_ramp_x | slow | 1.93e-07 V |
+| lsup_en_x1_ramp_x | fast | 5.342e-08 V |
+| lsup_en_x1_ramp_x | fight_cold | 4.481e-08 V |
+| lsup_en_x1_ramp_x | fight_hot | 1.256e-07 V |
 | lsup_en_x1_yield |  | not measured in this run |
 | lsup_en_x1_vmin_margin |  | not measured in this run |

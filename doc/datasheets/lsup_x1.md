@@ -25,17 +25,17 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.4743 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 1.381 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.3674 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.7691 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02203 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.8993 | pJ |
-| Input capacitance, A |  | 0.0226 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.367 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.6597 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.3114 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.3052 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.03559 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 1.112 | pJ |
+| Input capacitance, A |  | 0.03212 | pF |
 | Leakage from VDD | A low | 0.07451 | nW |
-| Leakage from IOVDD | A low | 0.006046 | nW |
+| Leakage from IOVDD | A low | 0.01052 | nW |
 | Leakage from VDD | A high | 0.1752 | nW |
-| Leakage from IOVDD | A high | 0.002371 | nW |
+| Leakage from IOVDD | A high | 0.006788 | nW |
 
 ### slow
 
@@ -44,17 +44,17 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.9337 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 2.408 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.7106 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 1.266 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01814 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.7482 | pJ |
-| Input capacitance, A |  | 0.02211 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.7026 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 1.134 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.5548 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.5068 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02868 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.9 | pJ |
+| Input capacitance, A |  | 0.03114 | pF |
 | Leakage from VDD | A low | 0.2907 | nW |
-| Leakage from IOVDD | A low | 0.4624 | nW |
+| Leakage from IOVDD | A low | 0.7763 | nW |
 | Leakage from VDD | A high | 0.9166 | nW |
-| Leakage from IOVDD | A high | 0.1774 | nW |
+| Leakage from IOVDD | A high | 0.5167 | nW |
 
 ### fast
 
@@ -63,17 +63,17 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2831 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.8901 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.2227 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.5232 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02762 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 1.099 | pJ |
-| Input capacitance, A |  | 0.02319 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.2275 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.4238 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.2 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.2059 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.04474 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 1.375 | pJ |
+| Input capacitance, A |  | 0.03337 | pF |
 | Leakage from VDD | A low | 0.1171 | nW |
-| Leakage from IOVDD | A low | 0.003796 | nW |
+| Leakage from IOVDD | A low | 0.00432 | nW |
 | Leakage from VDD | A high | 0.3507 | nW |
-| Leakage from IOVDD | A high | 0.0002877 | nW |
+| Leakage from IOVDD | A high | 0.0008076 | nW |
 
 ## Specification
 
@@ -94,32 +94,32 @@ The values were measured by `signoff run signoff/kite_shift.toml`.
 
 | Row | Where | Measured |
 |---|---|---|
-| lsup_x1_vmin | typ | 0.6434 V |
-| lsup_x1_vmin | slow | 0.658 V |
-| lsup_x1_vmin | fast | 0.5936 V |
-| lsup_x1_vmin | fight_cold | 0.702 V |
-| lsup_x1_vmin | fight_hot | 0.6287 V |
-| lsup_x1_vmin_stretch | typ | 0.6434 V |
-| lsup_x1_vmin_stretch | slow | 0.658 V |
-| lsup_x1_vmin_stretch | fast | 0.5936 V |
-| lsup_x1_vmin_stretch | fight_cold | 0.702 V |
-| lsup_x1_vmin_stretch | fight_hot | 0.6287 V |
-| lsup_x1_fight_delay | fight_cold | 1.159 ns |
-| lsup_x1_fight_delay | fight_hot | 1.666 ns |
-| lsup_x1_nml | typ | 0.5953 V |
-| lsup_x1_nml | slow | 0.5305 V |
+| lsup_x1_vmin | typ | 0.6141 V |
+| lsup_x1_vmin | slow | 0.6199 V |
+| lsup_x1_vmin | fast | 0.573 V |
+| lsup_x1_vmin | fight_cold | 0.6814 V |
+| lsup_x1_vmin | fight_hot | 0.5877 V |
+| lsup_x1_vmin_stretch | typ | 0.6141 V |
+| lsup_x1_vmin_stretch | slow | 0.6199 V |
+| lsup_x1_vmin_stretch | fast | 0.573 V |
+| lsup_x1_vmin_stretch | fight_cold | 0.6814 V |
+| lsup_x1_vmin_stretch | fight_hot | 0.5877 V |
+| lsup_x1_fight_delay | fight_cold | 0.5639 ns |
+| lsup_x1_fight_delay | fight_hot | 0.7787 ns |
+| lsup_x1_nml | typ | 0.5965 V |
+| lsup_x1_nml | slow | 0.5337 V |
 | lsup_x1_nml | fast | 0.66 V |
-| lsup_x1_nml | fight_cold | 0.5664 V |
-| lsup_x1_nml | fight_hot | 0.5716 V |
-| lsup_x1_nmh | typ | 0.5578 V |
-| lsup_x1_nmh | slow | 0.4229 V |
+| lsup_x1_nml | fight_cold | 0.5685 V |
+| lsup_x1_nml | fight_hot | 0.5737 V |
+| lsup_x1_nmh | typ | 0.5859 V |
+| lsup_x1_nmh | slow | 0.462 V |
 | lsup_x1_nmh | fast | 0.6574 V |
-| lsup_x1_nmh | fight_cold | 0.3797 V |
-| lsup_x1_nmh | fight_hot | 0.4525 V |
-| lsup_x1_iddq | typ | 0.1647 nA |
-| lsup_x1_iddq | slow | 2.379 nA |
-| lsup_x1_iddq | fast | 0.2854 nA |
-| lsup_x1_iddq | fight_cold | 0.03787 nA |
-| lsup_x1_iddq | fight_hot | 14.92 nA |
+| lsup_x1_nmh | fight_cold | 0.4008 V |
+| lsup_x1_nmh | fight_hot | 0.4915 V |
+| lsup_x1_iddq | typ | 0.166 nA |
+| lsup_x1_iddq | slow | 2.492 nA |
+| lsup_x1_iddq | fast | 0.2856 nA |
+| lsup_x1_iddq | fight_cold | 0.03792 nA |
+| lsup_x1_iddq | fight_hot | 15.24 nA |
 | lsup_x1_yield |  | not measured in this run |
 | lsup_x1_vmin_margin |  | not measured in this run |

@@ -25,17 +25,17 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.6167 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 1.553 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.06384 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.07346 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.02202 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 3.386 | pJ |
-| Input capacitance, A |  | 0.02261 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.5 pF | 0.6144 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.5 pF | 1.003 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.2552 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.2526 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.5 pF | 0.03549 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.5 pF | 3.403 | pJ |
+| Input capacitance, A |  | 0.03217 | pF |
 | Leakage from VDD | A low | 0.07451 | nW |
-| Leakage from IOVDD | A low | 0.02212 | nW |
+| Leakage from IOVDD | A low | 0.02776 | nW |
 | Leakage from VDD | A high | 0.1752 | nW |
-| Leakage from IOVDD | A high | 0.01141 | nW |
+| Leakage from IOVDD | A high | 0.01583 | nW |
 
 ### slow
 
@@ -44,17 +44,17 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 1.134 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 2.638 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.09829 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1108 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01812 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 2.662 | pJ |
-| Input capacitance, A |  | 0.02212 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.5 pF | 1.083 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.5 pF | 1.65 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.4059 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.3765 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.5 pF | 0.02874 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.5 pF | 2.712 | pJ |
+| Input capacitance, A |  | 0.03136 | pF |
 | Leakage from VDD | A low | 0.2907 | nW |
-| Leakage from IOVDD | A low | 2.634 | nW |
+| Leakage from IOVDD | A low | 3.026 | nW |
 | Leakage from VDD | A high | 0.9166 | nW |
-| Leakage from IOVDD | A high | 1.059 | nW |
+| Leakage from IOVDD | A high | 1.398 | nW |
 
 ### fast
 
@@ -63,17 +63,17 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Figure | Condition | Value | Unit |
 |---|---|---|---|
 | Area |  | 907.2 | um2 |
-| Rise delay, A to X | input transition 0.1 ns, load 0.03 pF | 0.3958 | ns |
-| Fall delay, A to X | input transition 0.1 ns, load 0.03 pF | 1.026 | ns |
-| Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.04777 | ns |
-| Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.0546 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.0276 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 4.428 | pJ |
-| Input capacitance, A |  | 0.02321 | pF |
+| Rise delay, A to X | input transition 0.1 ns, load 0.5 pF | 0.4063 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 0.5 pF | 0.6762 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.1743 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.1898 | ns |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.5 pF | 0.04477 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.5 pF | 4.303 | pJ |
+| Input capacitance, A |  | 0.03335 | pF |
 | Leakage from VDD | A low | 0.1171 | nW |
-| Leakage from IOVDD | A low | 0.07484 | nW |
+| Leakage from IOVDD | A low | 0.07546 | nW |
 | Leakage from VDD | A high | 0.3507 | nW |
-| Leakage from IOVDD | A high | 0.01849 | nW |
+| Leakage from IOVDD | A high | 0.01901 | nW |
 
 ## Specification
 
@@ -91,17 +91,17 @@ The values were measured by `signoff run signoff/kite_shift.toml`.
 
 | Row | Where | Measured |
 |---|---|---|
-| lsup_x4_vmin | typ | 0.6697 V |
-| lsup_x4_vmin | slow | 0.743 V |
-| lsup_x4_vmin | fast | 0.6023 V |
-| lsup_x4_vmin | fight_cold | 0.7137 V |
-| lsup_x4_vmin | fight_hot | 0.6668 V |
-| lsup_x4_fight_delay | fight_cold | 4.627 ns |
-| lsup_x4_fight_delay | fight_hot | 6.036 ns |
-| lsup_x4_iddq | typ | 0.1674 nA |
-| lsup_x4_iddq | slow | 2.673 nA |
-| lsup_x4_iddq | fast | 0.2905 nA |
-| lsup_x4_iddq | fight_cold | 0.03891 nA |
-| lsup_x4_iddq | fight_hot | 16.06 nA |
+| lsup_x4_vmin | typ | 0.6375 V |
+| lsup_x4_vmin | slow | 0.6932 V |
+| lsup_x4_vmin | fast | 0.5818 V |
+| lsup_x4_vmin | fight_cold | 0.6902 V |
+| lsup_x4_vmin | fight_hot | 0.6229 V |
+| lsup_x4_fight_delay | fight_cold | 4.016 ns |
+| lsup_x4_fight_delay | fight_hot | 5.13 ns |
+| lsup_x4_iddq | typ | 0.1688 nA |
+| lsup_x4_iddq | slow | 2.786 nA |
+| lsup_x4_iddq | fast | 0.2906 nA |
+| lsup_x4_iddq | fight_cold | 0.03897 nA |
+| lsup_x4_iddq | fight_hot | 16.38 nA |
 | lsup_x4_yield |  | not measured in this run |
 | lsup_x4_vmin_margin |  | not measured in this run |

@@ -12,16 +12,16 @@ An inverter at VDD gives A_N. The pull-downs MN1 and MN2, driven by A and A_N, f
 |---|---|---|---|---|
 | MN0 | sg13_lv_nmos | 1.6 | 0.13 | 2 |
 | MP0 | sg13_lv_pmos | 2.2 | 0.13 | 4 |
-| MN1 | sg13_hv_nmos | 2 | 0.45 | 2 |
-| MN2 | sg13_hv_nmos | 2 | 0.45 | 2 |
-| MP1 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
-| MP2 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
-| MD1 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
-| MD2 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
-| MNX | sg13_hv_nmos | 1 | 0.45 | 1 |
+| MN1 | sg13_hv_nmos | 6 | 0.45 | 6 |
+| MN2 | sg13_hv_nmos | 6 | 0.45 | 6 |
+| MP1 | sg13_hv_pmos | 1.5 | 0.45 | 2 |
+| MP2 | sg13_hv_pmos | 1.5 | 0.45 | 2 |
+| MD1 | sg13_hv_pmos | 1.5 | 0.45 | 2 |
+| MD2 | sg13_hv_pmos | 1.5 | 0.45 | 2 |
+| MNX | sg13_hv_nmos | 3 | 0.45 | 3 |
 | MPX | sg13_hv_pmos | 2 | 0.45 | 2 |
 
-The input inverter takes the KR that puts its switching threshold at VDD/2 at the typ corner (section 6.4 of Ayers, Digital Integrated Circuits, second edition), which is KR = 1.655. The pull-down is the narrowest whole number of fingers that flips the latch at VDD = 0.7 V at both fight corners. The trip point is N1 at IOVDD less one PMOS threshold less 0.3 V, where the diode conducts with that overdrive and MP2 turns on. The pull-ups, diodes and output inverter have fixed sizes.
+The input inverter takes the KR that puts its switching threshold at VDD/2 at the typ corner (section 6.4 of Ayers, Digital Integrated Circuits, second edition), which is KR = 1.655. The pull-down is the narrowest whole number of fingers that flips the latch at VDD = 0.7 V at both fight corners. The trip point is N1 at IOVDD less one PMOS threshold less 0.3 V, where the diode conducts with that overdrive and MP2 turns on. The latch is that of release 1, with 0.5 um pull-ups, widened as a whole by the factor that the falling edge asks for, so the ratio of pull-down to pull-up and the hand minimum VDD stay as they were. The output PMOS has two fingers of the row's width.
 
 ### Choice of the pull-up
 
@@ -35,7 +35,28 @@ A plain latch must sink the current of MP1 at full gate drive, while the diode l
 | fight_cold | 72.8 | 2.20 | 1.037 | 0.673 |
 | fight_hot | 16.1 | 0.62 | 0.915 | 0.570 |
 
-With the same pull-ups, a plain latch would need 36 um of pull-down to flip at 0.7 V at every corner, against 2 um for the diode-limited one, and its drain capacitance would slow both edges. lsup_x1 therefore uses the diode-limited pull-up.
+With the same pull-ups, a plain latch would need 109 um of pull-down to flip at 0.7 V at every corner, against 6 um for the diode-limited one, and its drain capacitance would slow both edges. lsup_x1 therefore uses the diode-limited pull-up.
+
+### Latch and output stage
+
+The falling edge of X waits for three steps. MN2 pulls N2 down from IOVDD less one PMOS threshold, where the diode leaves it, until MP1 conducts. The diode current then charges N1 up to the switching threshold of the output inverter, and MNX discharges the load. The rising edge waits for MN1 to pull N1 down to that threshold and for MPX to charge the load. Each step is a charge over a level-1 current, with the gate capacitance from the oxide thickness and overlap length of the kit's model cards of sg13_hv_nmos and sg13_hv_pmos. A wider latch charges N1 with more current, and its own gates add less than the fixed load of the output stage. A wider MNX discharges the load faster and lowers the threshold that N1 must reach, but its gate loads N1.
+
+The model leaves out the wiring, the junctions and the coupling of N1 to N2, and it gives about half of the extracted delay. The choice therefore rests on the ratio of two hand figures. After extraction, release 1's lsup_x1 fell in 1.385 ns at typ with 30 fF and the kit's sg13g2_LevelUp in 0.694 ns, on the bench of Comparison with the kit's cells. The core is the narrowest latch, and within it the fewest output fingers, whose hand fall is at most 0.501 of release 1's. The table gives the hand delays at typ with 30 fF. Review runs on the extracted release 1 cell, with devices repeated in its netlist, fell in 0.86, 0.69, 0.58 and 0.49 of its time with MNX doubled, with the latch doubled, with both doubled, and with the latch tripled and MNX doubled, against 0.83, 0.77, 0.58 and 0.50 by hand.
+
+| Latch width, times release 1 | MNX fingers | Fall hand (ns) | Rise hand (ns) | Fall, share of release 1 | Choice |
+|---|---|---|---|---|---|
+| 1 | 1 | 0.438 | 0.197 | 1.000 |  |
+| 1 | 2 | 0.363 | 0.243 | 0.827 |  |
+| 1 | 3 | 0.352 | 0.286 | 0.802 |  |
+| 2 | 1 | 0.336 | 0.158 | 0.767 |  |
+| 2 | 2 | 0.256 | 0.182 | 0.584 |  |
+| 2 | 3 | 0.236 | 0.205 | 0.538 |  |
+| 3 | 1 | 0.302 | 0.144 | 0.689 |  |
+| 3 | 2 | 0.221 | 0.162 | 0.504 |  |
+| 3 | 3 | 0.197 | 0.178 | 0.450 | chosen |
+| 4 | 1 | 0.285 | 0.138 | 0.650 |  |
+| 4 | 2 | 0.203 | 0.152 | 0.463 |  |
+| 4 | 3 | 0.178 | 0.165 | 0.406 |  |
 
 ### Input inverter
 
@@ -55,11 +76,11 @@ The minimum VDD is the hand figure at which MN1 sinks the diode current at the t
 
 | Corner | Minimum VDD hand / sim (V) | NML hand / sim (V) | NMH hand / sim (V) | Delay sim (ns) |
 |---|---|---|---|---|
-| typ | 0.606 / 0.643 | 0.544 / 0.595 | 0.594 / 0.558 | 1.29 |
-| slow | 0.605 / 0.658 | 0.497 / 0.531 | 0.475 / 0.423 | 2.26 |
-| fast | 0.565 / 0.594 | 0.584 / 0.660 | 0.755 / 0.657 | 0.83 |
-| fight_cold | 0.673 / 0.702 | 0.557 / 0.566 | 0.407 / 0.380 | 1.16 |
-| fight_hot | 0.570 / 0.629 | 0.519 / 0.572 | 0.510 / 0.452 | 1.67 |
+| typ | 0.606 / 0.614 | 0.544 / 0.596 | 0.594 / 0.586 | 0.62 |
+| slow | 0.605 / 0.620 | 0.497 / 0.534 | 0.475 / 0.462 | 1.08 |
+| fast | 0.565 / 0.573 | 0.584 / 0.660 | 0.755 / 0.657 | 0.39 |
+| fight_cold | 0.673 / 0.681 | 0.557 / 0.568 | 0.407 / 0.401 | 0.56 |
+| fight_hot | 0.570 / 0.588 | 0.519 / 0.574 | 0.510 / 0.491 | 0.78 |
 
 ### DC and transient VIH
 
@@ -67,11 +88,11 @@ A DC sweep of A lets the latch flip through leakage, at a level that a 20 ns edg
 
 | Corner | DC VIH (V) | Transient VIH (V) |
 |---|---|---|
-| typ | 0.599 | 0.642 |
-| slow | 0.539 | 0.657 |
+| typ | 0.599 | 0.614 |
+| slow | 0.539 | 0.618 |
 | fast | 0.661 | 0.663 |
-| fight_cold | 0.573 | 0.700 |
-| fight_hot | 0.575 | 0.628 |
+| fight_cold | 0.573 | 0.679 |
+| fight_hot | 0.577 | 0.589 |
 
 ## lsup_en_x1
 
@@ -79,21 +100,21 @@ lsup_en_x1 takes the input inverter, pull-downs, diodes and pull-ups of lsup_x1 
 
 The foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the stack within 5 mV of lsup_x1's lone pull-down at every corner. The data device stands above the foot, so its source rises by the foot's drop and its threshold by the body effect of that drop, and the series stack solver of kite_shift.handcalc gives both. Each pull-down has a foot of its own, because with a shared one an A between the rails would open MN1 and MN2 together and join N1 through them to N2, which the hold device pulls low.
 
-Each series pull-up of the NOR has N1 on its upper device, whose source is at IOVDD and which therefore has no body effect, and EN_N on the device next to X, which is on while the cell is enabled. Each device takes the whole number of fingers that puts the switching threshold for N1 nearest that of lsup_x1's output inverter at the worst corner, both solved as gates with the NAND solver, measured down from IOVDD. With N1 next to X instead, the drop across the upper device would raise N1's threshold through the body effect of the sg13_hv_pmos, whose coefficient is large, and lower the NOR's switching threshold.
+Each series pull-up of the NOR has N1 on its upper device, whose source is at IOVDD and which therefore has no body effect, and EN_N on the device next to X, which is on while the cell is enabled. The NOR takes the number of series pull-ups, and their width in steps of 50 nm, that puts the switching threshold for N1 nearest that of lsup_x1's output inverter at the worst corner, both solved as gates with the NAND solver, measured down from IOVDD. With N1 next to X instead, the drop across the upper device would raise N1's threshold through the body effect of the sg13_hv_pmos, whose coefficient is large, and lower the NOR's switching threshold.
 
 | Corner | Minimum VDD, lone pull-down hand (V) | Minimum VDD, stack hand / sim (V) | NML hand / sim (V) | NMH hand / sim (V) | Delay sim (ns) | VM of N1, NOR / lsup_x1 (V) |
 |---|---|---|---|---|---|---|
-| typ | 0.606 | 0.608 / 0.661 | 0.544 / 0.594 | 0.592 / 0.540 | 1.55 | 1.521 / 1.532 |
-| slow | 0.605 | 0.607 / 0.679 | 0.497 / 0.529 | 0.473 / 0.401 | 2.75 | 1.418 / 1.427 |
-| fast | 0.565 | 0.568 / 0.608 | 0.584 / 0.660 | 0.752 / 0.657 | 0.98 | 1.615 / 1.636 |
-| fight_cold | 0.673 | 0.677 / 0.717 | 0.557 / 0.566 | 0.403 / 0.365 | 1.40 | 1.688 / 1.699 |
-| fight_hot | 0.570 | 0.572 / 0.652 | 0.519 / 0.571 | 0.508 / 0.428 | 2.03 | 1.715 / 1.744 |
+| typ | 0.606 | 0.609 / 0.637 | 0.544 / 0.596 | 0.591 / 0.565 | 0.83 | 1.268 / 1.261 |
+| slow | 0.605 | 0.608 / 0.646 | 0.497 / 0.533 | 0.472 / 0.433 | 1.47 | 1.186 / 1.178 |
+| fast | 0.565 | 0.568 / 0.591 | 0.584 / 0.660 | 0.752 / 0.657 | 0.52 | 1.333 / 1.335 |
+| fight_cold | 0.673 | 0.678 / 0.696 | 0.557 / 0.567 | 0.402 / 0.384 | 0.78 | 1.425 / 1.415 |
+| fight_hot | 0.570 | 0.573 / 0.620 | 0.519 / 0.573 | 0.507 / 0.462 | 1.17 | 1.395 / 1.405 |
 
 The switching thresholds of the output stages are hand figures only. No bench sweeps N1, and the fight and vtc benches judge the stage through the delay and the noise margins of the whole cell.
 
 ### Differences of lsup_x1 and lsup_en_x1
 
-No hand figure differs from the simulation by more than 20%. The largest difference is +18.6%, for en_cell_nmh at fight_hot.
+No hand figure differs from the simulation by more than 20%. The largest difference is +14.9%, for cell_nmh at fast.
 
 The hand minimum VDD balances the currents at the trip point. It leaves out the time that MN1 needs to discharge N1 and MP2 needs to charge N2 within the 20 ns of the bench, so it lies below the simulated figure of both cells at every corner.
 
@@ -274,15 +295,15 @@ lsup_x4 takes the input inverter, pull-downs, diodes and pull-ups of lsup_x1 at 
 |---|---|---|---|---|
 | MN0 | sg13_lv_nmos | 1.6 | 0.13 | 2 |
 | MP0 | sg13_lv_pmos | 2.2 | 0.13 | 4 |
-| MN1 | sg13_hv_nmos | 2 | 0.45 | 2 |
-| MN2 | sg13_hv_nmos | 2 | 0.45 | 2 |
-| MP1 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
-| MP2 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
-| MD1 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
-| MD2 | sg13_hv_pmos | 0.5 | 0.45 | 1 |
-| MNX | sg13_hv_nmos | 1 | 0.45 | 1 |
+| MN1 | sg13_hv_nmos | 6 | 0.45 | 6 |
+| MN2 | sg13_hv_nmos | 6 | 0.45 | 6 |
+| MP1 | sg13_hv_pmos | 1.5 | 0.45 | 2 |
+| MP2 | sg13_hv_pmos | 1.5 | 0.45 | 2 |
+| MD1 | sg13_hv_pmos | 1.5 | 0.45 | 2 |
+| MD2 | sg13_hv_pmos | 1.5 | 0.45 | 2 |
+| MNX | sg13_hv_nmos | 3 | 0.45 | 3 |
 | MPX | sg13_hv_pmos | 2 | 0.45 | 2 |
-| MNB | sg13_hv_nmos | 4 | 0.45 | 4 |
+| MNB | sg13_hv_nmos | 7 | 0.45 | 7 |
 | MPB | sg13_hv_pmos | 9 | 0.45 | 9 |
 | MNO | sg13_hv_nmos | 14 | 0.45 | 14 |
 | MPO | sg13_hv_pmos | 36 | 0.45 | 36 |
@@ -293,7 +314,7 @@ The last stage is sized for the pad's load. Each of its devices takes the larger
 
 | Device | Width for the delay (um) | Corner of the delay | Width for the transition (um) | Fingers | Middle stage fingers |
 |---|---|---|---|---|---|
-| MNO | 4.20 | fight_hot | 13.37 | 14 | 4 |
+| MNO | 4.20 | fight_hot | 13.37 | 14 | 7 |
 | MPO | 11.62 | fight_hot | 35.88 | 36 | 9 |
 
 The transition decides both devices. The middle stage takes the whole fingers of the geometric mean of the first and last stages' widths. The core may grow to the right as far as 36 um, and the row beyond it leaves 47 fingers of 1 um for the middle and last stages of each polarity together.
@@ -304,21 +325,21 @@ The hand figures are those of the last stage alone. The simulated ones come from
 
 | Corner | Rise delay hand / sim (ns) | Fall delay hand / sim (ns) | Rise transition hand / sim (ns) | Fall transition hand / sim (ns) |
 |---|---|---|---|---|
-| typ | 2.48 / 3.92 | 1.88 / 4.99 | 5.96 / 6.93 | 5.56 / 6.51 |
-| slow | 4.15 / 6.34 | 3.59 / 7.55 | 9.97 / 11.05 | 9.55 / 9.58 |
-| fast | 1.60 / 2.66 | 1.05 / 3.70 | 3.90 / 4.69 | 3.58 / 4.95 |
-| fight_cold | 1.70 / 3.27 | 1.23 / 4.63 | 4.12 / 5.11 | 4.42 / 5.91 |
-| fight_hot | 2.74 / 4.54 | 2.55 / 6.04 | 6.79 / 7.12 | 7.03 / 8.05 |
+| typ | 2.48 / 3.80 | 1.88 / 4.30 | 5.96 / 6.93 | 5.56 / 6.51 |
+| slow | 4.15 / 6.10 | 3.59 / 6.35 | 9.97 / 11.05 | 9.55 / 9.58 |
+| fast | 1.60 / 2.59 | 1.05 / 3.25 | 3.90 / 4.68 | 3.58 / 4.95 |
+| fight_cold | 1.70 / 3.07 | 1.23 / 4.02 | 4.12 / 5.10 | 4.42 / 5.91 |
+| fight_hot | 2.74 / 4.26 | 2.55 / 5.13 | 6.79 / 7.12 | 7.03 / 8.05 |
 
 The minimum VDD of lsup_x4 in the fight bench, with the pad's load on X, beside that of lsup_x1:
 
 | Corner | lsup_x4 (V) | lsup_x1 (V) |
 |---|---|---|
-| typ | 0.670 | 0.643 |
-| slow | 0.743 | 0.658 |
-| fast | 0.602 | 0.594 |
-| fight_cold | 0.714 | 0.702 |
-| fight_hot | 0.667 | 0.629 |
+| typ | 0.637 | 0.614 |
+| slow | 0.693 | 0.620 |
+| fast | 0.582 | 0.573 |
+| fight_cold | 0.690 | 0.681 |
+| fight_hot | 0.623 | 0.588 |
 
 ### Differences
 
@@ -326,12 +347,12 @@ These figures differ from the simulation by more than 20%.
 
 | Corner | Figure | Hand | Simulated | Difference |
 |---|---|---|---|---|
-| fast | fall_transition | 3.585 | 4.955 | -28% |
+| fast | fall_transition | 3.585 | 4.954 | -28% |
 | fight_cold | fall_transition | 4.416 | 5.910 | -25% |
 
 The hand fall transition is short at fast and fight_cold. The fit gives sg13_hv_nmos a lambda of 0.55 1/V at fast and 0.75 1/V at fight_cold, against 0.16 1/V at slow, so level 1 multiplies the saturated current at the start of the edge, with IOVDD on the drain, by 2.98 at fast and 3.68 at fight_cold, against 1.49. The kit's device loses current at full gate drive to mobility reduction and velocity saturation instead, which the fit near threshold leaves out. The buffer is sized at slow, where the hand fall transition lies within 0.4% of the simulated one.
 
-Only the transitions are compared. The delay of the whole cell exceeds the last stage's hand delay by at most 3.96 ns, at slow, which the core, the first two stages and the level-1 fit of the last stage share.
+Only the transitions are compared. The delay of the whole cell exceeds the last stage's hand delay by at most 2.78 ns, at fight_cold, which the core, the first two stages and the level-1 fit of the last stage share.
 
 ## lsdn_x1
 

@@ -16,7 +16,7 @@ The review of the plan and of the specification found the failing cases below. E
      - The receiving sg13_hv_pmos of lsdn_x1 is supplied from VDD. In the IOVDD NWell its body sits at 3.0 V, its threshold rises to about 1.45 V and X does not fall within 25 ns at typ, slow and fight_cold.
      - high
      - The template draws a ThickGateOx window inside the VDD NWell, kept TGO.e from the pad-side oxide and half of TGO.e from each side of the cell. Every PMOS sits in the NWell of its own source supply, and the schematic ties its body there so that LVS finds a wrong well.
-     - The window is checked by the template tests now. lsdn_x1 uses it, and its vtc rows, logic and LVS come with that cell.
+     - The window is checked by the template tests. lsdn_x1 and lsdn_x4 use it, and their vtc rows, logic and LVS pass in the sign-off run.
    * - 2
      - The platform's PDN script draws Metal1 followpins by row orientation and puts VSS on the IOVDD rail of a kite_site row. With an even number of core rows, the next core row's VSS rail lands on the strip's VDD edge.
      - high
@@ -26,7 +26,7 @@ The review of the plan and of the specification found the failing cases below. E
      - Every core-side pin of sg13g2_io belongs to vdd and drives thin gates. An up-shifter output wired there puts up to 3.6 V on a 1.2 V gate, and the sign-off does not judge voltages across devices.
      - high
      - 3.3 V nets of the strip reach only pins of the IOVDD domain. A project check compares the related power pin at both ends of every routed net.
-     - The domain check and its case of a mismatched net come with the strip block. lsup_x4_fight_delay loads X with the 15 pF of padres.
+     - The domain check and its case of a mismatched net come with the strip block. lsup_x4_fight_delay loads X with the 15 pF of padres, and the sign-off run measured 4.0 ns at fight_cold and 5.1 ns at fight_hot.
    * - 4
      - The yield rows need a bench named yield, and a full minimum-VDD search in every sample costs about ten transients.
      - high

@@ -775,5 +775,6 @@ def test_opensta_finds_no_slew_past_the_limit_at_max_capacitance(tmp_path):
 
 
 def test_opensta_finds_the_slew_past_the_limit_just_beyond_max_capacitance(tmp_path):
-    # lsdn_x1 and the isolation cells stay within 2 ns over the whole grid
-    assert slew_violators(tmp_path, 1.02) == {"lsup_x1", "lsup_en_x1"}
+    # the down-shifters and the isolation cells stay within 2 ns over the whole grid, and lsup_x4
+    # reaches its own 20 ns inside its grid
+    assert slew_violators(tmp_path, 1.02) == {"lsup_x1", "lsup_en_x1", "lsup_x4"}

@@ -75,7 +75,7 @@ The review of the plan and of the specification found the failing cases below. E
    * - 16
      - The Liberty states max_capacitance 0.2 pF, the last load of the grid, and a default_max_transition of 2 ns, but lsup_x1 and lsup_en_x1 reach a 2 ns output transition at about 0.06 to 0.08 pF at the slow corner. OpenSTA reported a max-slew violation of 1.7 ns on a load that the library calls legal.
      - medium
-     - Each output's max_capacitance is the largest load at which its rise and fall transitions, at every input transition of the grid, stay within its limit at the slow corner, interpolated between the two loads around the crossing. The limit is the output's own max_transition where the cell registry gives one, else the library's. The libraries of all corners state the slow figure. A transition past the limit at the smallest load, or missing slow-corner results, stop the Liberty writer. With the wider latch and output NMOS of release 2, lsup_x1 states 0.144 pF and lsup_en_x1 0.068 pF, lsdn_x4 keeps the 0.8 pF of its own grid, and the other cells keep 0.2 pF.
+     - Each output's max_capacitance is the largest load at which its rise and fall transitions, at every input transition of the grid, stay within its limit at the slow corner, interpolated between the two loads around the crossing. The limit is the output's own max_transition where the cell registry gives one, else the library's. The libraries of all corners state the slow figure. A transition past the limit at the smallest load, or missing slow-corner results, stop the Liberty writer. With the wider latch and output NMOS of release 2, lsup_x1 states 0.144 pF and lsup_en_x1 0.083 pF, lsup_x4 27.2 pF against its own limit of 20 ns, lsdn_x4 the 0.8 pF at the end of its own grid, and the other cells 0.2 pF.
      - Unit tests of the Liberty writer on a table that crosses the limit between two loads, on one just past it at the smallest load, on rise and fall worse in either order, on an output with its own limit and on missing slow results. A unit test reads the committed slow library into OpenSTA and finds no max-slew violation with every output at its max_capacitance, and violations on lsup_x1 and lsup_en_x1 at 2 % more. `make crosscheck` simulates each output at its max_capacitance at every corner and compares the transitions with the tables within 5 %. The liberty and arcs checks of the sign-off run.
    * - 17
      - Reading lef/\*.lef in name order loads fill_pitch and iso_lo_x1 before kite_site.lef. OpenROAD then warns ODB-0186 and leaves both masters without a site.

@@ -54,9 +54,10 @@ STORED = 0.1
 # interpolate. With 5 ps the fastest output transitions, about 30 ps of the isolation cells at 2 fF,
 # stay within 2 % of a 1 ps run. A 10 ps step leaves them up to 8 % slow, past what the arcs check allows.
 # A cell with loads of its own keeps this step up to STEP_LOAD_PF, so its smaller loads must give no
-# faster edges. Beyond it the step grows with the load, as the edges do: the strongest output, lsdn_x4's,
-# still takes about 17 steps an edge at 0.8 pF, and lsup_x4 over 25 at 30 pF. At 5 ps throughout, one
-# arc of lsup_x4 at slow ran past the time-out.
+# faster edges. Beyond it the step grows with the load, as the edges do. The fastest edges at the end of
+# a grid of its own, 0.29 ns of lsdn_x4 at 0.8 pF and 9.4 ns of lsup_x4 at 30 pF, both at fast, still span
+# 12 steps or more, and the sign-off's arcs check agrees with them. At 5 ps throughout, one arc of lsup_x4
+# at slow ran past the time-out.
 # Each half of a probe must hold the delay and the settling to 1 % of the slowest point of its load. An
 # edge of 20 ns from 10 % to 90 %, as a 30 pF load gives, settles within about 50 ns of the input, so the
 # probe allows 200 ns. The window of each load comes from the settling measured, not from the probe.

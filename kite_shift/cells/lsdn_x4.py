@@ -1,5 +1,5 @@
 from kite_shift.cells import lsdn_x1
-from kite_shift.sizing import INPUT_FINGERS, Size, input_inverter
+from kite_shift.sizing import INPUT_FINGERS, input_inverter, scaled
 
 DRIVE = 4
 
@@ -12,13 +12,9 @@ RECEIVER_COPIES = DRIVE
 OUTPUT_X = 40.0
 
 
-def repeated(size, copies):
-    return Size(size.model, round(size.w_um * copies, 3), size.l_um, size.fingers * copies)
-
-
 def receiver(table, supplies, rows, copies=RECEIVER_COPIES):
     nmos, pmos = lsdn_x1.receiver(table, supplies, rows)
-    return repeated(nmos, copies), repeated(pmos, copies)
+    return scaled(nmos, copies), scaled(pmos, copies)
 
 
 def output_inverter(table, supplies, rows):

@@ -15,6 +15,8 @@ ENTRIES = ("w_um", "l_um", "kp_ua_v2", "vt0_v", "gamma_v_half", "phi2_v", "lambd
 
 VOLTAGE_TOLERANCE = 1e-10
 CURRENT_TOLERANCE = 1e-12
+NEWTON_TOLERANCE = 1e-13
+NEWTON_STEPS = 40
 
 CUTOFF = "cutoff"
 LINEAR = "linear"
@@ -87,6 +89,30 @@ class Level1:
         if vds >= overdrive:
             return 0.5 * self.beta * overdrive * overdrive * modulation
         return self.beta * (overdrive - 0.5 * vds) * vds * modulation
+
+    def drain_for(self, vgs, current, vsb, headroom):
+        # least drain voltage that carries the current, in closed form in saturation and by Newton's
+        # method on the linear-region cubic, started from the root without channel-length modulation
+        overdrive = vgs - self.threshold(vsb)
+        if overdrive <= 0 or current <= 0:
+            return 0.0
+        beta, lam = self.beta, self.lam
+        if current > 0.5 * beta * overdrive * overdrive * (1.0 + lam * overdrive):
+            if lam <= 0:
+                return headroom
+            return min((current / (0.5 * beta * overdrive * overdrive) - 1.0) / lam, headroom)
+        discriminant = overdrive * overdrive - 2.0 * current / beta
+        vds = overdrive - math.sqrt(discriminant) if discriminant > 0 else overdrive
+        for _ in range(NEWTON_STEPS):
+            error = beta * (overdrive - 0.5 * vds) * vds * (1.0 + lam * vds) - current
+            slope = beta * ((overdrive - vds) * (1.0 + lam * vds) + lam * (overdrive - 0.5 * vds) * vds)
+            if slope <= 0:
+                break
+            step = error / slope
+            vds = min(max(vds - step, 0.0), overdrive)
+            if abs(step) <= NEWTON_TOLERANCE * overdrive:
+                break
+        return min(vds, headroom)
 
 
 # parameter table
@@ -274,9 +300,7 @@ def _walk(devices, gates, current, top):
         vgs = gate - source
         if device.current(vgs, headroom, source) < current:
             return None
-        vds = _bisect(lambda vds: device.current(vgs, vds, source) >= current, 0.0, headroom,
-                      VOLTAGE_TOLERANCE)
-        source += vds
+        source += device.drain_for(vgs, current, source, headroom)
     return sources
 
 

@@ -1,4 +1,5 @@
 import argparse
+import decimal
 import json
 import math
 import re
@@ -89,6 +90,17 @@ def printed(value):
         raise LibertyError(f"refusing to print {value!r}, not a finite number")
     text = f"{float(value):.{DIGITS}g}"
     return "0" if text == "-0" else text
+
+
+def printed_below(value):
+    # A load limit rounds down, because a load of exactly the printed limit must keep the transitions
+    # within max_transition, and the value printed to nearest can lie above the crossing.
+    text = printed(value)
+    if float(text) <= value:
+        return text
+    exact = decimal.Decimal(float(value))
+    unit = decimal.Decimal(1).scaleb(exact.adjusted() - DIGITS + 1)
+    return printed(float(exact.quantize(unit, rounding=decimal.ROUND_FLOOR)))
 
 
 def _finite(value, where):
@@ -447,12 +459,14 @@ def largest_load(loads, values, limit, where):
 def max_capacitance(arcs, limit, where):
     if not arcs:
         raise LibertyError(f"{where}: no arc to set max_capacitance")
+    # the crossing of the tables as printed, since those are what a timer reads
     found = []
     for arc in arcs:
+        loads = [float(printed(load)) for load in arc.loads]
         for key in ("rise_transition_ns", "fall_transition_ns"):
             for slew, values in zip(arc.slews, arc.tables[key]):
                 place = f"{where}: {key} from {arc.related_pin} at {printed(slew)} ns"
-                found.append(largest_load(arc.loads, values, limit, place))
+                found.append(largest_load(loads, [float(printed(value)) for value in values], limit, place))
     return min(found)
 
 
@@ -572,7 +586,7 @@ def _output_pin(name, pin, arcs, special, capacitance, transition=None):
         f"related_power_pin : {pin['power']};",
         f"related_ground_pin : {pin['ground']};",
         f'function : "{pin["function"]}";',
-        f"max_capacitance : {printed(capacitance)};",
+        f"max_capacitance : {printed_below(capacitance)};",
     ]
     if transition is not None:
         body.append(f"max_transition : {printed(transition)};")

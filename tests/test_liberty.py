@@ -309,6 +309,37 @@ def test_first_crossing_counts_where_a_table_dips_again(tmp_path):
     assert capacitance(build(tmp_path, dip, corner="slow")) == pytest.approx(0.06)
 
 
+def printed_capacitance(out, corner="slow"):
+    lib = parse((out / LIBRARIES[corner]).read_text())
+    return lib.one("cell", "lsup_x1").one("pin", "X").attributes["max_capacitance"]
+
+
+def test_max_capacitance_that_would_round_up_is_printed_below_the_crossing(tmp_path):
+    # 3.5 ns at 0.2 pF crosses 2 ns at 0.02 + 0.18 * 1.8 / 3.3 = 0.11818181 pF, which prints as 0.118182
+    out = build(tmp_path, transitions(rise={1: [0.1, 0.2, 3.5]}), corner="slow")
+    assert liberty.printed(0.02 + 0.18 * 1.8 / 3.3) == "0.118182"
+    assert [printed_capacitance(out, corner) for corner in LIBRARIES] == ["0.118181"] * 3
+
+
+def test_max_capacitance_on_a_printable_value_is_printed_unchanged(tmp_path):
+    # 3.4 ns at 0.2 pF crosses 2 ns at 0.02 + 0.18 * 1.8 / 3.2 = 0.12125 pF
+    out = build(tmp_path, transitions(rise={1: [0.1, 0.2, 3.4]}), corner="slow")
+    assert printed_capacitance(out) == "0.12125"
+
+
+@pytest.mark.parametrize("value, text", [(0.1439699014011417, "0.143969"), (0.14397, "0.14397"), (0.2, "0.2"),
+                                         (0.1 + 0.2, "0.3"), (0.9999999, "0.999999"), (27.167828600578133, "27.1678"),
+                                         (123456.7, "123456")])
+def test_load_limit_is_printed_at_or_below_its_value(value, text):
+    assert liberty.printed_below(value) == text
+    assert float(text) <= value
+
+
+def test_load_limit_that_is_no_number_is_refused():
+    with pytest.raises(LibertyError, match="not a finite number"):
+        liberty.printed_below(math.nan)
+
+
 OWN_LIMIT = Cell("lsup_x1", "level_shifter", (Pin("A", "input", "VDD"),
                                               Pin("X", "output", "IOVDD", function="A", max_transition_ns=1.0)),
                  shifter="LH")
@@ -739,10 +770,19 @@ def test_constraints_of_a_cell_without_latch_are_refused(tmp_path):
 
 # the committed slow library in OpenSTA
 
-def slew_violators(tmp_path, share):
+COMMITTED_SLOW = ROOT / "lib" / LIBRARIES["slow"]
+
+
+def grid_transitions():
+    lib = parse(COMMITTED_SLOW.read_text())
+    return sorted({value for template in lib.all("lu_table_template") if template.args[0].startswith("delay_")
+                   for value in floats(template.complex["index_1"][0])})
+
+
+def slew_violators(tmp_path, share, transition):
     sta = shutil.which("sta")
     assert sta, "sta is not on PATH"
-    path = ROOT / "lib" / LIBRARIES["slow"]
+    path = COMMITTED_SLOW
     lib = parse(path.read_text())
     driven = [cell for cell in CELLS.values() if cell.outputs]
     ports = [f"{cell.name}_{pin.name}" for cell in driven for pin in cell.pins]
@@ -755,7 +795,7 @@ def slew_violators(tmp_path, share):
     script = [f"read_liberty {{{path}}}", "read_verilog top.v", "link_design top",
               "create_clock -name virtual -period 100",
               "set_input_delay 0 -clock virtual [all_inputs]",
-              f"set_input_transition {lib.attributes['default_max_transition']} [all_inputs]"]
+              f"set_input_transition {transition:g} [all_inputs]"]
     for cell in driven:
         for pin in cell.outputs:
             limit = float(lib.one("cell", cell.name).one("pin", pin.name).attributes["max_capacitance"])
@@ -770,11 +810,22 @@ def slew_violators(tmp_path, share):
     return {name for name, _ in re.findall(r"^u_(\w+)/(\w+)\s.*VIOLATED", output, re.M)}
 
 
+def test_grid_of_the_committed_library_runs_from_20_ps_to_the_default_limit():
+    lib = parse(COMMITTED_SLOW.read_text())
+    transitions = grid_transitions()
+    assert transitions[0] == 0.02
+    assert transitions[-1] == float(lib.attributes["default_max_transition"])
+
+
 def test_opensta_finds_no_slew_past_the_limit_at_max_capacitance(tmp_path):
-    assert slew_violators(tmp_path, 1.0) == set()
+    # max_capacitance is the least crossing over the input transitions, so each of them is tried
+    found = {transition: slew_violators(tmp_path, 1.0, transition) for transition in grid_transitions()}
+    assert found == {transition: set() for transition in grid_transitions()}
 
 
-def test_opensta_finds_the_slew_past_the_limit_just_beyond_max_capacitance(tmp_path):
+@pytest.mark.parametrize("position", [0, -1])
+def test_opensta_finds_the_slew_past_the_limit_just_beyond_max_capacitance(tmp_path, position):
     # the down-shifters and the isolation cells stay within 2 ns over the whole grid, and lsup_x4
     # reaches its own 20 ns inside its grid
-    assert slew_violators(tmp_path, 1.02) == {"lsup_x1", "lsup_en_x1", "lsup_x4"}
+    transition = grid_transitions()[position]
+    assert slew_violators(tmp_path, 1.02, transition) == {"lsup_x1", "lsup_en_x1", "lsup_x4"}

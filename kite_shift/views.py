@@ -8,7 +8,7 @@ from pathlib import Path
 
 from kite_shift import characterise, corners
 from kite_shift.cells import CELLS, Latch
-from kite_shift.liberty import ENABLE_PINS
+from kite_shift.liberty import ENABLE_PINS, printed
 from kite_shift.reading import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,13 +68,43 @@ STATISTICS = {"mean": "mean", "3sigma": "mean plus 3 sigma"}
 SMALLEST_PLAIN = 1e-4
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
+# meanings of the rows that the limits file leaves without one
+STATIC = "worst static current of any rail in any input state"
+DC_NML = "VIL, the lower point of unity gain of the DC transfer curve from A to X"
+DC_NMH = "the upper point of unity gain of the DC transfer curve from A to X"
+ROW_MEANINGS = {
+    "lsup_x1_nml": "highest level to which A can fall from VDD with X falling within 20 ns and staying low",
+    "lsdn_x1_nml": DC_NML,
+    "lsdn_x1_nmh": f"IOVDD less VIH, {DC_NMH}",
+    "lsdn_x1_iddq": STATIC,
+    "lsup_en_x1_vmin": "lowest VDD at which X follows A both ways within 20 ns with EN high, IOVDD at the corner",
+    "lsup_en_x1_fight_delay": "slower edge from A to X with EN high, 20 fF load, 100 ps input edge",
+    "lsup_en_x1_nml": "highest level to which A can fall from VDD with X falling within 20 ns and staying low, "
+                      "EN high",
+    "lsup_en_x1_nmh": "VDD less the lowest high level of A that X follows within 20 ns, EN high",
+    "lsup_en_x1_iddq": "worst static current of any rail in any state of A and EN",
+    "iso_lo_x1_nml": f"{DC_NML}, ISO_N high",
+    "iso_lo_x1_nmh": f"VDD less VIH, {DC_NMH}, ISO_N high",
+    "lsup_x4_vmin": f"lowest VDD at which X follows A both ways within 20 ns with {CELLS['lsup_x4'].rated_load_pf:g} pF "
+                    "on X, IOVDD at the corner",
+    "lsup_x4_iddq": STATIC,
+    "lsdn_x4_nml": DC_NML,
+    "lsdn_x4_iddq": STATIC,
+    "iso_hi_x1_float_iddq": "VDD current with ISO high and A at VDD/2",
+    "iso_latch_x1_float_iddq": "VDD current while the cell holds either level with ISO_N low and A at VDD/2, "
+                               "averaged over the last tenth of each hold, the worse of the two",
+}
+
 # rows whose figure holds more than the extracted cell
+VDD_WELL = ("The figure includes the junction of the VDD NWell band to the substrate, which the isolation bench adds "
+            "because Magic's extraction has no well junction.")
 ROW_NOTES = {
     "fill_pitch_leak": "The figure includes the junctions of the NWell bands to the substrate, which the fill bench "
                        "adds because Magic's extraction has no well junction.",
     "iso_lo_x1_clamp": "The isolation bench prints the distance of X from VSS.",
-    "iso_lo_x1_float_iddq": "The figure includes the junction of the VDD NWell band to the substrate, which the "
-                            "isolation bench adds because Magic's extraction has no well junction.",
+    "iso_lo_x1_float_iddq": VDD_WELL,
+    "iso_hi_x1_float_iddq": VDD_WELL,
+    "iso_latch_x1_float_iddq": VDD_WELL,
 
     "lsup_en_x1_off_iddq": "The figure includes the junction of the IOVDD NWell band to the substrate, which the "
                            "enable bench adds.",
@@ -406,6 +436,8 @@ class Pin:
     related_power_pin: str
     function: str
     capacitance_pf: float
+    max_capacitance_pf: float = None
+    max_transition_ns: float = None
 
 
 @dataclass(frozen=True)
@@ -428,6 +460,7 @@ class Library:
     voltages: dict
     thresholds: dict
     cells: dict
+    default_max_transition_ns: float = None
 
 
 def _pin(group, templates, scale, supplies):
@@ -462,8 +495,13 @@ def _pin(group, templates, scale, supplies):
                       for kind in ("rise_power", "fall_power"))
         for related in power_group.value("related_pin").split():
             energies.append(Energy(group.name, related, supply, rise, fall))
+    limits = {}
+    if direction == "output":
+        for name, unit in (("max_capacitance", scale.capacitance), ("max_transition", scale.time)):
+            if name in group.attributes:
+                limits[name] = group.number(name) * unit
     pin = Pin(group.name, direction, power, group.value("function", "") if direction == "output" else "",
-              capacitance)
+              capacitance, limits.get("max_capacitance"), limits.get("max_transition"))
     return pin, arcs, energies, constraints
 
 
@@ -535,7 +573,10 @@ def read_liberty(path):
         if cell_group.name in cells:
             raise ViewsError(f"{cell_group.place} appears twice")
         cells[cell_group.name] = _cell(cell_group, templates, scale)
-    return Library(group.name, path, voltages, _thresholds(group), cells)
+    default = None
+    if "default_max_transition" in group.attributes:
+        default = group.number("default_max_transition") * scale.time
+    return Library(group.name, path, voltages, _thresholds(group), cells, default)
 
 
 # corners
@@ -937,18 +978,36 @@ def pin_rows(descriptor):
     return rows
 
 
-def corner_rows(view, entry=ENTRY, sides=None):
+TIMING_LABELS = (("cell_rise", "Rise delay"), ("cell_fall", "Fall delay"), ("rise_transition", "Rise transition"),
+                 ("fall_transition", "Fall transition"))
+
+
+def load_column(table, load_pf):
+    for column, load in enumerate(table.loads):
+        if math.isclose(load, load_pf, rel_tol=1e-6):
+            return column
+    raise ViewsError(f"{table.place}: the rated load of {load_pf:g} pF is no load of the table "
+                     f"({', '.join(f'{load:g}' for load in table.loads)} pF)")
+
+
+def corner_rows(view, entry=ENTRY, sides=None, rated_load_pf=None):
     sides = sides or {}
     rows = [("Area", "", _figure(view.area_um2), "um2")]
     for arc in view.arcs:
-        transition, load = arc.tables["cell_rise"].condition(entry)
-        condition = f"input transition {_figure(transition)} ns, load {_figure(load)} pF"
-        if sides.get((arc.pin, arc.related_pin)):
-            condition += f", {sides[(arc.pin, arc.related_pin)]}"
         path = f"{arc.related_pin} to {arc.pin}"
-        for kind, label in (("cell_rise", "Rise delay"), ("cell_fall", "Fall delay"),
-                            ("rise_transition", "Rise transition"), ("fall_transition", "Fall transition")):
+        side = f", {sides[(arc.pin, arc.related_pin)]}" if sides.get((arc.pin, arc.related_pin)) else ""
+        transition, load = arc.tables["cell_rise"].condition(entry)
+        condition = f"input transition {_figure(transition)} ns, load {_figure(load)} pF{side}"
+        for kind, label in TIMING_LABELS:
             rows.append((f"{label}, {path}", condition, _figure(arc.tables[kind].at(entry)), "ns"))
+
+        # a cell built for one load is also read at that point of its grid
+        if rated_load_pf is not None:
+            condition = f"input transition {_figure(transition)} ns, load {_figure(rated_load_pf)} pF{side}"
+            for kind, label in TIMING_LABELS:
+                table = arc.tables[kind]
+                point = Entry(entry.transition, load_column(table, rated_load_pf))
+                rows.append((f"{label}, {path}", condition, _figure(table.at(point)), "ns"))
     for energy in view.energies:
         transition, load = energy.rise.condition(entry)
         condition = f"input transition {_figure(transition)} ns, load {_figure(load)} pF"
@@ -984,7 +1043,96 @@ def constraint_rows(view, entry=CONSTRAINT_ENTRY):
     return rows
 
 
-def latch_section(descriptor, thresholds):
+@dataclass(frozen=True)
+class LoadLimit:
+    pin: str
+    capacitance_pf: float
+    transition_ns: float
+
+
+def load_limits(name, by_corner, libraries, descriptor=None):
+    descriptor = descriptor or CELLS[name]
+    limits = []
+    for pin in descriptor.outputs:
+        found = set()
+        for corner, view in by_corner.items():
+            where = f"{libraries[corner].path}: {name} pin {pin.name}"
+            entry = view.pins[pin.name]
+            if entry.max_capacitance_pf is None:
+                raise ViewsError(f"{where} has no max_capacitance")
+            transition = entry.max_transition_ns
+            if transition is None:
+                transition = libraries[corner].default_max_transition_ns
+            if transition is None:
+                raise ViewsError(f"{where} has no max_transition, and its library no default_max_transition")
+            found.add((entry.max_capacitance_pf, transition))
+        if len(found) != 1:
+            raise ViewsError(f"{name} pin {pin.name}: the corners state different load limits, "
+                             f"{', '.join(f'{load:g} pF and {edge:g} ns' for load, edge in sorted(found))}")
+        limits.append(LoadLimit(pin.name, *found.pop()))
+    return limits
+
+
+def load_section(limits):
+    lines = ["", "## Load limits", "",
+             "An output drives at most its max_capacitance, the largest load at which both of its transitions stay "
+             "within its max_transition at the slow corner for every input transition of the tables, rounded down. "
+             "Every Liberty corner states the same limits.", ""]
+    rows = [(limit.pin, printed(limit.capacitance_pf), printed(limit.transition_ns)) for limit in limits]
+    return lines + _markdown_table(("Output", "max_capacitance (pF)", "max_transition (ns)"), rows)
+
+
+def row_meaning(spec, specs):
+    meaning = spec.get("about") or ROW_MEANINGS.get(spec["name"], "")
+
+    # a row that judges the figure of another, as a stretch goal does, shares its meaning
+    if not meaning:
+        meaning = next((other["about"] for other in specs.values()
+                        if other is not spec and other.get("about") and other.get("figure") == spec.get("figure")), "")
+    if not meaning:
+        raise ViewsError(f"spec row {spec['name']} has no meaning, neither an about in the limits file nor an entry "
+                         "in ROW_MEANINGS")
+    note = ROW_NOTES.get(spec["name"])
+    return f"{meaning[:1].upper()}{meaning[1:]}. {note}" if note else meaning
+
+
+def ideal_clock(limit, constrained=CONSTRAINT_ENTRY.constrained):
+    # below the first index a timer extrapolates a table along the line through its first two rows
+    if len(limit.related) < 2 or not limit.constrained:
+        raise ViewsError(f"{limit.place} has fewer than two rows to extrapolate from")
+    first, second = limit.related[:2]
+    low, high = limit.values[0][constrained], limit.values[1][constrained]
+    return low - first * (high - low) / (second - first)
+
+
+def static_timing_section(descriptor, view, entry=CONSTRAINT_ENTRY):
+    latch = descriptor.latch
+    words = {"setup_falling": "Setup", "hold_falling": "Hold"}
+    rows, first, related, constrained = [], None, None, None
+    for item in view.constraints:
+        if item.timing_type not in words:
+            continue
+        for edge, limit in (("rising", item.rise), ("falling", item.fall)):
+            first = limit.related[0]
+            related, constrained = limit.condition(entry)
+            label = f"{words[item.timing_type]}, {item.pin} {edge}"
+            rows.append((label, _figure(ideal_clock(limit, entry.constrained)), _figure(limit.at(entry)), "ns"))
+    if not rows:
+        raise ViewsError(f"{view.name} has no setup or hold of {latch.data}")
+    lines = ["", "### Static timing", "",
+             f"OpenSTA reads the cell as a latch that is transparent while {latch.enable} is high, checks "
+             f"{latch.data} against the {latch.enable} clock and borrows time through the open latch. While the "
+             f"{latch.enable} clock is ideal its transition is 0 ns, below the first index of the constraint tables, "
+             f"{_figure(first)} ns, and OpenSTA 3.1 extrapolates each table along the line through its first two "
+             f"rows. A timing run therefore gives the clock the transition of its driver with set_clock_transition, "
+             f"and no less than {_figure(first)} ns. The table sets the typ figures of an ideal clock beside those at "
+             f"{_figure(related)} ns, for a transition of {latch.data} of {_figure(constrained)} ns.", ""]
+    header = ("Check", f"Ideal {latch.enable}, extrapolated", f"{latch.enable} transition {_figure(related)} ns",
+              "Unit")
+    return lines + _markdown_table(header, rows)
+
+
+def latch_section(descriptor, thresholds, view):
     latch = descriptor.latch
     output = descriptor.outputs[0].name
     lines = ["", "## Operation", "",
@@ -1003,13 +1151,21 @@ def latch_section(descriptor, thresholds):
               f"{latch.data} may already move that long before {latch.enable} falls and the old level is still "
               f"stored. A high pulse of {latch.enable} shorter than the minimum width may leave the old level stored.",
               "",
+              f"{output} is undefined from power-up until {latch.enable} first goes high, because a closed latch "
+              f"settles at either level as VDD rises. The Verilog model gives {output} as x until then.",
+              "",
               f"For each edge of {latch.data} the characterisation searches, with {output} loaded by the smallest "
               f"load of the delay tables, the shortest time before the fall of {latch.enable} at which the new level "
               f"is still stored, which gives the setup. It then searches the longest time at which {output} stays "
               f"within half its swing of the old level throughout, whose negative gives the hold. Each is moved "
               f"{characterise.MARGIN * 100:g} % of its magnitude toward the safe side. The minimum high pulse is the "
               f"narrowest pulse of {latch.enable} that stores both levels, widened by the same share."]
-    return lines
+    return lines + static_timing_section(descriptor, view)
+
+
+def negative_energy(by_corner, entry=ENTRY):
+    return any(energy.rise.at(entry) + energy.fall.at(entry) < 0 for view in by_corner.values()
+               for energy in view.energies)
 
 
 def datasheet(name, by_corner, corners, libraries, measured, specs, descriptor=None):
@@ -1021,13 +1177,15 @@ def datasheet(name, by_corner, corners, libraries, measured, specs, descriptor=N
 
     lines += ["", "## Pins", ""]
     lines += _markdown_table(("Pin", "Direction", "Supply", "Function"), pin_rows(descriptor))
+    if descriptor.outputs:
+        lines += load_section(load_limits(name, by_corner, libraries, descriptor))
 
     thresholds = libraries["typ"].thresholds
     for library in libraries.values():
         if library.thresholds != thresholds:
             raise ViewsError(f"{library.path}: thresholds {library.thresholds} differ from the typ corner's")
     if descriptor.latch:
-        lines += latch_section(descriptor, thresholds)
+        lines += latch_section(descriptor, thresholds, by_corner["typ"])
     lines += ["", "## Characteristics", ""]
     if filler:
         lines.append("The area and the leakage of each supply are read from the Liberty of each corner. "
@@ -1048,13 +1206,26 @@ def datasheet(name, by_corner, corners, libraries, measured, specs, descriptor=N
             "Leakage is the static power of each supply in each input state, at the DC operating point, with the gate "
             "current through a high input counted on that input's supply. The extracted netlist holds no well "
             "junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them.")
+    if descriptor.rated_load_pf is not None:
+        lines[-1] += (f" {name} is built to drive {_figure(descriptor.rated_load_pf)} pF, so its delays and "
+                      "transitions are also given at that load, a point of its own load grid.")
+    if negative_energy(by_corner):
+        lines[-1] += (" An energy below zero means that the supply took back more charge than it gave within the "
+                      "windows of the two edges. A supply that feeds no transistor of the cell meets the switching "
+                      "nets only through the coupling capacitance of the layout. Over a whole cycle it draws nothing, "
+                      "and its figure is what the windows leave of the coupling charge, of either sign.")
+        if descriptor.latch:
+            latch = descriptor.latch
+            lines[-1] += (f" The windows of the arc from {latch.enable} each hold a rise of {latch.enable}, while its "
+                          f"falls and the moves of {latch.data} lie between them, so the coupling charge of those "
+                          "rises stays in its figures.")
     if descriptor.latch:
         lines[-1] += (f" The leakage states of a latch name the stored level by {descriptor.outputs[0].name}. "
                       "Setup, hold and pulse width are read at one entry of their tables, the same entry as the "
                       "timing checks of the Verilog model.")
     sides = side_states(descriptor)
     for corner_name, corner in corners.items():
-        rows = corner_rows(by_corner[corner_name], sides=sides)
+        rows = corner_rows(by_corner[corner_name], sides=sides, rated_load_pf=descriptor.rated_load_pf)
         lines += ["", f"### {corner_name}", "",
                   f"Process {corner.process}, VDD {corner.vdd:.2f} V, IOVDD {corner.vddio:.2f} V, {corner.temp:g} C, "
                   f"from {Path(corner.lib).name}.", ""]
@@ -1065,12 +1236,8 @@ def datasheet(name, by_corner, corners, libraries, measured, specs, descriptor=N
               f"The specification sets these limits on {name}.", ""]
     meanings = []
     for spec in own:
-        meaning = spec.get("about", "")
-        note = ROW_NOTES.get(spec["name"])
-        if note:
-            meaning = f"{meaning[:1].upper()}{meaning[1:]}. {note}" if meaning else note
         bench = str(spec.get("figure", "")).split(".")[0]
-        meanings.append((spec["name"], bench, meaning, _limit(spec)))
+        meanings.append((spec["name"], bench, row_meaning(spec, specs), _limit(spec)))
     lines += _markdown_table(("Row", "Bench", "Meaning", "Limit"), meanings)
     lines += ["", f"The values were measured by `signoff run {CONFIG}`.", ""]
     found = []

@@ -617,3 +617,236 @@ def test_cell_without_latch_refuses_a_latch_group(lib_dir, corners):
     edit(lib_dir, corners, "typ", "    pin (A) {", latch + "    pin (A) {", 1)
     with pytest.raises(ViewsError, match="lsup_x1 has a latch group or constraints"):
         views.cell_views("lsup_x1", libraries_of(lib_dir, corners))
+
+
+def test_latch_sheet_states_power_up_and_the_clock_transition(latch_dir, corners, monkeypatch):
+    monkeypatch.setitem(views.CELLS, "iso_latch_x1", LATCH)
+    text = views.datasheet("iso_latch_x1", latch_views(latch_dir, corners), corners, libraries_of(latch_dir, corners),
+                           [], views.spec_rows())
+    assert "X is undefined from power-up until ISO_N first goes high" in text
+    assert "gives the clock the transition of its driver with set_clock_transition, and no less than 0.02 ns" in text
+
+    # 1.100 at 0.02 ns and 1.110 at 0.3 ns meet 0 ns at 1.100 - 0.02 * 0.010 / 0.28
+    assert "| Setup, A rising | 1.099 | 1.11 | ns |" in text
+    assert "| Hold, A falling | -1.399 | -1.41 | ns |" in text
+
+
+@pytest.mark.parametrize("values, ideal", [(((0.1,), (0.24,), (0.5,)), 0.09), (((0.24,), (0.1,), (0.05,)), 0.25)])
+def test_ideal_clock_follows_the_first_two_rows_either_way(values, ideal):
+    limit = views.Limit((0.02, 0.3, 2.0), (0.02,), values, "probe")
+    assert views.ideal_clock(limit) == pytest.approx(ideal)
+
+
+def test_ideal_clock_of_a_table_of_one_row_fails():
+    with pytest.raises(ViewsError, match="fewer than two rows"):
+        views.ideal_clock(views.Limit((0.3,), (0.02,), ((0.1,),), "probe"))
+
+
+# the committed views
+
+ROOT = Path(__file__).resolve().parent.parent
+LATCH_TOP = """module top (a, iso_n, x);
+  input a, iso_n;
+  output x;
+  iso_latch_x1 u_latch (.A(a), .ISO_N(iso_n), .X(x));
+endmodule
+"""
+
+
+def latch_checks(tmp_path, library, transition=None):
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH"
+    (tmp_path / "top.v").write_text(LATCH_TOP)
+    script = [f"read_liberty {{{library}}}", "read_verilog top.v", "link_design top",
+              "create_clock -name iso -period 10 [get_ports iso_n]",
+              "set_input_delay 1 -clock iso [get_ports a]", "set_input_transition 0.02 [get_ports a]"]
+    if transition is not None:
+        script.append(f"set_clock_transition {transition:g} [get_clocks iso]")
+    for edge in ("rise", "fall"):
+        script += [f"report_checks -path_delay max -{edge}_to u_latch/A -digits 6",
+                   f"report_checks -path_delay min -{edge}_to u_latch/A -digits 6"]
+    (tmp_path / "latch.tcl").write_text("\n".join(script + [""]))
+    run = subprocess.run([sta, "-no_init", "-exit", "latch.tcl"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and not re.search(r"^(Warning|Error)", output, re.M), output
+
+    # OpenSTA prints the setup as a negative step of the required time
+    setups = [-float(value) for value in re.findall(r"library setup time\s+(\S+)", output)]
+    holds = [float(value) for value in re.findall(r"(\S+)\s+\S+\s+library hold time", output)]
+    assert len(setups) == len(holds) == 2, output
+    return {"rise": (setups[0], holds[0]), "fall": (setups[1], holds[1])}
+
+
+@pytest.fixture(scope="module")
+def committed(corners):
+    return views.load_libraries(ROOT / "lib", corners)
+
+
+def committed_limits(committed):
+    found = {}
+    for item in committed["typ"].cells["iso_latch_x1"].constraints:
+        if item.timing_type in ("setup_falling", "hold_falling"):
+            found[item.timing_type] = {"rise": item.rise, "fall": item.fall}
+    return found
+
+
+def test_opensta_extrapolates_the_committed_constraints_with_an_ideal_clock(tmp_path, committed):
+    limits = committed_limits(committed)
+    found = latch_checks(tmp_path, ROOT / "lib" / "kite_shift_typ_1p20V_3p30V_25C.lib")
+    for edge in ("rise", "fall"):
+        expected = [views.ideal_clock(limits[kind][edge]) for kind in ("setup_falling", "hold_falling")]
+        assert found[edge] == pytest.approx(expected, abs=2e-6)
+
+
+def test_opensta_reads_the_committed_constraints_at_a_clock_transition_of_the_grid(tmp_path, committed):
+    limits = committed_limits(committed)
+    related, _ = limits["setup_falling"]["rise"].condition()
+    found = latch_checks(tmp_path, ROOT / "lib" / "kite_shift_typ_1p20V_3p30V_25C.lib", related)
+    for edge in ("rise", "fall"):
+        expected = [limits[kind][edge].at() for kind in ("setup_falling", "hold_falling")]
+        assert found[edge] == pytest.approx(expected, abs=2e-6)
+
+
+# load limits
+
+def load_rows(text):
+    section = text.split("## Load limits", 1)[1].split("\n## ", 1)[0]
+    return {line.split(" | ")[0].strip("| "): tuple(cell.strip(" |") for cell in line.split(" | ")[1:])
+            for line in section.splitlines() if line.startswith("| ") and not line.startswith("| Output")}
+
+
+def test_every_output_states_its_load_limits(lib_dir, tmp_path):
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    for name, descriptor in cells.CELLS.items():
+        text = (tmp_path / "doc" / f"{name}.md").read_text()
+        if not descriptor.outputs:
+            assert "## Load limits" not in text
+            continue
+        assert sorted(load_rows(text)) == sorted(pin.name for pin in descriptor.outputs), name
+    assert load_rows((tmp_path / "doc" / "lsup_x1.md").read_text()) == {"X": ("0.143969", "2")}
+    assert load_rows((tmp_path / "doc" / "lsup_x4.md").read_text()) == {"X": ("27.1678", "20")}
+
+
+def test_output_without_max_capacitance_fails(lib_dir, corners, tmp_path):
+    edit(lib_dir, corners, "slow", "      max_capacitance : 0.143969;\n", "")
+    with pytest.raises(ViewsError, match="lsup_x1 pin X has no max_capacitance"):
+        views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+
+
+def test_output_without_any_max_transition_fails(lib_dir, corners, tmp_path):
+    edit(lib_dir, corners, "typ", "  default_max_transition : 2;\n", "")
+    with pytest.raises(ViewsError, match="pin X has no max_transition, and its library no default_max_transition"):
+        views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+
+
+def test_output_of_its_own_limit_needs_no_default(lib_dir, corners):
+    for corner in corners:
+        edit(lib_dir, corners, corner, "  default_max_transition : 2;\n", "")
+    libraries = libraries_of(lib_dir, corners)
+    limits = views.load_limits("lsup_x4", views.cell_views("lsup_x4", libraries), libraries)
+    assert limits == [views.LoadLimit("X", 27.1678, 20.0)]
+
+
+@pytest.mark.parametrize("old, new", [("max_capacitance : 0.143969;", "max_capacitance : 0.14397;"),
+                                      ("max_capacitance : 0.143969;", "max_capacitance : 0.143968;")])
+def test_corners_that_state_other_load_limits_fail(lib_dir, corners, old, new):
+    edit(lib_dir, corners, "fast", old, new)
+    libraries = libraries_of(lib_dir, corners)
+    with pytest.raises(ViewsError, match="lsup_x1 pin X: the corners state different load limits"):
+        views.load_limits("lsup_x1", views.cell_views("lsup_x1", libraries), libraries)
+
+
+# the load a cell is built for
+
+def test_rated_load_is_a_point_of_the_grid_of_lsup_x4():
+    descriptor = cells.CELLS["lsup_x4"]
+    assert descriptor.rated_load_pf == 15.0
+    assert descriptor.rated_load_pf in descriptor.loads_pf
+
+
+def test_rated_load_rows_read_its_column(lib_dir, corners):
+    view = libraries_of(lib_dir, corners)["typ"].cells["lsup_x4"]
+    rows = views.corner_rows(view, rated_load_pf=15.0)
+    condition = "input transition 0.1 ns, load 15 pF"
+    assert [row for row in rows if row[1] == condition] == [
+        ("Rise delay, A to X", condition, "1.141", "ns"),
+        ("Fall delay, A to X", condition, "1.142", "ns"),
+        ("Rise transition, A to X", condition, "1.143", "ns"),
+        ("Fall transition, A to X", condition, "1.144", "ns"),
+    ]
+    assert ("Rise delay, A to X", "input transition 0.1 ns, load 0.5 pF", "1.121", "ns") in rows
+
+
+def test_rated_load_off_the_grid_fails(lib_dir, corners):
+    view = libraries_of(lib_dir, corners)["typ"].cells["lsup_x4"]
+    with pytest.raises(ViewsError, match="the rated load of 14 pF is no load of the table"):
+        views.corner_rows(view, rated_load_pf=14.0)
+
+
+def test_sheet_of_lsup_x4_gives_the_rated_load(lib_dir, tmp_path):
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    text = (tmp_path / "doc" / "lsup_x4.md").read_text()
+    assert "lsup_x4 is built to drive 15 pF" in text
+    assert "| Fall transition, A to X | input transition 0.1 ns, load 15 pF | 1.144 | ns |" in text
+    assert "load 15 pF" not in (tmp_path / "doc" / "lsup_x1.md").read_text()
+
+
+# meanings of the specification rows
+
+def test_every_row_that_a_datasheet_lists_has_a_meaning():
+    specs = views.spec_rows()
+    listed = [spec for name, spec in specs.items() if views.owner(name) in cells.CELLS]
+    assert listed
+    for spec in listed:
+        assert views.row_meaning(spec, specs).strip(), spec["name"]
+
+
+def test_meanings_fill_only_rows_that_the_limits_leave_empty():
+    specs = views.spec_rows()
+    for name in views.ROW_MEANINGS:
+        assert name in specs and not specs[name].get("about"), name
+
+
+def test_row_without_a_meaning_fails():
+    specs = {"probe_x1_vmin": {"name": "probe_x1_vmin", "figure": "fight.probe_x1_vmin_v", "max": 0.85}}
+    with pytest.raises(ViewsError, match="spec row probe_x1_vmin has no meaning"):
+        views.row_meaning(specs["probe_x1_vmin"], specs)
+
+
+def test_row_of_another_rows_figure_takes_its_meaning():
+    specs = views.spec_rows()
+    assert views.row_meaning(specs["lsup_x1_vmin_stretch"], specs) == specs["lsup_x1_vmin"]["about"]
+
+
+def test_note_follows_the_meaning():
+    specs = views.spec_rows()
+    meaning = views.row_meaning(specs["iso_latch_x1_float_iddq"], specs)
+    assert meaning.startswith("VDD current while the cell holds either level with ISO_N low and A at VDD/2")
+    assert meaning.endswith("which the isolation bench adds because Magic's extraction has no well junction.")
+
+
+# energies below zero
+
+def test_sheet_explains_an_energy_below_zero(lib_dir, corners, tmp_path):
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    assert "An energy below zero" not in (tmp_path / "doc" / "lsup_x1.md").read_text()
+
+    # 1.125 and 1.126 at the entry of the VDD energy of lsup_x1 become -2.251 and 1.126
+    edit(lib_dir, corners, "typ", '"1.105, 1.115, 1.125, 1.135, 1.145"', '"1.105, 1.115, -2.251, 1.135, 1.145"', 1)
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    text = (tmp_path / "doc" / "lsup_x1.md").read_text()
+    assert "| Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | -1.125 | pJ |" in text
+    assert text.count("An energy below zero means that the supply took back more charge than it gave") == 1
+    assert "coupling charge of those rises" not in text
+
+
+def test_latch_sheet_explains_the_windows_of_its_enable(latch_dir, corners, monkeypatch):
+    monkeypatch.setitem(views.CELLS, "iso_latch_x1", LATCH)
+    energy = '"1.300, 1.301, 1.302", \\\n            "1.310, 1.311, 1.312"'
+    edit(latch_dir, corners, "typ", energy, energy.replace("1.312", "-3.312"))
+    text = views.datasheet("iso_latch_x1", latch_views(latch_dir, corners), corners, libraries_of(latch_dir, corners),
+                           [], views.spec_rows())
+    assert "An energy below zero" in text
+    assert "The windows of the arc from ISO_N each hold a rise of ISO_N, while its falls and the moves of A lie " \
+           "between them" in text

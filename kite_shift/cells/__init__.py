@@ -32,6 +32,7 @@ class Cell:
     supplies: tuple = field(default=SUPPLIES)
     latch: Latch = None
     loads_pf: tuple = None
+    rated_load_pf: float = None
 
     @property
     def inputs(self):
@@ -58,6 +59,7 @@ CELLS = {
         shifter="LH",
         about="level shifter from the VDD domain up to the IOVDD domain, whose tapered buffer drives an analog pad",
         loads_pf=(0.01, 0.1, 0.5, 2.0, 5.0, 10.0, 15.0, 22.0, 30.0),
+        rated_load_pf=15.0,
     ),
     "lsdn_x1": Cell(
         "lsdn_x1", "level_shifter",

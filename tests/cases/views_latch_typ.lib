@@ -16,6 +16,7 @@ library (views_latch_typ) {
   slew_lower_threshold_pct_fall : 10;
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
+  default_max_transition : 2;
   lu_table_template (kite_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -150,6 +151,7 @@ library (views_latch_typ) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       function : "IQ";
+      max_capacitance : 0.2;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;

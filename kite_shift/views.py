@@ -1075,9 +1075,10 @@ def load_limits(name, by_corner, libraries, descriptor=None):
 
 def load_section(limits):
     lines = ["", "## Load limits", "",
-             "An output drives at most its max_capacitance, the largest load at which both of its transitions stay "
-             "within its max_transition at the slow corner for every input transition of the tables, rounded down. "
-             "Every Liberty corner states the same limits.", ""]
+             "An output drives at most its max_capacitance. That is the load at which the slower of its transitions "
+             "at the slow corner reaches its max_transition, at the worst input transition of the tables, rounded "
+             "down, or the largest load of the tables where no transition reaches the limit. Every Liberty corner "
+             "states the same limits.", ""]
     rows = [(limit.pin, printed(limit.capacitance_pf), printed(limit.transition_ns)) for limit in limits]
     return lines + _markdown_table(("Output", "max_capacitance (pF)", "max_transition (ns)"), rows)
 

@@ -850,3 +850,27 @@ def test_latch_sheet_explains_the_windows_of_its_enable(latch_dir, corners, monk
     assert "An energy below zero" in text
     assert "The windows of the arc from ISO_N each hold a rise of ISO_N, while its falls and the moves of A lie " \
            "between them" in text
+
+
+def test_committed_sheets_state_the_load_limits_of_the_committed_liberty(committed):
+    for name, descriptor in cells.CELLS.items():
+        if not descriptor.outputs:
+            continue
+        text = (ROOT / "doc" / "datasheets" / f"{name}.md").read_text()
+        expected = {}
+        for pin in descriptor.outputs:
+            found = committed["slow"].cells[name].pins[pin.name]
+            transition = found.max_transition_ns or committed["slow"].default_max_transition_ns
+            expected[pin.name] = (liberty.printed(found.max_capacitance_pf), liberty.printed(transition))
+        assert load_rows(text) == expected, name
+
+
+def test_committed_sheet_of_lsup_x4_gives_the_typ_figures_at_its_rated_load(committed):
+    descriptor = cells.CELLS["lsup_x4"]
+    text = (ROOT / "doc" / "datasheets" / "lsup_x4.md").read_text()
+    typ = text.split("### typ", 1)[1].split("\n### ", 1)[0]
+    arc = committed["typ"].cells["lsup_x4"].arcs[0]
+    for kind, label in views.TIMING_LABELS:
+        table = arc.tables[kind]
+        value = table.at(Entry(views.ENTRY.transition, views.load_column(table, descriptor.rated_load_pf)))
+        assert f"| {label}, A to X | input transition 0.1 ns, load 15 pF | {views._figure(value)} | ns |" in typ

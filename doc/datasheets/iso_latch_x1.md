@@ -15,6 +15,14 @@ iso_latch_x1 is a latching isolation cell in the VDD domain, holding X while ISO
 | IOVDD | power |  | pad-side supply |
 | VSS | ground |  | common ground |
 
+## Load limits
+
+An output drives at most its max_capacitance. That is the load at which the slower of its transitions at the slow corner reaches its max_transition, at the worst input transition of the tables, rounded down, or the largest load of the tables where no transition reaches the limit. Every Liberty corner states the same limits.
+
+| Output | max_capacitance (pF) | max_transition (ns) |
+|---|---|---|
+| X | 0.2 | 2 |
+
 ## Operation
 
 ISO_N high makes the latch transparent. ISO_N low closes it, and X keeps the level that A had when ISO_N fell, whether A then moves, floats or loses its driver to a switched-off domain.
@@ -26,11 +34,24 @@ ISO_N high makes the latch transparent. ISO_N low closes it, and X keeps the lev
 
 A rising ISO_N moves X only where A differs from the stored level, and its delay is given for that case. A has to settle a setup time before ISO_N falls and stay a hold time after it, each from 50 % of A to 50 % of ISO_N. A negative hold means that A may already move that long before ISO_N falls and the old level is still stored. A high pulse of ISO_N shorter than the minimum width may leave the old level stored.
 
+X is undefined from power-up until ISO_N first goes high, because a closed latch settles at either level as VDD rises. The Verilog model gives X as x until then.
+
 For each edge of A the characterisation searches, with X loaded by the smallest load of the delay tables, the shortest time before the fall of ISO_N at which the new level is still stored, which gives the setup. It then searches the longest time at which X stays within half its swing of the old level throughout, whose negative gives the hold. Each is moved 10 % of its magnitude toward the safe side. The minimum high pulse is the narrowest pulse of ISO_N that stores both levels, widened by the same share.
+
+### Static timing
+
+OpenSTA reads the cell as a latch that is transparent while ISO_N is high, checks A against the ISO_N clock and borrows time through the open latch. While the ISO_N clock is ideal its transition is 0 ns, below the first index of the constraint tables, 0.02 ns, and OpenSTA 3.1 extrapolates each table along the line through its first two rows. A timing run therefore gives the clock the transition of its driver with set_clock_transition, and no less than 0.02 ns. The table sets the typ figures of an ideal clock beside those at 0.3 ns, for a transition of A of 0.02 ns.
+
+| Check | Ideal ISO_N, extrapolated | ISO_N transition 0.3 ns | Unit |
+|---|---|---|---|
+| Setup, A rising | 0.1071 | 0.2011 | ns |
+| Setup, A falling | 0.1736 | 0.1134 | ns |
+| Hold, A rising | -0.07995 | -0.1577 | ns |
+| Hold, A falling | -0.1055 | -0.06328 | ns |
 
 ## Characteristics
 
-The figures are read from the Liberty of each corner, which is characterised on the extracted netlist. Timing and energy are taken at one entry of each table, given as the condition, and the delays of the Verilog model come from the same entry. Delays run from 50 % of the input swing to 50 % of the output swing, each referred to its own rail, and transitions from 10 % to 90 %. Rise and fall name the edge of the output. The energy of a supply is what one rising and one falling output transition draw from it together, less its leakage, and on the supply that charges the load less the C V^2 of the load. Leakage is the static power of each supply in each input state, at the DC operating point, with the gate current through a high input counted on that input's supply. The extracted netlist holds no well junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them. The leakage states of a latch name the stored level by X. Setup, hold and pulse width are read at one entry of their tables, the same entry as the timing checks of the Verilog model.
+The figures are read from the Liberty of each corner, which is characterised on the extracted netlist. Timing and energy are taken at one entry of each table, given as the condition, and the delays of the Verilog model come from the same entry. Delays run from 50 % of the input swing to 50 % of the output swing, each referred to its own rail, and transitions from 10 % to 90 %. Rise and fall name the edge of the output. The energy of a supply is what one rising and one falling output transition draw from it together, less its leakage, and on the supply that charges the load less the C V^2 of the load. Leakage is the static power of each supply in each input state, at the DC operating point, with the gate current through a high input counted on that input's supply. The extracted netlist holds no well junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them. An energy below zero means that the supply took back more charge than it gave within the windows of the two edges. A supply that feeds no transistor of the cell meets the switching nets only through the coupling capacitance of the layout. Over a whole cycle it draws nothing, and its figure is what the windows leave of the coupling charge, of either sign. The windows of the arc from ISO_N each hold a rise of ISO_N, while its falls and the moves of A lie between them, so the coupling charge of those rises stays in its figures. The leakage states of a latch name the stored level by X. Setup, hold and pulse width are read at one entry of their tables, the same entry as the timing checks of the Verilog model.
 
 ### typ
 
@@ -156,7 +177,7 @@ The specification sets these limits on iso_latch_x1.
 | Row | Bench | Meaning | Limit |
 |---|---|---|---|
 | iso_latch_x1_hold | isolation | distance of X from the latched level with ISO_N low and A at VDD/2, for either level | at most 0.1 V |
-| iso_latch_x1_float_iddq | isolation |  | at most 100 nA |
+| iso_latch_x1_float_iddq | isolation | VDD current while the cell holds either level with ISO_N low and A at VDD/2, averaged over the last tenth of each hold, the worse of the two. The figure includes the junction of the VDD NWell band to the substrate, which the isolation bench adds because Magic's extraction has no well junction. | at most 100 nA |
 
 The values were measured by `signoff run signoff/kite_shift.toml`.
 

@@ -15,9 +15,17 @@ iso_lo_x1 is a clamp-low isolation cell in the VDD domain, with X = A & ISO_N.
 | IOVDD | power |  | pad-side supply |
 | VSS | ground |  | common ground |
 
+## Load limits
+
+An output drives at most its max_capacitance. That is the load at which the slower of its transitions at the slow corner reaches its max_transition, at the worst input transition of the tables, rounded down, or the largest load of the tables where no transition reaches the limit. Every Liberty corner states the same limits.
+
+| Output | max_capacitance (pF) | max_transition (ns) |
+|---|---|---|
+| X | 0.2 | 2 |
+
 ## Characteristics
 
-The figures are read from the Liberty of each corner, which is characterised on the extracted netlist. Timing and energy are taken at one entry of each table, given as the condition, and the delays of the Verilog model come from the same entry. Delays run from 50 % of the input swing to 50 % of the output swing, each referred to its own rail, and transitions from 10 % to 90 %. Rise and fall name the edge of the output. The energy of a supply is what one rising and one falling output transition draw from it together, less its leakage, and on the supply that charges the load less the C V^2 of the load. Leakage is the static power of each supply in each input state, at the DC operating point, with the gate current through a high input counted on that input's supply. The extracted netlist holds no well junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them.
+The figures are read from the Liberty of each corner, which is characterised on the extracted netlist. Timing and energy are taken at one entry of each table, given as the condition, and the delays of the Verilog model come from the same entry. Delays run from 50 % of the input swing to 50 % of the output swing, each referred to its own rail, and transitions from 10 % to 90 %. Rise and fall name the edge of the output. The energy of a supply is what one rising and one falling output transition draw from it together, less its leakage, and on the supply that charges the load less the C V^2 of the load. Leakage is the static power of each supply in each input state, at the DC operating point, with the gate current through a high input counted on that input's supply. The extracted netlist holds no well junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them. An energy below zero means that the supply took back more charge than it gave within the windows of the two edges. A supply that feeds no transistor of the cell meets the switching nets only through the coupling capacitance of the layout. Over a whole cycle it draws nothing, and its figure is what the windows leave of the coupling charge, of either sign.
 
 ### typ
 
@@ -117,8 +125,8 @@ The specification sets these limits on iso_lo_x1.
 |---|---|---|---|
 | iso_lo_x1_clamp | isolation | X with ISO_N low and A at VDD/2. The isolation bench prints the distance of X from VSS. | at most 0.1 V |
 | iso_lo_x1_float_iddq | isolation | VDD current with ISO_N low and A at VDD/2. The figure includes the junction of the VDD NWell band to the substrate, which the isolation bench adds because Magic's extraction has no well junction. | at most 100 nA |
-| iso_lo_x1_nml | vtc |  | at least 0.3 V |
-| iso_lo_x1_nmh | vtc |  | at least 0.3 V |
+| iso_lo_x1_nml | vtc | VIL, the lower point of unity gain of the DC transfer curve from A to X, ISO_N high | at least 0.3 V |
+| iso_lo_x1_nmh | vtc | VDD less VIH, the upper point of unity gain of the DC transfer curve from A to X, ISO_N high | at least 0.3 V |
 
 The values were measured by `signoff run signoff/kite_shift.toml`.
 

@@ -15,6 +15,14 @@ lsup_en_x1 is a level shifter from the VDD domain up to the IOVDD domain, gated 
 | IOVDD | power |  | pad-side supply |
 | VSS | ground |  | common ground |
 
+## Load limits
+
+An output drives at most its max_capacitance. That is the load at which the slower of its transitions at the slow corner reaches its max_transition, at the worst input transition of the tables, rounded down, or the largest load of the tables where no transition reaches the limit. Every Liberty corner states the same limits.
+
+| Output | max_capacitance (pF) | max_transition (ns) |
+|---|---|---|
+| X | 0.0825693 | 2 |
+
 ## Characteristics
 
 The figures are read from the Liberty of each corner, which is characterised on the extracted netlist. Timing and energy are taken at one entry of each table, given as the condition, and the delays of the Verilog model come from the same entry. Delays run from 50 % of the input swing to 50 % of the output swing, each referred to its own rail, and transitions from 10 % to 90 %. Rise and fall name the edge of the output. The energy of a supply is what one rising and one falling output transition draw from it together, less its leakage, and on the supply that charges the load less the C V^2 of the load. Leakage is the static power of each supply in each input state, at the DC operating point, with the gate current through a high input counted on that input's supply. The extracted netlist holds no well junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them.
@@ -115,11 +123,11 @@ The specification sets these limits on lsup_en_x1.
 
 | Row | Bench | Meaning | Limit |
 |---|---|---|---|
-| lsup_en_x1_vmin | fight |  | at most 0.85 V |
-| lsup_en_x1_fight_delay | fight |  | at most 3 ns |
-| lsup_en_x1_nml | vtc |  | at least 0.3 V |
-| lsup_en_x1_nmh | vtc |  | at least 0.3 V |
-| lsup_en_x1_iddq | static |  | at most 100 nA |
+| lsup_en_x1_vmin | fight | lowest VDD at which X follows A both ways within 20 ns with EN high, IOVDD at the corner | at most 0.85 V |
+| lsup_en_x1_fight_delay | fight | slower edge from A to X with EN high, 20 fF load, 100 ps input edge | at most 3 ns |
+| lsup_en_x1_nml | vtc | highest level to which A can fall from VDD with X falling within 20 ns and staying low, EN high | at least 0.3 V |
+| lsup_en_x1_nmh | vtc | VDD less the lowest high level of A that X follows within 20 ns, EN high | at least 0.3 V |
+| lsup_en_x1_iddq | static | worst static current of any rail in any state of A and EN | at most 100 nA |
 | lsup_en_x1_off_x | enable | X with EN low, VDD at 0 V and A at 0 V or open | at most 0.1 V |
 | lsup_en_x1_off_iddq | enable | IOVDD current with EN low and VDD at 0 V. The figure includes the junction of the IOVDD NWell band to the substrate, which the enable bench adds. | at most 100 nA |
 | lsup_en_x1_ramp_x | enable | highest X while VDD ramps from 0 V to the corner in 1 us with EN low | at most 0.3 V |

@@ -14,6 +14,14 @@ lsup_x1 is a level shifter from the VDD domain up to the IOVDD domain, with X = 
 | IOVDD | power |  | pad-side supply |
 | VSS | ground |  | common ground |
 
+## Load limits
+
+An output drives at most its max_capacitance. That is the load at which the slower of its transitions at the slow corner reaches its max_transition, at the worst input transition of the tables, rounded down, or the largest load of the tables where no transition reaches the limit. Every Liberty corner states the same limits.
+
+| Output | max_capacitance (pF) | max_transition (ns) |
+|---|---|---|
+| X | 0.143969 | 2 |
+
 ## Characteristics
 
 The figures are read from the Liberty of each corner, which is characterised on the extracted netlist. Timing and energy are taken at one entry of each table, given as the condition, and the delays of the Verilog model come from the same entry. Delays run from 50 % of the input swing to 50 % of the output swing, each referred to its own rail, and transitions from 10 % to 90 %. Rise and fall name the edge of the output. The energy of a supply is what one rising and one falling output transition draw from it together, less its leakage, and on the supply that charges the load less the C V^2 of the load. Leakage is the static power of each supply in each input state, at the DC operating point, with the gate current through a high input counted on that input's supply. The extracted netlist holds no well junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them.
@@ -82,9 +90,9 @@ The specification sets these limits on lsup_x1.
 | Row | Bench | Meaning | Limit |
 |---|---|---|---|
 | lsup_x1_vmin | fight | lowest VDD at which X follows A both ways within 20 ns, IOVDD at the corner | at most 0.85 V |
-| lsup_x1_vmin_stretch | fight |  | at most 0.75 V, stretch goal |
+| lsup_x1_vmin_stretch | fight | lowest VDD at which X follows A both ways within 20 ns, IOVDD at the corner | at most 0.75 V, stretch goal |
 | lsup_x1_fight_delay | fight | slower edge from A to X, 20 fF load, 100 ps input edge | at most 3 ns |
-| lsup_x1_nml | vtc |  | at least 0.3 V |
+| lsup_x1_nml | vtc | highest level to which A can fall from VDD with X falling within 20 ns and staying low | at least 0.3 V |
 | lsup_x1_nmh | vtc | VDD less the lowest high level of A that X follows within 20 ns | at least 0.3 V |
 | lsup_x1_iddq | static | worst static current of any rail in any input state | at most 100 nA |
 | lsup_x1_yield | yield | share of samples in which X follows A both ways within 20 ns at the corner | mean of 30 samples at least 0.9999 |

@@ -14,9 +14,17 @@ lsup_x4 is a level shifter from the VDD domain up to the IOVDD domain, whose tap
 | IOVDD | power |  | pad-side supply |
 | VSS | ground |  | common ground |
 
+## Load limits
+
+An output drives at most its max_capacitance. That is the load at which the slower of its transitions at the slow corner reaches its max_transition, at the worst input transition of the tables, rounded down, or the largest load of the tables where no transition reaches the limit. Every Liberty corner states the same limits.
+
+| Output | max_capacitance (pF) | max_transition (ns) |
+|---|---|---|
+| X | 27.1678 | 20 |
+
 ## Characteristics
 
-The figures are read from the Liberty of each corner, which is characterised on the extracted netlist. Timing and energy are taken at one entry of each table, given as the condition, and the delays of the Verilog model come from the same entry. Delays run from 50 % of the input swing to 50 % of the output swing, each referred to its own rail, and transitions from 10 % to 90 %. Rise and fall name the edge of the output. The energy of a supply is what one rising and one falling output transition draw from it together, less its leakage, and on the supply that charges the load less the C V^2 of the load. Leakage is the static power of each supply in each input state, at the DC operating point, with the gate current through a high input counted on that input's supply. The extracted netlist holds no well junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them.
+The figures are read from the Liberty of each corner, which is characterised on the extracted netlist. Timing and energy are taken at one entry of each table, given as the condition, and the delays of the Verilog model come from the same entry. Delays run from 50 % of the input swing to 50 % of the output swing, each referred to its own rail, and transitions from 10 % to 90 %. Rise and fall name the edge of the output. The energy of a supply is what one rising and one falling output transition draw from it together, less its leakage, and on the supply that charges the load less the C V^2 of the load. Leakage is the static power of each supply in each input state, at the DC operating point, with the gate current through a high input counted on that input's supply. The extracted netlist holds no well junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them. lsup_x4 is built to drive 15 pF, so its delays and transitions are also given at that load, a point of its own load grid.
 
 ### typ
 
@@ -29,6 +37,10 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Fall delay, A to X | input transition 0.1 ns, load 0.5 pF | 1.003 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.2552 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.2526 | ns |
+| Rise delay, A to X | input transition 0.1 ns, load 15 pF | 3.806 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 15 pF | 4.336 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 15 pF | 6.931 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 15 pF | 6.518 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.5 pF | 0.03549 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.5 pF | 3.403 | pJ |
 | Input capacitance, A |  | 0.03217 | pF |
@@ -48,6 +60,10 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Fall delay, A to X | input transition 0.1 ns, load 0.5 pF | 1.65 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.4059 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.3765 | ns |
+| Rise delay, A to X | input transition 0.1 ns, load 15 pF | 6.109 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 15 pF | 6.412 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 15 pF | 11.05 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 15 pF | 9.588 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.5 pF | 0.02874 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.5 pF | 2.712 | pJ |
 | Input capacitance, A |  | 0.03136 | pF |
@@ -67,6 +83,10 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Fall delay, A to X | input transition 0.1 ns, load 0.5 pF | 0.6762 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.1743 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.5 pF | 0.1898 | ns |
+| Rise delay, A to X | input transition 0.1 ns, load 15 pF | 2.595 | ns |
+| Fall delay, A to X | input transition 0.1 ns, load 15 pF | 3.264 | ns |
+| Rise transition, A to X | input transition 0.1 ns, load 15 pF | 4.685 | ns |
+| Fall transition, A to X | input transition 0.1 ns, load 15 pF | 4.967 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.5 pF | 0.04477 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.5 pF | 4.303 | pJ |
 | Input capacitance, A |  | 0.03335 | pF |
@@ -81,9 +101,9 @@ The specification sets these limits on lsup_x4.
 
 | Row | Bench | Meaning | Limit |
 |---|---|---|---|
-| lsup_x4_vmin | fight |  | at most 0.85 V |
+| lsup_x4_vmin | fight | lowest VDD at which X follows A both ways within 20 ns with 15 pF on X, IOVDD at the corner | at most 0.85 V |
 | lsup_x4_fight_delay | fight | 15 pF load, the padres pin of sg13g2_IOPadAnalog | at most 20 ns |
-| lsup_x4_iddq | static |  | at most 200 nA |
+| lsup_x4_iddq | static | worst static current of any rail in any input state | at most 200 nA |
 | lsup_x4_yield | yield | share of samples in which X follows A both ways within 20 ns at the corner | mean of 30 samples at least 0.9999 |
 | lsup_x4_vmin_margin | yield | mean plus 3 sigma of the minimum VDD; below 0.95 V it keeps mean plus 3.72 sigma under 1.08 V | mean plus 3 sigma of 30 samples at most 0.95 V |
 

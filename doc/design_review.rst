@@ -13,7 +13,7 @@ The review of the plan and of the specification found the failing cases below. E
      - Fix
      - Test or run
    * - 1
-     - The receiving sg13_hv_pmos of lsdn_x1 is supplied from VDD. In the IOVDD NWell its body sits at 3.0 V, its threshold rises to about 1.45 V and X does not fall within 25 ns at typ, slow and fight_cold.
+     - The receiving sg13_hv_pmos of lsdn_x1 is supplied from VDD. In the IOVDD NWell its body sits at 3.0 V and its threshold rises to about 1.45 V. It then carries 16.7 nA in place of 32.6 uA at ss and 125 C, and X does not fall within 25 ns at typ, slow and fight_cold.
      - high
      - The template draws a ThickGateOx window inside the VDD NWell, kept TGO.e from the pad-side oxide and half of TGO.e from each side of the cell. Every PMOS sits in the NWell of its own source supply, and the schematic ties its body there so that LVS finds a wrong well.
      - The window is checked by the template tests. lsdn_x1 and lsdn_x4 use it, and their vtc rows, logic and LVS pass in the sign-off run.
@@ -26,7 +26,7 @@ The review of the plan and of the specification found the failing cases below. E
      - Every core-side pin of sg13g2_io belongs to vdd and drives thin gates. An up-shifter output wired there puts up to 3.6 V on a 1.2 V gate, and the sign-off does not judge voltages across devices.
      - high
      - 3.3 V nets of the strip reach only pins of the IOVDD domain. A project check compares the related power pin at both ends of every routed net.
-     - The domain check and its case of a mismatched net come with the strip block. lsup_x4_fight_delay loads X with the 15 pF of padres, and the sign-off run measured 4.0 ns at fight_cold and 5.1 ns at fight_hot.
+     - The domain check and its case of a mismatched net come with the strip block. lsup_x4_fight_delay loads X with the 15 pF of padres, and the datasheet of lsup_x4 gives what the sign-off run measured.
    * - 4
      - The yield rows need a bench named yield, and a full minimum-VDD search in every sample costs about ten transients.
      - high
@@ -76,16 +76,16 @@ The review of the plan and of the specification found the failing cases below. E
      - The Liberty states max_capacitance 0.2 pF, the last load of the grid, and a default_max_transition of 2 ns, but lsup_x1 and lsup_en_x1 reach a 2 ns output transition at about 0.06 to 0.08 pF at the slow corner. OpenSTA reported a max-slew violation of 1.7 ns on a load that the library calls legal.
      - medium
      - Each output's max_capacitance is the largest load at which its rise and fall transitions, at every input transition of the grid, stay within its limit at the slow corner, interpolated between the two loads around the crossing. The limit is the output's own max_transition where the cell registry gives one, else the library's. The libraries of all corners state the slow figure. A transition past the limit at the smallest load, or missing slow-corner results, stop the Liberty writer. With the wider latch and output NMOS of release 2, lsup_x1 states 0.144 pF and lsup_en_x1 0.083 pF, lsup_x4 27.2 pF against its own limit of 20 ns, lsdn_x4 the 0.8 pF at the end of its own grid, and the other cells 0.2 pF.
-     - Unit tests of the Liberty writer on a table that crosses the limit between two loads, on one just past it at the smallest load, on rise and fall worse in either order, on an output with its own limit and on missing slow results. A unit test reads the committed slow library into OpenSTA and finds no max-slew violation with every output at its max_capacitance, and violations on lsup_x1 and lsup_en_x1 at 2 % more. `make crosscheck` simulates each output at its max_capacitance at every corner and compares the transitions with the tables within 5 %. The liberty and arcs checks of the sign-off run.
+     - Unit tests of the Liberty writer on a table that crosses the limit between two loads, on one just past it at the smallest load, on rise and fall worse in either order, on an output with its own limit and on missing slow results. A unit test reads the committed slow library into OpenSTA and finds no max-slew violation with every output at its max_capacitance, and violations on lsup_x1, lsup_en_x1 and lsup_x4 at 2 % more. `make crosscheck` simulates each output at its max_capacitance at every corner and compares the transitions with the tables within 5 %. The liberty and arcs checks of the sign-off run.
    * - 17
      - Reading lef/\*.lef in name order loads fill_pitch and iso_lo_x1 before kite_site.lef. OpenROAD then warns ODB-0186 and leaves both masters without a site.
      - medium
      - `kite_shift.library_lef` writes the library LEF lef/kite_shift.lef beside the cell LEFs, with kite_site first and every cell of the Makefile after it. It refuses a missing or garbled cell LEF, a macro without SITE kite_site and two macros of one name. The strip block reads that file alone.
      - A unit test reads lef/kite_shift.lef alone into OpenROAD after the kit's technology LEF and finds every cell on kite_site with no warning. A second one reads the cell LEFs in name order and sees ODB-0186 for the cells before kite_site.lef. The unit tests of the generator cover each refusal, and the strip block that the routed check judges is built from the same file.
    * - 19
-     - The plan held that the output inverter of the up-shifters takes no part in the fight and can be made stronger alone. In the extracted lsup_x1 of release 1, a doubled output NMOS moved the fall at typ with 30 fF only from 1.39 to 1.19 ns, raised the minimum VDD at fight_cold from 0.694 to 0.705 V and the energy per cycle from 1191 to 1390 fJ, because its gate loads N1 and it conducts while N1 rises slowly.
+     - The plan held that the output inverter of the up-shifters takes no part in the fight and can be made stronger alone. In review runs on the extracted lsup_x1 of release 1, with devices repeated in its netlist and the wiring not redrawn, a doubled output NMOS moved the fall at typ with 30 fF only from 1.39 to 1.19 ns. It raised the minimum VDD at fight_cold by 11 mV and the energy per cycle by 17 %, because its gate loads N1 and it conducts while N1 rises slowly.
      - medium
-     - The latch and the output stage are sized together. The hand delay of both edges, from level-1 currents and the gate capacitance of the kit's model cards, picks the narrowest latch widened at the same pull-down to pull-up ratio, then the fewest output fingers, that cut release 1's fall to the share of sg13g2_LevelUp's. It chose three times the latch and three fingers of MNX. The pull-ups are folded into one diffusion each and sit above their pull-downs, so that N1 stays short.
-     - The aim line of Comparison with the kit's cells, from `make compare` on the committed layouts. lsup_x1 falls at typ in 0.665 ns against the kit's 0.690 ns and follows down to 0.681 V at fight_cold, and it draws 1.18 pJ per cycle from IOVDD against 0.60 pJ. Unit tests of the choice take a bound just either side of one core's share and check that a narrower latch and fewer fingers come first. The fight rows of the sign-off run.
+     - The latch and the output stage are sized together. In the same review runs, three times the latch with twice the output NMOS fell in 0.68 ns. The hand delay of both edges, from level-1 currents and the gate capacitance of the kit's model cards, picks the narrowest latch widened at the same pull-down to pull-up ratio, then the fewest output fingers, that cut release 1's fall to the share of sg13g2_LevelUp's. It chose three times the latch and three fingers of MNX. The pull-ups are folded into one diffusion each and sit above their pull-downs, so that N1 stays short.
+     - The aim line of Comparison with the kit's cells, from `make compare` on the committed layouts, which sets the fall, the minimum VDD and the energy per cycle of lsup_x1 beside those of sg13g2_LevelUp. Unit tests of the choice take a bound just either side of one core's share and check that a narrower latch and fewer fingers come first. The fight rows of the sign-off run.
 
 Rows 11 and 12 were found by reading the plan and the specification. Row 12 is measured by the vtc bench, and row 11 by the arcs check of the sign-off on iso_latch_x1. Its first characterisation took the hold from the same search as the setup, and the arcs check failed it where a data edge that the latch kept out still moved X past half its swing. The hold now comes from a search on the whole waveform of X. Row 17 was found by reading the views of release 1 into OpenROAD as a user of the library would.

@@ -1,6 +1,6 @@
 # Cell design
 
-This document describes the circuit, sizing and layout of each cell of kite-shift, the hand analysis that sizes them and the benches that measure them after extraction. The datasheets in doc/datasheets give each cell's pins, timing and measured figures, and doc/hand_analysis.md sets the hand figures beside the simulated ones.
+This document describes the circuit, sizing and layout of each cell of kite-shift, the hand analysis that sizes them and the benches that measure them after extraction. The datasheet of each cell gives its pins, timing and the figures that the last sign-off run measured, and the Hand analysis sets the hand figures beside the simulated ones.
 
 The sizing and the drawing of each cell live together in kite_shift/cells/CELL.py, as the functions `size` and `draw`. They use the shared solvers of kite_shift.sizing and kite_shift.handcalc and the Canvas and device helpers of kite_shift.layout, and no shared module imports a cell module. `python3.11 -m kite_shift.sizing CELL` and `python3.11 -m kite_shift.layout CELL` look the cell up by its name in the registry of kite_shift.cells, which also holds its pins and function. A new cell adds its CDL, its module, its bench lines and its registry entry.
 
@@ -8,7 +8,7 @@ The sizing and the drawing of each cell live together in kite_shift/cells/CELL.p
 
 An inverter at VDD gives A_N. Two sg13_hv_nmos pull-downs, driven by A and A_N, fight a cross-coupled pair of sg13_hv_pmos at IOVDD, and an inverter at IOVDD buffers the latch node N1 to X. A diode-connected sg13_hv_pmos sits in series between each pull-up and its node. At the moment the latch flips, the diode passes only the current of a device just above its threshold, so the pull-down has to beat that current and not a PMOS at the full 3.6 V of gate drive. The kit's sg13g2_LevelUp is a plain latch.
 
-`kite_shift.sizing` sizes the cell from the level-1 table and writes sizing/lsup_x1.toml, which the layout generator reads. The input inverter takes the KR that puts its switching threshold at VDD/2, and the pull-down is the narrowest whole number of fingers that flips the latch at the fight corners with margin against a 0.5 um pull-up. A test checks that cells/lsup_x1.cdl holds the same sizes. doc/hand_analysis.md sets the hand figures beside those simulated on the extracted cell at every corner, and says why the two differ.
+`kite_shift.sizing` sizes the cell from the level-1 table and writes sizing/lsup_x1.toml, which the layout generator reads. The input inverter takes the KR that puts its switching threshold at VDD/2, and the pull-down is the narrowest whole number of fingers that flips the latch at the fight corners with margin against a 0.5 um pull-up. A test checks that cells/lsup_x1.cdl holds the same sizes. The Hand analysis sets the hand figures beside those simulated on the extracted cell at every corner, and says why the two differ.
 
 The falling edge of X waits for N1 to rise through the diode-limited pull-up, so the latch and the output inverter are sized together. The whole latch is widened at the same pull-down to pull-up ratio, which charges N1 with more current and leaves the fight's ratio and the hand minimum VDD unchanged, and the output NMOS takes more fingers. The hand analysis gives the delay of both edges from the gate capacitance of the kit's model cards and level-1 currents, and the sizing takes the narrowest latch, then the fewest output fingers, that cuts release 1's fall to the share of the kit's sg13g2_LevelUp. It chose three times the latch and three fingers of MNX, and the section Latch and output stage of the Hand analysis gives the table.
 
@@ -18,7 +18,7 @@ Each pull-up and its diode are folded into one diffusion of four fingers, with t
 
 A thick-oxide inverter supplied from VDD receives A, which swings to IOVDD, and gives A_N. A thin-oxide inverter at VDD restores the edge and drives X. The receiving sg13_hv_nmos and sg13_hv_pmos sit in the ThickGateOx window of the core-side tier, the PMOS in the VDD NWell with its body at VDD. In the IOVDD NWell the body effect would lift its threshold to about VDD or above, and A_N could not rise.
 
-No single stage supplied from VDD can switch at IOVDD/2, because its switching threshold stays below VDD - |VTP|. `kite_shift.sizing` therefore sizes the receiving inverter for the largest low-level noise margin at the slow corner. MN0 is one narrow finger, and MP0 takes fingers of the widest size that the window leaves in its row while one more finger still raises the level-1 NML by a millivolt. The output inverter has the sizes of the input inverter of lsup_x1. doc/hand_analysis.md shows the threshold that one stage cannot reach and the margins that the chosen one gives, beside the DC transfer curve of the extracted cell.
+No single stage supplied from VDD can switch at IOVDD/2, because its switching threshold stays below VDD - |VTP|. `kite_shift.sizing` therefore sizes the receiving inverter for the largest low-level noise margin at the slow corner. MN0 is one narrow finger, and MP0 takes fingers of the widest size that the window leaves in its row while one more finger still raises the level-1 NML by a millivolt. The output inverter has the sizes of the input inverter of lsup_x1. The Hand analysis shows the threshold that one stage cannot reach and the margins that the chosen one gives, beside the DC transfer curve of the extracted cell.
 
 Magic grows ThickGateOx around a thick diffusion, so a thick device in the window keeps its diffusion inside the window by that much. `kite_shift.template.window_rows` gives the rows that such a device meets, window_nmos and window_pmos, and the layout function returns the window's x extent, which `Canvas.frame_properties` checks against the side clearance.
 
@@ -28,18 +28,11 @@ On a slow rising edge of A, X rises before A reaches half of IOVDD, so the risin
 
 lsdn_x4 is lsdn_x1 with four times the drive. Its output inverter at VDD has four times the NMOS fingers of lsdn_x1's, eight full fingers of the core NMOS row, and the PMOS that the shared matched-inverter solver gives for the same KR, so that its switching threshold stays at VDD/2 at the typ corner.
 
-The output inverter loads A_N with four times lsdn_x1's gate. MP0 charges A_N with only VDD on its gate, so a receiving stage kept at lsdn_x1's size would leave the falling edge of X slower than lsdn_x1's at any load up to several hundred fF. `kite_shift.cells.lsdn_x4` therefore takes the receiving inverter from lsdn_x1's solver and repeats it four times, MN0 in 4 fingers and MP0 in 32. KR stays that of lsdn_x1, and with it every critical voltage, and so does the current of the stage per um of the gate that it drives. A study on schematic netlists at typ, with an input transition of 0.1 ns, set the four copies against fewer.
+The output inverter loads A_N with four times lsdn_x1's gate. MP0 charges A_N with only VDD on its gate, so a receiving stage kept at lsdn_x1's size would charge four times the gate on the same current, and each edge of A_N would take about that much longer. `kite_shift.cells.lsdn_x4` therefore takes the receiving inverter from lsdn_x1's solver and repeats it four times, MN0 in 4 fingers and MP0 in 32. KR stays that of lsdn_x1, and with it every critical voltage, and so does the current of the stage per um of the gate that it drives. The section lsdn_x4 of the Hand analysis gives that current and the critical voltages against the extracted cell.
 
-| Receiving stage | Output inverter | Delay rise / fall at 30 fF (ns) | Delay rise / fall at 120 fF (ns) | Capacitance of A (fF) |
-|---|---|---|---|---|
-| lsdn_x1's | lsdn_x1's | 0.152 / 0.249 | 0.281 / 0.350 | 7.6 |
-| lsdn_x1's | four times | 0.195 / 0.439 | 0.251 / 0.500 | 7.6 |
-| lsdn_x1's twice | four times | 0.140 / 0.288 | 0.185 / 0.334 | 15.2 |
-| lsdn_x1's four times | four times | 0.109 / 0.206 | 0.148 / 0.243 | 30.5 |
+The price is four times the gate capacitance on A, which the pad or the IOVDD driver that serves a down-shifter carries easily, and a ThickGateOx window that reaches to 35.4 um. The layout is lsdn_x1's with the output inverter moved to x = 40 um, beyond the wider window.
 
-With four copies, lsdn_x4 at 120 fF switches as fast as lsdn_x1 at 30 fF. The price is about 30 fF on A, which the pad or the IOVDD driver that serves a down-shifter carries easily, and a ThickGateOx window that reaches to 35.4 um. The layout is lsdn_x1's with the output inverter moved to x = 40 um, beyond the wider window. The section lsdn_x4 of the Hand analysis gives the currents of the stage per um of the output gate and the critical voltages against the extracted cell.
-
-The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured an NML of at least 0.604 V, at fight_cold, within 0.1 mV of lsdn_x1's at every corner. The worst static current is 53.5 nA at fight_hot, against 14.7 nA for lsdn_x1, because four times the devices leak at 125 C. In the typ Liberty, at the table entry of the Verilog model (input transition 0.1 ns, load 0.03 pF), X follows A in 0.111 ns rising and 0.234 ns falling. At 0.2 pF it takes 0.181 ns and 0.297 ns, against 0.400 ns and 0.471 ns for lsdn_x1. The input capacitance of A is 29.2 fF.
+The Verilog model and the datasheet of lsdn_x4 read its tables at 0.12 pF, and those of lsdn_x1 at 0.03 pF. In the typ Liberty, with an input transition of 0.1 ns, lsdn_x4 follows A in 0.151 ns rising and 0.272 ns falling at 0.12 pF, against 0.158 ns and 0.287 ns for lsdn_x1 at 0.03 pF, so that at four times the load it switches as fast as lsdn_x1. The datasheet of lsdn_x4 gives its input capacitance and the figures of its specification rows.
 
 ## lsup_en_x1
 
@@ -72,17 +65,7 @@ The last stage is sized for the pad's load and not as a multiple of lsup_x1's ou
 
 `kite_shift.layout` draws the core with lsup_x1's code and places the three stages to its right in the pad-side tier, each from where the diffusions before it end, so that they follow as the latch grows. The solver sizes the middle and last stages for the room that the row leaves beyond the furthest the core may reach, and the drawing fails if the last stage comes within the side clearance of the right edge. N1 runs on the first track of the pad-side tier to the first stage, B1 on the second track to the middle stage and B2 on the first track to the last stage. A Metal2 run joins the drains of the last stage in each row, and the X pin is the strap between the two runs at the first NMOS drain. The section lsup_x4 of the Hand analysis sets the hand delay and transition of the last stage beside the simulated ones.
 
-The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured these figures with 15 pF on X. The fight delay is the slower edge, and the iddq row's worst rail current was 16.4 nA, at fight_hot.
-
-| Corner | Minimum VDD (V) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |
-|---|---|---|---|---|---|
-| typ | 0.638 | 3.80 | 4.30 | 6.93 | 6.51 |
-| slow | 0.693 | 6.10 | 6.35 | 11.05 | 9.58 |
-| fast | 0.582 | 2.59 | 3.25 | 4.68 | 4.95 |
-| fight_cold | 0.690 | 3.07 | 4.02 | 5.10 | 5.91 |
-| fight_hot | 0.623 | 4.26 | 5.13 | 7.12 | 8.05 |
-
-At the slow corner X settles last, so that corner sets the minimum VDD. There the buffer's edge takes most of the 20 ns in which the fight bench lets X follow A, and a buffer sized for two thirds of X's transition limit instead of half followed only down to 0.834 V with release 1's latch.
+The datasheet of lsup_x4 gives the minimum VDD and the fight delay that the sign-off run measured with 15 pF on X, and the Hand analysis gives the simulated delay and transition of each edge on that load at every corner. At the slow corner X settles last, so that corner sets the minimum VDD. There the buffer's edge takes most of the 20 ns in which the fight bench lets X follow A, which is why the last stage keeps its transition within half of X's limit rather than a larger share.
 
 ## fill_pitch
 
@@ -100,7 +83,7 @@ iso_lo_x1 is a clamp-low isolation cell in the VDD domain. A two-input NAND at V
 
 `kite_shift.sizing` writes sizing/iso_lo_x1.toml. The pull-ups MPA and MPI take the full finger of the core PMOS row. The solver for series stacks finds the source voltage of MNA with A and the NAND output both at VDD/2, and the threshold of MNA, raised there by the body effect, gives the KR that puts the NAND's switching threshold for A at VDD/2 at the typ corner. The stack width follows from that KR, and a test checks that cells/iso_lo_x1.cdl holds the same sizes. The output inverter has the sizes of the input inverter of lsup_x1. In the layout the stack and the two pull-ups each share one diffusion, with the ISO_N gates on the left and the A gates on the right, and a poly column joins each NMOS gate to its PMOS gate.
 
-The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured X at most 8.7 uV from VSS and a VDD current of at most 14.1 nA with ISO_N low and A at VDD/2, the larger figures at fight_hot. With A at either rail the same run printed X within 0.1 uV and the VDD current within 0.07 nA of the VDD/2 case at every corner. Both noise margins of the DC transfer curve from A to X lie at 0.48 V or more at every corner. The same run gives iso_lo_x1 an area of 907.2 um², one full pad slot, as it gives lsup_x1. In the typ Liberty, at the table entry of the Verilog model (input transition 0.1 ns, load 0.03 pF), X follows A in 0.172 ns rising and 0.145 ns falling, against 0.367 ns and 0.660 ns for lsup_x1 at the same entry.
+The datasheet of iso_lo_x1 gives the clamp, the VDD current and the noise margins that the sign-off run measured, and its delays at the entry of the Verilog model. With A at either rail the same run printed X within 0.1 uV and the VDD current within 0.07 nA of the case with A at VDD/2 at every corner.
 
 ## iso_hi_x1
 
@@ -116,7 +99,7 @@ iso_hi_x1 is a clamp-high isolation cell in the VDD domain. A two-input NOR at V
 
 The isolation bench holds ISO high with A at VDD/2 and prints the drop of X below VDD and the VDD current of the cell with the junction of its VDD NWell band, and the same with A at each rail. The vtc bench sweeps A with ISO low for the hand analysis.
 
-The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured X at most 0.75 uV below VDD and a VDD current of at most 3.8 nA with ISO high and A at VDD/2, both at fight_hot. The same run gives the cell an area of 907.2 um². In the typ Liberty, at the table entry of the Verilog model, X follows A in 0.169 ns rising and 0.203 ns falling. doc/kit_comparison.md sets these beside sg13g2_or2_1.
+The datasheet of iso_hi_x1 gives the clamp and the VDD current that the sign-off run measured, and its delays at the entry of the Verilog model. The Comparison with the kit's cells sets its delays and energy beside those of sg13g2_or2_1.
 
 ## iso_latch_x1
 
@@ -142,13 +125,13 @@ The A gates sit in the devices next to the rails, MNA and MPA, and the enable ga
 
 The isolation bench stores a low and then a high. After each fall of ISO_N, A moves to VDD/2, and X is judged 20 us after ISO_N fell, long enough at 125 C for the leakage of the off input stage to move an S that no keeper held far beyond the 0.1 V of the hold row. The VDD current is the mean over the last tenth of each hold, because a single point of the transient carries a few nA of integration noise through the capacitance of the well. The same figures with A at each rail are printed beside them.
 
-Setup and hold of A against the falling ISO_N and the minimum high pulse of ISO_N come from the characteriser's own search on the extracted cell, described in the README under Latches, and the sign-off simulates each of them again and disturbs it 30 % short.
+Setup and hold of A against the falling ISO_N and the minimum high pulse of ISO_N come from the characteriser's own search on the extracted cell, which Characterisation and views describes in its section Latches. The sign-off simulates each of them again.
 
-The run of `signoff run signoff/kite_shift.toml` that the datasheet quotes measured X at most 8.7 uV from its stored level and a VDD current of at most 11.9 nA while the cell held with A at VDD/2, both at fight_hot. In the typ Liberty, at the entry of the Verilog checks (0.3 ns on ISO_N, 0.02 ns on A), the setup is 0.201 ns for a rising A and 0.113 ns for a falling one, the hold -0.158 ns and -0.063 ns, and the minimum high pulse of ISO_N 0.247 ns.
+The datasheet of iso_latch_x1 gives the hold of X and the VDD current that the sign-off run measured, and the setup, hold and minimum high pulse at the entry of the Verilog checks at every corner.
 
 ## Hand analysis
 
-`kite_shift.fit` fits KP, VT0, gamma, 2 phi_F and lambda of the four MOS devices to the kit's models at each corner, from ngspice DC sweeps, and writes handcalc/level1.toml. `kite_shift.handcalc` holds the level-1 equations of Ayers, Digital Integrated Circuits, second edition: the switching threshold from KR and its inverse, VIL and VIH at the unity-gain points, the noise margins, the body effect and a solver for series stacks. `make test` prints the switching thresholds of the book's three-input NAND beside the book's figures. `make report` simulates the vtc and fight benches at every corner and writes doc/hand_analysis.md.
+`kite_shift.fit` fits KP, VT0, gamma, 2 phi_F and lambda of the four MOS devices to the kit's models at each corner, from ngspice DC sweeps, and writes handcalc/level1.toml. `kite_shift.handcalc` holds the level-1 equations of Ayers, Digital Integrated Circuits, second edition. They give the switching threshold from KR and its inverse, VIL and VIH at the unity-gain points, the noise margins and the body effect, and a solver for series stacks. `make test` prints the switching thresholds of the book's three-input NAND beside the book's figures. `make report` simulates the vtc, fight and isolation benches at every corner and writes the Hand analysis.
 
 ## Benches
 

@@ -312,7 +312,7 @@ PAIRS = {"lsup_x1": "sg13g2_LevelUp", "lsdn_x1": "sg13g2_LevelDown", "iso_lo_x1"
 # delay and in energy per cycle at the first Liberty corner
 ISOLATION_AIM = 0.10
 
-# lsup_x1 followed down to 0.702 V at fight_cold in release 1
+# lsup_x1 followed down to 0.702 V at fight_cold in release 1's run of this comparison
 SHIFTER_VMIN_AIM_V = 0.712
 
 
@@ -419,6 +419,11 @@ def render(pairs, duts, table, vmin, liberty, fight):
         "output draw from it together, less its leakage over the cycle and, on the supply that charges the load, "
         "less the load's C V^2. Leakage is the mean over both input states of the power that VDD and IOVDD draw at "
         "the DC operating point. The area of a kite cell is its whole frame, one pad slot of the kit's IO library.",
+        "",
+        "The Liberty of the kite cells, which their datasheets quote, is made by another method. kite_shift.characterise "
+        "simulates one input pulse from the DC operating point at each point of its grid, with a time window of its "
+        "own for each load, and takes the energy of each edge on its own. Its delays and energies at this input "
+        "transition and load therefore differ from the ones below.",
         "",
         "| Kite cell | Kit cell | Kit cell taken as | Area, kite (um2) | Area, kit (um2) |",
         "|---|---|---|---|---|",

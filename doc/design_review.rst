@@ -78,7 +78,7 @@ The review of the plan and of the specification found the failing cases below. E
      - Each output's max_capacitance is the largest load at which its rise and fall transitions, at every input transition of the grid, stay within its limit at the slow corner, interpolated between the two loads around the crossing. The limit is the output's own max_transition where the cell registry gives one, else the library's. The libraries of all corners state the slow figure. A transition past the limit at the smallest load, or missing slow-corner results, stop the Liberty writer. With the wider latch and output NMOS of release 2, lsup_x1 states 0.144 pF and lsup_en_x1 0.083 pF, lsup_x4 27.2 pF against its own limit of 20 ns, lsdn_x4 the 0.8 pF at the end of its own grid, and the other cells 0.2 pF.
      - Unit tests of the Liberty writer on a table that crosses the limit between two loads, on one just past it at the smallest load, on rise and fall worse in either order, on an output with its own limit and on missing slow results. A unit test reads the committed slow library into OpenSTA and finds no max-slew violation with every output at its max_capacitance, and violations on lsup_x1, lsup_en_x1 and lsup_x4 at 2 % more. `make crosscheck` simulates each output at its max_capacitance at every corner and compares the transitions with the tables within 5 %. The liberty and arcs checks of the sign-off run.
    * - 17
-     - Reading lef/\*.lef in name order loads fill_pitch and iso_lo_x1 before kite_site.lef. OpenROAD then warns ODB-0186 and leaves both masters without a site.
+     - Reading lef/\*.lef of release 1 in name order loaded fill_pitch and iso_lo_x1 before kite_site.lef. OpenROAD then warned ODB-0186 and left both masters without a site, and so it does for every cell whose name sorts before kite_site.
      - medium
      - `kite_shift.library_lef` writes the library LEF lef/kite_shift.lef beside the cell LEFs, with kite_site first and every cell of the Makefile after it. It refuses a missing or garbled cell LEF, a macro without SITE kite_site and two macros of one name. The strip block reads that file alone.
      - A unit test reads lef/kite_shift.lef alone into OpenROAD after the kit's technology LEF and finds every cell on kite_site with no warning. A second one reads the cell LEFs in name order and sees ODB-0186 for the cells before kite_site.lef. The unit tests of the generator cover each refusal, and the strip block that the routed check judges is built from the same file.

@@ -1,6 +1,6 @@
 # kite-shift
 
-kite-shift is a library of level shifters between 1.2 V and 3.3 V and of isolation cells for IHP SG13G2. The cells sit in a strip between the sg13g2_io ring and the core, one cell in front of each pad, and give the core a way to reach the pads without its own level shifting.
+kite-shift is a library of level shifters between 1.2 V and 3.3 V and of isolation cells for IHP SG13G2. Each cell is one pad pitch wide and sits in a strip between the sg13g2_io ring and the core.
 
 ## Design
 
@@ -57,7 +57,7 @@ read_lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef lef/kite_shift.lef
 ```
 
-That file holds kite_site and every cell, with the site before the first macro, so that each cell finds its site. The cell LEFs and kite_site.lef beside it hold the same views one at a time for the sign-off, and are not meant for a flow. Read in name order, every cell LEF that sorts before kite_site.lef is read before its site, and OpenROAD warns ODB-0186 for each such cell and leaves it without a site.
+That file holds kite_site and every cell, with the site before the first macro, so that each cell finds its site. The cell LEFs and kite_site.lef beside it hold the same views one at a time for the sign-off. A flow that reads them in name order meets every cell whose name sorts before kite_site ahead of the site itself, and OpenROAD then warns ODB-0186 for each such cell and leaves it without a site. A flow therefore reads lef/kite_shift.lef alone.
 
 The cells are placed in a row of kite_site. A synthesised netlist has no supply pins on the kite cells, so the flow joins them to the supplies by name.
 
@@ -68,7 +68,7 @@ add_global_connection -net IOVDD -pin_pattern {^IOVDD$} -power
 global_connect
 ```
 
-The PDN script of the ihp-sg13g2 platform in OpenROAD-flow-scripts does not suit a kite_site row. The Strip block describes a routed block with a power grid of its own and the check that keeps every net in one supply domain. A net of the IOVDD domain may only reach pins of that domain, because the sign-off does not judge the voltage across a device.
+The PDN script of the ihp-sg13g2 platform in OpenROAD-flow-scripts does not suit a kite_site row. The Strip block describes a routed block with a power grid of its own and the check that keeps every net in one supply domain. Each signal net should reach pins of one supply domain only, because the sign-off does not judge the voltage across a device.
 
 ### Static timing
 

@@ -253,6 +253,14 @@ def _table(header, lines):
     return out
 
 
+# release 1's run of the kit comparison stepped at no more than this
+RELEASE_ONE_STEP_PS = 50
+
+# falls of review runs on the extracted release 1 cell, by latch scale and MNX fingers
+REVIEW_FALLS_NS = {(1, 2): 1.19, (3, 2): 0.68}
+REVIEW_RUNS = {(1, 2): "With MNX doubled", (3, 2): "With the latch tripled and MNX doubled"}
+
+
 def core_choice(table, supplies):
     core = cells.module("lsup_x1")
     rows = frame_template.load()["rows"]
@@ -260,6 +268,9 @@ def core_choice(table, supplies):
     chosen = core.choose_core(table, supplies, rows, oxides)
     wanted = core.KIT_FALL_NS / core.RELEASE_ONE_FALL_NS
     lines = []
+    review = " ".join(f"{REVIEW_RUNS[key]} it fell in {fall:g} ns, {fall / core.RELEASE_ONE_FALL_NS:.2f} of its "
+                      f"time, against {core.fall_share(table, supplies, rows, *key, oxides):.2f} by hand."
+                      for key, fall in REVIEW_FALLS_NS.items())
     for scale in core.LATCH_SCALES:
         for fingers in range(1, core.OUTPUT_NMOS_MOST + 1):
             devices = core.core(table, supplies, rows, scale, fingers)
@@ -280,15 +291,16 @@ def core_choice(table, supplies):
         "but its gate loads N1.",
         "",
         "The model leaves out the wiring, the junctions and the coupling of N1 to N2, and it gives about half of the "
-        "extracted delay. The choice therefore rests on the ratio of two hand figures. After extraction, release 1's "
-        f"lsup_x1 fell in {core.RELEASE_ONE_FALL_NS} ns at {core.EDGE_CORNER} with "
-        f"{core.EDGE_LOAD_PF * 1000:g} fF and the kit's sg13g2_LevelUp in {core.KIT_FALL_NS} ns, on the bench of "
-        "Comparison with the kit's cells. The core is the narrowest latch, and within it the fewest output fingers, "
-        f"whose hand fall is at most {wanted:.3f} of release 1's. The table gives the hand delays at "
-        f"{core.EDGE_CORNER} with {core.EDGE_LOAD_PF * 1000:g} fF. Review runs on the extracted release 1 cell, "
-        "with devices repeated in its netlist, fell in 0.86, 0.69, 0.58 and 0.49 of its time with MNX doubled, "
-        "with the latch doubled, with both doubled, and with the latch tripled and MNX doubled, against 0.83, "
-        "0.77, 0.58 and 0.50 by hand.",
+        "extracted delay. The choice therefore rests on the ratio of two hand figures. In release 1's run of "
+        f"`make compare`, whose time step reached {RELEASE_ONE_STEP_PS:g} ps, release 1's lsup_x1 fell in "
+        f"{core.RELEASE_ONE_FALL_NS} ns at {core.EDGE_CORNER} with {core.EDGE_LOAD_PF * 1000:g} fF after extraction "
+        f"and the kit's sg13g2_LevelUp in {core.KIT_FALL_NS} ns. The present Comparison with the kit's cells runs "
+        "another time step and gives the kit's cell a figure of its own. The core is the narrowest latch, and within "
+        f"it the fewest output fingers, whose hand fall is at most {wanted:.3f} of release 1's. The table gives the "
+        f"hand delays at {core.EDGE_CORNER} with {core.EDGE_LOAD_PF * 1000:g} fF.",
+        "",
+        "The finding of the Design review on the output inverter gives two review runs on the extracted release 1 "
+        f"cell, with its devices repeated in the netlist. {review}",
         "",
     ]
     return text + _table(("Latch width, times release 1", "MNX fingers", "Fall hand (ns)", "Rise hand (ns)",
@@ -1063,8 +1075,8 @@ def render_down(table, supplies, sizes, rows, figures, corners):
     text += [
         "",
         f"In the IOVDD NWell MP0 would stay in cutoff at {_listed(off)}, and A_N would rise there only through "
-        "subthreshold current. The Design review of the kite-shift plan, finding 1, measured 16.7 nA in place of "
-        "32.6 uA at ss and 125 C with the kit's models.",
+        "subthreshold current. The finding of the Design review on this well gives 16.7 nA in place of 32.6 uA at ss "
+        "and 125 C with the kit's models.",
     ]
     text += [
         "",

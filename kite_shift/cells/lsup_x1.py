@@ -10,8 +10,9 @@ EDGE_LOAD_PF = 0.03
 
 # The hand delay leaves out wiring and the coupling of N1 to N2, so it reads
 # about half the extracted figure. The core is therefore chosen by the ratio of
-# two hand figures: release 1's sizes fell in 1.385 ns at typ with 30 fF after
-# extraction, and the kit's sg13g2_LevelUp in 0.694 ns, on the bench of the kit comparison.
+# two hand figures. In release 1's run of the kit comparison, whose time step
+# reached 50 ps, release 1's sizes fell in 1.385 ns at typ with 30 fF after
+# extraction and the kit's sg13g2_LevelUp in 0.694 ns.
 RELEASE_ONE_FALL_NS = 1.385
 KIT_FALL_NS = 0.694
 

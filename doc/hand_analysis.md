@@ -41,7 +41,9 @@ With the same pull-ups, a plain latch would need 109 um of pull-down to flip at 
 
 The falling edge of X waits for three steps. MN2 pulls N2 down from IOVDD less one PMOS threshold, where the diode leaves it, until MP1 conducts. The diode current then charges N1 up to the switching threshold of the output inverter, and MNX discharges the load. The rising edge waits for MN1 to pull N1 down to that threshold and for MPX to charge the load. Each step is a charge over a level-1 current, with the gate capacitance from the oxide thickness and overlap length of the kit's model cards of sg13_hv_nmos and sg13_hv_pmos. A wider latch charges N1 with more current, and its own gates add less than the fixed load of the output stage. A wider MNX discharges the load faster and lowers the threshold that N1 must reach, but its gate loads N1.
 
-The model leaves out the wiring, the junctions and the coupling of N1 to N2, and it gives about half of the extracted delay. The choice therefore rests on the ratio of two hand figures. After extraction, release 1's lsup_x1 fell in 1.385 ns at typ with 30 fF and the kit's sg13g2_LevelUp in 0.694 ns, on the bench of Comparison with the kit's cells. The core is the narrowest latch, and within it the fewest output fingers, whose hand fall is at most 0.501 of release 1's. The table gives the hand delays at typ with 30 fF. Review runs on the extracted release 1 cell, with devices repeated in its netlist, fell in 0.86, 0.69, 0.58 and 0.49 of its time with MNX doubled, with the latch doubled, with both doubled, and with the latch tripled and MNX doubled, against 0.83, 0.77, 0.58 and 0.50 by hand.
+The model leaves out the wiring, the junctions and the coupling of N1 to N2, and it gives about half of the extracted delay. The choice therefore rests on the ratio of two hand figures. In release 1's run of `make compare`, whose time step reached 50 ps, release 1's lsup_x1 fell in 1.385 ns at typ with 30 fF after extraction and the kit's sg13g2_LevelUp in 0.694 ns. The present Comparison with the kit's cells runs another time step and gives the kit's cell a figure of its own. The core is the narrowest latch, and within it the fewest output fingers, whose hand fall is at most 0.501 of release 1's. The table gives the hand delays at typ with 30 fF.
+
+The finding of the Design review on the output inverter gives two review runs on the extracted release 1 cell, with its devices repeated in the netlist. With MNX doubled it fell in 1.19 ns, 0.86 of its time, against 0.83 by hand. With the latch tripled and MNX doubled it fell in 0.68 ns, 0.49 of its time, against 0.50 by hand.
 
 | Latch width, times release 1 | MNX fingers | Fall hand (ns) | Rise hand (ns) | Fall, share of release 1 | Choice |
 |---|---|---|---|---|---|
@@ -381,7 +383,7 @@ MP0 has its source at VDD. In the IOVDD NWell its body would sit IOVDD - VDD abo
 | fight_cold | 1.08 | 3.6 | 0.597 | 1.323 | 42.5 | 0.00 |
 | fight_hot | 1.08 | 3.6 | 0.403 | 1.192 | 46.6 | 0.00 |
 
-In the IOVDD NWell MP0 would stay in cutoff at typ, slow, fight_cold and fight_hot, and A_N would rise there only through subthreshold current. The Design review of the kite-shift plan, finding 1, measured 16.7 nA in place of 32.6 uA at ss and 125 C with the kit's models.
+In the IOVDD NWell MP0 would stay in cutoff at typ, slow, fight_cold and fight_hot, and A_N would rise there only through subthreshold current. The finding of the Design review on this well gives 16.7 nA in place of 32.6 uA at ss and 125 C with the kit's models.
 
 ### Switching threshold
 

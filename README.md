@@ -78,7 +78,7 @@ OpenSTA reads the Liberty of one corner.
 read_liberty lib/kite_shift_typ_1p20V_3p30V_25C.lib
 ```
 
-Each library has a voltage_map for VDD, IOVDD and VSS, pg_pin groups on every cell and a related power and ground pin on every signal pin, so that report_power takes the output of an up-shifter at IOVDD. Every output carries max_capacitance, the largest load at which its transition stays within its limit at the slow corner, and the libraries of all corners state the slow figure. The limit is the library's default_max_transition unless the pin states a max_transition of its own, as X of lsup_x4 does.
+Each library has a voltage_map for VDD, IOVDD and VSS, pg_pin groups on every cell and a related power and ground pin on every signal pin, so that report_power takes the output of an up-shifter at IOVDD. Every output carries a max_capacitance, the same at every corner, and X of lsup_x4 also a max_transition of its own. Characterisation and views defines both in its section Load limits.
 
 OpenSTA reads iso_latch_x1 as a positive level-sensitive latch enabled by ISO_N. Give the clock on ISO_N the transition of the net that drives it.
 

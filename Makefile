@@ -10,7 +10,8 @@ SIZED = lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 lsdn_x4 iso_lo_x1 iso_hi_x1 iso_latch
 CELL_MODULES = $(wildcard kite_shift/cells/*.py)
 VENV = build/venv
 FLOW_HOME ?= /opt/orfs/flow
-RING_CORES ?= $(shell nproc)
+CORES := $(shell nproc)
+RING_CORES ?= $(CORES)
 STRIP = build/block/results/ihp-sg13g2/strip/base
 
 .PHONY: all layout models views extract report datasheets crosscheck compare test unit signoff clean ring domains
@@ -107,7 +108,7 @@ $(VENV)/ready: pyproject.toml
 	touch $@
 
 unit: $(VENV)/ready
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -n $(or $(JOBS),$(CORES)) tests
 	$(VENV)/bin/python -m kite_shift.handcalc nand3
 
 crosscheck: models

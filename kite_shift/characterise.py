@@ -3,7 +3,6 @@ import concurrent.futures
 import itertools
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -13,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kite_shift import cells, corners
-from kite_shift.corners import Corner
+from kite_shift.corners import Corner, cores
 from kite_shift.reading import lef_size
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -1131,7 +1130,7 @@ def assemble(descriptor, corner, results, area, index_1=INDEX_1_NS, index_2=None
 def characterise(names, corners, out=OUT, jobs=None, extracted=EXTRACTED, lef=LEF,
                  index_1=INDEX_1_NS, index_2=None, report=print, descriptors=None,
                  constraint_index=CONSTRAINT_INDEX_NS):
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     pdk_root = environment()["PDK_ROOT"]
     out = Path(out)
     work = out / "work"
@@ -1189,7 +1188,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to characterise, all by default")
     parser.add_argument("--corners", nargs="+", metavar="CORNER", help="Liberty corners, all by default")
     parser.add_argument("--out", type=Path, default=OUT, help="folder for CORNER/CELL.json and the decks")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes side by side")
+    parser.add_argument("--jobs", type=int, default=cores(), help="ngspice processes side by side")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
     args = parser.parse_args(argv)
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kite_shift import cells, characterise, corners, crosscheck
+from kite_shift.corners import cores
 from kite_shift.crosscheck import PERIOD_NS, PERIODS, STEP_NS
 from kite_shift.reading import lef_size
 
@@ -350,7 +351,7 @@ def measure(pairs, pdk_root, work=WORK, jobs=None):
     for ours_name, kit_name in pairs.items():
         duts[ours_name] = ours(ours_name)
         duts[kit_name] = kit[kit_name]
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         table = {(name, corner.name): pool.submit(figures, dut, corner, pdk_root, work)
                  for name, dut in duts.items() for corner in liberty}

@@ -80,6 +80,11 @@ def load(path=LIMITS, error=ValueError):
     return corners
 
 
+def cores():
+    # the cores this process may run on, which a taskset or a container can hold below os.cpu_count()
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def environment():
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")

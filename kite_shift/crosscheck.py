@@ -1,11 +1,11 @@
 import argparse
 import concurrent.futures
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from kite_shift import cells, characterise, views
+from kite_shift.corners import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "crosscheck"
@@ -357,7 +357,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="kite_shift.crosscheck")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lib-dir", default=str(LIB_DIR))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=cores())
     args = parser.parse_args(argv)
     if args.jobs < 1:
         print(f"kite_shift.crosscheck: --jobs {args.jobs} is not a positive count", file=sys.stderr)

@@ -1,7 +1,6 @@
 import argparse
 import concurrent.futures
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -11,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kite_shift import corners
-from kite_shift.corners import Corner
+from kite_shift.corners import Corner, cores
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kite_shift.limits.toml"
@@ -387,7 +386,7 @@ def fit_one(name, corner, work):
 
 
 def fit_all(corners, work=WORK, jobs=None):
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     tasks = [(corner, name) for corner in corners for name in DEVICES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {task: pool.submit(fit_one, task[1], task[0], work) for task in tasks}

@@ -2,7 +2,6 @@ import argparse
 import concurrent.futures
 import dataclasses
 import math
-import os
 import re
 import subprocess
 import sys
@@ -11,6 +10,7 @@ from pathlib import Path
 
 from kite_shift import cells, handcalc, sizing
 from kite_shift import template as frame_template
+from kite_shift.corners import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/kite_shift.toml"
@@ -98,7 +98,7 @@ def simulate(bench, corner, work=WORK):
 
 
 def simulate_all(corners, work=WORK, jobs=None):
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         futures = {(bench, corner): pool.submit(simulate, bench, corner, work)
                    for corner in corners for bench in BENCH_FIGURES}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import cells, characterise, liberty
+from kite_shift import cells, characterise, corners, liberty
 from kite_shift.characterise import Arc, CharacteriseError, Corner
 
 CASES = Path(__file__).parent / "cases"
@@ -715,3 +715,10 @@ def test_each_load_has_its_own_probe_and_window():
     assert "window_0" in deck.names and "window_1" in deck.names
     assert text.index("point = probe_1") > text.index("point = 1_0")
     assert "tran 5e-12 $stop" in text and "tran 7.5e-11 $stop" in text
+
+
+def test_jobs_follow_the_cores_of_the_process(monkeypatch):
+    monkeypatch.setattr(corners.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert corners.cores() == 2
+    monkeypatch.setattr(corners.os, "sched_getaffinity", lambda pid: set())
+    assert corners.cores() == 1

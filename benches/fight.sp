@@ -87,7 +87,9 @@ while $step lt 9
   alterparam vtest_en = $probe_en
   alterparam vtest_x4 = $probe_x4
   reset
-  tran 20p 55n
+  * the search reads levels only, so the step grows to 200 ps between edges; the minimum vdd
+  * came out equal to a run at 20 ps at typ and fight_cold
+  tran 20p 55n 0 200p
   meas tran after_rise find v(x) at=25n
   meas tran after_fall find v(x) at=50n
   meas tran after_rise_en find v(x_en) at=25n

@@ -12,11 +12,14 @@ va a 0 pwl(0 0 5n 0 5.1n {high_level} 30n {high_level} 30.1n {low_level})
 xlsup_x1 a x vdd iovdd 0 lsup_x1
 cx x 0 20f
 
+* the isolation cells are judged on dc curves only, so they sit on an input of their own that the
+* transient searches leave at rest
+va_iso a_iso 0 0
 viso_n iso_n 0 {vdd}
-xiso_lo_x1 a iso_n iso_lo_x vdd iovdd 0 iso_lo_x1
+xiso_lo_x1 a_iso iso_n iso_lo_x vdd iovdd 0 iso_lo_x1
 
 viso iso 0 0
-xiso_hi_x1 a iso iso_hi_x vdd iovdd 0 iso_hi_x1
+xiso_hi_x1 a_iso iso iso_hi_x vdd iovdd 0 iso_hi_x1
 
 vlsdn_a lsdn_a 0 0
 xlsdn_x1 lsdn_a lsdn_x vdd iovdd 0 lsdn_x1
@@ -76,7 +79,9 @@ while $step lt 10
   alterparam high_level_en = $probe_en
   alterparam low_level_en = 0
   reset
-  tran 20p 55n
+  * the search reads levels only, so the step grows to 200 ps between edges; every figure came
+  * out within 1 uV of a run at 20 ps at typ and fight_cold
+  tran 20p 55n 0 200p
   meas tran after_rise find v(x) at=25n
   meas tran after_fall find v(x) at=50n
   meas tran after_rise_en find v(x_en) at=25n
@@ -120,7 +125,7 @@ while $step lt 10
   alterparam high_level_en = $core
   alterparam low_level_en = $probe_en
   reset
-  tran 20p 80n
+  tran 20p 80n 0 200p
   meas tran after_rise find v(x) at=25n
   meas tran after_fall find v(x) at=50n
   meas tran at_end find v(x) at=80n
@@ -147,7 +152,7 @@ echo "lsup_x1_nml_v = $low"
 
 * iso_lo_x1 with iso_n high: x crosses half the supply at vm, and its gain
 * passes 1 at vil and vih
-dc va 0 $core 1m
+dc va_iso 0 $core 1m
 let half = $core / 2
 let iso = v(iso_lo_x)
 let iso_gain = deriv(iso)
@@ -164,7 +169,7 @@ echo "iso_lo_x1_nmh_v = $&iso_nmh"
 * critical voltages of its nand, for the hand analysis
 let nand = v(xiso_lo_x1.x_n)
 let nand_gain = deriv(nand)
-meas dc nand_vm when nand=v(a)
+meas dc nand_vm when nand=v(a_iso)
 meas dc nand_vil when nand_gain=-1 fall=1
 meas dc nand_vih when nand_gain=-1 rise=1
 echo "iso_lo_x1_nand_vm_v = $&nand_vm"
@@ -187,7 +192,7 @@ echo "iso_hi_x1_nmh_v = $&iso_hi_nmh"
 * critical voltages of its nor
 let nor = v(xiso_hi_x1.x_n)
 let nor_gain = deriv(nor)
-meas dc nor_vm when nor=v(a)
+meas dc nor_vm when nor=v(a_iso)
 meas dc nor_vil when nor_gain=-1 fall=1
 meas dc nor_vih when nor_gain=-1 rise=1
 echo "iso_hi_x1_nor_vm_v = $&nor_vm"

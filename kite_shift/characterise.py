@@ -42,6 +42,10 @@ STEP_SHARE = 0.01
 STEP_FLOOR_NS = 1e-4
 SEARCH_LIMIT = 24
 
+# A search judges levels, not edges, so it steps at 10 ps. On three searches of iso_latch_x1 at typ the
+# brackets came out equal to those at 5 ps, while at 20 ps one moved by a step.
+SEARCH_STEP_NS = 0.01
+
 # timing of the latch decks, and the share of the swing within which the output counts as stored
 REACH_NS = 1.0
 GAP_NS = 0.5
@@ -57,16 +61,29 @@ STORED = 0.1
 # a grid of its own, 0.29 ns of lsdn_x4 at 0.8 pF and 9.4 ns of lsup_x4 at 30 pF, both at fast, still span
 # 12 steps or more, and the sign-off's arcs check agrees with them. At 5 ps throughout, one arc of lsup_x4
 # at slow ran past the time-out.
-# Each half of a probe must hold the delay and the settling to 1 % of the slowest point of its load. An
-# edge of 20 ns from 10 % to 90 %, as a 30 pF load gives, settles within about 50 ns of the input, so the
-# probe allows 200 ns. The window of each load comes from the settling measured, not from the probe.
+# The first point of each load, at the sharpest input, runs at that step. The later points of the load
+# step at EDGE_STEPS to the fastest output edge seen so far at the load or to their own input ramp,
+# whichever is faster, and never finer than the first. A slower input edge gave at most a 24 % faster
+# output edge, on EN to X of lsup_en_x1 at slow, and the tables refuse a point whose edge spans fewer
+# than LEAST_EDGE_STEPS of its own step. With 30 steps to an edge, every delay, transition and
+# capacitance of the nine cells stayed within 0.2 % of a run at the first point's step throughout.
+# Each half of a probe must hold the delay and the settling to 1 % of the slowest point of its load, and
+# a probe that is too short fails its measure. The library grid settles within about 11 ns and 30 pF on
+# lsup_x4 within about 45 ns at slow, so a half lasts 7 ns a pF and never less than 40 ns, which leaves
+# three times the settling or more. An output whose edges near its transition limit settle in about two
+# of those edges, and a grid ends within about 1.5 times the limit, so a half also lasts four limits.
+# The window of each load comes from the settling measured, not from the probe.
 LEAD_NS = 0.5
 STEP_NS = 0.005
 STEP_LOAD_PF = INDEX_2_PF[-1]
-PROBE_NS = 200.0
+PROBE_FLOOR_NS = 40.0
+PROBE_NS_PER_PF = 7.0
+PROBE_LIMITS = 4
 PROBE_STEP_NS = 0.05
 SETTLE = 0.01
 WINDOW_MARGIN = 1.5
+EDGE_STEPS = 30
+LEAST_EDGE_STEPS = 12
 
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 MARKER = re.compile(r"^(point|state) = (.+)$")
@@ -355,6 +372,44 @@ def load_step_ns(load_pf):
     return STEP_NS * max(1.0, load_pf / STEP_LOAD_PF)
 
 
+def probe_ns(load_pf, limit_ns):
+    return max(PROBE_FLOOR_NS, PROBE_NS_PER_PF * load_pf, PROBE_LIMITS * limit_ns)
+
+
+def transition_limit_ns(descriptor, output, index_1):
+    # an output's own limit, or the library's, which is the largest input transition of the grid
+    pin = next(pin for pin in descriptor.pins if pin.name == output)
+    return pin.max_transition_ns or index_1[-1]
+
+
+# smaller and larger magnitude of two expressions, since the control language has no min or max of scalars
+
+def least(first, second):
+    return f"(abs({first}) + abs({second}) - abs(abs({first}) - abs({second}))) / 2"
+
+
+def greatest(first, second):
+    return f"(abs({first}) + abs({second}) + abs(abs({first}) - abs({second}))) / 2"
+
+
+def edge_step(column, load_pf, ramp):
+    # the step of a point from the fastest edge seen at its load, which is 0 before the first point, and
+    # from its input ramp, over which the input charge is integrated
+    base = number(load_step_ns(load_pf) * 1e-9)
+    edge = least(f"m_fastest / {EDGE_STEPS}", number(ramp / EDGE_STEPS))
+    return [f"let m_fastest = $fastest_{column}",
+            f"let m_step = {greatest(base, edge)}",
+            "set step = $&m_step"]
+
+
+def edge_seen(column, point):
+    return [f"let m_edge = {least('m_transition_rise', 'm_transition_fall')}",
+            f"let m_fastest = $fastest_{column}",
+            f"let m_fastest = (m_fastest le 0) * m_edge + (m_fastest gt 0) * {least('m_fastest', 'm_edge')}",
+            f"set fastest_{column} = $&m_fastest",
+            f"echo \"step_{point} = $step\""]
+
+
 def arc_names(arc, descriptor, corner, index_1, index_2):
     names = [f"window_{column}" for column in range(len(index_2))]
     for row, column in itertools.product(range(len(index_1)), range(len(index_2))):
@@ -364,6 +419,7 @@ def arc_names(arc, descriptor, corner, index_1, index_2):
         names += [f"charge_{edge}_{supply}_{point}" for edge in ("rise", "fall")
                   for supply in power_pins(descriptor, corner)]
         names += [f"input_charge_{edge}_{point}" for edge in ("rise", "fall")]
+        names.append(f"step_{point}")
     return tuple(names)
 
 
@@ -393,13 +449,14 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
     index_2 = check_grid(load_grid(descriptor, index_2), "index_2")
     swing_in = pin_swing(descriptor, corner, arc.related)
     swing_out = pin_swing(descriptor, corner, arc.pin)
+    limit = transition_limit_ns(descriptor, arc.pin, index_1)
     lead = LEAD_NS * 1e-9
     related, output = arc.related, arc.pin
     lines = header(f"{descriptor.name} {arc.label} at {corner.name}", corner, netlist, pdk_root)
     lines += [
         f".param ramp = {number(full_ramp_ns(index_1[-1]) * 1e-9)}",
         f".param load = {number(index_2[-1] * 1e-12)}",
-        f".param period = {number(PROBE_NS * 1e-9)}",
+        f".param period = {number(probe_ns(index_2[-1], limit) * 1e-9)}",
         *supply_sources(descriptor, corner),
         f"vinput_{related} {related} 0 pwl(0 0 {number(lead)} 0 {{{number(lead)} + ramp}} {number(swing_in)} "
         f"{{{number(lead)} + period}} {number(swing_in)} {{{number(lead)} + period + ramp}} 0)",
@@ -418,7 +475,6 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
     # whole grid, one load at a time after a probe of its slowest point that sets the load's window; the
     # first edge starts from the operating point, the second from the state the first left
     near = {"rise": number((1 - SETTLE) * swing_out), "fall": number(SETTLE * swing_out)}
-    probe_stop = lead + 2 * PROBE_NS * 1e-9
     half_in = number(swing_in / 2)
     half_out = number(swing_out / 2)
     lower = number(THRESHOLDS["slew_lower_pct"] / 100 * swing_out)
@@ -427,17 +483,18 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
     input_windows = {"rise": (number(lead), "$edge"), "fall": ("$edge", "$stop")}
     input_edge = {arc.first: "rise", arc.second: "fall"}
     for column, load in enumerate(index_2):
+        probe = probe_ns(load, limit) * 1e-9
         lines += [
             f"echo \"point = probe_{column}\"",
             f"alterparam ramp = {number(full_ramp_ns(index_1[-1]) * 1e-9)}",
             f"alterparam load = {number(load * 1e-12)}",
-            f"alterparam period = {number(PROBE_NS * 1e-9)}",
+            f"alterparam period = {number(probe)}",
             "reset",
-            f"tran {number(PROBE_STEP_NS * 1e-9)} {number(probe_stop)}",
+            f"tran {number(PROBE_STEP_NS * 1e-9)} {number(lead + 2 * probe)}",
             f"meas tran m_settle_first when v({output})={near[arc.first]} {arc.first}=1",
             f"meas tran m_settle_second when v({output})={near[arc.second]} {arc.second}=1",
             f"let m_window = {WINDOW_MARGIN} * max(m_settle_first - {number(lead)}, "
-            f"m_settle_second - {number(lead + PROBE_NS * 1e-9)})",
+            f"m_settle_second - {number(lead + probe)})",
             f"let m_edge = {number(lead)} + m_window",
             f"let m_stop = {number(lead)} + 2 * m_window",
             f"echo \"window_{column} = $&m_window\"",
@@ -445,6 +502,7 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
             "set edge = $&m_edge",
             "set stop = $&m_stop",
             "alterparam period = $window",
+            f"set fastest_{column} = 0",
             "",
         ]
         for row, transition in enumerate(index_1):
@@ -453,8 +511,9 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
                 f"echo \"point = {point}\"",
                 f"alterparam ramp = {number(full_ramp_ns(transition) * 1e-9)}",
                 f"alterparam load = {number(load * 1e-12)}",
+                *edge_step(column, load, full_ramp_ns(transition) * 1e-9),
                 "reset",
-                f"tran {number(load_step_ns(load) * 1e-9)} $stop",
+                "tran $step $stop",
                 f"meas tran m_delay_rise trig v({related}) val={half_in} {input_edge['rise']}=1 "
                 f"targ v({output}) val={half_out} rise=1",
                 f"meas tran m_delay_fall trig v({related}) val={half_in} {input_edge['fall']}=1 "
@@ -467,6 +526,7 @@ def arc_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX_1_
                 lines += charge_measures(descriptor, corner, edge, *windows[edge])
                 start, stop = input_windows[edge]
                 lines.append(f"meas tran m_input_{edge} integ i(vinput_{related}) from={start} to={stop}")
+            lines += edge_seen(column, point)
             lines += point_echoes(descriptor, corner, point)
     lines += [".endc", ".end", ""]
     return Deck(descriptor.name, corner, "\n".join(lines),
@@ -482,6 +542,7 @@ def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX
     swing_in = pin_swing(descriptor, corner, enable)
     swing_data = pin_swing(descriptor, corner, data)
     swing_out = pin_swing(descriptor, corner, output)
+    limit = transition_limit_ns(descriptor, output, index_1)
     lead, gap, helper = LEAD_NS * 1e-9, GAP_NS * 1e-9, HELPER_NS * 1e-9
     high = number(swing_in)
     opens = f"{number(lead + 2 * gap + helper)} + ramp"
@@ -490,7 +551,7 @@ def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX
     lines += [
         f".param ramp = {number(full_ramp_ns(index_1[-1]) * 1e-9)}",
         f".param load = {number(index_2[-1] * 1e-12)}",
-        f".param period = {number(PROBE_NS * 1e-9)}",
+        f".param period = {number(probe_ns(index_2[-1], limit) * 1e-9)}",
         *supply_sources(descriptor, corner),
         f"vinput_{enable} {enable} 0 pwl(0 {high} {number(lead)} {high} {{{number(lead)} + ramp}} 0 {{{opens}}} 0 "
         f"{{{opens} + ramp}} {high} {{{opens} + period}} {high} {{{opens} + period + ramp}} 0 {{{reopens}}} 0 "
@@ -510,16 +571,18 @@ def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX
     near = {"rise": number((1 - SETTLE) * swing_out), "fall": number(SETTLE * swing_out)}
     ramp = full_ramp_ns(index_1[-1]) * 1e-9
     first = lead + 2 * gap + helper + ramp
-    second = first + PROBE_NS * 1e-9 + ramp + 2 * gap + helper
+    probe = probe_ns(index_2[-1], limit) * 1e-9
+    second = first + probe + ramp + 2 * gap + helper
     lines += [
         "echo \"point = probe\"",
-        f"tran {number(PROBE_STEP_NS * 1e-9)} {number(second + PROBE_NS * 1e-9)}",
+        f"tran {number(PROBE_STEP_NS * 1e-9)} {number(second + probe)}",
         f"meas tran m_settle_first when v({output})={near['rise']} rise=1",
         f"meas tran m_settle_second when v({output})={near['fall']} fall=1",
         f"let m_window = {WINDOW_MARGIN} * max(m_settle_first - {number(first)}, m_settle_second - {number(second)})",
         *[f"echo \"window_{column} = $&m_window\"" for column in range(len(index_2))],
         "set window = $&m_window",
         "alterparam period = $window",
+        *[f"set fastest_{column} = 0" for column in range(len(index_2))],
         "",
     ]
 
@@ -547,7 +610,8 @@ def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX
                 "set closed = $&m_closed",
                 "set second = $&m_second",
                 "set stop = $&m_stop",
-                f"tran {number(load_step_ns(load) * 1e-9)} $stop",
+                *edge_step(column, load, ramp),
+                "tran $step $stop",
                 f"meas tran m_delay_rise trig v({enable}) val={half_in} rise=1 targ v({output}) val={half_out} rise=1",
                 f"meas tran m_delay_fall trig v({enable}) val={half_in} rise=2 targ v({output}) val={half_out} fall=1",
                 *transition_measures(output, lower, upper),
@@ -558,6 +622,7 @@ def enable_deck(descriptor, corner, arc, netlist, ports, pdk_root, index_1=INDEX
                 lines += charge_measures(descriptor, corner, edge, start, stop)
             lines += [f"meas tran m_input_rise integ i(vinput_{enable}) from=$first to=$held",
                       f"meas tran m_input_fall integ i(vinput_{enable}) from=$held to=$closed"]
+            lines += edge_seen(column, point)
             lines += point_echoes(descriptor, corner, point)
     lines += [".endc", ".end", ""]
     return Deck(descriptor.name, corner, "\n".join(lines),
@@ -590,11 +655,8 @@ def search_control(swing, first_end, stop, starts, moved=False):
     def fails(edge, name):
         return f"{name} {'le' if edge == 'rise' else 'ge'} {half}"
 
-    def least(first, second):
-        return f"(abs({first}) + abs({second}) - abs(abs({first}) - abs({second}))) / 2"
-
     def simulate():
-        lines = ["reset", f"tran {number(STEP_NS * 1e-9)} {number(stop)}"]
+        lines = ["reset", f"tran {number(SEARCH_STEP_NS * 1e-9)} {number(stop)}"]
         for edge in EDGES:
             lines += [
                 f"let last_{edge} = v(x_{edge})[length(time) - 1]",
@@ -887,6 +949,13 @@ def check_settled(value, rail, swing, where):
                                 f"not within {SETTLE:.0%} of {rail:g} V; it has not settled")
 
 
+def check_steps(transition_ns, step_ns, base_ns, where):
+    if step_ns > base_ns * (1 + 1e-6) and transition_ns < LEAST_EDGE_STEPS * step_ns:
+        raise CharacteriseError(f"{where}: the transition of {transition_ns:g} ns spans fewer than "
+                                f"{LEAST_EDGE_STEPS} steps of {step_ns:g} ns; an earlier point of the load had a "
+                                f"slower edge")
+
+
 def leakage_table(descriptor, corner, figures):
     table = []
     for index, (when, state) in enumerate(states_of(descriptor)):
@@ -940,6 +1009,7 @@ def arc_tables(descriptor, corner, arc, figures, leakage, index_1, index_2, wher
                 transition_ns = figures[f"transition_{edge}_{point}"] * 1e9
                 if transition_ns <= 0:
                     raise CharacteriseError(f"{place}: {edge} transition of {transition_ns:g} ns")
+                check_steps(transition_ns, figures[f"step_{point}"] * 1e9, load_step_ns(load), f"{place}, {edge}")
                 tables[f"cell_{edge}_ns"][row].append(figures[f"delay_{edge}_{point}"] * 1e9)
                 tables[f"{edge}_transition_ns"][row].append(transition_ns)
                 for supply in power_pins(descriptor, corner):
@@ -1151,9 +1221,11 @@ def characterise(names, corners, out=OUT, jobs=None, extracted=EXTRACTED, lef=LE
                 continue
             pairs[(name, corner.name)] = (descriptor, corner, area, decks)
 
+    # the arc decks run longest, so they start first and the pool ends on short searches
+    queue = [(key, deck) for key, (_, _, _, decks) in pairs.items() for deck in decks]
+    queue.sort(key=lambda item: item[1].arc is None)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {(key, deck.label): pool.submit(run_deck, deck, work)
-                   for key, (_, _, _, decks) in pairs.items() for deck in decks}
+        futures = {(key, deck.label): pool.submit(run_deck, deck, work) for key, deck in queue}
 
     written = {}
     for key, (descriptor, corner, area, decks) in pairs.items():

@@ -22,8 +22,9 @@ STEP_NS = 0.01
 
 # Without a step limit ngspice stops with a time step too small at the second
 # rising edge of the input. The limit also spaces the points between which the
-# transition measures interpolate, so it is the characteriser's step for the
-# load; with 50 ps the 0.1 ns falls of lsdn_x4 read 12 to 19 % slow.
+# transition measures interpolate; with 50 ps the 0.1 ns falls of lsdn_x4 read
+# 12 to 19 % slow. It is the characteriser's rule: the step for the load, or the
+# share of the faster output edge that the tables give and of the input ramp.
 
 ENERGY_BOUND = 0.10
 ENERGY_FLOOR_PJ = 0.002
@@ -99,7 +100,17 @@ def toggle_period_ns(table_arc, entry):
     return max(PERIOD_NS, 2 * (max(figures) + SETTLING * max(edges)))
 
 
-def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc, period_ns=PERIOD_NS):
+def toggle_step_ns(transition_ns, load_pf, edge_ns):
+    ramp = characterise.full_ramp_ns(transition_ns)
+    return max(characterise.load_step_ns(load_pf), min(edge_ns, ramp) / characterise.EDGE_STEPS)
+
+
+def table_edge_ns(table_arc, transition_ns, load_pf):
+    return min(interpolated(table_arc.tables[kind], transition_ns, load_pf)
+               for kind in ("rise_transition", "fall_transition"))
+
+
+def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc, period_ns=PERIOD_NS, edge_ns=0.0):
     ramp = characterise.full_ramp_ns(transition_ns) * 1e-9
     period = period_ns * 1e-9
     pin = next(pin for pin in descriptor.inputs if pin.name == arc.related)
@@ -120,7 +131,7 @@ def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc,
         "set num_threads=1",
         "set noaskquit",
         f"tran {characterise.number(STEP_NS * 1e-9)} {characterise.number(stop)} 0 "
-        f"{characterise.number(characterise.load_step_ns(load_pf) * 1e-9)}",
+        f"{characterise.number(toggle_step_ns(transition_ns, load_pf, edge_ns) * 1e-9)}",
     ]
     low = characterise.THRESHOLDS["slew_lower_pct"] / 100 * corner.supply(output.power)
     upper = characterise.THRESHOLDS["slew_upper_pct"] / 100 * corner.supply(output.power)
@@ -154,9 +165,9 @@ class ToggleDeck(characterise.Deck):
         return f"{self.cell}_{self.arc.related}_toggling"
 
 
-def simulate(descriptor, corner, netlist, transition_ns, load_pf, arc, work=WORK, period_ns=PERIOD_NS):
+def simulate(descriptor, corner, netlist, transition_ns, load_pf, arc, work=WORK, period_ns=PERIOD_NS, edge_ns=0.0):
     ports = characterise.netlist_ports(netlist, descriptor.name)
-    lines, names = toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc, period_ns)
+    lines, names = toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc, period_ns, edge_ns)
     deck = ToggleDeck(descriptor.name, corner, "\n".join(lines), tuple(names), arc)
     figures, _ = characterise.run_deck(deck, work)
     energies = {name.removeprefix("cycle_"): -charge * corner.supply(name.removeprefix("cycle_")) * 1e12 / (PERIODS - 1)
@@ -194,7 +205,8 @@ def energy_comparisons(name, libraries, corners, netlist, work=WORK, entry=views
             point = energy_entry(descriptor, table_arc.tables["cell_rise"], entry)
             transition, load = table_arc.tables["cell_rise"].condition(point)
             period = toggle_period_ns(table_arc, point)
-            energies, _ = simulate(descriptor, corner, netlist, transition, load, arc, work, period)
+            energies, _ = simulate(descriptor, corner, netlist, transition, load, arc, work, period,
+                                   table_edge_ns(table_arc, transition, load))
             for supply, energy in energies.items():
                 library = cycle_energy(view, table_arc, supply, corner, view.leakages, load, point, arc.side,
                                        period)
@@ -288,7 +300,7 @@ def load_comparisons(name, libraries, corners, netlist, work=WORK, descriptor=No
             table = table_arc.tables["rise_transition"]
             slowest = views.Entry(len(table.transitions) - 1, len(table.loads) - 1)
             _, simulated = simulate(descriptor, corner, netlist, transition, limit, arc, work,
-                                    toggle_period_ns(table_arc, slowest))
+                                    toggle_period_ns(table_arc, slowest), table_edge_ns(table_arc, transition, limit))
             for edge in ("rise", "fall"):
                 figure = interpolated(table_arc.tables[f"{edge}_transition"], transition, limit)
                 found.append(Comparison(f"{name} {arc.label} {edge} transition at {transition:g} ns and "
@@ -366,15 +378,15 @@ def main(argv=None):
         corners = list(characterise.load_corners().values())
         libraries = views.load_libraries(Path(args.lib_dir), views.liberty_corners())
 
-        # one cell a worker, because the checks of one cell share its deck folders
-        def cell_comparisons(name):
+        # one cell and corner a worker, because the checks of a cell at one corner share its deck folders
+        def cell_comparisons(name, corner):
             netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-            return (energy_comparisons(name, libraries, corners, netlist)
-                    + load_comparisons(name, libraries, corners, netlist)
-                    + between_comparisons(name, libraries, corners, netlist))
+            return (energy_comparisons(name, libraries, [corner], netlist)
+                    + load_comparisons(name, libraries, [corner], netlist)
+                    + between_comparisons(name, libraries, [corner], netlist))
 
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            futures = [pool.submit(cell_comparisons, name) for name in args.cells]
+            futures = [pool.submit(cell_comparisons, name, corner) for name in args.cells for corner in corners]
             comparisons = [item for future in futures for item in future.result()]
     except (CrosscheckError, characterise.CharacteriseError, views.ViewsError, KeyError) as error:
         print(f"kite_shift.crosscheck: {error}", file=sys.stderr)

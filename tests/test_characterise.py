@@ -98,10 +98,10 @@ def arc_names():
 def test_parse_captured_arc_log():
     figures = characterise.parse_output(arc_log(), arc_names(), "log")
     assert set(figures) == set(arc_names())
-    assert figures["window_0"] == pytest.approx(3.77175e-09)
-    assert figures["window_1"] == pytest.approx(3.91442e-09)
-    assert figures["delay_rise_0_1"] == pytest.approx(4.74149e-10)
-    assert figures["charge_fall_IOVDD_0_0"] == pytest.approx(-1.8192e-13)
+    assert figures["window_0"] == pytest.approx(1.542e-09)
+    assert figures["window_1"] == pytest.approx(1.60533e-09)
+    assert figures["delay_rise_0_1"] == pytest.approx(3.67047e-10)
+    assert figures["charge_fall_IOVDD_0_0"] == pytest.approx(-1.9763e-13)
 
 
 def test_parse_captured_leakage_log():
@@ -118,11 +118,11 @@ def test_parse_captured_leakage_log():
 
 
 @pytest.mark.parametrize("before, after", [
-    ("delay_fall_0_1 = 1.37028E-09", "delay_fall_0_1 = 1.37O28E-09"),
-    ("delay_fall_0_1 = 1.37028E-09", "delay_fall_0_1 = "),
-    ("delay_fall_0_1 = 1.37028E-09", "delay_fall_0_1 = nan"),
-    ("delay_fall_0_1 = 1.37028E-09", "delay_fall_0_1=1.37028E-09"),
-    ("delay_fall_0_1 = 1.37028E-09", "delay_fall_0_1 = 1.37028E-09 s"),
+    ("delay_fall_0_1 = 6.51657E-10", "delay_fall_0_1 = 6.51657E-1O"),
+    ("delay_fall_0_1 = 6.51657E-10", "delay_fall_0_1 = "),
+    ("delay_fall_0_1 = 6.51657E-10", "delay_fall_0_1 = nan"),
+    ("delay_fall_0_1 = 6.51657E-10", "delay_fall_0_1=6.51657E-10"),
+    ("delay_fall_0_1 = 6.51657E-10", "delay_fall_0_1 = 6.51657E-10 s"),
 ])
 def test_parse_refuses_garbled_value(before, after):
     text = arc_log()
@@ -132,13 +132,13 @@ def test_parse_refuses_garbled_value(before, after):
 
 
 def test_parse_refuses_missing_measurement():
-    text = arc_log().replace("delay_fall_0_1 = 1.37028E-09\n", "")
+    text = arc_log().replace("delay_fall_0_1 = 6.51657E-10\n", "")
     with pytest.raises(CharacteriseError, match="no delay_fall_0_1"):
         characterise.parse_output(text, arc_names(), "log")
 
 
 def test_parse_refuses_repeated_measurement():
-    text = arc_log() + "window_0 = 3.77175E-09\n"
+    text = arc_log() + "window_0 = 1.542E-09\n"
     with pytest.raises(CharacteriseError, match="twice"):
         characterise.parse_output(text, arc_names(), "log")
 
@@ -274,6 +274,7 @@ def figures_1x1(end_rise=3.3, end_fall=0.0):
         "charge_rise_VDD_0_0": -1e-14, "charge_rise_IOVDD_0_0": -2e-13,
         "charge_fall_VDD_0_0": -3e-14, "charge_fall_IOVDD_0_0": -5e-14,
         "input_charge_rise_0_0": -2.4e-14, "input_charge_fall_0_0": 3.6e-14,
+        "step_0_0": 5e-12,
     }
 
 
@@ -714,7 +715,46 @@ def test_each_load_has_its_own_probe_and_window():
     assert text.count("point = probe_") == 2
     assert "window_0" in deck.names and "window_1" in deck.names
     assert text.index("point = probe_1") > text.index("point = 1_0")
-    assert "tran 5e-12 $stop" in text and "tran 7.5e-11 $stop" in text
+    assert "abs(5e-12)" in text and "abs(7.5e-11)" in text
+
+
+def test_later_points_of_a_load_step_at_its_fastest_edge(tmp_path):
+    deck = characterise.arc_deck(LSUP, TYP, ARC, CASES / "characterise_arc.log", ["A", "X", "VDD", "IOVDD", "VSS"],
+                                 "/pdk", [0.1, 2.0], [0.01])
+    text = deck.text
+    assert text.count("tran $step $stop") == 2
+    assert "set fastest_0 = 0" in text
+    assert text.index("set fastest_0 = 0") < text.index("point = 0_0")
+    assert "step_0_0" in deck.names and "step_1_0" in deck.names
+
+
+def test_probe_covers_the_load_and_the_transition_limit():
+    assert characterise.probe_ns(0.002, 2.0) == characterise.PROBE_FLOOR_NS
+    assert characterise.probe_ns(30.0, 2.0) == pytest.approx(30.0 * characterise.PROBE_NS_PER_PF)
+    assert characterise.probe_ns(0.002, 20.0) == pytest.approx(20.0 * characterise.PROBE_LIMITS)
+    x4 = cells.cell("lsup_x4")
+    assert characterise.transition_limit_ns(x4, "X", characterise.INDEX_1_NS) == 20.0
+    assert characterise.transition_limit_ns(LSUP, "X", characterise.INDEX_1_NS) == characterise.INDEX_1_NS[-1]
+
+
+@pytest.mark.parametrize("transition_ns, step_ns, fails", [
+    (0.12, 0.01, False),
+    (0.1199, 0.01, True),
+    (0.03, 0.005, False),
+])
+def test_point_whose_edge_spans_too_few_steps_fails(transition_ns, step_ns, fails):
+    if fails:
+        with pytest.raises(CharacteriseError, match="fewer than 12 steps"):
+            characterise.check_steps(transition_ns, step_ns, 0.005, "test")
+    else:
+        characterise.check_steps(transition_ns, step_ns, 0.005, "test")
+
+
+def test_arc_tables_refuse_an_edge_faster_than_its_step():
+    figures = figures_1x1()
+    figures["step_0_0"] = 0.2e-9 / 11
+    with pytest.raises(CharacteriseError, match="spans fewer"):
+        characterise.arc_tables(LSUP, TYP, ARC, figures, LEAKAGE, [0.1], [0.03], "test")
 
 
 def test_jobs_follow_the_cores_of_the_process(monkeypatch):

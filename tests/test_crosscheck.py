@@ -197,7 +197,7 @@ def test_latch_energy_is_compared_for_the_transparent_arc(monkeypatch):
     probe = latch_view()
     simulated = []
 
-    def simulate(descriptor, corner, netlist, transition, load, arc, work, period):
+    def simulate(descriptor, corner, netlist, transition, load, arc, work, period, edge):
         simulated.append(arc.label)
         return {"VDD": 0.0945}, {"rise": 0.1, "fall": 0.1}
 
@@ -250,7 +250,7 @@ OWN = cells.Cell("lsup_x1", "level_shifter", cells.cell("lsup_x1").pins, shifter
 def test_energy_of_a_cell_with_loads_of_its_own_runs_at_its_largest_load(monkeypatch):
     runs = []
 
-    def simulate(descriptor, corner, netlist, transition, load, arc, work, period):
+    def simulate(descriptor, corner, netlist, transition, load, arc, work, period, edge):
         runs.append((transition, load, period))
         return {"IOVDD": 1.0}, {"rise": 0.1, "fall": 0.1}
 
@@ -309,11 +309,13 @@ def limit_library(rows, path=CASES / "crosscheck_limits.lib", loads=(0.03, 0.08)
     return views.Library("probe", path, {}, {}, {name: probe})
 
 
-def stub_simulation(monkeypatch, rise, fall):
+def stub_simulation(monkeypatch, rise, fall, edges=None):
     runs = []
+    edges = [] if edges is None else edges
 
-    def simulate(descriptor, corner, netlist, transition, load, arc, work, period):
+    def simulate(descriptor, corner, netlist, transition, load, arc, work, period, edge):
         runs.append((corner.name, transition, load))
+        edges.append(edge)
         return {}, {"rise": rise, "fall": fall}
 
     monkeypatch.setattr(crosscheck, "simulate", simulate)
@@ -328,9 +330,21 @@ def test_transition_is_simulated_where_it_binds(monkeypatch, order):
     found = crosscheck.load_comparisons("lsup_x1", {"slow": limit_library(rows)}, [SLOW], "netlist.spice")
     binding = (0.1, 2.0)[::order][1]
     assert runs == [("slow", binding, pytest.approx(0.05))]
+
     assert [(item.figure, item.library, item.held) for item in found] == [
         (f"lsup_x1 A to X rise transition at {binding:g} ns and max_capacitance, ns", pytest.approx(2.0), True),
         (f"lsup_x1 A to X fall transition at {binding:g} ns and max_capacitance, ns", pytest.approx(0.6), True)]
+
+
+def test_toggle_steps_at_a_share_of_the_faster_edge_of_the_tables(monkeypatch):
+    # at 2 ns and 0.05 pF the rise takes 2.0 ns and the fall 0.6 ns
+    edges = []
+    stub_simulation(monkeypatch, 2.0, 0.6, edges)
+    crosscheck.load_comparisons("lsup_x1", {"slow": limit_library(((0.5, 1.0), (1.6, 2.6)))}, [SLOW], "netlist.spice")
+    assert edges == [pytest.approx(0.6)]
+    assert crosscheck.toggle_step_ns(2.0, 0.05, 0.6) == pytest.approx(0.6 / characterise.EDGE_STEPS)
+    assert crosscheck.toggle_step_ns(0.02, 0.05, 0.6) == characterise.STEP_NS
+    assert crosscheck.toggle_step_ns(2.0, 30.0, 0.6) == pytest.approx(characterise.load_step_ns(30.0))
 
 
 def test_table_past_the_limit_at_max_capacitance_fails(monkeypatch):
@@ -396,7 +410,7 @@ def between_output(delay, transition, end_rise=3.3, end_fall=0.0):
         lines += [f"delay_{edge}_0_0 = {delay * 1e-9:.9e}", f"transition_{edge}_0_0 = {transition * 1e-9:.9e}",
                   f"charge_{edge}_IOVDD_0_0 = -1e-13", f"charge_{edge}_VDD_0_0 = -1e-15",
                   f"input_charge_{edge}_0_0 = 1e-15"]
-    lines += [f"end_rise_0_0 = {end_rise}", f"end_fall_0_0 = {end_fall}"]
+    lines += [f"end_rise_0_0 = {end_rise}", f"end_fall_0_0 = {end_fall}", "step_0_0 = 5e-12"]
     return "\n".join(lines) + "\n"
 
 

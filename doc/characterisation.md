@@ -21,7 +21,15 @@ Magic writes the whole net of each pin into its LEF, gate poly included. `kite_s
 
 An arc of a cell with more than one input is characterised with the other inputs at the level that lets the arc's input through, A to X of lsup_en_x1 with EN high and EN to X with A high. The datasheets state that level beside the condition.
 
-Each deck probes every load at the slowest input transition and takes the time that the output needs to settle within 1 % at that load, with half as much again, as the window of that load's points. The transient step is 5 ps up to 0.2 pF and grows in proportion to a larger load, since the output edges do.
+Each deck probes every load at the slowest input transition and takes the time that the output needs to settle within 1 % at that load, with half as much again, as the window of that load's points. Each half of the probe lasts 40 ns, 7 ns for each pF of the load or four times the output's transition limit, whichever is longest, and a probe too short for the output to settle fails its measure.
+
+The grid then runs load by load, from the sharpest input transition to the slowest. The first point of a load steps at 5 ps up to 0.2 pF, and at a step that grows in proportion to a larger load, since the output edges do. Each later point of the load steps at a thirtieth of the faster of two edges, the fastest output edge seen so far at that load and its own input ramp, and never finer than the first point. A slower input edge seldom gives a much faster output edge. The largest such speed-up in the library, on EN to X of lsup_en_x1 at slow, is 24 %, so the later edges span about 23 steps or more. The tables refuse a point whose edge spans fewer than 12 of its steps.
+
+| Step of a point | Rule |
+|---|---|
+| First point of a load | 5 ps, times the load over 0.2 pF beyond 0.2 pF |
+| Later points | the first point's step, or a thirtieth of the faster of the fastest output edge at the load and the input ramp, whichever is larger |
+| Latch constraint searches | 10 ps |
 
 ### Load limits
 
@@ -57,7 +65,7 @@ An operating point cannot choose between the two stored levels. The leakage deck
 
 ### Setup and hold
 
-Setup and hold come from two searches for each data edge and grid point. A moves at an offset before ISO_N falls, both taken at 50 %, and back to its old level long after. Bisection narrows the offset to a bracket no wider than 1 % of its smaller end, or 0.1 ps near zero. X carries 2 fF, the smallest load of the delay tables, during the searches.
+Setup and hold come from two searches for each data edge and grid point. A moves at an offset before ISO_N falls, both taken at 50 %, and back to its old level long after. Bisection narrows the offset to a bracket no wider than 1 % of its smaller end, or 0.1 ps near zero. X carries 2 fF, the smallest load of the delay tables, during the searches. A search judges levels rather than edges and steps at 10 ps.
 
 | Constraint | Definition |
 |---|---|
@@ -76,7 +84,7 @@ The searches fail when the latch never stores, when it does not close or stores 
 
 `kite_shift.liberty` writes a `latch (IQ, IQN)` group with the enable and the data_in of the descriptor, the rising_edge arc, setup_falling and hold_falling timing groups on A related to ISO_N, and a min_pulse_width timing group on ISO_N whose rise_constraint is the minimum high pulse. The writer refuses a setup and hold of one edge that add up to less than zero.
 
-The pulse width is a table rather than the single min_pulse_width_high attribute, because it moves with the transition of ISO_N by more than the sign-off's margin around one figure. In the typ library it grows from 0.196 ns at the sharpest ISO_N to 0.477 ns at the slowest.
+The pulse width is a table rather than the single min_pulse_width_high attribute, because it moves with the transition of ISO_N by more than the sign-off's margin around one figure. In the typ library it grows from 0.195 ns at the sharpest ISO_N to 0.477 ns at the slowest.
 
 The Verilog model of a latch keeps X in a register. ISO_N high makes it follow A, with an x for an A at x or z, and ISO_N low keeps its level whatever A does. An unknown ISO_N keeps the level only where A agrees with it. With `USE_POWER_PINS`, A and ISO_N count only while VDD is up, so the stored level is lost with VDD and stays unknown until ISO_N opens the latch again.
 
@@ -94,6 +102,6 @@ The datasheet of a latch adds a table of its operation, the definition of its co
 | Output transitions at max_capacitance | the output at its max_capacitance, at the input transition where the slow table comes closest to the limit | the tables interpolated in load | 5 % |
 | Delays and transitions of a cell with loads of its own | an input transition of 0.3 ns at each midpoint between its loads | the tables interpolated linearly in load, as OpenSTA reads them | 5 % |
 
-A cell with loads of its own is toggled at its largest load.
+A cell with loads of its own is toggled at its largest load. Each toggled deck steps as a later point of the characteriser does, at a thirtieth of the faster output edge that the tables give there or of the input ramp, and never finer than the characteriser's step for the load. The crosscheck runs each cell at each corner as a job of its own, up to the cores or JOBS.
 
 Of a latch the crosscheck toggles only the transparent arc, A to X of iso_latch_x1 with ISO_N high, because the enable moves the output once and then no more.

@@ -50,32 +50,50 @@ def test_every_quoted_figure_is_checked(committed, monkeypatch, quote, figure):
 
 # a changed Liberty
 
-def test_changed_delay_names_the_sentence(tmp_path, capsys):
-    lib = edited(tmp_path, TYPICAL, "lsdn_x4", "0.15081", "0.16081")
+LSDN_X4_RISE = quotes.delay("typ", "lsdn_x4", "cell_rise", 0.1, 0.12)
+LSUP_EN_X1_LIMIT = quotes.max_capacitance("lsup_en_x1")
+PULSE = Figure("typ", ("iso_latch_x1",), "ISO_N", "min_pulse_width", "ISO_N", 2.0)
+
+
+def printed(committed, figure):
+    # the committed figure as the Liberty prints it, to be replaced in a copy
+    number = quotes._one_value(figure, figure.cells[0], committed[figure.corner])
+    if figure.what == "max_capacitance":
+        number /= committed[figure.corner].capacitance
+    return f"{number:.6g}" if figure.what == "max_capacitance" else f"{number:.5g}"
+
+
+def test_changed_delay_names_the_sentence(tmp_path, capsys, committed):
+    changed = float(printed(committed, LSDN_X4_RISE)) + 0.01
+    lib = edited(tmp_path, TYPICAL, "lsdn_x4", printed(committed, LSDN_X4_RISE), f"{changed:.5g}")
     found = quotes.stale(quotes.QUOTES, quotes.read_corners(lib))
     assert len(found) == 1
-    assert found[0][0] == "doc/cells.md" and "lsdn_x4 follows A in 0.161 ns rising" in found[0][1]
+    assert found[0][0] == "doc/cells.md" and f"lsdn_x4 follows A in {changed:.3f} ns rising" in found[0][1]
     assert quotes.main(["--lib", str(lib)]) == 1
     assert "1 of 4 sentences disagree" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("printed, agrees", [("0.15149", True), ("0.15151", False)])
-def test_delay_either_side_of_the_printed_digit(tmp_path, printed, agrees):
-    lib = edited(tmp_path, TYPICAL, "lsdn_x4", "0.15081", printed)
+@pytest.mark.parametrize("offset, agrees", [(0.00049, True), (0.00051, False)])
+def test_delay_either_side_of_the_printed_digit(tmp_path, committed, offset, agrees):
+    quoted = round(float(printed(committed, LSDN_X4_RISE)), 3)
+    lib = edited(tmp_path, TYPICAL, "lsdn_x4", printed(committed, LSDN_X4_RISE), f"{quoted + offset:.5f}")
     assert (quotes.stale(quotes.QUOTES, quotes.read_corners(lib)) == []) == agrees
 
 
-@pytest.mark.parametrize("printed, agrees", [("0.0825001", True), ("0.0824999", False)])
-def test_max_capacitance_either_side_of_the_printed_digit(tmp_path, printed, agrees):
-    lib = edited(tmp_path, SLOW, "lsup_en_x1", "max_capacitance : 0.0825693", f"max_capacitance : {printed}")
+@pytest.mark.parametrize("offset, agrees", [(1e-7, True), (-1e-7, False)])
+def test_max_capacitance_either_side_of_the_printed_digit(tmp_path, committed, offset, agrees):
+    quoted = round(float(printed(committed, LSUP_EN_X1_LIMIT)), 3)
+    lib = edited(tmp_path, SLOW, "lsup_en_x1", f"max_capacitance : {printed(committed, LSUP_EN_X1_LIMIT)}",
+                 f"max_capacitance : {quoted - 0.0005 + offset:.7f}")
     assert (quotes.stale(quotes.QUOTES, quotes.read_corners(lib)) == []) == agrees
 
 
-def test_changed_pulse_width_names_the_sentence(tmp_path):
-    lib = edited(tmp_path, TYPICAL, "iso_latch_x1", "0.47749", "0.49749")
+def test_changed_pulse_width_names_the_sentence(tmp_path, committed):
+    changed = float(printed(committed, PULSE)) + 0.02
+    lib = edited(tmp_path, TYPICAL, "iso_latch_x1", printed(committed, PULSE), f"{changed:.5g}")
     found = quotes.stale(quotes.QUOTES, quotes.read_corners(lib))
     assert [document for document, _ in found] == ["doc/characterisation.md"]
-    assert "to 0.497 ns at the slowest" in found[0][1]
+    assert f"to {changed:.3f} ns at the slowest" in found[0][1]
 
 
 # figures that cannot be read

@@ -40,10 +40,10 @@ module iso_latch_x1 (
     specify
         (A => X) = (0.164:0.240:0.376, 0.182:0.277:0.431);
         (ISO_N => X) = (0.157:0.226:0.352, 0.201:0.304:0.471);
-        $setup(posedge A, negedge ISO_N, 0.157:0.201:0.269);
+        $setup(posedge A, negedge ISO_N, 0.157:0.200:0.269);
         $setup(negedge A, negedge ISO_N, 0.071:0.113:0.193);
         $hold(negedge ISO_N, posedge A, -0.124:-0.158:-0.209);
-        $hold(negedge ISO_N, negedge A, -0.041:-0.063:-0.107);
+        $hold(negedge ISO_N, negedge A, -0.041:-0.064:-0.107);
         $width(posedge ISO_N, 0.177:0.247:0.337);
     endspecify
 endmodule

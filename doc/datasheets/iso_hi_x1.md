@@ -76,7 +76,7 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO low | -1.17e-07 | pJ |
 | Energy from VDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | 0.0114 | pJ |
 | Energy from IOVDD, ISO to X | input transition 0.1 ns, load 0.03 pF, A low | -1.08e-07 | pJ |
-| Input capacitance, A |  | 0.003484 | pF |
+| Input capacitance, A |  | 0.003485 | pF |
 | Input capacitance, ISO |  | 0.002702 | pF |
 | Leakage from VDD | A low, ISO low | 0.596 | nW |
 | Leakage from IOVDD | A low, ISO low | 0 | nW |

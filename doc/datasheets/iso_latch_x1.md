@@ -44,10 +44,10 @@ OpenSTA reads the cell as a latch that is transparent while ISO_N is high, check
 
 | Check | Ideal ISO_N, extrapolated | ISO_N transition 0.3 ns | Unit |
 |---|---|---|---|
-| Setup, A rising | 0.1071 | 0.2011 | ns |
+| Setup, A rising | 0.1072 | 0.2004 | ns |
 | Setup, A falling | 0.1736 | 0.1134 | ns |
 | Hold, A rising | -0.07995 | -0.1577 | ns |
-| Hold, A falling | -0.1055 | -0.06328 | ns |
+| Hold, A falling | -0.1055 | -0.06381 | ns |
 
 ## Characteristics
 
@@ -72,13 +72,13 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, ISO_N high | -1.61e-07 | pJ |
 | Energy from VDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | 0.02547 | pJ |
 | Energy from IOVDD, ISO_N to X | input transition 0.1 ns, load 0.03 pF, A opposite to the stored level | -5.762e-05 | pJ |
-| Setup, A rising before ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | 0.2011 | ns |
+| Setup, A rising before ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | 0.2004 | ns |
 | Setup, A falling before ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | 0.1134 | ns |
 | Hold, A rising after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.1577 | ns |
-| Hold, A falling after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.06328 | ns |
+| Hold, A falling after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.06381 | ns |
 | Minimum high pulse, ISO_N | ISO_N transition 0.3 ns | 0.2467 | ns |
 | Input capacitance, A |  | 0.003152 | pF |
-| Input capacitance, ISO_N |  | 0.009954 | pF |
+| Input capacitance, ISO_N |  | 0.009951 | pF |
 | Leakage from VDD | A low, ISO_N low, X low | 0.2165 | nW |
 | Leakage from IOVDD | A low, ISO_N low, X low | 0 | nW |
 | Leakage from VDD | A low, ISO_N low, X high | 0.2196 | nW |
@@ -117,7 +117,7 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Hold, A falling after ISO_N falls | ISO_N transition 0.3 ns, A transition 0.02 ns | -0.1065 | ns |
 | Minimum high pulse, ISO_N | ISO_N transition 0.3 ns | 0.3368 | ns |
 | Input capacitance, A |  | 0.003073 | pF |
-| Input capacitance, ISO_N |  | 0.009759 | pF |
+| Input capacitance, ISO_N |  | 0.00975 | pF |
 | Leakage from VDD | A low, ISO_N low, X low | 1.094 | nW |
 | Leakage from IOVDD | A low, ISO_N low, X low | 0 | nW |
 | Leakage from VDD | A low, ISO_N low, X high | 0.8518 | nW |

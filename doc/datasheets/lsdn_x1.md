@@ -57,7 +57,7 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Rise transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1892 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.1852 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.01986 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 3.5e-08 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 3.2e-08 | pJ |
 | Input capacitance, A |  | 0.007676 | pF |
 | Leakage from VDD | A low | 0.919 | nW |
 | Leakage from IOVDD | A low | 0 | nW |

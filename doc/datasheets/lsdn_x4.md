@@ -37,9 +37,9 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Fall delay, A to X | input transition 0.1 ns, load 0.12 pF | 0.2717 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.1192 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.1064 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.12 pF | 0.09076 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.12 pF | 1e-07 | pJ |
-| Input capacitance, A |  | 0.02919 | pF |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.12 pF | 0.09065 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.12 pF | -1.12e-06 | pJ |
+| Input capacitance, A |  | 0.02917 | pF |
 | Leakage from VDD | A low | 0.6867 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.3048 | nW |
@@ -75,9 +75,9 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Fall delay, A to X | input transition 0.1 ns, load 0.12 pF | 0.1789 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.07883 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 0.12 pF | 0.06889 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.12 pF | 0.11 | pJ |
-| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.12 pF | 3.1e-07 | pJ |
-| Input capacitance, A |  | 0.03058 | pF |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.12 pF | 0.1099 | pJ |
+| Energy from IOVDD, A to X | input transition 0.1 ns, load 0.12 pF | -1.15e-06 | pJ |
+| Input capacitance, A |  | 0.03056 | pF |
 | Leakage from VDD | A low | 1.371 | nW |
 | Leakage from IOVDD | A low | 0 | nW |
 | Leakage from VDD | A high | 0.4944 | nW |

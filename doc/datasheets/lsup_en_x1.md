@@ -76,8 +76,8 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.306 | pJ |
 | Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 2.336e-05 | pJ |
 | Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.215 | pJ |
-| Input capacitance, A |  | 0.02783 | pF |
-| Input capacitance, EN |  | 0.03497 | pF |
+| Input capacitance, A |  | 0.02785 | pF |
+| Input capacitance, EN |  | 0.03498 | pF |
 | Leakage from VDD | A low, EN low | 0.2907 | nW |
 | Leakage from IOVDD | A low, EN low | 0.3134 | nW |
 | Leakage from VDD | A low, EN high | 0.2907 | nW |
@@ -106,7 +106,7 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF, EN high | 1.967 | pJ |
 | Energy from VDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 4.898e-05 | pJ |
 | Energy from IOVDD, EN to X | input transition 0.1 ns, load 0.03 pF, A high | 1.784 | pJ |
-| Input capacitance, A |  | 0.03007 | pF |
+| Input capacitance, A |  | 0.03005 | pF |
 | Input capacitance, EN |  | 0.03812 | pF |
 | Leakage from VDD | A low, EN low | 0.1171 | nW |
 | Leakage from IOVDD | A low, EN low | 0.005114 | nW |

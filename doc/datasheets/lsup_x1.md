@@ -39,7 +39,7 @@ Process tt, VDD 1.20 V, IOVDD 3.30 V, 25 C, from kite_shift_typ_1p20V_3p30V_25C.
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.3052 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.03559 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 1.112 | pJ |
-| Input capacitance, A |  | 0.03212 | pF |
+| Input capacitance, A |  | 0.03211 | pF |
 | Leakage from VDD | A low | 0.07451 | nW |
 | Leakage from IOVDD | A low | 0.01052 | nW |
 | Leakage from VDD | A high | 0.1752 | nW |
@@ -77,7 +77,7 @@ Process ff, VDD 1.32 V, IOVDD 3.60 V, -40 C, from kite_shift_fast_1p32V_3p60V_m4
 | Fall transition, A to X | input transition 0.1 ns, load 0.03 pF | 0.2059 | ns |
 | Energy from VDD, A to X | input transition 0.1 ns, load 0.03 pF | 0.04474 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.03 pF | 1.375 | pJ |
-| Input capacitance, A |  | 0.03337 | pF |
+| Input capacitance, A |  | 0.03338 | pF |
 | Leakage from VDD | A low | 0.1171 | nW |
 | Leakage from IOVDD | A low | 0.00432 | nW |
 | Leakage from VDD | A high | 0.3507 | nW |

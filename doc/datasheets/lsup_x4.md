@@ -64,7 +64,7 @@ Process ss, VDD 1.08 V, IOVDD 3.00 V, 125 C, from kite_shift_slow_1p08V_3p00V_12
 | Fall delay, A to X | input transition 0.1 ns, load 15 pF | 6.412 | ns |
 | Rise transition, A to X | input transition 0.1 ns, load 15 pF | 11.05 | ns |
 | Fall transition, A to X | input transition 0.1 ns, load 15 pF | 9.588 | ns |
-| Energy from VDD, A to X | input transition 0.1 ns, load 0.5 pF | 0.02874 | pJ |
+| Energy from VDD, A to X | input transition 0.1 ns, load 0.5 pF | 0.02871 | pJ |
 | Energy from IOVDD, A to X | input transition 0.1 ns, load 0.5 pF | 2.712 | pJ |
 | Input capacitance, A |  | 0.03136 | pF |
 | Leakage from VDD | A low | 0.2907 | nW |

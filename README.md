@@ -141,7 +141,7 @@ Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OP
 | `make domains` | the supply-domain check of the strip block |
 | `make clean` | removes build/ |
 
-The characterisation, `make report` and `make compare` run as many ngspice processes side by side as the machine has cores, and `JOBS=3` on the make command line holds them to three.
+The unit tests, the characterisation, the crosscheck, `make report` and `make compare` run as many processes side by side as the cores that `nproc` counts, which a taskset or a container can hold below the machine's, and `JOBS=3` on the make command line holds them to three.
 
 After a change to a cell, `make views` copies the Tcl scripts, the cell, site and library LEF, the Liberty, Verilog, level-1 table, sizes and well include from build into layout/, lef/, lib/, verilog/, handcalc/, sizing/ and benches/, and the result is committed. CI never runs it, and the sign-off compares the committed views with the ones just built.
 
@@ -158,7 +158,7 @@ The hand-written documents quote a few figures of the committed Liberty, and a u
 | OpenROAD 26Q2 | reads the library LEF in a unit test of the site order |
 | OpenSTA 3.1 | reads the slow library in a unit test of the load limits |
 | Icarus Verilog 13.0 | runs the power-aware Verilog models in the unit tests |
-| Python 3.11 | the generators in `kite_shift`, with pytest for the unit tests, installed by `make test` |
+| Python 3.11 | the generators in `kite_shift`, with pytest and pytest-xdist for the unit tests, installed by `make test` |
 | IHP SG13G2 | the process kit under `$PDK_ROOT` |
 
 ## Documents

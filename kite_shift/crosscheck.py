@@ -23,8 +23,11 @@ STEP_NS = 0.01
 # Without a step limit ngspice stops with a time step too small at the second
 # rising edge of the input. The limit also spaces the points between which the
 # transition measures interpolate; with 50 ps the 0.1 ns falls of lsdn_x4 read
-# 12 to 19 % slow. It is the characteriser's rule: the step for the load, or the
-# share of the faster output edge that the tables give and of the input ramp.
+# 12 to 19 % slow. It is the characteriser's step for the load, or the share of
+# the faster output edge that the tables give, whichever is larger. The input
+# ramp does not bound it, because no input charge is measured here. Avoid a
+# limit of exactly 10 ps: on lsup_x1 it stopped ngspice at the second rising
+# edge with a time step too small, while 9, 11 and 20 ps ran through.
 
 ENERGY_BOUND = 0.10
 ENERGY_FLOOR_PJ = 0.002
@@ -100,9 +103,8 @@ def toggle_period_ns(table_arc, entry):
     return max(PERIOD_NS, 2 * (max(figures) + SETTLING * max(edges)))
 
 
-def toggle_step_ns(transition_ns, load_pf, edge_ns):
-    ramp = characterise.full_ramp_ns(transition_ns)
-    return max(characterise.load_step_ns(load_pf), min(edge_ns, ramp) / characterise.EDGE_STEPS)
+def toggle_step_ns(load_pf, edge_ns):
+    return max(characterise.load_step_ns(load_pf), edge_ns / characterise.EDGE_STEPS)
 
 
 def table_edge_ns(table_arc, transition_ns, load_pf):
@@ -131,7 +133,7 @@ def toggle_deck(descriptor, corner, netlist, ports, transition_ns, load_pf, arc,
         "set num_threads=1",
         "set noaskquit",
         f"tran {characterise.number(STEP_NS * 1e-9)} {characterise.number(stop)} 0 "
-        f"{characterise.number(toggle_step_ns(transition_ns, load_pf, edge_ns) * 1e-9)}",
+        f"{characterise.number(toggle_step_ns(load_pf, edge_ns) * 1e-9)}",
     ]
     low = characterise.THRESHOLDS["slew_lower_pct"] / 100 * corner.supply(output.power)
     upper = characterise.THRESHOLDS["slew_upper_pct"] / 100 * corner.supply(output.power)

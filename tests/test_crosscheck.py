@@ -342,9 +342,9 @@ def test_toggle_steps_at_a_share_of_the_faster_edge_of_the_tables(monkeypatch):
     stub_simulation(monkeypatch, 2.0, 0.6, edges)
     crosscheck.load_comparisons("lsup_x1", {"slow": limit_library(((0.5, 1.0), (1.6, 2.6)))}, [SLOW], "netlist.spice")
     assert edges == [pytest.approx(0.6)]
-    assert crosscheck.toggle_step_ns(2.0, 0.05, 0.6) == pytest.approx(0.6 / characterise.EDGE_STEPS)
-    assert crosscheck.toggle_step_ns(0.02, 0.05, 0.6) == characterise.STEP_NS
-    assert crosscheck.toggle_step_ns(2.0, 30.0, 0.6) == pytest.approx(characterise.load_step_ns(30.0))
+    assert crosscheck.toggle_step_ns(0.05, 0.6) == pytest.approx(0.6 / characterise.EDGE_STEPS)
+    assert crosscheck.toggle_step_ns(0.05, 0.06) == characterise.STEP_NS
+    assert crosscheck.toggle_step_ns(30.0, 0.6) == pytest.approx(characterise.load_step_ns(30.0))
 
 
 def test_table_past_the_limit_at_max_capacitance_fails(monkeypatch):

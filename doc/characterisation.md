@@ -102,6 +102,6 @@ The datasheet of a latch adds a table of its operation, the definition of its co
 | Output transitions at max_capacitance | the output at its max_capacitance, at the input transition where the slow table comes closest to the limit | the tables interpolated in load | 5 % |
 | Delays and transitions of a cell with loads of its own | an input transition of 0.3 ns at each midpoint between its loads | the tables interpolated linearly in load, as OpenSTA reads them | 5 % |
 
-A cell with loads of its own is toggled at its largest load. Each toggled deck steps as a later point of the characteriser does, at a thirtieth of the faster output edge that the tables give there or of the input ramp, and never finer than the characteriser's step for the load. The crosscheck runs each cell at each corner as a job of its own, up to the cores or JOBS.
+A cell with loads of its own is toggled at its largest load. Each toggled deck steps at a thirtieth of the faster output edge that the tables give there, and never finer than the characteriser's step for the load. No input charge is measured there, so the input ramp does not bound the step. The crosscheck runs each cell at each corner as a job of its own, up to the cores or JOBS.
 
 Of a latch the crosscheck toggles only the transparent arc, A to X of iso_latch_x1 with ISO_N high, because the enable moves the output once and then no more.

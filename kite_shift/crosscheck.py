@@ -4,38 +4,28 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from kite_shift import cells, characterise, views
+from kite_shift import cells, characterise, liberty_reader, views
 from kite_shift.corners import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "crosscheck"
 LIB_DIR = ROOT / "build" / "lib"
 
-# A toggling input runs for this many periods; the first one settles the latch
-# and the rest are averaged. A half period holds the slower delay and four of the
-# slower transitions of the table, which settles an exponential edge well within
-# 1 %, and is never shorter than half of PERIOD_NS.
+# toggle periods, of which the first settles the latch and goes unaveraged
 PERIOD_NS = 40.0
 PERIODS = 5
 SETTLING = 4
 STEP_NS = 0.01
-
-# Without a step limit ngspice stops with a time step too small at the second
-# rising edge of the input. The limit also spaces the points between which the
-# transition measures interpolate; with 50 ps the 0.1 ns falls of lsdn_x4 read
-# 12 to 19 % slow. It is the characteriser's step for the load, or the share of
-# the faster output edge that the tables give, whichever is larger. The input
-# ramp does not bound it, because no input charge is measured here. Avoid a
-# limit of exactly 10 ps: on lsup_x1 it stopped ngspice at the second rising
-# edge with a time step too small, while 9, 11 and 20 ps ran through.
 
 ENERGY_BOUND = 0.10
 ENERGY_FLOOR_PJ = 0.002
 TRANSITION_BOUND = 0.05
 BETWEEN_BOUND = 0.05
 
-# the Liberty corner whose transitions set max_capacitance, and the rounding of a printed figure
+# corner that sets max_capacitance
 SLOW = "slow"
+
+# rounding of a printed figure
 PRINTED = 1e-4
 
 
@@ -62,7 +52,7 @@ class Comparison:
 
 
 def holds(when, side):
-    # whether a leakage state keeps every side input at its level
+    # side inputs at their levels
     levels = {}
     for term in (term.strip() for term in when.split("&") if term.strip()):
         levels[term.lstrip("!")] = 0 if term.startswith("!") else 1
@@ -76,7 +66,7 @@ def cycle_energy(view, arc, supply, corner, leakage, load_pf, entry, side=(), pe
         raise CrosscheckError(f"{view.name}: no internal power of {arc.pin} on {supply} from {arc.related_pin}")
     total = energy.rise.at(entry) + energy.fall.at(entry)
 
-    # the toggling input visits the states with the side inputs at their levels
+    # states the toggling input visits
     states = [item.power_nw for item in leakage if item.supply == supply and holds(item.when, side)]
     if not states:
         raise CrosscheckError(f"{view.name}: no leakage on {supply}")
@@ -98,12 +88,15 @@ def toggle_points(high, ramp, period=PERIOD_NS * 1e-9, periods=PERIODS):
 
 
 def toggle_period_ns(table_arc, entry):
+    # half a period holds the slower delay and four of the slower transitions
     figures = [table_arc.tables[kind].at(entry) for kind in ("cell_rise", "cell_fall")]
     edges = [table_arc.tables[kind].at(entry) for kind in ("rise_transition", "fall_transition")]
     return max(PERIOD_NS, 2 * (max(figures) + SETTLING * max(edges)))
 
 
 def toggle_step_ns(load_pf, edge_ns):
+    # keep a step limit, since without one ngspice stops at the second rising edge with a time step too small,
+    # and keep it off exactly 10 ps, which stops ngspice the same way
     return max(characterise.load_step_ns(load_pf), edge_ns / characterise.EDGE_STEPS)
 
 
@@ -194,7 +187,7 @@ def energy_entry(descriptor, table, entry=views.ENTRY):
     # a cell with loads of its own is built for its largest one
     if descriptor.loads_pf is None:
         return entry
-    return views.Entry(entry.transition, len(table.loads) - 1)
+    return liberty_reader.Entry(entry.transition, len(table.loads) - 1)
 
 
 def energy_comparisons(name, libraries, corners, netlist, work=WORK, entry=views.ENTRY, descriptor=None):
@@ -218,7 +211,7 @@ def energy_comparisons(name, libraries, corners, netlist, work=WORK, entry=views
 
 
 def output_pin(library_path, cell, pin):
-    tree = views.parse(Path(library_path).read_text(), str(library_path))
+    tree = liberty_reader.parse(Path(library_path).read_text(), str(library_path))
     for group in tree.children("cell"):
         if group.name == cell:
             for item in group.children("pin"):
@@ -262,7 +255,7 @@ def interpolated(table, transition, load):
 
 
 def binding_transition(table_arc, load, limit):
-    # the input transition of the grid at which an output edge comes closest to the limit
+    # binding input transition
     worst = None
     for transition in table_arc.tables["rise_transition"].transitions:
         edge = max(interpolated(table_arc.tables[kind], transition, load) for kind in ("rise_transition",
@@ -276,8 +269,7 @@ def binding_transition(table_arc, load, limit):
 
 
 def load_comparisons(name, libraries, corners, netlist, work=WORK, descriptor=None):
-    # every corner states the slow corner's max_capacitance inside its grid, and each is simulated there
-    # at the input transition that binds at slow
+    # every corner at the slow max_capacitance and the input transition that binds at slow
     descriptor = descriptor or cells.cell(name)
     if SLOW not in libraries:
         raise CrosscheckError(f"{name}: no {SLOW} Liberty, whose transitions set max_capacitance")
@@ -300,7 +292,7 @@ def load_comparisons(name, libraries, corners, netlist, work=WORK, descriptor=No
         for corner in corners:
             table_arc = library_arc(libraries[corner.name].cells[name], arc)
             table = table_arc.tables["rise_transition"]
-            slowest = views.Entry(len(table.transitions) - 1, len(table.loads) - 1)
+            slowest = liberty_reader.Entry(len(table.transitions) - 1, len(table.loads) - 1)
             _, simulated = simulate(descriptor, corner, netlist, transition, limit, arc, work,
                                     toggle_period_ns(table_arc, slowest), table_edge_ns(table_arc, transition, limit))
             for edge in ("rise", "fall"):
@@ -311,7 +303,7 @@ def load_comparisons(name, libraries, corners, netlist, work=WORK, descriptor=No
     return found
 
 
-# between the loads of a grid of its own
+# loads between grid points
 
 def midpoints(loads):
     return [(low + high) / 2 for low, high in zip(loads, loads[1:])]
@@ -380,7 +372,7 @@ def main(argv=None):
         corners = list(characterise.load_corners().values())
         libraries = views.load_libraries(Path(args.lib_dir), views.liberty_corners())
 
-        # one cell and corner a worker, because the checks of a cell at one corner share its deck folders
+        # one cell and corner a worker, since the checks of a cell at one corner share its deck folders
         def cell_comparisons(name, corner):
             netlist = ROOT / "build" / "extracted" / f"{name}.spice"
             return (energy_comparisons(name, libraries, [corner], netlist)
@@ -390,7 +382,8 @@ def main(argv=None):
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
             futures = [pool.submit(cell_comparisons, name, corner) for name in args.cells for corner in corners]
             comparisons = [item for future in futures for item in future.result()]
-    except (CrosscheckError, characterise.CharacteriseError, views.ViewsError, KeyError) as error:
+    except (CrosscheckError, characterise.CharacteriseError, views.ViewsError, liberty_reader.ReaderError,
+            KeyError) as error:
         print(f"kite_shift.crosscheck: {error}", file=sys.stderr)
         return 1
     for name in args.cells:

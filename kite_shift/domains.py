@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kite_shift import views
+from kite_shift import liberty_reader
 from kite_shift.reading import read_toml
 
 
@@ -58,7 +58,7 @@ class Instance:
     connections: tuple
 
 
-# liberty
+# liberty pin domains
 
 def _cell(group, source):
     if group.children("bus") or group.children("bundle"):
@@ -93,8 +93,8 @@ def read_liberty(paths):
         except FileNotFoundError:
             raise DomainError(f"{path}: no such Liberty") from None
         try:
-            library = views.parse(text, path)
-        except views.ViewsError as error:
+            library = liberty_reader.parse(text, path)
+        except liberty_reader.ReaderError as error:
             raise DomainError(str(error)) from None
         for group in library.children("cell"):
             cell = _cell(group, path)
@@ -105,7 +105,7 @@ def read_liberty(paths):
     return cells
 
 
-# netlist
+# netlist reader
 
 TOKEN = re.compile(r"""
     (?P<space>\s+)
@@ -251,7 +251,7 @@ def read_netlist(path):
     reader.take("module", text="module")
     netlist = Netlist(reader.take("the module's name", "name"))
 
-    # ports in the header, with or without their directions
+    # header ports, directions optional
     listed = []
     if reader.skip("("):
         while not reader.skip(")"):
@@ -288,7 +288,7 @@ def read_netlist(path):
     return netlist
 
 
-# ports
+# port domain table
 
 def read_ports(path):
     if path is None:
@@ -312,7 +312,7 @@ def port_domain(port, table):
     return found.pop()
 
 
-# nets
+# joined nets
 
 def _root(parents, net):
     while parents.setdefault(net, net) != net:

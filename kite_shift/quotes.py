@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from kite_shift import views
+from kite_shift import liberty_reader, views
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = ROOT / "lib"
@@ -46,7 +46,7 @@ def max_capacitance(*cells, form=".3f"):
     return Figure("slow", cells, "X", "max_capacitance", form=form)
 
 
-# every figure that a hand-written document quotes from the committed Liberty
+# figures quoted from the Liberty
 QUOTES = (
     Quote("doc/characterisation.md",
           "In the typ library it grows from {} ns at the sharpest ISO_N to {} ns at the slowest.",
@@ -70,12 +70,12 @@ QUOTES = (
 )
 
 
-# reading
+# liberty corners
 
 @dataclass(frozen=True)
 class Corner:
-    library: views.Library
-    raw: views.Group
+    library: liberty_reader.Library
+    raw: liberty_reader.Group
     capacitance: float
     time: float
 
@@ -84,12 +84,12 @@ def read_corner(path):
     path = Path(path)
     try:
         text = path.read_text()
-        raw = views.parse(text, path)
-        scale = views.units(raw)
-        library = views.read_liberty(path)
+        raw = liberty_reader.parse(text, path)
+        scale = liberty_reader.units(raw)
+        library = liberty_reader.read_liberty(path)
     except FileNotFoundError:
         raise QuoteError(f"{path}: no such Liberty") from None
-    except views.ViewsError as error:
+    except liberty_reader.ReaderError as error:
         raise QuoteError(str(error)) from None
     return Corner(library, raw, scale.capacitance, scale.time)
 

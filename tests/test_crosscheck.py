@@ -2,28 +2,29 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import cells, characterise, crosscheck, views
+from kite_shift import cells, characterise, crosscheck, liberty_reader
 from kite_shift.characterise import Corner
 from kite_shift.crosscheck import Comparison, CrosscheckError
+from kite_shift.liberty_reader import Arc, CellView, Energy, Entry, Leakage, Library, Pin, Table
 
 CASES = Path(__file__).parent / "cases"
 TYP = Corner("typ", "tt", 1.2, 3.3, 25.0)
-ENTRY = views.Entry(0, 1)
+ENTRY = Entry(0, 1)
 
 
 def table(rise):
-    return views.Table((0.1,), (0.01, 0.03), ((0.0, rise),), "probe")
+    return Table((0.1,), (0.01, 0.03), ((0.0, rise),), "probe")
 
 
 def view(energies=None):
     energies = energies if energies is not None else (
-        views.Energy("X", "A", "IOVDD", table(0.3), table(0.6)),
-        views.Energy("X", "A", "VDD", table(0.01), table(0.02)),
+        Energy("X", "A", "IOVDD", table(0.3), table(0.6)),
+        Energy("X", "A", "VDD", table(0.01), table(0.02)),
     )
-    pins = {"A": views.Pin("A", "input", "VDD", "", 0.02), "X": views.Pin("X", "output", "IOVDD", "A", 0.0)}
-    leakages = (views.Leakage("!A", "IOVDD", 1.0), views.Leakage("A", "IOVDD", 3.0),
-                views.Leakage("!A", "VDD", 0.5), views.Leakage("A", "VDD", 0.5))
-    return views.CellView("probe", 907.2, {}, pins, (views.Arc("X", "A", {}),), energies, leakages)
+    pins = {"A": Pin("A", "input", "VDD", "", 0.02), "X": Pin("X", "output", "IOVDD", "A", 0.0)}
+    leakages = (Leakage("!A", "IOVDD", 1.0), Leakage("A", "IOVDD", 3.0),
+                Leakage("!A", "VDD", 0.5), Leakage("A", "VDD", 0.5))
+    return CellView("probe", 907.2, {}, pins, (Arc("X", "A", {}),), energies, leakages)
 
 
 # energy per cycle
@@ -49,7 +50,7 @@ def test_cycle_energy_without_leakage_fails():
         crosscheck.cycle_energy(view(), view().arcs[0], "VDD", TYP, (), 0.03, ENTRY)
 
 
-# bounds
+# comparison bounds
 
 def test_energy_just_inside_bound_holds():
     assert Comparison("energy", "typ", 1.099, 1.0, 0.10).held
@@ -71,7 +72,7 @@ def test_factor_of_two_misses():
     assert not Comparison("energy", "typ", 0.5, 1.0, 0.10).held
 
 
-# max_capacitance
+# max_capacitance reading
 
 def test_max_capacitance_read_from_library():
     assert crosscheck.max_capacitance(CASES / "crosscheck_max_capacitance.lib", "lsup_x1", "X") == pytest.approx(0.2)
@@ -83,7 +84,7 @@ def test_max_capacitance_of_missing_pin_fails():
 
 
 def test_garbled_library_fails():
-    with pytest.raises(views.ViewsError):
+    with pytest.raises(liberty_reader.ReaderError):
         crosscheck.max_capacitance(CASES / "views_garbled.lib", "lsup_x1", "X")
 
 
@@ -99,24 +100,24 @@ GATED = cells.cell("lsup_en_x1")
 
 def gated_view(order=1):
     energies = (
-        views.Energy("X", "A", "IOVDD", table(0.3), table(0.6)),
-        views.Energy("X", "EN", "IOVDD", table(0.2), table(0.1)),
+        Energy("X", "A", "IOVDD", table(0.3), table(0.6)),
+        Energy("X", "EN", "IOVDD", table(0.2), table(0.1)),
     )[::order]
-    pins = {"A": views.Pin("A", "input", "VDD", "", 0.02), "EN": views.Pin("EN", "input", "IOVDD", "", 0.02),
-            "X": views.Pin("X", "output", "IOVDD", "A & EN", 0.0)}
-    leakages = (views.Leakage("!A & !EN", "IOVDD", 1.0), views.Leakage("!A & EN", "IOVDD", 5.0),
-                views.Leakage("A & !EN", "IOVDD", 2.0), views.Leakage("A & EN", "IOVDD", 7.0))
-    arcs = (views.Arc("X", "A", {}), views.Arc("X", "EN", {}))
-    return views.CellView("probe", 907.2, {}, pins, arcs, energies, leakages)
+    pins = {"A": Pin("A", "input", "VDD", "", 0.02), "EN": Pin("EN", "input", "IOVDD", "", 0.02),
+            "X": Pin("X", "output", "IOVDD", "A & EN", 0.0)}
+    leakages = (Leakage("!A & !EN", "IOVDD", 1.0), Leakage("!A & EN", "IOVDD", 5.0),
+                Leakage("A & !EN", "IOVDD", 2.0), Leakage("A & EN", "IOVDD", 7.0))
+    arcs = (Arc("X", "A", {}), Arc("X", "EN", {}))
+    return CellView("probe", 907.2, {}, pins, arcs, energies, leakages)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_cycle_energy_takes_the_arc_of_its_own_input(order):
-    # A: 0.9 pJ of edges and 6 nW, the mean of the states with EN high; EN: 0.3 pJ and 4.5 nW with A high
+    # A takes 0.9 pJ and 6 nW, the mean of the states with EN high, and EN takes 0.3 pJ and 4.5 nW with A high
     probe = gated_view(order)
-    by_a = crosscheck.cycle_energy(probe, views.Arc("X", "A", {}), "IOVDD", TYP, probe.leakages, 0.0, ENTRY,
+    by_a = crosscheck.cycle_energy(probe, Arc("X", "A", {}), "IOVDD", TYP, probe.leakages, 0.0, ENTRY,
                                    (("EN", 1),))
-    by_en = crosscheck.cycle_energy(probe, views.Arc("X", "EN", {}), "IOVDD", TYP, probe.leakages, 0.0, ENTRY,
+    by_en = crosscheck.cycle_energy(probe, Arc("X", "EN", {}), "IOVDD", TYP, probe.leakages, 0.0, ENTRY,
                                     (("A", 1),))
     assert by_a == pytest.approx(0.9 + 6.0 * 40e-6)
     assert by_en == pytest.approx(0.3 + 4.5 * 40e-6)
@@ -132,7 +133,7 @@ def test_leakage_states_that_hold_the_side_input():
 def test_side_state_without_leakage_fails():
     probe = gated_view()
     with pytest.raises(CrosscheckError, match="no leakage on IOVDD"):
-        crosscheck.cycle_energy(probe, views.Arc("X", "A", {}), "IOVDD", TYP, probe.leakages[:1], 0.0, ENTRY,
+        crosscheck.cycle_energy(probe, Arc("X", "A", {}), "IOVDD", TYP, probe.leakages[:1], 0.0, ENTRY,
                                 (("EN", 1),))
 
 
@@ -149,12 +150,12 @@ def test_toggle_deck_holds_the_other_input_at_its_enabling_level():
 
 def test_arc_missing_from_the_library_fails():
     probe = gated_view()
-    lone = views.CellView("probe", 907.2, {}, probe.pins, probe.arcs[:1], probe.energies, probe.leakages)
+    lone = CellView("probe", 907.2, {}, probe.pins, probe.arcs[:1], probe.energies, probe.leakages)
     with pytest.raises(CrosscheckError, match="no arc EN to X"):
         crosscheck.library_arc(lone, characterise.arcs_of(GATED)[1])
 
 
-# iso_latch_x1
+# latching isolation cell
 
 LATCH = cells.Cell("iso_latch_x1", "isolation", (
     cells.Pin("A", "input", "VDD"), cells.Pin("ISO_N", "input", "VDD"), cells.Pin("X", "output", "VDD", function="IQ")),
@@ -162,15 +163,15 @@ LATCH = cells.Cell("iso_latch_x1", "isolation", (
 
 
 def latch_view():
-    energies = (views.Energy("X", "A", "VDD", table(0.02), table(0.03)),
-                views.Energy("X", "ISO_N", "VDD", table(0.5), table(0.7)))
-    pins = {"A": views.Pin("A", "input", "VDD", "", 0.002), "ISO_N": views.Pin("ISO_N", "input", "VDD", "", 0.003),
-            "X": views.Pin("X", "output", "VDD", "IQ", 0.0)}
-    leakages = tuple(views.Leakage(when, "VDD", power) for when, power in (
+    energies = (Energy("X", "A", "VDD", table(0.02), table(0.03)),
+                Energy("X", "ISO_N", "VDD", table(0.5), table(0.7)))
+    pins = {"A": Pin("A", "input", "VDD", "", 0.002), "ISO_N": Pin("ISO_N", "input", "VDD", "", 0.003),
+            "X": Pin("X", "output", "VDD", "IQ", 0.0)}
+    leakages = tuple(Leakage(when, "VDD", power) for when, power in (
         ("!A & !ISO_N & !X", 9.0), ("!A & !ISO_N & X", 9.0), ("!A & ISO_N & !X", 0.2),
         ("A & !ISO_N & !X", 9.0), ("A & !ISO_N & X", 9.0), ("A & ISO_N & X", 0.4)))
-    arcs = (views.Arc("X", "A", {}), views.Arc("X", "ISO_N", {}, "rising_edge"))
-    return views.CellView("iso_latch_x1", 907.2, {}, pins, arcs, energies, leakages)
+    arcs = (Arc("X", "A", {}), Arc("X", "ISO_N", {}, "rising_edge"))
+    return CellView("iso_latch_x1", 907.2, {}, pins, arcs, energies, leakages)
 
 
 def test_latch_toggles_its_transparent_arc_only():
@@ -202,14 +203,14 @@ def test_latch_energy_is_compared_for_the_transparent_arc(monkeypatch):
         return {"VDD": 0.0945}, {"rise": 0.1, "fall": 0.1}
 
     monkeypatch.setattr(crosscheck, "simulate", simulate)
-    rise = views.Table((0.02, 0.1), (0.01, 0.03), ((0.0, 0.0), (0.0, 0.0)), "probe")
-    probe = views.CellView(probe.name, probe.area_um2, {}, probe.pins,
-                           (views.Arc("X", "A", {kind: rise for kind in ("cell_rise", "cell_fall", "rise_transition",
+    rise = Table((0.02, 0.1), (0.01, 0.03), ((0.0, 0.0), (0.0, 0.0)), "probe")
+    probe = CellView(probe.name, probe.area_um2, {}, probe.pins,
+                           (Arc("X", "A", {kind: rise for kind in ("cell_rise", "cell_fall", "rise_transition",
                                                                            "fall_transition")}), probe.arcs[1]),
-                           (views.Energy("X", "A", "VDD", table(0.02), table(0.03)),), probe.leakages)
-    library = views.Library("probe", Path("probe.lib"), {}, {}, {"iso_latch_x1": probe})
+                           (Energy("X", "A", "VDD", table(0.02), table(0.03)),), probe.leakages)
+    library = Library("probe", Path("probe.lib"), {}, {}, {"iso_latch_x1": probe})
     found = crosscheck.energy_comparisons("iso_latch_x1", {"typ": library}, [TYP], "netlist.spice",
-                                          entry=views.Entry(0, 1), descriptor=LATCH)
+                                          entry=Entry(0, 1), descriptor=LATCH)
     assert simulated == ["A to X"]
     assert [(item.figure, item.held) for item in found] == [("iso_latch_x1 A to X energy per cycle from VDD, pJ", True)]
     assert found[0].library == pytest.approx(0.05 + 0.3 * 40e-6 + 0.03 * 1.2 ** 2)
@@ -220,14 +221,14 @@ def test_latch_energy_is_compared_for_the_transparent_arc(monkeypatch):
 def timing_tables(delay, transition, fall=None):
     fall = fall or (delay, transition)
     grid = (0.1,), (0.03,)
-    return {"cell_rise": views.Table(*grid, ((delay,),), "probe"),
-            "cell_fall": views.Table(*grid, ((fall[0],),), "probe"),
-            "rise_transition": views.Table(*grid, ((transition,),), "probe"),
-            "fall_transition": views.Table(*grid, ((fall[1],),), "probe")}
+    return {"cell_rise": Table(*grid, ((delay,),), "probe"),
+            "cell_fall": Table(*grid, ((fall[0],),), "probe"),
+            "rise_transition": Table(*grid, ((transition,),), "probe"),
+            "fall_transition": Table(*grid, ((fall[1],),), "probe")}
 
 
 def test_fast_edges_keep_the_least_period():
-    assert crosscheck.toggle_period_ns(views.Arc("X", "A", timing_tables(1.0, 2.0)), views.Entry(0, 0)) == 40.0
+    assert crosscheck.toggle_period_ns(Arc("X", "A", timing_tables(1.0, 2.0)), Entry(0, 0)) == 40.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -235,7 +236,7 @@ def test_period_holds_the_slower_delay_and_transition(order):
     # 10 ns of delay and four edges of 20 ns, twice
     slow, fast = ((10.0, 20.0), (2.0, 5.0))[::order]
     tables = timing_tables(*slow, fall=fast)
-    assert crosscheck.toggle_period_ns(views.Arc("X", "A", tables), views.Entry(0, 0)) == pytest.approx(180.0)
+    assert crosscheck.toggle_period_ns(Arc("X", "A", tables), Entry(0, 0)) == pytest.approx(180.0)
 
 
 def test_cycle_energy_counts_leakage_over_its_own_period():
@@ -256,23 +257,23 @@ def test_energy_of_a_cell_with_loads_of_its_own_runs_at_its_largest_load(monkeyp
 
     monkeypatch.setattr(crosscheck, "simulate", simulate)
     grid = (0.02, 0.1), (0.01, 0.03)
-    tables = {kind: views.Table(*grid, ((0.1, 0.2), (0.3, 30.0)), "probe")
+    tables = {kind: Table(*grid, ((0.1, 0.2), (0.3, 30.0)), "probe")
               for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    probe = views.CellView("lsup_x1", 907.2, {}, view().pins, (views.Arc("X", "A", tables),),
-                           (views.Energy("X", "A", "IOVDD", tables["cell_rise"], tables["cell_rise"]),),
+    probe = CellView("lsup_x1", 907.2, {}, view().pins, (Arc("X", "A", tables),),
+                           (Energy("X", "A", "IOVDD", tables["cell_rise"], tables["cell_rise"]),),
                            view().leakages)
-    library = views.Library("probe", Path("probe.lib"), {}, {}, {"lsup_x1": probe})
+    library = Library("probe", Path("probe.lib"), {}, {}, {"lsup_x1": probe})
     crosscheck.energy_comparisons("lsup_x1", {"typ": library}, [TYP], "netlist.spice", descriptor=OWN)
-    crosscheck.energy_comparisons("lsup_x1", {"typ": library}, [TYP], "netlist.spice", entry=views.Entry(1, 0),
+    crosscheck.energy_comparisons("lsup_x1", {"typ": library}, [TYP], "netlist.spice", entry=Entry(1, 0),
                                   descriptor=cells.cell("lsup_x1"))
 
     # 30 ns of delay and 30 ns of transition at 0.1 ns and 0.03 pF give 2 * (30 + 4 * 30) ns
     assert runs == [(0.1, 0.03, pytest.approx(300.0)), (0.1, 0.01, 40.0)]
 
 
-# interpolation
+# table interpolation
 
-GRID = views.Table((0.1, 0.3, 1.0), (1.0, 3.0, 10.0), ((1.0, 2.0, 5.0), (2.0, 4.0, 9.0), (3.0, 6.0, 13.0)), "probe")
+GRID = Table((0.1, 0.3, 1.0), (1.0, 3.0, 10.0), ((1.0, 2.0, 5.0), (2.0, 4.0, 9.0), (3.0, 6.0, 13.0)), "probe")
 
 
 def test_interpolation_is_linear_in_load_on_a_row_of_the_grid():
@@ -293,20 +294,21 @@ def test_interpolation_outside_the_grid_fails(transition, load):
         crosscheck.interpolated(GRID, transition, load)
 
 
-# transitions at max_capacitance; the slow case states 0.05 pF on a grid of 0.03 and 0.08 pF and 2 ns
+# transitions at max_capacitance
 
 SLOW = Corner("slow", "ss", 1.08, 3.0, 125.0)
 FAST = Corner("fast", "ff", 1.32, 3.6, -40.0)
 
 
+# the slow case states 0.05 pF on a grid of 0.03 and 0.08 pF and a limit of 2 ns
 def limit_library(rows, path=CASES / "crosscheck_limits.lib", loads=(0.03, 0.08), name="lsup_x1"):
     grid = (0.1, 2.0), loads
-    tables = {"cell_rise": views.Table(*grid, ((0.5, 0.6), (1.0, 1.1)), "probe"),
-              "cell_fall": views.Table(*grid, ((0.5, 0.6), (1.0, 1.1)), "probe"),
-              "rise_transition": views.Table(*grid, rows, "probe"),
-              "fall_transition": views.Table(*grid, ((0.4, 0.9), (0.4, 0.9)), "probe")}
-    probe = views.CellView(name, 907.2, {}, view().pins, (views.Arc("X", "A", tables),), (), view().leakages)
-    return views.Library("probe", path, {}, {}, {name: probe})
+    tables = {"cell_rise": Table(*grid, ((0.5, 0.6), (1.0, 1.1)), "probe"),
+              "cell_fall": Table(*grid, ((0.5, 0.6), (1.0, 1.1)), "probe"),
+              "rise_transition": Table(*grid, rows, "probe"),
+              "fall_transition": Table(*grid, ((0.4, 0.9), (0.4, 0.9)), "probe")}
+    probe = CellView(name, 907.2, {}, view().pins, (Arc("X", "A", tables),), (), view().leakages)
+    return Library("probe", path, {}, {}, {name: probe})
 
 
 def stub_simulation(monkeypatch, rise, fall, edges=None):
@@ -387,7 +389,7 @@ def test_pin_limit_comes_before_the_library_default():
     assert crosscheck.max_transition(CASES / "crosscheck_limits.lib", "lsup_x1", "X") == 2.0
 
 
-# between the loads of a grid of its own; a grid of 1 and 3 pF has its midpoint at 2 pF
+# loads between grid points
 
 BETWEEN = cells.Cell("lsup_x1", "level_shifter", cells.cell("lsup_x1").pins, shifter="LH", loads_pf=(1.0, 3.0))
 RC = CASES / "characterise_rc.sp"
@@ -396,12 +398,12 @@ RC = CASES / "characterise_rc.sp"
 def between_library(delay=(1.0, 3.0), transition=(2.0, 6.0)):
     grid = characterise.INDEX_1_NS, BETWEEN.loads_pf
     rows = {"cell": tuple(delay for _ in grid[0]), "transition": tuple(transition for _ in grid[0])}
-    tables = {"cell_rise": views.Table(*grid, rows["cell"], "probe"),
-              "cell_fall": views.Table(*grid, rows["cell"], "probe"),
-              "rise_transition": views.Table(*grid, rows["transition"], "probe"),
-              "fall_transition": views.Table(*grid, rows["transition"], "probe")}
-    probe = views.CellView("lsup_x1", 907.2, {}, view().pins, (views.Arc("X", "A", tables),), (), view().leakages)
-    return {"typ": views.Library("probe", Path("probe.lib"), {}, {}, {"lsup_x1": probe})}
+    tables = {"cell_rise": Table(*grid, rows["cell"], "probe"),
+              "cell_fall": Table(*grid, rows["cell"], "probe"),
+              "rise_transition": Table(*grid, rows["transition"], "probe"),
+              "fall_transition": Table(*grid, rows["transition"], "probe")}
+    probe = CellView("lsup_x1", 907.2, {}, view().pins, (Arc("X", "A", tables),), (), view().leakages)
+    return {"typ": Library("probe", Path("probe.lib"), {}, {}, {"lsup_x1": probe})}
 
 
 def between_output(delay, transition, end_rise=3.3, end_fall=0.0):
@@ -461,8 +463,8 @@ def test_cell_on_the_library_grid_has_no_points_between():
 
 
 def test_rc_stub_between_points(tmp_path):
-    # 50 % at 0.693 R C and 10 % to 90 % in ln(9) R C, 40 kohm up and 20 kohm down; a linear table holds
-    # between its points, and one that bows by 15 % at its middle load is 6 to 10 % off at the midpoints
+    # the stub switches through 40 kohm up and 20 kohm down, so that a linear table holds between its points
+    # and one that bows by 15 % at its middle load is 6 to 10 % off at the midpoints
     loads = (0.01, 0.02, 0.03)
     own = cells.Cell("lsup_x1", "level_shifter", cells.cell("lsup_x1").pins, shifter="LH", loads_pf=loads)
     grid = characterise.INDEX_1_NS, loads
@@ -471,13 +473,13 @@ def test_rc_stub_between_points(tmp_path):
         def rows(resistance, share):
             return tuple(tuple(share * resistance * load * 1e-3 * (bow if column == 1 else 1.0)
                                for column, load in enumerate(loads)) for _ in grid[0])
-        tables = {"cell_rise": views.Table(*grid, rows(40e3, 0.6931), "probe"),
-                  "cell_fall": views.Table(*grid, rows(20e3, 0.6931), "probe"),
-                  "rise_transition": views.Table(*grid, rows(40e3, 2.1972), "probe"),
-                  "fall_transition": views.Table(*grid, rows(20e3, 2.1972), "probe")}
-        probe = views.CellView("lsup_x1", 907.2, {}, view().pins, (views.Arc("X", "A", tables),), (),
+        tables = {"cell_rise": Table(*grid, rows(40e3, 0.6931), "probe"),
+                  "cell_fall": Table(*grid, rows(20e3, 0.6931), "probe"),
+                  "rise_transition": Table(*grid, rows(40e3, 2.1972), "probe"),
+                  "fall_transition": Table(*grid, rows(20e3, 2.1972), "probe")}
+        probe = CellView("lsup_x1", 907.2, {}, view().pins, (Arc("X", "A", tables),), (),
                                view().leakages)
-        return {"typ": views.Library("probe", Path("probe.lib"), {}, {}, {"lsup_x1": probe})}
+        return {"typ": Library("probe", Path("probe.lib"), {}, {}, {"lsup_x1": probe})}
 
     found = crosscheck.between_comparisons("lsup_x1", library(1.0), [TYP], RC, tmp_path / "straight", own)
     assert len(found) == 8 and all(item.held for item in found)

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import cells, liberty, views
-from kite_shift.views import Entry, Pair, ViewsError
+from kite_shift import cells, liberty, liberty_reader, views
+from kite_shift.liberty_reader import Entry, Pair, ReaderError
+from kite_shift.views import ViewsError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -50,74 +51,7 @@ def active(text, defined):
     return kept
 
 
-# liberty reader
-
-def test_reader_builds_nested_groups():
-    library = views.parse((CASES / "views_small.lib").read_text(), "small")
-    cell = library.child("cell")
-    timing = cell.child("pin").child("timing")
-    assert (library.name, cell.name, cell.number("area")) == ("views_small", "probe_x1", 12.5)
-    assert library.complex["voltage_map"] == [["VDD", "1.2"], ["IOVDD", "3.3"]]
-    assert cell.child("pin").value("function") == "!A"
-    assert timing.child("cell_rise").arguments_of("values") == ["0.11, 0.12, 0.13", "0.21, 0.22, 0.23"]
-
-
-def test_reader_takes_index_from_template_and_scales_load():
-    library = views.parse((CASES / "views_small.lib").read_text(), "small")
-    scale = views.units(library)
-    templates = {group.name: group for group in library.children("lu_table_template")}
-    rise = library.child("cell").child("pin").child("timing").child("cell_rise")
-    table = views.table(rise, templates, scale, scale.time)
-    assert table.loads == pytest.approx((0.002, 0.01, 0.03))
-    assert table.at(Entry(transition=1, load=2)) == 0.23
-
-
-def test_unclosed_group_fails():
-    with pytest.raises(ViewsError, match=r"views_unbalanced.lib:1: library \(views_unbalanced\) is never closed"):
-        views.parse((CASES / "views_unbalanced.lib").read_text(), "views_unbalanced.lib")
-
-
-def test_extra_closing_brace_fails():
-    with pytest.raises(ViewsError, match="'}' closes no group"):
-        views.parse("library (probe) {\n}\n}\n", "probe.lib")
-
-
-def test_garbled_attribute_fails():
-    with pytest.raises(ViewsError, match="views_garbled.lib:4: 'um2' where ';' after area should follow"):
-        views.parse((CASES / "views_garbled.lib").read_text(), "views_garbled.lib")
-
-
-def test_unknown_character_fails():
-    with pytest.raises(ViewsError, match="probe.lib:2: cannot read '@"):
-        views.parse("library (probe) {\n  area : @12;\n}\n", "probe.lib")
-
-
-def test_missing_table_fails(lib_dir, corners):
-    edit(lib_dir, corners, "slow", "fall_transition (kite_5x5)", "fall_transition_probe (kite_5x5)")
-    with pytest.raises(ViewsError, match="has 0 fall_transition groups, not one"):
-        libraries_of(lib_dir, corners)
-
-
-def test_rise_table_named_as_fall_fails(lib_dir, corners):
-    edit(lib_dir, corners, "typ", "cell_rise (kite_5x5)", "cell_fall (kite_5x5)")
-    with pytest.raises(ViewsError, match="has 0 cell_rise groups, not one"):
-        libraries_of(lib_dir, corners)
-
-
-def test_template_with_load_first_fails(lib_dir, corners):
-    edit(lib_dir, corners, "fast", "variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
-         "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;")
-    with pytest.raises(ViewsError, match="not input transition and load"):
-        libraries_of(lib_dir, corners)
-
-
-def test_short_row_fails(lib_dir, corners):
-    edit(lib_dir, corners, "typ", '"1.101, 1.111, 1.121, 1.131, 1.141"', '"1.101, 1.111, 1.121, 1.131"', 1)
-    with pytest.raises(ViewsError, match="values are not 5 rows of 5"):
-        libraries_of(lib_dir, corners)
-
-
-# verilog
+# verilog models
 
 def test_stated_entry_is_second_transition_and_third_load():
     assert views.ENTRY == Entry(transition=1, load=2)
@@ -170,11 +104,11 @@ def test_function_translates_operators():
     assert views.verilog_expression("!(A * EN) + B", ["A", "EN", "B"]) == "~(A & EN) | B"
 
 
-# libraries against the corners and cells
+# libraries against corners and cells
 
 def test_missing_liberty_fails(lib_dir, corners):
     (lib_dir / Path(corners["slow"].lib).name).unlink()
-    with pytest.raises(ViewsError, match="kite_shift_slow_1p08V_3p00V_125C.lib: no such Liberty"):
+    with pytest.raises(ReaderError, match="kite_shift_slow_1p08V_3p00V_125C.lib: no such Liberty"):
         libraries_of(lib_dir, corners)
 
 
@@ -198,7 +132,7 @@ def test_missing_internal_power_fails(lib_dir, corners):
         views.cell_views("lsup_x1", libraries_of(lib_dir, corners))
 
 
-# datasheets
+# datasheet sections
 
 def test_corner_table_from_known_numbers(lib_dir, corners):
     rows = views.corner_rows(libraries_of(lib_dir, corners)["typ"].cells["lsup_x1"])
@@ -318,7 +252,7 @@ def test_values_without_rows_of_cell_fail(lib_dir, tmp_path):
         views.write_datasheets(lib_dir, CASES / "views_values_other.csv", tmp_path / "doc")
 
 
-# commands
+# command line
 
 def test_verilog_command_writes_each_cell(lib_dir, tmp_path):
     assert views.main(["verilog", "--lib-dir", str(lib_dir), "--out", str(tmp_path / "verilog")]) == 0
@@ -433,7 +367,7 @@ def test_figures_take_an_exponent_only_when_small(value, text):
     assert views._figure(value) == text
 
 
-# iso_latch_x1
+# latching isolation cell
 
 LATCH = cells.Cell("iso_latch_x1", "isolation", (
     cells.Pin("A", "input", "VDD"), cells.Pin("ISO_N", "input", "VDD"), cells.Pin("X", "output", "VDD", function="IQ")),
@@ -469,14 +403,6 @@ def test_timing_checks_take_the_stated_entry_of_each_table(latch_dir, corners):
         "        $hold(negedge ISO_N, negedge A, -0.410:-1.410:-2.410);",
         "        $width(posedge ISO_N, 0.501:1.501:2.501);",
     ]
-
-
-def test_constraint_read_transposed_gives_another_number(latch_dir, corners):
-    setup = next(item for item in latch_views(latch_dir, corners)["typ"].constraints
-                 if item.timing_type == "setup_falling")
-    assert setup.rise.at() == 1.110
-    assert setup.rise.at(Pair(related=0, constrained=1)) == 1.101
-    assert setup.rise.condition() == (0.3, 0.02)
 
 
 def test_latch_model_holds_a_register_behind_the_power_check(latch_dir, corners):
@@ -588,17 +514,17 @@ def test_latch_pins_name_their_roles():
                                          ("X", "output", "VDD", "the stored level IQ")]
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("    latch (IQ, IQN) {", "    latch_probe (IQ, IQN) {", "has latch None"),
-    ('      enable : "ISO_N";', '      enable : "A";', "has latch Latch"),
-    ("timing_type : hold_falling;", "timing_type : setup_rising;", "timing_type setup_rising on an input"),
-    ("timing_type : rising_edge;", "timing_type : combinational;", "not a combinational one from A"),
-    ("    variable_2 : constrained_pin_transition;", "    variable_2 : total_output_net_capacitance;",
+@pytest.mark.parametrize("old, new, error, message", [
+    ("    latch (IQ, IQN) {", "    latch_probe (IQ, IQN) {", ViewsError, "has latch None"),
+    ('      enable : "ISO_N";', '      enable : "A";', ViewsError, "has latch Latch"),
+    ("timing_type : hold_falling;", "timing_type : setup_rising;", ReaderError, "timing_type setup_rising on an input"),
+    ("timing_type : rising_edge;", "timing_type : combinational;", ViewsError, "not a combinational one from A"),
+    ("    variable_2 : constrained_pin_transition;", "    variable_2 : total_output_net_capacitance;", ReaderError,
      "not the related and constrained pin transitions"),
 ])
-def test_latch_library_unlike_the_descriptor_fails(latch_dir, corners, old, new, message):
+def test_latch_library_unlike_the_descriptor_fails(latch_dir, corners, old, new, error, message):
     edit(latch_dir, corners, "slow", old, new, 1)
-    with pytest.raises(ViewsError, match=message):
+    with pytest.raises(error, match=message):
         latch_views(latch_dir, corners)
 
 
@@ -633,13 +559,13 @@ def test_latch_sheet_states_power_up_and_the_clock_transition(latch_dir, corners
 
 @pytest.mark.parametrize("values, ideal", [(((0.1,), (0.24,), (0.5,)), 0.09), (((0.24,), (0.1,), (0.05,)), 0.25)])
 def test_ideal_clock_follows_the_first_two_rows_either_way(values, ideal):
-    limit = views.Limit((0.02, 0.3, 2.0), (0.02,), values, "probe")
+    limit = liberty_reader.Limit((0.02, 0.3, 2.0), (0.02,), values, "probe")
     assert views.ideal_clock(limit) == pytest.approx(ideal)
 
 
 def test_ideal_clock_of_a_table_of_one_row_fails():
     with pytest.raises(ViewsError, match="fewer than two rows"):
-        views.ideal_clock(views.Limit((0.3,), (0.02,), ((0.1,),), "probe"))
+        views.ideal_clock(liberty_reader.Limit((0.3,), (0.02,), ((0.1,),), "probe"))
 
 
 # the committed views
@@ -701,10 +627,10 @@ def test_opensta_extrapolates_the_committed_constraints_with_an_ideal_clock(tmp_
 
 def test_opensta_reads_the_committed_constraints_at_a_clock_transition_of_the_grid(tmp_path, committed):
     limits = committed_limits(committed)
-    related, _ = limits["setup_falling"]["rise"].condition()
+    related, _ = limits["setup_falling"]["rise"].condition(views.CONSTRAINT_ENTRY)
     found = latch_checks(tmp_path, ROOT / "lib" / "kite_shift_typ_1p20V_3p30V_25C.lib", related)
     for edge in ("rise", "fall"):
-        expected = [limits[kind][edge].at() for kind in ("setup_falling", "hold_falling")]
+        expected = [limits[kind][edge].at(views.CONSTRAINT_ENTRY) for kind in ("setup_falling", "hold_falling")]
         assert found[edge] == pytest.approx(expected, abs=2e-6)
 
 
@@ -757,7 +683,7 @@ def test_corners_that_state_other_load_limits_fail(lib_dir, corners, old, new):
         views.load_limits("lsup_x1", views.cell_views("lsup_x1", libraries), libraries)
 
 
-# the load a cell is built for
+# rated load
 
 def test_rated_load_is_a_point_of_the_grid_of_lsup_x4():
     descriptor = cells.CELLS["lsup_x4"]

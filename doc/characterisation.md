@@ -41,6 +41,8 @@ X of lsup_x4 drives the padres pin of an analog pad rather than a cell input. It
 
 `kite_shift.liberty` writes one library per Liberty corner of the specification to build/lib. Each has a voltage_map for VDD, IOVDD and VSS, pg_pin groups, a related power and ground pin on every signal pin, and the level-shifter and isolation attributes. An enable pin carries level_shifter_enable_pin and the input_voltage_range of its own domain, which for EN is IOVDD's rather than the cell's VDD range. Every cell carries dont_use.
 
+`kite_shift.liberty_reader` parses a written library back into its cells, pins and tables. The views, the crosscheck, the supply-domain check and the check of quoted figures read the libraries through it.
+
 ## Verilog models and datasheets
 
 `kite_shift.views` writes the Verilog models to build/verilog. Their specify delays are min:typ:max triples read from the fast, typ and slow libraries at one table entry, the second input transition and the third load. The supply ports appear under `USE_POWER_PINS`. With them, each input counts only while its own supply is up and each output drives only while its own is.
@@ -102,6 +104,6 @@ The datasheet of a latch adds a table of its operation, the definition of its co
 | Output transitions at max_capacitance | the output at its max_capacitance, at the input transition where the slow table comes closest to the limit | the tables interpolated in load | 5 % |
 | Delays and transitions of a cell with loads of its own | an input transition of 0.3 ns at each midpoint between its loads | the tables interpolated linearly in load, as OpenSTA reads them | 5 % |
 
-A cell with loads of its own is toggled at its largest load. Each toggled deck steps at a thirtieth of the faster output edge that the tables give there, and never finer than the characteriser's step for the load. No input charge is measured there, so the input ramp does not bound the step. The crosscheck runs each cell at each corner as a job of its own, up to the cores or JOBS.
+A cell with loads of its own is toggled at its largest load. Each toggled deck steps at a thirtieth of the faster output edge that the tables give there, and never finer than the characteriser's step for the load. No input charge is measured there, so the input ramp does not bound the step. The step also spaces the points between which a transition is interpolated, and at 50 ps the 0.1 ns falls of lsdn_x4 read 12 to 19 % slow. The crosscheck runs each cell at each corner as a job of its own, up to the cores or JOBS.
 
 Of a latch the crosscheck toggles only the transparent arc, A to X of iso_latch_x1 with ISO_N high, because the enable moves the output once and then no more.

@@ -69,7 +69,7 @@ def subckt_ports(path, name):
 # devices under test
 
 def side_levels(descriptor):
-    # the rail that holds each other input at the level that lets the first input through
+    # side input rails
     inputs = descriptor.inputs
     if not inputs or not descriptor.outputs:
         raise CompareError(f"{descriptor.name} has no signal path to compare")
@@ -97,8 +97,8 @@ def ours(name, extracted=ROOT / "build" / "extracted"):
 
 
 def level_down_inverters(pdk_root, out):
-    # The kit's LevelDown also holds its pad's secondary protection, so only its two inverters
-    # are taken from the kit's netlist, and they are compared without parasitics.
+    # take only the two inverters of the kit's LevelDown, without parasitics, since its netlist also holds the
+    # pad's secondary protection
     text = (Path(pdk_root) / IO_SPICE).read_text()
     match = re.search(r"^\.subckt sg13g2_LevelDown .*?^\.ends", text, re.M | re.S)
     if not match:
@@ -157,7 +157,7 @@ def kit_duts(pdk_root, work=WORK, extracted=ROOT / "build" / "extracted"):
     }
 
 
-# decks
+# ngspice decks
 
 def header(dut, corner, pdk_root):
     return characterise.header(f"{dut.name} beside the kit at {corner.name}", corner, dut.netlist, pdk_root)
@@ -250,7 +250,7 @@ def follows_deck(dut, corner, vdd, pdk_root):
     return "\n".join(lines), ["after_rise", "after_fall"], swing
 
 
-# running
+# running the decks
 
 class CompareDeck(characterise.Deck):
     @property
@@ -304,17 +304,25 @@ def minimum_vdd(dut, corner, pdk_root, work=WORK, probe=follows):
     return high
 
 
-# report
+# comparison report
 
-PAIRS = {"lsup_x1": "sg13g2_LevelUp", "lsdn_x1": "sg13g2_LevelDown", "iso_lo_x1": "sg13g2_and2_1",
-         "iso_hi_x1": "sg13g2_or2_1"}
-
-# an isolation cell aims at no more than this much above its kit gate in each
-# delay and in energy per cycle at the first Liberty corner
+# isolation aim over the kit gate
 ISOLATION_AIM = 0.10
 
-# lsup_x1 followed down to 0.702 V at fight_cold in release 1's run of this comparison
+# minimum VDD aim of an up-shifter
 SHIFTER_VMIN_AIM_V = 0.712
+
+
+def counterparts(names=None):
+    if names is None:
+        return {name: entry.counterpart for name, entry in cells.CELLS.items() if entry.counterpart}
+    found = {}
+    for name in names:
+        entry = cells.cell(name)
+        if not entry.counterpart:
+            raise CompareError(f"{name} has no kit counterpart in its registry entry")
+        found[name] = entry.counterpart
+    return found
 
 
 @dataclass(frozen=True)
@@ -475,12 +483,12 @@ def render(pairs, duts, table, vmin, liberty, fight):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kite_shift.compare")
-    parser.add_argument("cells", nargs="*", default=list(PAIRS))
+    parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side, one per core by default")
     args = parser.parse_args(argv)
     try:
-        pairs = {name: PAIRS[name] for name in args.cells}
+        pairs = counterparts(args.cells or None)
         pdk_root = corners.environment()["PDK_ROOT"]
         duts, table, vmin, liberty, fight = measure(pairs, pdk_root, jobs=args.jobs)
         text = render(pairs, duts, table, vmin, liberty, fight)

@@ -9,7 +9,6 @@ from pathlib import Path
 
 from kite_shift import corners
 from kite_shift.cells import CELLS
-from kite_shift.corners import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "build" / "characterise"
@@ -18,11 +17,10 @@ LIMITS = ROOT / "signoff" / "kite_shift.limits.toml"
 
 GROUND = "VSS"
 
-# the corner whose output transitions set max_capacitance in every library
+# corner that sets max_capacitance
 SLOW = "slow"
 
 SHIFTER_DOMAINS = {"LH": ("VDD", "IOVDD"), "HL": ("IOVDD", "VDD")}
-ENABLE_PINS = {"level_shifter": ("EN",), "isolation": ("ISO", "ISO_N")}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES = ("combinational", "rising_edge")
 CONSTRAINT_TYPES = ("setup_falling", "hold_falling")
@@ -83,7 +81,7 @@ class Result:
     constraints: tuple = ()
 
 
-# numbers
+# printed numbers
 
 def printed(value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -93,8 +91,7 @@ def printed(value):
 
 
 def printed_below(value):
-    # A load limit rounds down, because a load of exactly the printed limit must keep the transitions
-    # within max_transition, and the value printed to nearest can lie above the crossing.
+    # round a load limit down, since the limit printed to nearest can lie above the crossing
     text = printed(value)
     if float(text) <= value:
         return text
@@ -124,7 +121,7 @@ def _need(table, key, where):
     return table[key]
 
 
-# corners
+# corners and ranges
 
 def load_corners(path=LIMITS):
     return list(corners.load(path, LibertyError).values())
@@ -267,8 +264,8 @@ def _leakage(data, cell, pins, where):
 
 
 def delay_floors(slews, thresholds, swing_in, swing_out):
-    # Where the input swings further than the output, as in a down-shifter, the output can
-    # cross its threshold before the input crosses its own, but not before the input ramp starts.
+    # where the input swings further than the output, as in a down-shifter, the output may cross its threshold
+    # before the input crosses its own, but not before the input ramp starts
     if swing_in <= swing_out:
         return None
     share = (thresholds["slew_upper_pct"] - thresholds["slew_lower_pct"]) / 100
@@ -484,8 +481,7 @@ def max_capacitances(results, cells, corner=SLOW):
 # special cells
 
 def _enable_pins(cell):
-    names = ENABLE_PINS.get(cell.kind, ())
-    return [pin.name for pin in cell.inputs if pin.name in names]
+    return [pin.name for pin in cell.inputs if pin.name == cell.enable]
 
 
 def shifter_ranges(cell, ranges):
@@ -508,13 +504,13 @@ def isolation_pins(cell):
     enables = _enable_pins(cell)
     data = [pin.name for pin in cell.inputs if pin.name not in enables]
     if len(enables) != 1 or not data:
-        names = " or ".join(ENABLE_PINS["isolation"])
-        raise LibertyError(f"{cell.name}: an isolation cell needs one enable input ({names}) and a data input, "
-                           f"found {[pin.name for pin in cell.inputs]}")
+        raise LibertyError(f"{cell.name}: an isolation cell needs one enable input, named by its registry entry, "
+                           f"and a data input, found {[pin.name for pin in cell.inputs]} and enable "
+                           f"{cell.enable or 'none'}")
     return enables[0], data
 
 
-# writing
+# library text
 
 def _group(head, body):
     return [f"{head} {{"] + [f"  {line}" if line else "" for line in body] + ["}"]
@@ -553,8 +549,8 @@ def _templates(arcs, constraints=()):
         lines += _group(f"lu_table_template (delay_template_{rows}x{columns})",
                         ["variable_1 : input_net_transition;", "variable_2 : total_output_net_capacitance;"] + indices)
 
-        # power tables take input_transition_time, as Liberty names it there. OpenSTA reads
-        # input_net_transition without a word and then stops report_power on unsupported table axes.
+        # power tables take input_transition_time, since OpenSTA reads input_net_transition there without a
+        # warning and then stops report_power on unsupported table axes
         lines += _group(f"power_lut_template (power_template_{rows}x{columns})",
                         ["variable_1 : input_transition_time;", "variable_2 : total_output_net_capacitance;"] + indices)
     templates = {}
@@ -635,8 +631,7 @@ def cell_lines(cell, result, ranges, capacitances=None):
         for pin in cell.inputs:
             specials[pin.name].append(f"level_shifter_{'enable' if pin.name in enables else 'data'}_pin : true;")
 
-            # An enable pin may belong to the other domain, so it states its own
-            # range over the cell's, which is the data input's.
+            # an enable pin of the other domain states its own range over the data input's
             if pin.name in enables:
                 if pin.power not in ranges:
                     raise LibertyError(f"{cell.name}: enable pin {pin.name} belongs to {pin.power}, which has no "
@@ -727,7 +722,7 @@ def library(name, corner, results, cells, ranges, capacitances):
     return "\n".join([header] + _group(f"library ({name})", body)) + "\n"
 
 
-# command
+# command line
 
 def build(data=DATA, out=BUILT, limits=LIMITS, cells=None):
     cells = CELLS if cells is None else cells

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from kite_shift import characterise, corners
 from kite_shift.cells import CELLS
-from kite_shift.liberty import ENABLE_PINS, printed
+from kite_shift.liberty import printed
 from kite_shift.liberty_reader import Entry, Pair, ReaderError, finite_number, read_liberty
 from kite_shift.reading import read_toml
 
@@ -44,48 +44,6 @@ SUPPLY_ROLES = {
 
 STATISTICS = {"mean": "mean", "3sigma": "mean plus 3 sigma"}
 SMALLEST_PLAIN = 1e-4
-
-# meanings of the rows that the limits file leaves without one
-STATIC = "worst static current of any rail in any input state"
-DC_NML = "VIL, the lower point of unity gain of the DC transfer curve from A to X"
-DC_NMH = "the upper point of unity gain of the DC transfer curve from A to X"
-ROW_MEANINGS = {
-    "lsup_x1_nml": "highest level to which A can fall from VDD with X falling within 20 ns and staying low",
-    "lsdn_x1_nml": DC_NML,
-    "lsdn_x1_nmh": f"IOVDD less VIH, {DC_NMH}",
-    "lsdn_x1_iddq": STATIC,
-    "lsup_en_x1_vmin": "lowest VDD at which X follows A both ways within 20 ns with EN high, IOVDD at the corner",
-    "lsup_en_x1_fight_delay": "slower edge from A to X with EN high, 20 fF load, 100 ps input edge",
-    "lsup_en_x1_nml": "highest level to which A can fall from VDD with X falling within 20 ns and staying low, "
-                      "EN high",
-    "lsup_en_x1_nmh": "VDD less the lowest high level of A that X follows within 20 ns, EN high",
-    "lsup_en_x1_iddq": "worst static current of any rail in any state of A and EN",
-    "iso_lo_x1_nml": f"{DC_NML}, ISO_N high",
-    "iso_lo_x1_nmh": f"VDD less VIH, {DC_NMH}, ISO_N high",
-    "lsup_x4_vmin": f"lowest VDD at which X follows A both ways within 20 ns with {CELLS['lsup_x4'].rated_load_pf:g} pF "
-                    "on X, IOVDD at the corner",
-    "lsup_x4_iddq": STATIC,
-    "lsdn_x4_nml": DC_NML,
-    "lsdn_x4_iddq": STATIC,
-    "iso_hi_x1_float_iddq": "VDD current with ISO high and A at VDD/2",
-    "iso_latch_x1_float_iddq": "VDD current while the cell holds either level with ISO_N low and A at VDD/2, "
-                               "averaged over the last tenth of each hold, the worse of the two",
-}
-
-# rows whose figure holds more than the extracted cell
-VDD_WELL = ("The figure includes the junction of the VDD NWell band to the substrate, which the isolation bench adds "
-            "because Magic's extraction has no well junction.")
-ROW_NOTES = {
-    "fill_pitch_leak": "The figure includes the junctions of the NWell bands to the substrate, which the fill bench "
-                       "adds because Magic's extraction has no well junction.",
-    "iso_lo_x1_clamp": "The isolation bench prints the distance of X from VSS.",
-    "iso_lo_x1_float_iddq": VDD_WELL,
-    "iso_hi_x1_float_iddq": VDD_WELL,
-    "iso_latch_x1_float_iddq": VDD_WELL,
-
-    "lsup_en_x1_off_iddq": "The figure includes the junction of the IOVDD NWell band to the substrate, which the "
-                           "enable bench adds.",
-}
 
 
 # corners and libraries
@@ -470,7 +428,6 @@ def summary(descriptor):
 
 def pin_rows(descriptor):
     rows = []
-    enables = ENABLE_PINS.get(descriptor.kind, ())
     latch = descriptor.latch
     for pin in descriptor.pins:
         if latch:
@@ -480,7 +437,7 @@ def pin_rows(descriptor):
             role = f"{pin.name} = {pin.function}"
         else:
             driven = [out.name for out in descriptor.outputs if re.search(rf"\b{pin.name}\b", out.function)]
-            kind = "enable" if pin.name in enables else "input"
+            kind = "enable" if pin.name == descriptor.enable else "input"
             role = f"{kind} of {' and '.join(driven)}" if driven else ""
         rows.append((pin.name, pin.direction, pin.power, role))
     for supply in descriptor.supplies:
@@ -595,16 +552,17 @@ def load_section(limits):
 
 
 def row_meaning(spec, specs):
-    meaning = spec.get("about") or ROW_MEANINGS.get(spec["name"], "")
+    entry = CELLS.get(owner(spec["name"]))
+    meaning = spec.get("about") or (entry.row_meanings.get(spec["name"], "") if entry else "")
 
     # a stretch row takes the meaning of the row whose figure it judges
     if not meaning:
         meaning = next((other["about"] for other in specs.values()
                         if other is not spec and other.get("about") and other.get("figure") == spec.get("figure")), "")
     if not meaning:
-        raise ViewsError(f"spec row {spec['name']} has no meaning, neither an about in the limits file nor an entry "
-                         "in ROW_MEANINGS")
-    note = ROW_NOTES.get(spec["name"])
+        raise ViewsError(f"spec row {spec['name']} has no meaning, neither an about in the limits file nor a row "
+                         "meaning in the registry entry of its cell")
+    note = entry.row_notes.get(spec["name"]) if entry else None
     return f"{meaning[:1].upper()}{meaning[1:]}. {note}" if note else meaning
 
 

@@ -44,6 +44,23 @@ def test_a_cell_with_a_schematic_of_devices_is_sized():
         assert cells.sized(name) == bool(devices), name
 
 
+def test_every_enable_names_an_input_of_its_cell():
+    for entry in cells.CELLS.values():
+        if entry.enable:
+            assert entry.enable in [pin.name for pin in entry.inputs], entry.name
+
+
+def test_every_isolation_cell_names_its_enable():
+    isolation = [entry for entry in cells.CELLS.values() if entry.kind == "isolation"]
+    assert isolation and all(entry.enable for entry in isolation)
+
+
+def test_a_latch_and_its_cell_name_one_enable():
+    for entry in cells.CELLS.values():
+        if entry.latch:
+            assert entry.latch.enable == entry.enable, entry.name
+
+
 def test_an_unknown_cell_is_refused():
     with pytest.raises(KeyError, match="no cell nokit_x1"):
         cells.module("nokit_x1")

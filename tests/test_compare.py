@@ -98,6 +98,28 @@ def test_or2_area_from_lef():
     assert compare.lef_area("/opt/pdk", "sg13g2_or2_1") == pytest.approx(2.4 * 3.78)
 
 
+# kit counterparts
+
+def test_counterparts_come_from_the_registry_in_its_order():
+    assert list(compare.counterparts().items()) == [
+        ("lsup_x1", "sg13g2_LevelUp"), ("lsdn_x1", "sg13g2_LevelDown"), ("iso_lo_x1", "sg13g2_and2_1"),
+        ("iso_hi_x1", "sg13g2_or2_1")]
+
+
+def test_named_cells_keep_their_order():
+    assert list(compare.counterparts(["iso_hi_x1", "lsup_x1"])) == ["iso_hi_x1", "lsup_x1"]
+
+
+def test_cell_without_a_counterpart_fails():
+    with pytest.raises(CompareError, match="lsup_x4 has no kit counterpart"):
+        compare.counterparts(["lsup_x1", "lsup_x4"])
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(KeyError, match="no cell nokit_x1"):
+        compare.counterparts(["nokit_x1"])
+
+
 # side inputs
 
 @pytest.mark.parametrize("name, side", [("iso_hi_x1", {"ISO": "VSS"}), ("iso_lo_x1", {"ISO_N": "VDD"}),

@@ -24,12 +24,13 @@ LIBRARIES = {
 }
 ENABLED = Cell("lsup_en_x1", "level_shifter", (
     Pin("A", "input", "VDD"), Pin("EN", "input", "IOVDD"), Pin("X", "output", "IOVDD", function="A & EN")),
-    shifter="LH")
+    shifter="LH", enable="EN")
 ISOLATION = Cell("iso_lo_x1", "isolation", (
-    Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="A & ISO_N")))
+    Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="A & ISO_N")),
+    enable="ISO_N")
 LATCH = Cell("iso_latch_x1", "isolation", (
     Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="IQ")),
-    about="latching isolation cell in the VDD domain", latch=Latch("A", "ISO_N"))
+    about="latching isolation cell in the VDD domain", latch=Latch("A", "ISO_N"), enable="ISO_N")
 
 
 # a small liberty reader
@@ -613,6 +614,18 @@ def test_isolation_cell_without_an_enable_pin_is_refused():
         liberty.isolation_pins(cell)
 
 
+def test_isolation_cell_whose_enable_names_no_input_is_refused():
+    cell = Cell("iso_lo_x1", "isolation", ISOLATION.pins, enable="ISO")
+    with pytest.raises(LibertyError, match="needs one enable input.* and enable ISO"):
+        liberty.isolation_pins(cell)
+
+
+def test_isolation_cell_without_an_enable_in_its_entry_is_refused():
+    cell = Cell("iso_lo_x1", "isolation", ISOLATION.pins)
+    with pytest.raises(LibertyError, match="and enable none"):
+        liberty.isolation_pins(cell)
+
+
 # lsup_en_x1
 
 def test_enable_pin_states_the_range_of_its_own_domain():
@@ -624,10 +637,17 @@ def test_enable_pin_states_the_range_of_its_own_domain():
 
 def test_enable_pin_without_a_domain_range_is_refused():
     cell = Cell("probe_en", "level_shifter", (Pin("A", "input", "VDD"), Pin("EN", "input", "VDD2"),
-                                              Pin("X", "output", "IOVDD", function="A & EN")), shifter="LH")
+                                              Pin("X", "output", "IOVDD", function="A & EN")), shifter="LH",
+                enable="EN")
     result = liberty.Result(1.0, {}, {}, (("", {"VDD": 0.1}),), ())
     with pytest.raises(LibertyError, match="enable pin EN belongs to VDD2"):
         liberty.cell_lines(cell, result, {"VDD": (1.08, 1.32), "IOVDD": (3.0, 3.6)})
+
+
+def test_input_of_the_other_domain_without_an_enable_entry_is_refused():
+    cell = Cell("lsup_en_x1", "level_shifter", ENABLED.pins, shifter="LH")
+    with pytest.raises(LibertyError, match="data input EN belongs to IOVDD, not to VDD"):
+        liberty.shifter_ranges(cell, {"VDD": (1.08, 1.32), "IOVDD": (3.0, 3.6)})
 
 
 def test_gated_shifter_has_both_arcs_positive_unate_with_their_own_tables():

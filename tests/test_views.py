@@ -371,7 +371,8 @@ def test_figures_take_an_exponent_only_when_small(value, text):
 
 LATCH = cells.Cell("iso_latch_x1", "isolation", (
     cells.Pin("A", "input", "VDD"), cells.Pin("ISO_N", "input", "VDD"), cells.Pin("X", "output", "VDD", function="IQ")),
-    about="latching isolation cell in the VDD domain", latch=cells.Latch("A", "ISO_N"))
+    about="latching isolation cell in the VDD domain", latch=cells.Latch("A", "ISO_N"), enable="ISO_N",
+    row_meanings=cells.cell("iso_latch_x1").row_meanings, row_notes=cells.cell("iso_latch_x1").row_notes)
 
 
 @pytest.fixture
@@ -730,8 +731,24 @@ def test_every_row_that_a_datasheet_lists_has_a_meaning():
 
 def test_meanings_fill_only_rows_that_the_limits_leave_empty():
     specs = views.spec_rows()
-    for name in views.ROW_MEANINGS:
-        assert name in specs and not specs[name].get("about"), name
+    for entry in cells.CELLS.values():
+        for name in entry.row_meanings:
+            assert name in specs and not specs[name].get("about"), name
+
+
+def test_meanings_and_notes_belong_to_rows_of_their_own_cell():
+    specs = views.spec_rows()
+    for entry in cells.CELLS.values():
+        for name in [*entry.row_meanings, *entry.row_notes]:
+            assert name in specs and views.owner(name) == entry.name, name
+
+
+def test_meaning_of_one_cell_is_not_lent_to_another(monkeypatch):
+    specs = {"lsup_x1_nml": {"name": "lsup_x1_nml", "figure": "vtc.lsup_x1_nml_v", "min": 0.1}}
+    monkeypatch.setitem(views.CELLS, "lsup_x1", cells.Cell("lsup_x1", "level_shifter", cells.cell("lsup_x1").pins,
+                                                         row_meanings={"lsdn_x1_nml": "borrowed"}))
+    with pytest.raises(ViewsError, match="spec row lsup_x1_nml has no meaning"):
+        views.row_meaning(specs["lsup_x1_nml"], specs)
 
 
 def test_row_without_a_meaning_fails():

@@ -4,10 +4,15 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 lsdn_x4 fill_pitch iso_lo_x1 iso_hi_x1 iso_latch_x1
-LOGIC_CELLS = lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 lsdn_x4 iso_lo_x1 iso_hi_x1 iso_latch_x1
-SIZED = lsup_x1 lsup_x4 lsup_en_x1 lsdn_x1 lsdn_x4 iso_lo_x1 iso_hi_x1 iso_latch_x1
-CELL_MODULES = $(wildcard kite_shift/cells/*.py)
+
+# cell lists from the registry
+registry = $(shell $(PYTHON) -m kite_shift.cells list $(1))$(if $(filter 0,$(.SHELLSTATUS)),,$(error \
+	$(strip $(PYTHON) -m kite_shift.cells list $(1)) failed))
+CELLS := $(call registry)
+LOGIC_CELLS := $(call registry,--logic)
+SIZED := $(call registry,--sized)
+CELL_MODULES = $(filter-out kite_shift/cells/__main__.py,$(wildcard kite_shift/cells/*.py))
+
 VENV = build/venv
 FLOW_HOME ?= /opt/orfs/flow
 CORES := $(shell nproc)
@@ -40,13 +45,12 @@ build/gds/%.gds: build/layout/%.tcl kite_shift/abstract.py
 build/lef/kite_site.lef: kite_shift/site.py kite_shift/template.py template/kite_shift.toml
 	$(PYTHON) -m kite_shift.site $@
 
-# the library LEF follows CELLS, so it is rebuilt whenever the Makefile changes
-build/lef/kite_shift.lef: kite_shift/library_lef.py kite_shift/abstract.py build/lef/kite_site.lef $(CELLS:%=build/gds/%.gds) Makefile
+# the library LEF follows the order of the registry
+build/lef/kite_shift.lef: kite_shift/library_lef.py kite_shift/abstract.py build/lef/kite_site.lef $(CELLS:%=build/gds/%.gds) \
+		kite_shift/cells/__init__.py
 	$(PYTHON) -m kite_shift.library_lef $@ $(CELLS)
 
-# the include follows CELLS and the drawing of each cell
-build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py $(CELL_MODULES) template/kite_shift.toml $(SIZED:%=build/sizing/%.toml) \
-		Makefile
+build/benches/wells.inc: kite_shift/wells.py kite_shift/layout.py $(CELL_MODULES) template/kite_shift.toml $(SIZED:%=build/sizing/%.toml)
 	$(PYTHON) -m kite_shift.wells $(CELLS)
 
 build/handcalc/level1.toml: kite_shift/fit.py signoff/kite_shift.limits.toml
@@ -133,3 +137,6 @@ test: unit crosscheck domains signoff
 
 clean:
 	rm -rf build
+
+print-%:
+	@echo '$*=$($*)'

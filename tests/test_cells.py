@@ -1,12 +1,15 @@
 import ast
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from kite_shift import cells
+from kite_shift.cells import __main__ as command
 from kite_shift.cells import lsup_x4
 
 PACKAGE = Path(cells.__file__).parent
+ROOT = PACKAGE.parent.parent
 SHARED = sorted(PACKAGE.parent.glob("*.py"))
 
 
@@ -33,7 +36,7 @@ def test_every_registered_cell_has_a_module_that_draws():
 
 
 def test_every_cell_module_is_registered():
-    found = {path.stem for path in PACKAGE.glob("*.py")} - {"__init__"}
+    found = {path.stem for path in PACKAGE.glob("*.py")} - {"__init__", "__main__"}
     assert found == set(cells.CELLS)
 
 
@@ -75,3 +78,51 @@ def test_lsup_x4_load_grid_rises_through_the_pad_load():
 def test_lsup_x4_output_takes_the_transition_limit_of_the_fight_delay_row():
     (output,) = cells.cell("lsup_x4").outputs
     assert output.max_transition_ns == 20.0
+
+
+# command line
+
+def test_list_prints_the_registry_in_order(capsys):
+    assert command.main(["list"]) == 0
+    assert capsys.readouterr().out.split() == list(cells.CELLS)
+
+
+def test_logic_list_leaves_out_the_cells_without_a_signal_pin(capsys):
+    assert command.main(["list", "--logic"]) == 0
+    listed = capsys.readouterr().out.split()
+    assert "fill_pitch" not in listed and listed == [name for name in cells.CELLS if cells.cell(name).pins]
+
+
+def test_sized_list_holds_the_cells_whose_module_sizes_them(capsys):
+    assert command.main(["list", "--sized"]) == 0
+    assert capsys.readouterr().out.split() == [name for name in cells.CELLS if cells.sized(name)]
+
+
+@pytest.mark.parametrize("argv", [["list", "--logical"], ["list", "--logic", "--sized"], ["show"], []])
+def test_a_bad_option_fails(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        command.main(argv)
+    assert stop.value.code == 2
+    assert "error:" in capsys.readouterr().err
+
+
+# makefile lists
+
+def make(*arguments):
+    return subprocess.run(["make", "-s", "--no-print-directory", *arguments], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+
+
+def test_makefile_lists_equal_the_registry():
+    run = make("print-CELLS", "print-LOGIC_CELLS", "print-SIZED")
+    assert run.returncode == 0, run.stderr
+    found = dict(line.split("=", 1) for line in run.stdout.splitlines())
+    assert found["CELLS"].split() == list(cells.CELLS)
+    assert found["LOGIC_CELLS"].split() == [name for name in cells.CELLS if cells.cell(name).pins]
+    assert found["SIZED"].split() == [name for name in cells.CELLS if cells.sized(name)]
+
+
+def test_makefile_stops_when_the_registry_cannot_be_listed():
+    run = make("print-CELLS", "PYTHON=false")
+    assert run.returncode != 0
+    assert "false -m kite_shift.cells list failed" in run.stderr

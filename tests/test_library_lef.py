@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import library_lef, site
+from kite_shift import cells, library_lef, site
 from kite_shift import template as frame_template
 from kite_shift.library_lef import LibraryError
 
@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 PROBE = (CASES / "abstract_probe.lef").read_text()
 SITE = "kite_site"
-CELLS = re.search(r"^CELLS = (.+)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+CELLS = list(cells.CELLS)
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
 
@@ -30,7 +30,7 @@ def statements(text):
     return [line.strip() for line in text.splitlines()]
 
 
-# writing
+# library writing
 
 def test_site_comes_first_and_cells_follow_in_order(folder):
     lines = statements(library_lef.library(folder, ["other", "probe"], SITE))
@@ -52,7 +52,7 @@ def test_main_writes_the_library(folder):
         "SITE kite_site", "MACRO probe", "SITE kite_site ;", "MACRO other", "SITE kite_site ;"]
 
 
-# refusals
+# refused inputs
 
 def test_missing_cell_lef_fails_and_leaves_no_library(folder, capsys):
     out = folder / "kite_shift.lef"
@@ -159,7 +159,7 @@ def test_committed_library_is_made_of_the_committed_cell_lefs():
     assert committed == library_lef.library(ROOT / "lef", CELLS, SITE)
 
 
-# openroad
+# openroad reading
 
 def read_into_openroad(tmp_path, lefs):
     openroad = shutil.which("openroad")

@@ -1,11 +1,10 @@
-import copy
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from kite_shift import template, wells
+from kite_shift import cells, template, wells
 from kite_shift.wells import WellError
 
 SIZES = Path(__file__).parent.parent / "sizing"
@@ -50,11 +49,9 @@ def test_subcircuit_names_nets():
 
 
 def test_committed_include_is_current(frame):
-    # make views writes the include for the cells of the Makefile
     root = Path(__file__).parent.parent
-    cells = re.search(r"^CELLS = (.+)$", (root / "Makefile").read_text(), re.M).group(1).split()
     committed = (root / "benches" / "wells.inc").read_text()
-    assert committed == wells.include(cells, frame, SIZES)
+    assert committed == wells.include(list(cells.CELLS), frame, SIZES)
 
 
 def leakage(tmp_path, length):

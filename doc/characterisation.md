@@ -6,7 +6,7 @@ This document describes how the LEF, Liberty, Verilog and datasheets of kite-shi
 
 Magic writes the whole net of each pin into its LEF, gate poly included. `kite_shift.abstract` cuts each pin down to the shapes under its labelled ports, the Metal2 pin of a signal and the Metal1 rail of a supply with the Metal3 strap of IOVDD, and writes the rest of the cell's metal as OBS. It refuses a pin whose shapes do not cover its port.
 
-`kite_shift.library_lef` gathers build/lef/kite_site.lef and the cell LEFs into build/lef/kite_shift.lef, the site first and the cells after it in the order of the Makefile's CELLS. Each macro is copied as `kite_shift.abstract` wrote it. The generator refuses a missing or garbled cell LEF, a macro that does not sit on kite_site alone, a LEF statement outside the macro other than VERSION, DIVIDERCHAR and BUSBITCHARS, and two macros of one name.
+`kite_shift.library_lef` gathers build/lef/kite_site.lef and the cell LEFs into build/lef/kite_shift.lef, the site first and the cells after it in the order of the Makefile's CELLS, which the Makefile takes from the registry in `kite_shift.cells`. Each macro is copied as `kite_shift.abstract` wrote it. The generator refuses a missing or garbled cell LEF, a macro that does not sit on kite_site alone, a LEF statement outside the macro other than VERSION, DIVIDERCHAR and BUSBITCHARS, and two macros of one name.
 
 ## Characterisation
 

@@ -126,3 +126,57 @@ def test_makefile_stops_when_the_registry_cannot_be_listed():
     run = make("print-CELLS", "PYTHON=false")
     assert run.returncode != 0
     assert "false -m kite_shift.cells list failed" in run.stderr
+
+
+# sign-off configuration
+
+CASES = ROOT / "tests" / "cases"
+SMALL = {name: cells.cell(name) for name in ("lsup_x1", "iso_lo_x1")}
+
+
+def problems(case):
+    return cells.configuration_problems(CASES / f"signoff_config_{case}.toml", SMALL)
+
+
+def test_signoff_configuration_matches_the_registry():
+    assert cells.configuration_problems(ROOT / "signoff" / "kite_shift.toml") == []
+
+
+def test_matching_configuration_has_no_problem():
+    assert problems("good") == []
+
+
+def test_cell_missing_from_the_configuration_fails():
+    assert problems("missing_cell") == ["iso_lo_x1 is in the registry but not in [library] cells",
+                                        "iso_lo_x1 has no [[cell]] entry"]
+
+
+def test_cell_missing_from_the_registry_fails():
+    assert problems("unknown_cell") == ["nokit_x1 is in [library] cells but not in the registry",
+                                        "[[cell]] nokit_x1 is not in the registry"]
+
+
+def test_ports_in_another_order_fail():
+    assert problems("port_order") == [
+        "[[cell]] iso_lo_x1 has ports 'ISO_N A X VDD IOVDD VSS', the registry gives 'A ISO_N X VDD IOVDD VSS'"]
+
+
+def test_an_extra_port_fails():
+    assert problems("extra_port") == [
+        "[[cell]] iso_lo_x1 has ports 'A ISO_N X VDD IOVDD VSS VBULK', the registry gives 'A ISO_N X VDD IOVDD VSS'"]
+
+
+def test_a_missing_port_fails():
+    assert problems("missing_port") == [
+        "[[cell]] lsup_x1 has ports 'A X VDD VSS', the registry gives 'A X VDD IOVDD VSS'"]
+
+
+def test_a_cell_listed_twice_fails():
+    assert problems("listed_twice") == ["lsup_x1 is listed twice in [library] cells", "lsup_x1 has 2 [[cell]] entries"]
+
+
+@pytest.mark.parametrize("case, message", [("garbled", "not TOML"), ("cells_not_a_list", "not a list of names"),
+                                           ("absent", "no such sign-off configuration")])
+def test_unreadable_configuration_fails(case, message):
+    with pytest.raises(cells.RegistryError, match=message):
+        problems(case)

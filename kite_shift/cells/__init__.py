@@ -1,6 +1,8 @@
 import importlib
 from dataclasses import dataclass, field
 
+from kite_shift.reading import read_toml
+
 SUPPLIES = ("VDD", "IOVDD", "VSS")
 
 # padres of sg13g2_IOPadAnalog with bond pad and package
@@ -12,6 +14,10 @@ DC_NML = "VIL, the lower point of unity gain of the DC transfer curve from A to 
 DC_NMH = "the upper point of unity gain of the DC transfer curve from A to X"
 VDD_WELL = ("The figure includes the junction of the VDD NWell band to the substrate, which the isolation bench adds "
             "because Magic's extraction has no well junction.")
+
+
+class RegistryError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -196,3 +202,41 @@ def module(name):
 
 def sized(name):
     return hasattr(module(name), "size")
+
+
+# sign-off configuration against the registry
+def configuration_problems(path, registry=None):
+    registry = CELLS if registry is None else registry
+    configuration = read_toml(path, "sign-off configuration", RegistryError)
+    problems = []
+
+    library = configuration.get("library")
+    if not isinstance(library, dict):
+        raise RegistryError(f"{path}: no [library] table")
+    listed = library.get("cells")
+    if not isinstance(listed, list) or not all(isinstance(name, str) for name in listed):
+        raise RegistryError(f"{path}: [library] cells is not a list of names")
+    problems += [f"{name} is listed twice in [library] cells" for name in sorted(set(listed))
+                 if listed.count(name) > 1]
+    problems += [f"{name} is in the registry but not in [library] cells" for name in registry if name not in listed]
+    problems += [f"{name} is in [library] cells but not in the registry" for name in dict.fromkeys(listed)
+                 if name not in registry]
+
+    entries = configuration.get("cell", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise RegistryError(f"{path}: cell is not an array of [[cell]] tables")
+    named = [entry.get("name") for entry in entries]
+    problems += [f"{name} has no [[cell]] entry" for name in registry if name not in named]
+    problems += [f"{name} has {named.count(name)} [[cell]] entries" for name in registry if named.count(name) > 1]
+    for entry in entries:
+        name, ports = entry.get("name"), entry.get("ports")
+        if name not in registry:
+            problems.append(f"[[cell]] {name} is not in the registry")
+            continue
+        if not isinstance(ports, str):
+            problems.append(f"[[cell]] {name} has no ports string")
+            continue
+        wanted = registry[name].ports
+        if ports.split() != wanted:
+            problems.append(f"[[cell]] {name} has ports '{ports}', the registry gives '{' '.join(wanted)}'")
+    return problems

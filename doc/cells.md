@@ -2,7 +2,7 @@
 
 This document describes the circuit, sizing and layout of each cell of kite-shift, the hand analysis that sizes them and the benches that measure them after extraction. The datasheet of each cell gives its pins, timing and the figures that the last sign-off run measured, and the Hand analysis sets the hand figures beside the simulated ones.
 
-The sizing and the drawing of each cell live together in kite_shift/cells/CELL.py, as the functions `size` and `draw`. They use the shared solvers of kite_shift.sizing and kite_shift.handcalc and the Canvas and device helpers of kite_shift.layout, and no shared module imports a cell module. `python3.11 -m kite_shift.sizing CELL` and `python3.11 -m kite_shift.layout CELL` look the cell up by its name in the registry of kite_shift.cells, which also holds its pins and function. A new cell adds its CDL, its module, its bench lines and its registry entry.
+The sizing and the drawing of each cell live together in kite_shift/cells/CELL.py, as the functions `size` and `draw`. They use the shared solvers of kite_shift.sizing and kite_shift.handcalc and the Canvas and device helpers of kite_shift.layout, and no shared module imports a cell module. `python3.11 -m kite_shift.sizing CELL` and `python3.11 -m kite_shift.layout CELL` look the cell up by its name in the registry of kite_shift.cells, which also holds its pins and function. The section Adding a cell lists the files that a new cell touches.
 
 ## lsup_x1
 
@@ -165,3 +165,20 @@ The isolation bench gives each cell a VDD source of its own, so that the current
 An up-shifter's input thresholds are transient, because a DC sweep lets the latch flip through leakage. VIH is the lowest high level of A that X follows within 20 ns. VIL is the highest level to which A can fall from VDD with X falling within 20 ns and a low X staying low. The unit tests run each bench on a behavioural stub whose thresholds, delay and currents are known.
 
 The vtc bench sweeps A of lsdn_x1 from 0 to IOVDD in DC, and then A of lsdn_x4, which has an input of its own. VIL and VIH are the points of unity gain of X, VM is where X crosses VDD/2, NML is VIL and NMH is IOVDD less VIH. It also prints the critical voltages of each receiving inverter from A_N. The static bench gives lsdn_x1 and lsdn_x4 supplies of their own, so that the worst rail current of each is not summed with that of another cell.
+
+## Adding a cell
+
+The registry in kite_shift/cells/__init__.py is the one list of cells. Besides its section in this document, a new cell touches these files.
+
+| File | What the new cell adds |
+|---|---|
+| cells/CELL.cdl | the schematic, written by hand, with the sizes that its module gives |
+| kite_shift/cells/CELL.py | `draw`, `size` for a cell with transistors, and its section of the Hand analysis |
+| benches/*.sp | the lines that instantiate the cell in each bench that measures its rows |
+| kite_shift/cells/__init__.py | the registry entry with its kind, pins, functions and description, and where they apply its enable pin, kit counterpart, load grid and the meanings and notes of its specification rows |
+| blocks/strip/strip.v | an instance in the strip block |
+| signoff/kite_shift.toml | the cell in `[library] cells` and a `[[cell]]` entry whose ports are its pins and then its supplies, in registry order |
+
+Once the cell is built, its lines leave signoff/pending.
+
+Everything else follows from the registry. The Makefile takes CELLS, LOGIC_CELLS and SIZED from `python3.11 -m kite_shift.cells list`, with `--logic` for the cells with a signal pin and `--sized` for those whose module sizes them. The cell is therefore sized, drawn, extracted and characterised, and it enters the library LEF in registry order, the wells include, the Liberty, the Verilog and the datasheets. An entry with a kit counterpart enters the Comparison with the kit's cells. A unit test holds the sign-off configuration against the registry and fails while a cell or a port list differs, and another holds the Makefile's lists equal to the registry's.

@@ -147,7 +147,7 @@ def test_cell_without_a_signal_path_fails():
         compare.side_levels(cells.cell("fill_pitch"))
 
 
-# the aim of an isolation cell against its kit gate
+# isolation aim over kit gate
 
 def figures(rise=0.1, fall=0.1, energy=0.01):
     return compare.Figures(rise, fall, {"VDD": energy}, 0.1)
@@ -182,7 +182,7 @@ def test_aim_is_stated_for_isolation_cells_only():
     assert "lsup_x1" not in text
 
 
-# the aim of an up-shifter against the kit's LevelUp
+# up-shifter aim over LevelUp
 
 TYP = Corner("typ", "tt", 1.2, 3.3, 25.0)
 COLD = Corner("fight_cold", "sf", 1.08, 3.6, -40.0)

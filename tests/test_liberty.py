@@ -99,7 +99,7 @@ def check_table(table, slews, loads, rows):
         assert floats([row]) == pytest.approx(expected)
 
 
-# inputs
+# characterisation inputs
 
 def build(tmp_path, change=None, cell="lsup_x1", corner="typ"):
     data = tmp_path / "characterise"
@@ -140,7 +140,7 @@ def refused(tmp_path, change, message):
         build(tmp_path, change)
 
 
-# libraries
+# written libraries
 
 def test_one_library_per_lib_corner(tmp_path):
     out = build(tmp_path)
@@ -177,7 +177,7 @@ def test_cells_with_unlike_thresholds_are_refused(tmp_path):
     refused(tmp_path, lambda result: result["thresholds"].update(slew_lower_pct=20), "different thresholds")
 
 
-# tables
+# lookup tables
 
 def test_index_1_carries_slews_and_index_2_loads(tmp_path):
     check_table(timing(library(tmp_path)).one("cell_rise"), ARC["index_1_ns"], ARC["index_2_pf"], ARC["cell_rise_ns"])
@@ -243,9 +243,9 @@ def test_grid_limits_reach_the_library(tmp_path):
     assert float(lib.one("cell", "lsup_x1").one("pin", "X").attributes["max_capacitance"]) == max(ARC["index_2_pf"])
 
 
-# load limits; the slow lsup_x1 of the cases has loads of 0.002, 0.02 and 0.2 pF, and 2 ns is the largest
-# input transition of the library
+# load limits
 
+# the slow lsup_x1 of the cases has loads of 0.002, 0.02 and 0.2 pF, and 2 ns is the largest input transition
 def transitions(rise=None, fall=None):
     def change(result):
         arc = result["arcs"][0]
@@ -466,7 +466,7 @@ def test_zero_delay_is_written(tmp_path):
     assert floats(timing(library(tmp_path, zero)).one("cell_rise").complex["values"][0][:1])[0] == 0
 
 
-# numbers
+# printed numbers
 
 def test_numbers_keep_five_significant_digits():
     assert float(liberty.printed(0.000123456)) == pytest.approx(0.000123456, rel=1e-5)
@@ -513,7 +513,7 @@ def test_result_of_another_corner_is_refused(tmp_path):
     refused(tmp_path, lambda result: result.update(vddio=3.0), "vddio 3.0 is not the corner's 3.3")
 
 
-# cells
+# special cells
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_cell_leakage_is_the_worst_state(tmp_path, order):
@@ -626,7 +626,7 @@ def test_isolation_cell_without_an_enable_in_its_entry_is_refused():
         liberty.isolation_pins(cell)
 
 
-# lsup_en_x1
+# gated level shifter
 
 def test_enable_pin_states_the_range_of_its_own_domain():
     cell = probe({"lsup_en_x1": CASES / "liberty_lsup_en_x1.json"}).one("cell", "lsup_en_x1")
@@ -666,7 +666,7 @@ def test_gated_shifter_has_both_arcs_positive_unate_with_their_own_tables():
     assert cell.one("pin", "EN").attributes["related_power_pin"] == "IOVDD"
 
 
-# iso_latch_x1
+# latching isolation cell
 
 LATCH_RESULT = CASES / "liberty_iso_latch_x1.json"
 

@@ -1,12 +1,15 @@
 import ast
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from kite_shift import cells
+from kite_shift.cells import __main__ as command
 from kite_shift.cells import lsup_x4
 
 PACKAGE = Path(cells.__file__).parent
+ROOT = PACKAGE.parent.parent
 SHARED = sorted(PACKAGE.parent.glob("*.py"))
 
 
@@ -33,7 +36,7 @@ def test_every_registered_cell_has_a_module_that_draws():
 
 
 def test_every_cell_module_is_registered():
-    found = {path.stem for path in PACKAGE.glob("*.py")} - {"__init__"}
+    found = {path.stem for path in PACKAGE.glob("*.py")} - {"__init__", "__main__"}
     assert found == set(cells.CELLS)
 
 
@@ -42,6 +45,23 @@ def test_a_cell_with_a_schematic_of_devices_is_sized():
         schematic = Path("cells") / f"{name}.cdl"
         devices = [line for line in schematic.read_text().splitlines() if line[:1].upper() == "M"]
         assert cells.sized(name) == bool(devices), name
+
+
+def test_every_enable_names_an_input_of_its_cell():
+    for entry in cells.CELLS.values():
+        if entry.enable:
+            assert entry.enable in [pin.name for pin in entry.inputs], entry.name
+
+
+def test_every_isolation_cell_names_its_enable():
+    isolation = [entry for entry in cells.CELLS.values() if entry.kind == "isolation"]
+    assert isolation and all(entry.enable for entry in isolation)
+
+
+def test_a_latch_and_its_cell_name_one_enable():
+    for entry in cells.CELLS.values():
+        if entry.latch:
+            assert entry.latch.enable == entry.enable, entry.name
 
 
 def test_an_unknown_cell_is_refused():
@@ -58,3 +78,105 @@ def test_lsup_x4_load_grid_rises_through_the_pad_load():
 def test_lsup_x4_output_takes_the_transition_limit_of_the_fight_delay_row():
     (output,) = cells.cell("lsup_x4").outputs
     assert output.max_transition_ns == 20.0
+
+
+# command line
+
+def test_list_prints_the_registry_in_order(capsys):
+    assert command.main(["list"]) == 0
+    assert capsys.readouterr().out.split() == list(cells.CELLS)
+
+
+def test_logic_list_leaves_out_the_cells_without_a_signal_pin(capsys):
+    assert command.main(["list", "--logic"]) == 0
+    listed = capsys.readouterr().out.split()
+    assert "fill_pitch" not in listed and listed == [name for name in cells.CELLS if cells.cell(name).pins]
+
+
+def test_sized_list_holds_the_cells_whose_module_sizes_them(capsys):
+    assert command.main(["list", "--sized"]) == 0
+    assert capsys.readouterr().out.split() == [name for name in cells.CELLS if cells.sized(name)]
+
+
+@pytest.mark.parametrize("argv", [["list", "--logical"], ["list", "--logic", "--sized"], ["show"], []])
+def test_a_bad_option_fails(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        command.main(argv)
+    assert stop.value.code == 2
+    assert "error:" in capsys.readouterr().err
+
+
+# makefile lists
+
+def make(*arguments):
+    return subprocess.run(["make", "-s", "--no-print-directory", *arguments], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+
+
+def test_makefile_lists_equal_the_registry():
+    run = make("print-CELLS", "print-LOGIC_CELLS", "print-SIZED")
+    assert run.returncode == 0, run.stderr
+    found = dict(line.split("=", 1) for line in run.stdout.splitlines())
+    assert found["CELLS"].split() == list(cells.CELLS)
+    assert found["LOGIC_CELLS"].split() == [name for name in cells.CELLS if cells.cell(name).pins]
+    assert found["SIZED"].split() == [name for name in cells.CELLS if cells.sized(name)]
+
+
+def test_makefile_stops_when_the_registry_cannot_be_listed():
+    run = make("print-CELLS", "PYTHON=false")
+    assert run.returncode != 0
+    assert "false -m kite_shift.cells list failed" in run.stderr
+
+
+# sign-off configuration
+
+CASES = ROOT / "tests" / "cases"
+SMALL = {name: cells.cell(name) for name in ("lsup_x1", "iso_lo_x1")}
+
+
+def problems(case):
+    return cells.configuration_problems(CASES / f"signoff_config_{case}.toml", SMALL)
+
+
+def test_signoff_configuration_matches_the_registry():
+    assert cells.configuration_problems(ROOT / "signoff" / "kite_shift.toml") == []
+
+
+def test_matching_configuration_has_no_problem():
+    assert problems("good") == []
+
+
+def test_cell_missing_from_the_configuration_fails():
+    assert problems("missing_cell") == ["iso_lo_x1 is in the registry but not in [library] cells",
+                                        "iso_lo_x1 has no [[cell]] entry"]
+
+
+def test_cell_missing_from_the_registry_fails():
+    assert problems("unknown_cell") == ["nokit_x1 is in [library] cells but not in the registry",
+                                        "[[cell]] nokit_x1 is not in the registry"]
+
+
+def test_ports_in_another_order_fail():
+    assert problems("port_order") == [
+        "[[cell]] iso_lo_x1 has ports 'ISO_N A X VDD IOVDD VSS', the registry gives 'A ISO_N X VDD IOVDD VSS'"]
+
+
+def test_an_extra_port_fails():
+    assert problems("extra_port") == [
+        "[[cell]] iso_lo_x1 has ports 'A ISO_N X VDD IOVDD VSS VBULK', the registry gives 'A ISO_N X VDD IOVDD VSS'"]
+
+
+def test_a_missing_port_fails():
+    assert problems("missing_port") == [
+        "[[cell]] lsup_x1 has ports 'A X VDD VSS', the registry gives 'A X VDD IOVDD VSS'"]
+
+
+def test_a_cell_listed_twice_fails():
+    assert problems("listed_twice") == ["lsup_x1 is listed twice in [library] cells", "lsup_x1 has 2 [[cell]] entries"]
+
+
+@pytest.mark.parametrize("case, message", [("garbled", "not TOML"), ("cells_not_a_list", "not a list of names"),
+                                           ("absent", "no such sign-off configuration")])
+def test_unreadable_configuration_fails(case, message):
+    with pytest.raises(cells.RegistryError, match=message):
+        problems(case)

@@ -24,12 +24,13 @@ LIBRARIES = {
 }
 ENABLED = Cell("lsup_en_x1", "level_shifter", (
     Pin("A", "input", "VDD"), Pin("EN", "input", "IOVDD"), Pin("X", "output", "IOVDD", function="A & EN")),
-    shifter="LH")
+    shifter="LH", enable="EN")
 ISOLATION = Cell("iso_lo_x1", "isolation", (
-    Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="A & ISO_N")))
+    Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="A & ISO_N")),
+    enable="ISO_N")
 LATCH = Cell("iso_latch_x1", "isolation", (
     Pin("A", "input", "VDD"), Pin("ISO_N", "input", "VDD"), Pin("X", "output", "VDD", function="IQ")),
-    about="latching isolation cell in the VDD domain", latch=Latch("A", "ISO_N"))
+    about="latching isolation cell in the VDD domain", latch=Latch("A", "ISO_N"), enable="ISO_N")
 
 
 # a small liberty reader
@@ -98,7 +99,7 @@ def check_table(table, slews, loads, rows):
         assert floats([row]) == pytest.approx(expected)
 
 
-# inputs
+# characterisation inputs
 
 def build(tmp_path, change=None, cell="lsup_x1", corner="typ"):
     data = tmp_path / "characterise"
@@ -139,7 +140,7 @@ def refused(tmp_path, change, message):
         build(tmp_path, change)
 
 
-# libraries
+# written libraries
 
 def test_one_library_per_lib_corner(tmp_path):
     out = build(tmp_path)
@@ -176,7 +177,7 @@ def test_cells_with_unlike_thresholds_are_refused(tmp_path):
     refused(tmp_path, lambda result: result["thresholds"].update(slew_lower_pct=20), "different thresholds")
 
 
-# tables
+# lookup tables
 
 def test_index_1_carries_slews_and_index_2_loads(tmp_path):
     check_table(timing(library(tmp_path)).one("cell_rise"), ARC["index_1_ns"], ARC["index_2_pf"], ARC["cell_rise_ns"])
@@ -242,9 +243,9 @@ def test_grid_limits_reach_the_library(tmp_path):
     assert float(lib.one("cell", "lsup_x1").one("pin", "X").attributes["max_capacitance"]) == max(ARC["index_2_pf"])
 
 
-# load limits; the slow lsup_x1 of the cases has loads of 0.002, 0.02 and 0.2 pF, and 2 ns is the largest
-# input transition of the library
+# load limits
 
+# the slow lsup_x1 of the cases has loads of 0.002, 0.02 and 0.2 pF, and 2 ns is the largest input transition
 def transitions(rise=None, fall=None):
     def change(result):
         arc = result["arcs"][0]
@@ -465,7 +466,7 @@ def test_zero_delay_is_written(tmp_path):
     assert floats(timing(library(tmp_path, zero)).one("cell_rise").complex["values"][0][:1])[0] == 0
 
 
-# numbers
+# printed numbers
 
 def test_numbers_keep_five_significant_digits():
     assert float(liberty.printed(0.000123456)) == pytest.approx(0.000123456, rel=1e-5)
@@ -512,7 +513,7 @@ def test_result_of_another_corner_is_refused(tmp_path):
     refused(tmp_path, lambda result: result.update(vddio=3.0), "vddio 3.0 is not the corner's 3.3")
 
 
-# cells
+# special cells
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_cell_leakage_is_the_worst_state(tmp_path, order):
@@ -613,7 +614,19 @@ def test_isolation_cell_without_an_enable_pin_is_refused():
         liberty.isolation_pins(cell)
 
 
-# lsup_en_x1
+def test_isolation_cell_whose_enable_names_no_input_is_refused():
+    cell = Cell("iso_lo_x1", "isolation", ISOLATION.pins, enable="ISO")
+    with pytest.raises(LibertyError, match="needs one enable input.* and enable ISO"):
+        liberty.isolation_pins(cell)
+
+
+def test_isolation_cell_without_an_enable_in_its_entry_is_refused():
+    cell = Cell("iso_lo_x1", "isolation", ISOLATION.pins)
+    with pytest.raises(LibertyError, match="and enable none"):
+        liberty.isolation_pins(cell)
+
+
+# gated level shifter
 
 def test_enable_pin_states_the_range_of_its_own_domain():
     cell = probe({"lsup_en_x1": CASES / "liberty_lsup_en_x1.json"}).one("cell", "lsup_en_x1")
@@ -624,10 +637,17 @@ def test_enable_pin_states_the_range_of_its_own_domain():
 
 def test_enable_pin_without_a_domain_range_is_refused():
     cell = Cell("probe_en", "level_shifter", (Pin("A", "input", "VDD"), Pin("EN", "input", "VDD2"),
-                                              Pin("X", "output", "IOVDD", function="A & EN")), shifter="LH")
+                                              Pin("X", "output", "IOVDD", function="A & EN")), shifter="LH",
+                enable="EN")
     result = liberty.Result(1.0, {}, {}, (("", {"VDD": 0.1}),), ())
     with pytest.raises(LibertyError, match="enable pin EN belongs to VDD2"):
         liberty.cell_lines(cell, result, {"VDD": (1.08, 1.32), "IOVDD": (3.0, 3.6)})
+
+
+def test_input_of_the_other_domain_without_an_enable_entry_is_refused():
+    cell = Cell("lsup_en_x1", "level_shifter", ENABLED.pins, shifter="LH")
+    with pytest.raises(LibertyError, match="data input EN belongs to IOVDD, not to VDD"):
+        liberty.shifter_ranges(cell, {"VDD": (1.08, 1.32), "IOVDD": (3.0, 3.6)})
 
 
 def test_gated_shifter_has_both_arcs_positive_unate_with_their_own_tables():
@@ -646,7 +666,7 @@ def test_gated_shifter_has_both_arcs_positive_unate_with_their_own_tables():
     assert cell.one("pin", "EN").attributes["related_power_pin"] == "IOVDD"
 
 
-# iso_latch_x1
+# latching isolation cell
 
 LATCH_RESULT = CASES / "liberty_iso_latch_x1.json"
 

@@ -34,6 +34,9 @@ HANG_SECONDS = 1800
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 TROUBLE = re.compile(r"\berror\b|\bfailed\b|\baborted\b|too small", re.IGNORECASE)
 
+# ngspice tries the next way to the operating point after these, and a failure of the last one aborts
+STEPPING = re.compile(r"^Warning: (dynamic gmin|true gmin|gmin|source) stepping failed$", re.IGNORECASE)
+
 
 class SampleError(ValueError):
     pass
@@ -58,11 +61,11 @@ def seed_of(index, base=BASE_SEED):
     return base + index
 
 
-def mismatch_libraries(process, pdk_root):
+def corner_libraries(process, pdk_root, mismatch=False):
     # the kit switches mismatch on by section, mos_tt_mismatch beside mos_tt and so on
     if process not in corners.PROCESSES:
         raise SampleError(f"process {process!r} is not one of {', '.join(corners.PROCESSES)}")
-    section = f"mos_{process}_mismatch"
+    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
     lines = []
     for name in LIBRARIES:
         path = Path(pdk_root) / KIT / MODELS / name
@@ -76,6 +79,10 @@ def mismatch_libraries(process, pdk_root):
     return lines
 
 
+def mismatch_libraries(process, pdk_root):
+    return corner_libraries(process, pdk_root, mismatch=True)
+
+
 def deck_for(template, seed):
     text = template(seed) if callable(template) else template.replace(SEED, str(seed))
     found = SEED_OPTION.findall(text)
@@ -87,7 +94,7 @@ def deck_for(template, seed):
 
 def parse(text, names, where):
     for line in text.splitlines():
-        if TROUBLE.search(line):
+        if TROUBLE.search(line) and not STEPPING.match(line.strip()):
             raise SampleError(f"{where}: ngspice says {line.strip()!r}")
     found = {}
     for line in text.splitlines():

@@ -113,6 +113,17 @@ def test_garbled_figure_fails():
         samples.parse("current_0 = 1.5e-5x\n", ("current_0",), "probe")
 
 
+def test_operating_point_found_by_a_later_method_is_no_failure():
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+           "Warning: source stepping failed\nNote: Transient op finished successfully\ncurrent_0 = 1.5e-05\n")
+    assert samples.parse(log, ("current_0",), "probe") == {"current_0": 1.5e-05}
+
+
+def test_aborted_analysis_fails():
+    with pytest.raises(SampleError, match="aborted"):
+        samples.parse("tran simulation(s) aborted\ncurrent_0 = 1.5e-05\n", ("current_0",), "probe")
+
+
 def test_figure_printed_twice_fails():
     with pytest.raises(SampleError, match="twice"):
         samples.parse("current_0 = 1\ncurrent_0 = 2\n", ("current_0",), "probe")

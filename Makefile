@@ -14,7 +14,7 @@ CORES := $(shell nproc)
 RING_CORES ?= $(CORES)
 STRIP = build/block/results/ihp-sg13g2/strip/base
 
-.PHONY: all layout models views extract report datasheets crosscheck compare test unit signoff clean ring domains
+.PHONY: all layout models views extract report datasheets crosscheck compare study test unit signoff clean ring domains
 .SECONDARY:
 
 all: layout models
@@ -89,6 +89,11 @@ compare: extract
 	signoff extract signoff/kite_shift.toml sg13g2_or2_1
 	$(PYTHON) -m kite_shift.compare $(if $(JOBS),--jobs $(JOBS))
 	cp build/doc/kit_comparison.md doc/kit_comparison.md
+
+# options of the up-shifter core on the extracted lsup_x1, beside the kit's LevelUp; not part of CI
+study: build/extracted/lsup_x1.spice
+	signoff extract signoff/kit_cells.toml sg13g2_LevelUp
+	$(PYTHON) -m kite_shift.study $(if $(JOBS),--jobs $(JOBS))
 
 datasheets: build/lib/ready
 	$(PYTHON) -m kite_shift.views datasheets

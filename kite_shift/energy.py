@@ -686,7 +686,8 @@ def split_branches(subckt):
 
 
 def core_bench(path, subckt):
-    return Bench(path, subckt.name, tuple(subckt.ports), "A", "X", "VSS", split_branches(subckt))
+    branches = split_branches(subckt)
+    return Bench(path, subckt.name, tuple(subckt.ports), "A", "X", "VSS", branches)
 
 
 def section_lines(netlist_path, cell, corner, pdk_root, work, table, supplies, load_f=LOAD_PF * 1e-12):

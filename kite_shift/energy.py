@@ -41,9 +41,6 @@ class Bench:
     ground: str
     branches: dict
 
-    def rail(self, branch):
-        return self.branches[branch][1]
-
 
 def check_bench(bench):
     if not bench.branches:
@@ -127,9 +124,6 @@ def split_deck(bench, corner, models, load_pf=LOAD_PF):
 class Split:
     energy_fj: dict
     tail_na: dict
-
-    def branch_total(self, branch):
-        return sum(self.energy_fj[branch, edge] for edge in EDGES)
 
     @property
     def total_fj(self):

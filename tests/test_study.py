@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kite_shift import energy, netlist, samples, study
+from kite_shift import netlist, samples, study
 from kite_shift.corners import Corner
 from kite_shift.energy import Split
 from kite_shift.samples import Sample

@@ -386,7 +386,7 @@ def vmin_cell(value):
 
 
 DEVICE_NAMES = {"XBn1A": "MB1A", "XBn1B": "MB1B", "XBn2A": "MB2A", "XBn2B": "MB2B"}
-NET_NAMES = {"bn1": "B1", "bn2": "B2", "a_n": "A_N", "iovdd_out": "IOVDD", "iovdd_delay": "IOVDD"}
+NET_NAMES = {"a_n": "A_N", "iovdd_out": "IOVDD", "iovdd_delay": "IOVDD"}
 
 # nets from the drain side of a device towards its source
 DRAIN_FIRST = ("a_n", "n1", "n2", "x", "xd1", "xd2", "xd3", "p1", "p2", "bn1", "bn2", "c2", "vdd", "iovdd",

@@ -13,8 +13,8 @@ EDGES = ("rise", "fall")
 RAILS = ("VDD", "IOVDD")
 
 # A rises at the start of each period and falls half a period later. The first period settles the
-# latch from the operating point and the second is measured. A half period of 50 ns holds the IOVDD
-# current 40 ns after each edge and the tail of the slowest core seen, which settles within about 30 ns.
+# latch from the operating point and the second is measured, and each half holds the IOVDD current
+# 40 ns after its edge.
 PERIOD_NS = 100.0
 START_NS = 5.0
 TRANSITION_NS = 0.1

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from kite_shift import cells, handcalc, sizing
 from kite_shift import template as frame_template
+from kite_shift.cells import up_shifter
 from kite_shift.corners import cores
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,7 +146,8 @@ def enabled_hand_figures(table, supplies, sizes, core_sizes, corner):
     vdd = supplies[corner].vdd
     size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
     core = {name: sizing.Size(**entry) for name, entry in core_sizes.items()}
-    vmin = sizing.stack_fight_vmin(table, supplies, corner, size["MN1"], size["MNE1"], size["MD1"])
+    enabled = cells.module("lsup_en_x1")
+    vmin = enabled.stack_fight_vmin(table, supplies, corner, size["MN1"], size["MNE1"], size["MD1"])
     chains = [name for name in size if name.startswith("MPX")]
     stack = sizing.Size("sg13_hv_pmos", sum(size[name].w_um for name in chains), sizing.THICK_LENGTH, len(chains))
     return {
@@ -153,8 +155,8 @@ def enabled_hand_figures(table, supplies, sizes, core_sizes, corner):
         "en_lone_vmin": sizing.fight_vmin(table, supplies, corner, size["MN1"], size["MD1"]),
         "en_cell_nml": sizing.inverter_voltages(table, supplies, corner, size["MN0"], size["MP0"]).vil,
         "en_cell_nmh": vdd - vmin,
-        "en_gated_vm": sizing.gated_threshold(table, supplies, corner, size["MNX"], size["MNG"], stack, stack),
-        "en_output_vm": sizing.output_threshold(table, supplies, corner, core["MNX"], core["MPX"]),
+        "en_gated_vm": enabled.gated_threshold(table, supplies, corner, size["MNX"], size["MNG"], stack, stack),
+        "en_output_vm": up_shifter.output_threshold(table, supplies, corner, core["MNX"], core["MPX"]),
     }
 
 
@@ -177,7 +179,7 @@ def rows(hand, simulated, corners, compared=COMPARED):
 
 def isolation_hand_figures(table, supplies, sizes, corner):
     size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
-    nand, cell = sizing.isolation_voltages(table, supplies, corner, size)
+    nand, cell = cells.module("iso_lo_x1").nand_voltages(table, supplies, corner, size)
     vdd = supplies[corner].vdd
     point = sizing.stack_point(table, supplies, corner, nand.vm)
     return {
@@ -199,7 +201,7 @@ PMOS_STACK = "sg13_lv_pmos"
 
 def clamp_high_hand_figures(table, supplies, sizes, corner):
     size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
-    nor, cell = sizing.nor_voltages(table, supplies, corner, size)
+    nor, cell = cells.module("iso_hi_x1").nor_voltages(table, supplies, corner, size)
     vdd = supplies[corner].vdd
     point = sizing.stack_point(table, supplies, corner, nor.vm, model=PMOS_STACK)
     return {
@@ -262,7 +264,7 @@ REVIEW_RUNS = {(1, 2): "With MNX doubled", (3, 2): "With the latch tripled and M
 
 
 def core_choice(table, supplies):
-    core = cells.module("lsup_x1")
+    core = up_shifter
     rows = frame_template.load()["rows"]
     oxides = core.thick_oxides()
     chosen = core.choose_core(table, supplies, rows, oxides)
@@ -274,7 +276,7 @@ def core_choice(table, supplies):
     for scale in core.LATCH_SCALES:
         for fingers in range(1, core.OUTPUT_NMOS_MOST + 1):
             devices = core.core(table, supplies, rows, scale, fingers)
-            fall, rise = sizing.core_edges(table, supplies, core.EDGE_CORNER, devices, core.EDGE_LOAD_PF, oxides)
+            fall, rise = core.core_edges(table, supplies, core.EDGE_CORNER, devices, core.EDGE_LOAD_PF, oxides)
             share = core.fall_share(table, supplies, rows, scale, fingers, oxides)
             mark = "chosen" if (scale, fingers) == chosen else ""
             lines.append((f"{scale}", f"{fingers}", f"{fall * 1e9:.3f}", f"{rise * 1e9:.3f}", f"{share:.3f}", mark))
@@ -409,7 +411,7 @@ def render(table, supplies, sizes, hand, simulated, figures, corners, isolation=
         "low and so holds N1 high. X is the NOR of N1 and EN_N, whose NMOS pulls X low whenever EN is low.",
         "",
         f"The foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the stack within "
-        f"{sizing.FOOT_BUDGET * 1000:g} mV of lsup_x1's lone pull-down at every corner. The data device stands above "
+        f"{cells.module('lsup_en_x1').FOOT_BUDGET * 1000:g} mV of lsup_x1's lone pull-down at every corner. The data device stands above "
         "the foot, so its source rises by the foot's drop and its threshold by the body effect of that drop, and the "
         "series stack solver of kite_shift.handcalc gives both. Each pull-down has a foot of its own, because with a "
         "shared one an A between the rails would open MN1 and MN2 together and join N1 through them to N2, which "
@@ -618,14 +620,14 @@ def latch_current():
 
 def latch_hand_figures(table, supplies, sizes, corner, current):
     size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
-    stage = sizing.latch_input_voltages(table, supplies, corner, size)
-    down, up = sizing.latch_input_points(table, supplies, corner, size, stage.vm)
-    rising, falling = sizing.latch_fight(table, supplies, corner, size)
+    stage = cells.module(LATCH).latch_input_voltages(table, supplies, corner, size)
+    down, up = cells.module(LATCH).latch_input_points(table, supplies, corner, size, stage.vm)
+    rising, falling = cells.module(LATCH).latch_fight(table, supplies, corner, size)
     loop = sizing.inverter_voltages(table, supplies, corner, size["MNL"], size["MPL"])
-    droop_low, droop_high = sizing.keeper_droop(table, supplies, corner, size, current)
+    droop_low, droop_high = cells.module(LATCH).keeper_droop(table, supplies, corner, size, current)
     flat = {name: {device: dataclasses.replace(entry, lam=0.0) for device, entry in devices.items()}
             for name, devices in table.items()}
-    stiff = sizing.latch_input_voltages(flat, supplies, corner, size)
+    stiff = cells.module(LATCH).latch_input_voltages(flat, supplies, corner, size)
     return {
         "stage_vil": stage.vil, "stage_vm": stage.vm, "stage_vih": stage.vih,
         "nmos_source": down.sources[1], "pmos_source": up.sources[1],
@@ -645,7 +647,7 @@ def render_latch(table, supplies, sizes, hand, simulated, corners, current):
     cell = cells.module(LATCH)
     corner = sizing.ISOLATION_CORNER
     vdd = supplies[corner].vdd
-    down, up = sizing.latch_input_points(table, supplies, corner, size, vdd / 2)
+    down, up = cells.module(LATCH).latch_input_points(table, supplies, corner, size, vdd / 2)
     text = [
         "",
         f"## {LATCH}",

@@ -1,4 +1,5 @@
 import ast
+import importlib
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,16 @@ from kite_shift import cells
 from kite_shift.cells import lsup_x4
 
 PACKAGE = Path(cells.__file__).parent
-SHARED = sorted(PACKAGE.parent.glob("*.py"))
+ENTRY_POINTS = ("size", "draw", "section")
+
+
+def is_cell(path):
+    return path.stem in cells.CELLS
+
+
+MODULES = sorted(PACKAGE.glob("*.py"))
+CELL_MODULES = [path for path in MODULES if is_cell(path)]
+SHARED = sorted(PACKAGE.parent.glob("*.py")) + [path for path in MODULES if not is_cell(path)]
 
 
 def imported(path):
@@ -21,10 +31,49 @@ def imported(path):
     return names
 
 
-@pytest.mark.parametrize("path", SHARED, ids=lambda path: path.name)
+def cell_modules_imported(path, allowed=()):
+    found = {f"kite_shift.cells.{name}" for name in cells.CELLS if name not in allowed}
+    return found & set(imported(path))
+
+
+@pytest.mark.parametrize("path", SHARED, ids=lambda path: str(path.relative_to(PACKAGE.parent)))
 def test_no_shared_module_imports_a_cell_module(path):
-    cell_modules = {f"kite_shift.cells.{name}" for name in cells.CELLS}
-    assert not cell_modules & set(imported(path))
+    assert not cell_modules_imported(path)
+
+
+@pytest.mark.parametrize("path", CELL_MODULES, ids=lambda path: path.name)
+def test_no_cell_module_imports_another_cell_module(path):
+    assert not cell_modules_imported(path, allowed=(path.stem,))
+
+
+@pytest.mark.parametrize("line", [
+    "from kite_shift.cells import lsdn_x1",
+    "from kite_shift.cells.lsup_x1 import latch",
+    "import kite_shift.cells.iso_lo_x1",
+    "from kite_shift.cells import up_shifter, lsdn_x1",
+])
+def test_an_import_of_a_cell_module_is_found_in_each_form(tmp_path, line):
+    path = tmp_path / "lsup_x4.py"
+    path.write_text(line + "\n")
+    assert cell_modules_imported(path, allowed=("lsup_x4",))
+
+
+def test_an_import_of_a_shared_module_alone_is_allowed(tmp_path):
+    path = tmp_path / "lsup_x4.py"
+    path.write_text("from kite_shift.cells import up_shifter\nfrom kite_shift.cells.up_shifter import latch\n")
+    assert not cell_modules_imported(path, allowed=("lsup_x4",))
+
+
+def test_the_shared_modules_under_cells_are_found():
+    assert {"up_shifter", "down_shifter", "isolation_gate"} <= {path.stem for path in SHARED}
+
+
+@pytest.mark.parametrize("path", [path for path in MODULES if not is_cell(path) and path.stem != "__init__"],
+                         ids=lambda path: path.name)
+def test_a_shared_module_under_cells_has_no_entry_point(path):
+    # a cell module left out of the registry would pass for a shared one
+    module = importlib.import_module(f"kite_shift.cells.{path.stem}")
+    assert not [name for name in ENTRY_POINTS if hasattr(module, name)]
 
 
 def test_every_registered_cell_has_a_module_that_draws():
@@ -32,9 +81,8 @@ def test_every_registered_cell_has_a_module_that_draws():
         assert callable(cells.module(name).draw)
 
 
-def test_every_cell_module_is_registered():
-    found = {path.stem for path in PACKAGE.glob("*.py")} - {"__init__"}
-    assert found == set(cells.CELLS)
+def test_every_registered_cell_has_a_module_file():
+    assert set(cells.CELLS) <= {path.stem for path in CELL_MODULES}
 
 
 def test_a_cell_with_a_schematic_of_devices_is_sized():

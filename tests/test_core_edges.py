@@ -3,7 +3,7 @@ import pytest
 from kite_shift import handcalc, sizing
 from kite_shift import template as frame_template
 from kite_shift.cards import Oxide
-from kite_shift.cells import lsup_x1
+from kite_shift.cells import lsup_x1, up_shifter
 from kite_shift.handcalc import Level1
 from kite_shift.sizing import Size, SizingError, Supplies
 
@@ -28,12 +28,12 @@ def sizes(pull_up=0.5, mnx=1.0):
 
 
 def edges(devices, load_pf=0.03, table=TABLE):
-    return sizing.core_edges(table, SUPPLIES, "typ", devices, load_pf, OXIDES)
+    return up_shifter.core_edges(table, SUPPLIES, "typ", devices, load_pf, OXIDES)
 
 
 def test_output_stage_by_hand():
     # The load term of the fall is C VDDIO/2 over MNX at a gate of IOVDD less
-    # one PMOS threshold: 30 fF 1.65 V / (30 uA/V2 2.22 2.2 V^2) = 153.4 ps.
+    # one PMOS threshold, 30 fF 1.65 V / (30 uA/V2 2.22 2.2 V^2) = 153.4 ps.
     light, heavy = edges(sizes(), 0.0)[0], edges(sizes(), 0.03)[0]
     assert heavy - light == pytest.approx(0.03e-12 * 1.65 / (30e-6 * (1.0 / 0.45) * 2.2 ** 2), rel=1e-9)
 
@@ -62,20 +62,20 @@ def test_missing_device_entry():
 
 def test_missing_corner():
     with pytest.raises(SizingError, match="no corner typ"):
-        sizing.core_edges({}, SUPPLIES, "typ", sizes(), 0.03, OXIDES)
+        up_shifter.core_edges({}, SUPPLIES, "typ", sizes(), 0.03, OXIDES)
 
 
 # choice of the core
 
 def shares():
-    return {(scale, fingers): lsup_x1.fall_share(TABLE, SUPPLIES, ROWS, scale, fingers, OXIDES)
-            for scale in lsup_x1.LATCH_SCALES for fingers in range(1, lsup_x1.OUTPUT_NMOS_MOST + 1)}
+    return {(scale, fingers): up_shifter.fall_share(TABLE, SUPPLIES, ROWS, scale, fingers, OXIDES)
+            for scale in up_shifter.LATCH_SCALES for fingers in range(1, up_shifter.OUTPUT_NMOS_MOST + 1)}
 
 
 def choose(monkeypatch, share):
-    monkeypatch.setattr(lsup_x1, "RELEASE_ONE_FALL_NS", 1.0)
-    monkeypatch.setattr(lsup_x1, "KIT_FALL_NS", share)
-    return lsup_x1.choose_core(TABLE, SUPPLIES, ROWS, OXIDES)
+    monkeypatch.setattr(up_shifter, "RELEASE_ONE_FALL_NS", 1.0)
+    monkeypatch.setattr(up_shifter, "KIT_FALL_NS", share)
+    return up_shifter.choose_core(TABLE, SUPPLIES, ROWS, OXIDES)
 
 
 def test_release_one_core_at_a_share_of_one(monkeypatch):

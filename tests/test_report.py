@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from kite_shift import handcalc, report, sizing, template
+from kite_shift.cells import lsup_en_x1
 from kite_shift.report import ReportError, Row
 
 NAMES = ("lsup_x1_vmin_v", "lsup_x1_delay_ns")
@@ -407,7 +408,7 @@ def test_enabled_hand_figures_of_the_committed_sizes():
     enabled, core = sizing.load("lsup_en_x1", root / "sizing"), sizing.load("lsup_x1", root / "sizing")
     for corner in handcalc.CORNERS:
         hand = report.enabled_hand_figures(table, supplies, enabled, core, corner)
-        assert 0 <= hand["en_vmin"] - hand["en_lone_vmin"] <= sizing.FOOT_BUDGET
+        assert 0 <= hand["en_vmin"] - hand["en_lone_vmin"] <= lsup_en_x1.FOOT_BUDGET
         assert hand["en_cell_nmh"] == pytest.approx(supplies[corner].vdd - hand["en_vmin"])
         assert hand["en_gated_vm"] == pytest.approx(hand["en_output_vm"], abs=0.05)
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from kite_shift import cells, handcalc, layout, sizing
-from kite_shift.cells import iso_hi_x1, iso_latch_x1, iso_lo_x1, lsdn_x1, lsdn_x4, lsup_en_x1, lsup_x1, lsup_x4
+from kite_shift.cells import (down_shifter, iso_hi_x1, iso_latch_x1, iso_lo_x1, lsdn_x1, lsdn_x4, lsup_en_x1,
+                              lsup_x1, lsup_x4, up_shifter)
 from kite_shift import template as frame_template
 from kite_shift.handcalc import CutoffError, Level1
 from kite_shift.sizing import Size, SizingError, Supplies
@@ -334,7 +335,7 @@ def test_nand_threshold_lands_at_half_the_supply_without_lambda():
     nmos, pmos = iso_lo_x1.isolation_nand(table, SUPPLIES, ROWS)
     sizes = {"MNA": nmos, "MNI": nmos, "MPA": pmos, "MPI": pmos,
              "MNX": Size("sg13_lv_nmos", 1.6, 0.13, 2), "MPX": Size("sg13_lv_pmos", 2.2, 0.13, 4)}
-    nand, _ = sizing.isolation_stages(table, SUPPLIES, "typ", sizes)
+    nand, _ = iso_lo_x1.nand_stages(table, SUPPLIES, "typ", sizes)
     assert nand.threshold((1,)) == pytest.approx(0.6, abs=0.003)
 
 
@@ -360,7 +361,7 @@ def test_isolation_without_its_corner():
 
 def test_cell_switches_near_the_nand_and_more_steeply():
     table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
-    nand, cell = sizing.isolation_voltages(table, sizing.load_supplies(), "typ", isolation_sizes())
+    nand, cell = iso_lo_x1.nand_voltages(table, sizing.load_supplies(), "typ", isolation_sizes())
     assert nand.vil < nand.vm < nand.vih
     assert cell.vil < cell.vm < cell.vih
     assert abs(cell.vm - nand.vm) < 0.01
@@ -448,14 +449,14 @@ def test_nor_threshold_lands_at_half_the_supply_without_lambda():
     nmos, pmos = iso_hi_x1.isolation_nor(table, SUPPLIES, ROWS)
     assert nmos == Size("sg13_lv_nmos", 0.45, 0.13, 1)
     assert pmos == Size("sg13_lv_pmos", 0.68, 0.13, 1)
-    nor, _ = sizing.nor_stages(table, SUPPLIES, "typ", nor_sizes(nmos, pmos))
+    nor, _ = iso_hi_x1.nor_stages(table, SUPPLIES, "typ", nor_sizes(nmos, pmos))
     assert 1.2 - nor.threshold((1,)) == pytest.approx(0.6, abs=0.005)
 
 
 def test_wider_pull_downs_lower_the_nor_threshold():
     table = clamp_high_table()
     pmos = Size("sg13_lv_pmos", 0.68, 0.13, 1)
-    narrow, wide = (sizing.nor_voltages(table, SUPPLIES, "typ", nor_sizes(Size("sg13_lv_nmos", w, 0.13, 1), pmos))
+    narrow, wide = (iso_hi_x1.nor_voltages(table, SUPPLIES, "typ", nor_sizes(Size("sg13_lv_nmos", w, 0.13, 1), pmos))
                     for w in (0.45, 0.8))
     assert wide[0].vm < narrow[0].vm
     assert wide[1].vm < narrow[1].vm
@@ -486,7 +487,7 @@ def test_pull_downs_at_one_finger_of_the_row(offset, passes):
 
 
 def test_clamp_high_cell_switches_near_the_nor_and_more_steeply():
-    nor, cell = sizing.nor_voltages(committed_table(), sizing.load_supplies(), "typ", clamp_high_sizes())
+    nor, cell = iso_hi_x1.nor_voltages(committed_table(), sizing.load_supplies(), "typ", clamp_high_sizes())
     assert nor.vil < nor.vm < nor.vih
     assert cell.vil < cell.vm < cell.vih
     assert abs(cell.vm - nor.vm) < 0.01
@@ -542,26 +543,26 @@ def keeper_of(nmos_width, pmos_width, length):
 
 
 def fight_margins(table, supplies, corner, sizes):
-    rising, falling = sizing.latch_fight(table, supplies, corner, sizes)
+    rising, falling = iso_latch_x1.latch_fight(table, supplies, corner, sizes)
     loop = sizing.inverter_voltages(table, supplies, corner, sizes["MNL"], sizes["MPL"])
     return rising - loop.vih, loop.vil - falling
 
 
 def test_stack_with_a_device_in_cutoff_carries_nothing():
-    assert sizing.stack_current((LV_NMOS, LV_NMOS), (0.3, 1.2), 0.6) == 0.0
-    assert sizing.stack_current((LV_NMOS, LV_NMOS), (1.2, 1.2), 0.6) > 0.0
+    assert iso_latch_x1.stack_current((LV_NMOS, LV_NMOS), (0.3, 1.2), 0.6) == 0.0
+    assert iso_latch_x1.stack_current((LV_NMOS, LV_NMOS), (1.2, 1.2), 0.6) > 0.0
 
 
 def test_mirrored_stacks_balance_at_half_the_supply():
     stack = (LV_NMOS, LV_NMOS)
-    assert sizing.balance(stack, (1.2, 1.2), stack, (1.2, 1.2), 1.2) == pytest.approx(0.6, abs=1e-6)
+    assert iso_latch_x1.balance(stack, (1.2, 1.2), stack, (1.2, 1.2), 1.2) == pytest.approx(0.6, abs=1e-6)
 
 
 def test_node_without_pull_up_sits_at_ground_and_floats_without_either():
     stack = (LV_NMOS, LV_NMOS)
-    assert sizing.balance(stack, (1.2, 1.2), stack, (0.2, 1.2), 1.2) == pytest.approx(0.0, abs=1e-6)
+    assert iso_latch_x1.balance(stack, (1.2, 1.2), stack, (0.2, 1.2), 1.2) == pytest.approx(0.0, abs=1e-6)
     with pytest.raises(CutoffError, match="the node floats"):
-        sizing.balance(stack, (0.2, 1.2), stack, (0.2, 1.2), 1.2)
+        iso_latch_x1.balance(stack, (0.2, 1.2), stack, (0.2, 1.2), 1.2)
 
 
 def test_input_stage_of_equal_devices_takes_equal_widths():
@@ -576,12 +577,12 @@ def test_input_stage_of_twice_the_nmos_kp_takes_half_the_width():
 
 def test_input_stage_threshold_lands_at_half_the_supply():
     # with channel-length modulation and the body effect, less what the rounding to 10 nm moves it
-    vm = sizing.latch_input_voltages(level1_table(), sizing.load_supplies(), "typ", latch_sizes()).vm
+    vm = iso_latch_x1.latch_input_voltages(level1_table(), sizing.load_supplies(), "typ", latch_sizes()).vm
     assert vm == pytest.approx(0.6, abs=0.003)
 
 
 def test_body_effect_raises_the_inner_thresholds():
-    down, up = sizing.latch_input_points(level1_table(), sizing.load_supplies(), "typ", latch_sizes(), 0.6)
+    down, up = iso_latch_x1.latch_input_points(level1_table(), sizing.load_supplies(), "typ", latch_sizes(), 0.6)
     assert down.sources[0] == 0.0 and down.sources[1] > 0.0
     assert down.thresholds[1] > down.thresholds[0] and up.thresholds[1] > up.thresholds[0]
 
@@ -628,9 +629,9 @@ def test_keeper_holds_just_within_and_fails_just_past_the_noise_margin():
     for corner in handcalc.CORNERS:
         loop = sizing.inverter_voltages(table, supplies, corner, sizes["MNL"], sizes["MPL"])
         vdd = supplies[corner].vdd
-        down, up = (sizing.latch_stack(table, corner, sizes, names) for names in sizing.LATCH_KEEPER)
-        limits.append(sizing.stack_current(down, (vdd, vdd), loop.nml))
-        limits.append(sizing.stack_current(up, (vdd, vdd), loop.nmh))
+        down, up = (iso_latch_x1.latch_stack(table, corner, sizes, names) for names in iso_latch_x1.LATCH_KEEPER)
+        limits.append(iso_latch_x1.stack_current(down, (vdd, vdd), loop.nml))
+        limits.append(iso_latch_x1.stack_current(up, (vdd, vdd), loop.nmh))
     current = min(limits)
     iso_latch_x1.holds(table, supplies, sizes, current * 0.999)
     with pytest.raises(SizingError, match="past the loop inverter's noise margin"):
@@ -639,26 +640,26 @@ def test_keeper_holds_just_within_and_fails_just_past_the_noise_margin():
 
 def test_keeper_droop_grows_with_the_current():
     table, supplies, sizes = level1_table(), sizing.load_supplies(), latch_sizes()
-    small = sizing.keeper_droop(table, supplies, "slow", sizes, 10e-9)
-    large = sizing.keeper_droop(table, supplies, "slow", sizes, 100e-9)
+    small = iso_latch_x1.keeper_droop(table, supplies, "slow", sizes, 10e-9)
+    large = iso_latch_x1.keeper_droop(table, supplies, "slow", sizes, 100e-9)
     assert 0 < small[0] < large[0] and 0 < small[1] < large[1]
 
 
 def test_keeper_that_cannot_carry_the_current_fails():
     with pytest.raises(SizingError, match="carries less than"):
-        sizing.keeper_droop(level1_table(), sizing.load_supplies(), "slow", latch_sizes(), 1.0)
+        iso_latch_x1.keeper_droop(level1_table(), sizing.load_supplies(), "slow", latch_sizes(), 1.0)
 
 
 def test_latch_without_a_device_fails():
     sizes = latch_sizes()
     del sizes["MNE"]
     with pytest.raises(SizingError, match="no device MNE"):
-        sizing.latch_input_level(level1_table(), sizing.load_supplies(), "typ", sizes, 0.6)
+        iso_latch_x1.latch_input_level(level1_table(), sizing.load_supplies(), "typ", sizes, 0.6)
 
 
 def test_latch_at_a_corner_the_limits_lack_fails():
     with pytest.raises(SizingError, match="no corner fight_hot"):
-        sizing.latch_fight(level1_table(), {"typ": Supplies(1.2, 3.3)}, "fight_hot", latch_sizes())
+        iso_latch_x1.latch_fight(level1_table(), {"typ": Supplies(1.2, 3.3)}, "fight_hot", latch_sizes())
 
 
 def test_leakage_bound_comes_from_its_row():
@@ -743,7 +744,7 @@ def test_receiver_at_a_dead_band_raises_cutoff():
 
 
 def receiver_gains(table, count):
-    nmos = Size("sg13_hv_nmos", lsdn_x1.RECEIVER_NMOS_WIDTH, 0.45, 1)
+    nmos = Size("sg13_hv_nmos", down_shifter.RECEIVER_NMOS_WIDTH, 0.45, 1)
     margins = [sizing.receiver_voltages(table, LEVELS, "slow", nmos,
                                         Size("sg13_hv_pmos", round(k * 0.47, 3), 0.45, k)).nml
                for k in range(1, count + 1)]
@@ -752,13 +753,13 @@ def receiver_gains(table, count):
 
 @pytest.mark.parametrize("share, fingers", [(0.999, 5), (1.001, 4)])
 def test_receiver_step_just_either_side_of_a_finger(monkeypatch, share, fingers):
-    # the fifth finger gains gains[3]; a step just below it keeps the finger, just above drops it
+    # The fifth finger gains gains[3], so a step just below it keeps the finger and one just above drops it.
     table = receiver_table()
     gains = receiver_gains(table, 6)
     monkeypatch.setattr(sizing, "RECEIVER_STEP", gains[3] * share)
-    nmos, pmos = lsdn_x1.receiver(table, LEVELS, WINDOW_ROWS)
+    nmos, pmos = down_shifter.receiver(table, LEVELS, WINDOW_ROWS)
     assert pmos == Size("sg13_hv_pmos", round(fingers * 0.47, 3), 0.45, fingers)
-    assert nmos == Size("sg13_hv_nmos", lsdn_x1.RECEIVER_NMOS_WIDTH, 0.45, 1)
+    assert nmos == Size("sg13_hv_nmos", down_shifter.RECEIVER_NMOS_WIDTH, 0.45, 1)
 
 
 def test_receiver_gains_fall_with_each_finger():
@@ -768,19 +769,19 @@ def test_receiver_gains_fall_with_each_finger():
 
 def test_receiver_that_never_settles(monkeypatch):
     monkeypatch.setattr(sizing, "RECEIVER_STEP", 1e-9)
-    with pytest.raises(SizingError, match=f"at {lsdn_x1.RECEIVER_MOST_FINGERS} fingers"):
-        lsdn_x1.receiver(receiver_table(), LEVELS, WINDOW_ROWS)
+    with pytest.raises(SizingError, match=f"at {down_shifter.RECEIVER_MOST_FINGERS} fingers"):
+        down_shifter.receiver(receiver_table(), LEVELS, WINDOW_ROWS)
 
 
 def test_receiver_nmos_wider_than_the_window_row():
-    rows = {**WINDOW_ROWS, "window_nmos": {"max_finger": lsdn_x1.RECEIVER_NMOS_WIDTH - 0.01}}
+    rows = {**WINDOW_ROWS, "window_nmos": {"max_finger": down_shifter.RECEIVER_NMOS_WIDTH - 0.01}}
     with pytest.raises(SizingError, match="wider than row window_nmos"):
-        lsdn_x1.receiver(receiver_table(), LEVELS, rows)
+        down_shifter.receiver(receiver_table(), LEVELS, rows)
 
 
 def test_receiver_without_the_sizing_corner():
     with pytest.raises(SizingError, match="no corner slow"):
-        lsdn_x1.receiver({"fight_cold": receiver_table()["fight_cold"]}, LEVELS, WINDOW_ROWS)
+        down_shifter.receiver({"fight_cold": receiver_table()["fight_cold"]}, LEVELS, WINDOW_ROWS)
 
 
 def test_lsdn_schematic_has_every_committed_device():
@@ -837,7 +838,7 @@ def test_lsdn_x4_output_pmos_either_side_of_thirteen_fingers(share, fingers, fin
 
 @pytest.mark.parametrize("share, finger", [(1.000001, 0.67), (0.999999, 0.68)])
 def test_lsdn_x4_output_pmos_either_side_of_a_10_nm_step(share, finger):
-    # 13 fingers of exactly 0.67 um; a weaker PMOS rounds each finger up to the next 10 nm
+    # 13 fingers of exactly 0.67 um, and a weaker PMOS rounds each finger up to the next 10 nm
     nmos, pmos = lsdn_x4.output_inverter(output_pmos_table(share * 640e-6 / (2.25 * 13 * 0.67)), SUPPLIES, ROWS)
     assert pmos == Size("sg13_lv_pmos", round(13 * finger, 3), 0.13, 13)
 
@@ -852,7 +853,7 @@ def test_lsdn_x4_output_inverter_switches_at_half_the_supply():
 
 def test_lsdn_x4_receiver_repeats_lsdn_x1s():
     table = receiver_table()
-    nmos, pmos = lsdn_x1.receiver(table, LEVELS, WINDOW_ROWS)
+    nmos, pmos = down_shifter.receiver(table, LEVELS, WINDOW_ROWS)
     wide_nmos, wide_pmos = lsdn_x4.receiver(table, LEVELS, WINDOW_ROWS)
     assert wide_nmos == Size(nmos.model, round(4 * nmos.w_um, 3), nmos.l_um, 4 * nmos.fingers)
     assert wide_pmos == Size(pmos.model, round(4 * pmos.w_um, 3), pmos.l_um, 4 * pmos.fingers)
@@ -862,7 +863,7 @@ def test_lsdn_x4_receiver_repeats_lsdn_x1s():
 
 def test_lsdn_x4_receiver_of_one_copy_is_lsdn_x1s():
     table = receiver_table()
-    assert lsdn_x4.receiver(table, LEVELS, WINDOW_ROWS, copies=1) == lsdn_x1.receiver(table, LEVELS, WINDOW_ROWS)
+    assert lsdn_x4.receiver(table, LEVELS, WINDOW_ROWS, copies=1) == down_shifter.receiver(table, LEVELS, WINDOW_ROWS)
 
 
 def test_lsdn_x4_without_the_inverter_corner_fails():
@@ -925,11 +926,11 @@ def committed_table():
 
 
 def test_stack_vmin_without_body_effect():
-    # diode 40 uA/V^2 / 2 * 0.3^2 = 1.8 uA at a trip of 3.3 - 0.6 - 0.3 = 2.4 V; the foot, W/L 2 at a gate
-    # drive of 2.8 V, drops 2.8 - sqrt(2.8^2 - 2 * 1.8 / 120) = 5.362 mV; the pull-down, W/L 4, needs
-    # sqrt(2 * 1.8 / 240) = 122.47 mV of overdrive above that
+    # The diode carries 40 uA/V^2 / 2 * 0.3^2 = 1.8 uA at a trip of 3.3 - 0.6 - 0.3 = 2.4 V. The foot, W/L 2
+    # at a gate drive of 2.8 V, drops 2.8 - sqrt(2.8^2 - 2 * 1.8 / 120) = 5.362 mV, and the pull-down, W/L 4,
+    # needs sqrt(2 * 1.8 / 240) = 122.47 mV of overdrive above that.
     table = {"fight_cold": corner(hv_nmos=flat(60e-6, 0.5), hv_pmos=flat(40e-6, 0.6))}
-    vmin = sizing.stack_fight_vmin(table, SUPPLIES, "fight_cold", Size("sg13_hv_nmos", 2.0, 0.5, 2),
+    vmin = lsup_en_x1.stack_fight_vmin(table, SUPPLIES, "fight_cold", Size("sg13_hv_nmos", 2.0, 0.5, 2),
                                    Size("sg13_hv_nmos", 1.0, 0.5, 1), Size("sg13_hv_pmos", 0.5, 0.5, 1))
     assert vmin == pytest.approx(0.5 + 0.0053617 + 0.1224745, abs=2e-5)
 
@@ -937,7 +938,7 @@ def test_stack_vmin_without_body_effect():
 def test_stack_vmin_with_body_effect_of_the_upper_device():
     # the same stack, with the pull-down's threshold raised by 0.4 (sqrt(0.7 + 5.362 mV) - sqrt(0.7))
     table = {"fight_cold": corner(hv_nmos=flat(60e-6, 0.5, 0.4), hv_pmos=flat(40e-6, 0.6))}
-    vmin = sizing.stack_fight_vmin(table, SUPPLIES, "fight_cold", Size("sg13_hv_nmos", 2.0, 0.5, 2),
+    vmin = lsup_en_x1.stack_fight_vmin(table, SUPPLIES, "fight_cold", Size("sg13_hv_nmos", 2.0, 0.5, 2),
                                    Size("sg13_hv_nmos", 1.0, 0.5, 1), Size("sg13_hv_pmos", 0.5, 0.5, 1))
     shift = 0.4 * (math.sqrt(0.7 + 0.0053617) - math.sqrt(0.7))
     assert vmin == pytest.approx(0.5 + shift + 0.0053617 + 0.1224745, abs=2e-5)
@@ -947,7 +948,7 @@ def test_wide_foot_leaves_the_lone_pull_down():
     table = {"fight_cold": stack_corner(0.3)}
     wide = Size("sg13_hv_nmos", 1000.0, 0.45, 1000)
     lone = sizing.fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, PULL_UP)
-    assert sizing.stack_fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, wide, PULL_UP) == \
+    assert lsup_en_x1.stack_fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, wide, PULL_UP) == \
         pytest.approx(lone, abs=1e-4)
 
 
@@ -955,9 +956,9 @@ def test_wide_foot_leaves_the_lone_pull_down():
 def test_foot_at_the_budget(monkeypatch, offset, fingers):
     table = {"fight_cold": stack_corner(0.3)}
     one = Size("sg13_hv_nmos", 1.0, 0.45, 1)
-    rise = (sizing.stack_fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, one, PULL_UP)
+    rise = (lsup_en_x1.stack_fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, one, PULL_UP)
             - sizing.fight_vmin(table, SUPPLIES, "fight_cold", PULL_DOWN, PULL_UP))
-    monkeypatch.setattr(sizing, "FOOT_BUDGET", rise + offset)
+    monkeypatch.setattr(lsup_en_x1, "FOOT_BUDGET", rise + offset)
     assert lsup_en_x1.foot(table, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=("fight_cold",)).fingers == fingers
 
 
@@ -972,13 +973,13 @@ def test_foot_follows_the_corner_of_stronger_body_effect(cold, hot):
 
 
 def test_no_foot_within_a_zero_budget(monkeypatch):
-    monkeypatch.setattr(sizing, "FOOT_BUDGET", 0.0)
+    monkeypatch.setattr(lsup_en_x1, "FOOT_BUDGET", 0.0)
     with pytest.raises(SizingError, match="no foot of up to 8 fingers"):
         lsup_en_x1.foot({"fight_cold": stack_corner(0.3)}, SUPPLIES, ROWS, PULL_DOWN, PULL_UP, corners=("fight_cold",))
 
 
 def test_enable_inverter():
-    # ((3.3 - 0.6 - 1.65) / (1.65 - 0.5))^2 = 0.8336; PMOS 1.0 * 60 / (40 * 0.8336) = 1.799 um,
+    # KR ((3.3 - 0.6 - 1.65) / (1.65 - 0.5))^2 = 0.8336 gives a PMOS of 1.0 * 60 / (40 * 0.8336) = 1.799 um,
     # two fingers of 0.8996 rounded up to 0.90
     table = {"typ": corner(hv_nmos=HV_NMOS, hv_pmos=HV_PMOS)}
     supplies = {"typ": Supplies(vdd=1.2, vddio=3.3)}
@@ -1002,8 +1003,8 @@ def test_gated_threshold_with_a_wide_gating_device_is_the_inverter():
     nmos, pmos = Size("sg13_hv_nmos", 1.0, 0.45, 1), Size("sg13_hv_pmos", 2.0, 0.45, 2)
     wide = Size("sg13_hv_pmos", 1000.0, 0.45, 1000)
     for name in handcalc.CORNERS:
-        assert sizing.gated_threshold(table, supplies, name, nmos, nmos, pmos, wide) == \
-            pytest.approx(sizing.output_threshold(table, supplies, name, nmos, pmos), abs=0.005)
+        assert lsup_en_x1.gated_threshold(table, supplies, name, nmos, nmos, pmos, wide) == \
+            pytest.approx(up_shifter.output_threshold(table, supplies, name, nmos, pmos), abs=0.005)
 
 
 def test_n1_at_the_top_of_the_stack_stays_nearer_the_inverter():
@@ -1012,9 +1013,9 @@ def test_n1_at_the_top_of_the_stack_stays_nearer_the_inverter():
     supplies = sizing.load_supplies()
     nmos, pmos = Size("sg13_hv_nmos", 1.0, 0.45, 1), Size("sg13_hv_pmos", 2.0, 0.45, 2)
     for name in handcalc.CORNERS:
-        wanted = sizing.output_threshold(table, supplies, name, nmos, pmos)
-        top = sizing.gated_threshold(table, supplies, name, nmos, nmos, pmos, pmos)
-        bottom = sizing.gated_threshold(table, supplies, name, nmos, nmos, pmos, pmos, n1_on_top=False)
+        wanted = up_shifter.output_threshold(table, supplies, name, nmos, pmos)
+        top = lsup_en_x1.gated_threshold(table, supplies, name, nmos, nmos, pmos, pmos)
+        bottom = lsup_en_x1.gated_threshold(table, supplies, name, nmos, nmos, pmos, pmos, n1_on_top=False)
         assert abs(top - wanted) < abs(bottom - wanted), name
 
 
@@ -1025,8 +1026,8 @@ def test_gated_pull_up_is_nearest_at_the_worst_corner():
     nmos, pmos = Size("sg13_hv_nmos", 1.0, 0.45, 1), Size("sg13_hv_pmos", 2.0, 0.45, 2)
 
     def worst(size):
-        return max(abs(sizing.gated_threshold(table, supplies, name, nmos, nmos, size, size)
-                       - sizing.output_threshold(table, supplies, name, nmos, pmos)) for name in handcalc.CORNERS)
+        return max(abs(lsup_en_x1.gated_threshold(table, supplies, name, nmos, nmos, size, size)
+                       - up_shifter.output_threshold(table, supplies, name, nmos, pmos)) for name in handcalc.CORNERS)
 
     def sized(count, finger):
         return Size("sg13_hv_pmos", round(count * finger, 3), 0.45, count)
@@ -1047,8 +1048,8 @@ def test_gated_pull_up_with_three_output_fingers_stays_near():
     nmos, pmos = Size("sg13_hv_nmos", 3.0, 0.45, 3), Size("sg13_hv_pmos", 2.0, 0.45, 2)
     size = lsup_en_x1.gated_pull_up(table, supplies, rows, nmos, pmos)
     for name in handcalc.CORNERS:
-        gap = (sizing.gated_threshold(table, supplies, name, nmos, nmos, size, size)
-               - sizing.output_threshold(table, supplies, name, nmos, pmos))
+        gap = (lsup_en_x1.gated_threshold(table, supplies, name, nmos, nmos, size, size)
+               - up_shifter.output_threshold(table, supplies, name, nmos, pmos))
         assert abs(gap) < 0.02, name
 
 
@@ -1097,7 +1098,7 @@ PAD_PF = 15.0
 
 
 def closed_swing(device, supply, load, start, stop):
-    # level 1 without channel-length modulation: saturated down to the overdrive, then linear
+    # level 1 without channel-length modulation, saturated down to the overdrive and linear below
     overdrive = supply - device.vt0
     time = 0.0
     if start > overdrive:

@@ -1,21 +1,21 @@
 import math
 
-from kite_shift.cells.iso_lo_x1 import gated_inverter
-from kite_shift.sizing import ISOLATION_CORNER, THIN_LENGTH, Size, SizingError, input_inverter, stack_ratio
+from kite_shift import handcalc
+from kite_shift.cells.isolation_gate import gated_inverter
+from kite_shift.sizing import (ISOLATION_CORNER, THIN_LENGTH, Size, SizingError, device_of, input_inverter,
+                               output_inverter, stack_ratio)
 
 # narrowest finger whose drain via stays inside its Metal1 strip
 NARROWEST_NMOS = 0.40
 
-# The output inverter has one NMOS finger, about the output stage of the kit's
-# sg13g2_or2_1. Two fingers, as iso_lo_x1 has, draw about 1.6 times that gate's
-# energy per cycle.
+# One output NMOS finger, about the output stage of the kit's sg13g2_or2_1,
+# keeps the energy per cycle near that gate's.
 OUTPUT_FINGERS = 1
 
 
 def isolation_nor(table, supplies, rows):
-    # The stack takes the full finger of the core PMOS row, so that MPI and MPA share
-    # one diffusion with N1 inside it, and the pull-downs take the width that gives
-    # the wanted KR.
+    # The stack takes the full finger of the core PMOS row, so that MPI and MPA
+    # share one diffusion with N1 inside it.
     pmos = Size("sg13_lv_pmos", rows["core_pmos"]["max_finger"], THIN_LENGTH, 1)
     kr, share = stack_ratio(table, supplies, model="sg13_lv_pmos")
     corner = table[ISOLATION_CORNER]
@@ -29,6 +29,32 @@ def isolation_nor(table, supplies, rows):
     return Size("sg13_lv_nmos", width, THIN_LENGTH, 1), pmos
 
 
+def nor_stages(table, supplies, corner, sizes):
+    # Measured down from VDD the NOR is a NAND whose series pull-down is the PMOS
+    # stack, with MPI and the bodies at the rail.
+    vdd = supplies[corner].vdd
+    nor = handcalc.NandGate(
+        pull_up=(device_of(table, corner, sizes["MNI"]), device_of(table, corner, sizes["MNA"])),
+        pull_down=(device_of(table, corner, sizes["MPI"]), device_of(table, corner, sizes["MPA"])),
+        vdd=vdd)
+    return nor, output_inverter(table, corner, sizes, vdd)
+
+
+def nor_voltages(table, supplies, corner, sizes):
+    # NOR alone and whole cell, ISO low
+    nor, inverter = nor_stages(table, supplies, corner, sizes)
+    vdd = supplies[corner].vdd
+
+    def gate(vin):
+        return vdd - nor.output([vdd, vdd - vin])
+
+    def cell(vin):
+        return inverter.output([gate(vin)])
+
+    return (handcalc.transfer_points(gate, vdd, inverting=True),
+            handcalc.transfer_points(cell, vdd, inverting=False))
+
+
 def size(table, supplies, rows):
     nmos, pmos = isolation_nor(table, supplies, rows)
     mnx, mpx = input_inverter(table, supplies, rows, fingers=OUTPUT_FINGERS)
@@ -36,5 +62,5 @@ def size(table, supplies, rows):
 
 
 def draw(canvas, sizes):
-    # the NOR is the NAND of iso_lo_x1 with the rows of its pairs exchanged
+    # the NAND's rows exchanged
     return gated_inverter(canvas, sizes, "ISO", "core_pmos")

@@ -1,9 +1,10 @@
 import math
+from dataclasses import replace
 
 from kite_shift import handcalc
 from kite_shift.layout import series_pair, sized_device
-from kite_shift.sizing import (ISOLATION_CORNER, THIN_LENGTH, Size, SizingError, inverter_voltages, keeper_droop,
-                               latch_fight, latch_input_points, latch_supply, matched_inverter, spec_limit)
+from kite_shift.sizing import (ISOLATION_CORNER, THIN_LENGTH, Size, SizingError, corner_table, inverter_voltages,
+                               matched_inverter, spec_limit)
 
 # narrowest finger whose drain via stays inside its Metal1 strip
 NARROW_FINGER = 0.40
@@ -11,21 +12,135 @@ NARROW_FINGER = 0.40
 KEEPER_STEP = 0.01
 KEEPER_LONGEST = 1.0
 
-# The fight level of S clears the loop inverter's unity-gain point by this much,
-# which covers the difference between the level-1 and the simulated critical
-# voltages and the threshold mismatch of the narrow keeper devices.
+# The margin covers the level-1 error in the critical voltages and the
+# threshold mismatch of the narrow keeper devices.
 FIGHT_MARGIN = 0.10
 
-# The keeper supplies or sinks every current that leaks at S, and each such
-# current is drawn from VDD, so the bound of this row is the current that the
-# keeper must carry while it holds.
+# The keeper carries every current that leaks at S while it holds, and all of it
+# is drawn from VDD, so the VDD current row bounds it.
 LEAKAGE_ROW = "iso_latch_x1_float_iddq"
+
+LATCH_INPUT = (("MNA", "MNE"), ("MPA", "MPE"))
+LATCH_KEEPER = (("MNK", "MNH"), ("MPK", "MPH"))
+
+
+def stack_current(devices, gates, top):
+    # a stack with a device in cutoff carries nothing
+    try:
+        return handcalc.series_stack(devices, gates, top).current
+    except handcalc.CutoffError:
+        return 0.0
+
+
+def balance(pull_down, down_gates, pull_up, up_gates, vdd):
+    # The pull-up is solved upside down from VDD, so its gate voltages are given
+    # below VDD and its bodies sit at VDD.
+    def surplus(v):
+        return stack_current(pull_up, up_gates, vdd - v) - stack_current(pull_down, down_gates, v)
+
+    low, high = 0.0, vdd
+    above, below = surplus(low), surplus(high)
+    if above == 0 and below == 0:
+        raise handcalc.CutoffError("the node floats: pull-up and pull-down both stay in cutoff")
+    if above <= 0:
+        return low
+    if below >= 0:
+        return high
+
+    # Regula falsi with the Illinois step keeps the bracket and needs about a
+    # quarter of the stack solutions of a bisection.
+    side = 0
+    while high - low > handcalc.VOLTAGE_TOLERANCE:
+        middle = (low * below - high * above) / (below - above)
+        if not low < middle < high:
+            middle = (low + high) / 2
+        value = surplus(middle)
+        if value == 0:
+            return middle
+        if value > 0:
+            low, above = middle, value
+            below = below / 2 if side < 0 else below
+            side = -1
+        else:
+            high, below = middle, value
+            above = above / 2 if side > 0 else above
+            side = 1
+    return (low + high) / 2
+
+
+def latch_stack(table, corner, sizes, names):
+    # devices from the rail inwards
+    devices = corner_table(table, corner)
+    missing = [name for name in names if name not in sizes]
+    if missing:
+        raise SizingError(f"the latch has no device {', '.join(missing)}")
+    return tuple(replace(devices[sizes[name].model], w=sizes[name].w_um, l=sizes[name].l_um) for name in names)
+
+
+def latch_supply(supplies, corner):
+    if corner not in supplies:
+        raise SizingError(f"the limits have no corner {corner}")
+    return supplies[corner].vdd
+
+
+def latch_input_level(table, supplies, corner, sizes, vin):
+    # S with ISO_N high
+    vdd = latch_supply(supplies, corner)
+    pull_down, pull_up = (latch_stack(table, corner, sizes, names) for names in LATCH_INPUT)
+    return balance(pull_down, (vin, vdd), pull_up, (vdd - vin, vdd), vdd)
+
+
+def latch_input_voltages(table, supplies, corner, sizes):
+    vdd = latch_supply(supplies, corner)
+    return handcalc.transfer_points(lambda vin: latch_input_level(table, supplies, corner, sizes, vin), vdd,
+                                    inverting=True)
+
+
+def latch_input_points(table, supplies, corner, sizes, vm):
+    # both stacks at VM
+    vdd = latch_supply(supplies, corner)
+    pull_down, pull_up = (latch_stack(table, corner, sizes, names) for names in LATCH_INPUT)
+    return (handcalc.series_stack(pull_down, (vm, vdd), vm),
+            handcalc.series_stack(pull_up, (vdd - vm, vdd), vdd - vm))
+
+
+def latch_fight(table, supplies, corner, sizes):
+    # S rising, the input's PMOS against the keeper's NMOS, and S falling, with
+    # every gate of both stages fully on
+    vdd = latch_supply(supplies, corner)
+    input_down, input_up = (latch_stack(table, corner, sizes, names) for names in LATCH_INPUT)
+    keeper_down, keeper_up = (latch_stack(table, corner, sizes, names) for names in LATCH_KEEPER)
+    on = (vdd, vdd)
+    return balance(keeper_down, on, input_up, on, vdd), balance(input_down, on, keeper_up, on, vdd)
+
+
+def keeper_droop(table, supplies, corner, sizes, current):
+    # S droop at that current
+    vdd = latch_supply(supplies, corner)
+    droops = []
+    for names in LATCH_KEEPER:
+        stack = latch_stack(table, corner, sizes, names)
+        on = (vdd, vdd)
+        if stack_current(stack, on, vdd) < current:
+            raise SizingError(f"the keeper {'-'.join(names)} carries less than {current * 1e9:.4g} nA at {corner}")
+        low, high = 0.0, vdd
+        while high - low > handcalc.VOLTAGE_TOLERANCE:
+            middle = (low + high) / 2
+            if stack_current(stack, on, middle) >= current:
+                high = middle
+            else:
+                low = middle
+        droops.append(high)
+    return tuple(droops)
+
+
+def leakage_bound():
+    return spec_limit(LEAKAGE_ROW, "max") * 1e-9
 
 
 def input_stage(table, supplies, rows, corner=ISOLATION_CORNER):
-    # The PMOS stack takes the full finger of its row. Equal devices in series carry
-    # a current in proportion to their width, so one trial stack gives the NMOS width
-    # that balances the two stacks at vin = vout = VDD/2.
+    # Equal devices in series carry a current in proportion to their width, so one
+    # trial stack gives the NMOS width that balances the two at VDD/2.
     pmos = Size("sg13_lv_pmos", rows["core_pmos"]["max_finger"], THIN_LENGTH, 1)
     trial = Size("sg13_lv_nmos", rows["core_nmos"]["max_finger"], THIN_LENGTH, 1)
     sizes = {"MNA": trial, "MNE": trial, "MPA": pmos, "MPE": pmos}
@@ -76,7 +191,7 @@ def size(table, supplies, rows):
     sizes = {"MNA": mna, "MNE": mna, "MPA": mpa, "MPE": mpa, "MNL": mnl, "MPL": mpl}
     mnk, mpk = keeper(table, supplies, sizes)
     sizes.update(MNK=mnk, MNH=mnk, MPK=mpk, MPH=mpk)
-    holds(table, supplies, sizes, spec_limit(LEAKAGE_ROW, "max") * 1e-9)
+    holds(table, supplies, sizes, leakage_bound())
     mni, mpi = inverter(table, supplies, rows, rows["core_nmos"]["max_finger"])
     order = ("MNA", "MNE", "MPA", "MPE", "MNK", "MNH", "MPK", "MPH", "MNL", "MPL")
     return {**{name: sizes[name] for name in order}, "MNI": mni, "MPI": mpi, "MNX": mni, "MPX": mpi}
@@ -119,12 +234,12 @@ def draw(canvas, sizes):
     mpi = device("MPI", "core_pmos", ENABLE_X)
     canvas.join_gates(mni, mpi)
 
-    # input clocked inverter, A on the outer devices and ISO_N and ISO on the inner ones
+    # input clocked inverter
     input_down = pair("MNA", "MNE", "core_nmos", INPUT_X)
     input_up = pair("MPA", "MPE", "core_pmos", INPUT_X)
     canvas.join_gates(input_down, input_up, 0)
 
-    # keeper, S_N on the outer devices
+    # keeper, S_N outside
     keeper_down = pair("MNK", "MNH", "core_nmos", KEEPER_X)
     keeper_up = pair("MPK", "MPH", "core_pmos", KEEPER_X - KEEPER_SHIFT)
 
@@ -138,11 +253,11 @@ def draw(canvas, sizes):
     mpx = device("MPX", "core_pmos", output_x)
     canvas.join_gates(mnx, mpx)
 
-    # A: pin on the gate pad of the input stage's NMOS
+    # A on the input gate pad
     gate_x, gate_y = input_down.gates[0]
     canvas.pin("A", gate_x, PIN_LOW, PIN_HIGH, 0, "input", vias=(gate_y,))
 
-    # ISO_N: pin, enable inverter and MNE on track core0, and MPH over the VDD rail
+    # ISO_N to its gates
     canvas.bridge(*mni.gate, core0)
     canvas.bridge(*input_down.gates[1], core0)
     canvas.track_segment(core0, ISO_N_X, input_down.gates[1][0])
@@ -152,7 +267,7 @@ def draw(canvas, sizes):
         canvas.metal2(gate_x, gate_y, OVER_RAIL)
     canvas.run(OVER_RAIL, [], mpi.gate[0], keeper_up.gates[1][0])
 
-    # ISO: enable inverter drains, MPE and MNH on track core1
+    # ISO to MPE and MNH
     canvas.drain_to(mni, core1)
     canvas.drain_to(mpi, core1)
     canvas.bridge(*input_up.gates[1], core1)
@@ -160,8 +275,7 @@ def draw(canvas, sizes):
     jumper(gate_x, gate_y, core1)
     canvas.track_segment(core1, mni.drains[0], gate_x)
 
-    # S: a Metal2 run at the keeper's drain via joins the NMOS drains and reaches on
-    # to the loop inverter's gate, and a branch climbs to each PMOS drain
+    # S on one Metal2 run
     run_y = keeper_down.drain_via_y
     canvas.run(run_y, [input_down.drains[0], keeper_down.drains[0]], end=mnl.gate[0])
     for up in (input_up, keeper_up):
@@ -173,14 +287,14 @@ def draw(canvas, sizes):
     canvas.bridge(*mpx.gate, core1)
     canvas.track_segment(core1, mpl.gate[0], mpx.gate[0])
 
-    # S_N: loop inverter drains to the keeper's outer gates on track core0
+    # S_N to the keeper
     canvas.drain_to(mnl, core0)
     canvas.drain_to(mpl, core0)
     canvas.bridge(*keeper_down.gates[0], core0)
     jumper(keeper_up.gates[0][0], keeper_up.gates[0][1], core0)
     canvas.track_segment(core0, keeper_up.gates[0][0], mnl.drains[0])
 
-    # X: output inverter drains
+    # X from the output drains
     canvas.pin("X", mnx.drains[0], mnx.drain_via_y - 0.25, mpx.drain_via_y + 0.25, 2, "output",
                vias=(mnx.drain_via_y, mpx.drain_via_y))
     canvas.rail_ports(3)

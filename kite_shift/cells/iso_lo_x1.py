@@ -1,11 +1,13 @@
 import math
 
-from kite_shift.layout import STRIP, series_pair, sized_device
-from kite_shift.sizing import ISOLATION_CORNER, THIN_LENGTH, Size, SizingError, input_inverter, stack_ratio
+from kite_shift import handcalc
+from kite_shift.cells.isolation_gate import gated_inverter
+from kite_shift.sizing import (ISOLATION_CORNER, THIN_LENGTH, Size, SizingError, device_of, input_inverter,
+                               output_inverter, stack_ratio)
 
 
 def isolation_nand(table, supplies, rows):
-    # the pull-ups take the full finger of their row, and the stack the width that gives the wanted KR
+    # full-finger pull-ups, stack for the KR
     width = rows["core_pmos"]["max_finger"]
     pmos = Size("sg13_lv_pmos", width, THIN_LENGTH, 1)
     kr, share = stack_ratio(table, supplies)
@@ -17,6 +19,30 @@ def isolation_nand(table, supplies, rows):
     return Size("sg13_lv_nmos", stack, THIN_LENGTH, 1), pmos
 
 
+def nand_stages(table, supplies, corner, sizes):
+    vdd = supplies[corner].vdd
+    nand = handcalc.NandGate(
+        pull_up=(device_of(table, corner, sizes["MPI"]), device_of(table, corner, sizes["MPA"])),
+        pull_down=(device_of(table, corner, sizes["MNI"]), device_of(table, corner, sizes["MNA"])),
+        vdd=vdd)
+    return nand, output_inverter(table, corner, sizes, vdd)
+
+
+def nand_voltages(table, supplies, corner, sizes):
+    # NAND alone and whole cell, ISO_N high
+    nand, inverter = nand_stages(table, supplies, corner, sizes)
+    vdd = supplies[corner].vdd
+
+    def gate(vin):
+        return nand.output([vdd, vin])
+
+    def cell(vin):
+        return inverter.output([gate(vin)])
+
+    return (handcalc.transfer_points(gate, vdd, inverting=True),
+            handcalc.transfer_points(cell, vdd, inverting=False))
+
+
 def size(table, supplies, rows):
     nmos, pmos = isolation_nand(table, supplies, rows)
     mnx, mpx = input_inverter(table, supplies, rows)
@@ -25,47 +51,3 @@ def size(table, supplies, rows):
 
 def draw(canvas, sizes):
     return gated_inverter(canvas, sizes, "ISO_N", "core_nmos")
-
-
-def gated_inverter(canvas, sizes, enable, series_row):
-    # A two-input gate, whose series pair sits in series_row and parallel pair in the other row, and an
-    # output inverter. The enable gates lie on the left and the A gates on the right of both pairs.
-    core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
-    enable_x, gate_x, a_x, inverter_x = 4.0, 5.5, 8.0, 10.0
-    nmos, pmos = (series_pair(canvas, sizes, f"M{kind}I", f"M{kind}A", row, gate_x,
-                              **({"series": True} if row == series_row else {"split": True}))
-                  for kind, row in (("N", "core_nmos"), ("P", "core_pmos")))
-    canvas.join_gates(nmos, pmos, 0)
-    canvas.join_gates(nmos, pmos, 1)
-
-    # output inverter
-    mnx = sized_device(canvas, sizes, "MNX", "core_nmos", inverter_x)
-    mpx = sized_device(canvas, sizes, "MPX", "core_pmos", inverter_x)
-    canvas.join_gates(mnx, mpx)
-
-    # enable and A: pins, tracks and the gate columns
-    pin_low, pin_high = nmos.drain_via_y - 0.25, pmos.drain_via_y + 0.25
-    for net, x, (column_x, column_y), index in ((enable, enable_x, nmos.gates[0], 1), ("A", a_x, nmos.gates[1], 0)):
-        canvas.bridge(column_x, column_y, core0)
-        canvas.track_segment(core0, x, column_x)
-        canvas.pin(net, x, pin_low, pin_high, index, "input", vias=(core0,))
-
-    # X_N: drains of both pairs to the inverter gates
-    canvas.drain_to(nmos, core1)
-    canvas.drain_to(pmos, core1)
-    column_x, column_y = mpx.gate
-    canvas.bridge(column_x, column_y, core1)
-    canvas.track_segment(core1, min(nmos.drains + pmos.drains), column_x)
-
-    # X: inverter drains, the PMOS ones joined on Metal1 between the diffusion and the gate bar. Metal2
-    # there would merge with the pin and leave its port uncovered in the LEF.
-    x_x = mnx.drains[0]
-    row = canvas.row("core_pmos")
-    low, high = row["gate_pad"] + 0.03, row["gate_pad"] + 0.03 + STRIP
-    for x in mpx.drains:
-        canvas.rect("m1", x - STRIP / 2, low, x + STRIP / 2, row["edge"] - mpx.width + 0.1)
-    canvas.rect("m1", min(mpx.drains) - STRIP / 2, low, max(mpx.drains) + STRIP / 2, high)
-    canvas.pin("X", x_x, mnx.drain_via_y - 0.25, mpx.drain_via_y + 0.25, 2, "output",
-               vias=(mnx.drain_via_y, mpx.drain_via_y))
-    canvas.rail_ports(3)
-    return None

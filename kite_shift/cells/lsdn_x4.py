@@ -1,19 +1,17 @@
-from kite_shift.cells import lsdn_x1
+from kite_shift.cells import down_shifter
 from kite_shift.sizing import INPUT_FINGERS, input_inverter, scaled
 
 DRIVE = 4
 
-# The receiving stage is lsdn_x1's repeated DRIVE times. With lsdn_x1's stage
-# alone, A_N would carry four times the gate load on the same currents, and the
-# falling X of the cell would come later than lsdn_x1's at any load up to
-# several hundred fF.
+# Repeat lsdn_x1's receiving stage DRIVE times, because on its own it would
+# charge four times the gate load on the same currents and delay the falling X.
 RECEIVER_COPIES = DRIVE
 
 OUTPUT_X = 40.0
 
 
 def receiver(table, supplies, rows, copies=RECEIVER_COPIES):
-    nmos, pmos = lsdn_x1.receiver(table, supplies, rows)
+    nmos, pmos = down_shifter.receiver(table, supplies, rows)
     return scaled(nmos, copies), scaled(pmos, copies)
 
 
@@ -28,4 +26,4 @@ def size(table, supplies, rows):
 
 
 def draw(canvas, sizes):
-    return lsdn_x1.draw(canvas, sizes, output_x=OUTPUT_X)
+    return down_shifter.draw_stages(canvas, sizes, OUTPUT_X)

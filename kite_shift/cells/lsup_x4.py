@@ -2,22 +2,19 @@ import math
 
 from kite_shift import cells, sizing
 from kite_shift import template as frame_template
-from kite_shift.cells.lsup_x1 import latch, latch_wiring
-from kite_shift.cells.lsup_x1 import size as core_size
+from kite_shift.cells.up_shifter import core_sizes, latch, latch_wiring
 from kite_shift.layout import METAL2, diffusion_length, finger_pitch, sized_device
 from kite_shift.sizing import SizingError, spec_limit, tapered_buffer
 
 # the padres pin of sg13g2_IOPadAnalog with its bond pad and package
 PAD_LOAD_PF = 15.0
 
-# The latch and lsup_x1's output inverter may grow this far to the right. The
-# middle and last stages are sized for the room beyond it, wherever the core
-# ends today.
+# The core may grow this far to the right, and the middle and last stages are
+# sized for the room beyond it, wherever the core ends today.
 CORE_REACH = 36.0
 
-# Diffusion to diffusion between stages, with the next stage's gate pad in
-# between. Next to the core it also clears the gate pads on the right of MN2
-# and MD2.
+# Each gap runs from diffusion to diffusion across the next stage's gate pad,
+# and next to the core it also clears the gate pads on the right of MN2 and MD2.
 STAGE_GAP = 1.0
 CORE_GAP = 2.0
 SIDE_CLEARANCE = 2.0
@@ -26,13 +23,13 @@ STAGES = (("MNX", "MNB", "MNO", "pad_nmos"), ("MPX", "MPB", "MPO", "pad_pmos"))
 
 
 def room(width, length=sizing.THICK_LENGTH):
-    # fingers of the middle and last stages together between the core's reach and the side clearance
+    # fingers for the middle and last stages
     free = width - SIDE_CLEARANCE - CORE_REACH - 2 * STAGE_GAP - 2 * diffusion_length(0, length)
     return math.floor(free / finger_pitch(length) + 1e-9)
 
 
 def delay_budget(limits=sizing.LIMITS):
-    # lsup_x1's own row bounds the core with its output inverter, the first stage
+    # what lsup_x1's row leaves
     row = spec_limit("lsup_x4_fight_delay", "max", limits)
     core = spec_limit("lsup_x1_fight_delay", "max", limits)
     if not row > core:
@@ -46,9 +43,9 @@ def transition_target():
 
 
 def buffers(table, supplies, rows, width=None, limits=sizing.LIMITS):
-    # the middle and last stages of each polarity, from lsup_x1's output inverter
+    # middle and last stages
     width = frame_template.load().width if width is None else width
-    core = core_size(table, supplies, rows)
+    core = core_sizes(table, supplies, rows)
     delay, transition = delay_budget(limits), transition_target()
     return {first: tapered_buffer(table, supplies, core[first], rows[row]["max_finger"], room(width), PAD_LOAD_PF,
                                   delay, transition)
@@ -56,7 +53,7 @@ def buffers(table, supplies, rows, width=None, limits=sizing.LIMITS):
 
 
 def size(table, supplies, rows, width=None):
-    sizes = dict(core_size(table, supplies, rows))
+    sizes = dict(core_sizes(table, supplies, rows))
     found = buffers(table, supplies, rows, width)
     for first, middle, last, _ in STAGES:
         sizes[middle] = found[first].middle
@@ -66,7 +63,7 @@ def size(table, supplies, rows, width=None):
 
 
 def stage(canvas, sizes, names, x):
-    # an inverter of one NMOS and one PMOS with their gates joined, diffusions from x
+    # one inverter from x
     mn = sized_device(canvas, sizes, names[0], "pad_nmos", x)
     mp = sized_device(canvas, sizes, names[1], "pad_pmos", x)
     canvas.join_gates(mp, mn)
@@ -77,7 +74,7 @@ def draw(canvas, sizes):
     core = latch(canvas, sizes)
     pad0, pad1 = canvas.track("pad", 0), canvas.track("pad", 1)
 
-    # stages left to right, each from where the one before ends
+    # stages left to right
     reach = max(device.span[1] for device in core.values())
     mnx, mpx = stage(canvas, sizes, ("MNX", "MPX"), reach + CORE_GAP)
     mnb, mpb = stage(canvas, sizes, ("MNB", "MPB"), max(mnx.span[1], mpx.span[1]) + STAGE_GAP)
@@ -88,21 +85,20 @@ def draw(canvas, sizes):
                          "of the side")
     latch_wiring(canvas, sizes, core, [mpx.gate])
 
-    # B1: first stage to the middle stage's gates
+    # B1 to the middle stage
     canvas.drain_to(mnx, pad1)
     canvas.drain_to(mpx, pad1)
     canvas.bridge(mnb.gate[0], mnb.gate[1], pad1)
     canvas.track_segment(pad1, min(mnx.drains + mpx.drains), mnb.gate[0])
 
-    # B2: middle stage to the last stage's gates
+    # B2 to the last stage
     canvas.drain_to(mnb, pad0)
     canvas.drain_to(mpb, pad0)
     canvas.bridge(mpo.gate[0], mpo.gate[1], pad0)
     canvas.track_segment(pad0, min(mnb.drains + mpb.drains), mpo.gate[0])
 
-    # X: a run along the drains of each row, strapped at every NMOS drain. The pin
-    # is the first strap and meets each run at its edge, because the abstract
-    # keeps only those shapes of a pin that lie within its port.
+    # Make the pin the first strap between the two drain runs, meeting each at
+    # its edge, because the abstract keeps only the shapes of a pin inside its port.
     if not set(mno.drains) <= set(mpo.drains):
         raise ValueError(f"{canvas.name}: MNO has a drain with no drain of MPO above it")
     canvas.run(mpo.drain_via_y, mpo.drains)

@@ -1,11 +1,13 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from kite_shift import handcalc, report, sizing, template
-from kite_shift.cells import lsup_en_x1
+from kite_shift.cells import down_shifter, iso_hi_x1, iso_latch_x1, iso_lo_x1, lsdn_x1, lsdn_x4, lsup_en_x1, lsup_x4
 from kite_shift.report import ReportError, Row
 
+ROOT = Path(__file__).resolve().parent.parent
 NAMES = ("lsup_x1_vmin_v", "lsup_x1_delay_ns")
 
 
@@ -66,33 +68,77 @@ def test_worst_of_nothing_fails():
         report.worst([])
 
 
+# sections of the registry
+
+def fake_registry(monkeypatch, modules):
+    monkeypatch.setattr(report.cells, "CELLS", dict.fromkeys(modules))
+    monkeypatch.setattr(report.cells, "module", lambda name: modules[name])
+
+
+def test_sections_keep_the_order_of_the_document():
+    assert report.analysed() == list(report.ORDER)
+
+
+def test_a_cell_without_a_section_is_left_out():
+    assert "fill_pitch" in report.cells.CELLS and "fill_pitch" not in report.analysed()
+
+
+def test_cells_the_order_leaves_out_follow_in_the_registrys_order(monkeypatch):
+    section = SimpleNamespace(section=None)
+    fake_registry(monkeypatch, {"nokit_b": section, "lsdn_x1": section, "nokit_a": section, "lsup_x1": section})
+    assert report.analysed() == ["lsup_x1", "lsdn_x1", "nokit_b", "nokit_a"]
+
+
+def test_bench_figures_join_the_sections_and_name_a_figure_once(monkeypatch):
+    fake_registry(monkeypatch, {
+        "nokit_a": SimpleNamespace(section=None, FIGURES={"vtc": ("a_v", "b_v")}),
+        "nokit_b": SimpleNamespace(section=None, FIGURES={"vtc": ("b_v", "c_v"), "fight": ("d_ns",)}),
+    })
+    assert report.bench_figures() == {"vtc": ("a_v", "b_v", "c_v"), "fight": ("d_ns",)}
+
+
+def test_bench_figures_hold_every_figure_of_every_section():
+    benches = report.bench_figures()
+    for name in report.analysed():
+        for bench, figures in report.cells.module(name).FIGURES.items():
+            assert set(figures) <= set(benches[bench]), name
+    assert benches["fight"].count("lsup_x1_vmin_v") == 1
+
+
+def test_document_joins_the_sections_in_order(monkeypatch):
+    def section(title):
+        return SimpleNamespace(section=lambda *inputs: ["", f"## {title}"])
+
+    fake_registry(monkeypatch, {"nokit_b": section("second"), "lsup_x1": section("first")})
+    text = report.render(None, None, None, None, [])
+    assert text.startswith("# Hand analysis\n")
+    assert "layouts committed with this file.\n\n## first\n\n## second\n\n## The book's three-input NAND\n" in text
+    assert text.endswith("```\n")
+
+
 # iso_lo_x1
 
 def isolation_inputs():
-    from pathlib import Path
-
-    from kite_shift import handcalc, sizing
-    root = Path(__file__).resolve().parent.parent
-    table = handcalc.load_table(root / "handcalc" / "level1.toml")
-    return table, sizing.load_supplies(), sizing.load("iso_lo_x1", root / "sizing")
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    return table, sizing.load_supplies(), sizing.load("iso_lo_x1", ROOT / "sizing")
 
 
 def isolation_figures(scale=1.0):
-    return {key: value * scale for key, value in zip(report.ISOLATION_COMPARED,
+    return {key: value * scale for key, value in zip(iso_lo_x1.COMPARED,
                                                      (0.53, 0.605, 0.676, 0.594, 0.605, 0.618, 0.594, 0.582))}
 
 
 def test_isolation_figures_come_from_the_vtc_bench():
     printed = {f"iso_lo_x1_{key}_v": value for key, value in isolation_figures().items()}
-    assert report.isolation_simulated_figures(printed) == isolation_figures()
-    assert set(printed) <= set(report.BENCH_FIGURES["vtc"])
+    assert iso_lo_x1.simulated_figures(printed) == isolation_figures()
+    assert set(printed) <= set(report.bench_figures()["vtc"])
 
 
 def test_isolation_differences_within_the_limit_name_the_largest():
     table, supplies, sizes = isolation_inputs()
     simulated = {"typ": isolation_figures()}
     hand = {"typ": dict(isolation_figures(), vih=0.618 * 1.19, stack_shift=0.002)}
-    text = "\n".join(report.render_isolation(table, supplies, sizes, hand, simulated, ["typ"]))
+    text = "\n".join(iso_lo_x1.render(table, supplies, sizes, hand, simulated, ["typ"]))
     assert "No hand figure differs from the simulation by more than 20%" in text
     assert "+19.0%, for vih at typ" in text
 
@@ -101,13 +147,13 @@ def test_isolation_difference_just_past_the_limit_is_listed():
     table, supplies, sizes = isolation_inputs()
     simulated = {"typ": isolation_figures()}
     hand = {"typ": dict(isolation_figures(), nmh=0.582 * 0.79, stack_shift=0.002)}
-    text = "\n".join(report.render_isolation(table, supplies, sizes, hand, simulated, ["typ"]))
+    text = "\n".join(iso_lo_x1.render(table, supplies, sizes, hand, simulated, ["typ"]))
     assert "| typ | nmh | 0.460 | 0.582 | -21% |" in text
     assert "No hand figure differs" not in text
 
 
 def test_vtc_log_without_an_isolation_figure_fails():
-    names = report.BENCH_FIGURES["vtc"]
+    names = report.bench_figures()["vtc"]
     text = "\n".join(f"{name} = 0.6" for name in names if name != "iso_lo_x1_vm_v")
     with pytest.raises(ReportError, match="no figure iso_lo_x1_vm_v"):
         report.parse_figures(text, names, "run.log")
@@ -119,7 +165,7 @@ def test_vtc_log_without_an_isolation_figure_fails():
 LATCH_SIMULATED = {"typ": (0.535, 0.600, 0.659), "slow": (0.488, 0.543, 0.596), "fast": (0.574, 0.659, 0.733),
                    "fight_cold": (0.537, 0.578, 0.618), "fight_hot": (0.513, 0.581, 0.645)}
 
-# hand figures of the committed sizes, rounded, for the tests that only render them
+# rounded hand figures of the committed sizes
 LATCH_HAND = {"typ": (0.518, 0.599, 0.660, 0.118), "slow": (0.476, 0.538, 0.588, 0.094),
               "fast": (0.545, 0.659, 0.745, 0.166), "fight_cold": (0.549, 0.584, 0.612, 0.053),
               "fight_hot": (0.488, 0.574, 0.652, 0.140)}
@@ -130,33 +176,33 @@ LATCH_KEEPER = {"nmos_shift": 0.049, "pmos_shift": 0.056, "fight_rising": 0.764,
 @pytest.fixture(scope="module")
 def latch():
     table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
-    return table, sizing.load_supplies(), sizing.load("iso_latch_x1", ROOT / "sizing"), report.latch_current()
+    return table, sizing.load_supplies(), sizing.load("iso_latch_x1", ROOT / "sizing"), iso_latch_x1.leakage_bound()
 
 
 def latch_hand():
-    return {corner: dict(LATCH_KEEPER, **dict(zip(report.LATCH_COMPARED + ("flat_span",), values)))
+    return {corner: dict(LATCH_KEEPER, **dict(zip(iso_latch_x1.COMPARED + ("flat_span",), values)))
             for corner, values in LATCH_HAND.items()}
 
 
 def latch_simulated(corners, scale=1.0):
-    return {corner: {key: value * scale for key, value in zip(report.LATCH_COMPARED, LATCH_SIMULATED[corner])}
+    return {corner: {key: value * scale for key, value in zip(iso_latch_x1.COMPARED, LATCH_SIMULATED[corner])}
             for corner in corners}
 
 
 def latch_text(latch, simulated, hand=None):
     table, supplies, sizes, current = latch
     hand = latch_hand() if hand is None else hand
-    return "\n".join(report.render_latch(table, supplies, sizes, hand, simulated, list(simulated), current))
+    return "\n".join(iso_latch_x1.render(table, supplies, sizes, hand, simulated, list(simulated), current))
 
 
 def test_latch_figures_come_from_the_isolation_bench():
-    printed = {f"iso_latch_x1_{key}_v": 0.5 + index / 100 for index, key in enumerate(report.LATCH_COMPARED)}
-    assert report.latch_simulated_figures(printed) == {"stage_vil": 0.5, "stage_vm": 0.51, "stage_vih": 0.52}
-    assert set(printed) <= set(report.BENCH_FIGURES["isolation"])
+    printed = {f"iso_latch_x1_{key}_v": 0.5 + index / 100 for index, key in enumerate(iso_latch_x1.COMPARED)}
+    assert iso_latch_x1.simulated_figures(printed) == {"stage_vil": 0.5, "stage_vm": 0.51, "stage_vih": 0.52}
+    assert set(printed) <= set(report.bench_figures()["isolation"])
 
 
 def test_isolation_log_without_a_latch_figure_fails():
-    names = report.BENCH_FIGURES["isolation"]
+    names = report.bench_figures()["isolation"]
     text = "\n".join(f"{name} = 0.6" for name in names if name != "iso_latch_x1_stage_vm_v")
     with pytest.raises(ReportError, match="no figure iso_latch_x1_stage_vm_v"):
         report.parse_figures(text, names, "run.log")
@@ -165,8 +211,8 @@ def test_isolation_log_without_a_latch_figure_fails():
 @pytest.mark.parametrize("corner", ["typ", "fight_cold"])
 def test_latch_hand_figures_of_the_committed_sizes(latch, corner):
     table, supplies, sizes, current = latch
-    figures = report.latch_hand_figures(table, supplies, sizes, corner, current)
-    rounded = dict(zip(report.LATCH_COMPARED + ("flat_span",), LATCH_HAND[corner]))
+    figures = iso_latch_x1.hand_figures(table, supplies, sizes, corner, current)
+    rounded = dict(zip(iso_latch_x1.COMPARED + ("flat_span",), LATCH_HAND[corner]))
     for key, value in rounded.items():
         assert figures[key] == pytest.approx(value, abs=0.001), key
     assert figures["nmos_shift"] > 0 and figures["pmos_shift"] > 0
@@ -176,7 +222,7 @@ def test_latch_hand_figures_of_the_committed_sizes(latch, corner):
 
 
 def test_latch_bound_is_the_row_of_the_vdd_current():
-    assert report.latch_current() == pytest.approx(100e-9)
+    assert iso_latch_x1.leakage_bound() == pytest.approx(100e-9)
 
 
 def test_latch_differences_within_the_limit_name_the_largest(latch):
@@ -188,7 +234,7 @@ def test_latch_differences_within_the_limit_name_the_largest(latch):
 @pytest.mark.parametrize("scale, flagged", [(1 / 1.199, False), (1 / 1.201, True)])
 def test_latch_difference_just_past_the_limit_is_listed(latch, scale, flagged):
     hand = latch_hand()
-    simulated = {"typ": {key: hand["typ"][key] * scale for key in report.LATCH_COMPARED}}
+    simulated = {"typ": {key: hand["typ"][key] * scale for key in iso_latch_x1.COMPARED}}
     text = latch_text(latch, simulated, hand)
     assert ("differ from the simulation by more than 20%." in text) == flagged
 
@@ -219,9 +265,6 @@ def test_latch_section_without_a_figure_fails(latch):
 
 # lsdn_x1
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
 @pytest.fixture(scope="module")
 def down():
     table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
@@ -233,10 +276,10 @@ def down():
 
 
 def down_figures(hand, corners, scale=1.0):
-    # the hand figures of each corner, or 0.6 V where level 1 has none, as if simulated
+    # hand figures as if simulated, 0.6 V where level 1 has none
     figures = {}
     for corner in corners:
-        values = hand.get(corner, {key: 0.6 for key, _ in report.DOWN_FIGURES})
+        values = hand.get(corner, {key: 0.6 for key, _ in down_shifter.VOLTAGES})
         figures[corner] = {f"lsdn_x1_{key}_v": value * scale for key, value in values.items()}
         figures[corner].update({f"lsdn_x1_stage_{key}_v": values[key] for key in ("vil", "vm", "vih")})
     return figures
@@ -244,7 +287,7 @@ def down_figures(hand, corners, scale=1.0):
 
 def test_down_hand_keeps_the_cutoff_corner(down):
     table, supplies, sizes, _ = down
-    hand, cutoff = report.down_hand_all(table, supplies, sizes, list(supplies))
+    hand, cutoff = down_shifter.hand_figures_all(table, supplies, sizes, list(supplies))
     assert set(cutoff) == {"fight_cold"}
     assert "no input at which both devices conduct" in cutoff["fight_cold"]
     assert set(hand) == {"typ", "slow", "fast", "fight_hot"}
@@ -254,18 +297,18 @@ def test_down_hand_keeps_the_cutoff_corner(down):
 
 def test_down_rows_leave_out_the_cutoff_corner(down):
     table, supplies, sizes, _ = down
-    hand, _ = report.down_hand_all(table, supplies, sizes, list(supplies))
-    simulated = {corner: {key: 0.6 for key, _ in report.DOWN_FIGURES} for corner in supplies}
-    rows = report.down_rows(hand, simulated, list(supplies))
+    hand, _ = down_shifter.hand_figures_all(table, supplies, sizes, list(supplies))
+    simulated = {corner: {key: 0.6 for key, _ in down_shifter.VOLTAGES} for corner in supplies}
+    rows = down_shifter.compared_rows(hand, simulated, list(supplies))
     assert {row.corner for row in rows} == set(hand)
-    assert len(rows) == len(hand) * len(report.DOWN_FIGURES)
+    assert len(rows) == len(hand) * len(down_shifter.VOLTAGES)
 
 
 def test_down_section_prints_the_cutoff_plainly(down):
     table, supplies, sizes, rows = down
     corners = list(supplies)
-    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
-    text = report.render_down(table, supplies, sizes, rows, down_figures(hand, corners), corners)
+    hand, _ = down_shifter.hand_figures_all(table, supplies, sizes, corners)
+    text = "\n".join(lsdn_x1.render(table, supplies, sizes, rows, down_figures(hand, corners), corners))
     assert "| fight_cold | 1.08 | 3.6 | cutoff / 0.600 |" in text
     assert "At fight_cold the level-1 solver finds no hand figure" in text
     assert "No hand figure differs from the simulation by more than 20%" in text
@@ -275,16 +318,16 @@ def test_down_section_prints_the_cutoff_plainly(down):
 def test_down_section_flags_a_difference_just_past_the_limit(down, scale, flagged):
     table, supplies, sizes, rows = down
     corners = list(supplies)
-    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
-    text = report.render_down(table, supplies, sizes, rows, down_figures(hand, corners, scale), corners)
+    hand, _ = down_shifter.hand_figures_all(table, supplies, sizes, corners)
+    text = "\n".join(lsdn_x1.render(table, supplies, sizes, rows, down_figures(hand, corners, scale), corners))
     assert ("differ from the simulation by more than 20%." in text) == flagged
 
 
 def test_down_section_marks_the_chosen_finger_count(down):
     table, supplies, sizes, rows = down
     corners = list(supplies)
-    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
-    text = report.render_down(table, supplies, sizes, rows, down_figures(hand, corners), corners)
+    hand, _ = down_shifter.hand_figures_all(table, supplies, sizes, corners)
+    text = "\n".join(lsdn_x1.render(table, supplies, sizes, rows, down_figures(hand, corners), corners))
     fingers = sizes["MP0"]["fingers"]
     assert f"| **{fingers}** |" in text
     assert f"| {fingers + 1} |" in text
@@ -293,17 +336,17 @@ def test_down_section_marks_the_chosen_finger_count(down):
 def test_down_section_without_a_figure_fails(down):
     table, supplies, sizes, rows = down
     corners = list(supplies)
-    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
+    hand, _ = down_shifter.hand_figures_all(table, supplies, sizes, corners)
     figures = down_figures(hand, corners)
     del figures["slow"]["lsdn_x1_nmh_v"]
     with pytest.raises(KeyError):
-        report.render_down(table, supplies, sizes, rows, figures, corners)
+        lsdn_x1.render(table, supplies, sizes, rows, figures, corners)
 
 
 @pytest.mark.parametrize("names, text", [([], "no corner"), (["slow"], "slow"),
                                          (["typ", "slow", "fast"], "typ, slow and fast")])
 def test_listed(names, text):
-    assert report._listed(names) == text
+    assert report.listed(names) == text
 
 
 # lsdn_x4
@@ -324,18 +367,18 @@ def down_x4_figures(hand, corners, scale=1.0):
 def render_x4(down_x4, scale=1.0, change=None):
     table, supplies, sizes, single = down_x4
     corners = list(supplies)
-    hand, _ = report.down_hand_all(table, supplies, sizes, corners)
+    hand, _ = down_shifter.hand_figures_all(table, supplies, sizes, corners)
     figures = down_x4_figures(hand, corners, scale)
     if change:
         change(figures)
-    return report.render_down_x4(table, supplies, sizes, single, figures, corners)
+    return "\n".join(lsdn_x4.render(table, supplies, sizes, single, figures, corners))
 
 
 def test_down_x4_hand_figures_are_lsdn_x1s(down_x4):
     table, supplies, sizes, single = down_x4
     corners = list(supplies)
-    wide, _ = report.down_hand_all(table, supplies, sizes, corners)
-    narrow, _ = report.down_hand_all(table, supplies, single, corners)
+    wide, _ = down_shifter.hand_figures_all(table, supplies, sizes, corners)
+    narrow, _ = down_shifter.hand_figures_all(table, supplies, single, corners)
     for corner in wide:
         assert wide[corner] == pytest.approx(narrow[corner])
 
@@ -374,40 +417,35 @@ def test_down_x4_section_names_the_copies_and_the_load(down_x4):
     text = render_x4(down_x4)
     copies = sizes["MP0"]["fingers"] // single["MP0"]["fingers"]
     assert f"lsdn_x1's repeated {copies} times" in text
-    load = report.gate_width(report.down_sizes(sizes)) / report.gate_width(report.down_sizes(single))
+    load = lsdn_x4.gate_width(down_shifter.devices(sizes)) / lsdn_x4.gate_width(down_shifter.devices(single))
     assert f"{load:.2f} times as much" in text
 
 
 @pytest.mark.parametrize("corner", ["typ", "fight_hot"])
 def test_down_x4_keeps_lsdn_x1s_current_per_um_of_gate(down_x4, corner):
     table, supplies, sizes, single = down_x4
-    wide, narrow = report.down_sizes(sizes), report.down_sizes(single)
-    up, down = report.receiver_currents(table, supplies, corner, wide)
-    single_up, single_down = report.receiver_currents(table, supplies, corner, narrow)
-    assert up / report.gate_width(wide) == pytest.approx(single_up / report.gate_width(narrow), rel=0.01)
-    assert down / report.gate_width(wide) == pytest.approx(single_down / report.gate_width(narrow), rel=0.01)
-    assert single_up / report.gate_width(wide) < 0.26 * single_up / report.gate_width(narrow)
+    wide, narrow = down_shifter.devices(sizes), down_shifter.devices(single)
+    up, down = lsdn_x4.receiver_currents(table, supplies, corner, wide)
+    single_up, single_down = lsdn_x4.receiver_currents(table, supplies, corner, narrow)
+    assert up / lsdn_x4.gate_width(wide) == pytest.approx(single_up / lsdn_x4.gate_width(narrow), rel=0.01)
+    assert down / lsdn_x4.gate_width(wide) == pytest.approx(single_down / lsdn_x4.gate_width(narrow), rel=0.01)
+    assert single_up / lsdn_x4.gate_width(wide) < 0.26 * single_up / lsdn_x4.gate_width(narrow)
 
 
 def test_receiver_currents_at_a_corner_the_table_lacks(down_x4):
     table, supplies, sizes, _ = down_x4
     with pytest.raises(sizing.SizingError, match="no corner slow"):
-        report.receiver_currents({"typ": table["typ"]}, supplies, "slow", report.down_sizes(sizes))
+        lsdn_x4.receiver_currents({"typ": table["typ"]}, supplies, "slow", down_shifter.devices(sizes))
 
 
 # lsup_en_x1
 
 def test_enabled_hand_figures_of_the_committed_sizes():
-    from pathlib import Path
-
-    from kite_shift import handcalc, sizing
-
-    root = Path(__file__).resolve().parent.parent
-    table = handcalc.load_table(root / "handcalc" / "level1.toml")
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
     supplies = sizing.load_supplies()
-    enabled, core = sizing.load("lsup_en_x1", root / "sizing"), sizing.load("lsup_x1", root / "sizing")
+    enabled, core = sizing.load("lsup_en_x1", ROOT / "sizing"), sizing.load("lsup_x1", ROOT / "sizing")
     for corner in handcalc.CORNERS:
-        hand = report.enabled_hand_figures(table, supplies, enabled, core, corner)
+        hand = lsup_en_x1.hand_figures(table, supplies, enabled, core, corner)
         assert 0 <= hand["en_vmin"] - hand["en_lone_vmin"] <= lsup_en_x1.FOOT_BUDGET
         assert hand["en_cell_nmh"] == pytest.approx(supplies[corner].vdd - hand["en_vmin"])
         assert hand["en_gated_vm"] == pytest.approx(hand["en_output_vm"], abs=0.05)
@@ -415,9 +453,9 @@ def test_enabled_hand_figures_of_the_committed_sizes():
 
 def test_enabled_rows_are_compared():
     figures = {"lsup_en_x1_vmin_v": 0.7166, "lsup_en_x1_nml_v": 0.5664, "lsup_en_x1_nmh_v": 0.3649}
-    simulated = report.enabled_simulated_figures(figures)
+    simulated = lsup_en_x1.simulated_figures(figures)
     assert simulated == {"en_vmin": 0.7166, "en_cell_nml": 0.5664, "en_cell_nmh": 0.3649}
-    assert set(simulated) <= set(report.COMPARED)
+    assert set(simulated) <= set(lsup_en_x1.COMPARED)
 
 
 # iso_hi_x1
@@ -430,19 +468,19 @@ def clamp_high():
 
 
 def clamp_high_figures(scale=1.0):
-    return {key: value * scale for key, value in zip(report.CLAMP_HIGH_COMPARED,
+    return {key: value * scale for key, value in zip(iso_hi_x1.COMPARED,
                                                      (0.51, 0.59, 0.66, 0.58, 0.59, 0.60, 0.58, 0.60))}
 
 
 def test_clamp_high_figures_come_from_the_vtc_bench():
     printed = {f"iso_hi_x1_{key}_v": value for key, value in clamp_high_figures().items()}
-    assert report.clamp_high_simulated_figures(printed) == clamp_high_figures()
-    assert set(printed) <= set(report.BENCH_FIGURES["vtc"])
+    assert iso_hi_x1.simulated_figures(printed) == clamp_high_figures()
+    assert set(printed) <= set(report.bench_figures()["vtc"])
 
 
 def test_clamp_high_hand_figures_of_the_committed_sizes(clamp_high):
     table, supplies, sizes, _ = clamp_high
-    hand = report.clamp_high_hand_figures(table, supplies, sizes, "typ")
+    hand = iso_hi_x1.hand_figures(table, supplies, sizes, "typ")
     assert hand["nor_vm"] == pytest.approx(0.6, abs=0.02)
     assert hand["nor_vil"] < hand["vil"] < hand["vm"] < hand["vih"] < hand["nor_vih"]
     assert hand["nmh"] == pytest.approx(1.2 - hand["vih"])
@@ -452,7 +490,7 @@ def test_clamp_high_hand_figures_of_the_committed_sizes(clamp_high):
 def test_clamp_high_differences_within_the_limit_name_the_largest(clamp_high):
     table, supplies, sizes, rows = clamp_high
     hand = {"typ": dict(clamp_high_figures(), nor_vih=0.66 * 0.81, stack_drop=0.03, stack_shift=0.004)}
-    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, {"typ": clamp_high_figures()},
+    text = "\n".join(iso_hi_x1.render(table, supplies, sizes, rows, hand, {"typ": clamp_high_figures()},
                                               ["typ"]))
     assert "No hand figure differs from the simulation by more than 20%" in text
     assert "-19.0%, for nor_vih at typ" in text
@@ -461,7 +499,7 @@ def test_clamp_high_differences_within_the_limit_name_the_largest(clamp_high):
 def test_clamp_high_difference_just_past_the_limit_is_listed(clamp_high):
     table, supplies, sizes, rows = clamp_high
     hand = {"typ": dict(clamp_high_figures(), nml=0.58 * 1.21, stack_drop=0.03, stack_shift=0.004)}
-    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, {"typ": clamp_high_figures()},
+    text = "\n".join(iso_hi_x1.render(table, supplies, sizes, rows, hand, {"typ": clamp_high_figures()},
                                               ["typ"]))
     assert "| typ | nml | 0.702 | 0.580 | +21% |" in text
     assert "No hand figure differs" not in text
@@ -470,7 +508,7 @@ def test_clamp_high_difference_just_past_the_limit_is_listed(clamp_high):
 def test_clamp_high_section_states_the_stack_that_full_pull_downs_would_need(clamp_high):
     table, supplies, sizes, rows = clamp_high
     hand = {"typ": dict(clamp_high_figures(), stack_drop=0.03, stack_shift=0.004)}
-    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, {"typ": clamp_high_figures()},
+    text = "\n".join(iso_hi_x1.render(table, supplies, sizes, rows, hand, {"typ": clamp_high_figures()},
                                               ["typ"]))
     kr, share = sizing.stack_ratio(table, supplies, model="sg13_lv_pmos")
     devices = table["typ"]
@@ -480,7 +518,7 @@ def test_clamp_high_section_states_the_stack_that_full_pull_downs_would_need(cla
 
 
 def test_vtc_log_without_a_clamp_high_figure_fails():
-    names = report.BENCH_FIGURES["vtc"]
+    names = report.bench_figures()["vtc"]
     text = "\n".join(f"{name} = 0.6" for name in names if name != "iso_hi_x1_nor_vm_v")
     with pytest.raises(ReportError, match="no figure iso_hi_x1_nor_vm_v"):
         report.parse_figures(text, names, "run.log")
@@ -492,7 +530,7 @@ def test_clamp_high_names_a_low_hand_vih_only_at_every_corner(clamp_high, offset
     simulated = {"typ": clamp_high_figures(), "slow": clamp_high_figures()}
     hand = {"typ": dict(clamp_high_figures(), nor_vih=0.66 - 0.001, stack_drop=0.03, stack_shift=0.004),
             "slow": dict(clamp_high_figures(), nor_vih=0.66 + offset, stack_drop=0.02, stack_shift=0.003)}
-    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, simulated, ["typ", "slow"]))
+    text = "\n".join(iso_hi_x1.render(table, supplies, sizes, rows, hand, simulated, ["typ", "slow"]))
     assert ("The hand VIH of the NOR lies below the simulated one at every corner." in text) == stated
 
 
@@ -502,7 +540,7 @@ def test_clamp_high_states_the_largest_body_effect_in_either_order(clamp_high, o
     simulated = {"typ": clamp_high_figures(), "slow": clamp_high_figures()}
     hand = {"typ": dict(clamp_high_figures(), stack_drop=0.045, stack_shift=0.0059),
             "slow": dict(clamp_high_figures(), stack_drop=0.02, stack_shift=0.0029)}
-    text = "\n".join(report.render_clamp_high(table, supplies, sizes, rows, hand, simulated, list(order)))
+    text = "\n".join(iso_hi_x1.render(table, supplies, sizes, rows, hand, simulated, list(order)))
     assert "raises the threshold of MPA by at most 5.9 mV at VM, because MPI drops at most 45.0 mV" in text
 
 
@@ -514,21 +552,20 @@ BUFFER_PRINTED = ("lsup_x4_rise_ns", "lsup_x4_fall_ns", "lsup_x4_rise_transition
 
 @pytest.fixture(scope="module")
 def buffer():
-    root = Path(__file__).resolve().parent.parent
     frame = template.load()
-    return (handcalc.load_table(root / "handcalc" / "level1.toml"), sizing.load_supplies(),
-            sizing.load("lsup_x4", root / "sizing"), {**frame["rows"], **template.window_rows(frame)})
+    return (handcalc.load_table(ROOT / "handcalc" / "level1.toml"), sizing.load_supplies(),
+            sizing.load("lsup_x4", ROOT / "sizing"), {**frame["rows"], **template.window_rows(frame)})
 
 
 def buffer_hand(buffer):
     table, supplies, sizes, _ = buffer
-    return {corner: report.buffer_hand_figures(table, supplies, sizes, corner) for corner in supplies}
+    return {corner: lsup_x4.hand_figures(table, supplies, sizes, corner) for corner in supplies}
 
 
 def buffer_text(buffer, simulated, hand=None):
     table, supplies, sizes, frame_rows = buffer
     hand = buffer_hand(buffer) if hand is None else hand
-    return "\n".join(report.render_buffer(table, supplies, sizes, frame_rows, hand, simulated, list(simulated)))
+    return "\n".join(lsup_x4.render(table, supplies, sizes, frame_rows, hand, simulated, list(simulated)))
 
 
 def buffer_simulated(hand, scale=1.0, extra=None):
@@ -542,14 +579,14 @@ def buffer_simulated(hand, scale=1.0, extra=None):
 
 def test_buffer_figures_come_from_the_fight_bench():
     printed = {name: 1.0 + index for index, name in enumerate(BUFFER_PRINTED)}
-    assert report.buffer_simulated_figures(printed) == {
+    assert lsup_x4.simulated_figures(printed) == {
         "rise_delay": 1.0, "fall_delay": 2.0, "rise_transition": 3.0, "fall_transition": 4.0, "vmin": 5.0,
         "core_vmin": 6.0}
-    assert set(printed) <= set(report.BENCH_FIGURES["fight"])
+    assert set(printed) <= set(report.bench_figures()["fight"])
 
 
 def test_fight_log_without_a_buffer_figure_fails():
-    names = report.BENCH_FIGURES["fight"]
+    names = report.bench_figures()["fight"]
     text = "\n".join(f"{name} = 0.6" for name in names if name != "lsup_x4_fall_transition_ns")
     with pytest.raises(ReportError, match="no figure lsup_x4_fall_transition_ns"):
         report.parse_figures(text, names, "run.log")
@@ -559,7 +596,7 @@ def test_buffer_hand_transition_at_slow_is_within_its_target_and_one_finger_shor
     _, _, sizes, _ = buffer
     hand = buffer_hand(buffer)["slow"]
     target = 20.0 / sizing.TRANSITION_MARGIN
-    for edge, name in report.BUFFER_EDGES:
+    for edge, name in lsup_x4.EDGES:
         fingers = sizes[name]["fingers"]
         assert hand[f"{edge}_transition"] <= target
         assert hand[f"{edge}_transition"] * fingers / (fingers - 1) > target
@@ -609,3 +646,19 @@ def test_buffer_names_the_fit_behind_a_short_hand_transition(buffer, figure, cor
 def test_buffer_gives_no_reason_without_a_flagged_transition(buffer):
     text = buffer_text(buffer, buffer_simulated(buffer_hand(buffer), 1 / 1.199))
     assert "transition is short" not in text
+
+
+# each section against the figures it names
+
+@pytest.mark.parametrize("name", report.ORDER)
+def test_a_section_reads_only_the_figures_it_names(monkeypatch, name):
+    committed = sizing.load
+    monkeypatch.setattr(sizing, "load", lambda cell: committed(cell, ROOT / "sizing"))
+    module = report.cells.module(name)
+    frame = template.load()
+    rows = {**frame["rows"], **template.window_rows(frame)}
+    corners = ["typ", "slow"]
+    figures = {corner: {figure: 0.6 for names in module.FIGURES.values() for figure in names} for corner in corners}
+    table = handcalc.load_table(ROOT / "handcalc" / "level1.toml")
+    text = module.section(table, sizing.load_supplies(), rows, figures, corners)
+    assert text[:2] == ["", f"## {name}"]

@@ -1,4 +1,4 @@
-from kite_shift import sizing
+from kite_shift import handcalc, report, sizing
 from kite_shift.layout import GATE_PAD, WINDOW_MARGIN, sized_device
 from kite_shift.sizing import RECEIVER_CORNER, THICK_LENGTH, Size, SizingError, receiver_voltages
 
@@ -69,3 +69,92 @@ def draw_stages(canvas, sizes, output_x):
     left = min(min(item.span[0], item.gate[0] - GATE_PAD / 2) for item in thick) - WINDOW_MARGIN
     right = max(item.span[1] for item in thick) + WINDOW_MARGIN
     return left, right
+
+
+VOLTAGES = (("vil", "VIL"), ("vm", "VM"), ("vih", "VIH"), ("nml", "NML"), ("nmh", "NMH"))
+
+
+def devices(sizes):
+    return {name: Size(**entry) for name, entry in sizes.items()}
+
+
+def hand_figures(table, supplies, sizes, corner):
+    size = devices(sizes)
+    voltages = receiver_voltages(table, supplies, corner, size["MN0"], size["MP0"])
+    return {"vil": voltages.vil, "vm": voltages.vm, "vih": voltages.vih, "nml": voltages.nml, "nmh": voltages.nmh}
+
+
+def hand_figures_all(table, supplies, sizes, corners):
+    # cutoff corners keep their error
+    hand, cutoff = {}, {}
+    for corner in corners:
+        try:
+            hand[corner] = hand_figures(table, supplies, sizes, corner)
+        except handcalc.CutoffError as error:
+            cutoff[corner] = str(error)
+    return hand, cutoff
+
+
+def simulated_figures(figures, cell):
+    return {key: figures[f"{cell}_{key}_v"] for key, _ in VOLTAGES}
+
+
+def compared_rows(hand, simulated, corners):
+    return [report.Row(corner, figure, hand[corner][figure], simulated[corner][figure])
+            for corner in corners if corner in hand for figure, _ in VOLTAGES]
+
+
+def comparison(cell, table, supplies, hand, cutoff, simulated, figures, corners):
+    compared = compared_rows(hand, simulated, corners)
+    volts = report.volts
+    text = [
+        "",
+        "### Critical voltages against the extracted cell",
+        "",
+        "The hand figures are those of the receiving inverter, from the regime equations with KR of MN0 and MP0. The "
+        "simulated figures come from the DC transfer curve of X with A swept from 0 to IOVDD, VIL and VIH at the "
+        "points of unity gain and VM where X crosses VDD/2. A comes from an IOVDD driver, so NML is VIL and NMH is "
+        "IOVDD less VIH.",
+        "",
+    ]
+    lines = []
+    for c in corners:
+        if c in hand:
+            entries = tuple(f"{volts(hand[c][key])} / {volts(simulated[c][key])}" for key, _ in VOLTAGES)
+        else:
+            entries = tuple(f"cutoff / {volts(simulated[c][key])}" for key, _ in VOLTAGES)
+        lines.append((c, f"{supplies[c].vdd:g}", f"{supplies[c].vddio:g}") + entries)
+    text += report.markdown_table(
+        ("Corner", "VDD (V)", "IOVDD (V)") + tuple(f"{label} hand / sim (V)" for _, label in VOLTAGES), lines)
+    text += [
+        "",
+        "The receiving inverter alone, from the DC curve of A_N in the same runs, against the same hand figures:",
+        "",
+    ]
+    names = (("vil", "VIL"), ("vm", "VM"), ("vih", "VIH"))
+    lines = []
+    for c in corners:
+        stage = {key: figures[c][f"{cell}_stage_{key}_v"] for key, _ in names}
+        lines.append((c,) + tuple(f"{'cutoff' if c not in hand else volts(hand[c][key])} / {volts(stage[key])}"
+                                  for key, _ in names))
+    text += report.markdown_table(("Corner",) + tuple(f"{label} hand / sim (V)" for _, label in names), lines)
+    text += ["", "### Differences", ""]
+    for c, error in cutoff.items():
+        text += [
+            f"At {c} the level-1 solver finds no hand figure: {error}. The fitted thresholds of sg13_hv_nmos and "
+            f"sg13_hv_pmos sum to {table[c]['sg13_hv_nmos'].vt0 + table[c]['sg13_hv_pmos'].vt0:.3f} V, above VDD = "
+            f"{supplies[c].vdd:g} V, so the level-1 curve has a dead band in which neither device conducts. The "
+            "extracted cell still switches there, through the subthreshold conduction that level 1 leaves out, and "
+            "its figures in the table are the measured ones.",
+            "",
+        ]
+    text += report.differences(compared)
+    low = [row for row in compared if row.figure == "vil"]
+    if low and all(row.hand < row.simulated for row in low):
+        text += [
+            "",
+            "The hand VIL lies below the simulated one at every corner with a hand figure. Level 1 keeps VM below "
+            "VDD - |VTP| of the fit, while the kit's sg13_hv_pmos still conducts below its fitted threshold, and the "
+            "restoring inverter puts the unity-gain point of the cell a little above that of the receiving stage.",
+        ]
+    return text

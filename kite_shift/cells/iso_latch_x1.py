@@ -1,7 +1,7 @@
 import math
 from dataclasses import replace
 
-from kite_shift import handcalc
+from kite_shift import handcalc, report, sizing
 from kite_shift.layout import series_pair, sized_device
 from kite_shift.sizing import (ISOLATION_CORNER, THIN_LENGTH, Size, SizingError, corner_table, inverter_voltages,
                                matched_inverter, spec_limit)
@@ -299,3 +299,168 @@ def draw(canvas, sizes):
                vias=(mnx.drain_via_y, mpx.drain_via_y))
     canvas.rail_ports(3)
     return None
+
+
+FIGURES = {"isolation": ("iso_latch_x1_stage_vil_v", "iso_latch_x1_stage_vm_v", "iso_latch_x1_stage_vih_v")}
+
+COMPARED = ("stage_vil", "stage_vm", "stage_vih")
+
+
+def hand_figures(table, supplies, sizes, corner, current):
+    size = {name: Size(**entry) for name, entry in sizes.items()}
+    stage = latch_input_voltages(table, supplies, corner, size)
+    down, up = latch_input_points(table, supplies, corner, size, stage.vm)
+    rising, falling = latch_fight(table, supplies, corner, size)
+    loop = inverter_voltages(table, supplies, corner, size["MNL"], size["MPL"])
+    droop_low, droop_high = keeper_droop(table, supplies, corner, size, current)
+    flat = {name: {device: replace(entry, lam=0.0) for device, entry in devices.items()}
+            for name, devices in table.items()}
+    stiff = latch_input_voltages(flat, supplies, corner, size)
+    return {
+        "stage_vil": stage.vil, "stage_vm": stage.vm, "stage_vih": stage.vih,
+        "nmos_source": down.sources[1], "pmos_source": up.sources[1],
+        "nmos_shift": down.thresholds[1] - down.thresholds[0], "pmos_shift": up.thresholds[1] - up.thresholds[0],
+        "fight_rising": rising, "fight_falling": falling, "loop_vil": loop.vil, "loop_vih": loop.vih,
+        "droop_low": droop_low, "droop_high": droop_high, "flat_span": stiff.vih - stiff.vil,
+    }
+
+
+def simulated_figures(figures):
+    return {key: figures[f"iso_latch_x1_{key}_v"] for key in COMPARED}
+
+
+def render(table, supplies, sizes, hand, simulated, corners, current):
+    compared = report.compared_rows(hand, simulated, corners, COMPARED)
+    size = {name: Size(**entry) for name, entry in sizes.items()}
+    volts = report.volts
+    corner = ISOLATION_CORNER
+    vdd = supplies[corner].vdd
+    down, up = latch_input_points(table, supplies, corner, size, vdd / 2)
+    text = [
+        "",
+        "## iso_latch_x1",
+        "",
+        "### Circuit and sizes",
+        "",
+        "A clocked inverter at VDD drives the storage node S from A while ISO_N is high. Its series pull-down holds "
+        "MNA, gated by A, next to VSS and MNE, gated by ISO_N, next to S. Its series pull-up holds MPA, gated by A, "
+        "next to VDD and MPE, gated by ISO, next to S. The enable inverter MNI and MPI gives ISO from ISO_N. The loop "
+        "inverter MNL and MPL gives S_N, and the keeper, a second clocked inverter with S_N on MNK and MPK next to "
+        "the rails and ISO and ISO_N on MNH and MPH next to S, closes the loop while ISO_N is low. The output "
+        "inverter MNX and MPX drives X from S. All devices are thin-oxide and sit in the core-side tier.",
+        "",
+    ]
+    text += report.sizes_table(size)
+    text += [
+        "",
+        f"The input stage's switching threshold for A, with ISO_N high, is set to VDD/2 at the {corner} corner. Its "
+        "pull-up takes the full finger of the core PMOS row. At vin = vout = "
+        f"{vdd / 2:g} V the solver for series stacks puts the source of MNE {down.sources[1] * 1000:.1f} mV above "
+        f"ground and that of MPE {up.sources[1] * 1000:.1f} mV below VDD. MNE and MPE, with their gates at the rails, "
+        f"drop only {(vdd / 2 - down.sources[1]) * 1000:.0f} mV and {(vdd / 2 - up.sources[1]) * 1000:.0f} mV while "
+        "MNA and MPA set the current, and the body effect raises their thresholds by "
+        f"{(down.thresholds[1] - down.thresholds[0]) * 1000:.1f} mV and "
+        f"{(up.thresholds[1] - up.thresholds[0]) * 1000:.1f} mV (section 4.3 of Ayers, Digital Integrated Circuits, "
+        "second edition). Equal devices in series carry a current in proportion to their width, so the pull-down "
+        "takes the width at which the two stacks carry one current there, rounded up to 10 nm. The enable and output "
+        "inverters take one full finger of the core NMOS row and the loop inverter one narrow finger, each with the "
+        "PMOS whose KR puts its threshold at VDD/2.",
+        "",
+        f"The keeper is made of {size['MNK'].w_um:g} um fingers, the narrowest whose drain via stays inside its "
+        f"Metal1 strip, and takes the shortest length, in steps of {KEEPER_STEP * 1000:g} nm, that the input "
+        "stage overwrites at every corner. If A moves just before ISO_N falls, both stages conduct for a moment, the "
+        "input stage towards the new level and the keeper towards the old one. With every gate of both fully on, "
+        "the level of S at which their currents balance must lie beyond the unity-gain point of the loop inverter "
+        f"by {FIGHT_MARGIN:g} V, so that the loop inverter reads the new level. While the cell holds, the keeper "
+        f"supplies or sinks all the leakage at S, which the VDD current of the cell bounds, so it must carry the "
+        f"{LEAKAGE_ROW} bound of {current * 1e9:g} nA with S inside the loop inverter's noise margins.",
+        "",
+        "### Input stage",
+        "",
+        "The hand curve comes from the series stack solver of kite_shift.handcalc, which balances the pull-down "
+        "against the pull-up solved from VDD down, with channel-length modulation and the body effect of MNE and "
+        "MPE. The simulated curve is S of the extracted cell in the DC sweep of A in the isolation bench, with ISO_N "
+        "at VDD, so that the keeper is open. VM is where S equals A, and VIL and VIH are where the gain is -1.",
+        "",
+    ]
+    names = (("stage_vil", "VIL"), ("stage_vm", "VM"), ("stage_vih", "VIH"))
+    text += report.markdown_table(
+        ("Corner", "VDD (V)") + tuple(f"{label} hand / sim (V)" for _, label in names)
+        + ("Rise of MNE's threshold at VM (mV)", "Rise of MPE's threshold at VM (mV)"),
+        [(c, f"{supplies[c].vdd:g}") + tuple(f"{volts(hand[c][key])} / {volts(simulated[c][key])}"
+                                            for key, _ in names)
+         + (f"{hand[c]['nmos_shift'] * 1000:.1f}", f"{hand[c]['pmos_shift'] * 1000:.1f}")
+         for c in corners])
+    text += [
+        "",
+        "### Keeper",
+        "",
+        "The fight levels of S against the loop inverter's unity-gain points, and the distance of S from its rail "
+        f"at which the keeper carries {current * 1e9:g} nA. These are hand figures, and the isolation bench "
+        "judges the hold of the extracted cell itself.",
+        "",
+    ]
+    text += report.markdown_table(
+        ("Corner", "S rising against the keeper / loop VIH (V)", "S falling against the keeper / loop VIL (V)",
+         "Droop of a low S (mV)", "Droop of a high S (mV)"),
+        [(c, f"{volts(hand[c]['fight_rising'])} / {volts(hand[c]['loop_vih'])}",
+          f"{volts(hand[c]['fight_falling'])} / {volts(hand[c]['loop_vil'])}",
+          f"{hand[c]['droop_low'] * 1000:.2f}", f"{hand[c]['droop_high'] * 1000:.2f}") for c in corners])
+    text += ["", "### Differences", ""]
+    text += report.differences(compared)
+    text += reasons(table, supplies, hand, simulated, corners)
+    return text
+
+
+def reasons(table, supplies, hand, simulated, corners):
+    offset = max(abs(hand[c]["stage_vm"] - simulated[c]["stage_vm"]) for c in corners)
+    listed = report.listed
+    volts = report.volts
+
+    def span(figures):
+        return figures["stage_vih"] - figures["stage_vil"]
+
+    wider = [c for c in corners if span(hand[c]) > span(simulated[c])]
+    narrower = [c for c in corners if c not in wider]
+    text = [
+        "",
+        f"The hand VM lies within {offset * 1000:.0f} mV of the simulated one at every corner. VIL and VIH lie where "
+        "the gain reaches -1, so they depend on the slope of the curve about VM as well, which the output "
+        "conductance of the stacks sets. The table gives the span from VIL to VIH, by hand with the fitted lambda "
+        "and with none, and simulated.",
+        "",
+    ]
+    text += report.markdown_table(("Corner", "Hand (V)", "Hand without channel-length modulation (V)", "Simulated (V)"),
+                                  [(c, volts(span(hand[c])), volts(hand[c]["flat_span"]), volts(span(simulated[c])))
+                                   for c in corners])
+    nearer = [c for c in wider
+              if abs(hand[c]["flat_span"] - span(simulated[c])) < span(hand[c]) - span(simulated[c])]
+    rest = [c for c in wider if c not in nearer]
+    if wider:
+        text += ["", f"At {listed(wider)} the hand curve switches over a wider span than the extracted cell."]
+    if nearer:
+        text[-1] += (f" At {listed(nearer)} the span without channel-length modulation comes nearer to the simulated "
+                     "one, so there the lambda of level 1, fitted to a lone device in saturation, gives the stacked "
+                     "devices more output conductance near VM than the kit's models do.")
+    if rest:
+        text[-1] += (f" At {listed(rest)} the spans differ by less than the part that channel-length modulation "
+                     "adds to the hand span, so the fitted lambda is about right there.")
+    if narrower:
+        room = ", ".join(
+            f"{supplies[c].vdd - table[c]['sg13_lv_nmos'].vt0 - table[c]['sg13_lv_pmos'].vt0:.3f} V at {c}"
+            for c in narrower)
+        text += [
+            "",
+            f"At {listed(narrower)} the hand curve switches over a narrower span. VDD less VTN and |VTP| leaves "
+            f"{room}, so both devices of each stack are barely on at VM. The square law of level 1, with no current "
+            "below threshold, then turns more sharply than the kit's devices, which still conduct below threshold.",
+        ]
+    return text
+
+
+def section(table, supplies, rows, figures, corners):
+    sizes = sizing.load("iso_latch_x1")
+    current = leakage_bound()
+    hand = {c: hand_figures(table, supplies, sizes, c, current) for c in corners}
+    simulated = {c: simulated_figures(figures[c]) for c in corners}
+    return render(table, supplies, sizes, hand, simulated, corners, current)

@@ -1,6 +1,7 @@
 import math
 
-from kite_shift import handcalc
+from kite_shift import handcalc, report, sizing
+from kite_shift.cells import up_shifter
 from kite_shift.cells.up_shifter import DEVICE_GAP, PAD_REACH, core_sizes, latch, latch_wiring, output_threshold
 from kite_shift.layout import METAL2, series_pair, sized_device
 from kite_shift.sizing import (THICK_LENGTH, Size, SizingError, corner_table, diode_current, fight_vmin, matched_pmos,
@@ -207,3 +208,102 @@ def draw(canvas, sizes):
     canvas.pin("X", x_x, OUTPUT_RUN + METAL2 / 2, mnx.drain_via_y - METAL2 / 2, 2, "output")
     canvas.rail_ports(3)
     return None
+
+
+FIGURES = {
+    "vtc": ("lsup_x1_inverter_vil_v", "lsup_x1_inverter_vm_v", "lsup_x1_inverter_vih_v", "lsup_x1_nml_v",
+            "lsup_x1_nmh_v", "lsup_en_x1_nml_v", "lsup_en_x1_nmh_v"),
+    "fight": ("lsup_x1_vmin_v", "lsup_en_x1_vmin_v", "lsup_en_x1_delay_ns"),
+}
+
+COMPARED = up_shifter.COMPARED + ("en_vmin", "en_cell_nml", "en_cell_nmh")
+
+
+def hand_figures(table, supplies, sizes, core_entries, corner):
+    vdd = supplies[corner].vdd
+    size = {name: Size(**entry) for name, entry in sizes.items()}
+    core = {name: Size(**entry) for name, entry in core_entries.items()}
+    vmin = stack_fight_vmin(table, supplies, corner, size["MN1"], size["MNE1"], size["MD1"])
+    chains = [name for name in size if name.startswith("MPX")]
+    stack = Size("sg13_hv_pmos", sum(size[name].w_um for name in chains), THICK_LENGTH, len(chains))
+    return {
+        "en_vmin": vmin,
+        "en_lone_vmin": fight_vmin(table, supplies, corner, size["MN1"], size["MD1"]),
+        "en_cell_nml": sizing.inverter_voltages(table, supplies, corner, size["MN0"], size["MP0"]).vil,
+        "en_cell_nmh": vdd - vmin,
+        "en_gated_vm": gated_threshold(table, supplies, corner, size["MNX"], size["MNG"], stack, stack),
+        "en_output_vm": output_threshold(table, supplies, corner, core["MNX"], core["MPX"]),
+    }
+
+
+def simulated_figures(figures):
+    return {
+        "en_vmin": figures["lsup_en_x1_vmin_v"],
+        "en_cell_nml": figures["lsup_en_x1_nml_v"],
+        "en_cell_nmh": figures["lsup_en_x1_nmh_v"],
+    }
+
+
+def render(hand, simulated, figures, corners):
+    compared = report.compared_rows(hand, simulated, corners, COMPARED)
+    volts = report.volts
+    text = [
+        "",
+        "## lsup_en_x1",
+        "",
+        "lsup_en_x1 takes the input inverter, pull-downs, diodes and pull-ups of lsup_x1 at lsup_x1's sizes. Each "
+        "pull-down stands on a foot, MNE1 and MNE2, whose gate is EN, so that with EN low neither A nor A_N can pull "
+        "a latch node, whatever VDD does. A hold device MNH, driven by EN_N from an inverter at IOVDD, then pulls N2 "
+        "low and so holds N1 high. X is the NOR of N1 and EN_N, whose NMOS pulls X low whenever EN is low.",
+        "",
+        f"The foot is the narrowest whole number of fingers that keeps the hand minimum VDD of the stack within "
+        f"{FOOT_BUDGET * 1000:g} mV of lsup_x1's lone pull-down at every corner. The data device stands above "
+        "the foot, so its source rises by the foot's drop and its threshold by the body effect of that drop, and the "
+        "series stack solver of kite_shift.handcalc gives both. Each pull-down has a foot of its own, because with a "
+        "shared one an A between the rails would open MN1 and MN2 together and join N1 through them to N2, which "
+        "the hold device pulls low.",
+        "",
+        "Each series pull-up of the NOR has N1 on its upper device, whose source is at IOVDD and which therefore has "
+        "no body effect, and EN_N on the device next to X, which is on while the cell is enabled. The NOR takes the "
+        "number of series pull-ups, and their width in steps of 50 nm, that puts the switching threshold for N1 "
+        "nearest that of lsup_x1's output inverter at the worst corner, both solved as gates with the NAND solver, "
+        "measured down from IOVDD. With "
+        "N1 next to X instead, the drop across the upper device would raise N1's threshold through the body effect "
+        "of the sg13_hv_pmos, whose coefficient is large, and lower the NOR's switching threshold.",
+        "",
+    ]
+    text += report.markdown_table(
+        ("Corner", "Minimum VDD, lone pull-down hand (V)", "Minimum VDD, stack hand / sim (V)", "NML hand / sim (V)",
+         "NMH hand / sim (V)", "Delay sim (ns)", "VM of N1, NOR / lsup_x1 (V)"),
+        [(c, volts(hand[c]["en_lone_vmin"]), f"{volts(hand[c]['en_vmin'])} / {volts(simulated[c]['en_vmin'])}",
+          f"{volts(hand[c]['en_cell_nml'])} / {volts(simulated[c]['en_cell_nml'])}",
+          f"{volts(hand[c]['en_cell_nmh'])} / {volts(simulated[c]['en_cell_nmh'])}",
+          f"{figures[c]['lsup_en_x1_delay_ns']:.2f}",
+          f"{volts(hand[c]['en_gated_vm'])} / {volts(hand[c]['en_output_vm'])}") for c in corners])
+    text += [
+        "",
+        "The switching thresholds of the output stages are hand figures only. No bench sweeps N1, and the fight and "
+        "vtc benches judge the stage through the delay and the noise margins of the whole cell.",
+        "",
+        "### Differences of lsup_x1 and lsup_en_x1",
+        "",
+    ]
+    text += report.differences(compared)
+    if all(hand[c][key] < simulated[c][key] for c in corners for key in ("vmin", "en_vmin")):
+        text += [
+            "",
+            "The hand minimum VDD balances the currents at the trip point. It leaves out the time that MN1 needs to "
+            "discharge N1 and MP2 needs to charge N2 within the 20 ns of the bench, so it lies below the simulated "
+            "figure of both cells at every corner.",
+        ]
+    return text
+
+
+def section(table, supplies, rows, figures, corners):
+    # the differences section compares lsup_x1 as well
+    sizes, core = sizing.load("lsup_en_x1"), sizing.load("lsup_x1")
+    hand = {c: {**up_shifter.hand_figures(table, supplies, core, c), **hand_figures(table, supplies, sizes, core, c)}
+            for c in corners}
+    simulated = {c: {**up_shifter.simulated_figures(figures[c], supplies[c].vdd), **simulated_figures(figures[c])}
+                 for c in corners}
+    return render(hand, simulated, figures, corners)

@@ -1,6 +1,6 @@
 import math
 
-from kite_shift import cells, sizing
+from kite_shift import cells, report, sizing
 from kite_shift import template as frame_template
 from kite_shift.cells.up_shifter import core_sizes, latch, latch_wiring
 from kite_shift.layout import METAL2, diffusion_length, finger_pitch, sized_device
@@ -108,3 +108,161 @@ def draw(canvas, sizes):
     canvas.pin("X", mno.drains[0], mpo.drain_via_y + METAL2 / 2, mno.drain_via_y - METAL2 / 2, 1, "output")
     canvas.rail_ports(2)
     return None
+
+
+FIGURES = {"fight": ("lsup_x4_vmin_v", "lsup_x4_delay_ns", "lsup_x4_rise_ns", "lsup_x4_fall_ns",
+                     "lsup_x4_rise_transition_ns", "lsup_x4_fall_transition_ns", "lsup_x1_vmin_v")}
+
+EDGES = (("rise", "MPO"), ("fall", "MNO"))
+COMPARED = ("rise_transition", "fall_transition")
+
+
+def hand_figures(table, supplies, sizes, corner):
+    # last stage alone, gate stepped
+    size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
+    vddio = supplies[corner].vddio
+    load = PAD_LOAD_PF * 1e-12
+    figures = {}
+    for edge, name in EDGES:
+        device = sizing.device_of(table, corner, size[name])
+        figures[f"{edge}_delay"] = sizing.swing_time(device, vddio, load, vddio, vddio / 2) * 1e9
+        figures[f"{edge}_transition"] = sizing.swing_time(
+            device, vddio, load, sizing.TRANSITION_HIGH * vddio, sizing.TRANSITION_LOW * vddio) * 1e9
+    return figures
+
+
+def simulated_figures(figures):
+    return {
+        "rise_delay": figures["lsup_x4_rise_ns"], "fall_delay": figures["lsup_x4_fall_ns"],
+        "rise_transition": figures["lsup_x4_rise_transition_ns"],
+        "fall_transition": figures["lsup_x4_fall_transition_ns"],
+        "vmin": figures["lsup_x4_vmin_v"], "core_vmin": figures["lsup_x1_vmin_v"],
+    }
+
+
+def render(table, supplies, sizes, frame_rows, hand, simulated, corners):
+    compared = report.compared_rows(hand, simulated, corners, COMPARED)
+    size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
+    volts, nanoseconds = report.volts, report.nanoseconds
+    found = buffers(table, supplies, frame_rows)
+    delay, transition = delay_budget(), transition_target()
+    row = spec_limit("lsup_x4_fight_delay", "max")
+    core = spec_limit("lsup_x1_fight_delay", "max")
+    deciding = {"transition" if entry.need.transition_um >= entry.need.delay_um else "delay"
+                for entry in found.values()}
+    text = [
+        "",
+        "## lsup_x4",
+        "",
+        "### Circuit and sizes",
+        "",
+        "lsup_x4 takes the input inverter, pull-downs, diodes and pull-ups of lsup_x1 at lsup_x1's sizes, and a "
+        "buffer of three inverters at IOVDD from N1 to X. The first is lsup_x1's output inverter, MNX and MPX, so "
+        "that N1 carries the load it carries in lsup_x1. The middle stage MNB and MPB drives the last stage MNO and "
+        "MPO, which drives X. X drives the padres pin of sg13g2_IOPadAnalog, whose bond pad and package make a "
+        f"load of {PAD_LOAD_PF:g} pF.",
+        "",
+    ]
+    text += report.sizes_table(size)
+    text += [
+        "",
+        "### Last stage",
+        "",
+        f"The last stage is sized for the pad's load. Each of its devices takes the larger of two widths. The first "
+        f"brings X through half of IOVDD within {delay:g} ns at both fight corners, which is "
+        f"{sizing.BUFFER_DELAY_SHARE:.0%} of what the {row:g} ns of the lsup_x4_fight_delay row leaves after the "
+        f"{core:g} ns of the lsup_x1_fight_delay row, the bound on the core and its output inverter. The rest "
+        "covers the middle stage and the edge at the last stage's gate, which the hand delay leaves out. The second "
+        f"keeps the transition of X from 10 % to 90 % at the {sizing.TRANSITION_CORNER} corner within "
+        f"{transition:.1f} ns, the {transition * sizing.TRANSITION_MARGIN:g} ns limit of X divided by "
+        f"{sizing.TRANSITION_MARGIN:g}, so that the load at "
+        "which the transition reaches its limit lies well above the pad's. Both come from the level-1 current of one "
+        "device whose gate is stepped to IOVDD, integrated over the swing of X, and the swing time falls as 1/W.",
+        "",
+    ]
+    text += report.markdown_table(
+        ("Device", "Width for the delay (um)", "Corner of the delay", "Width for the transition (um)", "Fingers",
+         "Middle stage fingers"),
+        [(last, f"{found[first].need.delay_um:.2f}", found[first].need.delay_corner,
+          f"{found[first].need.transition_um:.2f}", str(size[last].fingers), str(size[middle].fingers))
+         for first, middle, last, _ in STAGES])
+    text += [
+        "",
+        (f"The {deciding.pop()} decides both devices. " if len(deciding) == 1 else
+         "The delay decides one device and the transition the other. ")
+        + "The middle stage takes the whole fingers of the geometric mean of the first and last stages' widths. The "
+        "core may grow to the right as far as "
+        f"{CORE_REACH:g} um, and the row beyond it leaves {room(frame_template.load().width)} fingers of "
+        f"{frame_rows['pad_nmos']['max_finger']:g} um for the middle and last stages of each polarity together.",
+        "",
+        "### Delay and transition on the pad's load",
+        "",
+        "The hand figures are those of the last stage alone. The simulated ones come from the fight bench on the "
+        f"extracted cell, with {PAD_LOAD_PF:g} pF on X and a 100 ps edge on A. X rises through MPO and falls "
+        "through MNO. The simulated delay runs from A and holds the core and the first two stages as well.",
+        "",
+    ]
+    text += report.markdown_table(
+        ("Corner", "Rise delay hand / sim (ns)", "Fall delay hand / sim (ns)", "Rise transition hand / sim (ns)",
+         "Fall transition hand / sim (ns)"),
+        [(c,) + tuple(f"{nanoseconds(hand[c][key])} / {nanoseconds(simulated[c][key])}"
+                      for key in ("rise_delay", "fall_delay", "rise_transition", "fall_transition"))
+         for c in corners])
+    text += [
+        "",
+        "The minimum VDD of lsup_x4 in the fight bench, with the pad's load on X, beside that of lsup_x1:",
+        "",
+    ]
+    text += report.markdown_table(("Corner", "lsup_x4 (V)", "lsup_x1 (V)"),
+                                  [(c, volts(simulated[c]["vmin"]), volts(simulated[c]["core_vmin"]))
+                                   for c in corners])
+    text += ["", "### Differences", ""]
+    text += report.differences(compared)
+    text += transition_reasons(table, supplies, size, compared)
+    rest = {c: max(simulated[c][f"{edge}_delay"] - hand[c][f"{edge}_delay"] for edge, _ in EDGES)
+            for c in corners}
+    worst = max(rest, key=rest.get)
+    text += [
+        "",
+        "Only the transitions are compared. The delay of the whole cell exceeds the last stage's hand delay by at "
+        f"most {rest[worst]:.2f} ns, at {worst}, which the core, the first two stages and the level-1 fit of the "
+        "last stage share.",
+    ]
+    return text
+
+
+def transition_reasons(table, supplies, size, compared):
+    # reasons for flagged transitions
+    text = []
+    devices = dict(EDGES)
+    sizing_corner = sizing.TRANSITION_CORNER
+    listed = report.listed
+    for figure in COMPARED:
+        flagged = [row for row in compared if row.flagged and row.figure == figure]
+        if not flagged:
+            continue
+        edge = figure.split("_")[0]
+        model = size[devices[edge]].model
+        at = sorted({row.corner for row in flagged}, key=[row.corner for row in compared].index)
+        lambdas = listed(f"{table[c][model].lam:.2f} 1/V at {c}" for c in at)
+        gains = listed(f"{1 + table[c][model].lam * supplies[c].vddio:.2f} at {c}" for c in at)
+        home = table[sizing_corner][model].lam
+        within = next(row for row in compared if row.corner == sizing_corner and row.figure == figure)
+        text += [
+            "",
+            f"The hand {edge} transition is short at {listed(at)}. The fit gives {model} a lambda of {lambdas}, "
+            f"against {home:.2f} 1/V at {sizing_corner}, so level 1 multiplies the saturated current at the start of "
+            f"the edge, with IOVDD on the drain, by {gains}, against "
+            f"{1 + home * supplies[sizing_corner].vddio:.2f}. The kit's device loses current at full gate drive to "
+            "mobility reduction and velocity saturation instead, which the fit near threshold leaves out. The "
+            f"buffer is sized at {sizing_corner}, where the hand {edge} transition lies within "
+            f"{abs(within.difference):.1%} of the simulated one.",
+        ]
+    return text
+
+
+def section(table, supplies, rows, figures, corners):
+    sizes = sizing.load("lsup_x4")
+    hand = {c: hand_figures(table, supplies, sizes, c) for c in corners}
+    simulated = {c: simulated_figures(figures[c]) for c in corners}
+    return render(table, supplies, sizes, rows, hand, simulated, corners)

@@ -1,8 +1,8 @@
 from kite_shift import cards, handcalc
 from kite_shift.layout import METAL2, VIA, pair_gates, pull_up_pair, sized_device
 from kite_shift.sizing import (OUTPUT_NMOS_WIDTH, OUTPUT_PMOS_FINGERS, PULL_UP_WIDTH, THICK_LENGTH, Size, SizingError,
-                               corner_table, diode_current, fingers_for, input_inverter,
-                               pull_down, pull_down_current, scaled, sized)
+                               corner_table, diode_current, fight_ratio, fight_vmin, fingers_for, input_inverter,
+                               inverter_voltages, pull_down, pull_down_current, scaled, sized)
 
 LATCH_SCALES = (1, 2, 3, 4)
 OUTPUT_NMOS_MOST = 3
@@ -189,3 +189,40 @@ def latch_wiring(canvas, sizes, core, n1_gates):
     canvas.track_segment(core1, an_x, max(mn0.drains + mp0.drains))
     canvas.via1(an_x, core1)
     canvas.gate_to(mn2, core1)
+
+
+COMPARED = ("inverter_vil", "inverter_vm", "inverter_vih", "inverter_nml", "inverter_nmh", "vmin", "cell_nml",
+            "cell_nmh")
+
+
+def hand_figures(table, supplies, sizes, corner):
+    vdd = supplies[corner].vdd
+    size = {name: Size(**entry) for name, entry in sizes.items()}
+    inverter = inverter_voltages(table, supplies, corner, size["MN0"], size["MP0"])
+    vmin = fight_vmin(table, supplies, corner, size["MN1"], size["MD1"])
+    return {
+        "inverter_vil": inverter.vil,
+        "inverter_vm": inverter.vm,
+        "inverter_vih": inverter.vih,
+        "inverter_nml": inverter.nml,
+        "inverter_nmh": inverter.nmh,
+        "vmin": vmin,
+        "cell_nml": inverter.vil,
+        "cell_nmh": vdd - vmin,
+        "plain_vmin": fight_vmin(table, supplies, corner, size["MN1"], size["MP1"], "plain"),
+        "plain_ratio": fight_ratio(table, supplies, corner, "plain"),
+        "diode_ratio": fight_ratio(table, supplies, corner, "diode"),
+    }
+
+
+def simulated_figures(figures, vdd):
+    return {
+        "inverter_vil": figures["lsup_x1_inverter_vil_v"],
+        "inverter_vm": figures["lsup_x1_inverter_vm_v"],
+        "inverter_vih": figures["lsup_x1_inverter_vih_v"],
+        "inverter_nml": figures["lsup_x1_inverter_vil_v"],
+        "inverter_nmh": vdd - figures["lsup_x1_inverter_vih_v"],
+        "vmin": figures["lsup_x1_vmin_v"],
+        "cell_nml": figures["lsup_x1_nml_v"],
+        "cell_nmh": figures["lsup_x1_nmh_v"],
+    }

@@ -1,153 +1,12 @@
-from kite_shift import cards
-from kite_shift.layout import METAL2, VIA, pair_gates, pull_up_pair, sized_device
-from kite_shift.sizing import (OUTPUT_NMOS_WIDTH, OUTPUT_PMOS_FINGERS, PULL_UP_WIDTH, THICK_LENGTH, Size, SizingError,
-                               core_edges, fingers_for, input_inverter, pull_down, scaled)
-
-LATCH_SCALES = (1, 2, 3, 4)
-OUTPUT_NMOS_MOST = 3
-EDGE_CORNER = "typ"
-EDGE_LOAD_PF = 0.03
-
-# The hand delay leaves out wiring and the coupling of N1 to N2, so it reads
-# about half the extracted figure. The core is therefore chosen by the ratio of
-# two hand figures. In release 1's run of the kit comparison, whose time step
-# reached 50 ps, release 1's sizes fell in 1.385 ns at typ with 30 fF after
-# extraction and the kit's sg13g2_LevelUp in 0.694 ns.
-RELEASE_ONE_FALL_NS = 1.385
-KIT_FALL_NS = 0.694
-
-
-def core(table, supplies, rows, scale, output_fingers):
-    # the release 1 latch widened at the same pull-down to pull-up ratio
-    mn = scaled(pull_down(table, supplies, rows), scale)
-    width = PULL_UP_WIDTH * scale
-    mp = Size("sg13_hv_pmos", width, THICK_LENGTH, fingers_for(width, rows["pad_pmos"]["max_finger"]))
-    return {
-        "MN1": mn,
-        "MN2": mn,
-        "MP1": mp,
-        "MP2": mp,
-        "MD1": mp,
-        "MD2": mp,
-        "MNX": Size("sg13_hv_nmos", round(output_fingers * OUTPUT_NMOS_WIDTH, 3), THICK_LENGTH, output_fingers),
-        "MPX": Size("sg13_hv_pmos", round(OUTPUT_PMOS_FINGERS * rows["pad_pmos"]["max_finger"], 3), THICK_LENGTH,
-                    OUTPUT_PMOS_FINGERS),
-    }
-
-
-def fall_share(table, supplies, rows, scale, output_fingers, oxides):
-    def fall(sizes):
-        return core_edges(table, supplies, EDGE_CORNER, sizes, EDGE_LOAD_PF, oxides)[0]
-
-    return fall(core(table, supplies, rows, scale, output_fingers)) / fall(core(table, supplies, rows, 1, 1))
-
-
-def choose_core(table, supplies, rows, oxides):
-    # the narrowest latch, then the fewest output fingers, that cut the fall enough
-    wanted = KIT_FALL_NS / RELEASE_ONE_FALL_NS
-    for scale in LATCH_SCALES:
-        for output_fingers in range(1, OUTPUT_NMOS_MOST + 1):
-            if fall_share(table, supplies, rows, scale, output_fingers, oxides) <= wanted:
-                return scale, output_fingers
-    raise SizingError(f"no latch of up to {LATCH_SCALES[-1]} times release 1's with up to {OUTPUT_NMOS_MOST} "
-                      f"output fingers cuts the hand fall to {wanted:.3f} of release 1's")
-
-
-def thick_oxides():
-    return {device: cards.oxide(device) for device in ("sg13_hv_nmos", "sg13_hv_pmos")}
+from kite_shift import report, sizing
+from kite_shift import template as frame_template
+from kite_shift.cells import up_shifter
+from kite_shift.cells.up_shifter import latch, latch_end, latch_wiring
+from kite_shift.layout import METAL2, sized_device
 
 
 def size(table, supplies, rows):
-    mn0, mp0 = input_inverter(table, supplies, rows)
-    scale, output_fingers = choose_core(table, supplies, rows, thick_oxides())
-    return {"MN0": mn0, "MP0": mp0, **core(table, supplies, rows, scale, output_fingers)}
-
-
-# clearance between neighbouring devices of a row, gate pads included
-DEVICE_GAP = 0.8
-PAD_REACH = 0.6
-
-# two vias of one net on a track closer than this share one
-SHARED_VIA = 0.7
-
-
-def latch(canvas, sizes, rail=True, left=8.0, between=None):
-    # Each pull-up pair sits above its pull-down, so that N1 and N2 stay short.
-    # A device named by between goes into the NMOS row between the pull-downs.
-    mn1 = sized_device(canvas, sizes, "MN1", "pad_nmos", left, rail=rail)
-    pair1 = pull_up_pair(canvas, sizes, "MP1", "MD1", "pad_pmos", left)
-    devices = {"MN1": mn1, "pair1": pair1}
-    x = mn1.span[1] + DEVICE_GAP
-    if between:
-        middle = sized_device(canvas, sizes, between, "pad_nmos", x + PAD_REACH)
-        devices[between] = middle
-        x = middle.span[1] + DEVICE_GAP
-    mn2 = sized_device(canvas, sizes, "MN2", "pad_nmos", x, gate_side="right", rail=rail)
-    pair2 = pull_up_pair(canvas, sizes, "MP2", "MD2", "pad_pmos",
-                         max(mn2.span[0], pair1.span[1] + 2 * PAD_REACH + DEVICE_GAP))
-    devices.update({"MN2": mn2, "pair2": pair2})
-    return devices
-
-
-def latch_end(core):
-    # the first x to the right of the core that another device's gate pad may take
-    return max(core["MN2"].span[1], core["pair2"].span[1]) + PAD_REACH + DEVICE_GAP
-
-
-def latch_wiring(canvas, sizes, core, n1_gates):
-    # Draws the rest of the core: diodes, input inverter, N1 on to the gate pads
-    # of the output stage, N2, A with its pin and A_N. The output stage is drawn
-    # between latch and latch_wiring.
-    pad0, pad1 = canvas.track("pad", 0), canvas.track("pad", 1)
-    core0, core1 = canvas.track("core", 0), canvas.track("core", 1)
-    mn1, pair1, mn2, pair2 = core["MN1"], core["pair1"], core["MN2"], core["pair2"]
-    canvas.diode(pair1)
-    canvas.diode(pair2)
-
-    # core-side tier: input inverter
-    mn0 = sized_device(canvas, sizes, "MN0", "core_nmos", 40.0)
-    mp0 = sized_device(canvas, sizes, "MP0", "core_pmos", 40.0)
-    canvas.join_gates(mn0, mp0)
-
-    # N1: MN1, MD1 drain and gate, gate of MP2, on to the output stage
-    pull_up1, diodes1 = pair_gates(pair1)
-    pull_up2, diodes2 = pair_gates(pair2)
-    canvas.drain_to(mn1, pad0)
-    n1 = diodes1 + [pull_up2] + list(n1_gates)
-    for gate_x, gate_y in n1:
-        canvas.bridge(gate_x, gate_y, pad0)
-    canvas.track_segment(pad0, min(x for x, _ in n1), max(x for x, _ in n1))
-
-    # N2: MN2, MD2 drain and gate, gate of MP1
-    canvas.drain_to(mn2, pad1)
-    n2 = [pull_up1] + diodes2
-    for pad_x, pad_y in n2:
-        canvas.via1(pad_x, pad_y)
-        near = [x for x in mn2.drains if abs(x - pad_x) < SHARED_VIA]
-        if near:
-            # a drain of MN2 lands on the track beside this pad, so the pad joins its via
-            canvas.rect("m2", min(pad_x, near[0]) - METAL2 / 2, pad_y - VIA / 2 - 0.05,
-                        max(pad_x, near[0]) + METAL2 / 2, pad1 + VIA / 2 + 0.05)
-            continue
-        canvas.via1(pad_x, pad1)
-        canvas.metal2(pad_x, pad_y, pad1)
-    canvas.track_segment(pad1, min(x for x, _ in n2), max([x for x, _ in n2] + mn2.drains))
-
-    # A: pin, MN1 gate, input inverter gate
-    a_x = 4.0
-    canvas.bridge(mn1.gate[0], mn1.gate[1], pad1)
-    canvas.track_segment(pad1, a_x, mn1.gate[0])
-    canvas.bridge(mn0.gate[0], mn0.gate[1], core0)
-    canvas.track_segment(core0, a_x, mn0.gate[0])
-    canvas.pin("A", a_x, pad1 - 0.3, core0 + 0.3, 0, "input", vias=(pad1, core0))
-
-    # A_N: input inverter to MN2 gate
-    canvas.drain_to(mn0, core1)
-    canvas.drain_to(mp0, core1)
-    an_x = mn2.gate[0]
-    canvas.track_segment(core1, an_x, max(mn0.drains + mp0.drains))
-    canvas.via1(an_x, core1)
-    canvas.gate_to(mn2, core1)
+    return up_shifter.core_sizes(table, supplies, rows)
 
 
 def draw(canvas, sizes):
@@ -159,10 +18,167 @@ def draw(canvas, sizes):
     canvas.join_gates(mpx, mnx)
     latch_wiring(canvas, sizes, core, [mpx.gate])
 
-    # X: output inverter drains, the pin ending where the run along the NMOS drains begins
+    # X from the output drains
     x_x = mnx.drains[0]
     canvas.run(mnx.drain_via_y, mnx.drains)
     canvas.pin("X", x_x, mpx.drain_via_y - 0.25, mnx.drain_via_y - METAL2 / 2, 1, "output",
                vias=(mpx.drain_via_y,))
     canvas.rail_ports(2)
     return None
+
+
+FIGURES = {
+    "vtc": ("lsup_x1_inverter_vil_v", "lsup_x1_inverter_vm_v", "lsup_x1_inverter_vih_v", "lsup_x1_vil_v",
+            "lsup_x1_vih_v", "lsup_x1_nml_v", "lsup_x1_nmh_v", "lsup_x1_dc_vih_v"),
+    "fight": ("lsup_x1_vmin_v", "lsup_x1_delay_ns"),
+}
+
+# release 1's comparison step
+RELEASE_ONE_STEP_PS = 50
+
+# review falls by scale and fingers
+REVIEW_FALLS_NS = {(1, 2): 1.19, (3, 2): 0.68}
+REVIEW_RUNS = {(1, 2): "With MNX doubled", (3, 2): "With the latch tripled and MNX doubled"}
+
+
+def core_choice(table, supplies):
+    rows = frame_template.load()["rows"]
+    oxides = up_shifter.thick_oxides()
+    chosen = up_shifter.choose_core(table, supplies, rows, oxides)
+    release_one, corner, load_pf = up_shifter.RELEASE_ONE_FALL_NS, up_shifter.EDGE_CORNER, up_shifter.EDGE_LOAD_PF
+    wanted = up_shifter.KIT_FALL_NS / release_one
+    lines = []
+    review = " ".join(f"{REVIEW_RUNS[key]} it fell in {fall:g} ns, {fall / release_one:.2f} of its "
+                      f"time, against {up_shifter.fall_share(table, supplies, rows, *key, oxides):.2f} by hand."
+                      for key, fall in REVIEW_FALLS_NS.items())
+    for scale in up_shifter.LATCH_SCALES:
+        for fingers in range(1, up_shifter.OUTPUT_NMOS_MOST + 1):
+            devices = up_shifter.core(table, supplies, rows, scale, fingers)
+            fall, rise = up_shifter.core_edges(table, supplies, corner, devices, load_pf, oxides)
+            share = up_shifter.fall_share(table, supplies, rows, scale, fingers, oxides)
+            mark = "chosen" if (scale, fingers) == chosen else ""
+            lines.append((f"{scale}", f"{fingers}", f"{fall * 1e9:.3f}", f"{rise * 1e9:.3f}", f"{share:.3f}", mark))
+    text = [
+        "### Latch and output stage",
+        "",
+        "The falling edge of X waits for three steps. MN2 pulls N2 down from IOVDD less one PMOS threshold, where "
+        "the diode leaves it, until MP1 conducts. The diode current then charges N1 up to the switching threshold of "
+        "the output inverter, and MNX discharges the load. The rising edge waits for MN1 to pull N1 down to that "
+        "threshold and for MPX to charge the load. Each step is a charge over a level-1 current, with the gate "
+        "capacitance from the oxide thickness and overlap length of the kit's model cards of sg13_hv_nmos and "
+        "sg13_hv_pmos. A wider latch charges N1 with more current, and its own gates add less than the fixed load "
+        "of the output stage. A wider MNX discharges the load faster and lowers the threshold that N1 must reach, "
+        "but its gate loads N1.",
+        "",
+        "The model leaves out the wiring, the junctions and the coupling of N1 to N2, and it gives about half of the "
+        "extracted delay. The choice therefore rests on the ratio of two hand figures. In release 1's run of "
+        f"`make compare`, whose time step reached {RELEASE_ONE_STEP_PS:g} ps, release 1's lsup_x1 fell in "
+        f"{release_one} ns at {corner} with {load_pf * 1000:g} fF after extraction and the kit's sg13g2_LevelUp in "
+        f"{up_shifter.KIT_FALL_NS} ns. The present Comparison with the kit's cells runs another time step and gives "
+        "the kit's cell a figure of its own. The core is the narrowest latch, and within it the fewest output "
+        f"fingers, whose hand fall is at most {wanted:.3f} of release 1's. The table gives the hand delays at "
+        f"{corner} with {load_pf * 1000:g} fF.",
+        "",
+        "The finding of the Design review on the output inverter gives two review runs on the extracted release 1 "
+        f"cell, with its devices repeated in the netlist. {review}",
+        "",
+    ]
+    return text + report.markdown_table(("Latch width, times release 1", "MNX fingers", "Fall hand (ns)",
+                                         "Rise hand (ns)", "Fall, share of release 1", "Choice"), lines)
+
+
+def render(table, supplies, sizes, hand, simulated, figures, corners):
+    size = {name: sizing.Size(**entry) for name, entry in sizes.items()}
+    volts = report.volts
+    text = [
+        "",
+        "## lsup_x1",
+        "",
+        "### Circuit and sizes",
+        "",
+        "An inverter at VDD gives A_N. The pull-downs MN1 and MN2, driven by A and A_N, fight the cross-coupled "
+        "pull-ups MP1 and MP2 at IOVDD. Each pull-up has a diode-connected sg13_hv_pmos (MD1, MD2) in series between "
+        "it and the switched node. An inverter at IOVDD buffers N1 to X.",
+        "",
+    ]
+    text += report.sizes_table(size)
+    text += [
+        "",
+        f"The input inverter takes the KR that puts its switching threshold at VDD/2 at the {sizing.INPUT_CORNER} "
+        f"corner (section 6.4 of Ayers, Digital Integrated Circuits, second edition), which is KR = "
+        f"{sizing.inverter_ratio(table, supplies):.3f}. The pull-down is the narrowest whole number of fingers that "
+        f"flips the latch at VDD = {sizing.FIGHT_TARGET} V at both fight corners. The trip point is N1 at IOVDD less "
+        f"one PMOS threshold less {sizing.DIODE_OVERDRIVE} V, where the diode conducts with that overdrive and MP2 "
+        "turns on. The latch is that of release 1, with 0.5 um pull-ups, widened as a whole by the factor that the "
+        "falling edge asks for, so the ratio of pull-down to pull-up and the hand minimum VDD stay as they were. The "
+        "output PMOS has two fingers of the row's width.",
+        "",
+        "### Choice of the pull-up",
+        "",
+        "A plain latch must sink the current of MP1 at full gate drive, while the diode limits the pull-up to a device "
+        "just above its threshold at the trip point. The table gives the W/L ratio of pull-down to pull-up that each "
+        f"needs at VDD = {sizing.FIGHT_TARGET} V, and the minimum VDD of a plain latch with the same devices.",
+        "",
+    ]
+    text += report.markdown_table(("Corner", "Ratio, plain latch", "Ratio, diode-limited",
+                                   "Minimum VDD, plain latch (V)", "Minimum VDD, diode-limited (V)"),
+                                  [(c, f"{hand[c]['plain_ratio']:.1f}", f"{hand[c]['diode_ratio']:.2f}",
+                                    volts(hand[c]["plain_vmin"]), volts(hand[c]["vmin"])) for c in corners])
+    pull_up = size["MP1"]
+    plain_width = max(hand[c]["plain_ratio"] for c in corners) * pull_up.ratio * size["MN1"].l_um
+    text += [
+        "",
+        f"With the same pull-ups, a plain latch would need {plain_width:.0f} um of pull-down to flip at "
+        f"{sizing.FIGHT_TARGET} V at every corner, against {size['MN1'].w_um:g} um for the diode-limited one, and "
+        "its drain capacitance would slow both edges. lsup_x1 therefore uses the diode-limited pull-up.",
+        "",
+    ]
+    text += core_choice(table, supplies)
+    text += [
+        "",
+        "### Input inverter",
+        "",
+        "The critical voltages of the inverter from A to A_N, from the regime equations against the DC transfer "
+        "curve of the extracted cell. NML is VIL and NMH is VDD less VIH.",
+        "",
+    ]
+    names = (("inverter_vil", "VIL"), ("inverter_vm", "VM"), ("inverter_vih", "VIH"),
+             ("inverter_nml", "NML"), ("inverter_nmh", "NMH"))
+    text += report.markdown_table(
+        ("Corner", "VDD (V)") + tuple(f"{label} hand / sim (V)" for _, label in names),
+        [(c, f"{supplies[c].vdd:g}") + tuple(f"{volts(hand[c][key])} / {volts(simulated[c][key])}"
+                                            for key, _ in names) for c in corners])
+    text += [
+        "",
+        "### Fight and noise margins of the cell",
+        "",
+        "The minimum VDD is the hand figure at which MN1 sinks the diode current at the trip point, against the "
+        "lowest VDD at which X follows A both ways within 20 ns. The cell's NMH is VDD less its transient VIH, whose "
+        "hand figure is the minimum VDD of the fight, because A drives MN1 directly. The hand NML is the VIL of the "
+        "input inverter.",
+        "",
+    ]
+    names = (("vmin", "Minimum VDD"), ("cell_nml", "NML"), ("cell_nmh", "NMH"))
+    text += report.markdown_table(
+        ("Corner",) + tuple(f"{label} hand / sim (V)" for _, label in names) + ("Delay sim (ns)",),
+        [(c,) + tuple(f"{volts(hand[c][key])} / {volts(simulated[c][key])}" for key, _ in names)
+         + (f"{figures[c]['lsup_x1_delay_ns']:.2f}",) for c in corners])
+    text += [
+        "",
+        "### DC and transient VIH",
+        "",
+        "A DC sweep of A lets the latch flip through leakage, at a level that a 20 ns edge would not flip. The two "
+        "figures are printed side by side by the vtc bench, and only the transient one is judged.",
+        "",
+    ]
+    text += report.markdown_table(("Corner", "DC VIH (V)", "Transient VIH (V)"),
+                                  [(c, volts(figures[c]["lsup_x1_dc_vih_v"]), volts(figures[c]["lsup_x1_vih_v"]))
+                                   for c in corners])
+    return text
+
+
+def section(table, supplies, rows, figures, corners):
+    sizes = sizing.load("lsup_x1")
+    hand = {c: up_shifter.hand_figures(table, supplies, sizes, c) for c in corners}
+    simulated = {c: up_shifter.simulated_figures(figures[c], supplies[c].vdd) for c in corners}
+    return render(table, supplies, sizes, hand, simulated, figures, corners)

@@ -2,7 +2,7 @@
 
 This document describes the circuit, sizing and layout of each cell of kite-shift, the hand analysis that sizes them and the benches that measure them after extraction. The datasheet of each cell gives its pins, timing and the figures that the last sign-off run measured, and the Hand analysis sets the hand figures beside the simulated ones.
 
-The sizing and the drawing of each cell live together in kite_shift/cells/CELL.py, as the functions `size` and `draw`. They use the shared solvers of kite_shift.sizing and kite_shift.handcalc and the Canvas and device helpers of kite_shift.layout, and no shared module imports a cell module. `python3.11 -m kite_shift.sizing CELL` and `python3.11 -m kite_shift.layout CELL` look the cell up by its name in the registry of kite_shift.cells, which also holds its pins and function. The section Adding a cell lists the files that a new cell touches.
+The sizing and the drawing of each cell live together in kite_shift/cells/CELL.py, as the functions `size` and `draw`. They use the shared solvers of kite_shift.sizing and kite_shift.handcalc and the Canvas and device helpers of kite_shift.layout. What several cells share has a module of its own under kite_shift/cells, which no entry of the registry names. kite_shift.cells.up_shifter holds the up-shifter core, its sizing, edges, choice and drawing, for lsup_x1, lsup_en_x1 and lsup_x4. kite_shift.cells.down_shifter holds the receiving stage of lsdn_x1 and lsdn_x4, and kite_shift.cells.isolation_gate the gated inverter of iso_lo_x1 and iso_hi_x1. No cell module imports another cell module, and no shared module imports a cell module. `python3.11 -m kite_shift.sizing CELL` and `python3.11 -m kite_shift.layout CELL` look the cell up by its name in the registry of kite_shift.cells, which also holds its pins and function. The section Adding a cell lists the files that a new cell touches.
 
 ## lsup_x1
 

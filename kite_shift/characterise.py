@@ -53,37 +53,27 @@ HELPER_NS = 0.05
 SETTLE_NS = 1.0
 STORED = 0.1
 
-# transient set-up of the arc decks. The step bounds the time points between which the measures
-# interpolate. With 5 ps the fastest output transitions, about 30 ps of the isolation cells at 2 fF,
-# stay within 2 % of a 1 ps run. A 10 ps step leaves them up to 8 % slow, past what the arcs check allows.
-# A cell with loads of its own keeps this step up to STEP_LOAD_PF, so its smaller loads must give no
-# faster edges. Beyond it the step grows with the load, as the edges do. The fastest edges at the end of
-# a grid of its own, 0.29 ns of lsdn_x4 at 0.8 pF and 9.4 ns of lsup_x4 at 30 pF, both at fast, still span
-# 12 steps or more, and the sign-off's arcs check agrees with them. At 5 ps throughout, one arc of lsup_x4
-# at slow ran past the time-out.
-# The first point of each load, at the sharpest input, runs at that step. The later points of the load
-# step at EDGE_STEPS to the fastest output edge seen so far at the load or to their own input ramp,
-# whichever is faster, and never finer than the first. A slower input edge gave at most a 24 % faster
-# output edge, on EN to X of lsup_en_x1 at slow, and the tables refuse a point whose edge spans fewer
-# than LEAST_EDGE_STEPS of its own step. With 30 steps to an edge, every delay, transition and
-# capacitance of the nine cells stayed within 0.2 % of a run at the first point's step throughout.
-# Each half of a probe must hold the delay and the settling to 1 % of the slowest point of its load, and
-# a probe that is too short fails its measure. The library grid settles within about 11 ns and 30 pF on
-# lsup_x4 within about 45 ns at slow, so a half lasts 7 ns a pF and never less than 40 ns, which leaves
-# three times the settling or more. An output whose edges near its transition limit settle in about two
-# of those edges, and a grid ends within about 1.5 times the limit, so a half also lasts four limits.
-# The window of each load comes from the settling measured, not from the probe.
+# arc deck steps
+# The step spaces the points between which the measures interpolate. 5 ps keeps the 30 ps edges of the
+# isolation cells at 2 fF within 2 % of a 1 ps run, where 10 ps read them up to 8 % slow.
 LEAD_NS = 0.5
 STEP_NS = 0.005
 STEP_LOAD_PF = INDEX_2_PF[-1]
+
+# later points of a load
+# A slower input edge can still give a faster output edge, by 24 % on EN to X of lsup_en_x1 at slow,
+# so a point whose edge spans fewer than LEAST_EDGE_STEPS of its own step is refused.
+EDGE_STEPS = 30
+LEAST_EDGE_STEPS = 12
+
+# probes and windows
+# A probe too short for the output to settle fails its measure, never shortens a window.
 PROBE_FLOOR_NS = 40.0
 PROBE_NS_PER_PF = 7.0
 PROBE_LIMITS = 4
 PROBE_STEP_NS = 0.05
 SETTLE = 0.01
 WINDOW_MARGIN = 1.5
-EDGE_STEPS = 30
-LEAST_EDGE_STEPS = 12
 
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 MARKER = re.compile(r"^(point|state) = (.+)$")

@@ -23,7 +23,7 @@ An arc of a cell with more than one input is characterised with the other inputs
 
 Each deck probes every load at the slowest input transition and takes the time that the output needs to settle within 1 % at that load, with half as much again, as the window of that load's points. Each half of the probe lasts 40 ns, 7 ns for each pF of the load or four times the output's transition limit, whichever is longest, and a probe too short for the output to settle fails its measure.
 
-The grid then runs load by load, from the sharpest input transition to the slowest. The first point of a load steps at 5 ps up to 0.2 pF, and at a step that grows in proportion to a larger load, since the output edges do. Each later point of the load steps at a thirtieth of the faster of two edges, the fastest output edge seen so far at that load and its own input ramp, and never finer than the first point. A slower input edge seldom gives a much faster output edge. The largest such speed-up in the library, on EN to X of lsup_en_x1 at slow, is 24 %, so the later edges span about 23 steps or more. The tables refuse a point whose edge spans fewer than 12 of its steps.
+The grid then runs load by load, from the sharpest input transition to the slowest. The first point of a load steps at 5 ps up to 0.2 pF, and at a step that grows in proportion to a larger load, since the output edges do. Each later point of the load steps at a thirtieth of the faster of two edges, the fastest output edge seen so far at that load and its own input ramp, and never finer than the first point. A slower input edge seldom gives a much faster output edge. The largest such speed-up in the library, on EN to X of lsup_en_x1 at slow, is 24 %, so the later edges span about 23 steps or more. The tables refuse a point whose edge spans fewer than 12 of its steps. A characterisation of the nine cells at the three Liberty corners with these rules gave every delay, transition and capacitance within 0.2 % of one with every point at the first point's step, and every setup, hold and pulse width within 1 %, one step of its search. The probe allows three times the settling or more. The library grid settles within about 11 ns, lsup_x4 on 30 pF within about 45 ns at slow, and an edge near an output's transition limit settles within about two such edges, on a grid that ends within about 1.5 times the limit.
 
 | Step of a point | Rule |
 |---|---|

@@ -663,6 +663,12 @@ def datasheet(name, by_corner, corners, libraries, measured, specs, descriptor=N
                      "well junction, so the figures below are those of the wiring alone. The specification row "
                      "further down includes the junctions of the NWell bands.")
     else:
+        energy = ("The energy of a supply is what one rising and one falling output transition draw from it "
+                  "together, less its leakage, and on the supply that charges the load less the C V^2 of the load. ")
+        if descriptor.shifter == "LH":
+            energy += ("It is that of edges that follow each other within a few tens of nanoseconds, as "
+                       f"characterised. An input that rests longer makes {name} draw more from IOVDD per edge, "
+                       "because its latch node settles through the diode-connected pull-up for microseconds. ")
         lines.append(
             "The figures are read from the Liberty of each corner, which is characterised on the extracted "
             "netlist. Timing and energy are taken at one entry of "
@@ -671,8 +677,7 @@ def datasheet(name, by_corner, corners, libraries, measured, specs, descriptor=N
             f"{thresholds['output_threshold_pct']:g} % of the output swing, each referred to its own rail, and "
             f"transitions from {thresholds['slew_lower_threshold_pct']:g} % to "
             f"{thresholds['slew_upper_threshold_pct']:g} %. Rise and fall name the edge of the output. "
-            "The energy of a supply is what one rising and one falling output transition draw from it together, "
-            "less its leakage, and on the supply that charges the load less the C V^2 of the load. "
+            f"{energy}"
             "Leakage is the static power of each supply in each input state, at the DC operating point, with the gate "
             "current through a high input counted on that input's supply. The extracted netlist holds no well "
             "junction, so the leakage leaves the NWell bands out, while the static bench of the specification adds them.")

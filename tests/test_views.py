@@ -719,6 +719,16 @@ def test_sheet_of_lsup_x4_gives_the_rated_load(lib_dir, tmp_path):
     assert "load 15 pF" not in (tmp_path / "doc" / "lsup_x1.md").read_text()
 
 
+def test_up_shifter_sheets_bound_the_spacing_of_their_energy(lib_dir, tmp_path):
+    views.write_datasheets(lib_dir, CASES / "views_values.csv", tmp_path / "doc")
+    for name in ("lsup_x1", "lsup_en_x1", "lsup_x4"):
+        text = (tmp_path / "doc" / f"{name}.md").read_text()
+        assert text.count("edges that follow each other within a few tens of nanoseconds") == 1, name
+        assert f"An input that rests longer makes {name} draw more from IOVDD per edge" in text
+    for name in ("lsdn_x1", "iso_lo_x1"):
+        assert "rests longer" not in (tmp_path / "doc" / f"{name}.md").read_text()
+
+
 # meanings of the specification rows
 
 def test_every_row_that_a_datasheet_lists_has_a_meaning():

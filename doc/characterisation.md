@@ -100,7 +100,7 @@ The datasheet of a latch adds a table of its operation, the definition of its co
 
 | Figure | Simulation | Compared with | Tolerance |
 |---|---|---|---|
-| Energy per cycle from each supply | the input of each arc of each shifter and isolation cell toggled for five periods of 40 ns, with the other inputs at their enabling level, and averaged over the last four. Where 20 ns would not hold the slower delay and four times the slower output transition, the period is twice their sum. | the arc's rise and fall energies, plus the leakage of the states it passes through and the load's C V² | 10 % |
+| Energy per cycle from each supply | the input of each arc of each shifter and isolation cell toggled for five periods of 40 ns, with the other inputs at their enabling level, and averaged over the last four. Where half of that would not hold the slower delay and four times the slower output transition, the period is twice their sum. | the arc's rise and fall energies, plus the leakage of the states it passes through and the load's C V² | 10 % |
 | Output transitions at max_capacitance | the output at its max_capacitance, at the input transition where the slow table comes closest to the limit | the tables interpolated in load | 5 % |
 | Delays and transitions of a cell with loads of its own | an input transition of 0.3 ns at each midpoint between its loads | the tables interpolated linearly in load, as OpenSTA reads them | 5 % |
 
